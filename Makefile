@@ -1,0 +1,59 @@
+# ==============================================================================
+# Makefile             build, benches and tests of kotep
+# ==============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/kotep.toml
+TYPICAL := tt_27C_1v80
+CELLS   := osc_core cml_buf cml_latch cml2cmos tspc_div2 div8 pfd cpump lpf bias peak_det amp_cmp
+BUILD   := build
+
+.PHONY: all build test unit signoff pending lock lock-typical loop-behavioural bench clean
+
+all: build
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+build: $(BUILD)/netlist/kotep.spice
+
+$(BUILD)/netlist/kotep.spice: $(addprefix circuits/,$(addsuffix .spice,$(CELLS))) circuits/vco.spice circuits/pll.spice tools/netlist.py
+	$(PYTHON) tools/netlist.py $@ $(CELLS)
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: build unit signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+# ------------------------------------------------------------------------------
+# Main job: the transistor loop at the typical corner
+# ------------------------------------------------------------------------------
+
+lock-typical: build
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(TYPICAL)
+	$(PYTHON) tools/plot_lock.py build/signoff/kotep doc/plots/lock_transient.png
+
+bench: build
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),$(TYPICAL))
+
+loop-behavioural:
+	$(PYTHON) benches/loop_behavioural.py $(BUILD)/behavioural
+
+clean:
+	rm -rf $(BUILD)

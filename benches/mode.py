@@ -1,0 +1,263 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# mode.py              coupling-mode decode by the mode latches
+# ==============================================================================
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from measure import MeasureError, crossings, frequency  # noqa: E402
+from spicelib import BenchError, Corner, figure, read_table, run_deck  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+# Phase step is the lag of core k+1 behind core k, in degrees.
+MODES = {
+    "p45":  (45,   (0, 0)),
+    "m45":  (-45,  (1, 1)),
+    "p135": (135,  (1, 0)),
+    "m135": (-135, (0, 1)),
+}
+
+KICK_FREQUENCY = {45: 4.0e9, 135: 2.65e9}
+KICK_CURRENT   = 1e-3
+KICK_DECAY     = 1e9         # 1 ns time constant
+BAND           = 8
+AMP_CODE       = 15
+VMID           = 0.85
+STEP           = 4e-12
+STOP           = 8e-9
+SAVE_FROM      = 3.5e-9
+
+# The +-135 degree modes fade once the kick has decayed and give way to a
+# +-45 degree mode near 9 ns at band 8, so every read is over by 8 ns.
+CHECK          = (4e-9, 8e-9)
+READS          = 6
+STEP_TOLERANCE = 15.0
+PARALLEL       = 2
+
+ROT_NODE = "mode_rot"
+ODD_NODE = "mode_odd"
+
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+def lag_degrees(t, lead, lag, start, stop):
+    """Mean phase, -180 to 180 degrees, by which the rising zero crossings of lag follow those of lead."""
+    first = crossings(t, lead, 0.0, "rise", start, stop)
+    second = crossings(t, lag, 0.0, "rise", start, stop)
+    if len(first) < 3 or len(second) < 2:
+        raise MeasureError("too few rising crossings for a phase")
+    period = np.mean(np.diff(first))
+    angles = []
+    for edge in second:
+        before = first[first <= edge]
+        if len(before):
+            angles.append(2 * np.pi * (edge - before[-1]) / period)
+    if not angles:
+        raise MeasureError("no crossing of lag after one of lead")
+    mean = np.angle(np.mean(np.exp(1j * np.array(angles))), deg=True)
+    return float(mean)
+
+
+def identify(steps, tolerance=STEP_TOLERANCE):
+    """Name of the mode whose phase step every measured step matches, or None."""
+    steps = np.asarray(steps, dtype=float)
+    if steps.ndim != 1 or len(steps) == 0 or not np.all(np.isfinite(steps)):
+        raise MeasureError("steps must be a finite 1-D series")
+    for name, (step, _) in MODES.items():
+        error = np.abs((steps - step + 180.0) % 360.0 - 180.0)
+        if np.all(error <= tolerance):
+            return name
+    return None
+
+
+def read_bits(t, v, times, vdd):
+    """Logic level of v at each time, 0 or 1; a level within 30 % of vdd around vdd/2 is read as None."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2 or not np.all(np.isfinite(v)):
+        raise MeasureError("time and value must be equal finite 1-D series")
+    if vdd <= 0:
+        raise MeasureError("vdd must be positive")
+    times = np.asarray(times, dtype=float)
+    if len(times) == 0 or times.min() < t[0] or times.max() > t[-1]:
+        raise MeasureError("read times lie outside the run")
+    levels = np.interp(times, t, v)
+    return [1 if level > 0.65 * vdd else 0 if level < 0.35 * vdd else None for level in levels]
+
+
+def misread(bits, expected):
+    """True unless every read gives the expected bit."""
+    if len(bits) == 0:
+        raise MeasureError("no reads")
+    if expected not in (0, 1):
+        raise MeasureError(f"expected bit is 0 or 1, not {expected!r}")
+    return any(bit != expected for bit in bits)
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def controls(vdd):
+    lines = [f"vdd      vdd      0 {vdd}", f"vctl     vctl     0 {VMID * vdd / 1.8:.4f}"]
+    for bit in range(4):
+        lines.append(f"vband{bit}   band{bit}    0 {vdd * (BAND >> bit & 1)}")
+        lines.append(f"vamp{bit}    amp{bit}     0 {vdd * (AMP_CODE >> bit & 1)}")
+        lines.append(f"ven{bit}     en{bit}      0 {vdd}")
+    return lines
+
+
+def tank_loads():
+    lines = ["* spine buffers on their lines"]
+    for k in range(8):
+        core = k % 4
+        first, second = (f"xp{core}", f"xn{core}") if k < 4 else (f"xn{core}", f"xp{core}")
+        lines.append(f"xspine{k} {first} {second} sp{k} sn{k} vbn vdd 0 cml_buf units=5")
+        lines.append(f"xlinep{k} sp{k} lp{k} 0 line")
+        lines.append(f"xlinen{k} sn{k} ln{k} 0 line")
+    lines.append("* peak detector, real on xp0 and dummies elsewhere")
+    for side in "pn":
+        for core in range(4):
+            node = f"x{side}{core}"
+            lines.append(f"xpeak_{node} {node} pk_{node} rpk_{node} vbn vdd 0 peak_det")
+    return lines
+
+
+def samplers():
+    return [
+        "* taps",
+        *[f"xtap{k} xp{k} xn{k} tp{k} tn{k} vbn vdd 0 cml_buf units=2" for k in range(4)],
+        "",
+        "* flops, master open while phase 0 is low",
+        "xmaster_rot tp2 tn2 tn0 tp0 mrp mrn vbn vdd 0 cml_latch",
+        "xslave_rot  mrp mrn tp0 tn0 qrp qrn vbn vdd 0 cml_latch",
+        "xmaster_odd tp1 tn1 tn0 tp0 mop mon vbn vdd 0 cml_latch",
+        "xslave_odd  mop mon tp0 tn0 qop qon vbn vdd 0 cml_latch",
+        "",
+        "* dummy latch on tap 3, held open",
+        "xdummy      tp3 tn3 vdd 0 dqp dqn vbn vdd 0 cml_latch",
+        "",
+        "* converters, and the divider input on tap 0",
+        f"xconv_rot   qrp qrn {ROT_NODE} vdd 0 cml2cmos",
+        f"xconv_odd   qop qon {ODD_NODE} vdd 0 cml2cmos",
+        "xconv_div   tp0 tn0 div_in vdd 0 cml2cmos",
+        f"cflop_rot   {ROT_NODE} 0 2f",
+        f"cflop_odd   {ODD_NODE} 0 2f",
+        "cdiv        div_in 0 2f",
+    ]
+
+
+def kicks(step):
+    # A burst at the mode frequency, with each core at its phase of the mode.
+    # It decays to under 2 % before the reads begin.
+    frequency_kick = KICK_FREQUENCY[abs(step)]
+    lines = []
+    for core in range(4):
+        phase = -core * step
+        lines.append(f"ikick{core} xn{core} xp{core} sin(0 {KICK_CURRENT:g} {frequency_kick:g} 0 "
+                     f"{KICK_DECAY:g} {phase:g})")
+    return lines
+
+
+LINE = """.subckt line near far vss
+r1 near n1  30
+c1 n1   vss 40f
+r2 n1   n2  30
+c2 n2   vss 40f
+r3 n2   n3  30
+c3 n3   vss 40f
+r4 n3   n4  30
+c4 n4   vss 40f
+r5 n4   far 30
+c5 far  vss 40f
+cload far vss 10f
+.ends line"""
+
+
+def deck(corner, name, step):
+    probes = ("v(xp0) v(xn0) v(xp1) v(xn1) v(xp2) v(xn2) v(xp3) v(xn3) v(tp0) v(tn0) "
+              f"v({ROT_NODE}) v({ODD_NODE})")
+    lines = [f"* mode bench, {name}, {corner.name}",
+             corner.preamble("circuits/vco.spice"), "",
+             "* spine line, 150 ohm and 200 fF in five sections, sampler gate at the end", LINE, ""]
+    lines += controls(corner.vdd)
+    lines += ["", "xbias vbn vbp vmid vgb vthr vlo vhi vdd 0 bias", "",
+              "xvco xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 vctl vgb band0 band1 band2 band3 "
+              "amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbn vdd 0 vco", ""]
+    lines += tank_loads() + [""] + samplers() + [""] + kicks(step)
+    lines += ["", ".option method=trap", f".save {probes}",
+              f".tran {STEP:g} {STOP:g} {SAVE_FROM:g} {STEP:g}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {name}.txt {probes}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# One mode
+# ------------------------------------------------------------------------------
+
+def run_mode(corner, name):
+    step, expected = MODES[name]
+    run_deck(corner, f"mode_{name}", deck(corner, f"mode_{name}", step))
+    data = read_table(Path(corner.dir) / f"mode_{name}.txt")
+    t = data["time"]
+    start, stop = CHECK
+    tanks = [data[f"v(xp{k})"] - data[f"v(xn{k})"] for k in range(4)]
+    steps = [lag_degrees(t, tanks[k], tanks[k + 1], start, stop) for k in range(3)]
+    found = identify(steps)
+
+    # read just before each sampling edge, which shows the previous sample
+    clock = data["v(tp0)"] - data["v(tn0)"]
+    edges = crossings(t, clock, 0.0, "rise", start, stop)
+    if len(edges) < READS + 1:
+        raise BenchError(f"mode_{name}: {len(edges)} sampling edges, fewer than {READS + 1}")
+    times = edges[-READS:] - 10e-12
+    rot = read_bits(t, data[f"v({ROT_NODE})"], times, corner.vdd)
+    odd = read_bits(t, data[f"v({ODD_NODE})"], times, corner.vdd)
+    inside = (t >= start) & (t <= stop)
+    return {
+        "frequency": frequency(t, tanks[0], 0.0, start, stop),
+        "tank": float(np.ptp(data["v(xp0)"][inside])) / 2,
+        "steps": steps,
+        "collapsed": found != name,
+        "rot": rot,
+        "odd": odd,
+        "wrong": found != name or misread(rot, expected[0]) or misread(odd, expected[1]),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    corner = Corner.from_env()
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        results = dict(zip(MODES, pool.map(lambda name: run_mode(corner, name), MODES)))
+
+    for name, result in results.items():
+        steps = " ".join(f"{step:.1f}" for step in result["steps"])
+        print(f"# mode {name}: {result['frequency'] / 1e9:.3f} GHz, steps {steps} deg, "
+              f"rot {result['rot']}, odd {result['odd']}")
+        figure(f"mode_{name}_ghz", result["frequency"] / 1e9)
+        figure(f"mode_{name}_tank_mv", result["tank"] * 1e3)
+        figure(f"mode_{name}_collapsed", int(result["collapsed"]))
+    figure("errors", sum(result["wrong"] for result in results.values()))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

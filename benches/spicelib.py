@@ -1,0 +1,136 @@
+# ==============================================================================
+# spicelib.py          ngspice runs for the command benches
+# ==============================================================================
+
+import dataclasses
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corner from the environment
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    seed: str
+    dir: Path
+    header: Path
+    netlist: Path
+    root: Path = ROOT
+
+    @classmethod
+    def from_env(cls, environ=None):
+        environ = os.environ if environ is None else environ
+        names = ("CORNER", "PROCESS", "VDD", "TEMP", "DIR", "HEADER", "NETLIST")
+        missing = [f"SIGNOFF_{name}" for name in names if not environ.get(f"SIGNOFF_{name}")]
+        if missing:
+            raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+        try:
+            vdd, temp = float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"])
+        except ValueError as error:
+            raise BenchError(f"garbled corner value: {error}") from None
+        corner = cls(environ["SIGNOFF_CORNER"], environ["SIGNOFF_PROCESS"], vdd, temp,
+                     environ.get("SIGNOFF_SEED", ""), Path(environ["SIGNOFF_DIR"]),
+                     Path(environ["SIGNOFF_HEADER"]), Path(environ["SIGNOFF_NETLIST"]))
+        for path in (corner.header, corner.netlist):
+            if not path.is_file():
+                raise BenchError(f"missing {path}")
+        return corner
+
+    def preamble(self, *includes):
+        """Model header, leaf netlist and the named levels above, as .include lines."""
+        lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
+        lines += [f'.include "{self.root / name}"' for name in includes]
+        return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
+                   r"no such command|is not a valid .* line|^undefined parameter|unable to open input file|"
+                   r"too (few|many) parameters for subcircuit|could not find a valid modelname|"
+                   r"^\s*\S+\s+failed!?$|measure .* failed", re.I | re.M)
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\nset numdgt=10\n"
+
+
+def errors(text):
+    """Lines of an ngspice log that void its results."""
+    return [line.strip() for line in text.splitlines() if ERROR.search(line)]
+
+
+def run_deck(corner, name, deck, minutes=30):
+    """Write the deck into the run folder, run ngspice there and return its log."""
+    folder = Path(corner.dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not deck.lstrip().startswith("*") and not deck.split("\n", 1)[0].strip():
+        raise BenchError("deck needs a title line")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+    except FileNotFoundError:
+        raise BenchError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: no result after {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = errors(log)
+    if done.returncode != 0 or found:
+        cause = found[0] if found else f"exit code {done.returncode}"
+        raise BenchError(f"{name}: {cause} (see {folder / (name + '.log')})")
+    return log
+
+
+def measures(log):
+    """Values of .meas and print lines, name -> float."""
+    values = {}
+    for name, number in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", log):
+        values[name.lower()] = float(number)
+    return values
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise BenchError(f"{path} holds no data")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise BenchError(f"{path}: unparsed line ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise BenchError(f"{path}: {len(names)} names but rows of another width")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def figure(name, value):
+    """Print one figure in the form signoff reads."""
+    if value is None or not np.isfinite(value):
+        raise BenchError(f"figure {name} has no value")
+    print(f"{name} = {value:.6g}")
+    sys.stdout.flush()

@@ -1,0 +1,44 @@
+* ==============================================================================
+* lpf.spice            second-order loop filter with preset
+* ==============================================================================
+
+* r, c1 and c2 are parameters because they are fixed from the measured
+* oscillator gain. Resistor and capacitor sizes follow from the kit figures
+* below (res_high_po at w = 0.69 um, cap_mim_m3_1 square).
+
+.subckt lpf vctl preset vmid vss r=25k c1=11p c2=0.55p
+
+* ------------------------------------------------------------------------------
+* Kit figures
+* ------------------------------------------------------------------------------
+
+* res_high_po w=0.69     324.8 ohm/sq body, 529 ohm for both heads
+* cap_mim_m3_1           2.0 fF/um^2 area, 0.15 fF/um perimeter
+
+.param rlen  = {(r - 529) / 324.8 * 0.69}
+.param c1len = {(-0.6 + sqrt(0.36 + 8e15 * c1)) / 4}
+.param c2len = {(-0.6 + sqrt(0.36 + 8e15 * c2)) / 4}
+
+* ------------------------------------------------------------------------------
+* Filter
+* ------------------------------------------------------------------------------
+
+xr     vctl  zero  vss         sky130_fd_pr__res_high_po    w=0.69 l={rlen}         $ zero at 0.58 MHz with c1
+xc1    zero  vss               sky130_fd_pr__cap_mim_m3_1   w={c1len} l={c1len}   $ 74 um square at 11 pF
+xc2    vctl  vss               sky130_fd_pr__cap_mim_m3_1   w={c2len} l={c2len}   $ pole at 12.2 MHz
+
+* ------------------------------------------------------------------------------
+* Preset to vmid
+* ------------------------------------------------------------------------------
+
+* both capacitors are preset so that no charge is shared on release
+xsv    vctl  preset vmid vss   sky130_fd_pr__nfet_01v8      w=2   l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58   $ small against the ladder's 22 kohm
+xsz    zero  preset vmid vss   sky130_fd_pr__nfet_01v8      w=2   l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* ------------------------------------------------------------------------------
+* Estimated wiring
+* ------------------------------------------------------------------------------
+
+cw_zero zero  vss  2f
+
+.ends lpf

@@ -1,0 +1,167 @@
+* ==============================================================================
+* osc_core.spice       four capacitively coupled LC cores without coils
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* One core: pair, tail DAC, varactors, band bank
+* ------------------------------------------------------------------------------
+* Tail current is (1 + amp code) x 100 uA, so code 15 (the start code) gives
+* 1.6 mA and code 0 gives 0.1 mA. en low opens the tail and the core stops.
+
+.subckt osc_core_cell xp xn vctl vgb varlo varhi band0 band1 band2 band3 amp0 amp1 amp2 amp3 en vbn vss
+
+* cross-coupled pair
+xpair_p xp xn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32   $ starts at about a third of 1.6 mA
+xpair_n xn xp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+
+* enable and code switches
+* The switches sit above the current sources. At the foot even 20 mV would
+* cut the mirror current by a third, because vbn gives only about 0.1 V of
+* overdrive.
+xenable  tail en   dac  vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96  $ lvt, its source sits near 0.9 V
+xamp_0   dac  amp0 bit0 vss sky130_fd_pr__nfet_01v8_lvt w=3  l=0.15 nf=1  ad=0.87  as=0.87  pd=6.58   ps=6.58
+xamp_1   dac  amp1 bit1 vss sky130_fd_pr__nfet_01v8_lvt w=6  l=0.15 nf=2  ad=1.74  as=1.74  pd=13.16  ps=13.16
+xamp_2   dac  amp2 bit2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4  ad=3.48  as=3.48  pd=26.32  ps=26.32
+xamp_3   dac  amp3 bit3 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8  ad=6.96  as=6.96  pd=52.64  ps=52.64
+
+* tail DAC, 16 um at L=1 per 100 uA in 4 um fingers like the reference
+xtail_u  dac  vbn vss vss sky130_fd_pr__nfet_01v8 w=16  l=1 nf=4  ad=4.64  as=4.64  pd=34.32  ps=34.32    $ always on
+xtail_0  bit0 vbn vss vss sky130_fd_pr__nfet_01v8 w=16  l=1 nf=4  ad=4.64  as=4.64  pd=34.32  ps=34.32
+xtail_1  bit1 vbn vss vss sky130_fd_pr__nfet_01v8 w=32  l=1 nf=8  ad=9.28  as=9.28  pd=68.64  ps=68.64
+xtail_2  bit2 vbn vss vss sky130_fd_pr__nfet_01v8 w=64  l=1 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
+xtail_3  bit3 vbn vss vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=32 ad=37.12 as=37.12 pd=274.56 ps=274.56
+
+* AC-coupled varactors in three sections
+* The middle gates sit at vgb and the outer ones at about 0.7 V and 1.45 V,
+* with every well on vctl. Flat band then falls at three points across the
+* control window, which keeps Kvco from peaking at vmid.
+xcl_p    xp glp sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35                                                  $ 2.4 times the section's largest C
+xcl_n    xn gln sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+xrl_p    glp varlo vss sky130_fd_pr__res_high_po w=0.35 l=20                                              $ about 20 kOhm
+xrl_n    gln varlo vss sky130_fd_pr__res_high_po w=0.35 l=20
+xvl_p    vctl glp vctl vctl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
+xvl_n    vctl gln vctl vctl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
+
+xcm_p    xp gp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xcm_n    xn gn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xrm_p    gp vgb vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrm_n    gn vgb vss sky130_fd_pr__res_high_po w=0.35 l=20
+xvm_p    vctl gp vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xvm_n    vctl gn vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+
+xch_p    xp ghp sky130_fd_pr__cap_mim_m3_1 w=9.52 l=9.52
+xch_n    xn ghn sky130_fd_pr__cap_mim_m3_1 w=9.52 l=9.52
+xrh_p    ghp varhi vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrh_n    ghn varhi vss sky130_fd_pr__res_high_po w=0.35 l=20
+xvh_p    vctl ghp vctl vctl sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
+xvh_n    vctl ghn vctl vctl sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
+
+* band bank, about 24 fF a step on each side
+* The switch nodes are held at vss through the resistors, so an on switch gets
+* the full gate drive and an off switch stays off over the swing.
+xcb0_p   xp  b0p sky130_fd_pr__cap_mim_m3_1 w=3.66  l=3.66                                                $ 1 unit, 29 fF
+xcb0_n   xn  b0n sky130_fd_pr__cap_mim_m3_1 w=3.66  l=3.66
+xsw_0    b0p band0 b0n vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2  ad=2.32  as=2.32  pd=17.16  ps=17.16   $ 8 um a unit
+xrb0_p   b0p vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrb0_n   b0n vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+
+xcb1_p   xp  b1p sky130_fd_pr__cap_mim_m3_1 w=5.24  l=5.24                                                $ 2 units
+xcb1_n   xn  b1n sky130_fd_pr__cap_mim_m3_1 w=5.24  l=5.24
+xsw_1    b1p band1 b1n vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4  ad=4.64  as=4.64  pd=34.32  ps=34.32
+xrb1_p   b1p vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrb1_n   b1n vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+
+xcb2_p   xp  b2p sky130_fd_pr__cap_mim_m3_1 w=7.47  l=7.47                                                $ 4 units
+xcb2_n   xn  b2n sky130_fd_pr__cap_mim_m3_1 w=7.47  l=7.47
+xsw_2    b2p band2 b2n vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8  ad=9.28  as=9.28  pd=68.64  ps=68.64
+xrb2_p   b2p vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrb2_n   b2n vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+
+xcb3_p   xp  b3p sky130_fd_pr__cap_mim_m3_1 w=10.62 l=10.62                                               $ 8 units
+xcb3_n   xn  b3n sky130_fd_pr__cap_mim_m3_1 w=10.62 l=10.62
+xsw_3    b3p band3 b3n vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
+xrb3_p   b3p vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrb3_n   b3n vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+
+* centring capacitor
+xcfix    xp xn sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77                                                   $ 70 fF across, 140 fF a side
+
+* estimated wiring
+cw_tail  tail vss 2f
+cw_dac   dac  vss 2f
+cw_bit0  bit0 vss 2f
+cw_bit1  bit1 vss 2f
+cw_bit2  bit2 vss 2f
+cw_bit3  bit3 vss 2f
+cw_glp   glp  vss 2f
+cw_gln   gln  vss 2f
+cw_gp    gp   vss 2f
+cw_gn    gn   vss 2f
+cw_ghp   ghp  vss 2f
+cw_ghn   ghn  vss 2f
+cw_b0p   b0p  vss 2f
+cw_b0n   b0n  vss 2f
+cw_b1p   b1p  vss 2f
+cw_b1n   b1n  vss 2f
+cw_b2p   b2p  vss 2f
+cw_b2n   b2n  vss 2f
+cw_b3p   b3p  vss 2f
+cw_b3n   b3n  vss 2f
+
+.ends osc_core_cell
+
+* ------------------------------------------------------------------------------
+* Four cores and the coupling ring
+* ------------------------------------------------------------------------------
+
+.subckt osc_core xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 vctl vgb band0 band1 band2 band3
++ amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbn vss
+
+* cores
+xcore0 xp0 xn0 vctl vgb varlo varhi band0 band1 band2 band3 amp0 amp1 amp2 amp3 en0 vbn vss osc_core_cell
+xcore1 xp1 xn1 vctl vgb varlo varhi band0 band1 band2 band3 amp0 amp1 amp2 amp3 en1 vbn vss osc_core_cell
+xcore2 xp2 xn2 vctl vgb varlo varhi band0 band1 band2 band3 amp0 amp1 amp2 amp3 en2 vbn vss osc_core_cell
+xcore3 xp3 xn3 vctl vgb varlo varhi band0 band1 band2 band3 amp0 amp1 amp2 amp3 en3 vbn vss osc_core_cell
+
+* outer varactor gate bias
+* The ladder hangs from the tank common mode, taken from all eight tank nodes
+* so that the fundamental and second harmonic cancel there and every core
+* sees the same load. The tank nodes sit at VDD, and osc_core has no vdd pin.
+xrt_p0   xp0 tankcm vss sky130_fd_pr__res_xhigh_po w=0.35 l=15                                           $ about 100 kOhm, 0.5 % of tank loss
+xrt_p1   xp1 tankcm vss sky130_fd_pr__res_xhigh_po w=0.35 l=15
+xrt_p2   xp2 tankcm vss sky130_fd_pr__res_xhigh_po w=0.35 l=15
+xrt_p3   xp3 tankcm vss sky130_fd_pr__res_xhigh_po w=0.35 l=15
+xrt_n0   xn0 tankcm vss sky130_fd_pr__res_xhigh_po w=0.35 l=15
+xrt_n1   xn1 tankcm vss sky130_fd_pr__res_xhigh_po w=0.35 l=15
+xrt_n2   xn2 tankcm vss sky130_fd_pr__res_xhigh_po w=0.35 l=15
+xrt_n3   xn3 tankcm vss sky130_fd_pr__res_xhigh_po w=0.35 l=15
+xrl_top  tankcm varhi vss sky130_fd_pr__res_xhigh_po w=0.35 l=34                                         $ 1.8 V to 1.45 V
+xrl_mid  varhi varlo vss sky130_fd_pr__res_xhigh_po w=0.35 l=74                                          $ 1.45 V to 0.7 V
+xrl_bot  varlo vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=69                                            $ 0.7 V to vss, 1.5 uA in all
+xcd_hi   varhi vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcd_lo   varlo vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+cw_tankcm tankcm vss 2f
+
+* coupling, in phase from core to core
+xccp_p01 xp0 xp1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99                                               $ 400 fF
+xccp_n01 xn0 xn1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xccp_p12 xp1 xp2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xccp_n12 xn1 xn2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xccp_p23 xp2 xp3 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xccp_n23 xn2 xn3 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+
+* coupling, anti-phase back to core 0
+xccp_p30 xp3 xn0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xccp_n30 xn3 xp0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+
+* estimated wiring
+cw_xp0 xp0 vss 50f
+cw_xp1 xp1 vss 50f
+cw_xp2 xp2 vss 50f
+cw_xp3 xp3 vss 50f
+cw_xn0 xn0 vss 50f
+cw_xn1 xn1 vss 50f
+cw_xn2 xn2 vss 50f
+cw_xn3 xn3 vss 50f
+
+.ends osc_core

@@ -1,0 +1,143 @@
+* ==============================================================================
+* pll.spice            analog top level of the kotep clock generator
+* ==============================================================================
+* The leaf blocks and the kit's standard cells are included by the bench, so
+* this file holds connections only.
+
+.subckt pll ref_in clk_logic fb_half amp_ok vctl_lo vctl_hi mode_rot mode_odd
++ band0 band1 band2 band3 amp0 amp1 amp2 amp3 en0 en1 en2 en3 cp_en vctl_preset
++ php0 php1 php2 php3 php4 php5 php6 php7 phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7
++ vctl vdd vdd_spine vss
+
+* ------------------------------------------------------------------------------
+* Bias and reference
+* ------------------------------------------------------------------------------
+
+xbias     vbn vbp vmid vgb vthr vlo vhi vdd vss                bias
+xrefbuf   ref_in vss vss vdd vdd ref          sky130_fd_sc_hd__clkbuf_2
+xrefhalf  ref clk_logic_n vss vss vdd vdd clk_logic clk_logic_n sky130_fd_sc_hd__dfxbp_1
+
+* ------------------------------------------------------------------------------
+* Oscillator and taps
+* ------------------------------------------------------------------------------
+
+xvco      xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 vctl vgb band0 band1 band2 band3
++         amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbn vdd vss      vco
+
+xtap0     xp0 xn0 tp0 tn0 vbn vdd vss   cml_buf units=2
+xtap1     xp1 xn1 tp1 tn1 vbn vdd vss   cml_buf units=2
+xtap2     xp2 xn2 tp2 tn2 vbn vdd vss   cml_buf units=2
+xtap3     xp3 xn3 tp3 tn3 vbn vdd vss   cml_buf units=2
+
+* ------------------------------------------------------------------------------
+* Amplitude sensing
+* ------------------------------------------------------------------------------
+
+* A detector gate sits on every tank node so that each node sees the same load.
+xpeak     xp0 pk rpk vbn vdd vss                               peak_det
+xpeakd1   xn0 pkd1 rpkd1 vbn vdd vss                           peak_det
+xpeakd2   xp1 pkd2 rpkd2 vbn vdd vss                           peak_det
+xpeakd3   xn1 pkd3 rpkd3 vbn vdd vss                           peak_det
+xpeakd4   xp2 pkd4 rpkd4 vbn vdd vss                           peak_det
+xpeakd5   xn2 pkd5 rpkd5 vbn vdd vss                           peak_det
+xpeakd6   xp3 pkd6 rpkd6 vbn vdd vss                           peak_det
+xpeakd7   xn3 pkd7 rpkd7 vbn vdd vss                           peak_det
+
+xampcmp   pk rpk clk_logic amp_ok vdd vss                      amp_cmp
+xlocmp    vlo vctl clk_logic vctl_lo vdd vss                   amp_cmp
+xhicmp    vctl vhi clk_logic vctl_hi vdd vss                   amp_cmp
+
+* ------------------------------------------------------------------------------
+* Mode latches
+* ------------------------------------------------------------------------------
+
+* Master latches are open while phase 0 is low, so both flops sample on its
+* rising edge.
+xrotm     tp2 tn2 tn0 tp0 rmp rmn vbn vdd vss                  cml_latch
+xrots     rmp rmn tp0 tn0 rsp rsn vbn vdd vss                  cml_latch
+xoddm     tp1 tn1 tn0 tp0 omp omn vbn vdd vss                  cml_latch
+xodds     omp omn tp0 tn0 osp osn vbn vdd vss                  cml_latch
+xrotc     rsp rsn mode_rot vdd vss                             cml2cmos
+xoddc     osp osn mode_odd vdd vss                             cml2cmos
+
+* Taps 1 to 3 carry a dummy converter like the divider's on tap 0, and tap 3
+* a transparent dummy latch like the data inputs on taps 1 and 2. Tap 0 still
+* drives four latch clock pairs that the others lack.
+xdum1     tp1 tn1 dum1 vdd vss                                 cml2cmos
+xdum2     tp2 tn2 dum2 vdd vss                                 cml2cmos
+xdum3     tp3 tn3 dum3 vdd vss                                 cml2cmos
+xdumlat   tp3 tn3 vdd vss dlp dln vbn vdd vss                  cml_latch
+
+* ------------------------------------------------------------------------------
+* Feedback divider
+* ------------------------------------------------------------------------------
+
+xconv     tp0 tn0 c4g vdd vss                                  cml2cmos
+xdiv2a    c4g c2g c2gb vdd vss                                 tspc_div2
+xdiv2b    c2g c1g c1gb vdd vss                                 tspc_div2
+xdiv8     c1g fb vdd vss                                       div8
+xfbhalf   fb fb_half_n vss vss vdd vdd fb_half fb_half_n sky130_fd_sc_hd__dfxbp_1
+
+* ------------------------------------------------------------------------------
+* Detector, pump and filter
+* ------------------------------------------------------------------------------
+
+xpfd      ref fb up upb dn dnb vdd vss                         pfd
+xpump     up upb dn dnb cp_en vctl vbn vdd vss                 cpump
+
+* The oscillator puts about 1 pF on vctl, which serves as most of C2. R and
+* C1 are set for 3.2 MHz and 62 degrees from the gain measured at band 6.
+xfilter   vctl vctl_preset vmid vss  lpf r=16k c1=24p c2=0.1p
+
+* ------------------------------------------------------------------------------
+* Clock spine
+* ------------------------------------------------------------------------------
+
+* Phase k comes from core k mod 4, inverted from phase 4 on.
+xspine0   xp0 xn0 sp0 sn0 vbn vdd_spine vss  cml_buf units=5
+xspine1   xp1 xn1 sp1 sn1 vbn vdd_spine vss  cml_buf units=5
+xspine2   xp2 xn2 sp2 sn2 vbn vdd_spine vss  cml_buf units=5
+xspine3   xp3 xn3 sp3 sn3 vbn vdd_spine vss  cml_buf units=5
+xspine4   xn0 xp0 sp4 sn4 vbn vdd_spine vss  cml_buf units=5
+xspine5   xn1 xp1 sp5 sn5 vbn vdd_spine vss  cml_buf units=5
+xspine6   xn2 xp2 sp6 sn6 vbn vdd_spine vss  cml_buf units=5
+xspine7   xn3 xp3 sp7 sn7 vbn vdd_spine vss  cml_buf units=5
+
+xline0p   sp0 php0 vss  spine_line
+xline0n   sn0 phn0 vss  spine_line
+xline1p   sp1 php1 vss  spine_line
+xline1n   sn1 phn1 vss  spine_line
+xline2p   sp2 php2 vss  spine_line
+xline2n   sn2 phn2 vss  spine_line
+xline3p   sp3 php3 vss  spine_line
+xline3n   sn3 phn3 vss  spine_line
+xline4p   sp4 php4 vss  spine_line
+xline4n   sn4 phn4 vss  spine_line
+xline5p   sp5 php5 vss  spine_line
+xline5n   sn5 phn5 vss  spine_line
+xline6p   sp6 php6 vss  spine_line
+xline6n   sn6 phn6 vss  spine_line
+xline7p   sp7 php7 vss  spine_line
+xline7n   sn7 phn7 vss  spine_line
+
+.ends pll
+
+* ------------------------------------------------------------------------------
+* Spine line
+* ------------------------------------------------------------------------------
+
+* The line and its sampler load are the specification's: 150 ohm and 200 fF in
+* five sections, then 10 fF of sampler clock gate.
+.subckt spine_line in out vss
+r1   in  n1   30
+c1   n1  vss  40f
+r2   n1  n2   30
+c2   n2  vss  40f
+r3   n2  n3   30
+c3   n3  vss  40f
+r4   n3  n4   30
+c4   n4  vss  40f
+r5   n4  out  30
+c5   out vss  40f
+cload out vss 10f
+.ends spine_line
