@@ -9,7 +9,7 @@ TYPICAL := tt_27C_1v80
 CELLS   := osc_core cml_buf cml_latch cml2cmos tspc_div2 div8 pfd cpump lpf bias peak_det amp_cmp
 BUILD   := build
 
-.PHONY: all build test unit signoff pending lock lock-typical loop-behavioural bench clean
+.PHONY: all build test unit signoff pending lock lock-typical loop-behavioural loop-whole osc-drift bench clean
 
 all: build
 
@@ -47,13 +47,19 @@ lock:
 
 lock-typical: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(TYPICAL)
-	$(PYTHON) tools/plot_lock.py build/signoff/kotep doc/plots/lock_transient.png
+	$(PYTHON) tools/plot_lock.py build/signoff doc/plots/lock_transient.png
 
 bench: build
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),$(TYPICAL))
 
 loop-behavioural:
 	$(PYTHON) benches/loop_behavioural.py $(BUILD)/behavioural
+
+osc-drift:
+	$(PYTHON) tools/osc_drift.py $(BUILD)/drift
+
+loop-whole:
+	$(PYTHON) tools/run_whole.py $(BUILD)/whole
 
 clean:
 	rm -rf $(BUILD)

@@ -51,6 +51,10 @@ BAND_TRIES  = 3
 PRESET_AMP  = 12
 
 FILTER_NODE = "zero"
+# Output switches of the pump, whose drain currents make its output current.
+# ngspice gives a conducting pfet's id as positive out of its drain.
+PUMP_UP     = "@m.xpll.xpump.xsu1.msky130_fd_pr__pfet_01v8[id]"
+PUMP_DOWN   = "@m.xpll.xpump.xsd1.msky130_fd_pr__nfet_01v8[id]"
 KIT_CELLS   = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PORTS = ("ref_in clk_logic fb_half amp_ok vctl_lo vctl_hi mode_rot mode_odd "
          "band0 band1 band2 band3 amp0 amp1 amp2 amp3 en0 en1 en2 en3 cp_en vctl_preset "
@@ -58,27 +62,17 @@ PORTS = ("ref_in clk_logic fb_half amp_ok vctl_lo vctl_hi mode_rot mode_odd "
          + " vctl vdd vspine 0")
 
 
-def spice_number(word):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?\w*", word.strip().lower())
-    if not found:
-        raise BenchError(f"unreadable value {word!r}")
-    return float(found[1]) * scale.get(found[2] or "", 1.0)
+ANALYSIS_SECONDS = {}
 
 
-def filter_capacitors(root):
-    """C1 and C2 of the filter instance in the top level, or the filter's defaults."""
-    values = {}
-    for path, pattern in ((root / "circuits/lpf.spice", r"(?im)^\.subckt\s+lpf\b(.*)$"),
-                          (root / "circuits/pll.spice", r"(?im)^x\S*\s.*\blpf\b(.*)$")):
-        if not path.is_file():
-            raise BenchError(f"missing {path}")
-        found = re.search(pattern, path.read_text())
-        if found:
-            values.update({key.lower(): spice_number(value) for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", found[1])})
-    if "c1" not in values or "c2" not in values:
-        raise BenchError("filter capacitors c1 and c2 not found")
-    return values["c1"], values["c2"]
+def simulate(corner, name, deck, minutes=30):
+    """Run one deck and keep ngspice's own analysis time for it."""
+    log = run_deck(corner, name, deck, minutes)
+    spent = [float(line.split()[-1]) for line in log.splitlines() if re.match(r"\s*Total analysis time", line)]
+    if not spent:
+        raise BenchError(f"{name}: ngspice printed no analysis time")
+    ANALYSIS_SECONDS[name] = spent[0]
+    return log
 
 
 def reference_delay(first_edge):
@@ -115,7 +109,10 @@ vpreset  vctl_preset 0 0"""
 
 
 def transistor_deck(corner, band, name, vctl_start, zero_start, ref_delay, stop, enable):
+    """The whole analog part. vctl is held at its start value until the pump is
+    enabled, or for the whole run when it never is."""
     cells = os.path.expandvars(KIT_CELLS)
+    release = enable if enable is not None else 2 * stop
     return f"""* kotep loop on transistors, {name}, {corner.name}
 {corner.preamble("circuits/vco.spice", "circuits/pll.spice")}
 .include "{cells}"
@@ -125,16 +122,24 @@ def transistor_deck(corner, band, name, vctl_start, zero_start, ref_delay, stop,
 
 xpll {PORTS} pll
 
+* Preset of vctl, released with the pump. The cores' start-up otherwise pumps
+* charge through the varactors onto vctl while the loop is open.
+vhold    hold     0 {vctl_start}
+vholdon  holdon   0 pwl(0 1 {release} 1 {release + 100e-12} 0)
+shold    hold     vctl holdon 0 holdswitch
+.model holdswitch sw(vt=0.5 vh=0.1 ron=100 roff=1e12)
+
 .ic v(vctl)={vctl_start} v(xpll.xfilter.{FILTER_NODE})={zero_start}
 .option method=trap
-.save v(xpll.ref) v(xpll.fb) v(xpll.xp0) v(xpll.xn0) v(vctl) v(xpll.xfilter.{FILTER_NODE}) i(vdd) i(vspine)
+.save v(xpll.ref) v(xpll.fb) v(xpll.xp0) v(xpll.xn0) v(vctl) v(xpll.xfilter.{FILTER_NODE}) i(vdd) i(vspine) {PUMP_UP} {PUMP_DOWN}
 .tran 1p {stop} 0 {STEP_MAX}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-rusage totaltime
-wrdata {name}.txt v(xpll.ref) v(xpll.fb) v(xpll.xp0) v(xpll.xn0) v(vctl) v(xpll.xfilter.{FILTER_NODE}) i(vdd) i(vspine)
+rusage everything
+let pump = {PUMP_UP} - {PUMP_DOWN}
+wrdata {name}.txt v(xpll.ref) v(xpll.fb) v(xpll.xp0) v(xpll.xn0) v(vctl) v(xpll.xfilter.{FILTER_NODE}) i(vdd) i(vspine) pump
 .endc
 .end
 """
@@ -152,6 +157,7 @@ xvco  xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 vctl vgb band0 band1 band2 band3 amp0 amp1
 .ac lin 1 1meg 1meg
 .control
 run
+rusage everything
 let cload = -imag(i(vctl))/(2*pi*1e6)
 print cload
 .endc
@@ -181,6 +187,7 @@ xfilter  vctl vctl_preset vmid 0 lpf
 set wr_singlescale
 set wr_vecnames
 run
+rusage everything
 wrdata settling.txt v(ref) v(fb) v(vctl) v(xfilter.{FILTER_NODE})
 .endc
 .end
@@ -197,7 +204,7 @@ def edges(data, node, vdd, start=None):
 
 def free_run(corner, band, name, vctl):
     """The loop open, for the oscillator frequency and the feedback edges."""
-    run_deck(corner, name, transistor_deck(corner, band, name, vctl, vctl, 0.0, PRE_STOP, None))
+    simulate(corner, name, transistor_deck(corner, band, name, vctl, vctl, 0.0, PRE_STOP, None))
     data = read_table(corner.dir / f"{name}.txt")
     tank = data["v(xpll.xp0)"] - data["v(xpll.xn0)"]
     frequency = measure.frequency(data["time"], tank, 0.0, start=FIT_FROM)
@@ -211,13 +218,14 @@ def predicted_edges(runs, vctl):
     return low[:count] + (high[:count] - low[:count]) * (vctl - low_v) / (high_v - low_v)
 
 
-def sign_check(data, reference, offsets, baseline, capacitors, cycles):
-    """Wrong-sign corrections, judged on the charge left on the filter and the oscillator's vctl load each cycle."""
-    c1, c2 = capacitors
-    charge = c1 * data[f"v(xpll.xfilter.{FILTER_NODE})"] + c2 * data["v(vctl)"]
-    after = np.interp(reference[1:cycles + 1] - 0.2e-9, data["time"], charge)
-    before = np.interp(reference[:cycles] - 0.2e-9, data["time"], charge)
-    return measure.sign_errors(offsets[:cycles] - baseline, after - before, dead=DEAD)
+def sign_check(data, reference, offsets, baseline, cycles):
+    """Cycles in which the pump's net output charge has the wrong sign for the phase error."""
+    if "pump" not in data:
+        raise BenchError("no pump output current in the run")
+    starts = reference[:cycles + 1] - 0.2e-9
+    charges = np.array([measure.charge(data["time"], data["pump"], start, stop)
+                        for start, stop in zip(starts[:-1], starts[1:])])
+    return measure.sign_errors(offsets[:cycles] - baseline, charges, dead=DEAD), charges
 
 
 def counts_and_power(corner, data, feedback, reference, cycles):
@@ -276,7 +284,7 @@ def fit_oscillator(corner):
     vlock = v1 + (target - f1) / gain
     if not 0.3 <= vlock <= 1.4:
         raise BenchError(f"preset band locks at vctl {vlock:.3f} V, outside the window")
-    log = run_deck(corner, "vctl_load", load_deck(corner, band, vlock))
+    log = simulate(corner, "vctl_load", load_deck(corner, band, vlock))
     found = re.search(r"(?m)^cload\s*=\s*(\S+)", log)
     if not found or not float(found[1]) > 0:
         raise BenchError("no positive oscillator load on vctl")
@@ -290,7 +298,7 @@ def settling_run(corner, fit):
     start_rate = (fit["f0"] + fit["kvco"] * (vstart - fit["v0"])) / N_DIV
     phase0 = (-(first_ref + PHASE_ERROR) * start_rate) % 1.0
     stop = first_ref + (CYCLES + 0.5) * T_REF
-    run_deck(corner, "settling", settling_deck(corner, fit, vstart, reference_delay(first_ref), stop,
+    simulate(corner, "settling", settling_deck(corner, fit, vstart, reference_delay(first_ref), stop,
                                                 first_ref - 2e-9, phase0))
     data = read_table(corner.dir / "settling.txt")
     reference = edges(data, "ref", corner.vdd, start=first_ref - 0.5e-9)
@@ -302,7 +310,7 @@ def settling_run(corner, fit):
     return offsets, final
 
 
-def transistor_check(corner, fit, runs, start, baseline, cycles, name="check"):
+def transistor_check(corner, fit, runs, start, baseline, cycles, name="check", minutes=30):
     band = fit["band"]
     """Transistors alone from the given filter state, with the feedback late by baseline plus the phase error."""
     predicted = predicted_edges(runs, start["vctl"])
@@ -314,18 +322,18 @@ def transistor_check(corner, fit, runs, start, baseline, cycles, name="check"):
     if not delay < predicted[0]:
         raise BenchError(f"first feedback edge at {predicted[0] * 1e9:.2f} ns comes before the reference")
     stop = first_ref + (cycles + 0.5) * T_REF
-    log = run_deck(corner, name, transistor_deck(corner, band, name, start["vctl"], start["zero"], delay, stop, first_ref - 2e-9))
+    simulate(corner, name, transistor_deck(corner, band, name, start["vctl"], start["zero"], delay, stop, first_ref - 2e-9),
+             minutes)
     data = read_table(corner.dir / f"{name}.txt")
     reference = edges(data, "xpll.ref", corner.vdd, start=first_ref - 0.5e-9)
     feedback = edges(data, "xpll.fb", corner.vdd, start=first_ref - 4e-9)
     offsets = measure.edge_offsets(reference, feedback)
     if len(offsets) < cycles:
         raise BenchError(f"only {len(offsets)} reference edges in the transistor run")
-    c1, c2 = filter_capacitors(corner.root)
-    signs = sign_check(data, reference, offsets, baseline, (c1, c2 + fit["cload"]), min(cycles, 10))
+    signs, charges = sign_check(data, reference, offsets, baseline, min(cycles, 10))
+    np.savetxt(corner.dir / f"{name}_charges.csv", charges, header="pump_charge_per_cycle_c", comments="")
     count_errors, pll, spine = counts_and_power(corner, data, feedback, reference, min(cycles, LAST))
-    spent = [float(line.split()[-1]) for line in log.splitlines() if re.match(r"\s*Total analysis time", line)]
-    return offsets, signs, count_errors, pll, spine, (spent[0] if spent else float("nan")), data["time"][-1]
+    return offsets, signs, count_errors, pll, spine, ANALYSIS_SECONDS[name], data["time"][-1]
 
 
 def save_offsets(corner, name, offsets):
@@ -340,7 +348,7 @@ def main(whole=False):
 
     if whole:
         start = {"vctl": fit["vlock"] + VCTL_OFFSET, "zero": fit["vlock"] + VCTL_OFFSET}
-        offsets, signs, count_errors, pll, spine, cpu, span = transistor_check(corner, fit, runs, start, 0.0, CYCLES, "whole")
+        offsets, signs, count_errors, pll, spine, cpu, span = transistor_check(corner, fit, runs, start, 0.0, CYCLES, "whole", 180)
         save_offsets(corner, "whole", offsets)
         print("All figures below come from one run of the whole transistor deck.")
         figure("wander_ps", measure.wander(offsets, LAST) * 1e12)
@@ -370,7 +378,7 @@ def main(whole=False):
     figure("vctl_load_ff", fit["cload"] * 1e15)
     figure("fit_runs", fit["runs"])
     figure("band", fit["band"])
-    figure("cpu_min", (time.process_time() - began) / 60 + cpu / 60)
+    figure("cpu_min", (time.process_time() - began + sum(ANALYSIS_SECONDS.values())) / 60)
 
 
 if __name__ == "__main__":

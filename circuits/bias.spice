@@ -27,7 +27,11 @@ xcc    a     vss               sky130_fd_pr__cap_mim_m3_1   w=10  l=10   $ 0.2 p
 
 * Node z sits low while the reference is off, so xsu pulls node a up and the
 * loop starts. Once current flows xk2 lifts z and xsu turns off.
-xk1    z     vdd   vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=20  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ weak pull-down, long channel
+* The pull-down is three L=7 devices in series, because a single L=20 device
+* stops ngspice's transient at ss and 125 C with a time step too small.
+xk1a   z     vdd   zk1   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=7   ad=0.12  as=0.12  pd=1.42   ps=1.42   $ weak pull-down, 21 um in all
+xk1b   zk1   vdd   zk2   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=7   ad=0.12  as=0.12  pd=1.42   ps=1.42
+xk1c   zk2   vdd   vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=7   ad=0.12  as=0.12  pd=1.42   ps=1.42
 xk2    z     p     vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=4   l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
 xsu    a     z     vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=2   ad=0.12  as=0.12  pd=1.42   ps=1.42   $ small start-up kick
 
@@ -105,6 +109,8 @@ xcthr  vdd   vthr              sky130_fd_pr__cap_mim_m3_1   w=32  l=32
 cw_a   a     vss   2f
 cw_s   s     vss   2f
 cw_p   p     vss   2f
+cw_zk1 zk1   vss   2f
+cw_zk2 zk2   vss   2f
 cw_z   z     vss   2f
 
 .ends bias

@@ -32,8 +32,10 @@ yet has a row in ``signoff/pending``.
      - Varactor gates AC-coupled to the tank through MIM and biased from
        vgb through res_high_po, with source, drain and well on vctl.
      - Bench osc (``tuning_low``, ``tuning_high``, ``band_overlap``, Kvco at
-       vmid, largest device voltages). Bench blocks (``bandwidth``,
-       ``phase_margin``) is not built yet.
+       vmid, largest device voltages), run at every corner. The varactor is
+       split into three sections biased at about 0.7 V, vgb and 1.45 V to
+       keep Kvco even. Bench blocks (``bandwidth``, ``phase_margin``) is not
+       built yet.
    * - 2
      - The band search keeps a band up to one step fast, and at the slow
        corner vctl rails before the loop locks.
@@ -64,12 +66,15 @@ yet has a row in ``signoff/pending``.
      - medium
      - The 30-minute rule, with the loop corners started first.
      - Bench loop, whose CPU time at each corner is printed as ``cpu_min``.
+       ``make loop-whole`` runs the single transistor deck once and records
+       its CPU time, which decides between the one-run and two-run forms.
    * - 6
      - 1.6 mA per core was computed to give 0.69 V per side.
      - low
      - None. The figure doubles the amplitude, which is (2/pi) I Rp per
        side, about 0.35 V.
-     - Bench osc, tank amplitude against tail code.
+     - Bench osc, tank amplitude against tail code (``amp_mv_code*``) and the
+       largest tank, pair and oxide voltages.
 
 2 Second review
 ===============
@@ -100,18 +105,22 @@ listed below with their state in this release.
        0.2 % of reach before vctl_hi, less than the drift from -40 to
        125 C.
      - medium
-     - To be added to the oscillator bench: the fixed-band drift over
-       temperature, in both directions, counted in the required varactor
-       reach between the flag thresholds.
-     - Bench osc across temperature: not built yet.
+     - The fixed-band drift over temperature, in both directions, is to be
+       counted in the required varactor reach between the flag thresholds.
+       At tt the reach is 1.7 % each way and the drift from 27 to -40 C is
+       0.16 %. The hot run does not complete yet.
+     - ``make osc-drift``, recorded in the note on temperature drift. Still
+       open.
    * - 9
      - The varactor wells and junctions load vctl and roughly double C2, so
        the true phase margin is below 55 degrees.
      - medium
-     - The oscillator's vctl capacitance is counted in C2 when the filter
-       is sized, and the model takes the filter impedance measured with
-       the oscillator connected.
-     - Filter sizing in the datasheet. Bench blocks: not built yet.
+     - Fixed. The oscillator's vctl capacitance is counted in C2 when the
+       filter is sized. The model is still to take the filter impedance
+       measured with the oscillator connected.
+     - The loop bench measures the load (0.87 pF at tt) and keeps the
+       filter's C2 at 0.1 pF, with R 16 kOhm and C1 24 pF. Recorded in the
+       note on the oscillator load on vctl. Bench blocks: not built yet.
    * - 10
      - Automatic relock searches with vctl left at its limit and picks the
        same band again.

@@ -13,15 +13,6 @@ import loop  # noqa: E402
 from spicelib import BenchError  # noqa: E402
 
 
-def test_spice_numbers():
-    assert loop.spice_number("0.55p") == pytest.approx(0.55e-12)
-    assert loop.spice_number("25k") == pytest.approx(25e3)
-    assert loop.spice_number("1meg") == pytest.approx(1e6)
-    assert loop.spice_number("11pF") == pytest.approx(11e-12)
-    with pytest.raises(BenchError):
-        loop.spice_number("{c1}")
-
-
 def test_reference_delay_keeps_whole_periods_out():
     assert loop.reference_delay(40e-9) == pytest.approx(0.0, abs=1e-15)
     assert loop.reference_delay(41.5e-9) == pytest.approx(1.5e-9)
@@ -37,33 +28,35 @@ def test_predicted_edges_interpolate_between_runs():
     assert np.allclose(edges, [10e-9, 17.95e-9, 25.9e-9])
 
 
-def synthetic_loop(sign):
-    """Filter voltages that step by sign x 10 mV at each reference edge."""
-    t = np.linspace(0, 90e-9, 9001)
+def synthetic_pump(sign):
+    """A 170 uA pump pulse of 0.5 ns after each reference edge, of the given sign."""
+    t = np.linspace(0, 90e-9, 90001)
     reference = np.arange(1, 12) * 8e-9
-    steps = np.searchsorted(reference, t)
-    vctl = 0.8 + sign * 0.01 * steps
-    return {"time": t, "v(vctl)": vctl, "v(xpll.xfilter.zero)": vctl}, reference
+    since = t - reference[np.clip(np.searchsorted(reference, t, side="right") - 1, 0, None)]
+    pulse = np.where((t >= reference[0]) & (since >= 0) & (since < 0.5e-9), sign * 170e-6, 0.0)
+    return {"time": t, "pump": pulse}, reference
 
 
 def test_sign_check_counts_wrong_corrections():
     offsets = np.full(11, 1e-9)
-    data, reference = synthetic_loop(+1)
-    assert loop.sign_check(data, reference, offsets, 0.0, (11e-12, 1e-12), 10) == 0
-    data, reference = synthetic_loop(-1)
-    assert loop.sign_check(data, reference, offsets, 0.0, (11e-12, 1e-12), 10) == 10
-    assert loop.sign_check(data, reference, -offsets, 0.0, (11e-12, 1e-12), 10) == 0
+    data, reference = synthetic_pump(+1)
+    errors, charges = loop.sign_check(data, reference, offsets, 0.0, 10)
+    assert errors == 0
+    assert np.allclose(charges, 170e-6 * 0.5e-9, rtol=0.02)
+    data, reference = synthetic_pump(-1)
+    assert loop.sign_check(data, reference, offsets, 0.0, 10)[0] == 10
+    assert loop.sign_check(data, reference, -offsets, 0.0, 10)[0] == 0
 
 
 def test_sign_check_judges_from_the_locked_offset():
-    data, reference = synthetic_loop(+1)
+    data, reference = synthetic_pump(+1)
     offsets = np.full(11, -20e-12)
-    assert loop.sign_check(data, reference, offsets, -50e-12, (11e-12, 1e-12), 10) == 0
-    assert loop.sign_check(data, reference, offsets, 10e-12, (11e-12, 1e-12), 10) == 10
+    assert loop.sign_check(data, reference, offsets, -50e-12, 10)[0] == 0
+    assert loop.sign_check(data, reference, offsets, 10e-12, 10)[0] == 10
 
 
-def test_filter_capacitors_read_from_the_netlists():
-    c1, c2 = loop.filter_capacitors(Path(__file__).resolve().parent.parent)
-    assert c1 > 1e-12 and c2 > 0
+def test_sign_check_needs_the_pump_current():
+    data, reference = synthetic_pump(+1)
+    del data["pump"]
     with pytest.raises(BenchError):
-        loop.filter_capacitors(Path(__file__).resolve().parent / "cases" / "missing")
+        loop.sign_check(data, reference, np.full(11, 1e-9), 0.0, 10)

@@ -16,26 +16,31 @@ from spicelib import read_table  # noqa: E402
 
 
 def main(folder, target, corner="tt_27C_1v80"):
-    runs = sorted(Path(folder).rglob("closed.txt"))
-    runs = [run for run in runs if corner in str(run)] or runs
+    runs = [run for run in sorted(Path(folder).rglob("settling.txt")) if corner in str(run)]
     if not runs:
-        sys.exit(f"plot_lock: no closed.txt under {folder}")
-    run = runs[-1]
-    data = read_table(run)
-    offsets = np.loadtxt(run.parent / "offsets.csv", delimiter=",", skiprows=1, ndmin=2)
+        sys.exit(f"plot_lock: no settling run for {corner} under {folder}")
+    run = runs[-1].parent
+    data = read_table(run / "settling.txt")
+    settling = np.loadtxt(run / "settling_offsets.csv", delimiter=",", skiprows=1, ndmin=2)
+    check = np.loadtxt(run / "check_offsets.csv", delimiter=",", skiprows=1, ndmin=2)
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    top.plot(data["time"] * 1e6, data["v(vctl)"], linewidth=0.8)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8))
+    top.plot(data["time"] * 1e6, data["v(vctl)"], linewidth=0.6)
     top.set_ylabel("vctl (V)")
+    top.set_xlabel("time (us), settling run")
     top.grid(alpha=0.3)
-    bottom.plot(offsets[:, 0] * 1e6, offsets[:, 1] * 1e12, ".-", markersize=3, linewidth=0.8)
+    bottom.plot(settling[:, 0], settling[:, 1] * 1e12, ".-", markersize=3, linewidth=0.8,
+                label="settling run (behavioural oscillator and dividers)")
+    bottom.plot(check[:, 0], check[:, 1] * 1e12, "s-", markersize=3, linewidth=0.8,
+                label="transistors alone, from lock with a 1 ns step")
     bottom.set_ylabel("fb - ref (ps)")
-    bottom.set_xlabel("time (us)")
+    bottom.set_xlabel("reference cycle after the pump is enabled")
+    bottom.legend(fontsize=7)
     bottom.grid(alpha=0.3)
-    figure.suptitle(f"Lock transient, transistor loop, {corner} (bench loop)", fontsize=10)
+    figure.suptitle(f"Lock transient, loop bench, {corner}, schematic", fontsize=10)
     figure.tight_layout()
     Path(target).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target, dpi=90)
+    figure.savefig(target, dpi=80)
     print(f"plot_lock: {run} -> {target}")
 
 

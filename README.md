@@ -33,7 +33,43 @@ and corner that made it, and all come from schematics (no layout exists yet).
 The loop figures come from the two runs that the specification allows when
 the whole transistor loop takes over 30 minutes a corner.
 
-RESULTS_TABLE
+| Row | Specification limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench and run |
+|---|---|---|---|---|---|
+| tuning_low | at most 3.9 GHz | 3.532 GHz | no result | 3.727 GHz | osc |
+| tuning_high | at least 4.1 GHz | 4.443 GHz | no result | 4.611 GHz | osc |
+| band_overlap | at least 10 MHz | 76.5 MHz | no result | 74.8 MHz | osc |
+| mode_decode | 0 misread modes | 0 | 0 | 0 | mode |
+| divider_range | 0 miscounts | 0 | 2 (4.5, 5.0 GHz) | 0 | divider |
+| lock_typical, lock_corners | wander at most 5 ps | 1.45 ps | LOOP_SS | LOOP_FF | loop, settling run |
+| lock_count | 0 | 0 | | | loop, transistor run |
+| lock_sign | 0 | 0 | | | loop, transistor run |
+| pll_power | at most 40 mW | 28.0 mW | | | loop, transistor run |
+| spine_power | reported | 39.2 mW | | | loop, transistor run |
+
+The oscillator bench also gives, at tt, a Kvco of 159 MHz/V at vmid on band
+6, a tail current of 1.59 mA per core at code 15, a tank swing of 0.29 to
+0.40 V per side over tail codes 11 to 15, and at most 1.47 V across a
+varactor oxide. The loop bench measured, at tt, 164 MHz/V at its lock
+point of 0.837 V on band 6 and 0.87 pF that the oscillator puts on
+vctl. Its CPU time was 21.3 minutes at tt. Rows left without a result
+failed to simulate at that corner and are listed as open.
+
+The single-run form of the loop bench (`make loop-whole`) was stopped after
+30 minutes of wall time at tt before the loop had settled, with other runs
+sharing the machine, which is why the loop rows come from two runs. The
+bring-up of the loop on behavioural blocks is recorded in
+`doc/notes/loop-bring-up.rst`.
+
+The loop filter is R = 16 kOhm, C1 = 24 pF and a drawn C2 of 0.1 pF, with
+Icp = 170 uA. The oscillator's own load on vctl serves as the rest of C2.
+With the gain above, `model/loopcalc.py` gives about 3.2 MHz of closed-loop
+bandwidth and 62 degrees of phase margin. These are hand calculations of
+the model, not yet the blocks bench that the specification's bandwidth and
+phase margin rows need.
+
+![Lock transient at tt](doc/plots/lock_transient.png)
+
+![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 Open items, including every row not met yet, are listed in
 `signoff/pending`, which CI prints.
