@@ -26,7 +26,7 @@ $(BUILD)/netlist/kotep.spice: $(addprefix circuits/,$(addsuffix .spice,$(CELLS))
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: build unit signoff pending
+test: build unit pending signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests

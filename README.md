@@ -40,23 +40,25 @@ the whole transistor loop takes over 30 minutes a corner.
 | band_overlap | at least 10 MHz | 76.5 MHz | no result | 74.8 MHz | osc |
 | mode_decode | 0 misread modes | 0 | 0 | 0 | mode |
 | divider_range | 0 miscounts | 0 | 2 (4.5, 5.0 GHz) | 0 | divider |
-| lock_typical, lock_corners | wander at most 5 ps | 1.45 ps | LOOP_SS | LOOP_FF | loop, settling run |
-| lock_count | 0 | 0 | | | loop, transistor run |
-| lock_sign | 0 | 0 | | | loop, transistor run |
-| pll_power | at most 40 mW | 28.0 mW | | | loop, transistor run |
-| spine_power | reported | 39.2 mW | | | loop, transistor run |
+| lock_typical, lock_corners | wander at most 5 ps | 1.45 ps | 1.11 ps | LOOP_FF | loop, settling run |
+| lock_count | 0 | 0 | 0 | FF_COUNT | loop, transistor run |
+| lock_sign | 0 | 0 | 0 | FF_SIGN | loop, transistor run |
+| pll_power | at most 40 mW | 28.0 mW | 21.9 mW | FF_PLL | loop, transistor run |
+| spine_power | reported | 39.2 mW | 30.3 mW | FF_SPINE | loop, transistor run |
 
 The oscillator bench also gives, at tt, a Kvco of 159 MHz/V at vmid on band
 6, a tail current of 1.59 mA per core at code 15, a tank swing of 0.29 to
 0.40 V per side over tail codes 11 to 15, and at most 1.47 V across a
 varactor oxide. The loop bench measured, at tt, 164 MHz/V at its lock
 point of 0.837 V on band 6 and 0.87 pF that the oscillator puts on
-vctl. Its CPU time was 21.3 minutes at tt. Rows left without a result
-failed to simulate at that corner and are listed as open.
+vctl. Its CPU time was 21.3 minutes at tt. A row without a result at a
+corner has no figure there because its bench stopped, and it is listed as
+open.
 
-The single-run form of the loop bench (`make loop-whole`) was stopped after
-30 minutes of wall time at tt before the loop had settled, with other runs
-sharing the machine, which is why the loop rows come from two runs. The
+The single-run form of the loop bench (`make loop-whole`) was stopped by
+its 30-minute limit at tt before the run ended, with other runs sharing the
+machine, which is why the loop rows come from two runs (see
+`doc/notes/loop-run-time.rst`). The
 bring-up of the loop on behavioural blocks is recorded in
 `doc/notes/loop-bring-up.rst`.
 
