@@ -9,13 +9,16 @@ TYPICAL := tt_27C_1v80
 CELLS   := osc_core cml_buf cml_latch cml2cmos tspc_div2 div8 pfd cpump lpf bias peak_det amp_cmp
 BUILD   := build
 
-.PHONY: all build test unit signoff pending lock lock-typical loop-behavioural loop-whole osc-drift bench clean
+.PHONY: all deps build test unit signoff pending lock lock-typical loop-behavioural loop-whole osc-drift bench clean
 
 all: build
 
 # ------------------------------------------------------------------------------
-# Netlist
+# Python packages and netlist
 # ------------------------------------------------------------------------------
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
 
 build: $(BUILD)/netlist/kotep.spice
 
@@ -26,7 +29,7 @@ $(BUILD)/netlist/kotep.spice: $(addprefix circuits/,$(addsuffix .spice,$(CELLS))
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: build unit pending signoff
+test: deps build unit pending signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -45,7 +48,7 @@ lock:
 # Main job: the transistor loop at the typical corner
 # ------------------------------------------------------------------------------
 
-lock-typical: build
+lock-typical: deps build
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(TYPICAL)
 	$(PYTHON) tools/plot_lock.py build/signoff doc/plots/lock_transient.png
 

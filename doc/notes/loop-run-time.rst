@@ -13,9 +13,13 @@ about 3 s for each nanosecond after the 18 s of model loading, at 5 ps a
 step. The KLU solver saved about 10 %. The behavioural bring-up runs settle
 from the bench's start (vctl 50 mV low, feedback 1 ns late) in 95 to 105
 reference cycles, so the single run needs about 0.9 us of transistor time,
-or about 45 minutes of CPU. ``make loop-whole`` ran it at tt, and ngspice
-was stopped by the bench's 30-minute limit before the run ended, on a
-machine that other runs shared.
+or about 45 minutes of CPU. ``make loop-whole`` ran it at tt. The first
+attempt was stopped by the bench's 30-minute limit before the run ended. The
+second, with a longer limit, ended after 64.1 minutes of ngspice analysis
+time for 968 ns, on a machine that other runs shared. It locked on
+transistors alone, with 1.88 ps of wander over the last ten cycles, no count
+error, no wrong-sign correction in the first ten cycles and 27.4 mW of PLL
+power, which agrees with the two-run form (1.45 ps, 0, 0 and 28.0 mW).
 
 Cause
 -----

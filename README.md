@@ -40,25 +40,28 @@ the whole transistor loop takes over 30 minutes a corner.
 | band_overlap | at least 10 MHz | 76.5 MHz | no result | 74.8 MHz | osc |
 | mode_decode | 0 misread modes | 0 | 0 | 0 | mode |
 | divider_range | 0 miscounts | 0 | 2 (4.5, 5.0 GHz) | 0 | divider |
-| lock_typical, lock_corners | wander at most 5 ps | 1.45 ps | 1.11 ps | LOOP_FF | loop, settling run |
-| lock_count | 0 | 0 | 0 | FF_COUNT | loop, transistor run |
-| lock_sign | 0 | 0 | 0 | FF_SIGN | loop, transistor run |
-| pll_power | at most 40 mW | 28.0 mW | 21.9 mW | FF_PLL | loop, transistor run |
-| spine_power | reported | 39.2 mW | 30.3 mW | FF_SPINE | loop, transistor run |
+| lock_typical, lock_corners | wander at most 5 ps | 1.45 ps | 1.11 ps | 0.46 ps | loop, settling run |
+| lock_count | 0 | 0 | 0 | 0 | loop, transistor run |
+| lock_sign | 0 | 0 | 0 | 0 | loop, transistor run |
+| pll_power | at most 40 mW | 28.0 mW | 21.9 mW | 35.8 mW | loop, transistor run |
+| spine_power | reported | 39.2 mW | 30.3 mW | 49.6 mW | loop, transistor run |
 
 The oscillator bench also gives, at tt, a Kvco of 159 MHz/V at vmid on band
 6, a tail current of 1.59 mA per core at code 15, a tank swing of 0.29 to
 0.40 V per side over tail codes 11 to 15, and at most 1.47 V across a
 varactor oxide. The loop bench measured, at tt, 164 MHz/V at its lock
 point of 0.837 V on band 6 and 0.87 pF that the oscillator puts on
-vctl. Its CPU time was 21.3 minutes at tt. A row without a result at a
+vctl. Its CPU time was 21.3 minutes at tt, 19.8 at ss (band 3) and 25.1 at
+ff (band 10). A row without a result at a
 corner has no figure there because its bench stopped, and it is listed as
 open.
 
-The single-run form of the loop bench (`make loop-whole`) was stopped by
-its 30-minute limit at tt before the run ended, with other runs sharing the
-machine, which is why the loop rows come from two runs (see
-`doc/notes/loop-run-time.rst`). The
+The single-run form of the loop bench (`make loop-whole`), every block on
+transistors from the same start, took 64.1 minutes of ngspice analysis time
+at tt for 968 ns, more than the 30 minutes a corner that the specification
+allows, which is why the loop rows come from two runs. That single run also
+locked, with 1.88 ps of wander, no count error, no wrong-sign correction and
+27.4 mW of PLL power (see `doc/notes/loop-run-time.rst`). The
 bring-up of the loop on behavioural blocks is recorded in
 `doc/notes/loop-bring-up.rst`.
 
@@ -85,9 +88,13 @@ Two commands serve on a fresh machine of the project's kind, from a clone:
 | `make lock-typical` | The main job: the transistor loop at the typical corner, and a PNG of its lock transient in `doc/plots/` |
 | `make test` | Builds the netlist, runs the unit tests, runs `signoff run signoff/kotep.toml` whole, and prints `signoff/pending` |
 
-`.ci/run` installs what the tests need and calls `make test`. Other targets
-are `make bench BENCH=osc CORNER=tt_27C_1v80` for one bench at one corner,
-and `make loop-behavioural` for the loop bring-up on behavioural blocks.
+Both install the Python packages they use from PyPI first. `.ci/run`
+installs any missing system tools and calls `make test`. Other targets are
+`make bench BENCH=osc CORNER=tt_27C_1v80` for one bench at one corner,
+`make loop-behavioural` for the loop bring-up on behavioural blocks,
+`make loop-whole` for the single-run transistor loop at tt and
+`make osc-drift` for the fixed-band drift over temperature. Their results
+are recorded in `doc/notes/`.
 
 ## 4 Tools
 
@@ -106,5 +113,6 @@ pending list, which CI accepts while the design is incomplete.
 | `benches/` | Command benches run by `signoff`, the measurement code, and behavioural blocks for bring-up |
 | `signoff/` | The configuration, the locked limits and the pending list |
 | `tests/` | Unit tests of the measurement code, with `cases/`, `fixtures/` and `faults/` |
-| `tools/` | Netlist and plot generators |
+| `model/` | Loop calculator (crossover, phase margin, bandwidth) |
+| `tools/` | Netlist and plot generators, and drivers for the longer runs |
 | `doc/` | Design review record, design notes and plots |
