@@ -66,8 +66,9 @@ yet has a row in ``signoff/pending``.
      - medium
      - The 30-minute rule, with the loop corners started first.
      - Bench loop, whose CPU time at each corner is printed as ``cpu_min``.
-       ``make loop-whole`` runs the single transistor deck once and records
-       its CPU time, which decides between the one-run and two-run forms.
+       ``make loop-whole`` runs the single transistor deck once. At tt it took
+       64.1 minutes of ngspice analysis time, so the loop bench uses the
+       two-run form.
    * - 6
      - 1.6 mA per core was computed to give 0.69 V per side.
      - low

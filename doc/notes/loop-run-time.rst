@@ -19,7 +19,9 @@ second, with a longer limit, ended after 64.1 minutes of ngspice analysis
 time for 968 ns, on a machine that other runs shared. It locked on
 transistors alone, with 1.88 ps of wander over the last ten cycles, no count
 error, no wrong-sign correction in the first ten cycles and 27.4 mW of PLL
-power, which agrees with the two-run form (1.45 ps, 0, 0 and 28.0 mW).
+power, which agrees with the two-run form (1.45 ps, 0, 0 and 27.9 mW).
+It ran with the bias block from before its slow-corner start-up fix, which
+does not change the typical corner's bias.
 
 Cause
 -----

@@ -28,7 +28,8 @@ cores ─► 8 CML spine buffers ─► 150 Ω, 200 fF lines ─► 10 fF sample
 
 ## 2 Results
 
-The table below gives every figure measured so far. Each names the bench
+The table below gives every figure measured so far, from
+`signoff run signoff/kotep.toml` as `make test` runs it. Each names the bench
 and corner that made it, and all come from schematics (no layout exists yet).
 The loop figures come from the two runs that the specification allows when
 the whole transistor loop takes over 30 minutes a corner.
@@ -43,15 +44,15 @@ the whole transistor loop takes over 30 minutes a corner.
 | lock_typical, lock_corners | wander at most 5 ps | 1.45 ps | 1.11 ps | 0.46 ps | loop, settling run |
 | lock_count | 0 | 0 | 0 | 0 | loop, transistor run |
 | lock_sign | 0 | 0 | 0 | 0 | loop, transistor run |
-| pll_power | at most 40 mW | 28.0 mW | 21.9 mW | 35.8 mW | loop, transistor run |
-| spine_power | reported | 39.2 mW | 30.3 mW | 49.6 mW | loop, transistor run |
+| pll_power | at most 40 mW | 27.9 mW | 21.9 mW | 35.8 mW | loop, transistor run |
+| spine_power | reported | 39.1 mW | 30.3 mW | 49.6 mW | loop, transistor run |
 
 The oscillator bench also gives, at tt, a Kvco of 159 MHz/V at vmid on band
 6, a tail current of 1.59 mA per core at code 15, a tank swing of 0.29 to
 0.40 V per side over tail codes 11 to 15, and at most 1.47 V across a
 varactor oxide. The loop bench measured, at tt, 164 MHz/V at its lock
 point of 0.837 V on band 6 and 0.87 pF that the oscillator puts on
-vctl. Its CPU time was 21.3 minutes at tt, 19.8 at ss (band 3) and 25.1 at
+vctl. Its CPU time was 17.9 minutes at tt, 19.9 at ss (band 3) and 24.6 at
 ff (band 10). A row without a result at a
 corner has no figure there because its bench stopped, and it is listed as
 open.
@@ -61,7 +62,7 @@ transistors from the same start, took 64.1 minutes of ngspice analysis time
 at tt for 968 ns, more than the 30 minutes a corner that the specification
 allows, which is why the loop rows come from two runs. That single run also
 locked, with 1.88 ps of wander, no count error, no wrong-sign correction and
-27.4 mW of PLL power (see `doc/notes/loop-run-time.rst`). The
+27.4 mW of PLL power, before the bias start-up fix of the slow corner (see `doc/notes/loop-run-time.rst`). The
 bring-up of the loop on behavioural blocks is recorded in
 `doc/notes/loop-bring-up.rst`.
 
