@@ -52,8 +52,9 @@ The oscillator bench also gives, at tt, a Kvco of 159 MHz/V at vmid on band
 0.40 V per side over tail codes 11 to 15, and at most 1.47 V across a
 varactor oxide. The loop bench measured, at tt, 164 MHz/V at its lock
 point of 0.837 V on band 6 and 0.87 pF that the oscillator puts on
-vctl. Its CPU time was 17.9 minutes at tt, 19.9 at ss (band 3) and 24.6 at
-ff (band 10). A row without a result at a
+vctl. Its CPU time in the last CI run was 14.7 minutes at tt, 16.4 at ss
+(band 3) and 19.9 at ff (band 10), and the whole of `make test` took about
+21 minutes on 8 cores. A row without a result at a
 corner has no figure there because its bench stopped, and it is listed as
 open.
 
