@@ -74,6 +74,10 @@ bandwidth and 62 degrees of phase margin. These are hand calculations of
 the model, not yet the blocks bench that the specification's bandwidth and
 phase margin rows need.
 
+The two plots below are generated, the lock transient by `tools/plot_lock.py`
+from the loop bench's tt run and the tuning curves by `tools/plot_bands.py`
+from the oscillator bench's tt run of `make osc-drift`.
+
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
