@@ -50,7 +50,7 @@ BAND_STEP   = 0.015
 BAND_TRIES  = 3
 PRESET_AMP  = 12
 
-FILTER_NET  = "vint"       # integrating node of the filter, behind R
+FILTER_NODE = "zero"
 # Output switches of the pump, whose drain currents make its output current.
 # ngspice gives a conducting pfet's id as positive out of its drain.
 PUMP_UP     = "@m.xpll.xpump.xsu1.msky130_fd_pr__pfet_01v8[id]"
@@ -129,9 +129,9 @@ vholdon  holdon   0 pwl(0 1 {release} 1 {release + 100e-12} 0)
 shold    hold     vctl holdon 0 holdswitch
 .model holdswitch sw(vt=0.5 vh=0.1 ron=100 roff=1e12)
 
-.ic v(vctl)={vctl_start} v(xpll.{FILTER_NET})={zero_start}
+.ic v(vctl)={vctl_start} v(xpll.xfilter.{FILTER_NODE})={zero_start}
 .option method=trap
-.save v(xpll.ref) v(xpll.fb) v(xpll.xp0) v(xpll.xn0) v(vctl) v(xpll.{FILTER_NET}) i(vdd) i(vspine) {PUMP_UP} {PUMP_DOWN}
+.save v(xpll.ref) v(xpll.fb) v(xpll.xp0) v(xpll.xn0) v(vctl) v(xpll.xfilter.{FILTER_NODE}) i(vdd) i(vspine) {PUMP_UP} {PUMP_DOWN}
 .tran 1p {stop} 0 {STEP_MAX}
 .control
 set wr_singlescale
@@ -139,7 +139,7 @@ set wr_vecnames
 run
 rusage everything
 let pump = {PUMP_UP} - {PUMP_DOWN}
-wrdata {name}.txt v(xpll.ref) v(xpll.fb) v(xpll.xp0) v(xpll.xn0) v(vctl) v(xpll.{FILTER_NET}) i(vdd) i(vspine) pump
+wrdata {name}.txt v(xpll.ref) v(xpll.fb) v(xpll.xp0) v(xpll.xn0) v(vctl) v(xpll.xfilter.{FILTER_NODE}) i(vdd) i(vspine) pump
 .endc
 .end
 """
@@ -178,9 +178,9 @@ xrefbuf  ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
 xosc     vctl fb vdd 0 oscdiv_behav f0={fit['f0']} kvco={fit['kvco']} v0={fit['v0']} cvctl={fit['cload']} phase0={phase0}
 xpfd     ref fb up upb dn dnb vdd 0 pfd
 xpump    up upb dn dnb cp_en vctl vbn vdd 0 cpump
-xfilter  vctl {FILTER_NET} vctl_preset vmid 0 lpf
+xfilter  vctl vctl_preset vmid 0 lpf
 
-.ic v(vctl)={vctl_start} v({FILTER_NET})={vctl_start}
+.ic v(vctl)={vctl_start} v(xfilter.{FILTER_NODE})={vctl_start}
 .option method=trap
 .tran 1p {stop} 0 20p
 .control
@@ -188,7 +188,7 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage everything
-wrdata settling.txt v(ref) v(fb) v(vctl) v({FILTER_NET})
+wrdata settling.txt v(ref) v(fb) v(vctl) v(xfilter.{FILTER_NODE})
 .endc
 .end
 """
@@ -306,7 +306,7 @@ def settling_run(corner, fit):
     offsets = measure.edge_offsets(reference, feedback)
     if len(offsets) < CYCLES:
         raise BenchError(f"only {len(offsets)} reference edges in the settling run")
-    final = {"vctl": float(data["v(vctl)"][-1]), "zero": float(data[f"v({FILTER_NET})"][-1])}
+    final = {"vctl": float(data["v(vctl)"][-1]), "zero": float(data[f"v(xfilter.{FILTER_NODE})"][-1])}
     return offsets, final
 
 

@@ -50,8 +50,7 @@ yet has a row in ``signoff/pending``.
        loop as locked.
      - high
      - Running phase count over windows of 64 cycles from loop close, and
-       vctl limit comparators at 0.35 V and 1.35 V, which sense the filter's
-       integrating node so that their input filters stay out of C2.
+       vctl limit comparators at 0.35 V and 1.35 V.
      - Comparators: ``amp_cmp`` in the loop bench. Logic-bench cases with
        the loop railed and drifting, and the model assertion: not built
        yet.

@@ -22,7 +22,7 @@ ref_in ─► ref buffer ─► PFD ─► pump ─► filter ─► vctl ─►
                             └─► ÷2 ─► fb_half ─► band and lock counter
 taps 1, 2 ─► mode latches, clocked by tap 0 ─► mode_rot, mode_odd
 core 0 ─► peak detector ─► comparator ─► amp_ok
-filter C1 node ─► two comparators at 0.35 V and 1.35 V ─► vctl_lo, vctl_hi
+vctl ─► two comparators at 0.35 V and 1.35 V ─► vctl_lo, vctl_hi
 cores ─► 8 CML spine buffers ─► 150 Ω, 200 fF lines ─► 10 fF sampler loads (php0..7, phn0..7)
 ```
 
