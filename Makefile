@@ -9,9 +9,9 @@ TYPICAL := tt_27C_1v80
 CELLS   := osc_core cml_buf cml_latch cml2cmos tspc_div2 div8 pfd cpump lpf bias peak_det amp_cmp
 BUILD   := build
 
-.PHONY: all deps build test unit signoff pending lock lock-typical loop-behavioural loop-whole osc-drift bench clean
+.PHONY: all deps build test unit signoff pending lock lock-typical loop-behavioural loop-whole osc-drift bench clean rtl model
 
-all: build
+all: build rtl model
 
 # ------------------------------------------------------------------------------
 # Python packages and netlist
@@ -29,7 +29,7 @@ $(BUILD)/netlist/kotep.spice: $(addprefix circuits/,$(addsuffix .spice,$(CELLS))
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: deps build unit pending signoff
+test: deps build rtl model unit pending signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -43,6 +43,18 @@ pending:
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# ------------------------------------------------------------------------------
+# Calibration logic: lint and synthesis
+# ------------------------------------------------------------------------------
+
+rtl:
+
+# ------------------------------------------------------------------------------
+# Real-number model
+# ------------------------------------------------------------------------------
+
+model:
 
 # ------------------------------------------------------------------------------
 # Main job: the transistor loop at the typical corner
