@@ -60,9 +60,8 @@ model:
 # Main job: the transistor loop at the typical corner
 # ------------------------------------------------------------------------------
 
-lock-typical: deps build
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(TYPICAL)
-	$(PYTHON) tools/plot_lock.py build/signoff doc/plots/lock_transient.png
+lock-typical: deps build model
+	SIGNOFF=$(SIGNOFF) PYTHON=$(PYTHON) bash tools/lock_typical.sh
 
 bench: build
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),$(TYPICAL))
