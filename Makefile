@@ -48,7 +48,28 @@ lock:
 # Calibration logic: lint and synthesis
 # ------------------------------------------------------------------------------
 
-rtl:
+VERILATOR ?= verilator
+YOSYS     ?= yosys
+IVERILOG  ?= iverilog
+VVP       ?= vvp
+RTL       := $(wildcard rtl/*.sv)
+
+.PHONY: reset-test cal-smoke
+
+rtl: $(RTL) rtl/synth.ys
+	mkdir -p $(BUILD)/rtl
+	$(VERILATOR) --lint-only -Wall --top-module kotep_cal $(wildcard rtl/lint.vlt) $(RTL)
+	$(YOSYS) -q -l $(BUILD)/rtl/synth.log -s rtl/synth.ys
+
+reset-test: tb/reset_tb.sv $(RTL)
+	mkdir -p $(BUILD)/rtl
+	$(IVERILOG) -g2012 -o $(BUILD)/rtl/reset_tb tb/reset_tb.sv $(RTL)
+	$(VVP) -n $(BUILD)/rtl/reset_tb
+
+cal-smoke: tb/cal_smoke_tb.sv $(RTL)
+	mkdir -p $(BUILD)/rtl
+	$(IVERILOG) -g2012 -o $(BUILD)/rtl/cal_smoke_tb tb/cal_smoke_tb.sv $(RTL)
+	$(VVP) -n $(BUILD)/rtl/cal_smoke_tb
 
 # ------------------------------------------------------------------------------
 # Real-number model
