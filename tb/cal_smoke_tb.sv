@@ -15,6 +15,8 @@ module cal_smoke_tb;
     localparam int  TIMEOUT    = 20000;     // clk cycles for any one wait
 
     localparam logic [3:0] ADDR_CTRL   = 4'd0;
+    localparam logic [3:0] ADDR_BAND   = 4'd1;
+    localparam logic [3:0] ADDR_AMP    = 4'd2;
     localparam logic [3:0] ADDR_STATUS = 4'd3;
     localparam logic [3:0] ADDR_STATE  = 4'd5;
     localparam logic [3:0] ADDR_PHASE  = 4'd6;
@@ -41,6 +43,7 @@ module cal_smoke_tb;
     logic       first_forward = 1'b0;
     int         forward_bad = 1;        // a forward start lands in a wrong mode
     logic       always_bad = 1'b0;
+    logic       bad_until_off = 1'b0;
     int         failures = 0;
 
     kotep_cal dut (.*);
@@ -66,7 +69,30 @@ module cal_smoke_tb;
         amp_ok <= (core_en != 4'd0) && (int'(amp) >= amp_trip);
         if (core_en == 4'b0001) first_forward <= 1'b1;
         if (core_en == 4'b1000) first_forward <= 1'b0;
-        mode_rot <= (core_en == 4'b1111) && (always_bad || (forward_bad != 0 && first_forward));
+        if (core_en == 4'd0) bad_until_off <= 1'b0;
+        mode_rot <= (core_en == 4'b1111)
+                    && (always_bad || bad_until_off || (forward_bad != 0 && first_forward));
+    end
+
+    // ------------------------------------------------------------------------
+    // Invariants
+    // ------------------------------------------------------------------------
+
+    logic [3:0] core_en_prev = 4'd0;
+
+    always @(posedge clk) begin
+        #1;
+        if (rst_n && (cp_en == vctl_preset || (cp_en && core_en != 4'b1111))) begin
+            $display("FAIL %t pump on with the loop open: cp_en %b vctl_preset %b core_en %b",
+                     $time, cp_en, vctl_preset, core_en);
+            failures++;
+        end
+        if (core_en != core_en_prev && core_en != 4'd0
+            && $countones(core_en) != $countones(core_en_prev) + 1) begin
+            $display("FAIL %t core enable not staggered: %b after %b", $time, core_en, core_en_prev);
+            failures++;
+        end
+        core_en_prev = core_en;
     end
 
     // ------------------------------------------------------------------------
@@ -129,7 +155,7 @@ module cal_smoke_tb;
     initial begin
         int         cycles;
         logic [7:0] value;
-        int         amp_before;
+        int         restarts_before;
 
         repeat (5) @(posedge clk);
         #3 rst_n = 1'b1;
@@ -172,6 +198,58 @@ module cal_smoke_tb;
         check("band after relock", band, 8);
         write_reg(ADDR_STATUS, 8'h02);
         check("lock_lost cleared", lock_lost, 0);
+
+        // vctl flag for one sample, then for two, without auto_relock
+        write_reg(ADDR_CTRL, 8'h01);
+        repeat (100) @(posedge clk);
+        @(negedge clk) vctl_hi = 1'b1;
+        @(negedge clk) vctl_hi = 1'b0;
+        repeat (10) @(posedge clk);
+        check("locked through one flag sample", locked, 1);
+        @(negedge clk) vctl_hi = 1'b1;
+        repeat (2) @(negedge clk);
+        vctl_hi = 1'b0;
+        repeat (6) @(posedge clk);
+        check("lock dropped on two flag samples", locked, 0);
+        check("lock_lost on flag", lock_lost, 1);
+        check("loop kept closed", cp_en, 1);
+        check("tails kept on", core_en, 15);
+        wait_lock(cycles);
+        $display("lock detect again after %0d cycles", cycles);
+        check("locked again without relock", locked, 1);
+        write_reg(ADDR_STATUS, 8'h02);
+        write_reg(ADDR_CTRL, 8'h03);
+
+        // manual band and tail code
+        frequency_scale = 1.0 + BAND_STEP * (5.0 - 8.0);
+        write_reg(ADDR_BAND, 8'h05);
+        write_reg(ADDR_AMP, 8'hF9);
+        write_reg(ADDR_CTRL, 8'h0E);
+        write_reg(ADDR_CTRL, 8'h0F);
+        repeat (2) @(posedge clk);
+        wait_lock(cycles);
+        check("locked on manual codes", locked, 1);
+        check("manual band", band, 5);
+        check("manual amp", amp, 9);
+        read_reg(ADDR_BAND, value);
+        check("BAND reads applied band", value, 5);
+        read_reg(ADDR_AMP, value);
+        check("AMP reads applied code", value, 8'hF9);
+        write_reg(ADDR_CTRL, 8'h03);
+        frequency_scale = 1.0;
+
+        // wrong mode while locked, restarted twice
+        wait_lock(cycles);
+        read_reg(ADDR_STATUS, value);
+        restarts_before = value[7:5];
+        bad_until_off = 1'b1;
+        repeat (200) @(posedge clk);
+        check("lock dropped on wrong mode", locked, 0);
+        wait_lock(cycles);
+        check("relocked after wrong mode", locked, 1);
+        read_reg(ADDR_STATUS, value);
+        check("restarts after wrong mode", value[7:5], restarts_before + 2);
+        write_reg(ADDR_STATUS, 8'h02);
 
         // no band reaches the target
         frequency_scale = 1.25;
