@@ -75,7 +75,23 @@ cal-smoke: tb/cal_smoke_tb.sv $(RTL)
 # Real-number model
 # ------------------------------------------------------------------------------
 
-model:
+VERILATOR    ?= verilator
+MODEL_BLOCKS := kotep_params kotep_osc kotep_divider kotep_pfd kotep_filter \
+                kotep_amp_sense kotep_mode_latch kotep_vctl_flags kotep_model
+MODEL_SV     := $(addprefix model/,$(addsuffix .sv,$(MODEL_BLOCKS)))
+MODEL_RTL    := $(wildcard rtl/*.sv)
+MODEL_FLAGS  := --binary --timing -O2 --timescale 1ps/1ps --top-module kotep_model \
+                -Wno-fatal -Wno-WIDTH -Wno-VARHIDDEN -j 2 \
+                -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2"
+
+model: $(BUILD)/model/kotep_model
+
+$(BUILD)/model/kotep_model: $(MODEL_SV) $(MODEL_RTL)
+	@test -f rtl/kotep_cal.sv || { echo "model: rtl/kotep_cal.sv is missing"; exit 1; }
+	mkdir -p $(BUILD)/model
+	$(VERILATOR) $(MODEL_FLAGS) -Mdir $(BUILD)/model/obj -o kotep_model $(MODEL_SV) $(MODEL_RTL) > $(BUILD)/model/build.log 2>&1 \
+	    || { tail -40 $(BUILD)/model/build.log; exit 1; }
+	cp $(BUILD)/model/obj/kotep_model $@
 
 # ------------------------------------------------------------------------------
 # Main job: the transistor loop at the typical corner
