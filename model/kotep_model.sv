@@ -72,7 +72,12 @@ module kotep_model;
   // Run record and disturbances
   real  first_lock = -1, last_lock = -1, first_loss = -1, vctl_lock = 0, error_peak = 0, since;
   int   locks = 0, band_lock = -1, amp_lock = -1, band_last = -1, amp_last = -1, loop_closes = 0;
-  logic locked_seen = 0, lost_seen = 0, cp_en_seen = 0, lose_pending = 0;
+  real  vctl_at_preset = -1;
+  real  count_offset_first = 1e9, count_offset_relock = 1e9;
+  real  vctl_history [128];
+  int   history_place = 0;
+  logic [3:0] band_seen = 4'd8;
+  logic locked_seen = 0, lost_seen = 0, cp_en_seen = 0, preset_seen = 1, lose_pending = 0;
   int   starts_at_kill = 0;
 
   // ---------------------------------------------------------------------------
@@ -219,6 +224,24 @@ module kotep_model;
   end
 
   // ---------------------------------------------------------------------------
+  // vctl at the start of the first band count
+  // ---------------------------------------------------------------------------
+
+  // The search starts at band 8 and leaves it for 12 or 4 at the end of its
+  // first count, which began W = 128 cycles before.
+  always @(posedge clk) begin
+    if (band_seen == 4'd8 && (band == 4'd12 || band == 4'd4) && !bypass) begin
+      if (count_offset_first > 1e8)
+        count_offset_first = vctl_history[history_place] - vmid;
+      else if (first_loss >= 0 && count_offset_relock > 1e8)
+        count_offset_relock = vctl_history[history_place] - vmid;
+    end
+    band_seen = band;
+    vctl_history[history_place] = vctl;
+    history_place = (history_place + 1) % 128;
+  end
+
+  // ---------------------------------------------------------------------------
   // Interface rules of the logic
   // ---------------------------------------------------------------------------
 
@@ -254,6 +277,11 @@ module kotep_model;
     locked_seen = locked;
 
     if (lock_lost && !lost_seen && first_loss < 0) first_loss = moment;
+
+    // Level that the filter's nodes share when the preset first closes after a lock
+    if (preset && !preset_seen && first_lock >= 0 && vctl_at_preset < 0)
+      vctl_at_preset = (c1 * vzero + (c2 + c_vctl) * vctl) / (c1 + c2 + c_vctl);
+    preset_seen = preset;
     lost_seen = lock_lost;
 
     if (moment > stop_us * 1e-6 - SETTLED && phase_count > 0 && locked)
@@ -358,6 +386,9 @@ module kotep_model;
       $display("band_relock = %0d", band_last);
       $display("amp_relock = %0d", amp_last);
       $display("lost_us = %s", number(first_loss - RELEASE, 1e6, first_loss >= 0));
+      $display("vctl_at_preset = %s", number(vctl_at_preset, 1, vctl_at_preset >= 0));
+      $display("count_offset_first = %s", number(count_offset_first, 1, count_offset_first < 1e8));
+      $display("count_offset_relock = %s", number(count_offset_relock, 1, count_offset_relock < 1e8));
       $display("locked = %0d", locked);
       $display("lock_lost = %0d", lock_lost);
       $display("band_fail = %0d", band_fail);
