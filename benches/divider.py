@@ -18,11 +18,12 @@ from spicelib import BenchError, Corner, figure, read_table, run_deck  # noqa: E
 # Settings
 # ------------------------------------------------------------------------------
 
-FREQUENCIES = (3.0e9, 3.5e9, 4.0e9, 4.5e9, 5.0e9)
+FREQUENCIES = (3.0e9, 3.5e9, 3.8e9, 3.9e9, 4.0e9, 4.1e9, 4.2e9, 4.3e9, 4.4e9, 4.5e9, 5.0e9)
 RATIO       = 32
 PERIODS     = 6             # output periods counted at each frequency
-START       = 6e-9          # power-up ramp, converter duty loop and divider start
 RAMP        = 1e-9
+SETTLE      = 8e-9          # latest time by which the supply and tail reference must have settled
+SETTLED_V   = 3e-3          # settled within this of the final level, above the tail reference ripple
 TANK        = 0.35          # peak per side at the tap buffer input, volts
 SOURCE_OHMS = 50
 STEPS       = 50            # time points a cycle of the input
@@ -30,7 +31,7 @@ CURRENT_AT  = 4.0e9
 
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BLOCKS    = ("conv", "div1", "div2", "div8")
-PROBES    = "v(sp) v(sn) v(c0) v(q1) v(q2) v(fb) " + " ".join(f"i(v{block})" for block in BLOCKS)
+PROBES    = "v(sp) v(sn) v(vdd) v(vbn) v(c0) v(q1) v(q2) v(fb) " + " ".join(f"i(v{block})" for block in BLOCKS)
 
 
 # ------------------------------------------------------------------------------
@@ -38,11 +39,29 @@ PROBES    = "v(sp) v(sn) v(c0) v(q1) v(q2) v(fb) " + " ".join(f"i(v{block})" for
 # ------------------------------------------------------------------------------
 
 def stop_time(frequency):
-    return START + (PERIODS + 1.5) * RATIO / frequency
+    return SETTLE + (PERIODS + 1.5) * RATIO / frequency
+
+
+def settling_time(t, v, tolerance):
+    """Time from which v stays within tolerance of its final level, the mean of the last quarter of the run."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2 or not np.all(np.isfinite(t + v)):
+        raise MeasureError("time and value must be equal finite 1-D series")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time must rise")
+    if not tolerance > 0:
+        raise MeasureError("tolerance must be positive")
+    final = float(np.mean(v[t >= t[0] + 0.75 * (t[-1] - t[0])]))
+    outside = np.nonzero(np.abs(v - final) > tolerance)[0]
+    if len(outside) == 0:
+        return float(t[0])
+    if outside[-1] == len(t) - 1:
+        raise MeasureError("never settles")
+    return float(t[outside[-1] + 1])
 
 
 def count_errors(input_edges, output_edges, ratio=RATIO, periods=PERIODS):
-    """Wrong output periods and the counts, from rising edges after the start-up interval.
+    """Wrong output periods and the counts, from the output's rising edges after the supply has settled.
 
     An output that never toggles counts as one error. Periods missing from the
     expected number count as wrong, so an output that stops is caught too."""
@@ -79,9 +98,9 @@ def deck(corner, name):
              "* supplies, ramped from zero so that every divider starts from its own state",
              f"vdd      vdd     0 pwl(0 0 {RAMP:g} {vdd})",
              *[f"v{block:<7} vdd     vdd_{block} 0" for block in BLOCKS],
-             "", "* tail reference as made by the bias block",
-             "ibias    vdd     vbn 25u",
-             "xmref    vbn     vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+             "", "* tail reference like the bias block's, 100 uA into four 4 um references",
+             "ibias    vdd     vbn 100u",
+             "xmref    vbn     vbn 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32",
              "", "* tank-like source, vdd common mode",
              f"vsp      sp      0 sin({vdd} {TANK} {{freq}} 0 0 0)",
              f"vsn      sn      0 sin({vdd} {TANK} {{freq}} 0 0 180)",
@@ -124,21 +143,28 @@ def main():
         stop = stop_time(frequency)
         if t[-1] < 0.99 * stop:
             raise BenchError(f"run at {frequency / 1e9:.1f} GHz ended at {t[-1] * 1e9:.2f} ns")
+        tag = label(frequency)
+
+        # Counting starts at the first output edge after the supply and the
+        # tail reference have settled, so every period from then on must be 32.
+        start = max(settling_time(t, data["v(vdd)"], SETTLED_V), settling_time(t, data["v(vbn)"], SETTLED_V))
+        if start > SETTLE:
+            raise BenchError(f"supply or tail reference still moving at {start * 1e9:.2f} ns at {tag}")
         source = data["v(sp)"] - data["v(sn)"]
         wrong, counts = count_errors(crossings(t, source, 0.0, "rise"),
-                                     crossings(t, data["v(fb)"], level, "rise", START))
+                                     crossings(t, data["v(fb)"], level, "rise", start))
         errors += wrong
-        tag = label(frequency)
-        print(f"# {frequency / 1e9:.1f} GHz: counts {' '.join(str(count) for count in counts) or 'none'}")
+        print(f"# {frequency / 1e9:.1f} GHz: settled at {start * 1e9:.2f} ns, "
+              f"counts {' '.join(str(count) for count in counts) or 'none'}")
         if len(counts):
             figure(f"count_min_{tag}", int(counts.min()))
             figure(f"count_max_{tag}", int(counts.max()))
         try:
-            figure(f"duty_pct_{tag}", 100 * duty(t, data["v(c0)"], level, START))
+            figure(f"duty_pct_{tag}", 100 * duty(t, data["v(c0)"], level, start))
         except MeasureError as error:
             print(f"# {frequency / 1e9:.1f} GHz: no converter duty ({error})")
         if frequency == CURRENT_AT:
-            currents = {block: abs(charge(t, data[f"i(v{block})"], START, t[-1])) / (t[-1] - START)
+            currents = {block: abs(charge(t, data[f"i(v{block})"], start, t[-1])) / (t[-1] - start)
                         for block in BLOCKS}
             for block, current in currents.items():
                 figure(f"idd_{block}_ma", current * 1e3)

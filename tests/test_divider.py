@@ -93,4 +93,41 @@ def test_missing_or_garbled_input_raises():
 
 
 def test_labels_name_each_frequency():
-    assert [divider.label(f) for f in divider.FREQUENCIES] == ["3p0", "3p5", "4p0", "4p5", "5p0"]
+    assert [divider.label(f) for f in divider.FREQUENCIES] == [
+        "3p0", "3p5", "3p8", "3p9", "4p0", "4p1", "4p2", "4p3", "4p4", "4p5", "5p0"]
+
+
+# ------------------------------------------------------------------------------
+# Start of the count
+# ------------------------------------------------------------------------------
+
+def test_settling_of_an_exponential():
+    t = np.linspace(0, 20e-9, 20001)
+    v = 0.8 + 0.08 * np.exp(-t / 2e-9)
+    assert divider.settling_time(t, v, 2e-3) == pytest.approx(2e-9 * np.log(40), abs=0.03e-9)
+
+
+def test_settling_ignores_ripple_about_the_final_level():
+    t = np.linspace(0, 20e-9, 20001)
+    v = 0.8 + 0.08 * np.exp(-t / 2e-9) + 1e-3 * np.sin(2 * np.pi * 4e9 * t)
+    assert divider.settling_time(t, v, 3e-3) == pytest.approx(2e-9 * np.log(40), abs=0.1e-9)
+
+
+def test_settling_sees_a_late_disturbance():
+    t = np.linspace(0, 20e-9, 20001)
+    v = np.full_like(t, 0.8)
+    v[(t > 9e-9) & (t < 10e-9)] += 0.01
+    assert divider.settling_time(t, v, 2e-3) == pytest.approx(10e-9, abs=2e-12)
+    assert divider.settling_time(t, v, 0.02) == 0.0
+
+
+def test_settling_refuses_garbled_input():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        divider.settling_time(t, np.r_[np.ones(10), np.nan], 1e-3)
+    with pytest.raises(MeasureError):
+        divider.settling_time(t[::-1], np.ones(11), 1e-3)
+    with pytest.raises(MeasureError):
+        divider.settling_time(t, np.ones(10), 1e-3)
+    with pytest.raises(MeasureError):
+        divider.settling_time(t, np.ones(11), 0)
