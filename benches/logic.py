@@ -405,7 +405,7 @@ def summary(run):
 
 def main():
     if not MODEL.is_file():
-        raise LogicError(f"{MODEL.relative_to(ROOT)} is missing; make model builds it")
+        raise LogicError(f"{MODEL} is missing; make model builds it")
     failures = 0
     for case in cases():
         began = time.monotonic()

@@ -59,7 +59,7 @@ module kotep_model;
 
   logic [3:0] band, amp, core_en;
   logic cp_en, preset;
-  logic bypass = 0;
+  logic bypass = 0, open_loop = 0;
 
   real  vctl, vzero, phase, frequency, amplitude, peak, current, phase_error;
   real  ref_start = REF_PIN, start_cycles = 0, start_level = 0, start_amplitude = 0;
@@ -110,11 +110,11 @@ module kotep_model;
     .band(logic_band), .amp(logic_amp), .core_en(logic_core_en), .cp_en(logic_cp_en),
     .vctl_preset(logic_preset), .locked, .lock_lost, .band_fail, .amp_fail, .mode_fail);
 
-  // The step case runs the loop with the logic bypassed
+  // The step and tune cases run with the logic bypassed
   assign band    = bypass ? 4'(step_band) : logic_band;
   assign amp     = bypass ? 4'd15 : logic_amp;
   assign core_en = bypass ? 4'hF : logic_core_en;
-  assign cp_en   = bypass ? 1'b1 : logic_cp_en;
+  assign cp_en   = bypass ? !open_loop : logic_cp_en;
   assign preset  = bypass ? 1'b0 : logic_preset;
 
   // ---------------------------------------------------------------------------
@@ -161,6 +161,14 @@ module kotep_model;
       if (step_phase > 3e-9 || step_phase < -3e-9) $fatal(1, "+phase0_s=%g is outside 3 ns", step_phase);
       stop_us = real_arg("stop_us", (step_cycles + 1) / f_ref * 1e6 + 0.1);
       start_step();
+    end else if (case_name == "tune") begin
+      if (!$value$plusargs("band=%d", step_band)) $fatal(1, "+case=tune needs +band=B");
+      if (step_band < 0 || step_band > 15) $fatal(1, "+band=%0d is not a band code", step_band);
+      if (!$value$plusargs("vctl0=%f", step_vctl)) $fatal(1, "+case=tune needs +vctl0=V");
+      stop_us     = real_arg("stop_us", 1);
+      bypass      = 1;
+      open_loop   = 1;
+      start_level = step_vctl;
     end else if (case_name == "lock" || case_name == "run") begin
       stop_us = real_arg("stop_us", 60);
       start_level  = 0;
@@ -372,6 +380,15 @@ module kotep_model;
     if (case_name == "step") begin
       write_offsets();
       $display("cycles = %0d", step_cycles);
+      $display("charge_first_c = %0.6e", charge_first);
+      $finish;
+      return;
+    end
+    if (case_name == "tune") begin
+      if (feedback_edges.size() < 3) $fatal(1, "fewer than three feedback edges");
+      $display("f_osc_hz = %0.6e", n_div * (feedback_edges.size() - 1)
+                                     / (feedback_edges[$] - feedback_edges[0]));
+      $display("mode = %0d", mode_degrees(mode));
       $finish;
       return;
     end
@@ -409,13 +426,20 @@ module kotep_model;
   // Step case output
   // ---------------------------------------------------------------------------
 
-  real reference_edges [$], feedback_edges [$];
+  real feedback_edges [$], charge_first = 0;
   int  feedback_seen = 0;
+  logic charge_taken = 0;
 
+  // Edges after the first 100 ns, and the filter's charge from the first
+  // detector cycle, taken before the second reference edge
   always @(posedge tick) if (bypass) begin
     if (fb_count != feedback_seen) begin
-      feedback_edges.push_back(fb_time);
+      if (fb_time > 100e-9 || !open_loop) feedback_edges.push_back(fb_time);
       feedback_seen = fb_count;
+    end
+    if (!charge_taken && $realtime * 1e-12 >= ref_start + 0.6 / f_ref) begin
+      charge_first = c1 * vzero + (c2 + c_vctl) * vctl - (c1 + c2 + c_vctl) * step_vctl;
+      charge_taken = 1;
     end
   end
 
