@@ -242,6 +242,7 @@ def cases():
     slow = read_params(CASES / "slow.params")
     run40 = ["+case=run", "+stop_us=40"]
     run60 = ["+case=run", "+stop_us=60"]
+    run300 = ["+case=run", "+stop_us=300"]
 
     def cold(f_ref):
         return lambda run: cold_lock(run, typical, f_ref)
@@ -303,10 +304,12 @@ def cases():
             reasons.append(f"locked {run['locked']:.0f} after {run['locks']:.0f} locks, never dropped")
         return reasons
 
+    # The drift runs on past the varactor's reach, so a flag must drop the lock
+    # and the search must then find the neighbouring band.
     def drift(run):
-        reasons = clean(run)
-        if not reasons and (run["lock_lost"] != 1 or not run["lost_us"] > run["lock_us"]):
-            reasons.append(f"lock_lost {run['lock_lost']:.0f}")
+        reasons = relocked(run)
+        if not reasons and run["band_relock"] == run["band"]:
+            reasons.append(f"relocked in band {run['band_relock']:.0f} again")
         return reasons
 
     def oscillation_lost(run):
@@ -368,7 +371,8 @@ def cases():
         Case("slow_boundary_seed1", run40 + [f"+f_ref={boundary:.6e}", "+seed=1"], slow_boundary, "slow.params"),
         Case("slow_boundary_seed3", run40 + [f"+f_ref={boundary:.6e}", "+seed=3"], slow_boundary, "slow.params"),
         Case("railed_fast", run60 + ["+rail_fast=0.002"], railed),
-        Case("drift_after_lock", ["+case=run", "+stop_us=150", "+drift_ppm_us=-200", "+drift_ppm=-18000"], drift),
+        Case("drift_down_after_lock", run300 + ["+drift_ppm_us=-100", "+drift_ppm=-25000"], drift),
+        Case("drift_up_after_lock", run300 + ["+drift_ppm_us=100", "+drift_ppm=25000"], drift),
         Case("oscillation_lost", run60 + ["+lose_us=2", "+lose_ns=5", "+lose_mode=-45"], oscillation_lost),
         Case("relock_vctl_low", run60 + ["+kick_v=0", "+kick_us=2"], vctl_at_limit(True)),
         Case("cycle_slips", run60 + ["+slip_us=2", "+slips=3"], lambda run: relocked(run)),
