@@ -21,7 +21,7 @@ module kotep_model;
   // ---------------------------------------------------------------------------
 
   string case_name, params_path, out_path;
-  real   stop_us, f_ref_arg;
+  real   stop_us;
   int    seed, ctrl, has_ctrl;
   int    mode_forward, mode_start, mode_restart, lose_mode;
   real   rail_fast, drift_ppm_us, drift_ppm, drift_us;
