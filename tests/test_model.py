@@ -81,6 +81,13 @@ def test_repeated_key_fails(model, tmp_path):
     assert "repeats key i_up" in text
 
 
+def test_extra_key_is_taken(model, tmp_path):
+    params = edited(tmp_path, lambda lines: lines + ["kvco 160e6"])
+    code, figures, text = run(model, params, "+case=tune", "+band=6", "+vctl0=0.9")
+    assert code == 0, text
+    assert float(figures["f_osc_hz"]) == pytest.approx(BAND6_45, rel=1e-4)
+
+
 def test_band_table_that_falls_fails(model, tmp_path):
     params = edited(tmp_path, lambda lines: [re.sub(r"^c_band_7 .*", "c_band_7 200e-15", line) for line in lines])
     code, _, text = run(model, params, "+case=lock")
