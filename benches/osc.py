@@ -21,9 +21,8 @@ from spicelib import BenchError, Corner, figure, measures, read_table, run_deck 
 CODES        = range(16)
 VCTL_LOW     = 0.3
 VCTL_HIGH    = 1.4
-VMID         = 0.85
-SWEEP        = [0.6, 0.7, 0.8, 0.85, 0.9, 1.0, 1.1]
-KVCO_SPAN    = (0.8, 0.9)
+SHAPE        = [0.6, 0.8, 1.0, 1.1]
+KVCO_HALF    = 0.05
 TARGET       = 4.0e9
 START_CODE   = 15
 AMP_CODES    = [15, 13, 11, 7, 3]
@@ -34,8 +33,13 @@ SAVE_FROM    = 2e-9
 WINDOW       = (3e-9, 6e-9)
 SETTLED      = 0.05
 DYING        = 0.01
-LINEAR       = 0.003
+KICK         = 3.5e-3
 PATH         = "xvco.xcore.xcore0"
+
+# vmid and the vctl flags are taps of the bias ladder, in 36ths of VDD
+LADDER_LOW   = 7 / 36
+LADDER_MID   = 18 / 36
+LADDER_HIGH  = 27 / 36
 
 BITS   = ["band0", "band1", "band2", "band3"]
 AMPS   = ["amp0", "amp1", "amp2", "amp3"]
@@ -94,9 +98,40 @@ def largest(values):
     return float(values.max())
 
 
+def reach(f_low_flag, f_mid, f_high_flag):
+    """Tuning from vmid down to the low flag and up to the high flag, in percent of the vmid frequency."""
+    values = np.array([f_low_flag, f_mid, f_high_flag], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("three finite positive frequencies")
+    if not f_low_flag < f_mid < f_high_flag:
+        raise MeasureError("frequency must rise from the low flag through vmid to the high flag")
+    return 100 * (1 - f_low_flag / f_mid), 100 * (f_high_flag / f_mid - 1)
+
+
+def band_step(frequencies, code):
+    """Larger step in percent from band code to either neighbour, with frequencies at one vctl."""
+    if code not in frequencies:
+        raise MeasureError(f"no frequency for band {code}")
+    neighbours = [frequencies[other] for other in (code - 1, code + 1) if other in frequencies]
+    if not neighbours:
+        raise MeasureError(f"no neighbour of band {code}")
+    return largest(100 * abs(other / frequencies[code] - 1) for other in neighbours)
+
+
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
+
+def ladder(vdd):
+    """vmid and the two vctl flags at this supply."""
+    return {"low": LADDER_LOW * vdd, "mid": LADDER_MID * vdd, "high": LADDER_HIGH * vdd}
+
+
+def sweep_points(vdd):
+    levels = ladder(vdd)
+    points = SHAPE + [levels["low"], levels["mid"] - KVCO_HALF, levels["mid"] + KVCO_HALF, levels["high"]]
+    return sorted({round(point, 4) for point in points})
+
 
 def bit_levels(names, code, vdd):
     return [(name, vdd if code >> index & 1 else 0.0) for index, name in enumerate(names)]
@@ -134,18 +169,20 @@ def load_part():
 
 
 def sources(vdd):
-    lines = [f"vdd vdd 0 {vdd}", f"vctl vctl 0 {VMID}"]
+    lines = [f"vdd vdd 0 {vdd}", f"vctl vctl 0 {ladder(vdd)['mid']:.4f}"]
     for name in BITS + AMPS + ENABLE:
         lines += [f"v{name} s{name} 0 0", f"r{name} s{name} {name} 1k"]
     return lines
 
 
 def kicks():
-    # Staggered 45 degree kicks start the ring in a +-45 degree mode.
+    # Staggered 45 degree kicks start the ring in a +-45 degree mode. Each
+    # leaves about 0.15 V per side, near the settled swing of the weakest band,
+    # because at ss and 125 C a low band grows from a small kick for 10 ns.
     lines = []
     for index in range(4):
         delay = 100e-12 + index * 31.25e-12
-        lines.append(f"ikick{index} xn{index} xp{index} pulse(0 1m {delay:.4e} 20p 20p 40p 1)")
+        lines.append(f"ikick{index} xn{index} xp{index} pulse(0 {KICK:g} {delay:.4e} 20p 20p 40p 1)")
     return lines
 
 
@@ -168,7 +205,16 @@ def run_lines(name):
     ]
 
 
+def label(vctl):
+    return f"{vctl:.4f}"
+
+
+def select(code, vdd):
+    return [f"if $bestcode = {code}"] + ["  " + line for line in alter(bit_levels(BITS, code, vdd))] + ["end"]
+
+
 def control(vdd):
+    levels = ladder(vdd)
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "set besterr = 1e12", "set bestcode = -1"]
     lines += alter(bit_levels(AMPS, START_CODE, vdd)) + alter(bit_levels(ENABLE, 15, vdd))
 
@@ -178,8 +224,6 @@ def control(vdd):
     lines += ["let tail_total = itail0 + itail1 + itail2 + itail3", "print itail0 tail_total", "destroy all"]
 
     # band table at the window ends
-    # The band nearest 4 GHz is picked from the mean of the two end frequencies,
-    # which the sectioned varactor keeps within 0.1 % of the frequency at vmid.
     for code in CODES:
         lines += ["", f"* code {code}"] + alter(bit_levels(BITS, code, vdd))
         for vctl in (VCTL_LOW, VCTL_HIGH):
@@ -197,15 +241,33 @@ def control(vdd):
                           "end"]
             lines.append("destroy all")
 
-    # vctl sweep on the band nearest the target
+    # The mean of the end frequencies names a candidate, and the band nearest
+    # 4 GHz at vmid is taken from it and its neighbours, because at ss and
+    # 125 C that mean sits 0.7 % below the frequency at vmid.
+    lines += ["", "* band nearest the target at vmid", "echo band_ends = $bestcode",
+              "set candidate = $bestcode", "set besterr = 1e12", f"alter vctl dc = {levels['mid']:.4f}"]
+    for code in CODES:
+        lines += [f"if abs($candidate - {code}) < 1.5"]
+        lines += ["  " + line for line in alter(bit_levels(BITS, code, vdd)) + run_lines(f"vmid_{code}")]
+        lines += [f"  meas tran ta when vd0=0 td={WINDOW[0]:g} rise=1",
+                  f"  meas tran tb when vd0=0 td={WINDOW[0]:g} rise=9",
+                  "  let err = abs(8 / (tb - ta) - 4e9)",
+                  "  if err < $besterr",
+                  "    set besterr = \"$&err\"",
+                  f"    set bestcode = {code}",
+                  "  end",
+                  "  destroy all",
+                  "end"]
+
+    # vctl sweep on that band
     lines += ["", "* gain sweep", "echo band_sweep = $bestcode"]
     for code in CODES:
-        lines += [f"if $bestcode = {code}"] + ["  " + line for line in alter(bit_levels(BITS, code, vdd))] + ["end"]
-    for vctl in SWEEP:
-        lines += [f"alter vctl dc = {vctl:g}"] + run_lines(f"sweep_{vctl:g}") + ["destroy all"]
+        lines += select(code, vdd)
+    for vctl in sweep_points(vdd):
+        lines += [f"alter vctl dc = {vctl:.4f}"] + run_lines(f"sweep_{label(vctl)}") + ["destroy all"]
 
     # amplitude against tail code
-    lines += ["", "* amplitude"] + alter(bit_levels(BITS, AMP_BAND, vdd)) + [f"alter vctl dc = {VMID:g}"]
+    lines += ["", "* amplitude"] + alter(bit_levels(BITS, AMP_BAND, vdd)) + [f"alter vctl dc = {levels['mid']:.4f}"]
     for code in AMP_CODES:
         lines += alter(bit_levels(AMPS, code, vdd)) + run_lines(f"amp_{code}") + ["destroy all"]
     return lines + [".endc"]
@@ -263,35 +325,50 @@ def main():
     log = run_deck(corner, "osc", deck(corner))
     values = measures(log)
     folder = Path(corner.dir)
+    levels = ladder(corner.vdd)
+    points = sweep_points(corner.vdd)
 
     bands = {(code, vctl): analyse(folder / f"band_{code}_{vctl:g}.txt")
              for code in CODES for vctl in (VCTL_LOW, VCTL_HIGH)}
-    sweep = {vctl: analyse(folder / f"sweep_{vctl:g}.txt") for vctl in SWEEP}
+    sweep = {vctl: analyse(folder / f"sweep_{label(vctl)}.txt") for vctl in points}
     amps = {code: analyse(folder / f"amp_{code}.txt", dying=True) for code in AMP_CODES}
-    oscillating = list(bands.values()) + list(sweep.values())
-    if any(run["f"] is None for run in oscillating):
-        raise BenchError("a band or sweep run did not oscillate")
 
     # band table
+    if any(run["f"] is None for run in bands.values()):
+        raise BenchError("a band run did not oscillate")
     f_low = np.array([bands[code, VCTL_LOW]["f"] for code in CODES])
     f_high = np.array([bands[code, VCTL_HIGH]["f"] for code in CODES])
     middle = (f_low + f_high) / 2
     nearest = int(np.argmin(np.abs(middle - TARGET)))
-    swept = int(values.get("band_sweep", -1))
-    if swept not in CODES:
-        raise BenchError("the gain sweep ran on no band")
-    if abs(middle[swept] - TARGET) - abs(middle[nearest] - TARGET) > 1e6:
-        raise BenchError(f"gain sweep ran on band {swept}, nearest to 4 GHz is band {nearest}")
-    estimate = middle[swept]
-    if abs(sweep[VMID]["f"] - estimate) > LINEAR * estimate:
-        raise BenchError(f"band {swept} tunes too unevenly to pick bands from the window ends")
+    candidate = int(values.get("band_ends", -1))
+    if candidate not in CODES:
+        raise BenchError("no band was named from the window ends")
+    if abs(middle[candidate] - TARGET) - abs(middle[nearest] - TARGET) > 1e6:
+        raise BenchError(f"band {candidate} was named from the window ends, nearest to 4 GHz is band {nearest}")
 
-    # gain on that band
-    curve = sorted([(VCTL_LOW, bands[swept, VCTL_LOW]["f"]), (VCTL_HIGH, bands[swept, VCTL_HIGH]["f"])]
-                   + [(vctl, run["f"]) for vctl, run in sweep.items()])
+    # band nearest the target at vmid
+    checked = [code for code in CODES if abs(code - candidate) <= 1]
+    at_mid = {code: analyse(folder / f"vmid_{code}.txt") for code in checked}
+    if any(run["f"] is None for run in at_mid.values()):
+        raise BenchError("a vmid run did not oscillate")
+    f_mid = {code: run["f"] for code, run in at_mid.items()}
+    swept = min(checked, key=lambda code: abs(f_mid[code] - TARGET))
+    if int(values.get("band_sweep", -1)) != swept:
+        raise BenchError(f"gain sweep ran on band {values.get('band_sweep')}, nearest to 4 GHz at vmid is band {swept}")
+    if swept in (checked[0], checked[-1]) and swept not in (CODES[0], CODES[-1]):
+        raise BenchError(f"band {swept} is nearest to 4 GHz at vmid but its outer neighbour was not run")
+
+    # gain and reach on that band
+    if any(run["f"] is None for run in sweep.values()):
+        raise BenchError("a sweep run did not oscillate")
+    # Only the flag window counts, because at ss and 125 C the frequency
+    # falls again between the high flag and 1.4 V.
+    curve = sorted([(vctl, run["f"]) for vctl, run in sweep.items()] + [(round(levels["mid"], 4), f_mid[swept])])
     vctl_axis, f_axis = np.array(curve).T
-    below, above = KVCO_SPAN
+    middle_point, low_point, high_point = (round(levels[key], 4) for key in ("mid", "low", "high"))
+    below, above = round(levels["mid"] - KVCO_HALF, 4), round(levels["mid"] + KVCO_HALF, 4)
     kvco = (sweep[above]["f"] - sweep[below]["f"]) / (above - below)
+    down, up = reach(sweep[low_point]["f"], f_mid[swept], sweep[high_point]["f"])
 
     if "itail0" not in values or "tail_total" not in values:
         raise BenchError("no tail current in the log")
@@ -302,10 +379,18 @@ def main():
     figure("overlap_min_mhz", band_overlap(f_low, f_high) / 1e6)
     figure("kvco_mhz_v", kvco / 1e6)
     figure("band_4g", swept)
+    figure("f_vmid_ghz", f_mid[swept] / 1e9)
     figure("vctl_4g", level_crossing(vctl_axis, f_axis, TARGET))
+    figure("vmid_v", middle_point)
+    figure("flag_low_v", low_point)
+    figure("flag_high_v", high_point)
+    figure("reach_down_pct", down)
+    figure("reach_up_pct", up)
+    figure("band_step_pct", band_step(f_mid, swept))
     for code in AMP_CODES:
         figure(f"amp_mv_code{code}", amps[code]["amp"] * 1e3)
-    stressed = oscillating + [run for run in amps.values() if run["f"] is not None]
+    stressed = (list(bands.values()) + list(at_mid.values()) + list(sweep.values())
+                + [run for run in amps.values() if run["f"] is not None])
     figure("tank_peak_v", largest(run["peak"] for run in stressed))
     figure("vmax_pair_v", largest(run["pair"] for run in stressed))
     figure("vmax_var_v", largest(run["oxide"] for run in stressed))
@@ -313,10 +398,11 @@ def main():
     with open(folder / "osc_bands.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["code", "vctl", "f_ghz"])
-        for (code, vctl), run in sorted(bands.items()):
-            writer.writerow([code, vctl, f"{run['f'] / 1e9:.5f}"])
-        for vctl, run in sorted(sweep.items()):
-            writer.writerow([swept, vctl, f"{run['f'] / 1e9:.5f}"])
+        rows = [(code, vctl, run["f"]) for (code, vctl), run in bands.items()]
+        rows += [(code, middle_point, run["f"]) for code, run in at_mid.items()]
+        rows += [(swept, vctl, run["f"]) for vctl, run in sweep.items()]
+        for code, vctl, frequency in sorted(rows):
+            writer.writerow([code, vctl, f"{frequency / 1e9:.5f}"])
 
 
 if __name__ == "__main__":

@@ -110,6 +110,62 @@ def test_largest_refuses_empty_or_garbled():
 
 
 # ------------------------------------------------------------------------------
+# Reach between the vctl flags and band step
+# ------------------------------------------------------------------------------
+
+def test_reach_each_side_of_vmid():
+    down, up = osc.reach(3.92e9, 4.0e9, 4.1e9)
+    assert down == pytest.approx(2.0, abs=1e-9)
+    assert up == pytest.approx(2.5, abs=1e-9)
+
+
+def test_reach_refuses_a_curve_that_does_not_rise():
+    with pytest.raises(MeasureError):
+        osc.reach(4.1e9, 4.0e9, 3.92e9)
+    with pytest.raises(MeasureError):
+        osc.reach(4.0e9, 4.0e9, 4.1e9)
+
+
+def test_reach_refuses_garbled_frequencies():
+    with pytest.raises(MeasureError):
+        osc.reach(float("nan"), 4.0e9, 4.1e9)
+    with pytest.raises(MeasureError):
+        osc.reach(-3.9e9, 4.0e9, 4.1e9)
+
+
+def test_ladder_fractions_at_the_slow_supply():
+    levels = osc.ladder(1.71)
+    assert levels["low"] == pytest.approx(0.3325)
+    assert levels["mid"] == pytest.approx(0.855)
+    assert levels["high"] == pytest.approx(1.2825)
+
+
+def test_sweep_holds_both_flags_and_the_gain_points():
+    points = osc.sweep_points(1.8)
+    for vctl in (0.35, 0.85, 0.95, 1.35):
+        assert vctl in points
+    assert points == sorted(set(points))
+
+
+def test_band_step_takes_the_larger_neighbour_in_either_order():
+    frequencies = {5: 4.06e9, 6: 4.0e9, 7: 3.96e9}
+    assert osc.band_step(frequencies, 6) == pytest.approx(1.5, abs=1e-9)
+    frequencies = {5: 4.04e9, 6: 4.0e9, 7: 3.94e9}
+    assert osc.band_step(frequencies, 6) == pytest.approx(1.5, abs=1e-9)
+
+
+def test_band_step_at_the_end_of_the_bank():
+    assert osc.band_step({0: 4.4e9, 1: 4.334e9}, 0) == pytest.approx(1.5, abs=1e-9)
+
+
+def test_band_step_needs_the_band_and_a_neighbour():
+    with pytest.raises(MeasureError):
+        osc.band_step({5: 4.06e9, 7: 3.96e9}, 6)
+    with pytest.raises(MeasureError):
+        osc.band_step({6: 4.0e9}, 6)
+
+
+# ------------------------------------------------------------------------------
 # One run read back from its table
 # ------------------------------------------------------------------------------
 

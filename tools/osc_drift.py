@@ -11,12 +11,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["osc_core", "cml_buf", "peak_det", "bias"]
 TEMPERATURES = (-40, 27, 125)
-FLAG_LOW, FLAG_HIGH, VMID = 0.35, 1.35, 0.85
 
 
 def run(folder, temp):
@@ -42,14 +40,15 @@ def main(folder):
     folder = Path(folder)
     results = {temp: run(folder, temp) for temp in TEMPERATURES}
     band = int(float(results[27][0]["band_4g"]))
-    sweep = sorted((vctl, f) for code, vctl, f in results[27][1] if code == band)
-    vctl, f = np.array(sweep).T
-    reach_up = np.interp(FLAG_HIGH, vctl, f) / np.interp(VMID, vctl, f) - 1
-    reach_down = 1 - np.interp(FLAG_LOW, vctl, f) / np.interp(VMID, vctl, f)
+    reach_up = float(results[27][0]["reach_up_pct"]) / 100
+    reach_down = float(results[27][0]["reach_down_pct"]) / 100
+    vmid = float(results[27][0]["vmid_v"])
     centre = {}
     for temp in TEMPERATURES:
-        ends = [f for code, v, f in results[temp][1] if code == band and v in (0.3, 1.4)]
-        centre[temp] = float(np.mean(ends))
+        found = [f for code, v, f in results[temp][1] if code == band and abs(v - vmid) < 1e-6]
+        if len(found) != 1:
+            sys.exit(f"osc_drift: no run of band {band} at vmid at {temp} C")
+        centre[temp] = found[0]
     print(f"band = {band}")
     for temp in TEMPERATURES:
         print(f"f_centre_{temp}c_ghz = {centre[temp] / 1e9:.5f}")
