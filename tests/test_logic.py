@@ -145,3 +145,21 @@ def test_bench_without_the_model_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(logic, "MODEL", tmp_path / "kotep_model")
     with pytest.raises(LogicError, match="missing"):
         logic.main()
+
+
+# ------------------------------------------------------------------------------
+# Parameter sets against the figures they were derived from
+# ------------------------------------------------------------------------------
+
+def test_typical_set_spans_the_measured_bands(typical):
+    # osc bench at tt: 3.532 GHz at the bottom and 4.443 GHz at the top
+    assert logic.frequency(typical, 15, typical["vlo"]) == pytest.approx(3.532e9, rel=0.002)
+    assert logic.frequency(typical, 0, typical["vhi"]) == pytest.approx(4.443e9, rel=0.002)
+    gain = (logic.frequency(typical, 6, 0.91) - logic.frequency(typical, 6, 0.89)) / 0.02
+    assert gain == pytest.approx(160e6, rel=0.03)
+
+
+def test_slow_set_has_the_slow_band_step():
+    slow = logic.read_params(TYPICAL.parent / "slow.params")
+    step = logic.frequency(slow, 5, slow["vmid"]) / logic.frequency(slow, 6, slow["vmid"]) - 1
+    assert step == pytest.approx(0.018, abs=0.0005)
