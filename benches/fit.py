@@ -89,7 +89,7 @@ def formula_frequency(frequency, inductance, c_side, c_ccp):
     if not total > 0:
         raise MeasureError("tank capacitance is not positive")
     excess = 1 / ((2 * np.pi * frequency) ** 2 * inductance) - total
-    change = np.nonzero(np.diff(np.sign(excess)))[0]
+    change = np.nonzero(np.diff(excess > 0))[0]
     if len(change) != 1:
         raise MeasureError("the formula has no single solution inside the inductance table")
     low, high = change[0], change[0] + 1
