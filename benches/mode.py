@@ -69,6 +69,14 @@ def lag_degrees(t, lead, lag, start, stop):
     return float(mean)
 
 
+def core_steps(t, tanks, start, stop):
+    """Lag of core k+1 behind core k for k = 0 to 3, in degrees; core 0 enters the ring inverted after core 3."""
+    if len(tanks) != 4:
+        raise MeasureError(f"four tank voltages, not {len(tanks)}")
+    ring = list(tanks) + [-np.asarray(tanks[0], dtype=float)]
+    return [lag_degrees(t, ring[k], ring[k + 1], start, stop) for k in range(4)]
+
+
 def identify(steps, tolerance=STEP_TOLERANCE):
     """Name of the mode whose phase step every measured step matches, or None."""
     steps = np.asarray(steps, dtype=float)
@@ -135,22 +143,27 @@ def tank_loads():
 
 def samplers():
     return [
-        "* taps",
+        "* taps, each with one mode buffer and one converter",
         *[f"xtap{k} xp{k} xn{k} tp{k} tn{k} vbn vdd 0 cml_buf units=2" for k in range(4)],
+        *[f"xmode{k} tp{k} tn{k} mp{k} mn{k} vbn vdd 0 cml_buf units=1" for k in range(4)],
+        "",
+        "* MIM for the clock and data gates that a mode buffer lacks",
+        "xcdat0p mp0 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1",
+        "xcdat0n mn0 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1",
+        *[f"xcclk{k}{side} m{side}{k} 0 sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93" for k in (1, 2) for side in "pn"],
+        *[f"xcclk3{side} m{side}3 0 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1" for side in "pn"],
         "",
         "* flops, master open while phase 0 is low",
-        "xmaster_rot tp2 tn2 tn0 tp0 mrp mrn vbn vdd 0 cml_latch",
-        "xslave_rot  mrp mrn tp0 tn0 qrp qrn vbn vdd 0 cml_latch",
-        "xmaster_odd tp1 tn1 tn0 tp0 mop mon vbn vdd 0 cml_latch",
-        "xslave_odd  mop mon tp0 tn0 qop qon vbn vdd 0 cml_latch",
+        "xmaster_rot mp2 mn2 mn0 mp0 mrp mrn vbn vdd 0 cml_latch",
+        "xslave_rot  mrp mrn mp0 mn0 qrp qrn vbn vdd 0 cml_latch",
+        "xmaster_odd mp1 mn1 mn0 mp0 mop mon vbn vdd 0 cml_latch",
+        "xslave_odd  mop mon mp0 mn0 qop qon vbn vdd 0 cml_latch",
         "",
-        "* dummy latch on tap 3, held open",
-        "xdummy      tp3 tn3 vdd 0 dqp dqn vbn vdd 0 cml_latch",
-        "",
-        "* converters, and the divider input on tap 0",
+        "* converters, the divider input on tap 0 and dummies on the others",
         f"xconv_rot   qrp qrn {ROT_NODE} vdd 0 cml2cmos",
         f"xconv_odd   qop qon {ODD_NODE} vdd 0 cml2cmos",
         "xconv_div   tp0 tn0 div_in vdd 0 cml2cmos",
+        *[f"xconv_dum{k} tp{k} tn{k} dum{k} vdd 0 cml2cmos" for k in (1, 2, 3)],
         f"cflop_rot   {ROT_NODE} 0 2f",
         f"cflop_odd   {ODD_NODE} 0 2f",
         "cdiv        div_in 0 2f",
@@ -185,7 +198,7 @@ cload far vss 10f
 
 
 def deck(corner, name, step):
-    probes = ("v(xp0) v(xn0) v(xp1) v(xn1) v(xp2) v(xn2) v(xp3) v(xn3) v(tp0) v(tn0) "
+    probes = ("v(xp0) v(xn0) v(xp1) v(xn1) v(xp2) v(xn2) v(xp3) v(xn3) v(mp0) v(mn0) "
               f"v({ROT_NODE}) v({ODD_NODE})")
     lines = [f"* mode bench, {name}, {corner.name}",
              corner.preamble("circuits/vco.spice"), "",
@@ -213,11 +226,11 @@ def run_mode(corner, name):
     t = data["time"]
     start, stop = CHECK
     tanks = [data[f"v(xp{k})"] - data[f"v(xn{k})"] for k in range(4)]
-    steps = [lag_degrees(t, tanks[k], tanks[k + 1], start, stop) for k in range(3)]
+    steps = core_steps(t, tanks, start, stop)
     found = identify(steps)
 
     # read just before each sampling edge, which shows the previous sample
-    clock = data["v(tp0)"] - data["v(tn0)"]
+    clock = data["v(mp0)"] - data["v(mn0)"]
     edges = crossings(t, clock, 0.0, "rise", start, stop)
     if len(edges) < READS + 1:
         raise BenchError(f"mode_{name}: {len(edges)} sampling edges, fewer than {READS + 1}")
@@ -252,6 +265,10 @@ def main():
         figure(f"mode_{name}_ghz", result["frequency"] / 1e9)
         figure(f"mode_{name}_tank_mv", result["tank"] * 1e3)
         figure(f"mode_{name}_collapsed", int(result["collapsed"]))
+
+    # phase steps of the wanted mode, core k to core k+1
+    for k, step in enumerate(results["p45"]["steps"]):
+        figure(f"step_{k}{(k + 1) % 4}_deg", step)
     figure("errors", sum(result["wrong"] for result in results.values()))
 
 

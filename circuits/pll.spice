@@ -51,22 +51,39 @@ xhicmp    vctl vhi clk_logic vctl_hi vdd vss                   amp_cmp
 * Mode latches
 * ------------------------------------------------------------------------------
 
+* Every tap drives one mode buffer and one converter, so that each core sees
+* the same load. Mode buffer 0 clocks the four latches. MIM on the other mode
+* buffers stands in for those clock pairs (about 4.7 fF a side each), and on
+* buffers 0 and 3 for a latch data input (about 2 fF a side). One unit of
+* 0.5 mA is enough, because the four paths are alike and only their match
+* sets the sampling phase.
+xmode0    tp0 tn0 mp0 mn0 vbn vdd vss   cml_buf units=1
+xmode1    tp1 tn1 mp1 mn1 vbn vdd vss   cml_buf units=1
+xmode2    tp2 tn2 mp2 mn2 vbn vdd vss   cml_buf units=1
+xmode3    tp3 tn3 mp3 mn3 vbn vdd vss   cml_buf units=1
+
+xcdat0p   mp0 vss   sky130_fd_pr__cap_mim_m3_1 w=1    l=1      $ one data gate
+xcdat0n   mn0 vss   sky130_fd_pr__cap_mim_m3_1 w=1    l=1
+xcclk1p   mp1 vss   sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93   $ four clock gates
+xcclk1n   mn1 vss   sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93
+xcclk2p   mp2 vss   sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93
+xcclk2n   mn2 vss   sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93
+xcclk3p   mp3 vss   sky130_fd_pr__cap_mim_m3_1 w=3.1  l=3.1    $ four clock gates and one data gate
+xcclk3n   mn3 vss   sky130_fd_pr__cap_mim_m3_1 w=3.1  l=3.1
+
 * Master latches are open while phase 0 is low, so both flops sample on its
 * rising edge.
-xrotm     tp2 tn2 tn0 tp0 rmp rmn vbn vdd vss                  cml_latch
-xrots     rmp rmn tp0 tn0 rsp rsn vbn vdd vss                  cml_latch
-xoddm     tp1 tn1 tn0 tp0 omp omn vbn vdd vss                  cml_latch
-xodds     omp omn tp0 tn0 osp osn vbn vdd vss                  cml_latch
+xrotm     mp2 mn2 mn0 mp0 rmp rmn vbn vdd vss                  cml_latch
+xrots     rmp rmn mp0 mn0 rsp rsn vbn vdd vss                  cml_latch
+xoddm     mp1 mn1 mn0 mp0 omp omn vbn vdd vss                  cml_latch
+xodds     omp omn mp0 mn0 osp osn vbn vdd vss                  cml_latch
 xrotc     rsp rsn mode_rot vdd vss                             cml2cmos
 xoddc     osp osn mode_odd vdd vss                             cml2cmos
 
-* Taps 1 to 3 carry a dummy converter like the divider's on tap 0, and tap 3
-* a transparent dummy latch like the data inputs on taps 1 and 2. Tap 0 still
-* drives four latch clock pairs that the others lack.
+* dummy converters, like the divider's on tap 0
 xdum1     tp1 tn1 dum1 vdd vss                                 cml2cmos
 xdum2     tp2 tn2 dum2 vdd vss                                 cml2cmos
 xdum3     tp3 tn3 dum3 vdd vss                                 cml2cmos
-xdumlat   tp3 tn3 vdd vss dlp dln vbn vdd vss                  cml_latch
 
 * ------------------------------------------------------------------------------
 * Feedback divider

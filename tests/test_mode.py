@@ -45,6 +45,30 @@ def test_lag_needs_crossings():
 
 
 # ------------------------------------------------------------------------------
+# Steps round the ring
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("step", [45, -45, 135, -135])
+def test_core_steps_close_the_ring_through_the_inversion(step):
+    t, tanks = ring(step, frequency=4e9 if abs(step) == 45 else 2.6e9)
+    for measured in mode.core_steps(t, tanks, 0, t[-1]):
+        assert measured == pytest.approx(step, abs=0.5)
+
+
+def test_core_steps_show_a_pulled_core():
+    t, tanks = ring(45)
+    tanks[1] = np.sin(2 * np.pi * 4e9 * t - np.radians(50))
+    steps = mode.core_steps(t, tanks, 0, t[-1])
+    assert steps == pytest.approx([50, 40, 45, 45], abs=0.5)
+
+
+def test_core_steps_need_four_cores():
+    t, tanks = ring(45)
+    with pytest.raises(MeasureError):
+        mode.core_steps(t, tanks[:3], 0, t[-1])
+
+
+# ------------------------------------------------------------------------------
 # Mode names
 # ------------------------------------------------------------------------------
 
