@@ -20,6 +20,7 @@
 #          the swing. The oscillator's frequency sets only the drive.
 
 import concurrent.futures
+import importlib.util
 import math
 import os
 import re
@@ -33,13 +34,17 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import fit  # noqa: E402
-import loop  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from osc import phase_step  # noqa: E402
 from spicelib import BenchError, Corner, figure, measures, read_table, run_deck  # noqa: E402
+
+# The loop model shares its file name with the loop bench, so it is loaded under its own name.
+_spec = importlib.util.spec_from_file_location("loop_model", Path(__file__).resolve().parent.parent / "model" / "loop.py")
+loop = importlib.util.module_from_spec(_spec)
+sys.modules["loop_model"] = loop
+_spec.loader.exec_module(loop)
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -51,7 +56,7 @@ REF_GRID     = np.linspace(*F_REF_RANGE, 51)
 N_DIV        = 32
 CODES        = range(16)
 FORMULA      = (0, 8, 15)
-AMP_CODE     = 12            # tail code of the frequency runs
+START_CODE   = 15            # tail code before the trim
 AMP_CODES    = (15, 13, 11, 9, 7, 5, 3, 1)
 TUNING       = (0.3, 0.5, 0.7, 1.05, 1.25, 1.4)
 WINDOW       = (0.3, 1.4)
@@ -303,15 +308,16 @@ class Run:
     name: str
     band: int
     vctl: float          # None for the preset level vmid
-    amp: int = AMP_CODE
+    amp: int
 
 
 def kicks(tank):
-    # Staggered 45 degree kicks start the ring in a +-45 degree mode.
+    # Staggered 45 degree kicks start the ring in a +-45 degree mode, about half way to
+    # its final swing so that a weak core settles within the run.
     lines = []
     for k in range(4):
         delay = 100e-12 + k * 31.25e-12
-        lines.append(f"ikick{k} {tank[k + 4]} {tank[k]} pulse(0 1m {delay:.4e} 20p 20p 40p 1)")
+        lines.append(f"ikick{k} {tank[k + 4]} {tank[k]} pulse(0 4m {delay:.4e} 20p 20p 40p 1)")
     return lines
 
 
@@ -321,7 +327,7 @@ def oscillator_deck(corner, design, runs):
     vmid = bias_net(design, "vmid")
     lines = title(corner, "oscillator runs")
     lines += supplies(design, vdd) + [f"vvctl     vctl      0 {vdd / 2}"]
-    lines += controls(design, 8, AMP_CODE, vdd) + [""]
+    lines += controls(design, 8, START_CODE, vdd) + [""]
     lines += oscillator_part(design) + kicks(tank) + [""]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "op", f"let vpreset = v({vmid})",
               "print vpreset", 'set vpreset = "$&vpreset"', "destroy all"]
@@ -373,13 +379,13 @@ def pattern(lag, step):
     return phases + [phase + 180 for phase in phases]
 
 
-def drive_deck(corner, design, band, run):
+def drive_deck(corner, design, band, run, tail):
     vdd = corner.vdd
     tank = design.tank()
     phases = pattern(run["lag"], 45)
     lines = title(corner, f"tank drive at band {band}")
     lines += supplies(design, vdd) + [f"vvctl     vctl      0 {run['vctl']:.6g}"]
-    lines += controls(design, band, AMP_CODE, vdd) + [""]
+    lines += controls(design, band, tail, vdd) + [""]
     lines += oscillator_part(design, coils=False)
     for index, (net, phase) in enumerate(zip(tank, phases)):
         lines.append(f"vdrive{index} {net} 0 dc {vdd} ac 1 {phase} "
@@ -499,14 +505,14 @@ def pump_part(design):
     return lines + ["vpwin bench_win 0 0.85"]
 
 
-def top_deck(corner, design, kit, band):
+def top_deck(corner, design, kit, band, tail=START_CODE):
     vdd = corner.vdd
     lines = title(corner, "vctl impedance, preset, flags and pump currents")
     lines.insert(2, f'.include "{kit}"')
     lines += supplies(design, vdd) + ["vvctl     vctl      0 dc 0.9 ac 1",
                                        "vref      bench_ref 0 0", f"rref      bench_ref ref_in {BENCH_R}",
                                        "vcpen     cp_en     0 0", "vpreset   vctl_preset 0 0"]
-    lines += controls(design, band, AMP_CODE, vdd) + ["", pll_line(design), ""]
+    lines += controls(design, band, tail, vdd) + ["", pll_line(design), ""]
     lines += filter_part(design) + [""]
     vmid, vlo, vhi = (f"xpll.{bias_net(design, port)}" for port in ("vmid", "vlo", "vhi"))
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "op",
@@ -669,14 +675,8 @@ def analyse_edges(folder, vdd, chain, nets):
 # Pool of ngspice runs
 # ------------------------------------------------------------------------------
 
-ANALYSIS = {}
-
-
 def simulate(corner, name, deck, minutes=20):
-    log = run_deck(corner, name, deck, minutes)
-    spent = re.findall(r"(?m)^\s*Total analysis time \(seconds\) = (\S+)", log)
-    ANALYSIS[name] = sum(float(value) for value in spent)
-    return log
+    return run_deck(corner, name, deck, minutes)
 
 
 def parallel(jobs):
@@ -694,8 +694,18 @@ def sequence(*steps):
 # Lock points and loop figures
 # ------------------------------------------------------------------------------
 
+def measured_impedance(filters, vctl):
+    """The vctl impedance table at vctl, interpolated between the two nearest .ac runs."""
+    axis = filters["vctl"]
+    index = int(np.clip(np.searchsorted(axis, vctl) - 1, 0, len(axis) - 2))
+    weight = float(np.clip((vctl - axis[index]) / (axis[index + 1] - axis[index]), 0, 1))
+    table = (1 - weight) * filters["z"][index] + weight * filters["z"][index + 1]
+    return loop.table_impedance(filters["f"], table)
+
+
 def lock_points(f_vmid, curves, pump, filters):
-    """Loop figures at every lock point that the band search can leave over the reference range."""
+    """Loop figures at every lock point that the band search can leave over the reference range,
+    from the fitted filter and, as a check of the fit, from the measured impedance."""
     points = []
     for f_ref in REF_GRID:
         target = N_DIV * f_ref
@@ -709,8 +719,10 @@ def lock_points(f_vmid, curves, pump, filters):
             c1 = float(np.interp(point, filters["vctl"], filters["c1"]))
             c2 = float(np.interp(point, filters["vctl"], filters["c2"]))
             result = loop.figures(icp, r, c1, c2, kvco, N_DIV, 0.5 / f_ref)
+            check = loop.figures(icp, r, c1, c2, kvco, N_DIV, 0.5 / f_ref, measured_impedance(filters, point))
             points.append({"f_ref": f_ref, "band": band, "vctl": point, "kvco": kvco, "icp": icp,
-                           "bw": result.bandwidth, "pm": result.margin, "crossover": result.crossover})
+                           "bw": result.bandwidth, "pm": result.margin, "crossover": result.crossover,
+                           "bw_z": check.bandwidth, "pm_z": check.margin})
     return points
 
 
@@ -748,16 +760,29 @@ def main():
     kit = kit_cells(corner, design, folder)
     vdd = corner.vdd
 
-    # band table, then the blocks around it
-    table = [Run(f"band_{code}", code, None) for code in CODES]
+    # amplitude against tail code at band 8, and the blocks around the oscillator
     amps = [Run(f"amp_{code}", 8, None, code) for code in AMP_CODES]
     top = top_deck(corner, design, kit, 8)
     sensing, sensed = sense_deck(corner, design, kit)
     edges, chain, nets = edges_deck(corner, design, kit)
-    parallel([(simulate, (corner, "osc_bands", oscillator_deck(corner, design, table))),
+    parallel([(simulate, (corner, "osc_amps", oscillator_deck(corner, design, amps))),
               (sequence, ((simulate, (corner, "top", top)), (simulate, (corner, "sense", sensing)),
-                          (simulate, (corner, "edges", edges)),
-                          (simulate, (corner, "osc_amps", oscillator_deck(corner, design, amps)))))])
+                          (simulate, (corner, "edges", edges))))])
+    edge = analyse_edges(folder, vdd, chain, nets)
+    amplitude = {}
+    for code in AMP_CODES:
+        run = analyse_oscillation(folder / f"amp_{code}.txt", dying=True)
+        amplitude[code] = run["amp"] if run else 0.0
+    measured = sorted(amplitude)
+    amp_table = np.interp(list(CODES), measured, [amplitude[code] for code in measured])
+    tail = fit.trim_code(amp_table, edge["amp_trip"], START_CODE)
+    trim_failed = tail is None
+    tail = START_CODE if trim_failed else tail
+
+    # band table at the trimmed tail code
+    table = [Run(f"band_{code}", code, None, tail) for code in CODES]
+    parallel([(simulate, (corner, "osc_bands_a", oscillator_deck(corner, design, table[:8]))),
+              (simulate, (corner, "osc_bands_b", oscillator_deck(corner, design, table[8:])))])
     bands = {code: analyse_oscillation(folder / f"band_{code}.txt") for code in CODES}
     if any(run is None for run in bands.values()):
         raise BenchError("a band run did not oscillate")
@@ -767,9 +792,9 @@ def main():
     # tuning curves on the bands that the search can leave
     wanted = sorted({band for f_ref in REF_GRID for band in fit.bands_left(f_vmid, N_DIV * f_ref)})
     nominal = fit.bands_left(f_vmid, N_DIV * F_REF)[0]
-    tuning = [Run(f"tune_{band}_{vctl:g}", band, vctl) for band in wanted for vctl in TUNING]
+    tuning = [Run(f"tune_{band}_{vctl:g}", band, vctl, tail) for band in wanted for vctl in TUNING]
     half = (len(tuning) + 1) // 2
-    drive_runs = [(simulate, (corner, f"drive_{band}", drive_deck(corner, design, band, bands[band])))
+    drive_runs = [(simulate, (corner, f"drive_{band}", drive_deck(corner, design, band, bands[band], tail)))
                   for band in FORMULA]
     parallel([(sequence, tuple(drive_runs) + ((simulate, (corner, "osc_tune_a", oscillator_deck(corner, design, tuning[:half]))),)),
               (simulate, (corner, "osc_tune_b", oscillator_deck(corner, design, tuning[half:])))])
@@ -808,9 +833,11 @@ def main():
     for key in ("vmid_v", "vlo_v", "vhi_v", "r_preset"):
         if key not in values:
             raise BenchError(f"top: no {key} in the log")
-    filters = {"vctl": np.array(VCTL_AC), "r": [], "c1": [], "c2": [], "rms": [], "drawn": []}
+    filters = {"vctl": np.array(VCTL_AC), "r": [], "c1": [], "c2": [], "rms": [], "drawn": [], "z": []}
     for index, _ in enumerate(VCTL_AC):
         data = read_table(folder / f"zvctl_{index}.txt")
+        filters["f"] = data["frequency"]
+        filters["z"].append(data["zr"] + 1j * data["zi"])
         keep = (data["frequency"] >= AC_FIT[0]) & (data["frequency"] <= AC_FIT[1])
         whole = fit.fit_filter(data["frequency"][keep], data["zr"][keep] + 1j * data["zi"][keep])
         alone = fit.fit_filter(data["frequency"][keep], data["fr"][keep] + 1j * data["fi"][keep])
@@ -830,8 +857,6 @@ def main():
     pump_data = read_table(folder / "pump.txt")
     pump = {"vctl": pump_data[list(pump_data)[0]], "up": pump_data["i_up"], "dn": pump_data["i_dn"]}
 
-    edge = analyse_edges(folder, vdd, chain, nets)
-
     # lock points and the loop
     points = lock_points(f_vmid, curves, pump, filters)
     nominal_point = [p for p in points if p["band"] == nominal and abs(p["f_ref"] - F_REF) < 1][0]
@@ -848,12 +873,6 @@ def main():
     c_curve = np.array([fit.side_capacitance(f, float(np.interp(f, coil_f, inductance)), c_ccp) for f in f_curve])
     c_var = c_curve - c_curve[-1]
     c_fixed = float(np.interp(vmid, v_curve, c_curve - c_band[nominal] - c_var))
-    amplitude = {}
-    for code in AMP_CODES:
-        run = analyse_oscillation(folder / f"amp_{code}.txt", dying=True)
-        amplitude[code] = run["amp"] if run else 0.0
-    measured = sorted(amplitude)
-    amp_table = np.interp(list(CODES), measured, [amplitude[code] for code in measured])
     i_up = float(np.interp(vlock, pump["vctl"], pump["up"]))
     i_dn = float(np.interp(vlock, pump["vctl"], pump["dn"]))
     c2_total = float(np.interp(vlock, filters["vctl"], filters["c2"]))
@@ -873,7 +892,7 @@ def main():
     path = folder / "kotep_params.txt"
     loop.write_params(path, params, [f"kotep model parameters, {corner.name}, fitted by the blocks bench",
                                      "schematic blocks; oscillator with its tank-node loads, tail code "
-                                     f"{AMP_CODE}; c_band and c_var from code 0 and from the top of the window"])
+                                     f"{tail}; c_band and c_var from code 0 and from the top of the window"])
 
     # figures
     figure("formula_err_pct", fit.largest_abs(formula.values()))
@@ -888,6 +907,8 @@ def main():
     figure("bw_min_mhz", min(p["bw"] for p in points) / 1e6)
     figure("bw_max_mhz", max(p["bw"] for p in points) / 1e6)
     figure("pm_max_deg", max(p["pm"] for p in points))
+    figure("bw_measured_z_mhz", fit.worst_in_window([p["bw_z"] for p in points], *BW_LIMITS) / 1e6)
+    figure("pm_measured_z_deg", fit.worst_low(p["pm_z"] for p in points))
     figure("kvco_min_mhz_v", min(p["kvco"] for p in points) / 1e6)
     figure("kvco_max_mhz_v", max(p["kvco"] for p in points) / 1e6)
     figure("lock_points", len(points))
@@ -902,14 +923,17 @@ def main():
                              ("vlo", 1, "v"), ("vhi", 1, "v"), ("kvco", 1e-6, "mhz_v"), ("vctl_lock", 1, "v")):
         figure(f"{key}_{unit}", params[key] * scale)
     figure("band_lock", nominal)
+    figure("tail_code", tail)
+    figure("amp_trim_fails", int(trim_failed))
     figure("c_band_15_ff", c_band[15] * 1e15)
     figure("amp_code_15_mv", amp_table[15] * 1e3)
     figure("filter_fit_rms_pct", float(np.max(filters["rms"])) * 100)
     with open(folder / "lock_points.csv", "w") as handle:
-        handle.write("f_ref_mhz,band,vctl_v,kvco_mhz_v,icp_ua,bw_mhz,pm_deg\n")
+        handle.write("f_ref_mhz,band,vctl_v,kvco_mhz_v,icp_ua,bw_mhz,pm_deg,bw_measured_z_mhz,pm_measured_z_deg\n")
         for p in points:
             handle.write(f"{p['f_ref'] / 1e6:.4f},{p['band']},{p['vctl']:.4f},{p['kvco'] / 1e6:.2f},"
-                         f"{p['icp'] * 1e6:.2f},{p['bw'] / 1e6:.4f},{p['pm']:.3f}\n")
+                         f"{p['icp'] * 1e6:.2f},{p['bw'] / 1e6:.4f},{p['pm']:.3f},{p['bw_z'] / 1e6:.4f},"
+                         f"{p['pm_z']:.3f}\n")
     spent = time.process_time() - began + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     figure("cpu_min", spent / 60)
 

@@ -207,6 +207,20 @@ def tuning_point(vctl, frequency, target):
     return point, float(slope)
 
 
+def trim_code(amplitude, trip, start=15):
+    """Tail code that the amplitude trim leaves: from the start code down while the swing is above
+    the trip, ending two codes above the first code rejected (1 if code 0 passes). None if the
+    start code is rejected."""
+    amplitude = np.asarray(amplitude, dtype=float)
+    _finite(amplitude)
+    if not amplitude[start] > trip:
+        return None
+    for code in range(start, -1, -1):
+        if not amplitude[code] > trip:
+            return min(code + 2, start)
+    return 1
+
+
 def worst_in_window(values, low, high):
     """The value nearest to leaving the window low..high (or furthest outside it)."""
     values = np.asarray(list(values), dtype=float)

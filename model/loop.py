@@ -43,11 +43,29 @@ def oscillator_gain(s, kvco):
     return 2 * np.pi * kvco / s
 
 
-def open_loop(f, icp, r, c1, c2, kvco, n=N_DIV, delay=0.5 / F_REF):
-    """Loop gain at f: detector and pump, filter, oscillator, divider and the sampling delay."""
-    s = 2j * np.pi * np.asarray(f, dtype=float)
-    return (detector_gain(icp) * filter_impedance(s, r, c1, c2) * oscillator_gain(s, kvco) / n
-            * np.exp(-s * delay))
+def open_loop(f, icp, r, c1, c2, kvco, n=N_DIV, delay=0.5 / F_REF, impedance=None):
+    """Loop gain at f: detector and pump, filter, oscillator, divider and the sampling delay.
+    A measured impedance (a function of f) may stand in for the fitted filter."""
+    f = np.asarray(f, dtype=float)
+    s = 2j * np.pi * f
+    z = filter_impedance(s, r, c1, c2) if impedance is None else impedance(f)
+    return detector_gain(icp) * z * oscillator_gain(s, kvco) / n * np.exp(-s * delay)
+
+
+def table_impedance(frequency, impedance):
+    """Impedance against f from a table, log-interpolated, capacitive beyond its ends."""
+    frequency, impedance = np.asarray(frequency, dtype=float), np.asarray(impedance, dtype=complex)
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(impedance)):
+        raise LoopError("an impedance table needs rising frequencies and finite values")
+    scaled = impedance * frequency
+
+    def value(f):
+        f = np.asarray(f, dtype=float)
+        x = np.log(np.clip(f, frequency[0], frequency[-1]))
+        inside = np.interp(x, np.log(frequency), scaled.real) + 1j * np.interp(x, np.log(frequency), scaled.imag)
+        return inside / f
+
+    return value
 
 
 # ------------------------------------------------------------------------------
@@ -73,7 +91,7 @@ def _refine(function, low, high, steps=60):
     return math.sqrt(low * high)
 
 
-def figures(icp, r, c1, c2, kvco, n=N_DIV, delay=0.5 / F_REF):
+def figures(icp, r, c1, c2, kvco, n=N_DIV, delay=0.5 / F_REF, impedance=None):
     """Crossover, phase margin and closed-loop -3 dB bandwidth of the loop."""
     values = np.array([icp, r, c1, c2, kvco, n], dtype=float)
     if not (np.all(np.isfinite(values)) and np.all(values > 0)) or not (np.isfinite(delay) and delay >= 0):
@@ -81,7 +99,7 @@ def figures(icp, r, c1, c2, kvco, n=N_DIV, delay=0.5 / F_REF):
     f = np.logspace(3, 10, 7001)
 
     def gain(x):
-        return open_loop(x, icp, r, c1, c2, kvco, n, delay)
+        return open_loop(x, icp, r, c1, c2, kvco, n, delay, impedance)
 
     magnitude = np.abs(gain(f))
     below = np.nonzero(magnitude < 1)[0]

@@ -223,6 +223,14 @@ def test_tuning_point_beyond_the_curve_or_falling_fails():
         fit.tuning_point(vctl, 3.9e9 - 1e8 * vctl, 3.85e9)
 
 
+def test_trim_ends_two_codes_above_the_first_rejected():
+    amplitude = np.linspace(0.0, 0.45, 16)          # 0.03 V a code
+    assert fit.trim_code(amplitude, 0.29) == 11     # code 9 at 0.27 V is the first rejected
+    assert fit.trim_code(amplitude, 0.425) == 15    # code 14 rejected, capped at 15
+    assert fit.trim_code(amplitude + 0.5, 0.29) == 1
+    assert fit.trim_code(amplitude, 0.46) is None
+
+
 @pytest.mark.parametrize("values, worst", [([2.5, 5.9, 3.0], 5.9), ([5.9, 2.5, 3.0], 5.9),
                                            ([2.2, 5.0], 2.2), ([5.0, 2.2], 2.2), ([3.0, 1.9], 1.9), ([6.5, 1.9], 6.5)])
 def test_worst_bandwidth_in_either_order(values, worst):

@@ -2,15 +2,17 @@
 # test_loop_model.py   known answers for the loop model
 # ==============================================================================
 
+import importlib.util
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import loop  # noqa: E402
+# loaded under its own name, because the loop bench is also loop.py
+_spec = importlib.util.spec_from_file_location("loop_model", Path(__file__).resolve().parent.parent / "model" / "loop.py")
+loop = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(loop)
 
 CASES = Path(__file__).resolve().parent / "cases" / "blocks"
 
@@ -70,6 +72,20 @@ def test_impedance_of_the_filter():
     assert abs(loop.filter_impedance(s, R, C1, 1e-12)) == pytest.approx(1 / (2 * math.pi * 1e3 * 25e-12), rel=1e-3)
     s = 2j * math.pi * 1e9
     assert abs(loop.filter_impedance(s, R, C1, 1e-12)) == pytest.approx(1 / (2 * math.pi * 1e9 * 1e-12), rel=0.02)
+
+
+def test_a_table_of_the_filter_gives_the_same_figures():
+    f = np.geomspace(1e3, 1e9, 121)
+    table = loop.table_impedance(f, loop.filter_impedance(2j * np.pi * f, R, C1, 1e-12))
+    fitted = loop.figures(ICP, R, C1, 1e-12, KVCO)
+    measured = loop.figures(ICP, R, C1, 1e-12, KVCO, impedance=table)
+    assert measured.margin == pytest.approx(fitted.margin, abs=0.05)
+    assert measured.bandwidth == pytest.approx(fitted.bandwidth, rel=2e-3)
+
+
+def test_a_garbled_impedance_table_fails():
+    with pytest.raises(loop.LoopError):
+        loop.table_impedance([1e3, 1e3, 1e4], [1, 2, 3])
 
 
 def test_a_loop_that_never_crosses_fails():
