@@ -60,6 +60,35 @@ for the new ones.
      - 45.08
      - 45.14
 
-The four mode buffers add 2 mA and the removed dummy latch saves 0.5 mA, so
+With the mode buffers the mode bench (``signoff sim``, schematic) read every
+mode right at every corner, and gave the steps below for the +45 degree mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Core 0 to 1
+     - Core 1 to 2
+     - Core 2 to 3
+     - Core 3 to 0
+   * - tt_27C_1v80
+     - 44.95
+     - 44.94
+     - 45.05
+     - 45.05
+   * - ss_125C_1v71
+     - 44.93
+     - 44.86
+     - 45.08
+     - 45.14
+   * - ff_n40C_1v89
+     - 44.96
+     - 44.99
+     - 45.04
+     - 45.02
+
+These are read 4 to 8 ns after a kick that starts the ring at exactly 45
+degrees, so they show the load balance only as far as the ring has moved by
+then. The four mode buffers add 2 mA and the removed dummy latch saves 0.5 mA, so
 the PLL draws 1.5 mA more, about 2.7 mW at 1.80 V. With two units a mode
 buffer gave the same steps within 0.01 degree for twice the current.

@@ -49,9 +49,34 @@ have stayed within 3 mV of their final levels (about 6.5 ns at ss). The bench
 refuses a run whose supply has not settled by 8 ns.
 
 The sweep holds 3.0, 3.5 and every 0.1 GHz from 3.8 to 4.5 GHz, then
-5.0 GHz. In a scratch run with the corner's header (schematic, ss_125C_1v71)
-every period from the settled start counted 32 at every frequency, and the
-converter duty was 47.8 to 50.8 %. The chain still miscounts at 5.5 GHz at
-that corner, so the margin above the specification's 5.0 GHz is under 10 %.
-The converter costs about 0.2 mA more than before, and the chain takes six
-of them in the PLL (divider, three dummies and the two mode outputs).
+5.0 GHz. The divider bench (``signoff sim``, schematic) then counted 32 in
+every period from the settled start at every frequency and corner, with the
+results below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply settled
+     - Converter duty, 3.0 to 5.0 GHz
+     - Chain current at 4 GHz
+   * - tt_27C_1v80
+     - 5.3 ns
+     - 44.7 to 46.3 %
+     - 1.03 mA (converter 0.70 mA)
+   * - ss_125C_1v71
+     - 6.5 ns
+     - 47.8 to 50.8 %
+     - 0.90 mA (converter 0.58 mA)
+   * - ff_n40C_1v89
+     - 4.4 ns
+     - 38.6 to 41.8 %
+     - 1.17 mA (converter 0.82 mA)
+
+The lvt nfet lowers the first inverter's threshold, and at ff and -40 C the
+duty feedback leaves the output at about 40 % high time. The TSPC stages count
+on rising edges only, so this costs no count. The chain still miscounts at
+5.5 GHz at ss and 125 C, so the margin above the specification's 5.0 GHz is
+under 10 % there. At that corner the converter draws 0.58 mA against 0.34 mA
+before, and the PLL holds six converters (divider, three dummies and the two
+mode outputs).

@@ -71,29 +71,58 @@ and on its two neighbours, in place of the check that the mean of the ends
 lies within 0.3 % of the frequency at vmid. The gain sweep covers the flag
 window, and the control voltage for 4 GHz is read from it alone.
 
-The bench (run in a scratch folder with the corner's header, schematic,
-ss_125C_1v71) then completed in 112 CPU seconds with the figures below.
+The oscillator bench (``signoff sim``, schematic) then completed at every
+corner, with the figures below. The reach is measured on the band nearest
+4 GHz at vmid, from vmid to each of that corner's own flags.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
    * - f_low_ghz
+     - 3.533
      - 3.359
+     - 3.727
    * - f_high_ghz
+     - 4.443
      - 4.252
+     - 4.611
    * - overlap_min_mhz
+     - 76.3
      - 49.3
+     - 74.7
    * - band_4g, f_vmid_ghz
+     - 6, 4.009
      - 3, 4.011
+     - 10, 3.989
+   * - vmid_v, flag_low_v, flag_high_v
+     - 0.900, 0.350, 1.350
+     - 0.855, 0.333, 1.283
+     - 0.945, 0.368, 1.418
    * - reach_down_pct, reach_up_pct
+     - 1.94, 1.58
      - 2.22, 1.11
+     - 1.58, 1.60
    * - band_step_pct
+     - 1.39
      - 1.58
+     - 1.16
+   * - kvco_mhz_v (vmid ± 50 mV)
+     - 163
+     - 175
+     - 138
+   * - CPU time of the bench
+     - 2.0 min
+     - 1.9 min
+     - 2.0 min
 
-The upward reach at the slow corner (1.11 %) is short of half a band step plus
-two counts of the band search (about 1.6 %) even before any drift, so the
-reach rule is not met there. The weak start-up at the low bands is a property
-of the circuit, not of the bench. Tail code 7 no longer oscillates at band 8,
-and the swing at code 15 on band 15 is 0.19 V per side.
+The reach rule needs half a band step plus two counts of the band search
+(0.78 %) plus the fixed-band drift in that direction. At ss and 125 C the
+upward reach of 1.11 % is short of that even before drift (1.57 %), and at tt
+and ff the margin above the drift-free need is only 0.1 to 0.25 % upwards. The weak
+start-up at the low bands is a property of the circuit, not of the bench. At
+ss and 125 C tail code 7 no longer oscillates at band 8, and the swing at
+code 15 on band 15 is 0.19 V per side.
