@@ -58,7 +58,7 @@ CODES        = range(16)
 FORMULA      = (0, 8, 15)
 START_CODE   = 15            # tail code before the trim
 AMP_CODES    = (15, 13, 11, 9, 7, 5, 3, 1)
-TUNING       = (0.3, 0.5, 0.7, 1.05, 1.25, 1.4)
+TUNING       = (0.3, 0.5, 0.7, 1.05, 1.15, 1.25, 1.4)
 WINDOW       = (0.3, 1.4)
 STEP         = 5e-12
 STOP         = 6e-9
@@ -658,7 +658,7 @@ def analyse_edges(folder, vdd, chain, nets):
         total += delay
     ref, up, dn = nets
     ref_delay, _ = fit.stage_delay(t, data["v(ref_in)"], data[f"v({ref})"], half, half, settle)
-    widths = [fit.high_widths(t, data[f"v({net})"], half, settle) for net in (up, dn)]
+    widths = [fit.high_widths(t, data[f"v({net})"], half, settle / 2) for net in (up, dn)]
     if min(len(w) for w in widths) < 2:
         raise BenchError("the detector gave fewer than two up and down pulses")
     t_reset = float(min(np.median(w) for w in widths))
@@ -703,17 +703,25 @@ def measured_impedance(filters, vctl):
     return loop.table_impedance(filters["f"], table)
 
 
-def lock_points(f_vmid, curves, pump, filters):
+def lock_points(f_vmid, curves, pump, filters, flags):
     """Loop figures at every lock point that the band search can leave over the reference range,
-    from the fitted filter and, as a check of the fit, from the measured impedance."""
-    points = []
+    from the fitted filter and, as a check of the fit, from the measured impedance. A target
+    that its band cannot reach between the two vctl flags is returned apart, as no lock."""
+    points, missed = [], []
     for f_ref in REF_GRID:
         target = N_DIV * f_ref
         for band in fit.bands_left(f_vmid, target):
             if band not in curves:
                 raise BenchError(f"band {band} has no tuning curve")
             vctl, frequency = curves[band]
-            point, kvco = fit.tuning_point(vctl, frequency, target)
+            try:
+                point, kvco = fit.tuning_point(vctl, frequency, target)
+            except MeasureError as error:
+                missed.append({"f_ref": f_ref, "band": band, "why": str(error)})
+                continue
+            if not flags[0] < point < flags[1]:
+                missed.append({"f_ref": f_ref, "band": band, "why": f"lock at {point:.3f} V is beyond a vctl flag"})
+                continue
             icp = float(np.interp(point, pump["vctl"], (pump["up"] + pump["dn"]) / 2))
             r = float(np.interp(point, filters["vctl"], filters["r"]))
             c1 = float(np.interp(point, filters["vctl"], filters["c1"]))
@@ -723,7 +731,9 @@ def lock_points(f_vmid, curves, pump, filters):
             points.append({"f_ref": f_ref, "band": band, "vctl": point, "kvco": kvco, "icp": icp,
                            "bw": result.bandwidth, "pm": result.margin, "crossover": result.crossover,
                            "bw_z": check.bandwidth, "pm_z": check.margin})
-    return points
+    if not points:
+        raise BenchError("no lock point over the reference range")
+    return points, missed
 
 
 def run_model(params):
@@ -858,7 +868,7 @@ def main():
     pump = {"vctl": pump_data[list(pump_data)[0]], "up": pump_data["i_up"], "dn": pump_data["i_dn"]}
 
     # lock points and the loop
-    points = lock_points(f_vmid, curves, pump, filters)
+    points, missed = lock_points(f_vmid, curves, pump, filters, (vlo, vhi))
     nominal_point = [p for p in points if p["band"] == nominal and abs(p["f_ref"] - F_REF) < 1][0]
     vlock = nominal_point["vctl"]
 
@@ -871,7 +881,7 @@ def main():
         raise BenchError("bank capacitance does not rise with the code")
     v_curve, f_curve = curves[nominal]
     c_curve = np.array([fit.side_capacitance(f, float(np.interp(f, coil_f, inductance)), c_ccp) for f in f_curve])
-    c_var = c_curve - c_curve[-1]
+    c_var = c_curve - c_curve.min()
     c_fixed = float(np.interp(vmid, v_curve, c_curve - c_band[nominal] - c_var))
     i_up = float(np.interp(vlock, pump["vctl"], pump["up"]))
     i_dn = float(np.interp(vlock, pump["vctl"], pump["dn"]))
@@ -892,7 +902,7 @@ def main():
     path = folder / "kotep_params.txt"
     loop.write_params(path, params, [f"kotep model parameters, {corner.name}, fitted by the blocks bench",
                                      "schematic blocks; oscillator with its tank-node loads, tail code "
-                                     f"{tail}; c_band and c_var from code 0 and from the top of the window"])
+                                     f"{tail}; c_band counted from code 0, c_var from its least value"])
 
     # figures
     figure("formula_err_pct", fit.largest_abs(formula.values()))
@@ -912,6 +922,9 @@ def main():
     figure("kvco_min_mhz_v", min(p["kvco"] for p in points) / 1e6)
     figure("kvco_max_mhz_v", max(p["kvco"] for p in points) / 1e6)
     figure("lock_points", len(points))
+    figure("unreachable_lock_points", len(missed))
+    for item in missed:
+        print(f"note: no lock at {item['f_ref'] / 1e6:.3f} MHz on band {item['band']}: {item['why']}")
     figure("vctl_lock_min_v", min(p["vctl"] for p in points))
     figure("vctl_lock_max_v", max(p["vctl"] for p in points))
     figure("sense_err_mv", sense_err * 1e3)
@@ -934,6 +947,8 @@ def main():
             handle.write(f"{p['f_ref'] / 1e6:.4f},{p['band']},{p['vctl']:.4f},{p['kvco'] / 1e6:.2f},"
                          f"{p['icp'] * 1e6:.2f},{p['bw'] / 1e6:.4f},{p['pm']:.3f},{p['bw_z'] / 1e6:.4f},"
                          f"{p['pm_z']:.3f}\n")
+        for item in missed:
+            handle.write(f"{item['f_ref'] / 1e6:.4f},{item['band']},,,,,,,\n")
     spent = time.process_time() - began + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     figure("cpu_min", spent / 60)
 

@@ -187,17 +187,24 @@ def bands_left(f_vmid, target):
 
 
 def tuning_point(vctl, frequency, target):
-    """vctl at which a band's tuning curve reaches target, and the gain there."""
+    """vctl at which a band's tuning curve reaches target, and the gain there.
+
+    Only the rising part of the curve up to its highest frequency counts, because the
+    loop cannot hold a lock point where the gain has turned negative."""
     vctl, frequency = np.asarray(vctl, dtype=float), np.asarray(frequency, dtype=float)
     _finite(vctl, frequency)
     if vctl.shape != frequency.shape or len(vctl) < 3:
         raise MeasureError("a tuning curve needs three points or more")
     order = np.argsort(vctl)
     vctl, frequency = vctl[order], frequency[order]
-    if np.any(np.diff(vctl) <= 0) or np.any(np.diff(frequency) <= 0):
-        raise MeasureError("frequency must rise with vctl")
+    if np.any(np.diff(vctl) <= 0):
+        raise MeasureError("two points of the tuning curve at one vctl")
+    top = int(np.argmax(frequency)) + 1
+    vctl, frequency = vctl[:top], frequency[:top]
+    if len(vctl) < 3 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency must rise with vctl up to the top of the curve")
     if not frequency[0] <= target <= frequency[-1]:
-        raise MeasureError(f"{target / 1e9:.4f} GHz lies outside the curve, {frequency[0] / 1e9:.4f} "
+        raise MeasureError(f"{target / 1e9:.4f} GHz lies outside the rising curve, {frequency[0] / 1e9:.4f} "
                            f"to {frequency[-1] / 1e9:.4f} GHz")
     point = float(np.interp(target, frequency, vctl))
     # quadratic through the three points nearest the lock point
@@ -240,7 +247,11 @@ def worst_low(values):
 # ------------------------------------------------------------------------------
 
 def stage_delay(t, source, output, level_source, level_output, start):
-    """Mean time from the last rising source crossing to each rising output crossing, and the source period."""
+    """Mean time from the last rising source crossing to each rising output crossing, and the source period.
+
+    A delay longer than the source period reads one period short. The feedback edge then
+    lands at the same time after an oscillator edge one cycle later, which is all that a
+    phase model of the divider needs."""
     inputs = crossings(t, source, level_source, "rise", start)
     outputs = crossings(t, output, level_output, "rise", start)
     outputs = outputs[outputs > inputs[0]] if len(inputs) else outputs
@@ -249,8 +260,8 @@ def stage_delay(t, source, output, level_source, level_output, start):
     before = inputs[np.searchsorted(inputs, outputs) - 1]
     delays = outputs - before
     period = float(np.median(np.diff(inputs)))
-    if np.max(delays) > 0.8 * period:
-        raise MeasureError(f"a stage delay of {np.max(delays) * 1e12:.0f} ps is too near its input period")
+    if np.ptp(delays) > 0.2 * period:
+        raise MeasureError(f"stage delays spread over {np.ptp(delays) * 1e12:.0f} ps")
     return float(np.mean(delays)), period
 
 

@@ -215,6 +215,16 @@ def test_tuning_point_slope_of_a_bent_curve():
     assert gain == pytest.approx(200e6 - 80e6 * 0.8, rel=0.01)
 
 
+def test_tuning_point_ignores_the_fall_at_the_top_of_the_window():
+    vctl = np.array([0.3, 0.5, 0.7, 0.9, 1.1, 1.25, 1.4])
+    frequency = 3.9e9 + 150e6 * (vctl - 0.9)
+    frequency[-1] = frequency[-2] - 5e6
+    point, gain = fit.tuning_point(vctl, frequency, 3.93e9)
+    assert point == pytest.approx(1.1, rel=1e-6) and gain == pytest.approx(150e6, rel=1e-6)
+    with pytest.raises(MeasureError):
+        fit.tuning_point(vctl, frequency, frequency[-2] + 1e6)
+
+
 def test_tuning_point_beyond_the_curve_or_falling_fails():
     vctl = np.array([0.3, 0.9, 1.4])
     with pytest.raises(MeasureError):
@@ -258,9 +268,15 @@ def test_stage_delay_and_its_input_period():
     assert delay == pytest.approx(230e-12, abs=2e-12) and period == pytest.approx(1e-9, rel=1e-3)
 
 
-def test_stage_delay_near_a_period_fails():
+def test_stage_delay_beyond_a_period_reads_modulo_the_period():
     t, a = square(1e-9)
-    _, b = square(1e-9, delay=900e-12)
+    _, b = square(2e-9, delay=1.3e-9)
+    assert fit.stage_delay(t, a, b, 0.9, 0.9, 1e-9)[0] == pytest.approx(0.3e-9, abs=2e-12)
+
+
+def test_stage_delay_of_an_unrelated_output_fails():
+    t, a = square(1e-9)
+    _, b = square(1.37e-9)
     with pytest.raises(MeasureError):
         fit.stage_delay(t, a, b, 0.9, 0.9, 1e-9)
 
