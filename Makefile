@@ -80,6 +80,10 @@ MODEL_BLOCKS := kotep_params kotep_osc kotep_divider kotep_pfd kotep_filter \
                 kotep_amp_sense kotep_mode_latch kotep_vctl_flags kotep_model
 MODEL_SV     := $(addprefix model/,$(addsuffix .sv,$(MODEL_BLOCKS)))
 MODEL_RTL    := $(wildcard rtl/*.sv)
+# The model alone waives two warning groups: WIDTH, because its print and
+# formula helpers take int arguments from 4-bit codes and flags, and
+# VARHIDDEN, for a local frequency beside the oscillator function of that name.
+# The logic itself is linted with nothing waived by the rtl target.
 MODEL_FLAGS  := --binary --timing -O2 --timescale 1ps/1ps --top-module kotep_model \
                 -Wno-fatal -Wno-WIDTH -Wno-VARHIDDEN -j 2 \
                 -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2"
