@@ -14,11 +14,13 @@ xien   enb   en    vss   vss   sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 ad=0.15
 * switch drive
 * en steers both currents into rep instead of turning the sources off. The
 * up source takes about 30 ns to recover from off, which left only the down
-* current for the first cycles after loop close.
+* current for the first cycles after loop close. Each dummy gate also takes
+* its output switch's gate, so that a dummy switch opens only after its
+* output switch has closed and the source never floats.
 xgu1   up    en    vss   vss   vdd   vdd   su1   sky130_fd_sc_hd__nand2_1    $ up to out, with en
-xgu2   upb   enb   vss   vss   vdd   vdd   su2   sky130_fd_sc_hd__nor2_1     $ up to rep, or en low
-xgd1   dnb   enb   vss   vss   vdd   vdd   sd1   sky130_fd_sc_hd__nor2_1     $ down from out, with en
-xgd2   dn    en    vss   vss   vdd   vdd   sd2   sky130_fd_sc_hd__nand2_1    $ down from rep, or en low
+xgu2   upb   su1   vss   vss   vdd   vdd   su2   sky130_fd_sc_hd__nor2_1     $ up to rep, until su1 has fallen
+xgd1   dnb   enb   vss   vss   vdd   vdd   sd1   sky130_fd_sc_hd__nor2_4     $ down from out, with en; fast rise, the switch turns on near 1.3 V
+xgd2   dn    sd1   vss   vss   vdd   vdd   sd2   sky130_fd_sc_hd__nand2_1    $ down from rep, until sd1 has risen
 
 * filtered copy of the shared vbn
 xgp    gn    vdd   vbn   vss   sky130_fd_pr__nfet_01v8      w=1   l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ carries no DC current

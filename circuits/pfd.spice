@@ -27,14 +27,14 @@ xrinv  dly2  vss   vss   vdd   vdd   rstb  sky130_fd_sc_hd__inv_1
 * Output drivers
 * ------------------------------------------------------------------------------
 
+* Each pump output switch sits two gates behind its flop (up and a NAND for
+* the up switch, dnb and a NOR for the down switch), so that both switch
+* windows follow their flop pulses. upb and dnb are inv_1, whose weaker pfet
+* delays the end of the down window to match the up switch's.
 xbu    qu    vss   vss   vdd   vdd   up    sky130_fd_sc_hd__buf_2
-xiu    qu    vss   vss   vdd   vdd   upb   sky130_fd_sc_hd__clkinv_1
+xiu    qu    vss   vss   vdd   vdd   upb   sky130_fd_sc_hd__inv_1      $ same load on both flops
 xbd    qd    vss   vss   vdd   vdd   dn    sky130_fd_sc_hd__buf_2
-
-* dnb is a NAND of qd and dn so that it falls only after dn has risen. A plain
-* inverter opened the pump's dummy path first, the sink node fell by about
-* 0.4 V and took about 8 fC from the filter at each reset pulse.
-xid    qd    dn    vss   vss   vdd   vdd   dnb   sky130_fd_sc_hd__nand2_1
+xid    qd    vss   vss   vdd   vdd   dnb   sky130_fd_sc_hd__inv_1
 
 * ------------------------------------------------------------------------------
 * Estimated wiring

@@ -16,3 +16,7 @@ Both dnb and upb were made by clkinv_1 from the flip-flop outputs, while up and 
 =====
 
 dnb is now a nand2_1 of the flip-flop output and dn, so that it falls only after dn has risen. A nor2_1 interlock on the up side was tried as well, but it widened the up window and gave +19 fC per cycle, so upb stays a clkinv_1. The static charge fell to -3.3 fC per cycle (about 19 ps) and the spur to -69 dBc in the same runs.
+
+The enable gates added later to the pump put this NAND in front of the down
+output switch instead of its dummy, and the ordering is now held in the
+pump's switch drive. The note on the switch drive describes it.
