@@ -2,22 +2,6 @@
 # ==============================================================================
 # blocks.py            block fits, loop model and lock time
 # ==============================================================================
-# The decks are cut from the pll subcircuit in circuits/pll.spice, so every
-# block is loaded and connected as it is there.
-#
-# Terms of the frequency formula, each measured apart from the oscillator:
-#   L      coil subcircuit alone in an .ac run, differential drive, tap at AC
-#          ground. The parallel inductance -1/(w Im Y) keeps the series loss
-#          (L (1 + 1/Q^2)) and the end capacitors, and is read at the
-#          frequency that the formula solves for.
-#   Ccp    all eight tank nodes driven in the 45 and then the 135 degree
-#          pattern (.ac, coils removed). Only the coupling capacitors tell
-#          the two apart, 2 Ccp (cos 45 - cos 135) per side.
-#   Cside  the same eight nodes driven by sines at the oscillator's own
-#          amplitude and frequency in a transient, coils removed. The
-#          quadrature part of the fundamental current, less the coupling
-#          load, is the average of pair, varactor and bank capacitance over
-#          the swing. The oscillator's frequency sets only the drive.
 
 import concurrent.futures
 import importlib.util
@@ -59,7 +43,6 @@ FORMULA      = (0, 8, 15)
 START_CODE   = 15            # tail code before the trim
 AMP_CODES    = (15, 13, 11, 9, 7, 5, 3, 1)
 TUNING       = (0.3, 0.5, 0.7, 1.05, 1.15, 1.25, 1.4)
-WINDOW       = (0.3, 1.4)
 STEP         = 5e-12
 STOP         = 6e-9
 MEASURED     = (3e-9, 6e-9)
@@ -74,16 +57,18 @@ EDGES_STOP   = 28e-9
 TRIP_AMPS    = (0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45)
 BENCH_R      = 50            # source resistance of bench drives
 LOCK_F_REF   = (121.875e6, 125e6, 128.125e6)
-MODEL        = Path("build/model/kotep_model")
+MODEL        = Path(__file__).resolve().parent.parent / "build" / "model" / "kotep_model"
 KIT_CELLS    = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 WORKERS      = 2
 
-BW_LIMITS    = (2e6, 6e6)
+BW_LIMITS    = (2e6, 6e6)     # the specification's bandwidth row, for the worst of the lock points
 
 
 # ------------------------------------------------------------------------------
 # Netlist reading
 # ------------------------------------------------------------------------------
+# The decks are cut from the pll subcircuit in circuits/pll.spice, so every
+# block is loaded and connected as it is there.
 
 @dataclass
 class Instance:
@@ -371,6 +356,21 @@ def analyse_oscillation(path, dying=False):
 # ------------------------------------------------------------------------------
 # Tank drive and small-signal terms
 # ------------------------------------------------------------------------------
+
+# Terms of the frequency formula, each measured apart from the oscillator:
+#   L      coil subcircuit alone in an .ac run, differential drive, tap at AC
+#          ground. The parallel inductance -1/(w Im Y) keeps the series loss
+#          (L (1 + 1/Q^2)) and the end capacitors, and is read at the
+#          frequency that the formula solves for.
+#   Ccp    all eight tank nodes driven in the 45 and then the 135 degree
+#          pattern (.ac, coils removed). Only the coupling capacitors tell
+#          the two apart, 2 Ccp (cos 45 - cos 135) per side.
+#   Cside  the same eight nodes driven by sines at the oscillator's own
+#          amplitude and frequency in a transient, coils removed. The
+#          quadrature part of the fundamental current, less the coupling
+#          load, is the average of pair, varactor and bank capacitance over
+#          the swing. The oscillator's frequency sets only the drive.
+
 
 def pattern(lag, step):
     """Phase in degrees of xp0..xp3, xn0..xn3 for a ring whose core k trails core 0 by k x step x sign."""
@@ -737,6 +737,7 @@ def lock_points(f_vmid, curves, pump, filters, flags):
 
 
 def run_model(params):
+    """Lock time at each reference frequency, or the model's own limit with a flag where it never locks."""
     if not MODEL.is_file():
         raise BenchError(f"{MODEL} is missing; 'make model' builds it")
     results = []
@@ -746,14 +747,21 @@ def run_model(params):
                                   capture_output=True, text=True, timeout=600)
         except subprocess.TimeoutExpired:
             raise BenchError(f"model at {f_ref / 1e6:.3f} MHz: no result after 10 minutes") from None
+        text = done.stdout + done.stderr
+        never = re.search(r"never locked in (\S+) us", text)
         found = re.search(r"(?m)^\s*lock_us\s*=\s*(\S+)", done.stdout)
-        if done.returncode != 0 or not found:
-            tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
-            raise BenchError(f"model at {f_ref / 1e6:.3f} MHz failed: {' / '.join(tail)}")
         try:
-            results.append(float(found[1]))
+            if never and done.returncode != 0:
+                results.append((f_ref, float(never[1]), False))
+                continue
+            if done.returncode != 0 or not found:
+                raise ValueError
+            results.append((f_ref, float(found[1]), True))
         except ValueError:
-            raise BenchError(f"model printed lock_us = {found[1]}") from None
+            tail = text.strip().splitlines()[-3:]
+            raise BenchError(f"model at {f_ref / 1e6:.3f} MHz failed: {' / '.join(tail)}") from None
+        if not np.isfinite(results[-1][1]):
+            raise BenchError(f"model at {f_ref / 1e6:.3f} MHz printed lock_us = {found[1]}")
     return results
 
 
@@ -953,7 +961,13 @@ def main():
     figure("cpu_min", spent / 60)
 
     # lock time from the model
-    figure("lock_us", max(run_model(path)))
+    # Where the model never locks, lock_us is its own time limit, so the row fails with a figure.
+    results = run_model(path)
+    for f_ref, value, locked in results:
+        if not locked:
+            print(f"note: the model never locked at {f_ref / 1e6:.3f} MHz within {value:g} us")
+    figure("model_never_locked", sum(not locked for _, _, locked in results))
+    figure("lock_us", max(value for _, value, _ in results))
 
 
 if __name__ == "__main__":

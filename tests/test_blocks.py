@@ -351,10 +351,17 @@ def fake_model(path, text, code=0):
 
 def test_lock_time_is_read_at_each_reference(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "MODEL", fake_model(tmp_path / "model", "band = 8\nlock_us = 21.5"))
-    assert blocks.run_model(tmp_path / "params.txt") == [21.5, 21.5, 21.5]
+    assert [value for _, value, locked in blocks.run_model(tmp_path / "params.txt") if locked] == [21.5, 21.5, 21.5]
 
 
-@pytest.mark.parametrize("text, code", [("lock_us = 21.5", 1), ("band = 8", 0), ("lock_us = soon", 0)])
+def test_a_model_that_never_locks_gives_its_limit(tmp_path, monkeypatch):
+    text = "lock_us = nan\n%Fatal: never locked in 60 us"
+    monkeypatch.setattr(blocks, "MODEL", fake_model(tmp_path / "model", text, 1))
+    assert blocks.run_model(tmp_path / "params.txt")[0][1:] == (60.0, False)
+
+
+@pytest.mark.parametrize("text, code", [("lock_us = 21.5", 1), ("band = 8", 0), ("lock_us = soon", 0),
+                                        ("lock_us = nan", 0), ("never locked in 60 us", 0)])
 def test_a_failing_or_garbled_model_fails(tmp_path, monkeypatch, text, code):
     monkeypatch.setattr(blocks, "MODEL", fake_model(tmp_path / "model", text, code))
     with pytest.raises(BenchError):
