@@ -34,6 +34,7 @@ WINDOW       = (3e-9, 6e-9)
 SETTLED      = 0.05
 DYING        = 0.01
 KICK         = 3.5e-3
+NEIGHBOURS   = 2            # bands on each side of the window-end choice run at vmid
 PATH         = "xvco.xcore.xcore0"
 
 # vmid and the vctl flags are taps of the bias ladder, in 36ths of VDD
@@ -242,12 +243,12 @@ def control(vdd):
             lines.append("destroy all")
 
     # The mean of the end frequencies names a candidate, and the band nearest
-    # 4 GHz at vmid is taken from it and its neighbours, because at ss and
-    # 125 C that mean sits 0.7 % below the frequency at vmid.
+    # 4 GHz at vmid is taken from it and two neighbours on each side, because
+    # at 125 C that mean sits up to 0.8 % below the frequency at vmid.
     lines += ["", "* band nearest the target at vmid", "echo band_ends = $bestcode",
               "set candidate = $bestcode", "set besterr = 1e12", f"alter vctl dc = {levels['mid']:.4f}"]
     for code in CODES:
-        lines += [f"if abs($candidate - {code}) < 1.5"]
+        lines += [f"if abs($candidate - {code}) < {NEIGHBOURS + 0.5}"]
         lines += ["  " + line for line in alter(bit_levels(BITS, code, vdd)) + run_lines(f"vmid_{code}")]
         lines += [f"  meas tran ta when vd0=0 td={WINDOW[0]:g} rise=1",
                   f"  meas tran tb when vd0=0 td={WINDOW[0]:g} rise=9",
@@ -347,7 +348,7 @@ def main():
         raise BenchError(f"band {candidate} was named from the window ends, nearest to 4 GHz is band {nearest}")
 
     # band nearest the target at vmid
-    checked = [code for code in CODES if abs(code - candidate) <= 1]
+    checked = [code for code in CODES if abs(code - candidate) <= NEIGHBOURS]
     at_mid = {code: analyse(folder / f"vmid_{code}.txt") for code in checked}
     if any(run["f"] is None for run in at_mid.values()):
         raise BenchError("a vmid run did not oscillate")

@@ -67,7 +67,7 @@ The bench now kicks each core with 3.5 mA, which leaves about 0.15 V per side,
 close to the settled swing of the weakest band, so every band settles within
 the window. The evenness check is unchanged. The band nearest 4 GHz is now
 chosen by a run at vmid (18/36 of VDD) on the band named by the window ends
-and on its two neighbours, in place of the check that the mean of the ends
+and on two neighbours on each side, in place of the check that the mean of the ends
 lies within 0.3 % of the frequency at vmid. The gain sweep covers the flag
 window, and the control voltage for 4 GHz is read from it alone.
 
@@ -115,8 +115,8 @@ corner, with the figures below. The reach is measured on the band nearest
      - 175
      - 138
    * - CPU time of the bench
+     - 2.3 min
      - 2.0 min
-     - 1.9 min
      - 2.0 min
 
 The reach rule needs half a band step plus two counts of the band search
