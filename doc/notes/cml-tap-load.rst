@@ -89,8 +89,8 @@ mode right at every corner, and gave the steps below for the +45 degree mode.
 
 These are read 4 to 8 ns after a kick that starts the ring at exactly 45
 degrees, so they show the load balance only as far as the ring has moved by
-then. The frequency of that mode moved from 3.72455 to 3.72438 GHz (ss_125C_1v71,
-band 8, code 15), so the new loads shift the tanks by less than 0.01 %. The
-four mode buffers add 2 mA and the removed dummy latch saves 0.5 mA, so
-the PLL draws 1.5 mA more, about 2.7 mW at 1.80 V. With two units a mode
-buffer gave the same steps within 0.01 degree for twice the current.
+then. The frequency of that mode moved from 3.72455 to 3.72438 GHz
+(ss_125C_1v71, band 8, code 15), so the new loads shift the tanks by less than
+0.01 %. The four mode buffers add 2 mA and the removed dummy latch saves
+0.5 mA, so the PLL draws 1.5 mA more, about 2.7 mW at 1.80 V. With two units a
+mode buffer gave the same steps within 0.01 degree for twice the current.

@@ -67,8 +67,8 @@ The bench now kicks each core with 3.5 mA, which leaves about 0.15 V per side,
 close to the settled swing of the weakest band, so every band settles within
 the window. The evenness check is unchanged. The band nearest 4 GHz is now
 chosen by a run at vmid (18/36 of VDD) on the band named by the window ends
-and on two neighbours on each side, in place of the check that the mean of the ends
-lies within 0.3 % of the frequency at vmid. The gain sweep covers the flag
+and on two neighbours on each side, in place of the check that the mean of
+the ends lies within 0.3 % of the frequency at vmid. The gain sweep covers the flag
 window, and the control voltage for 4 GHz is read from it alone.
 
 The oscillator bench (``signoff sim``, schematic) then completed at every
@@ -119,10 +119,10 @@ corner, with the figures below. The reach is measured on the band nearest
      - 2.0 min
      - 2.0 min
 
-The reach rule needs half a band step plus two counts of the band search
-(0.78 %) plus the fixed-band drift in that direction. At ss and 125 C the
-upward reach of 1.11 % is short of that even before drift (1.57 %), and at tt
-and ff the margin above the drift-free need is only 0.1 to 0.25 % upwards. The weak
+The reach rule needs half a band step plus two counts of the band search (0.78
+%) plus the fixed-band drift in that direction. At ss and 125 C the upward
+reach of 1.11 % is short of that even before drift (1.57 %), and at tt and ff
+the margin above the drift-free need is only 0.1 to 0.25 % upwards. The weak
 start-up at the low bands is a property of the circuit, not of the bench. At
-ss and 125 C tail code 7 no longer oscillates at band 8, and the swing at
-code 15 on band 15 is 0.19 V per side.
+ss and 125 C tail code 7 no longer oscillates at band 8, and the swing at code
+15 on band 15 is 0.19 V per side.

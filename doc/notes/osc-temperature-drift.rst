@@ -22,8 +22,33 @@ A band kept at a count of 254 sits up to 1.17 % from 4 GHz at vmid. With
 -40 to 125 C, which together with the band error is 1.57 % against a reach
 of 1.7 %. The margin is therefore thin, and the hot end is not measured.
 
-Open
-----
-The bench's evenness check must be revisited at 125 C, and the drift in
-both directions counted in the required varactor reach before the corners
-are closed. This stays on the pending list.
+Hot end
+-------
+With the oscillator bench's start-up and band choice mended (see the note on
+the bench at the slow corner), ``make osc-drift`` completed at all three
+temperatures (schematic, tt, 1.80 V, 6.8 CPU minutes). Band 6 at vmid
+(0.90 V) gives the frequencies below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Band 6 at vmid
+     - Against 27 C
+   * - -40 C
+     - 4.00249 GHz
+     - -0.161 %
+   * - 27 C
+     - 4.00894 GHz
+     -
+   * - 125 C
+     - 4.02070 GHz
+     - +0.293 %
+
+The frequency of a fixed band therefore rises by 0.45 % from -40 to 125 C.
+At 27 C the varactor reaches 1.94 % down to the low flag (0.35 V) and 1.58 %
+up to the high flag (1.35 V), and the band step there is 1.39 %. Half a step
+plus two counts is 1.47 %, so with the drift the rule asks for 1.92 % on each
+side. A part calibrated cold that warms is held with 0.02 % to spare, and a
+part calibrated hot that cools is 0.34 % short of the upward reach. The
+upward reach therefore stays open, as at the slow corner.
