@@ -27,7 +27,7 @@ MODES = {
 }
 
 KICK_FREQUENCY = {45: 4.0e9, 135: 2.65e9}
-KICK_CURRENT   = 1e-3
+KICK_CURRENT   = 2e-3
 KICK_DECAY     = 1e9         # 1 ns time constant
 BAND           = 8
 AMP_CODE       = 15
@@ -172,7 +172,9 @@ def samplers():
 
 def kicks(step):
     # A burst at the mode frequency, with each core at its phase of the mode.
-    # It decays to under 2 % before the reads begin.
+    # It decays to under 2 % before the reads begin. At 2 mA a +-135 degree
+    # mode still holds through the reads where the tail is weakest (ff at
+    # 125 C with high resistors), and at 1 mA it had faded to 40 mV there.
     frequency_kick = KICK_FREQUENCY[abs(step)]
     lines = []
     for core in range(4):

@@ -37,9 +37,9 @@ delay. The transparent dummy latch on tap 3 was removed. The mode bench's
 deck follows the top level, and it now prints the phase step from core k to
 core k+1 of the +45 degree mode, core 0 entering inverted after core 3.
 
-The steps of that mode over the bench's read window (4 to 8 ns after the
-kick, schematic, ss_125C_1v71) are listed below, for the old tap loads and
-for the new ones.
+The steps of that mode over the bench's read window (4 to 8 ns after a kick
+burst of 1 mA, schematic, ss_125C_1v71) are listed below, for the old tap
+loads and for the new ones.
 
 .. list-table::
    :header-rows: 1
@@ -60,8 +60,9 @@ for the new ones.
      - 45.08
      - 45.14
 
-With the mode buffers the mode bench (``signoff sim``, schematic) read every
-mode right at every corner, and gave the steps below for the +45 degree mode.
+With the mode buffers the mode bench (``signoff sim``, schematic, kick burst
+of 2 mA) read every mode right at every corner, and gave the steps below for
+the +45 degree mode.
 
 .. list-table::
    :header-rows: 1
@@ -72,20 +73,20 @@ mode right at every corner, and gave the steps below for the +45 degree mode.
      - Core 2 to 3
      - Core 3 to 0
    * - tt_27C_1v80
+     - 44.99
      - 44.95
-     - 44.94
-     - 45.05
+     - 45.01
      - 45.05
    * - ss_125C_1v71
-     - 44.93
-     - 44.86
-     - 45.08
-     - 45.14
-   * - ff_n40C_1v89
-     - 44.96
      - 44.99
-     - 45.04
+     - 44.85
+     - 45.01
+     - 45.15
+   * - ff_n40C_1v89
+     - 44.98
+     - 45.01
      - 45.02
+     - 45.00
 
 These are read 4 to 8 ns after a kick that starts the ring at exactly 45
 degrees, so they show the load balance only as far as the ring has moved by
