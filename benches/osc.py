@@ -37,6 +37,9 @@ KICK         = 3.5e-3
 NEIGHBOURS   = 2            # bands on each side of the window-end choice run at vmid
 PATH         = "xvco.xcore.xcore0"
 
+# varactor gates of core 0 and the node that each one's source and drain sit on
+GATES        = {"g1p": "vss", "g2p": "vss", "g3p": "vss", "g4p": "vctl", "g5p": "vctl", "g5n": "vctl"}
+
 # vmid and the vctl flags are taps of the bias ladder, in 36ths of VDD
 LADDER_LOW   = 7 / 36
 LADDER_MID   = 18 / 36
@@ -197,12 +200,9 @@ def run_lines(name):
         "let vd0 = v(xp0) - v(xn0)",
         "let vd1 = v(xp1) - v(xn1)",
         f"let tail = v({PATH}.tail)",
-        f"let glp = v({PATH}.glp)",
-        f"let gp = v({PATH}.gp)",
-        f"let ghp = v({PATH}.ghp)",
-        f"let ghn = v({PATH}.ghn)",
+    ] + [f"let {gate} = v({PATH}.{gate})" for gate in GATES] + [
         "let ctl = v(vctl)",
-        f"wrdata {name}.txt vd0 vd1 v(xp0) v(xn0) tail glp gp ghp ghn ctl",
+        f"wrdata {name}.txt vd0 vd1 v(xp0) v(xn0) tail {' '.join(GATES)} ctl",
     ]
 
 
@@ -307,7 +307,11 @@ def analyse(path, dying=False):
     inside = (t >= start) & (t <= stop)
     pair = np.concatenate([data["v(xp0)"] - data["tail"], data["v(xn0)"] - data["tail"],
                            data["v(xp0)"] - data["v(xn0)"]])[np.tile(inside, 3)]
-    oxide = np.concatenate([data[gate] - data["ctl"] for gate in ("glp", "gp", "ghp", "ghn")])[np.tile(inside, 4)]
+    # Each gate oxide faces the well on vctl, and where source and drain sit on
+    # vss it faces them too at the channel ends.
+    oxide = [data[gate] - data["ctl"] for gate in GATES]
+    oxide += [data[gate] for gate, node in GATES.items() if node == "vss"]
+    oxide = np.concatenate(oxide)[np.tile(inside, len(oxide))]
     return {
         "f": frequency(t, data["vd0"], 0.0, start, stop),
         "amp": swing(t, data["v(xp0)"], start, stop),

@@ -5,14 +5,14 @@
 * ------------------------------------------------------------------------------
 * One core: pair, tail DAC, varactors, band bank
 * ------------------------------------------------------------------------------
-* Tail current is (1 + amp code) x 100 uA, so code 15 (the start code) gives
-* 1.6 mA and code 0 gives 0.1 mA. en low opens the tail and the core stops.
+* Tail current is (2 + amp code) x 100 uA, so code 15 (the start code) gives
+* 1.7 mA and code 0 gives 0.2 mA. en low opens the tail and the core stops.
 
-.subckt osc_core_cell xp xn vctl vgb varlo varhi band0 band1 band2 band3 amp0 amp1 amp2 amp3 en vbn vss
+.subckt osc_core_cell xp xn vctl vgb var1 var2 var4 var5 band0 band1 band2 band3 amp0 amp1 amp2 amp3 en vbn vss
 
 * cross-coupled pair
-xpair_p xp xn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32   $ starts at about a third of 1.6 mA
-xpair_n xn xp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xpair_p xp xn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64  $ switches the whole tail at 0.3 V a side, ss and 125 C
+xpair_n xn xp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
 
 * enable and code switches
 * The switches sit above the current sources. At the foot even 20 mV would
@@ -25,66 +25,84 @@ xamp_2   dac  amp2 bit2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4  ad=3.4
 xamp_3   dac  amp3 bit3 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8  ad=6.96  as=6.96  pd=52.64  ps=52.64
 
 * tail DAC, 16 um at L=1 per 100 uA in 4 um fingers like the reference
-xtail_u  dac  vbn vss vss sky130_fd_pr__nfet_01v8 w=16  l=1 nf=4  ad=4.64  as=4.64  pd=34.32  ps=34.32    $ always on
+xtail_u  dac  vbn vss vss sky130_fd_pr__nfet_01v8 w=32  l=1 nf=8  ad=9.28  as=9.28  pd=68.64  ps=68.64    $ always on, 200 uA so code 15 clears the trip at ss and 125 C
 xtail_0  bit0 vbn vss vss sky130_fd_pr__nfet_01v8 w=16  l=1 nf=4  ad=4.64  as=4.64  pd=34.32  ps=34.32
 xtail_1  bit1 vbn vss vss sky130_fd_pr__nfet_01v8 w=32  l=1 nf=8  ad=9.28  as=9.28  pd=68.64  ps=68.64
 xtail_2  bit2 vbn vss vss sky130_fd_pr__nfet_01v8 w=64  l=1 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
 xtail_3  bit3 vbn vss vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=32 ad=37.12 as=37.12 pd=274.56 ps=274.56
 
-* AC-coupled varactors in three sections
-* The middle gates sit at vgb and the outer ones at about 0.7 V and 1.45 V,
-* with every well on vctl. Flat band then falls at three points across the
-* control window, which keeps Kvco from peaking at vmid.
-xcl_p    xp glp sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35                                                  $ 2.4 times the section's largest C
-xcl_n    xn gln sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
-xrl_p    glp varlo vss sky130_fd_pr__res_high_po w=0.35 l=20                                              $ about 20 kOhm
-xrl_n    gln varlo vss sky130_fd_pr__res_high_po w=0.35 l=20
-xvl_p    vctl glp vctl vctl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
-xvl_n    vctl gln vctl vctl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
+* AC-coupled varactors in five sections
+* Gate biases step from 0.32 to 0.88 of VDD, so the depletion edges of the
+* sections tile the vctl window and still cover it when the kit's C-V curve
+* moves by 0.2 V towards low vctl at ss and 125 C, or 0.1 V up at ff and -40 C.
+* The three lower sections have source and drain on vss instead of vctl. With
+* them on vctl their channels invert above about vctl = Vg + 0.25 V at 125 C,
+* which turned the tuning curve down inside the window. On vss the channel
+* cannot invert, and the oxide still sees less than 1.5 V.
+xc1_p    xp g1p sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38                                                  $ 2.4 times the section's largest C
+xc1_n    xn g1n sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38
+xr1_p    g1p var1 vss sky130_fd_pr__res_high_po w=0.35 l=60                                               $ about 60 kOhm, 1 % of tank loss for all five
+xr1_n    g1n var1 vss sky130_fd_pr__res_high_po w=0.35 l=60
+xv1_p    vss g1p vss vctl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74      $ gate at 0.32 VDD
+xv1_n    vss g1n vss vctl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
 
-xcm_p    xp gp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xcm_n    xn gn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xrm_p    gp vgb vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrm_n    gn vgb vss sky130_fd_pr__res_high_po w=0.35 l=20
-xvm_p    vctl gp vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xvm_n    vctl gn vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xc2_p    xp g2p sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38
+xc2_n    xn g2n sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38
+xr2_p    g2p var2 vss sky130_fd_pr__res_high_po w=0.35 l=60
+xr2_n    g2n var2 vss sky130_fd_pr__res_high_po w=0.35 l=60
+xv2_p    vss g2p vss vctl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74      $ gate at 0.44 VDD
+xv2_n    vss g2n vss vctl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
 
-xch_p    xp ghp sky130_fd_pr__cap_mim_m3_1 w=9.52 l=9.52
-xch_n    xn ghn sky130_fd_pr__cap_mim_m3_1 w=9.52 l=9.52
-xrh_p    ghp varhi vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrh_n    ghn varhi vss sky130_fd_pr__res_high_po w=0.35 l=20
-xvh_p    vctl ghp vctl vctl sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
-xvh_n    vctl ghn vctl vctl sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
+xc3_p    xp g3p sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38
+xc3_n    xn g3n sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38
+xr3_p    g3p vgb vss sky130_fd_pr__res_high_po w=0.35 l=60
+xr3_n    g3n vgb vss sky130_fd_pr__res_high_po w=0.35 l=60
+xv3_p    vss g3p vss vctl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74      $ gate at vgb, 0.56 VDD
+xv3_n    vss g3n vss vctl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
+
+xc4_p    xp g4p sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52
+xc4_n    xn g4n sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52
+xr4_p    g4p var4 vss sky130_fd_pr__res_high_po w=0.35 l=60
+xr4_n    g4n var4 vss sky130_fd_pr__res_high_po w=0.35 l=60
+xv4_p    vctl g4p vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32   $ gate at 0.72 VDD, wider for reach above vmid at ss
+xv4_n    vctl g4n vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+
+xc5_p    xp g5p sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52
+xc5_n    xn g5n sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52
+xr5_p    g5p var5 vss sky130_fd_pr__res_high_po w=0.35 l=60
+xr5_n    g5n var5 vss sky130_fd_pr__res_high_po w=0.35 l=60
+xv5_p    vctl g5p vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32   $ gate at 0.88 VDD
+xv5_n    vctl g5n vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * band bank, about 24 fF a step on each side
 * The switch nodes are held at vss through the resistors, so an on switch gets
 * the full gate drive and an off switch stays off over the swing.
 xcb0_p   xp  b0p sky130_fd_pr__cap_mim_m3_1 w=3.66  l=3.66                                                $ 1 unit, 29 fF
 xcb0_n   xn  b0n sky130_fd_pr__cap_mim_m3_1 w=3.66  l=3.66
-xsw_0    b0p band0 b0n vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2  ad=2.32  as=2.32  pd=17.16  ps=17.16   $ 8 um a unit
+xsw_0    b0p band0 b0n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3  ad=3.48  as=3.48  pd=25.74  ps=25.74   $ 12 um a unit, Q of the bank near 35 at ss
 xrb0_p   b0p vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb0_n   b0n vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 xcb1_p   xp  b1p sky130_fd_pr__cap_mim_m3_1 w=5.24  l=5.24                                                $ 2 units
 xcb1_n   xn  b1n sky130_fd_pr__cap_mim_m3_1 w=5.24  l=5.24
-xsw_1    b1p band1 b1n vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4  ad=4.64  as=4.64  pd=34.32  ps=34.32
+xsw_1    b1p band1 b1n vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=6  ad=6.96  as=6.96  pd=51.48  ps=51.48
 xrb1_p   b1p vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb1_n   b1n vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 xcb2_p   xp  b2p sky130_fd_pr__cap_mim_m3_1 w=7.47  l=7.47                                                $ 4 units
 xcb2_n   xn  b2n sky130_fd_pr__cap_mim_m3_1 w=7.47  l=7.47
-xsw_2    b2p band2 b2n vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8  ad=9.28  as=9.28  pd=68.64  ps=68.64
+xsw_2    b2p band2 b2n vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96
 xrb2_p   b2p vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb2_n   b2n vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 xcb3_p   xp  b3p sky130_fd_pr__cap_mim_m3_1 w=10.62 l=10.62                                               $ 8 units
 xcb3_n   xn  b3n sky130_fd_pr__cap_mim_m3_1 w=10.62 l=10.62
-xsw_3    b3p band3 b3n vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
+xsw_3    b3p band3 b3n vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=24 ad=27.84 as=27.84 pd=205.92 ps=205.92
 xrb3_p   b3p vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb3_n   b3n vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * centring capacitor
-xcfix    xp xn sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77                                                   $ 70 fF across, 140 fF a side
+xcfix    xp xn sky130_fd_pr__cap_mim_m3_1 w=2.9  l=2.9                                                    $ about 20 fF across, set from the band ends
 
 * estimated wiring
 cw_tail  tail vss 2f
@@ -93,12 +111,16 @@ cw_bit0  bit0 vss 2f
 cw_bit1  bit1 vss 2f
 cw_bit2  bit2 vss 2f
 cw_bit3  bit3 vss 2f
-cw_glp   glp  vss 2f
-cw_gln   gln  vss 2f
-cw_gp    gp   vss 2f
-cw_gn    gn   vss 2f
-cw_ghp   ghp  vss 2f
-cw_ghn   ghn  vss 2f
+cw_g1p    g1p  vss 2f
+cw_g1n    g1n  vss 2f
+cw_g2p    g2p  vss 2f
+cw_g2n    g2n  vss 2f
+cw_g3p    g3p  vss 2f
+cw_g3n    g3n  vss 2f
+cw_g4p    g4p  vss 2f
+cw_g4n    g4n  vss 2f
+cw_g5p    g5p  vss 2f
+cw_g5n    g5n  vss 2f
 cw_b0p   b0p  vss 2f
 cw_b0n   b0n  vss 2f
 cw_b1p   b1p  vss 2f
@@ -118,12 +140,12 @@ cw_b3n   b3n  vss 2f
 + amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbn vss
 
 * cores
-xcore0 xp0 xn0 vctl vgb varlo varhi band0 band1 band2 band3 amp0 amp1 amp2 amp3 en0 vbn vss osc_core_cell
-xcore1 xp1 xn1 vctl vgb varlo varhi band0 band1 band2 band3 amp0 amp1 amp2 amp3 en1 vbn vss osc_core_cell
-xcore2 xp2 xn2 vctl vgb varlo varhi band0 band1 band2 band3 amp0 amp1 amp2 amp3 en2 vbn vss osc_core_cell
-xcore3 xp3 xn3 vctl vgb varlo varhi band0 band1 band2 band3 amp0 amp1 amp2 amp3 en3 vbn vss osc_core_cell
+xcore0 xp0 xn0 vctl vgb var1 var2 var4 var5 band0 band1 band2 band3 amp0 amp1 amp2 amp3 en0 vbn vss osc_core_cell
+xcore1 xp1 xn1 vctl vgb var1 var2 var4 var5 band0 band1 band2 band3 amp0 amp1 amp2 amp3 en1 vbn vss osc_core_cell
+xcore2 xp2 xn2 vctl vgb var1 var2 var4 var5 band0 band1 band2 band3 amp0 amp1 amp2 amp3 en2 vbn vss osc_core_cell
+xcore3 xp3 xn3 vctl vgb var1 var2 var4 var5 band0 band1 band2 band3 amp0 amp1 amp2 amp3 en3 vbn vss osc_core_cell
 
-* outer varactor gate bias
+* varactor gate bias
 * The ladder hangs from the tank common mode, taken from all eight tank nodes
 * so that the fundamental and second harmonic cancel there and every core
 * sees the same load. The tank nodes sit at VDD, and osc_core has no vdd pin.
@@ -135,11 +157,15 @@ xrt_n0   xn0 tankcm vss sky130_fd_pr__res_xhigh_po w=0.35 l=15
 xrt_n1   xn1 tankcm vss sky130_fd_pr__res_xhigh_po w=0.35 l=15
 xrt_n2   xn2 tankcm vss sky130_fd_pr__res_xhigh_po w=0.35 l=15
 xrt_n3   xn3 tankcm vss sky130_fd_pr__res_xhigh_po w=0.35 l=15
-xrl_top  tankcm varhi vss sky130_fd_pr__res_xhigh_po w=0.35 l=34                                         $ 1.8 V to 1.45 V
-xrl_mid  varhi varlo vss sky130_fd_pr__res_xhigh_po w=0.35 l=74                                          $ 1.45 V to 0.7 V
-xrl_bot  varlo vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=69                                            $ 0.7 V to vss, 1.5 uA in all
-xcd_hi   varhi vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcd_lo   varlo vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xrl_5    tankcm var5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=19.73                                        $ 180 um in all with the tank resistors
+xrl_4    var5 var4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=28.8                                           $ 0.88 to 0.72 VDD
+xrl_2    var4 var2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50.4                                           $ 0.72 to 0.44 VDD
+xrl_1    var2 var1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=21.6                                           $ 0.44 to 0.32 VDD
+xrl_0    var1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=57.6                                            $ 1.5 uA in all
+xcd_5    var5 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcd_4    var4 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcd_2    var2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcd_1    var1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 cw_tankcm tankcm vss 2f
 
 * coupling, in phase from core to core

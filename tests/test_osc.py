@@ -169,14 +169,16 @@ def test_band_step_needs_the_band_and_a_neighbour():
 # One run read back from its table
 # ------------------------------------------------------------------------------
 
-def write_run(path, envelope, lag=np.pi / 4, frequency=4e9):
+def write_run(path, envelope, lag=np.pi / 4, frequency=4e9, gates=None):
     t = np.arange(0, 6e-9, 5e-12)
     amplitude = envelope(t)
     vd0 = 2 * amplitude * np.sin(2 * np.pi * frequency * t)
     vd1 = 2 * amplitude * np.sin(2 * np.pi * frequency * t - lag)
     columns = {"time": t, "vd0": vd0, "vd1": vd1, "v(xp0)": 1.8 + vd0 / 2, "v(xn0)": 1.8 - vd0 / 2,
-               "tail": np.full_like(t, 1.0), "glp": 0.7 + vd0 / 4, "gp": 1.0 + vd0 / 4,
-               "ghp": 1.45 + vd0 / 4, "ghn": 1.45 - vd0 / 4, "ctl": np.full_like(t, 0.3)}
+               "tail": np.full_like(t, 1.0), "g1p": 0.6 + vd0 / 4, "g2p": 0.8 + vd0 / 4,
+               "g3p": 1.0 + vd0 / 4, "g4p": 1.3 + vd0 / 4, "g5p": 1.6 + vd0 / 4,
+               "g5n": 1.6 - vd0 / 4, "ctl": np.full_like(t, 0.3)}
+    columns.update(gates or {})
     rows = np.column_stack(list(columns.values()))
     path.write_text(" ".join(columns) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows) + "\n")
     return path
@@ -188,7 +190,26 @@ def test_settled_run_gives_frequency_amplitude_and_stress(tmp_path):
     assert run["amp"] == pytest.approx(0.35, rel=1e-2)
     assert run["peak"] == pytest.approx(2.15, abs=5e-3)
     assert run["pair"] == pytest.approx(1.15, abs=5e-3)
-    assert run["oxide"] == pytest.approx(1.45 + 0.175 - 0.3, abs=5e-3)
+    assert run["oxide"] == pytest.approx(1.6 + 0.175 - 0.3, abs=5e-3)
+
+
+def test_oxide_of_a_section_on_vss_counts_its_gate_against_vss(tmp_path):
+    t = np.arange(0, 6e-9, 5e-12)
+    high = {"g2p": 1.7 + 0.175 * np.sin(2 * np.pi * 4e9 * t), "ctl": np.full_like(t, 1.2)}
+    run = osc.analyse(write_run(tmp_path / "run.txt", lambda t: np.full_like(t, 0.35), gates=high))
+    assert run["oxide"] == pytest.approx(1.7 + 0.175, abs=5e-3)
+    above = {"g4p": 1.7 + 0.175 * np.sin(2 * np.pi * 4e9 * t), "ctl": np.full_like(t, 1.2)}
+    run = osc.analyse(write_run(tmp_path / "run.txt", lambda t: np.full_like(t, 0.35), gates=above))
+    assert run["oxide"] == pytest.approx(1.0 + 0.175, abs=5e-3)   # g3p against vss, not g4p against vss
+
+
+def test_missing_gate_column_fails(tmp_path):
+    path = write_run(tmp_path / "run.txt", lambda t: np.full_like(t, 0.35))
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace("g3p", "gxx")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(KeyError):
+        osc.analyse(path)
 
 
 def test_growing_run_is_refused(tmp_path):
