@@ -1,0 +1,148 @@
+.. ==============================================================================
+.. osc-slow-corner-reach.rst   varactor reach above vmid at ss and 125 C
+.. ==============================================================================
+
+==========================================
+Varactor reach above vmid at the slow corner
+==========================================
+
+1 Observation
+=============
+
+With three varactor sections (12, 16 and 20 um, gates at about 0.39, 0.56
+and 0.80 of VDD, source, drain and well on vctl) the oscillator bench
+(``signoff sim``, ss_125C_1v71, schematic) gave 2.22 % of reach from vmid
+down to the low flag but only 1.11 % up to the high flag. On band 3 the
+tuning curve flattened above about 1.14 V and fell above about 1.3 V. The
+blocks bench at the same corner found Kvco of 25 to 107 MHz/V at the lock
+points above vmid and a bandwidth of 0.57 MHz.
+
+The reach rule of the plan asks, on each side of vmid and between the
+corner's own flags, for half a band step plus 0.8 % plus the drift of a
+fixed band from -40 to 125 C. At ss that was about 2.0 % on each side.
+
+2 Cause
+=======
+
+The kit's C-V curve of pfet_01v8 moves with its threshold. A small-signal
+sweep at 4 GHz of one 16 um section with its gate held at 0.556 of VDD
+(deck ``cv.sp``, schematic) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gate
+     - Steepest point
+     - C least, then rising
+   * - tt_27C_1v80
+     - 1.00 V
+     - vctl = 0.75 V
+     - 1.45 V
+   * - ss_125C_1v71
+     - 0.95 V
+     - vctl = 0.50 V
+     - 1.20 V
+   * - ff_n40C_1v89
+     - 1.05 V
+     - vctl = 0.90 V
+     - above 1.65 V
+
+At ss and 125 C the depletion edge of every section therefore sits 0.2 V
+lower against vctl than at tt, and a channel with source and drain on vctl
+inverts from about 0.25 V above the gate. The low section (gate at 0.66 V)
+gained capacitance from vctl = 0.9 V upwards and the middle one from 1.2 V,
+while only the high section still lost capacitance. The curve flattened
+where the two cancelled and fell once the inversion won. The same shift
+explains the large downward reach at ss. A pfet diode at 1.5 uA moves the
+same way (1.07, 0.93 and 1.16 V of Vsg at tt, ss and ff).
+
+3 Attempts
+==========
+
+Each attempt below was first sized with a small-signal sweep of the whole
+varactor path of one side at the three corners (deck ``varc.sp``), which
+reads about 10 % more reach than the oscillator bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result at ss_125C_1v71
+   * - 1
+     - Existing three sections with source and drain on vss instead of vctl
+     - Small-signal reach up from 1.27 % to 1.89 % and no fall above the high
+       flag, but the span was still short at every corner (tt 2.12 and
+       2.02 %, ff 1.77 and 1.91 %). Not built.
+   * - 2
+     - Five sections at 0.32, 0.44, 0.556 (vgb), 0.72 and 0.88 of VDD, 12,
+       12, 12, 16 and 16 um, source and drain of the lower three on vss
+     - Small-signal 2.92 % down and 2.43 % up, Kvco 153 to 253 MHz/V over
+       the window. Oscillator bench 2.88 % down and 2.25 % up.
+   * - 2a
+     - As 2 with the top section at 0.82 or 0.80 of VDD to lower its oxide
+       voltage
+     - Small-signal reach up fell to 2.39 % and 2.27 % and Kvco at vmid
+       peaked at 274 to 282 MHz/V. Not built.
+
+4 Fix
+=====
+
+Attempt 2 is built. The three lower sections keep their channels from
+inverting because source and drain sit on vss, so the curve rises over the
+whole window at every corner. Their oxide faces vss at the channel ends, and
+with the gates at most 0.556 of VDD it sees less than 1.5 V. The two upper
+sections keep source and drain on vctl, because their gates sit high enough
+that inversion stays above the window, and on vss their oxide would see up to
+2 V. The biases of sections 1, 2, 4 and 5 come from the ladder inside
+osc_core, section 3 from vgb. The wider pair and bank switches of the
+amplitude fix and the larger varactors added fixed capacitance, so the
+centring MIM fell from 70 fF to about 20 fF across the tank.
+
+The fixed-band drift changed with the larger varactor. A run of band 6 at
+vmid (study deck, tt, 1.80 V, tail code 11, schematic) gave 4.02648, 4.03570
+and 4.05045 GHz at -40, 27 and 125 C, so a fixed band rises by 0.60 % from
+-40 to 125 C (0.45 % before). The oscillator bench (``signoff sim``,
+schematic) gave the figures below, with the need computed from that drift.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - f_low_ghz, f_high_ghz
+     - 3.562, 4.462
+     - 3.404, 4.347
+     - 3.720, 4.558
+   * - overlap_min_mhz
+     - 135.0
+     - 122.1
+     - 123.0
+   * - band_step_pct
+     - 1.31
+     - 1.44
+     - 1.00
+   * - Need on each side, %
+     - 2.05
+     - 2.12
+     - 1.90
+   * - reach_down_pct, reach_up_pct
+     - 2.49, 2.34
+     - 2.88, 2.25
+     - 2.12, 2.27
+   * - kvco_mhz_v at vmid
+     - 206
+     - 235
+     - 184
+   * - vmax_var_v
+     - 1.63
+     - 1.49
+     - 1.76
+
+Kvco at vmid rose by 26 % at tt, 34 % at ss and 34 % at ff. The largest
+oxide voltage (1.76 V at ff) is across the top section with vctl at 0.3 V,
+tail code 15 and band 0, a state that calibration does not reach, since
+vctl is held at vmid until the loop closes and the tail is trimmed first.
