@@ -7,10 +7,14 @@
 # dividers behavioural, fitted in this command to open-loop runs of the
 # transistor deck at the same corner, and runs ten reference cycles on
 # transistors alone, started in lock, for the count and the correction sign.
-# With --whole it runs the single transistor deck instead.
+# The real-number model, fitted in the same command, then takes the settling
+# run's phase step for the comparison. With --whole it runs the single
+# transistor deck instead.
 
+import importlib.util
 import os
 import re
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -19,7 +23,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from spicelib import BenchError, Corner, figure, read_table, run_deck  # noqa: E402
+from spicelib import ROOT, BenchError, Corner, figure, read_table, run_deck  # noqa: E402
+
+# The loop model shares its file name with this bench, so it is loaded under its own name.
+_spec = importlib.util.spec_from_file_location("loop_model", ROOT / "model" / "loop.py")
+loop_model = importlib.util.module_from_spec(_spec)
+sys.modules["loop_model"] = loop_model
+_spec.loader.exec_module(loop_model)
+import fit  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -42,15 +53,21 @@ STEP_MAX     = 5e-12      # 50 points a cycle at 4 GHz
 LAST         = 10
 DEAD         = 2e-12
 
-# First band tried at each process corner, from the oscillator bench, and
-# the tail start code. The bench moves the band while the one at vmid is more
-# than half a step from 4.0 GHz.
-PRESET_BAND = {"tt": 6, "ss": 6, "ff": 6}
-BAND_STEP   = 0.015
+# First band tried at each process corner, from the last runs of this bench,
+# and the tail start code. Tank capacitance is linear in the code, so the
+# band nearest the target at vmid is picked on 1/f^2. BAND_SHARE is one
+# code's share of the tank at 4 GHz (23.5 fF a side against 879 fF, from the
+# oscillator bench); after a second run the bench uses the share it measured.
+PRESET_BAND = {"tt": 6, "ss": 3, "ff": 10}
+BAND_SHARE  = 0.0267
 BAND_TRIES  = 3
 PRESET_AMP  = 12
 
-FILTER_NODE = "zero"
+FILTER_NET  = "vint"       # integrating node of the filter, behind R
+FLAG_SPAN   = 0.03       # ramp from 30 mV inside each flag to 30 mV beyond it
+FLAG_RATE   = 20e3       # V/s, 0.8 mV of lag through the comparator's 40 ns input filter
+FLAG_HOLD   = 2e-6       # settling of R and C1 before each ramp
+FOLLOW      = (0.25, 1.45)
 # Output switches of the pump, whose drain currents make its output current.
 # ngspice gives a conducting pfet's id as positive out of its drain.
 PUMP_UP     = "@m.xpll.xpump.xsu1.msky130_fd_pr__pfet_01v8[id]"
@@ -62,12 +79,33 @@ PORTS = ("ref_in clk_logic fb_half amp_ok vctl_lo vctl_hi mode_rot mode_odd "
          + " vctl vdd vspine 0")
 
 
+# Model of the settling run. The tank is written as the model's tables with
+# the coil and coupling of the plan, and sized so that the fitted band runs
+# at f0 + kvco (vctl - v0), as the settling run's oscillator does.
+MODEL       = ROOT / "build" / "model" / "kotep_model"
+L_COIL      = 1.8e-9
+C_CCP       = 400e-15
+BANK_STEP   = 23.5e-15
+MODEL_VCTL  = np.linspace(0.0, 1.0, 11)    # share of vdd
+AMP_TABLE   = np.clip(0.04 + 0.0275 * (np.arange(16) - 1), 0, None)
+OFFSETS     = "cycle,feedback_minus_reference_s"
+
+# The operating point of the whole deck at ff_n40C_1v89 is marginal, and a
+# 1 Tohm shunt on every node lets source stepping find it. A failed operating
+# point ends the run within seconds instead of falling back on ngspice's
+# default 10 us pseudo-transient of the whole deck.
+SHUNT           = "rshunt=1e12"
+OPERATING_POINT = "optran 1 1 1 100p 10n 0"
+FALLBACK        = "Transient op started"
+
 ANALYSIS_SECONDS = {}
 
 
 def simulate(corner, name, deck, minutes=30):
     """Run one deck and keep ngspice's own analysis time for it."""
     log = run_deck(corner, name, deck, minutes)
+    if FALLBACK in log:
+        raise BenchError(f"{name}: no operating point by iteration, gmin or source stepping")
     spent = [float(line.split()[-1]) for line in log.splitlines() if re.match(r"\s*Total analysis time", line)]
     if not spent:
         raise BenchError(f"{name}: ngspice printed no analysis time")
@@ -108,6 +146,21 @@ vcpen    cp_en    0 {enable_source}
 vpreset  vctl_preset 0 0"""
 
 
+def holds(vctl, zero, release, prefix):
+    """Bench switches that hold both filter nodes until the pump is released.
+
+    They stand in for .ic, which at ff_n40C_1v89 left ngspice without an
+    operating point once the limit comparators sat on the integrating node
+    (see the note on the comparator load). The cores' start-up also pumps
+    charge through the varactors onto vctl while the loop is open."""
+    return f"""vhold    hold     0 {vctl}
+vholdint holdint  0 {zero}
+vholdon  holdon   0 pwl(0 1 {release} 1 {release + 100e-12} 0)
+shold    hold     vctl holdon 0 holdswitch
+sholdint holdint  {prefix}{FILTER_NET} holdon 0 holdswitch
+.model holdswitch sw(vt=0.5 vh=0.1 ron=100 roff=1e12)"""
+
+
 def transistor_deck(corner, band, name, vctl_start, zero_start, ref_delay, stop, enable):
     """The whole analog part. vctl is held at its start value until the pump is
     enabled, or for the whole run when it never is."""
@@ -122,24 +175,18 @@ def transistor_deck(corner, band, name, vctl_start, zero_start, ref_delay, stop,
 
 xpll {PORTS} pll
 
-* Preset of vctl, released with the pump. The cores' start-up otherwise pumps
-* charge through the varactors onto vctl while the loop is open.
-vhold    hold     0 {vctl_start}
-vholdon  holdon   0 pwl(0 1 {release} 1 {release + 100e-12} 0)
-shold    hold     vctl holdon 0 holdswitch
-.model holdswitch sw(vt=0.5 vh=0.1 ron=100 roff=1e12)
-
-.ic v(vctl)={vctl_start} v(xpll.xfilter.{FILTER_NODE})={zero_start}
-.option method=trap
-.save v(xpll.ref) v(xpll.fb) v(xpll.xp0) v(xpll.xn0) v(vctl) v(xpll.xfilter.{FILTER_NODE}) i(vdd) i(vspine) {PUMP_UP} {PUMP_DOWN}
+{holds(vctl_start, zero_start, release, "xpll.")}
+.option method=trap {SHUNT}
+.save v(xpll.ref) v(xpll.fb) v(xpll.xp0) v(xpll.xn0) v(vctl) v(xpll.{FILTER_NET}) v(vctl_lo) v(vctl_hi) i(vdd) i(vspine) {PUMP_UP} {PUMP_DOWN}
 .tran 1p {stop} 0 {STEP_MAX}
 .control
 set wr_singlescale
 set wr_vecnames
+{OPERATING_POINT}
 run
 rusage everything
 let pump = {PUMP_UP} - {PUMP_DOWN}
-wrdata {name}.txt v(xpll.ref) v(xpll.fb) v(xpll.xp0) v(xpll.xn0) v(vctl) v(xpll.xfilter.{FILTER_NODE}) i(vdd) i(vspine) pump
+wrdata {name}.txt v(xpll.ref) v(xpll.fb) v(xpll.xp0) v(xpll.xn0) v(vctl) v(xpll.{FILTER_NET}) v(vctl_lo) v(vctl_hi) i(vdd) i(vspine) pump
 .endc
 .end
 """
@@ -165,6 +212,111 @@ print cload
 """
 
 
+def filter_values(top=ROOT / "circuits" / "pll.spice"):
+    """R, C1 and C2 of the top level's filter, so that the settling run uses the same values."""
+    found = re.search(r"(?m)^xfilter\s.*?\blpf\s+(r=\S+\s+c1=\S+\s+c2=\S+)\s*$", Path(top).read_text())
+    if not found:
+        raise BenchError(f"no filter values on the xfilter line of {top}")
+    return found[1]
+
+
+def flags_deck(corner):
+    """Both vctl comparators on the filter's integrating node, vctl ramped through each ladder flag.
+
+    The pump sits idle on vctl, so that the DC sweep shows how closely the
+    integrating node follows vctl with its idle currents flowing."""
+    vdd = corner.vdd
+    low, high = 7 / 36 * vdd, 27 / 36 * vdd
+    ramp = FLAG_SPAN * 2 / FLAG_RATE
+    points = [(0, low + FLAG_SPAN), (FLAG_HOLD, low + FLAG_SPAN), (FLAG_HOLD + ramp, low - FLAG_SPAN),
+              (FLAG_HOLD + ramp + 10e-9, high - FLAG_SPAN), (2 * FLAG_HOLD + ramp, high - FLAG_SPAN),
+              (2 * FLAG_HOLD + 2 * ramp, high + FLAG_SPAN)]
+    cells = os.path.expandvars(KIT_CELLS)
+    return f"""* kotep vctl flags on the integrating node, {corner.name}
+{corner.preamble()}
+.include "{cells}"
+
+vdd      vdd      0 {vdd}
+vctl     vctl     0 dc {low + FLAG_SPAN} pwl({" ".join(f"{t:.9g} {v:.6f}" for t, v in points)})
+vref     refsrc   0 pulse(0 {vdd} 1n 100p 100p {T_REF / 2 - 100e-12} {T_REF})
+rref     refsrc   ref_in 50
+
+xbias    vbn vbp vmid vgb vthr vlo vhi vdd 0 bias
+xrefbuf  ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
+xrefhalf ref clk_logic_n 0 0 vdd vdd clk_logic clk_logic_n sky130_fd_sc_hd__dfxbp_1
+xpump    0 vdd 0 vdd 0 vctl vbn vdd 0 cpump
+xfilter  vctl {FILTER_NET} 0 vmid 0 lpf {filter_values()}
+xlocmp   vlo {FILTER_NET} clk_logic vctl_lo vdd 0 amp_cmp
+xhicmp   {FILTER_NET} vhi clk_logic vctl_hi vdd 0 amp_cmp
+
+.option method=trap {SHUNT}
+.control
+set wr_singlescale
+set wr_vecnames
+dc vctl {FOLLOW[0]} {FOLLOW[1]} 0.05
+let follow_mv = 1e3 * vecmax(abs(v({FILTER_NET}) - v(vctl)))
+print follow_mv
+tran 100p {points[-1][0]:.9g} 0 1n
+rusage everything
+wrdata flags.txt v({FILTER_NET}) v(vctl_lo) v(vctl_hi) v(vlo) v(vhi)
+.endc
+.end
+""", points
+
+
+def model_blocks_deck(corner, vlock):
+    """Pump currents at the lock point, the filter with both comparators on its
+    integrating node, and the detector's reset pulse, for the model."""
+    vdd = corner.vdd
+    cells = os.path.expandvars(KIT_CELLS)
+    edge = f"pulse(0 {vdd} 2n 100p 100p {T_REF / 2 - 100e-12} {T_REF})"
+    return f"""* kotep blocks for the model, {corner.name}
+{corner.preamble()}
+.include "{cells}"
+
+vdd      vdd      0 {vdd}
+xbias    vbn vbp vmid vgb vthr vlo vhi vdd 0 bias
+
+* pumps held in up and in down at the lock point
+vlock    lock     0 {vlock}
+xpumpu   vdd 0 0 vdd vdd outu vbn vdd 0 cpump
+xpumpd   0 vdd vdd 0 vdd outd vbn vdd 0 cpump
+vamu     outu     lock 0
+vamd     outd     lock 0
+
+* filter, with the comparators' inputs on its integrating node
+vfctl    fctl     0 dc {vlock} ac 1
+xfilter  fctl fint 0 vmid 0 lpf {filter_values()}
+xlocmp   vlo fint 0 lo_out vdd 0 amp_cmp
+xhicmp   fint vhi 0 hi_out vdd 0 amp_cmp
+
+* detector with aligned edges through kit buffers
+vr       rs       0 {edge}
+vf       fs       0 {edge}
+xbr      rs 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
+xbf      fs 0 0 vdd vdd fb  sky130_fd_sc_hd__buf_2
+xpfd     ref fb up upb dn dnb vdd 0 pfd
+
+.option method=trap {SHUNT}
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let i_up_a = i(vamu)
+let i_dn_a = -i(vamd)
+print i_up_a i_dn_a
+ac dec 20 1e4 1e8
+let zr = real(-1/i(vfctl))
+let zi = imag(-1/i(vfctl))
+wrdata model_filter.txt zr zi
+tran 5p 30n 0 5p
+meas tran t_reset_s trig v(up) val={vdd / 2} rise=3 targ v(up) val={vdd / 2} fall=3
+rusage everything
+.endc
+.end
+"""
+
+
 def settling_deck(corner, fit, vctl_start, ref_delay, stop, enable, phase0):
     cells = os.path.expandvars(KIT_CELLS)
     return f"""* kotep settling run, behavioural oscillator and dividers, {corner.name}
@@ -175,20 +327,24 @@ def settling_deck(corner, fit, vctl_start, ref_delay, stop, enable, phase0):
 
 xbias    vbn vbp vmid vgb vthr vlo vhi vdd 0 bias
 xrefbuf  ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
+xrefhalf ref clk_logic_n 0 0 vdd vdd clk_logic clk_logic_n sky130_fd_sc_hd__dfxbp_1
+xlocmp   vlo {FILTER_NET} clk_logic vctl_lo vdd 0 amp_cmp
+xhicmp   {FILTER_NET} vhi clk_logic vctl_hi vdd 0 amp_cmp
 xosc     vctl fb vdd 0 oscdiv_behav f0={fit['f0']} kvco={fit['kvco']} v0={fit['v0']} cvctl={fit['cload']} phase0={phase0}
 xpfd     ref fb up upb dn dnb vdd 0 pfd
 xpump    up upb dn dnb cp_en vctl vbn vdd 0 cpump
-xfilter  vctl vctl_preset vmid 0 lpf
+xfilter  vctl {FILTER_NET} vctl_preset vmid 0 lpf {filter_values()}
 
-.ic v(vctl)={vctl_start} v(xfilter.{FILTER_NODE})={vctl_start}
-.option method=trap
+{holds(vctl_start, vctl_start, enable, "")}
+.option method=trap {SHUNT}
 .tran 1p {stop} 0 20p
 .control
 set wr_singlescale
 set wr_vecnames
+{OPERATING_POINT}
 run
 rusage everything
-wrdata settling.txt v(ref) v(fb) v(vctl) v(xfilter.{FILTER_NODE})
+wrdata settling.txt v(ref) v(fb) v(vctl) v({FILTER_NET}) v(vctl_lo) v(vctl_hi)
 .endc
 .end
 """
@@ -209,6 +365,155 @@ def free_run(corner, band, name, vctl):
     tank = data["v(xpll.xp0)"] - data["v(xpll.xn0)"]
     frequency = measure.frequency(data["time"], tank, 0.0, start=FIT_FROM)
     return frequency, edges(data, "xpll.fb", corner.vdd)
+
+
+def flag_threshold(t, sense, flag, level, start, stop):
+    """Value of sense where flag first rises between start and stop.
+
+    The flag must be low at start, so that a comparator stuck high or set by
+    the wrong side of the ramp does not pass for a threshold."""
+    t, sense, flag = (np.asarray(x, dtype=float) for x in (t, sense, flag))
+    if not (t.ndim == 1 and t.shape == sense.shape == flag.shape and len(t) > 1):
+        raise BenchError("flag threshold needs equal series of two points or more")
+    if not np.all(np.isfinite(np.c_[t, sense, flag])) or np.any(np.diff(t) <= 0):
+        raise BenchError("flag threshold series garbled")
+    if not t[0] <= start < stop <= t[-1]:
+        raise BenchError("flag window lies outside the run")
+    if np.interp(start, t, flag) > level:
+        raise BenchError("flag already set at the start of its ramp")
+    rises = measure.crossings(t, flag, level, "rise", start=start, stop=stop)
+    if not len(rises):
+        raise BenchError("flag never set on its ramp")
+    return float(np.interp(rises[0], t, sense))
+
+
+def flags_run(corner):
+    """Thresholds of both vctl flags as sensed on the integrating node, and how closely it follows vctl."""
+    deck, points = flags_deck(corner)
+    log = simulate(corner, "flags", deck)
+    found = re.search(r"(?m)^follow_mv\s*=\s*(\S+)", log)
+    if not found:
+        raise BenchError("flags: no follow_mv in the log")
+    data = read_table(corner.dir / "flags.txt")
+    level = corner.vdd / 2
+    low = flag_threshold(data["time"], data[f"v({FILTER_NET})"], data["v(vctl_lo)"], level, points[1][0], points[2][0])
+    high = flag_threshold(data["time"], data[f"v({FILTER_NET})"], data["v(vctl_hi)"], level,
+                          points[4][0], points[5][0])
+    return {"low": low, "high": high, "follow_mv": float(found[1]),
+            "ladder_low": float(np.interp(points[1][0], data["time"], data["v(vlo)"])),
+            "ladder_high": float(np.interp(points[4][0], data["time"], data["v(vhi)"]))}
+
+
+def read_offsets(path):
+    """Offsets of a CSV written as the settling run's and the model's, one a reference cycle from cycle 0."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing {path}")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0].replace(" ", "") != OFFSETS:
+        raise BenchError(f"{path}: first line is not {OFFSETS}")
+    try:
+        rows = np.array([[float(word) for word in line.split(",")] for line in lines[1:]], dtype=float)
+    except ValueError as error:
+        raise BenchError(f"{path}: unparsed line ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != 2 or len(rows) < 2:
+        raise BenchError(f"{path}: needs two columns and two rows or more")
+    if not np.array_equal(rows[:, 0], np.arange(len(rows))):
+        raise BenchError(f"{path}: cycles do not run 0, 1, 2 ...")
+    return rows[:, 1]
+
+
+def agreement_pct(model, measured, step):
+    """Largest difference of two phase-error responses, cycle by cycle, as a share of the step."""
+    model, measured = np.asarray(model, dtype=float), np.asarray(measured, dtype=float)
+    if model.ndim != 1 or model.shape != measured.shape or len(model) < 2:
+        raise BenchError("the two responses need the same number of cycles, two or more")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(measured))):
+        raise BenchError("a response holds a value that is not finite")
+    if not step > 0:
+        raise BenchError("the step must be positive")
+    return float(100 * np.max(np.abs(model - measured)) / step)
+
+
+def model_params(corner, fit_values, blocks, flags):
+    """Parameter file of the model at this corner, from this bench's own fits."""
+    vdd = corner.vdd
+    band = fit_values["band"]
+    vctl = MODEL_VCTL * vdd
+    frequency = fit_values["f0"] + fit_values["kvco"] * (vctl - fit_values["v0"])
+    if np.any(frequency <= 0):
+        raise BenchError("the fitted oscillator reaches zero frequency inside the supply")
+    c_side = np.array([fit.side_capacitance(f, L_COIL, C_CCP) for f in frequency])
+    c_var = c_side - c_side.min()
+    c_fixed = float(c_side.min()) - band * BANK_STEP
+    if not c_fixed > 0:
+        raise BenchError("the fitted tank leaves no fixed capacitance")
+    params = {"f_ref": F_REF, "n_div": N_DIV, "l_coil": L_COIL, "c_ccp": C_CCP, "c_fixed": c_fixed}
+    params.update({f"c_band_{code}": code * BANK_STEP for code in range(16)})
+    params.update({f"vctl_{k}": float(v) for k, v in enumerate(vctl)})
+    params.update({f"c_var_{k}": float(c) for k, c in enumerate(c_var)})
+    params.update({f"amp_code_{code}": float(a) for code, a in enumerate(AMP_TABLE)})
+    params.update({"amp_trip": 0.3, "i_up": blocks["i_up"], "i_dn": blocks["i_dn"], "t_reset": blocks["t_reset"],
+                   "t_div": 0.0, "t_ref_buf": 0.0, "r_filter": blocks["r"], "c1": blocks["c1"], "c2": blocks["c2"],
+                   "c_vctl": fit_values["cload"], "r_preset": 21.6e3, "vmid": vdd / 2,
+                   "vlo": flags["low"], "vhi": flags["high"], "vdd": vdd})
+    return params
+
+
+def model_blocks(corner, vlock):
+    """Pump currents, filter values and reset pulse measured by short runs at this corner."""
+    log = simulate(corner, "model_blocks", model_blocks_deck(corner, vlock))
+    values = {}
+    for key in ("i_up_a", "i_dn_a", "t_reset_s"):
+        found = re.search(rf"(?m)^{key}\s*=\s*(\S+)", log)
+        if not found:
+            raise BenchError(f"model_blocks: no {key} in the log")
+        values[key] = float(found[1])
+    data = read_table(corner.dir / "model_filter.txt")
+    filter_fit = fit.fit_filter(data["frequency"], data["zr"] + 1j * data["zi"])
+    if not (values["i_up_a"] > 0 and values["i_dn_a"] > 0 and values["t_reset_s"] > 0):
+        raise BenchError("model_blocks: a pump current or the reset pulse is not positive")
+    return {"i_up": values["i_up_a"], "i_dn": values["i_dn_a"], "t_reset": values["t_reset_s"],
+            "r": filter_fit["r"], "c1": filter_fit["c1"], "c2": filter_fit["c2"], "filter_rms": filter_fit["rms"]}
+
+
+def model_step(corner, params, band, vctl0, cycles):
+    """The model's response to the settling run's phase step."""
+    if not MODEL.is_file():
+        raise BenchError(f"{MODEL} is missing; 'make model' builds it")
+    path = corner.dir / "model_params.txt"
+    loop_model.write_params(path, params, [f"kotep model parameters, {corner.name}, fitted by the loop bench",
+                                           "oscillator as the settling run's, pump, filter and reset from short runs"])
+    out = corner.dir / "model_offsets.csv"
+    command = [str(MODEL), f"+params={path}", "+case=step", f"+band={band}", f"+vctl0={vctl0:.6f}",
+               f"+phase0_s={PHASE_ERROR:.6g}", f"+cycles={cycles}", f"+out={out}"]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    except subprocess.TimeoutExpired:
+        raise BenchError("model step: no result after 10 minutes") from None
+    (corner.dir / "model_step.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
+    if done.returncode != 0:
+        tail = (done.stdout + done.stderr).strip().splitlines()[-2:]
+        raise BenchError(f"model step failed: {' / '.join(tail)}")
+    return read_offsets(out)
+
+
+def band_move(frequency, target, share):
+    """Codes to add so that the tank at vmid runs at target, from 1/f^2 linear in the code."""
+    if not (frequency > 0 and target > 0 and share > 0):
+        raise BenchError("band move needs a positive frequency, target and share")
+    return int(round((1 - (target / frequency) ** 2) / share))
+
+
+def band_share(first, f_first, second, f_second, target):
+    """One code's share of the tank at target, from two bands measured at vmid."""
+    if first == second or not (f_first > 0 and f_second > 0):
+        raise BenchError("band share needs two bands with positive frequencies")
+    share = target ** 2 * (f_second ** -2 - f_first ** -2) / (second - first)
+    if not share > 0:
+        raise BenchError(f"frequency does not fall with the band code ({first}: {f_first / 1e9:.4f} GHz, "
+                         f"{second}: {f_second / 1e9:.4f} GHz)")
+    return share
 
 
 def predicted_edges(runs, vctl):
@@ -252,13 +557,18 @@ def fit_oscillator(corner):
     target = N_DIV * F_REF
 
     # Band nearest the target at vmid, as the band search would leave it
-    band = PRESET_BAND[corner.process]
+    band, share, tried = PRESET_BAND[corner.process], BAND_SHARE, {}
     for attempt in range(BAND_TRIES):
-        frequency, feedback = free_run(corner, band, f"band_{band}", vmid)
-        shift = int(round((target / frequency - 1) / BAND_STEP))
-        if shift == 0 or not 0 <= band - shift <= 15 or attempt == BAND_TRIES - 1:
+        tried[band] = free_run(corner, band, f"band_{band}", vmid)
+        if len(tried) > 1:
+            (first, (f1, _)), (second, (f2, _)) = list(tried.items())[-2:]
+            share = band_share(first, f1, second, f2, target)
+        chosen = min(max(band + band_move(tried[band][0], target, share), 0), 15)
+        if chosen == band or chosen in tried:
             break
-        band -= shift
+        band = chosen
+    band = min(tried, key=lambda code: abs(tried[code][0] - target))
+    frequency, feedback = tried[band]
 
     runs = [(vmid, frequency, feedback)]
     step = VCTL_STEP if frequency < target else -VCTL_STEP
@@ -288,7 +598,8 @@ def fit_oscillator(corner):
     found = re.search(r"(?m)^cload\s*=\s*(\S+)", log)
     if not found or not float(found[1]) > 0:
         raise BenchError("no positive oscillator load on vctl")
-    fit = {"f0": f1, "kvco": gain, "v0": v1, "vlock": vlock, "cload": float(found[1]), "runs": len(runs), "band": band}
+    fit = {"f0": f1, "kvco": gain, "v0": v1, "vlock": vlock, "cload": float(found[1]), "runs": len(runs), "band": band,
+           "band_runs": len(tried)}
     return fit, ((v1, fb1), (v2, fb2))
 
 
@@ -306,7 +617,7 @@ def settling_run(corner, fit):
     offsets = measure.edge_offsets(reference, feedback)
     if len(offsets) < CYCLES:
         raise BenchError(f"only {len(offsets)} reference edges in the settling run")
-    final = {"vctl": float(data["v(vctl)"][-1]), "zero": float(data[f"v(xfilter.{FILTER_NODE})"][-1])}
+    final = {"vctl": float(data["v(vctl)"][-1]), "zero": float(data[f"v({FILTER_NET})"][-1])}
     return offsets, final
 
 
@@ -344,6 +655,7 @@ def save_offsets(corner, name, offsets):
 def main(whole=False):
     corner = Corner.from_env()
     began = time.process_time()
+    flags = flags_run(corner)
     fit, runs = fit_oscillator(corner)
 
     if whole:
@@ -374,10 +686,30 @@ def main(whole=False):
     figure("spine_mw", spine * 1e3)
     figure("kvco_mhz_v", fit["kvco"] / 1e6)
     figure("f_vmid_ghz", fit["f0"] / 1e9)
+    figure("v_fit_v", fit["v0"])
     figure("vctl_lock_v", fit["vlock"])
     figure("vctl_load_ff", fit["cload"] * 1e15)
     figure("fit_runs", fit["runs"])
     figure("band", fit["band"])
+    figure("band_runs", fit["band_runs"])
+    figure("vctl_lo_v", flags["low"])
+    figure("vctl_hi_v", flags["high"])
+    figure("vctl_lo_offset_mv", (flags["low"] - flags["ladder_low"]) * 1e3)
+    figure("vctl_hi_offset_mv", (flags["high"] - flags["ladder_high"]) * 1e3)
+    figure("vint_follow_mv", flags["follow_mv"])
+
+    if not whole:
+        blocks = model_blocks(corner, fit["vlock"])
+        params = model_params(corner, fit, blocks, flags)
+        modelled = model_step(corner, params, fit["band"], fit["vlock"] + VCTL_OFFSET, len(settled))
+        print("agreement_pct compares the model, fitted in this command, with the settling run.")
+        figure("model_i_up_ua", blocks["i_up"] * 1e6)
+        figure("model_i_dn_ua", blocks["i_dn"] * 1e6)
+        figure("model_t_reset_ps", blocks["t_reset"] * 1e12)
+        figure("model_c1_pf", blocks["c1"] * 1e12)
+        figure("model_filter_rms_pct", blocks["filter_rms"] * 100)
+        figure("agreement_pct", agreement_pct(modelled, settled, PHASE_ERROR))
+        figure("model_cpu_min", ANALYSIS_SECONDS["model_blocks"] / 60)
     figure("cpu_min", (time.process_time() - began + sum(ANALYSIS_SECONDS.values())) / 60)
 
 

@@ -99,7 +99,7 @@ def deck(corner, name):
              "", "* detector, pump and filter",
              "xpfd     ref fb up upb dn dnb vdd 0 pfd",
              "xcp      up upb dn dnb vdd vctl vbn vdd 0 cpump",
-             "xlpf     vctl preset vmid 0 lpf",
+             "xlpf     vctl vint preset vmid 0 lpf",
              "", "* oscillator control load",
              f"xcvco    vctl    0 sky130_fd_pr__cap_mim_m3_1 w={side:.4g} l={side:.4g}",
              "", ".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames",

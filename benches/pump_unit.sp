@@ -40,7 +40,7 @@ xbf    fs    0     0     vdd   vdd   fb    sky130_fd_sc_hd__buf_2
 xpfd   ref   fb    up    upb   dn    dnb   vdd   0     pfd
 xcp    up    upb   dn    dnb   vdd   out   vbn   vdd   0     cpump
 vam    out   vctl  0
-xlpf   vctl  preset vmid 0     lpf
+xlpf   vctl  vint  preset vmid 0 lpf
 * oscillator control load until the oscillator is measured
 xcvco  vctl  0                 sky130_fd_pr__cap_mim_m3_1   w=22.2 l=22.2
 .ends channel

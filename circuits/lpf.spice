@@ -6,7 +6,7 @@
 * oscillator gain. Resistor and capacitor sizes follow from the kit figures
 * below (res_high_po at w = 0.69 um, cap_mim_m3_1 square).
 
-.subckt lpf vctl preset vmid vss r=25k c1=11p c2=0.55p
+.subckt lpf vctl zero preset vmid vss r=25k c1=11p c2=0.55p
 
 * ------------------------------------------------------------------------------
 * Kit figures

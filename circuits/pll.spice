@@ -44,8 +44,8 @@ xpeakd6   xp3 pkd6 rpkd6 vbn vdd vss                           peak_det
 xpeakd7   xn3 pkd7 rpkd7 vbn vdd vss                           peak_det
 
 xampcmp   pk rpk clk_logic amp_ok vdd vss                      amp_cmp
-xlocmp    vlo vctl clk_logic vctl_lo vdd vss                   amp_cmp
-xhicmp    vctl vhi clk_logic vctl_hi vdd vss                   amp_cmp
+xlocmp    vlo vint clk_logic vctl_lo vdd vss                   amp_cmp
+xhicmp    vint vhi clk_logic vctl_hi vdd vss                   amp_cmp
 
 * ------------------------------------------------------------------------------
 * Mode latches
@@ -104,7 +104,7 @@ xpump     up upb dn dnb cp_en vctl vbn vdd vss                 cpump
 
 * The oscillator puts about 1 pF on vctl, which serves as most of C2. R and
 * C1 are set for 3.2 MHz and 62 degrees from the gain measured at band 6.
-xfilter   vctl vctl_preset vmid vss  lpf r=16k c1=24p c2=0.1p
+xfilter   vctl vint vctl_preset vmid vss  lpf r=16k c1=24p c2=0.1p
 
 * ------------------------------------------------------------------------------
 * Clock spine

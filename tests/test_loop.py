@@ -60,3 +60,191 @@ def test_sign_check_needs_the_pump_current():
     del data["pump"]
     with pytest.raises(BenchError):
         loop.sign_check(data, reference, np.full(11, 1e-9), 0.0, 10)
+
+
+# ------------------------------------------------------------------------------
+# Band pick
+# ------------------------------------------------------------------------------
+
+def tank_frequency(code, share=0.0267, target=4e9, centre=7.3):
+    """A tank whose capacitance is linear in the code, on target at code centre."""
+    return target / np.sqrt(1 + share * (code - centre))
+
+
+def test_band_move_lands_on_the_nearest_code():
+    for start in (0, 3, 6, 10, 15):
+        assert start + loop.band_move(tank_frequency(start), 4e9, 0.0267) == 7
+    assert 6 + loop.band_move(tank_frequency(6, centre=9.8), 4e9, 0.0267) == 10
+
+
+def test_band_move_sign_follows_the_frequency():
+    assert loop.band_move(4.2e9, 4e9, 0.0267) > 0
+    assert loop.band_move(3.8e9, 4e9, 0.0267) < 0
+    assert loop.band_move(4.0e9, 4e9, 0.0267) == 0
+
+
+def test_band_share_from_two_runs():
+    share = loop.band_share(6, tank_frequency(6, 0.03), 9, tank_frequency(9, 0.03), 4e9)
+    assert share == pytest.approx(0.03, rel=1e-9)
+    assert loop.band_share(9, tank_frequency(9, 0.03), 6, tank_frequency(6, 0.03), 4e9) == pytest.approx(0.03)
+
+
+def test_band_share_refuses_bad_runs():
+    with pytest.raises(BenchError):
+        loop.band_share(6, 4.1e9, 6, 4.0e9, 4e9)
+    with pytest.raises(BenchError):
+        loop.band_share(6, 4.0e9, 9, 4.1e9, 4e9)
+    with pytest.raises(BenchError):
+        loop.band_move(0.0, 4e9, 0.0267)
+
+
+# ------------------------------------------------------------------------------
+# Filter values and flags
+# ------------------------------------------------------------------------------
+
+def test_filter_values_come_from_the_top_level(tmp_path):
+    top = tmp_path / "pll.spice"
+    top.write_text("xpump up upb dn dnb cp_en vctl vbn vdd vss cpump\n"
+                   "xfilter   vctl vint vctl_preset vmid vss  lpf r=16k c1=24p c2=0.1p\n")
+    assert loop.filter_values(top) == "r=16k c1=24p c2=0.1p"
+    top.write_text("xfilter   vctl vint vctl_preset vmid vss  lpf\n")
+    with pytest.raises(BenchError):
+        loop.filter_values(top)
+    assert loop.filter_values().startswith("r=")
+
+
+def ramp_and_flag(trip, falling=True, flag_first=False):
+    """vint ramps 60 mV over 6 us; the flag rises where it crosses trip."""
+    t = np.linspace(0, 6e-6, 6001)
+    vint = 0.38 - 10e3 * t if falling else 1.32 + 10e3 * t
+    beyond = vint < trip if falling else vint > trip
+    flag = np.where(beyond, 1.8, 0.0)
+    if flag_first:
+        flag[:100] = 1.8
+    return t, vint, flag
+
+
+def test_flag_threshold_known_answer():
+    t, vint, flag = ramp_and_flag(0.35)
+    assert loop.flag_threshold(t, vint, flag, 0.9, 0, 6e-6) == pytest.approx(0.35, abs=2e-5)
+    t, vint, flag = ramp_and_flag(1.35, falling=False)
+    assert loop.flag_threshold(t, vint, flag, 0.9, 0, 6e-6) == pytest.approx(1.35, abs=2e-5)
+
+
+def test_flag_threshold_tells_offsets_apart():
+    low = loop.flag_threshold(*ramp_and_flag(0.34), 0.9, 0, 6e-6)
+    high = loop.flag_threshold(*ramp_and_flag(0.36), 0.9, 0, 6e-6)
+    assert high - low == pytest.approx(0.02, abs=5e-5)
+
+
+def test_flag_threshold_refuses_a_set_flag_or_no_trip():
+    with pytest.raises(BenchError):
+        loop.flag_threshold(*ramp_and_flag(0.35, flag_first=True), 0.9, 0, 6e-6)
+    t, vint, flag = ramp_and_flag(0.30)
+    with pytest.raises(BenchError):
+        loop.flag_threshold(t, vint, flag, 0.9, 0, 6e-6)
+    t, vint, flag = ramp_and_flag(0.35)
+    with pytest.raises(BenchError):
+        loop.flag_threshold(t, vint, 1.8 - flag, 0.9, 1e-6, 6e-6)
+
+
+def test_flag_threshold_refuses_garbled_input():
+    t, vint, flag = ramp_and_flag(0.35)
+    with pytest.raises(BenchError):
+        loop.flag_threshold(t, vint[:-1], flag, 0.9, 0, 6e-6)
+    vint[50] = np.nan
+    with pytest.raises(BenchError):
+        loop.flag_threshold(t, vint, flag, 0.9, 0, 6e-6)
+    t, vint, flag = ramp_and_flag(0.35)
+    with pytest.raises(BenchError):
+        loop.flag_threshold(t, vint, flag, 0.9, 0, 7e-6)
+
+
+# ------------------------------------------------------------------------------
+# Model against the settling run
+# ------------------------------------------------------------------------------
+
+def response(cycles=116, step=1e-9, rate=0.08, offset=0.0):
+    k = np.arange(cycles)
+    return step * np.exp(-rate * k) * np.cos(0.05 * k) + offset
+
+
+def test_agreement_of_identical_responses_is_zero():
+    assert loop.agreement_pct(response(), response(), 1e-9) == 0.0
+
+
+def test_agreement_of_a_shifted_response():
+    assert loop.agreement_pct(response(offset=50e-12), response(), 1e-9) == pytest.approx(5.0)
+    assert loop.agreement_pct(response(), response(offset=-30e-12), 1e-9) == pytest.approx(3.0)
+
+
+def test_agreement_of_a_scaled_response_is_taken_at_its_worst_cycle():
+    measured = response()
+    assert loop.agreement_pct(1.2 * measured, measured, 1e-9) == pytest.approx(20.0)
+    assert loop.agreement_pct(measured, 1.2 * measured, 1e-9) == pytest.approx(20.0)
+    assert loop.agreement_pct(measured, 0.5 * measured, 1e-9) == pytest.approx(50.0)
+
+
+def test_agreement_of_a_late_difference_is_found():
+    measured = response()
+    model = measured.copy()
+    model[100] += 80e-12
+    model[10] -= 20e-12
+    assert loop.agreement_pct(model, measured, 1e-9) == pytest.approx(8.0)
+    assert loop.agreement_pct(measured, model, 2e-9) == pytest.approx(4.0)
+
+
+def test_agreement_refuses_unequal_or_garbled_responses():
+    with pytest.raises(BenchError):
+        loop.agreement_pct(response(115), response(116), 1e-9)
+    with pytest.raises(BenchError):
+        loop.agreement_pct(response(116), response(115), 1e-9)
+    broken = response()
+    broken[7] = np.nan
+    with pytest.raises(BenchError):
+        loop.agreement_pct(broken, response(), 1e-9)
+    with pytest.raises(BenchError):
+        loop.agreement_pct(response(), response(), 0.0)
+
+
+def write_offsets(path, values, header="cycle,feedback_minus_reference_s"):
+    path.write_text(header + "\n" + "".join(f"{k},{value:.6e}\n" for k, value in enumerate(values)))
+
+
+def test_offsets_file_reads_back(tmp_path):
+    path = tmp_path / "model_offsets.csv"
+    write_offsets(path, response(20))
+    assert np.allclose(loop.read_offsets(path), response(20), rtol=1e-6)
+
+
+def test_offsets_file_refuses_garbled_input(tmp_path):
+    path = tmp_path / "model_offsets.csv"
+    with pytest.raises(BenchError):
+        loop.read_offsets(path)
+    write_offsets(path, response(20), header="cycle,offset")
+    with pytest.raises(BenchError):
+        loop.read_offsets(path)
+    path.write_text("cycle,feedback_minus_reference_s\n0,1e-9\n1,nine\n")
+    with pytest.raises(BenchError):
+        loop.read_offsets(path)
+    path.write_text("cycle,feedback_minus_reference_s\n0,1e-9\n2,8e-10\n")
+    with pytest.raises(BenchError):
+        loop.read_offsets(path)
+    path.write_text("cycle,feedback_minus_reference_s\n0,1e-9,3\n1,8e-10,3\n")
+    with pytest.raises(BenchError):
+        loop.read_offsets(path)
+
+
+def test_model_tank_runs_at_the_fitted_frequency():
+    corner = type("Corner", (), {"vdd": 1.8})()
+    fitted = {"f0": 4.0e9, "kvco": 160e6, "v0": 0.85, "cload": 0.87e-12, "band": 6}
+    blocks = {"i_up": 171e-6, "i_dn": 170e-6, "t_reset": 600e-12, "r": 16e3, "c1": 26e-12, "c2": 0.1e-12}
+    params = loop.model_params(corner, fitted, blocks, {"low": 0.35, "high": 1.35})
+    vctl = np.array([params[f"vctl_{k}"] for k in range(len(loop.MODEL_VCTL))])
+    c_var = np.array([params[f"c_var_{k}"] for k in range(len(loop.MODEL_VCTL))])
+    for v, f in ((0.85, 4.0e9), (1.05, 4.032e9), (0.45, 3.936e9)):
+        c_side = params["c_fixed"] + params["c_band_6"] + np.interp(v, vctl, c_var)
+        total = c_side + 2 * params["c_ccp"] * (1 - np.cos(np.pi / 4))
+        assert 1 / (2 * np.pi * np.sqrt(params["l_coil"] * total)) == pytest.approx(f, rel=2e-4)
+    assert all(params[f"c_band_{k + 1}"] > params[f"c_band_{k}"] for k in range(15))
+    assert params["i_up"] == 171e-6 and params["c_vctl"] == 0.87e-12

@@ -33,6 +33,9 @@ def main(folder, target, corner="tt_27C_1v80"):
                 label="settling run (behavioural oscillator and dividers)")
     bottom.plot(check[:, 0], check[:, 1] * 1e12, "s-", markersize=3, linewidth=0.8,
                 label="transistors alone, from lock with a 1 ns step")
+    if (run / "model_offsets.csv").is_file():
+        model = np.loadtxt(run / "model_offsets.csv", delimiter=",", skiprows=1, ndmin=2)
+        bottom.plot(model[:, 0], model[:, 1] * 1e12, "-", linewidth=0.8, label="model, fitted in the same run")
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("reference cycle after the pump is enabled")
     bottom.legend(fontsize=7)
