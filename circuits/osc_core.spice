@@ -43,22 +43,22 @@ xc1_p    xp g1p sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38                        
 xc1_n    xn g1n sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38
 xr1_p    g1p var1 vss sky130_fd_pr__res_high_po w=0.35 l=60                                               $ about 60 kOhm, 1 % of tank loss for all five
 xr1_n    g1n var1 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xv1_p    vss g1p vss vctl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74      $ gate at 0.32 VDD
-xv1_n    vss g1n vss vctl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
+xv1_p    vss g1p vss vctl sky130_fd_pr__pfet_01v8 w=6  l=1   nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16      $ gate at 0.32 VDD, long so less source and drain junction sits on vctl
+xv1_n    vss g1n vss vctl sky130_fd_pr__pfet_01v8 w=6  l=1   nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 
 xc2_p    xp g2p sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38
 xc2_n    xn g2n sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38
 xr2_p    g2p var2 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xr2_n    g2n var2 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xv2_p    vss g2p vss vctl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74      $ gate at 0.44 VDD
-xv2_n    vss g2n vss vctl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
+xv2_p    vss g2p vss vctl sky130_fd_pr__pfet_01v8 w=6  l=1   nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16      $ gate at 0.44 VDD
+xv2_n    vss g2n vss vctl sky130_fd_pr__pfet_01v8 w=6  l=1   nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 
 xc3_p    xp g3p sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38
 xc3_n    xn g3n sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38
 xr3_p    g3p vgb vss sky130_fd_pr__res_high_po w=0.35 l=60
 xr3_n    g3n vgb vss sky130_fd_pr__res_high_po w=0.35 l=60
-xv3_p    vss g3p vss vctl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74      $ gate at vgb, 0.56 VDD
-xv3_n    vss g3n vss vctl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
+xv3_p    vss g3p vss vctl sky130_fd_pr__pfet_01v8 w=6  l=1   nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16      $ gate at vgb, 0.56 VDD
+xv3_n    vss g3n vss vctl sky130_fd_pr__pfet_01v8 w=6  l=1   nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 
 xc4_p    xp g4p sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52
 xc4_n    xn g4n sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52
