@@ -477,8 +477,11 @@ def model_blocks(corner, vlock):
             "r": filter_fit["r"], "c1": filter_fit["c1"], "c2": filter_fit["c2"], "filter_rms": filter_fit["rms"]}
 
 
-def model_step(corner, params, band, vctl0, cycles):
-    """The model's response to the settling run's phase step."""
+def model_step(corner, params, band, vctl0, phase0, cycles):
+    """The model's response to the settling run's phase step.
+
+    phase0 is the settling run's first offset as its detector saw it, which
+    the reference buffer's delay keeps about 0.1 ns short of PHASE_ERROR."""
     if not MODEL.is_file():
         raise BenchError(f"{MODEL} is missing; 'make model' builds it")
     path = corner.dir / "model_params.txt"
@@ -486,7 +489,7 @@ def model_step(corner, params, band, vctl0, cycles):
                                            "oscillator as the settling run's, pump, filter and reset from short runs"])
     out = corner.dir / "model_offsets.csv"
     command = [str(MODEL), f"+params={path}", "+case=step", f"+band={band}", f"+vctl0={vctl0:.6f}",
-               f"+phase0_s={PHASE_ERROR:.6g}", f"+cycles={cycles}", f"+out={out}"]
+               f"+phase0_s={phase0:.6g}", f"+cycles={cycles}", f"+out={out}"]
     try:
         done = subprocess.run(command, capture_output=True, text=True, timeout=600)
     except subprocess.TimeoutExpired:
@@ -701,7 +704,7 @@ def main(whole=False):
     if not whole:
         blocks = model_blocks(corner, fit["vlock"])
         params = model_params(corner, fit, blocks, flags)
-        modelled = model_step(corner, params, fit["band"], fit["vlock"] + VCTL_OFFSET, len(settled))
+        modelled = model_step(corner, params, fit["band"], fit["vlock"] + VCTL_OFFSET, settled[0], len(settled))
         print("agreement_pct compares the model, fitted in this command, with the settling run.")
         figure("model_i_up_ua", blocks["i_up"] * 1e6)
         figure("model_i_dn_ua", blocks["i_dn"] * 1e6)

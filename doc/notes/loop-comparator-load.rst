@@ -82,11 +82,13 @@ top level (it had used the defaults of lpf).
 
 Both thresholds are measured at each corner where the comparators now sense,
 by a run of the bias, the idle pump, the filter and both comparators with
-vctl ramped at 10 mV/us through each ladder tap. The same run sweeps vctl
+vctl ramped at 20 mV/us through each ladder tap, which reads each
+threshold to within about 1 mV. The same run sweeps vctl
 from 0.25 to 1.45 V and gives the largest DC difference between the
 integrating node and vctl. The loop bench prints them as ``vctl_lo_v``,
 ``vctl_hi_v``, their offsets from the ladder taps and ``vint_follow_mv``.
-The results are listed below (loop bench, schematic).
+The results are listed below (loop bench, schematic, the oscillator with
+five varactor sections).
 
 .. list-table::
    :header-rows: 1
@@ -97,12 +99,7 @@ The results are listed below (loop bench, schematic).
      - Offsets from the taps
      - Integrating node against vctl
    * - tt_27C_1v80
-     - 0.358 V
-     - 1.350 V
-     - +8.7 mV, +0.6 mV
-     - below 1 uV
-   * - ss_125C_1v71
-     - 0.348 V
-     - 1.279 V
-     - +16.2 mV, -3.3 mV
+     - 0.357 V
+     - 1.351 V
+     - +7.7 mV, +0.5 mV
      - below 1 uV
