@@ -11,7 +11,7 @@
 .subckt osc_core_cell xp xn vctl vgb var1 var2 var4 var5 band0 band1 band2 band3 amp0 amp1 amp2 amp3 en vbn vss
 
 * cross-coupled pair
-xpair_p xp xn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64  $ switches the whole tail at 0.3 V a side, ss and 125 C
+xpair_p xp xn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64  $ wide, so 0.3 V a side steers most of the tail at ss and 125 C
 xpair_n xn xp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
 
 * enable and code switches
@@ -79,7 +79,7 @@ xv5_n    vctl g5n vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4
 * the full gate drive and an off switch stays off over the swing.
 xcb0_p   xp  b0p sky130_fd_pr__cap_mim_m3_1 w=3.66  l=3.66                                                $ 1 unit, 29 fF
 xcb0_n   xn  b0n sky130_fd_pr__cap_mim_m3_1 w=3.66  l=3.66
-xsw_0    b0p band0 b0n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3  ad=3.48  as=3.48  pd=25.74  ps=25.74   $ 12 um a unit, Q of the bank near 35 at ss
+xsw_0    b0p band0 b0n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3  ad=3.48  as=3.48  pd=25.74  ps=25.74   $ 12 um a unit, bank Q near 35 at ss by estimate
 xrb0_p   b0p vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb0_n   b0n vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
@@ -111,16 +111,16 @@ cw_bit0  bit0 vss 2f
 cw_bit1  bit1 vss 2f
 cw_bit2  bit2 vss 2f
 cw_bit3  bit3 vss 2f
-cw_g1p    g1p  vss 2f
-cw_g1n    g1n  vss 2f
-cw_g2p    g2p  vss 2f
-cw_g2n    g2n  vss 2f
-cw_g3p    g3p  vss 2f
-cw_g3n    g3n  vss 2f
-cw_g4p    g4p  vss 2f
-cw_g4n    g4n  vss 2f
-cw_g5p    g5p  vss 2f
-cw_g5n    g5n  vss 2f
+cw_g1p   g1p  vss 2f
+cw_g1n   g1n  vss 2f
+cw_g2p   g2p  vss 2f
+cw_g2n   g2n  vss 2f
+cw_g3p   g3p  vss 2f
+cw_g3n   g3n  vss 2f
+cw_g4p   g4p  vss 2f
+cw_g4n   g4n  vss 2f
+cw_g5p   g5p  vss 2f
+cw_g5n   g5n  vss 2f
 cw_b0p   b0p  vss 2f
 cw_b0n   b0n  vss 2f
 cw_b1p   b1p  vss 2f

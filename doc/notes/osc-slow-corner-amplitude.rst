@@ -28,7 +28,8 @@ ff. Every mirror of vbn moved the same way, whatever its length or threshold
 flavour, so the spread cannot be cancelled inside the core.
 
 The tank loses Q in the bank switches. Band 8 uses the 64 um switch of bit 3,
-whose on-resistance at ss and 125 C puts the bank's own Q near 25. In a
+whose on-resistance at ss and 125 C puts the bank's own Q near 25 by
+hand estimate. In a
 study deck (the oscillator bench's netlist with one run, band 8, vmid, code
 15, schematic) a fourfold switch raised the swing by 12 % at ss but by only
 3 % at ff. Raising the varactor gate resistors from 20 to 200 kOhm gave 3 %.

@@ -85,11 +85,17 @@ reads about 10 % more reach than the oscillator bench.
        voltage
      - Small-signal reach up fell to 2.39 % and 2.27 % and Kvco at vmid
        peaked at 274 to 282 MHz/V. Not built.
+   * - 3
+     - As 2 with the lower three sections 6 um wide and 1 um long (same gate
+       area, half the source and drain junction on vctl)
+     - Oscillator bench 2.94 % down and 2.30 % up. The blocks bench read
+       1.09 pF on vctl instead of 1.20 pF and 57.1 degrees of phase margin
+       instead of 56.2.
 
 4 Fix
 =====
 
-Attempt 2 is built. The three lower sections keep their channels from
+Attempt 3 is built. The three lower sections keep their channels from
 inverting because source and drain sit on vss, so the curve rises over the
 whole window at every corner. Their oxide faces vss at the channel ends, and
 with the gates at most 0.556 of VDD it sees less than 1.5 V. The two upper
@@ -114,35 +120,69 @@ schematic) gave the figures below, with the need computed from that drift.
      - ss_125C_1v71
      - ff_n40C_1v89
    * - f_low_ghz, f_high_ghz
-     - 3.562, 4.462
-     - 3.404, 4.347
-     - 3.720, 4.558
+     - 3.564, 4.467
+     - 3.403, 4.351
+     - 3.723, 4.563
    * - overlap_min_mhz
-     - 135.0
-     - 122.1
-     - 123.0
+     - 136.0
+     - 125.4
+     - 123.2
    * - band_step_pct
      - 1.31
      - 1.44
-     - 1.00
+     - 1.01
    * - Need on each side, %
      - 2.05
      - 2.12
-     - 1.90
+     - 1.91
    * - reach_down_pct, reach_up_pct
-     - 2.49, 2.34
-     - 2.88, 2.25
-     - 2.12, 2.27
+     - 2.49, 2.37
+     - 2.94, 2.30
+     - 2.09, 2.23
    * - kvco_mhz_v at vmid
-     - 206
-     - 235
-     - 184
+     - 209
+     - 243
+     - 180
    * - vmax_var_v
      - 1.63
      - 1.49
      - 1.76
 
-Kvco at vmid rose by 26 % at tt, 34 % at ss and 34 % at ff. The largest
+Kvco at vmid rose by 28 % at tt, 39 % at ss and 30 % at ff. The blocks bench
+(``signoff sim``, schematic) then gave the loop figures below over every
+lock point that the band search can leave between 121.875 and 128.125 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - Kvco at the lock points, MHz/V
+     - 209 to 238
+     - 213 to 259
+     - 182 to 216
+   * - c_vctl_pf
+     - 1.18
+     - 1.09
+     - 1.16
+   * - bw_min_mhz to bw_max_mhz
+     - 4.23 to 4.93
+     - 4.25 to 5.04
+     - 3.75 to 4.55
+   * - pm_deg
+     - 58.7
+     - 57.1
+     - 59.4
+   * - lock_us
+     - 21.2
+     - 20.7
+     - 21.6
+
+The loop filter was sized for about 160 MHz/V and 0.87 pF on vctl, so the
+bandwidth now sits nearer the top of its range and the phase margin nearer
+55 degrees. The largest
 oxide voltage (1.76 V at ff) is across the top section with vctl at 0.3 V,
 tail code 15 and band 0, a state that calibration does not reach, since
 vctl is held at vmid until the loop closes and the tail is trimmed first.
