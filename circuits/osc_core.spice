@@ -39,18 +39,18 @@ xtail_3  bit3 vbn vss vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=32 ad=37.12 as=37
 * them on vctl their channels invert above about vctl = Vg + 0.25 V at 125 C,
 * which turned the tuning curve down inside the window. On vss the channel
 * cannot invert, and the oxide still sees less than 1.5 V.
-xc1_p    xp g1p sky130_fd_pr__cap_mim_m3_1 w=7.97 l=7.97                                                  $ 2.4 times the section's largest C
-xc1_n    xn g1n sky130_fd_pr__cap_mim_m3_1 w=7.97 l=7.97
+xc1_p    xp g1p sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38                                                  $ 2.4 times the section's largest C
+xc1_n    xn g1n sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38
 xr1_p    g1p var1 vss sky130_fd_pr__res_high_po w=0.35 l=60                                               $ about 60 kOhm, 1 % of tank loss for all five
 xr1_n    g1n var1 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xv1_p    vss g1p vss vctl sky130_fd_pr__pfet_01v8 w=7  l=1   nf=2 ad=2.03 as=2.03 pd=15.16 ps=15.16      $ gate at 0.32 VDD, wider for reach below vmid at ff
-xv1_n    vss g1n vss vctl sky130_fd_pr__pfet_01v8 w=7  l=1   nf=2 ad=2.03 as=2.03 pd=15.16 ps=15.16
+xv1_p    vss g1p vss vctl sky130_fd_pr__pfet_01v8 w=6  l=1   nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16      $ gate at 0.32 VDD, long so less source and drain junction sits on vctl
+xv1_n    vss g1n vss vctl sky130_fd_pr__pfet_01v8 w=6  l=1   nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 
 xc2_p    xp g2p sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38
 xc2_n    xn g2n sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38
 xr2_p    g2p var2 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xr2_n    g2n var2 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xv2_p    vss g2p vss vctl sky130_fd_pr__pfet_01v8 w=6  l=1   nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16      $ gate at 0.44 VDD, long so less source and drain junction sits on vctl
+xv2_p    vss g2p vss vctl sky130_fd_pr__pfet_01v8 w=6  l=1   nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16      $ gate at 0.44 VDD
 xv2_n    vss g2n vss vctl sky130_fd_pr__pfet_01v8 w=6  l=1   nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 
 xc3_p    xp g3p sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38
@@ -64,15 +64,15 @@ xc4_p    xp g4p sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52
 xc4_n    xn g4n sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52
 xr4_p    g4p var4 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xr4_n    g4n var4 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xv4_p    vctl g4p vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32   $ gate at 0.72 VDD
+xv4_p    vctl g4p vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32   $ gate at 0.72 VDD, wider for reach above vmid at ss
 xv4_n    vctl g4n vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
-xc5_p    xp g5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc5_n    xn g5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5_p    xp g5p sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52
+xc5_n    xn g5n sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52
 xr5_p    g5p var5 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xr5_n    g5n var5 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xv5_p    vctl g5p vctl vctl sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=5 ad=5.8  as=5.8  pd=42.9  ps=42.9    $ gate at 0.88 VDD, wider for reach above vmid at ss
-xv5_n    vctl g5n vctl vctl sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=5 ad=5.8  as=5.8  pd=42.9  ps=42.9
+xv5_p    vctl g5p vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32   $ gate at 0.88 VDD
+xv5_n    vctl g5n vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * band bank, about 24 fF a step on each side
 * The switch nodes are held at vss through the resistors, so an on switch gets
@@ -102,7 +102,7 @@ xrb3_p   b3p vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb3_n   b3n vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * centring capacitor
-xcfix    xp xn sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35                                                   $ about 14 fF across, set from the band ends
+xcfix    xp xn sky130_fd_pr__cap_mim_m3_1 w=2.9  l=2.9                                                    $ about 20 fF across, set from the band ends
 
 * estimated wiring
 cw_tail  tail vss 2f
