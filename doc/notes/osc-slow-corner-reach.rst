@@ -91,6 +91,13 @@ reads about 10 % more reach than the oscillator bench.
      - Oscillator bench 2.94 % down and 2.30 % up. The blocks bench read
        1.09 pF on vctl instead of 1.20 pF and 57.1 degrees of phase margin
        instead of 56.2.
+   * - 4
+     - As 3 with section 1 at 7 um and section 5 at 20 um, centring MIM
+       about 14 fF across, for more margin over the drift
+     - Oscillator bench 3.08 % down and 2.56 % up, Kvco 261 MHz/V at vmid.
+       The blocks bench read Kvco of 240 to 276 MHz/V at the lock points,
+       1.22 pF on vctl and 54.9 degrees of phase margin, below the
+       specification's 55. Reverted to attempt 3.
 
 4 Fix
 =====
@@ -106,11 +113,14 @@ osc_core, section 3 from vgb. The wider pair and bank switches of the
 amplitude fix and the larger varactors added fixed capacitance, so the
 centring MIM fell from 70 fF to about 20 fF across the tank.
 
-The fixed-band drift changed with the larger varactor. A run of band 6 at
-vmid (study deck, tt, 1.80 V, tail code 11, schematic) gave 4.02648, 4.03570
-and 4.05045 GHz at -40, 27 and 125 C, so a fixed band rises by 0.60 % from
--40 to 125 C (0.45 % before). The oscillator bench (``signoff sim``,
-schematic) gave the figures below, with the need computed from that drift.
+The fixed-band drift grew with the larger varactor, because the whole C-V
+curve moves with temperature. ``make osc-drift`` (oscillator bench at tt and
+1.80 V, tail code 15, schematic) gave 3.97096, 3.98167 and 4.00072 GHz for
+band 7 at vmid at -40, 27 and 125 C, so a fixed band rises by 0.75 % from
+-40 to 125 C (0.45 % before). A study run of band 6 at tail code 11 gave
+0.60 %, so part of the drift comes from the swing, which falls as the part
+warms. The oscillator bench (``signoff sim``, schematic) gave the figures
+below, with the need computed from the drift of 0.75 %.
 
 .. list-table::
    :header-rows: 1
@@ -132,9 +142,9 @@ schematic) gave the figures below, with the need computed from that drift.
      - 1.44
      - 1.01
    * - Need on each side, %
-     - 2.05
-     - 2.12
-     - 1.91
+     - 2.20
+     - 2.27
+     - 2.06
    * - reach_down_pct, reach_up_pct
      - 2.49, 2.37
      - 2.94, 2.30
@@ -182,7 +192,12 @@ lock point that the band search can leave between 121.875 and 128.125 MHz.
 
 The loop filter was sized for about 160 MHz/V and 0.87 pF on vctl, so the
 bandwidth now sits nearer the top of its range and the phase margin nearer
-55 degrees. The largest
+55 degrees. The reach rule holds at every corner, with 0.02 % to spare
+upwards at ss and 0.03 % downwards at ff. More varactor area (attempt 4)
+buys reach only at the cost of the phase margin, so a wider margin on both
+needs either a loop filter resized for the new gain and load, or gate biases
+that follow the pfet threshold so that the C-V curve, and with it the
+drift, stays put over temperature and process. The largest
 oxide voltage (1.76 V at ff) is across the top section with vctl at 0.3 V,
 tail code 15 and band 0, a state that calibration does not reach, since
 vctl is held at vmid until the loop closes and the tail is trimmed first.
