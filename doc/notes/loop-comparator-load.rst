@@ -103,3 +103,25 @@ five varactor sections).
      - 1.351 V
      - +7.7 mV, +0.5 mV
      - below 1 uV
+   * - ss_125C_1v71
+     - 0.336 V
+     - 1.280 V
+     - +4.2 mV, -3.1 mV
+     - below 1 uV
+   * - ff_n40C_1v89
+     - 0.379 V
+     - 1.418 V
+     - +10.3 mV, +0.5 mV
+     - below 1 uV
+
+Each figure is the level of the integrating node where the flag first sets
+on its ramp. Near the threshold the flags chatter from one clock cycle to the
+next. On the low flag the changes spread over 16 mV at tt, 13 mV at ss and
+25 mV at ff, mostly above the tap, and on the high flag over 2.5 mV at tt
+and 8.6 mV at ss, while at ff it set once (same runs, 21 to 23 changes a
+ramp on the low flag). At ss the low flag first set 16.2 mV
+above its tap at 10 mV/us and 4.2 mV above it at 20 mV/us, so the first set
+depends on how long vctl lingers near the tap. The likely cause is a clock
+kick that depends on the last decision and settles on the 1 pF input
+capacitors and on C1 over several cycles. It was not mended, and it stays
+open for the comparator.

@@ -61,5 +61,20 @@ vctl set by the preset) is listed below.
      - -0.3 fC
 
 ``pump_unit.sp`` gave -1.3 fC at zero offset, and all its checks passed.
-1 fC is about 6 ps of offset at 170 uA. The settled offsets of the loop bench
-are given in the README.
+1 fC is about 6 ps of offset at 170 uA.
+
+The loop bench's settling runs (schematic, oscillator with five varactor
+sections) then settled with the offsets below, against -139 ps at tt and
+-196 ps at ss before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settled offset (feedback minus reference)
+   * - tt_27C_1v80
+     - -16.6 ps
+   * - ss_125C_1v71
+     - +11.9 ps
+   * - ff_n40C_1v89
+     - -18.4 ps
