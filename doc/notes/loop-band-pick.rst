@@ -55,6 +55,7 @@ run does not. None of them includes the model comparison, and all three came
 before the oscillator change of five varactor sections.
 
 With the oscillator of five varactor sections, and with the thresholds and
-the model comparison in the bench, the same bench took 12.6 minutes at ss
+the model comparison in the bench, the same bench took 10.7 minutes at tt (band 6,
+one band run), 12.6 minutes at ss
 (bands 3 and 4, two band runs, the measured share then picked band 4) and
 13.6 minutes at ff (band 10, one band run).

@@ -26,7 +26,8 @@ The model now starts from the settling run's first offset, so both begin
 with the same error at the detector. Run again on the same parameter file,
 the model gave 1.4 % at tt, with the largest difference of 14 ps at cycle
 27. The share is still taken of the 1 ns step. The loop bench then printed
-an agreement of 3.96 % at ss_125C_1v71 and 1.41 % at ff_n40C_1v89.
+an agreement of 1.43 % at tt_27C_1v80, 3.96 % at ss_125C_1v71 and 1.41 % at
+ff_n40C_1v89.
 
 The model's parameters come from the same command. The oscillator is the
 settling run's (f0, Kvco and v0 on the fitted band, written as the model's
