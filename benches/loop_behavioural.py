@@ -60,8 +60,8 @@ vpre   preset 0 0
 xosc   vctl fb vdd 0 oscdiv_behav kvco={kvco} v0={vlock} phase0={phase0 % 1}
 xpfd   ref fb up upb dn dnb vdd 0 {blocks['pfd']}
 xpump  up upb dn dnb cp_en vctl vbn vdd 0 {blocks['cpump']}
-xlpf   vctl preset vmid 0 {blocks['lpf']}
-.ic v(vctl)={vstart} v(xlpf.zero)={vstart}
+xlpf   vctl vint preset vmid 0 {blocks['lpf']}
+.ic v(vctl)={vstart} v(vint)={vstart}
 .option method=trap
 .tran 1p {stop} 0 20p
 .control

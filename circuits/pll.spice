@@ -102,8 +102,9 @@ xfbhalf   fb fb_half_n vss vss vdd vdd fb_half fb_half_n sky130_fd_sc_hd__dfxbp_
 xpfd      ref fb up upb dn dnb vdd vss                         pfd
 xpump     up upb dn dnb cp_en vctl vbn vdd vss                 cpump
 
-* The oscillator puts about 1 pF on vctl, which serves as most of C2. R and
-* C1 are set for 3.2 MHz and 62 degrees from the gain measured at band 6.
+* The oscillator puts about 1.1 pF on vctl, which serves as most of C2. R and
+* C1 give 3.8 to 5.0 MHz and at least 57 degrees over every lock point at
+* 180 to 260 MHz/V. The limit comparators sense vint, inside C1.
 xfilter   vctl vint vctl_preset vmid vss  lpf r=16k c1=24p c2=0.1p
 
 * ------------------------------------------------------------------------------
