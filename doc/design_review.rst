@@ -34,8 +34,8 @@ yet has a row in ``signoff/pending``.
      - Bench osc (``tuning_low``, ``tuning_high``, ``band_overlap``, Kvco at
        vmid, largest device voltages), run at every corner. The varactor is
        split into three sections biased at about 0.7 V, vgb and 1.45 V to
-       keep Kvco even. Bench blocks (``bandwidth``, ``phase_margin``) is not
-       built yet.
+       keep Kvco even. Bench blocks (``bandwidth``, ``phase_margin``) at
+       every lock point of every corner.
    * - 2
      - The band search keeps a band up to one step fast, and at the slow
        corner vctl rails before the loop locks.
@@ -43,23 +43,27 @@ yet has a row in ``signoff/pending``.
      - Both edges of fb_half counted, bit kept at 2W - 2 or more, final
        count with band_fail beyond 3 counts, varactor reach of half a step
        plus 0.8 % on each side of vmid.
-     - Varactor reach: bench osc. Logic-bench case at the slow corner's
-       band step and the model's ``lock_time``: not built yet.
+     - Varactor reach: bench osc prints ``reach_up_pct`` and
+       ``reach_down_pct`` between the corner's own flags. Logic bench cases
+       ``slow_boundary_seed1`` and ``slow_boundary_seed3``, and the model's
+       ``lock_time`` in bench blocks at every corner.
    * - 3
      - A lock detector of plus or minus one count in 64 reads a slipping
        loop as locked.
      - high
      - Running phase count over windows of 64 cycles from loop close, and
        vctl limit comparators at 0.35 V and 1.35 V.
-     - Comparators: ``amp_cmp`` in the loop bench. Logic-bench cases with
-       the loop railed and drifting, and the model assertion: not built
-       yet.
+     - Logic bench cases ``railed_fast``, ``drift_down_after_lock`` and
+       ``drift_up_after_lock``, and the model's assertion that a locked
+       loop holds its phase error within 10 ps, seen to fire in
+       ``tests/test_model.py``.
    * - 4
      - With Icp of 200 uA the closed-loop bandwidth is 4.18 MHz and
        reaches the 6 MHz limit over the spread.
      - medium
      - Icp of 170 uA, and Icp, R and C1 fixed from the measured Kvco.
-     - Bench blocks (``bandwidth``, ``phase_margin``): not built yet.
+     - Bench blocks (``bandwidth``, ``phase_margin``), worst over the
+       reference range and every lock point, at every corner.
    * - 5
      - The loop bench gave up the transistor run after 15 minutes, while
        the specification allows the two-run form only beyond 30.
@@ -92,47 +96,109 @@ listed below with their state in this release.
      - Severity
      - Fix or reason for none
      - Covered by
-   * - 7
+   * - A
      - After a loss of lock with auto_relock set, the cores restart together
        and can settle in the -45 degree mode, which the band search and
        lock detector cannot see.
      - high
-     - To be built with the logic: the mode is checked before every loop
-       close and during lock monitoring, and a wrong mode runs the staggered
-       core restart.
-     - Logic bench: not built yet.
-   * - 8
-     - A band kept at a count of 254 locks near 1.28 V and leaves about
-       0.2 % of reach before vctl_hi, less than the drift from -40 to
-       125 C.
+     - The mode is checked before every loop close and in every window of
+       the lock monitor, and a wrong mode restarts the cores staggered in
+       the other order.
+     - Logic bench cases ``oscillation_lost``, ``start_m45``,
+       ``start_p135``, ``start_m135``, ``forced_restart`` and
+       ``mode_fail``.
+   * - B
+     - A band kept at a count of 254 locks near the high flag and leaves
+       less reach than the drift from -40 to 125 C.
      - medium
-     - The fixed-band drift over temperature, in both directions, is to be
-       counted in the required varactor reach between the flag thresholds.
-       At tt the reach is 1.7 % each way and the drift from 27 to -40 C is
-       0.16 %. The hot run does not complete yet.
-     - ``make osc-drift``, recorded in the note on temperature drift. Still
-       open.
-   * - 9
+     - The fixed-band drift over temperature is counted in the varactor
+       reach between the flag thresholds.
+     - Bench osc prints the reach to the corner's own flags, and
+       ``make osc-drift`` the drift (0.75 % from -40 to 125 C at tt with
+       the five-section varactor). The rule holds at every corner with
+       0.02 to 0.17 % to spare (see finding 12).
+   * - C
      - The varactor wells and junctions load vctl and roughly double C2, so
        the true phase margin is below 55 degrees.
      - medium
-     - Fixed. The oscillator's vctl capacitance is counted in C2 when the
-       filter is sized. The model is still to take the filter impedance
-       measured with the oscillator connected.
-     - The loop bench measures the load (0.87 pF at tt) and keeps the
-       filter's C2 at 0.1 pF, with R 16 kOhm and C1 24 pF. Recorded in the
-       note on the oscillator load on vctl. Bench blocks: not built yet.
-   * - 10
+     - The oscillator's vctl capacitance is counted in C2, and the model
+       takes the filter impedance measured with the oscillator and both
+       comparators connected.
+     - Bench blocks fits R, C1 and C2 to that impedance at every corner and
+       prints the loop figures from the measured impedance too.
+   * - D
      - Automatic relock searches with vctl left at its limit and picks the
        same band again.
      - medium
-     - To be built with the logic: vctl_preset is asserted and cp_en cleared
-       at the start of every band search, with a settling wait.
-     - Logic bench: not built yet.
-   * - 11
+     - vctl_preset is asserted and cp_en cleared whenever the loop is open
+       or a tail is off, and no band count starts before the preset has
+       been on for 192 cycles.
+     - Logic bench cases ``relock_vctl_low`` and ``relock_vctl_high``.
+   * - E
      - After cycles slip, the running phase count keeps its offset and lock
        never returns.
      - medium
-     - To be built with the logic: the running count is cleared on loss of
-       lock and on every failed four-window trial.
-     - Logic bench: not built yet.
+     - The running count is cleared on loss of lock and on every failed
+       four-window trial.
+     - Logic bench cases ``cycle_slips`` and ``cycle_slips_no_relock``.
+
+3 Review of the changed plan
+============================
+
+After the first loop the plan was changed and reviewed once more, with the
+first loop's measured values. Its findings keep their numbers below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 8
+     - At ff_n40C_1v89 with the reference at 121.875 MHz the loop locks at
+       a low Kvco and the bandwidth falls to about 1.9 MHz.
+     - high
+     - Icp and R checked at the smallest and largest Kvco of every real lock
+       point. A band-set pump trim is kept in reserve.
+     - Bench blocks, ``bandwidth`` and ``phase_margin`` as the worst over
+       the reference range and every lock point that the band search can
+       leave. At ff_n40C_1v89 the worst lock point
+       gave 3.75 MHz and 59.4 degrees, so no pump trim was needed.
+   * - 9
+     - amp_ok in the loss-of-lock rule drops a good lock when the part warms.
+     - high
+     - amp_ok is not a loss-of-lock condition. The trim ends one code above
+       the lowest accepted code, and in lock two low samples raise the tail
+       code by one.
+     - Logic bench case ``amp_drift``, and bench osc's amplitude against
+       tail code at every corner.
+   * - 10
+     - vctl is not back at vmid when a relock counts.
+     - medium
+     - The preset is asserted whenever the loop is opened or the tails are
+       off, and the first count waits 192 cycles of preset.
+     - Logic bench cases ``relock_vctl_low`` and ``relock_vctl_high``,
+       with the preset settling through r_preset. Bench blocks measures
+       r_preset at every corner.
+   * - 11
+     - The comparators sensed a buffer that does not reach the low flag.
+     - medium
+     - Both comparators sense the filter's integrating node behind R,
+       which carries the mean of vctl.
+     - Bench blocks prints ``sense_err_mv``, the largest difference between
+       vctl and the sensed node from 0.25 to 1.45 V, at every corner. The
+       loop bench's settling run keeps both comparators on transistors.
+   * - 12
+     - Flags and window written as fixed voltages leave little reach above
+       vmid at ss_125C_1v71.
+     - medium
+     - Flags and vmid are taps of the bias ladder, so fractions of VDD, and
+       the reach rule is read between the corner's own flags.
+     - Bench osc prints ``reach_up_pct`` and ``reach_down_pct`` at every
+       corner. With the five-section varactor the
+       reach is 2.49 and 2.37 % at tt, 2.94 and 2.30 % at ss and 2.09 and
+       2.23 % at ff, against 2.20, 2.27 and 2.06 % needed with the measured
+       drift of 0.75 %.

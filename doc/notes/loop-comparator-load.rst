@@ -10,7 +10,7 @@ Seen
 A reading of the top level against the loop bench found that the two vctl
 limit comparators sat on vctl, and each amp_cmp input carries 40 kOhm of
 res_high_po and a 1 pF kickback capacitor. Below about 4 MHz that adds
-2 pF to the 1 pF of C2 and oscillator load. ``model/loopcalc.py`` gives
+2 pF to the 1 pF of C2 and oscillator load. ``model/loop.py`` gives
 48.7 degrees of phase margin with it at 164 MHz/V, against 64.6 degrees
 without. The loop bench's settling run had no comparators and could not
 show the loss.

@@ -11,7 +11,7 @@ The loop bench's small-signal run of the oscillator at its lock point (deck
 ``vctl_load.sp``, tt_27C_1v80, schematic) gave 1.09 pF on vctl with the first
 varactor and 0.98 pF with the three-section varactor. The plan's filter
 counts only its own C2 of 0.55 pF. With the measured load added, the
-calculator in ``model/loopcalc.py`` gives 45 degrees of phase margin at the
+calculator in ``model/loop.py`` gives 45 degrees of phase margin at the
 oscillator gain of 136 MHz/V measured in the same bench, against 55 degrees
 required.
 
