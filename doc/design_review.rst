@@ -115,8 +115,9 @@ listed below with their state in this release.
        reach between the flag thresholds.
      - Bench osc prints the reach to the corner's own flags, and
        ``make osc-drift`` the drift (0.75 % from -40 to 125 C at tt with
-       the five-section varactor). The rule holds at every corner with
-       0.02 to 0.17 % to spare (see finding 12).
+       the five-section varactor). The rule holds at every corner, with
+       only 0.03 % to spare upwards at ss and downwards at ff (see finding
+       12).
    * - C
      - The varactor wells and junctions load vctl and roughly double C2, so
        the true phase margin is below 55 degrees.
