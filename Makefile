@@ -9,7 +9,7 @@ TYPICAL := tt_27C_1v80
 CELLS   := osc_core cml_buf cml_latch cml2cmos tspc_div2 div8 pfd cpump lpf bias peak_det amp_cmp
 BUILD   := build
 
-.PHONY: all deps build test unit signoff pending lock lock-typical loop-behavioural loop-whole osc-drift bench clean rtl model
+.PHONY: all deps build test unit signoff pending lock lock-typical loop-behavioural loop-whole osc-drift crossings bench clean rtl model
 
 all: build rtl model
 
@@ -112,6 +112,9 @@ loop-behavioural:
 
 osc-drift:
 	$(PYTHON) tools/osc_drift.py $(BUILD)/drift
+
+crossings:
+	$(PYTHON) tools/crossings.py $(BUILD)/crossings
 
 loop-whole:
 	$(PYTHON) tools/run_whole.py $(BUILD)/whole
