@@ -23,7 +23,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from spicelib import ROOT, BenchError, Corner, figure, read_table, run_deck  # noqa: E402
+from spicelib import (OPERATING_POINT, ROOT, SHUNT, BenchError, Corner, check_operating_point,  # noqa: E402
+                      figure, read_table, run_deck)
 
 # The loop model shares its file name with this bench, so it is loaded under its own name.
 _spec = importlib.util.spec_from_file_location("loop_model", ROOT / "model" / "loop.py")
@@ -90,22 +91,13 @@ MODEL_VCTL  = np.linspace(0.0, 1.0, 11)    # share of vdd
 AMP_TABLE   = np.clip(0.04 + 0.0275 * (np.arange(16) - 1), 0, None)
 OFFSETS     = "cycle,feedback_minus_reference_s"
 
-# The operating point of the whole deck at ff_n40C_1v89 is marginal, and a
-# 1 Tohm shunt on every node lets source stepping find it. A failed operating
-# point ends the run within seconds instead of falling back on ngspice's
-# default 10 us pseudo-transient of the whole deck.
-SHUNT           = "rshunt=1e12"
-OPERATING_POINT = "optran 1 1 1 100p 10n 0"
-FALLBACK        = "Transient op started"
-
 ANALYSIS_SECONDS = {}
 
 
 def simulate(corner, name, deck, minutes=30):
     """Run one deck and keep ngspice's own analysis time for it."""
     log = run_deck(corner, name, deck, minutes)
-    if FALLBACK in log:
-        raise BenchError(f"{name}: no operating point by iteration, gmin or source stepping")
+    check_operating_point(name, log)
     spent = [float(line.split()[-1]) for line in log.splitlines() if re.match(r"\s*Total analysis time", line)]
     if not spent:
         raise BenchError(f"{name}: ngspice printed no analysis time")

@@ -12,7 +12,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError, crossings, frequency  # noqa: E402
-from spicelib import BenchError, Corner, figure, read_table, run_deck  # noqa: E402
+from spicelib import (OPERATING_POINT, SHUNT, BenchError, Corner, check_operating_point,  # noqa: E402
+                      figure, read_table, run_deck)
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -210,9 +211,9 @@ def deck(corner, name, step):
               "xvco xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 vctl vgb band0 band1 band2 band3 "
               "amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbn vdd 0 vco", ""]
     lines += tank_loads() + [""] + samplers() + [""] + kicks(step)
-    lines += ["", ".option method=trap", f".save {probes}",
+    lines += ["", f".option method=trap {SHUNT}", f".save {probes}",
               f".tran {STEP:g} {STOP:g} {SAVE_FROM:g} {STEP:g}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              ".control", "set wr_singlescale", "set wr_vecnames", OPERATING_POINT, "run",
               f"wrdata {name}.txt {probes}", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -223,7 +224,8 @@ def deck(corner, name, step):
 
 def run_mode(corner, name):
     step, expected = MODES[name]
-    run_deck(corner, f"mode_{name}", deck(corner, f"mode_{name}", step))
+    log = run_deck(corner, f"mode_{name}", deck(corner, f"mode_{name}", step))
+    check_operating_point(f"mode_{name}", log)
     data = read_table(Path(corner.dir) / f"mode_{name}.txt")
     t = data["time"]
     start, stop = CHECK

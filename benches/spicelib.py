@@ -71,6 +71,20 @@ ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timeste
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\nset numdgt=10\n"
 
+# The operating point of a deck with the cores at ff_n40C_1v89 is marginal,
+# and a 1 Tohm shunt on every node lets source stepping find it. A failed
+# operating point ends the run within seconds instead of falling back on
+# ngspice's default 10 us pseudo-transient of the whole deck.
+SHUNT           = "rshunt=1e12"
+OPERATING_POINT = "optran 1 1 1 100p 10n 0"
+FALLBACK        = "Transient op started"
+
+
+def check_operating_point(name, log):
+    """Fail a run whose operating point came from the pseudo-transient fallback."""
+    if FALLBACK in log:
+        raise BenchError(f"{name}: no operating point by iteration, gmin or source stepping")
+
 
 def errors(text):
     """Lines of an ngspice log that void its results."""

@@ -1,0 +1,28 @@
+# ==============================================================================
+# test_spicelib.py     ngspice log checks of the command benches
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from spicelib import BenchError, check_operating_point, errors  # noqa: E402
+
+CONVERGED = "Note: Starting source stepping\nNote: Source stepping completed\nTotal analysis time (seconds) = 12.3\n"
+FELL_BACK = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+
+
+def test_operating_point_by_source_stepping_passes():
+    check_operating_point("mode_p45", CONVERGED)
+
+
+def test_operating_point_from_the_fallback_fails():
+    with pytest.raises(BenchError, match="mode_p45"):
+        check_operating_point("mode_p45", FELL_BACK)
+
+
+def test_fallback_is_not_an_ngspice_error_line():
+    # The fallback finishes without an error, so only the explicit check catches it.
+    assert errors(FELL_BACK) == []
