@@ -27,5 +27,5 @@ The mode bench now runs with the loop bench's settings, which moved into
 ``benches/spicelib.py``: a 1 Tohm shunt on every node (``rshunt=1e12``), a
 pseudo-transient fallback cut to 10 ns, and a run that fails at once when its
 log shows that fallback. ``signoff sim`` of the mode bench at ff_n40C_1v89
-(schematic) then took 27 s, with no error and phase steps of 45.00 to 45.00
+(schematic) then took 27 s, with no error and phase steps of 45.000 to 45.004
 degrees.
