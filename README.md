@@ -10,8 +10,12 @@ Kotep is an eight-phase 4 GHz clock generator for the receive front end of a
 identical cross-coupled LC cores, which capacitors join in a ring: in phase
 from each core to the next and in anti-phase from the last back to the first,
 so adjacent outputs sit 180/4 = 45 degrees apart. Eight CML buffers carry the
-phases down matched lines to the samplers. Every analog block is a
-hand-written ngspice subcircuit on the kit's devices.
+phases down matched lines to the samplers. Calibration logic in
+SystemVerilog starts the cores, checks the coupling mode, trims the
+amplitude, searches the band and reports lock. Every analog block is a
+hand-written ngspice subcircuit on the kit's devices, and a real-number
+SystemVerilog model of the blocks, fitted to them at each corner, closes the
+loop around the logic.
 
 ## 1 Block diagram
 
@@ -22,61 +26,106 @@ ref_in ─► ref buffer ─► PFD ─► pump ─► filter ─► vctl ─►
                             └─► ÷2 ─► fb_half ─► band and lock counter
 taps 1, 2 ─► mode latches, clocked by tap 0 ─► mode_rot, mode_odd
 core 0 ─► peak detector ─► comparator ─► amp_ok
-vctl ─► two comparators at 0.35 V and 1.35 V ─► vctl_lo, vctl_hi
+vint (filter node behind R) ─► two comparators at 7/36 and 27/36 of VDD ─► vctl_lo, vctl_hi
+logic (clk_logic) ─► band[3:0], amp[3:0], core_en[3:0], cp_en, vctl_preset
 cores ─► 8 CML spine buffers ─► 150 Ω, 200 fF lines ─► 10 fF sampler loads (php0..7, phn0..7)
 ```
 
 ## 2 Results
 
-The table below gives every figure measured so far, from
-`signoff run signoff/kotep.toml` as `make test` runs it. Each names the bench
-and corner that made it, and all come from schematics (no layout exists yet).
-The loop figures come from the two runs that the specification allows when
-the whole transistor loop takes over 30 minutes a corner.
+The table below gives every figure of the specification's rows measured so
+far, from one whole run of `make test` (`signoff run signoff/kotep.toml`) on
+a clean clone. Each names its bench and whether it comes from the schematic (transistors)
+or from the model fitted at that corner. No layout exists yet, so no figure
+comes from an extracted layout.
 
-| Row | Specification limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench and run |
+| Row | Specification limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench and view |
 |---|---|---|---|---|---|
-| tuning_low | at most 3.9 GHz | 3.532 GHz | no result | 3.727 GHz | osc |
-| tuning_high | at least 4.1 GHz | 4.443 GHz | no result | 4.611 GHz | osc |
-| band_overlap | at least 10 MHz | 76.5 MHz | no result | 74.8 MHz | osc |
-| mode_decode | 0 misread modes | 0 | 0 | 0 | mode |
-| divider_range | 0 miscounts | 0 | 2 (4.5, 5.0 GHz) | 0 | divider |
-| lock_typical, lock_corners | wander at most 5 ps | 1.45 ps | 1.11 ps | 0.46 ps | loop, settling run |
+| tuning_low | at most 3.9 GHz | 3.564 | 3.403 | 3.723 | osc, schematic |
+| tuning_high | at least 4.1 GHz | 4.467 | 4.351 | 4.563 | osc, schematic |
+| band_overlap | at least 10 MHz | 136.0 | 125.4 | 123.2 | osc, schematic |
+| divider_range | 0 miscounts from 3.0 to 5.0 GHz | 0 | 0 | 0 | divider, schematic (3.0, 3.5, 3.8 to 4.5 by 0.1, and 5.0 GHz) |
+| mode_decode | 0 misread modes | 0 | 0 | 0 | mode, schematic |
+| bandwidth | 2 to 6 MHz | 4.23 to 4.93 | 4.25 to 5.04 | 3.75 to 4.55 | blocks, model fitted at the corner, over 67, 66 and 70 lock points |
+| phase_margin | at least 55 deg | 58.7 | 57.1 | 59.4 | blocks, model fitted at the corner |
+| lock_time | at most 30 us | 21.2 | 20.7 | 21.6 | blocks, logic and model, worst of 121.875, 125 and 128.125 MHz |
+| model_formula | at most 1 % | 0.169 | 0.145 | 0.188 | blocks, formula against the schematic oscillator at bands 0, 8 and 15 |
+| lock_typical, lock_corners | wander at most 5 ps | 0.175 | 1.79 | 0.673 | loop, settling run |
 | lock_count | 0 | 0 | 0 | 0 | loop, transistor run |
 | lock_sign | 0 | 0 | 0 | 0 | loop, transistor run |
-| pll_power | at most 40 mW | 27.9 mW | 21.9 mW | 35.8 mW | loop, transistor run |
-| spine_power | reported | 39.1 mW | 30.3 mW | 49.6 mW | loop, transistor run |
+| model_agreement | at most 20 % | 1.43 | 3.96 | 1.41 | loop, model against the settling run |
+| pll_power | at most 40 mW, tt | 34.5 | not judged | not judged | loop, transistor run |
+| spine_power | reported, tt | 39.3 | not judged | not judged | loop, transistor run |
+| logic_bench | 0 failures | 0 | - | - | logic, 22 cases, logic and model |
+| logic_reset | 0 unknown outputs | 0 | - | - | logic, Icarus reset test of the logic |
 
-The oscillator bench also gives, at tt, a Kvco of 159 MHz/V at vmid on band
-6, a tail current of 1.59 mA per core at code 15, a tank swing of 0.29 to
-0.40 V per side over tail codes 11 to 15, and at most 1.47 V across a
-varactor oxide. The loop bench measured, at tt, 164 MHz/V at its lock
-point of 0.837 V on band 6 and 0.87 pF that the oscillator puts on
-vctl. Its CPU time in the last CI run was 14.7 minutes at tt, 16.4 at ss
-(band 3) and 19.9 at ff (band 10), and the whole of `make test` took about
-21 minutes on 8 cores. A row without a result at a
-corner has no figure there because its bench stopped, and it is listed as
-open.
+The loop rows come from the two runs that the specification allows when the
+whole transistor loop takes over 30 minutes a corner. wander comes from the
+settling run (transistor detector, pump, filter, bias, both vctl comparators
+and the flop that clocks them; oscillator and dividers behavioural, fitted
+at that corner), and the count, sign and power figures from ten reference
+cycles on transistors alone, started in lock. The model agreement compares
+that settling run with the model fitted in the same command.
+
+The benches also print the figures below, which no row judges.
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench and view |
+|---|---|---|---|---|
+| Kvco at vmid on the band nearest 4 GHz (MHz/V) | 209 | 243 | 180 | osc, schematic |
+| Kvco over the lock points (MHz/V) | 209 to 238 | 213 to 259 | 182 to 216 | blocks, schematic |
+| Varactor reach down and up from vmid to the flags (%) | 2.49, 2.37 | 2.94, 2.30 | 2.09, 2.23 | osc, schematic |
+| Tail current per core at code 15 (mA) | 1.70 | 1.36 | 2.08 | osc, schematic |
+| Swing per side at code 15, band 8 (mV) | 455 | 331 | 574 | osc, schematic |
+| Largest tank peak, varactor oxide voltage (V) | 2.37, 1.63 | 2.17, 1.49 | 2.55, 1.76 | osc, schematic |
+| Phase steps core 0 to 1, 1 to 2, 2 to 3, 3 to 0 (deg) | 45.03, 44.96, 44.97, 45.04 | 45.02, 44.90, 44.99, 45.12 | 45.00, 45.00, 45.00, 45.00 | mode, schematic |
+| Settled static phase offset (ps) | -16.6 | +11.9 | -18.4 | loop, settling run |
+| Low and high flags where they trip on vint (V) | 0.357, 1.351 | 0.336, 1.280 | 0.379, 1.418 | loop, schematic |
+| Largest difference of vint from vctl, 0.25 to 1.45 V (mV) | 0.00002 | 0.0005 | 0.00002 | blocks, schematic |
+| PLL power (mW) | 34.5 | 27.0 | 43.5 | loop, transistor run |
+| Loop bench CPU time (min) | 11.7 | 14.1 | 13.4 | loop |
+| Blocks bench CPU time (min) | 3.8 | 3.4 | 6.3 | blocks |
+
+The model takes the values below from block simulations of the schematic at
+each corner, made by the blocks bench in the same command (the loop bench
+fits its own set the same way).
+
+| Value | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| l_coil (nH) | 1.881 | 1.878 | 1.885 |
+| c_ccp (fF) | 399.9 | 451.9 | 351.1 |
+| c_fixed (fF) | 419.9 | 438.5 | 411.2 |
+| c_band_15 (fF) | 316.2 | 362.4 | 270.0 |
+| i_up, i_dn (uA) | 173.3, 172.0 | 141.0, 138.2 | 210.5, 210.8 |
+| r_filter (kOhm) | 15.44 | 18.56 | 13.00 |
+| c1, c2, c_vctl (pF) | 26.18, 0.103, 1.181 | 29.15, 0.118, 1.095 | 23.38, 0.089, 1.159 |
+| r_preset (kOhm) | 25.7 | 40.2 | 19.4 |
+| t_div, t_reset, t_ref_buf (ps) | 962, 583, 73 | 1265, 790, 96 | 745, 450, 58 |
+| amp_trip (mV), tail code after the trim | 294, 11 | 290, 15 | 308, 9 |
+| vmid, vlo, vhi (V) | 0.900, 0.350, 1.350 | 0.855, 0.333, 1.283 | 0.945, 0.368, 1.418 |
+
+The formula's terms are each obtained apart: L from the coil alone in an
+.ac run, Ccp from the difference of the tank's 45 and 135 degree drive
+patterns, and the tank's own capacitance from a transient with the
+oscillator's swing and frequency on the tank nodes (see
+`doc/notes/blocks-formula-large-signal.rst`). CI took about 21 minutes on
+8 cores (82 CPU-minutes), its longest bench the loop at ss.
+
+The loop filter is R = 16 kOhm, C1 = 24 pF and a drawn C2 of 0.1 pF, with
+Icp = 170 uA. The oscillator's own load on vctl serves as the rest of C2, and
+both vctl comparators sense the filter's integrating node behind R. The
+five-section varactor that gives the reach at the slow corner raised Kvco to
+180 to 260 MHz/V, so the bandwidth sits in the upper half of its window and
+the phase margin 2 to 4 degrees above its limit.
 
 The single-run form of the loop bench (`make loop-whole`), every block on
 transistors from the same start, took 64.1 minutes of ngspice analysis time
-at tt for 968 ns, more than the 30 minutes a corner that the specification
-allows, which is why the loop rows come from two runs. That single run also
-locked, with 1.88 ps of wander, no count error, no wrong-sign correction and
-27.4 mW of PLL power, before the bias start-up fix of the slow corner (see `doc/notes/loop-run-time.rst`). The
-bring-up of the loop on behavioural blocks is recorded in
-`doc/notes/loop-bring-up.rst`.
-
-The loop filter is R = 16 kOhm, C1 = 24 pF and a drawn C2 of 0.1 pF, with
-Icp = 170 uA. The oscillator's own load on vctl serves as the rest of C2.
-With the gain above, `model/loopcalc.py` gives about 3.2 MHz of closed-loop
-bandwidth and 62 degrees of phase margin. These are hand calculations of
-the model, not yet the blocks bench that the specification's bandwidth and
-phase margin rows need.
+at tt for 968 ns with the first oscillator, more than the 30 minutes a corner
+that the specification allows (see `doc/notes/loop-run-time.rst`). It has not
+been run again since.
 
 The two plots below are generated, the lock transient by `tools/plot_lock.py`
 from the loop bench's tt run and the tuning curves by `tools/plot_bands.py`
-from the oscillator bench's tt run of `make osc-drift`.
+from the oscillator bench's tt run, both of that run.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
@@ -85,40 +134,78 @@ from the oscillator bench's tt run of `make osc-drift`.
 Open items, including every row not met yet, are listed in
 `signoff/pending`, which CI prints.
 
-## 3 Use
+## 3 Calibration logic
+
+The logic (`rtl/kotep_cal.sv`) runs on clk_logic, the reference halved. After
+reset release it waits for the bias, enables the cores one clock apart,
+checks the coupling mode and restarts the cores in the other order on a
+wrong mode (three times, then mode_fail), trims the tail code at band 8,
+searches the band by counting both edges of fb_half over 128 cycles, counts
+the final band once more (band_fail beyond 3 counts), checks the mode again
+and closes the loop. Lock is a running phase count within one count for four
+windows of 64 cycles with neither vctl flag set. Its registers are given in
+the table below.
+
+| Address | Name | Content |
+|---|---|---|
+| 0 | CTRL | enable, auto_relock, band_manual, amp_manual (reset 0x03) |
+| 1 | BAND | manual band, reads the applied band |
+| 2 | AMP | manual tail code and start code, reads the applied code (reset 0xF8) |
+| 3 | STATUS | locked, lock_lost (sticky, write 1 to clear), band_fail, amp_fail, mode_fail, restarts |
+| 4 | COUNT | last window count, halved |
+| 5 | STATE | sequencer state |
+| 6 | PHASE | running phase count |
+
+`make rtl` lints the logic with Verilator (`-Wall`, nothing waived) and
+synthesises it with Yosys through read_slang. The logic bench (`benches/logic.py`)
+closes it around the model in 22 cases, among them cold starts at
+121.875, 125 and 128.125 MHz, each wrong mode at start, a reference outside
+every band, amp_fail, the slow corner's band step, a railed and a drifting
+loop, lost oscillation, relock from either vctl limit, cycle slips and
+amplitude drift in lock. The Icarus reset test (`make reset-test`) drives
+random inputs through reset and fails on any unknown output.
+
+## 4 Use
 
 Two commands serve on a fresh machine of the project's kind, from a clone:
 
 | Command | What it does |
 |---|---|
-| `make lock-typical` | The main job: the transistor loop at the typical corner, and a PNG of its lock transient in `doc/plots/` |
-| `make test` | Builds the netlist, runs the unit tests, runs `signoff run signoff/kotep.toml` whole, and prints `signoff/pending` |
+| `make lock-typical` | The main job: the loop bench at the typical corner, a PNG of its lock transient in `doc/plots/`, and the bench's rows marked met or missed |
+| `make test` | Builds the netlist, lints and synthesises the logic, builds the model, runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/kotep.toml` whole |
 
 Both install the Python packages they use from PyPI first. `.ci/run`
 installs any missing system tools and calls `make test`. Other targets are
 `make bench BENCH=osc CORNER=tt_27C_1v80` for one bench at one corner,
+`make reset-test` and `make cal-smoke` for the logic in Icarus,
 `make loop-behavioural` for the loop bring-up on behavioural blocks,
-`make loop-whole` for the single-run transistor loop at tt and
-`make osc-drift` for the fixed-band drift over temperature. Their results
-are recorded in `doc/notes/`.
+`make loop-whole` for the single-run transistor loop at tt,
+`make osc-drift` for the fixed-band drift over temperature and
+`make crossings` for the oscillator, divider and mode benches at the
+crossings of the specification's ranges. Their results are recorded in
+`doc/notes/`.
 
-## 4 Tools
+## 5 Tools
 
-The project needs ngspice 45, Python 3 with NumPy, pytest and Matplotlib, the
-SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on
-the machine. `signoff run` judges every locked row of the specification at
-each corner. Only a run whose last line is `SIGNOFF PASS` is signed off. A
-last line of `SIGNOFF OPEN` means that everything that failed is on the
-pending list, which CI accepts while the design is incomplete.
+The project needs ngspice 45, Icarus Verilog, Verilator 5, Yosys with
+read_slang built in, Python 3 with NumPy, pytest and Matplotlib, the SKY130
+kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the
+machine. `signoff run` judges every locked row of the specification at each
+corner and plants the faults of `tests/faults/` in a copy of the project.
+Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of
+`SIGNOFF OPEN` means that everything that failed is on the pending list,
+which CI accepts while the design is incomplete.
 
-## 5 Layout of the repository
+## 6 Layout of the repository
 
 | Folder | Content |
 |---|---|
 | `circuits/` | One subcircuit a block, with `vco.spice` and `pll.spice` above them |
 | `benches/` | Command benches run by `signoff`, the measurement code, and behavioural blocks for bring-up |
 | `signoff/` | The configuration, the locked limits and the pending list |
-| `tests/` | Unit tests of the measurement code, with `cases/`, `fixtures/` and `faults/` |
-| `model/` | Loop calculator (crossover, phase margin, bandwidth) |
+| `tests/` | Unit tests of the measurement and fitting code and the model, with `cases/`, `fixtures/` and `faults/` (planted test bugs) |
+| `rtl/` | Calibration logic, synthesisable SystemVerilog |
+| `tb/` | Icarus reset test and smoke test of the logic |
+| `model/` | Real-number SystemVerilog block models built by `make model`, and the loop equations in `model/loop.py` |
 | `tools/` | Netlist and plot generators, and drivers for the longer runs |
 | `doc/` | Design review record, design notes and plots |
