@@ -82,8 +82,8 @@ The benches also print the figures below, which no row judges.
 | Low and high flags where they trip on vint (V) | 0.357, 1.351 | 0.336, 1.280 | 0.379, 1.418 | loop, schematic |
 | Largest difference of vint from vctl, 0.25 to 1.45 V (mV) | 0.00002 | 0.0005 | 0.00002 | blocks, schematic |
 | PLL power (mW) | 34.5 | 27.0 | 43.5 | loop, transistor run |
-| Loop bench CPU time (min) | 11.7 | 14.1 | 13.4 | loop |
-| Blocks bench CPU time (min) | 3.8 | 3.4 | 6.3 | blocks |
+| Loop bench CPU time (min) | 13.5 | 15.8 | 13.9 | loop |
+| Blocks bench CPU time (min) | 4.6 | 4.1 | 8.2 | blocks |
 
 The model takes the values below from block simulations of the schematic at
 each corner, made by the blocks bench in the same command (the loop bench
@@ -107,8 +107,9 @@ The formula's terms are each obtained apart: L from the coil alone in an
 .ac run, Ccp from the difference of the tank's 45 and 135 degree drive
 patterns, and the tank's own capacitance from a transient with the
 oscillator's swing and frequency on the tank nodes (see
-`doc/notes/blocks-formula-large-signal.rst`). CI took about 21 minutes on
-8 cores (82 CPU-minutes), its longest bench the loop at ss.
+`doc/notes/blocks-formula-large-signal.rst`). `.ci/run` on a clean clone took 22 minutes on
+8 cores (92 CPU-minutes), its longest bench the loop at ss, and
+`make lock-typical` on another clean clone took 14 minutes.
 
 The loop filter is R = 16 kOhm, C1 = 24 pF and a drawn C2 of 0.1 pF, with
 Icp = 170 uA. The oscillator's own load on vctl serves as the rest of C2, and
