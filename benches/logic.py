@@ -3,6 +3,7 @@
 # logic.py             calibration logic closed around the model
 # ==============================================================================
 
+import importlib.util
 import math
 import re
 import subprocess
@@ -13,6 +14,12 @@ from pathlib import Path
 from typing import Callable
 
 ROOT   = Path(__file__).resolve().parent.parent
+
+# model/loop.py shares its name with benches/loop.py, so it is loaded by path.
+_spec = importlib.util.spec_from_file_location("loop_model", ROOT / "model" / "loop.py")
+loop_model = importlib.util.module_from_spec(_spec)
+sys.modules["loop_model"] = loop_model
+_spec.loader.exec_module(loop_model)
 MODEL  = ROOT / "build" / "model" / "kotep_model"
 CASES  = ROOT / "tests" / "cases" / "logic"
 
@@ -40,28 +47,15 @@ class LogicError(RuntimeError):
 # ------------------------------------------------------------------------------
 
 def read_params(path):
-    """KEY VALUE lines with # comments, as the model reads them."""
-    path = Path(path)
-    if not path.is_file():
-        raise LogicError(f"no parameter file {path}")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split("#", 1)[0].split()
-        if not words:
-            continue
-        if len(words) != 2:
-            raise LogicError(f"{path.name} line {number} not parsed: {line}")
-        try:
-            value = float(words[1])
-        except ValueError:
-            raise LogicError(f"{path.name} line {number} not parsed: {line}") from None
-        if words[0] in values:
-            raise LogicError(f"{path.name} line {number} repeats key {words[0]}")
-        values[words[0]] = value
+    """Parameter file as the model reads it, with the tables the cases need."""
+    try:
+        values = loop_model.read_params(path)
+    except loop_model.LoopError as error:
+        raise LogicError(f"parameter file not parsed: {error}") from None
     missing = [key for key in REQUIRED + tuple(f"c_band_{k}" for k in range(16))
                + tuple(f"amp_code_{k}" for k in range(16)) + ("vctl_0", "c_var_0") if key not in values]
     if missing:
-        raise LogicError(f"{path.name} lacks {', '.join(missing)}")
+        raise LogicError(f"{Path(path).name} lacks {', '.join(missing)}")
     return values
 
 
