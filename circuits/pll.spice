@@ -4,6 +4,8 @@
 * The leaf blocks and the kit's standard cells are included by the bench, so
 * this file holds connections only.
 
+.include "spine.spice"
+
 .subckt pll ref_in clk_logic fb_half amp_ok vctl_lo vctl_hi mode_rot mode_odd
 + band0 band1 band2 band3 amp0 amp1 amp2 amp3 en0 en1 en2 en3 cp_en vctl_preset
 + php0 php1 php2 php3 php4 php5 php6 php7 phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7
@@ -111,51 +113,9 @@ xfilter   vctl vint vctl_preset vmid vss  lpf r=16k c1=24p c2=0.1p
 * Clock spine
 * ------------------------------------------------------------------------------
 
-* Phase k comes from core k mod 4, inverted from phase 4 on.
-xspine0   xp0 xn0 sp0 sn0 vbn vdd_spine vss  cml_buf units=5
-xspine1   xp1 xn1 sp1 sn1 vbn vdd_spine vss  cml_buf units=5
-xspine2   xp2 xn2 sp2 sn2 vbn vdd_spine vss  cml_buf units=5
-xspine3   xp3 xn3 sp3 sn3 vbn vdd_spine vss  cml_buf units=5
-xspine4   xn0 xp0 sp4 sn4 vbn vdd_spine vss  cml_buf units=5
-xspine5   xn1 xp1 sp5 sn5 vbn vdd_spine vss  cml_buf units=5
-xspine6   xn2 xp2 sp6 sn6 vbn vdd_spine vss  cml_buf units=5
-xspine7   xn3 xp3 sp7 sn7 vbn vdd_spine vss  cml_buf units=5
-
-xline0p   sp0 php0 vss  spine_line
-xline0n   sn0 phn0 vss  spine_line
-xline1p   sp1 php1 vss  spine_line
-xline1n   sn1 phn1 vss  spine_line
-xline2p   sp2 php2 vss  spine_line
-xline2n   sn2 phn2 vss  spine_line
-xline3p   sp3 php3 vss  spine_line
-xline3n   sn3 phn3 vss  spine_line
-xline4p   sp4 php4 vss  spine_line
-xline4n   sn4 phn4 vss  spine_line
-xline5p   sp5 php5 vss  spine_line
-xline5n   sn5 phn5 vss  spine_line
-xline6p   sp6 php6 vss  spine_line
-xline6n   sn6 phn6 vss  spine_line
-xline7p   sp7 php7 vss  spine_line
-xline7n   sn7 phn7 vss  spine_line
+xspine    xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3
++         php0 php1 php2 php3 php4 php5 php6 php7
++         phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7
++         vbn vdd_spine vss                                    spine
 
 .ends pll
-
-* ------------------------------------------------------------------------------
-* Spine line
-* ------------------------------------------------------------------------------
-
-* The line and its sampler load are the specification's: 150 ohm and 200 fF in
-* five sections, then 10 fF of sampler clock gate.
-.subckt spine_line in out vss
-r1   in  n1   30
-c1   n1  vss  40f
-r2   n1  n2   30
-c2   n2  vss  40f
-r3   n2  n3   30
-c3   n3  vss  40f
-r4   n3  n4   30
-c4   n4  vss  40f
-r5   n4  out  30
-c5   out vss  40f
-cload out vss 10f
-.ends spine_line
