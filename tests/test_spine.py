@@ -1,0 +1,180 @@
+# ==============================================================================
+# test_spine.py        known answers for the spine measurements
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import spine  # noqa: E402
+import spine_measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from spicelib import BenchError  # noqa: E402
+
+CASES     = Path(__file__).resolve().parent / "cases" / "spine"
+FREQUENCY = 4e9
+PERIOD    = 1 / FREQUENCY
+
+
+def clock(delays_deg, cycles=24, points=400, high=0.5):
+    """Eight trapezoid clocks, phase k rising delays_deg[k] degrees into each period, high for the share high."""
+    t = np.linspace(0, cycles * PERIOD, cycles * points + 1)
+    edge = 0.05
+    phases = []
+    for delay in delays_deg:
+        position = (t / PERIOD - delay / 360.0) % 1.0
+        rising = np.clip(position / edge, 0, 1)
+        falling = np.clip((position - high) / edge, 0, 1)
+        phases.append(2 * (rising - falling) - 1)
+    return t, phases
+
+
+def ordered(steps):
+    return np.concatenate([[0.0], np.cumsum(steps[:-1])])
+
+
+# ------------------------------------------------------------------------------
+# Spacing
+# ------------------------------------------------------------------------------
+
+def test_even_phases_read_45_degrees():
+    t, phases = clock(45.0 * np.arange(8))
+    assert np.allclose(spine_measure.spacings(t, phases), 45.0, atol=0.01)
+
+
+def test_sines_read_45_degrees():
+    t = np.linspace(0, 24 * PERIOD, 24 * 400 + 1)
+    phases = [np.sin(2 * np.pi * FREQUENCY * t - np.radians(45.0 * k)) for k in range(8)]
+    assert np.allclose(spine_measure.spacings(t, phases), 45.0, atol=0.01)
+
+
+def test_reversed_order_raises():
+    t, phases = clock(-45.0 * np.arange(8))
+    with pytest.raises(MeasureError, match="time order"):
+        spine_measure.spacings(t, phases)
+
+
+def test_one_inverted_phase_raises():
+    t, phases = clock(45.0 * np.arange(8))
+    phases[3] = -phases[3]
+    with pytest.raises(MeasureError):
+        spine_measure.spacings(t, phases)
+
+
+def test_phases_at_twice_the_spacing_raise():
+    t, phases = clock(90.0 * np.arange(8))
+    with pytest.raises(MeasureError, match="one period"):
+        spine_measure.spacings(t, phases)
+
+
+def test_unequal_steps_in_either_order():
+    steps = np.array([45, 45, 40, 50, 45, 45, 45, 45], dtype=float)
+    for pattern in (steps, steps[::-1]):
+        t, phases = clock(ordered(pattern))
+        found = spine_measure.spacings(t, phases)
+        assert np.allclose(found, pattern, atol=0.01)
+        assert spine_measure.extremes(found) == pytest.approx((40.0, 50.0), abs=0.01)
+
+
+def test_last_step_wraps_from_phase_7_to_0():
+    steps = np.array([45, 45, 45, 45, 45, 45, 47, 43], dtype=float)
+    t, phases = clock(ordered(steps))
+    found = spine_measure.spacings(t, phases)
+    assert found[6] == pytest.approx(47.0, abs=0.01)
+    assert found[7] == pytest.approx(43.0, abs=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Duty
+# ------------------------------------------------------------------------------
+
+def test_duty_reads_40_and_60_where_they_are():
+    t, phases = clock(45.0 * np.arange(8))
+    _, low = clock([0.0], high=0.4)
+    _, high = clock([45.0], high=0.6)
+    phases[0], phases[1] = low[0], high[0]
+    found = spine_measure.duties(t, phases)
+    assert found[0] == pytest.approx(40.0, abs=0.05)
+    assert found[1] == pytest.approx(60.0, abs=0.05)
+    assert np.allclose(found[2:], 50.0, atol=0.05)
+    assert spine_measure.extremes(found) == pytest.approx((40.0, 60.0), abs=0.05)
+    assert spine_measure.extremes(found[::-1]) == pytest.approx((40.0, 60.0), abs=0.05)
+
+
+def test_inverted_phase_has_the_complement_duty():
+    t, phases = clock(45.0 * np.arange(8), high=0.48)
+    phases[5] = -phases[5]
+    found = spine_measure.duties(t, phases)
+    assert found[5] == pytest.approx(52.0, abs=0.05)
+    assert found[4] == pytest.approx(48.0, abs=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def test_growing_swing_reads_its_change():
+    t = np.linspace(0, 20 * PERIOD, 20 * 200 + 1)
+    envelope = np.where(t < 10 * PERIOD, 0.9, 1.0)
+    change = spine_measure.amplitude_change(t, envelope * np.sin(2 * np.pi * FREQUENCY * t), 0, t[-1])
+    assert change == pytest.approx(0.1, abs=1e-3)
+    change = spine_measure.amplitude_change(t, envelope[::-1] * np.sin(2 * np.pi * FREQUENCY * t), 0, t[-1])
+    assert change == pytest.approx(-1 / 9, abs=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Missing or garbled input
+# ------------------------------------------------------------------------------
+
+def test_seven_phases_fail():
+    t, phases = clock(45.0 * np.arange(8))
+    with pytest.raises(MeasureError):
+        spine_measure.spacings(t, phases[:7])
+    with pytest.raises(MeasureError):
+        spine_measure.duties(t, phases[:7])
+
+
+def test_too_few_cycles_fail():
+    t, phases = clock(45.0 * np.arange(8), cycles=10)
+    with pytest.raises(MeasureError, match="fewer than 20"):
+        spine_measure.spacings(t, phases)
+    with pytest.raises(MeasureError, match="fewer than 20"):
+        spine_measure.duties(t, phases)
+
+
+def test_garbled_series_fail():
+    t, phases = clock(45.0 * np.arange(8))
+    phases[2] = phases[2].copy()
+    phases[2][100] = np.nan
+    with pytest.raises(MeasureError):
+        spine_measure.spacings(t, phases)
+    with pytest.raises(MeasureError):
+        spine_measure.duties(t, [phase[:-1] for phase in phases])
+    with pytest.raises(MeasureError):
+        spine_measure.extremes([])
+    with pytest.raises(MeasureError):
+        spine_measure.extremes([45.0, np.inf])
+    with pytest.raises(MeasureError):
+        spine_measure.amplitude_change(t, np.zeros_like(t), 0, t[-1])
+
+
+def test_table_without_a_line_end_fails():
+    data = spine.read_table(CASES / "missing_line_end.txt")
+    with pytest.raises(BenchError, match="phn7"):
+        spine.line_ends(data)
+
+
+def test_table_with_an_unparsed_line_fails():
+    with pytest.raises(BenchError, match="unparsed"):
+        spine.read_table(CASES / "garbled.txt")
+
+
+def test_table_gives_differential_line_ends():
+    data = spine.read_table(CASES / "line_ends.txt")
+    ends = spine.line_ends(data)
+    assert len(ends) == 8
+    assert ends[0][0] == pytest.approx(0.3)
+    assert ends[7][0] == pytest.approx(-0.2)
