@@ -119,5 +119,30 @@ crossings:
 loop-whole:
 	$(PYTHON) tools/run_whole.py $(BUILD)/whole
 
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# The kit's KLayout PCells need gdsfactory, which fails with them from 9.x on,
+# so the layout runs in its own venv with 8.5.0 pinned.
+
+PYTHON_EXE   ?= python3
+LAYOUT_VENV  := $(BUILD)/layout/venv
+LAYOUT_GDS   := $(BUILD)/layout/osc_core.gds
+LAYOUT_PLOT  := doc/plots/osc_core_layout.png
+
+.PHONY: layout layout-plot
+
+layout: $(LAYOUT_VENV)/installed
+	$(LAYOUT_VENV)/bin/python layout/osc_core.py $(LAYOUT_GDS)
+
+$(LAYOUT_VENV)/installed:
+	rm -rf $(LAYOUT_VENV)
+	$(PYTHON_EXE) -m venv --system-site-packages $(LAYOUT_VENV)
+	$(LAYOUT_VENV)/bin/pip install --quiet --disable-pip-version-check gdsfactory==8.5.0
+	touch $@
+
+layout-plot: layout
+	$(PYTHON_EXE) tools/plot_layout.py $(LAYOUT_GDS) $(LAYOUT_PLOT)
+
 clean:
 	rm -rf $(BUILD)

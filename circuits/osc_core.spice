@@ -104,32 +104,6 @@ xrb3_n   b3n vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 * centring capacitor
 xcfix    xp xn sky130_fd_pr__cap_mim_m3_1 w=2.9  l=2.9                                                    $ about 20 fF across, set from the band ends
 
-* estimated wiring
-cw_tail  tail vss 2f
-cw_dac   dac  vss 2f
-cw_bit0  bit0 vss 2f
-cw_bit1  bit1 vss 2f
-cw_bit2  bit2 vss 2f
-cw_bit3  bit3 vss 2f
-cw_g1p   g1p  vss 2f
-cw_g1n   g1n  vss 2f
-cw_g2p   g2p  vss 2f
-cw_g2n   g2n  vss 2f
-cw_g3p   g3p  vss 2f
-cw_g3n   g3n  vss 2f
-cw_g4p   g4p  vss 2f
-cw_g4n   g4n  vss 2f
-cw_g5p   g5p  vss 2f
-cw_g5n   g5n  vss 2f
-cw_b0p   b0p  vss 2f
-cw_b0n   b0n  vss 2f
-cw_b1p   b1p  vss 2f
-cw_b1n   b1n  vss 2f
-cw_b2p   b2p  vss 2f
-cw_b2n   b2n  vss 2f
-cw_b3p   b3p  vss 2f
-cw_b3n   b3n  vss 2f
-
 .ends osc_core_cell
 
 * ------------------------------------------------------------------------------
@@ -166,7 +140,6 @@ xcd_5    var5 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcd_4    var4 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcd_2    var2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcd_1    var1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-cw_tankcm tankcm vss 2f
 
 * coupling, in phase from core to core
 xccp_p01 xp0 xp1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99                                               $ 400 fF
@@ -179,15 +152,5 @@ xccp_n23 xn2 xn3 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 * coupling, anti-phase back to core 0
 xccp_p30 xp3 xn0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 xccp_n30 xn3 xp0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-
-* estimated wiring
-cw_xp0 xp0 vss 50f
-cw_xp1 xp1 vss 50f
-cw_xp2 xp2 vss 50f
-cw_xp3 xp3 vss 50f
-cw_xn0 xn0 vss 50f
-cw_xn1 xn1 vss 50f
-cw_xn2 xn2 vss 50f
-cw_xn3 xn3 vss 50f
 
 .ends osc_core

@@ -1,0 +1,613 @@
+# ==============================================================================
+# osc_core.py          layout of the four coupled LC cores
+# ==============================================================================
+
+import os
+import sys
+import warnings
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/pymacros"))
+import cells  # noqa: E402
+from loguru import logger  # noqa: E402
+
+# gdsfactory 8 warns on every PCell about its coming unit change
+warnings.filterwarnings("ignore")
+logger.remove()
+
+# ------------------------------------------------------------------------------
+# Layers and cut rules
+# ------------------------------------------------------------------------------
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
+    "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+    "via3": (70, 44), "m4": (71, 20), "via4": (71, 44), "m5": (72, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "boundary": (235, 4),
+}
+TEXT   = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
+METALS = ["li", "m1", "m2", "m3", "m4", "m5"]
+
+# cut layer, size, space, enclosure by the metals below and above
+CUTS = [
+    ("mcon", 0.17, 0.19, 0.06),
+    ("via1", 0.15, 0.17, 0.085),
+    ("via2", 0.20, 0.20, 0.085),
+    ("via3", 0.20, 0.20, 0.09),
+    ("via4", 0.80, 0.80, 0.31),
+]
+
+ly = db.Layout()
+ly.dbu = 0.001
+cells.sky130()
+
+
+def layer(name):
+    return ly.layer(*LAYERS[name])
+
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+
+def rect(cell, name, x0, y0, x1, y1):
+    cell.shapes(layer(name)).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def cut_array(cell, name, size, space, margin, x0, y0, x1, y1):
+    counts = []
+    for low, high in ((x0, x1), (y0, y1)):
+        count = max(1, int((high - low - 2 * margin + space) // (size + space) + 1e-6))
+        counts.append(count)
+    pitch = size + space
+    xs = (x0 + x1) / 2 - (counts[0] * pitch - space) / 2
+    ys = (y0 + y1) / 2 - (counts[1] * pitch - space) / 2
+    for i in range(counts[0]):
+        for j in range(counts[1]):
+            rect(cell, name, xs + i * pitch, ys + j * pitch, xs + i * pitch + size, ys + j * pitch + size)
+
+
+def stack(cell, x0, y0, x1, y1, low, high):
+    """Metals from level low to high over one box, with the cuts between."""
+    for level in range(low, high + 1):
+        rect(cell, METALS[level], x0, y0, x1, y1)
+    for level in range(low, high):
+        name, size, space, margin = CUTS[level]
+        cut_array(cell, name, size, space, margin, x0, y0, x1, y1)
+
+
+def label(cell, metal, text, x, y):
+    cell.shapes(ly.layer(*TEXT[metal])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+def tap(cell, kind, x0, y0, x1, y1):
+    """Substrate or well tap strip up to metal 1."""
+    rect(cell, "tap", x0, y0, x1, y1)
+    rect(cell, "psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    rect(cell, "li", x0, y0, x1, y1)
+    cut_array(cell, "licon", 0.17, 0.17, 0.12, x0, y0, x1, y1)
+    rect(cell, "m1", x0, y0, x1, y1)
+    cut_array(cell, "mcon", 0.17, 0.19, 0.08, x0, y0, x1, y1)
+
+
+def place(cell, child, x, y, mirror=False):
+    trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))
+    cell.insert(db.DCellInstArray(child.cell_index(), trans))
+
+
+def shapes_of(child, name):
+    return [item.shape().dbbox().transformed(item.dtrans()) for item in child.begin_shapes_rec(layer(name))]
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+# The kit's fet PCell takes the width of one finger and leaves the fingers
+# unstrapped. fet() places it and adds the straps: metal-1 gate bar, and metal-2
+# bars on the even (lower) and odd (upper) source-drain strips.
+
+class Fet:
+    def __init__(self, cell, x, y, model, w, l, nf, top=False, single=False, extend=(0.0, 0.0, 0.0, 0.0)):
+        kind = "pfet" if "pfet" in model else "nfet"
+        params = {"type": model, "w": w / nf, "l": l, "nf": nf, "gate_con_pos": "top" if top else "bottom"}
+        child = ly.create_cell(kind, "skywater130", params)
+        place(cell, child, x, y)
+        height = w / nf
+        strips, pads = [], []
+        for box in shapes_of(child, "m1"):
+            box = box.moved(db.DVector(x, y))
+            (strips if box.bottom >= y - 1e-6 and box.top <= y + height + 1e-6 else pads).append(box)
+        strips.sort(key=lambda box: box.left)
+        self.gate = db.DBox(min(b.left for b in pads), min(b.bottom for b in pads),
+                            max(b.right for b in pads), max(b.top for b in pads))
+        rect(cell, "m1", self.gate.left, self.gate.bottom, self.gate.right, self.gate.top)
+        low, high = strips[0].bottom, strips[0].top
+        if single:
+            bars = {"lower": (low + 0.05, high - 0.05)}
+        else:
+            bar = min(1.0, (high - low - 0.5) / 2)
+            bars = {"lower": (low + 0.05, low + 0.05 + bar), "upper": (high - 0.05 - bar, high - 0.05)}
+        self.bars = {}
+        for index, (name, (bottom, top)) in enumerate(bars.items()):
+            chosen = strips if single else strips[index::2]
+            for strip in chosen:
+                middle = strip.center().x
+                rect(cell, "m1", middle - 0.16, bottom, middle + 0.16, top)
+                cut_array(cell, "via1", 0.15, 0.17, 0.085, middle - 0.16, bottom, middle + 0.16, top)
+            left = chosen[0].center().x - 0.16 - extend[2 * index]
+            right = chosen[-1].center().x + 0.16 + extend[2 * index + 1]
+            self.bars[name] = db.DBox(left, bottom, right, top)
+            rect(cell, "m2", left, bottom, right, top)
+        self.top = y + height
+        self.bottom = y
+
+
+def mim(cell, x, y, side, flip=False):
+    """MIM cap with its capm corner at (x, y); returns top plate, strip and plate."""
+    child = ly.create_cell("mim_cap", "skywater130", {"type": "sky130_fd_pr__model__cap_mim", "w": side, "l": side})
+    if flip:
+        place(cell, child, x + side, y, mirror=True)
+        strip = db.DBox(x - 1.64, y - 0.14, x - 1.16, y + side + 0.14)
+        plate = db.DBox(x - 1.66, y - 0.2, x + side + 0.2, y + side + 0.2)
+    else:
+        place(cell, child, x, y)
+        strip = db.DBox(x + side + 1.16, y - 0.14, x + side + 1.64, y + side + 0.14)
+        plate = db.DBox(x - 0.2, y - 0.2, x + side + 1.66, y + side + 0.2)
+    top = db.DBox(x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)
+    return top, strip, plate
+
+
+def resistor(cell, x, y, model, length):
+    """Vertical poly resistor centred at (x, y); returns its top and bottom heads."""
+    params = {"type": model + "_0p35", "len": length, "w": 0.35, "gr": False}
+    child = ly.create_cell("res_poly", "skywater130", params)
+    place(cell, child, x, y)
+    heads = sorted((box.moved(db.DVector(x, y)) for box in shapes_of(child, "m1")), key=lambda box: box.bottom)
+    return heads[1], heads[0]
+
+
+def head_stack(cell, head, at_top, high=3):
+    """Via stack on a resistor head from metal 1 up to metal high."""
+    x = head.center().x
+    y = head.top - 0.6 if at_top else head.bottom + 0.1
+    stack(cell, x - 0.25, y, x + 0.25, y + 0.5, 1, high)
+    return y, y + 0.5
+
+
+# ------------------------------------------------------------------------------
+# Buses
+# ------------------------------------------------------------------------------
+# Metal-2 buses run under the whole block below the cores. Lanes drop to them
+# on metal 3 and meet them with via2.
+
+BUS_VSS  = (-3.0, -1.0)
+BUS_NETS = ["vctl", "var1", "var2", "vgb", "var4", "var5", "tankcm", "vbn",
+            "amp0", "amp1", "amp2", "amp3", "band0", "band1", "band2", "band3"]
+BUS      = {name: (-4.0 - index, -3.5 - index) for index, name in enumerate(BUS_NETS)}
+BUS["vss"] = BUS_VSS
+BOTTOM   = BUS["band3"][0] - 0.5
+
+
+def drop(cell, x, y_top, net, width=0.5):
+    """Metal-3 lane from y_top down to a bus, with its via2."""
+    bottom, top = BUS[net]
+    middle = (bottom + top) / 2
+    rect(cell, "m3", x - width / 2, bottom, x + width / 2, y_top)
+    stack(cell, x - width / 2, middle - 0.25, x + width / 2, middle + 0.25, 2, 3)
+
+
+# ------------------------------------------------------------------------------
+# Half core
+# ------------------------------------------------------------------------------
+# One side of a core: varactor resistors, varactors, coupling MIMs, the tank
+# spine, bank MIMs, bank resistors and the tank common-mode resistor. The xn
+# side is the same cell mirrored, so both tank nodes see the same wiring.
+
+RES_PITCH  = 2.2
+VAR_SIDES  = [7.38, 7.38, 7.38, 8.52, 8.52]
+VAR_NETS   = ["var1", "var2", "vgb", "var4", "var5"]
+BANK_SIDES = [3.66, 5.24, 7.47, 10.62]
+SPINE      = (29.0, 31.0)
+HALF_WIDTH = 55.6
+VAR_RIGHT  = 28.0
+BANK_LEFT  = 32.0
+LANE_VSS   = 11.0
+LANE_VCTL  = 12.0
+PFET_X     = 13.2
+CORE_TOP   = 67.5
+
+
+def var_rows():
+    rows, y = [], 6.0
+    for side in VAR_SIDES:
+        rows.append(y)
+        y += side + 1.6
+    return rows
+
+
+def bank_rows():
+    rows, y = [], 30.5
+    for side in BANK_SIDES:
+        rows.append(y)
+        y += side + 1.6
+    return rows
+
+
+def bank_levels():
+    return [y + side / 2 for y, side in zip(bank_rows(), BANK_SIDES)]
+
+
+def draw_half():
+    half = ly.create_cell("osc_half")
+
+    # spine
+    rect(half, "m4", SPINE[0], BOTTOM, SPINE[1], CORE_TOP)
+
+    # varactor sections
+    nwell = [PFET_X - 1.0, None, PFET_X + 4.6, None]
+    for index, (y, side) in enumerate(zip(var_rows(), VAR_SIDES)):
+        level = y + side / 2
+        x_res = 1.0 + index * RES_PITCH
+
+        # bias resistor, lane over it down to the section's level
+        top, bottom = resistor(half, x_res, 33.0, "sky130_fd_pr__res_high_po", 60)
+        y0, y1 = head_stack(half, top, True)
+        rect(half, "m3", x_res - 0.25, level - 0.25, x_res + 0.25, y1)
+        y0, y1 = head_stack(half, bottom, False)
+        drop(half, x_res, y1, VAR_NETS[index])
+
+        # varactor, gate bar on the section's level
+        if index < 3:
+            fet = Fet(half, PFET_X, level + 0.715, "sky130_fd_pr__pfet_01v8", 6, 1, 2, single=True)
+            lane = LANE_VSS
+        else:
+            fet = Fet(half, PFET_X, level + 0.715, "sky130_fd_pr__pfet_01v8", 16, 0.5, 4, single=True)
+            lane = LANE_VCTL
+        bar = fet.bars["lower"]
+        rect(half, "m2", lane - 0.25, bar.bottom, bar.left, bar.top)
+        stack(half, lane - 0.25, bar.center().y - 0.25, lane + 0.25, bar.center().y + 0.25, 2, 3)
+        nwell[1] = fet.bottom - 2.8 if nwell[1] is None else nwell[1]
+        nwell[3] = fet.top + 0.5
+
+        # coupling MIM, bottom plate to the gate line, top plate to the spine
+        plate_top, strip, plate = mim(half, VAR_RIGHT - side, y, side, flip=True)
+        rect(half, "m2", x_res - 0.25, level - 0.25, strip.right, level + 0.25)
+        stack(half, x_res - 0.25, level - 0.25, x_res + 0.25, level + 0.25, 2, 3)
+        stack(half, fet.gate.left, level - 0.25, fet.gate.left + 0.6, level + 0.25, 1, 2)
+        stack(half, strip.left + 0.02, level - 0.25, strip.right - 0.02, level + 0.25, 2, 3)
+        rect(half, "m4", VAR_RIGHT - 1.0, level - 1.0, SPINE[0] + 0.5, level + 1.0)
+
+    # varactor well and its tap on vctl
+    rect(half, "nwell", *nwell)
+    tap_y = nwell[1] + 0.4
+    tap(half, "n", PFET_X - 0.4, tap_y, PFET_X + 4.38, tap_y + 0.53)
+    tap(half, "n", PFET_X + 3.85, tap_y + 0.53, PFET_X + 4.38, nwell[3] - 0.4)
+    stack(half, PFET_X - 0.4, tap_y, PFET_X + 0.2, tap_y + 0.53, 1, 2)
+    rect(half, "m2", LANE_VCTL - 0.25, tap_y, PFET_X + 0.2, tap_y + 0.53)
+    stack(half, LANE_VCTL - 0.25, tap_y + 0.015, LANE_VCTL + 0.25, tap_y + 0.515, 2, 3)
+    drop(half, LANE_VCTL, nwell[3] - 1.0, "vctl")
+    drop(half, LANE_VSS, var_rows()[2] + VAR_SIDES[2], "vss")
+
+    # bank units, bottom plate to the switch line, top plate to the spine
+    for index, (y, side) in enumerate(zip(bank_rows(), BANK_SIDES)):
+        level = y + side / 2
+        plate_top, strip, plate = mim(half, BANK_LEFT, y, side)
+        rect(half, "m4", SPINE[1] - 0.5, level - 1.0, BANK_LEFT + 1.0, level + 1.0)
+        stack(half, strip.left + 0.02, level - 0.25, strip.right - 0.02, level + 0.25, 2, 3)
+        rect(half, "m2", strip.left + 0.02, level - 0.25, HALF_WIDTH, level + 0.25)
+
+        # bank resistor to vss, lane over it down to the line
+        x_res = 45.5 + index * RES_PITCH
+        top, bottom = resistor(half, x_res, 33.0, "sky130_fd_pr__res_high_po", 50)
+        y0, y1 = head_stack(half, top, True)
+        rect(half, "m3", x_res - 0.25, level - 0.25, x_res + 0.25, y1)
+        stack(half, x_res - 0.25, level - 0.25, x_res + 0.25, level + 0.25, 2, 3)
+        y0, y1 = head_stack(half, bottom, False)
+        drop(half, x_res, y1, "vss")
+
+    # tank common-mode resistor
+    x_res = 45.5 + 4 * RES_PITCH
+    top, bottom = resistor(half, x_res, 10.0, "sky130_fd_pr__res_xhigh_po", 15)
+    y0, y1 = head_stack(half, top, True)
+    rect(half, "m3", SPINE[0] + 0.5, y0, x_res + 0.25, y1)
+    stack(half, SPINE[0] + 0.5, y0, SPINE[0] + 1.0, y1, 3, 4)
+    y0, y1 = head_stack(half, bottom, False)
+    drop(half, x_res, y1, "tankcm")
+
+    # substrate tap along the bottom edge
+    tap(half, "p", 0.3, -0.9, HALF_WIDTH, -0.37)
+    rect(half, "m2", 0.3, BUS_VSS[1] - 0.1, HALF_WIDTH, -0.37)
+    cut_array(half, "via1", 0.15, 0.17, 0.085, 0.3, -0.9, HALF_WIDTH, -0.37)
+    return half
+
+
+# ------------------------------------------------------------------------------
+# Core centre
+# ------------------------------------------------------------------------------
+# Tail DAC in three rows (tail_2 and tail_3 drawn as parallel nf = 8 parts),
+# code switches and enable above it, the pair, the bank switches on the bank
+# levels and the centring MIM. Gate lanes go down to the buses on metal 3.
+
+CENTRE_WIDTH = 46.0
+LVT          = "sky130_fd_pr__nfet_01v8_lvt"
+SVT          = "sky130_fd_pr__nfet_01v8"
+
+
+def lane(cell, x, y0, y1):
+    rect(cell, "m3", x - 0.25, min(y0, y1), x + 0.25, max(y0, y1))
+
+
+def join(cell, x, bar, low=2):
+    """via2 (and via1 from a metal-1 bar) where a lane meets a bar."""
+    y = bar.center().y
+    stack(cell, x - 0.25, y - 0.25, x + 0.25, y + 0.25, low, 3)
+
+
+def draw_centre(core, x0):
+    def fet(x, y, model, w, l, nf, **options):
+        return Fet(core, x0 + x, y, model, w, l, nf, **options)
+
+    # tail rows
+    row1 = [fet(0.6 + i * 11.5, 2.0, SVT, 32, 1, 8) for i in range(4)]
+    row2 = [fet(0.6, 8.5, SVT, 32, 1, 8), fet(12.1, 8.5, SVT, 32, 1, 8),
+            fet(23.6, 8.5, SVT, 32, 1, 8), fet(35.1, 8.5, SVT, 16, 1, 4)]
+    for row, groups in ((row1, [row1]), (row2, [row2[:2], [row2[2]], [row2[3]]])):
+        rect(core, "m1", row[0].gate.left, row[0].gate.bottom, row[-1].gate.right, row[0].gate.top)
+        rect(core, "m2", row[0].bars["lower"].left, row[0].bars["lower"].bottom,
+             row[-1].bars["lower"].right, row[0].bars["lower"].top)
+        for group in groups:
+            rect(core, "m2", group[0].bars["upper"].left, group[0].bars["upper"].bottom,
+                 group[-1].bars["upper"].right, group[0].bars["upper"].top)
+
+    # code switches, tail unit and enable
+    amp2   = fet(0.6, 15.0, LVT, 12, 0.15, 4)
+    amp3   = fet(3.8, 15.0, LVT, 24, 0.15, 8)
+    unit   = fet(9.0, 15.0, SVT, 32, 1, 8)
+    amp1   = fet(23.6, 15.0, LVT, 6, 0.15, 2, extend=(0, 1.0, 0, 0))
+    enable = fet(27.0, 15.0, LVT, 48, 0.15, 12)
+    amp0   = fet(35.1, 15.0, LVT, 3, 0.15, 1, extend=(0, 1.8, 0, 0))
+    row3 = [amp2, amp3, unit, amp1, enable, amp0]
+    rail = (19.6, 20.1)
+    rect(core, "m2", x0 + 0.6, rail[0], amp0.bars["upper"].right, rail[1])
+    for device in row3:
+        bar = device.bars["upper"]
+        rect(core, "m2", bar.left, bar.bottom, bar.right, rail[1])
+
+    # lanes between the rows
+    X = lambda x: x0 + x  # noqa: E731
+    lane(core, X(2.2), row2[0].bars["upper"].bottom, amp2.bars["lower"].top)
+    join(core, X(2.2), row2[0].bars["upper"])
+    join(core, X(2.2), amp2.bars["lower"])
+    lane(core, X(7.2), row1[0].bars["upper"].bottom, amp3.bars["lower"].top)
+    join(core, X(7.2), row1[0].bars["upper"])
+    join(core, X(7.2), amp3.bars["lower"])
+    lane(core, X(25.3), row2[2].bars["upper"].bottom, amp1.bars["lower"].top)
+    join(core, X(25.3), row2[2].bars["upper"])
+    join(core, X(25.3), amp1.bars["lower"])
+    lane(core, X(36.8), row2[3].bars["upper"].bottom, amp0.bars["lower"].top)
+    join(core, X(36.8), row2[3].bars["upper"])
+    join(core, X(36.8), amp0.bars["lower"])
+
+    # gate lanes down to the buses
+    for x, device, net in ((1.1, amp2, "amp2"), (4.3, amp3, "amp3"), (23.6, amp1, "amp1"), (34.6, amp0, "amp0")):
+        gate = device.gate
+        rect(core, "m1", min(X(x) - 0.25, gate.left), gate.bottom, max(X(x) + 0.25, gate.right), gate.top)
+        join(core, X(x), gate, low=1)
+        drop(core, X(x), gate.center().y + 0.25, net)
+    vbn = X(10.0)
+    for gate in (unit.gate, row2[0].gate, row1[0].gate):
+        join(core, vbn, gate, low=1)
+    drop(core, vbn, unit.gate.center().y + 0.25, "vbn")
+    vss = X(15.0)
+    for bar in (unit.bars["lower"], row2[0].bars["lower"], row1[0].bars["lower"]):
+        join(core, vss, bar)
+    drop(core, vss, unit.bars["lower"].center().y + 0.25, "vss")
+    en = X(27.5)
+    gate = enable.gate
+    rect(core, "m1", min(en - 0.25, gate.left), gate.bottom, gate.right, gate.top)
+    join(core, en, gate, low=1)
+    lane(core, en, BOTTOM, gate.center().y + 0.25)
+
+    # pair
+    axis = CENTRE_WIDTH / 2
+    pair_p = fet(axis - 0.6 - 3.9, 22.5, LVT, 40, 0.15, 8, extend=(0, 0, 0, 0))
+    pair_n = fet(axis + 0.6, 22.5, LVT, 40, 0.15, 8, top=True)
+    tail = X(31.5)
+    rect(core, "m2", pair_p.bars["lower"].left, pair_p.bars["lower"].bottom, tail + 0.25, pair_p.bars["lower"].top)
+    lane(core, tail, enable.bars["lower"].bottom, pair_p.bars["lower"].top)
+    join(core, tail, enable.bars["lower"])
+    join(core, tail, pair_p.bars["lower"])
+
+    # drains out to the spines
+    spine_p = SPINE
+    spine_n = (2 * HALF_WIDTH + CENTRE_WIDTH - SPINE[1], 2 * HALF_WIDTH + CENTRE_WIDTH - SPINE[0])
+    bar = pair_p.bars["upper"]
+    rect(core, "m2", spine_p[0] + 0.6, bar.bottom, bar.right, bar.top)
+    stack(core, spine_p[0] + 0.6, bar.bottom, spine_p[1] - 0.2, bar.top, 2, 4)
+    bar = pair_n.bars["upper"]
+    rect(core, "m2", bar.left, bar.bottom, spine_n[1] - 0.6, bar.top)
+    stack(core, spine_n[0] + 0.2, bar.bottom, spine_n[1] - 0.6, bar.top, 2, 4)
+
+    # cross-coupled gates on metal 4
+    gate = pair_p.gate
+    stack(core, gate.left, gate.bottom, gate.left + 1.0, gate.top, 1, 4)
+    rect(core, "m4", gate.left, gate.bottom, spine_n[0] + 0.5, gate.top)
+    gate = pair_n.gate
+    stack(core, gate.right - 1.0, gate.bottom, gate.right, gate.top, 1, 4)
+    rect(core, "m4", spine_p[1] - 0.5, gate.bottom, gate.right, gate.top)
+
+    # bank switches on the bank levels
+    for index, (level, width) in enumerate(zip(bank_levels(), (12, 24, 48, 96))):
+        nf = width // 4
+        span = 0.6 + 0.15 * nf + 0.3 * (nf - 1)
+        left = axis - span / 2
+        switch = fet(left, level - 2.0, LVT, width, 0.15, nf, extend=(1.5, 0, 0, 1.5))
+        jog_p = X(left - 1.0)
+        rect(core, "m2", X(0) - 0.1, level - 0.25, jog_p + 0.25, level + 0.25)
+        lane(core, jog_p, level + 0.25, switch.bars["lower"].bottom)
+        join(core, jog_p, switch.bars["lower"])
+        stack(core, jog_p - 0.25, level - 0.25, jog_p + 0.25, level + 0.25, 2, 3)
+        jog_n = X(left + span + 1.0)
+        rect(core, "m2", jog_n - 0.25, level - 0.25, X(CENTRE_WIDTH) + 0.1, level + 0.25)
+        lane(core, jog_n, level - 0.25, switch.bars["upper"].top)
+        join(core, jog_n, switch.bars["upper"])
+        stack(core, jog_n - 0.25, level - 0.25, jog_n + 0.25, level + 0.25, 2, 3)
+        gate = switch.gate
+        band = X(41.5 + index)
+        stub = (gate.center().y - 0.25, gate.center().y + 0.25)
+        stack(core, gate.left, stub[0], gate.left + 0.5, stub[1], 1, 2)
+        rect(core, "m2", gate.left, stub[0], band + 0.25, stub[1])
+        stack(core, band - 0.25, stub[0], band + 0.25, stub[1], 2, 3)
+        drop(core, band, stub[1], "band%d" % index)
+
+    # centring MIM
+    plate_top, strip, plate = mim(core, X(axis - 1.45), 63.5, 2.9)
+    rect(core, "m4", spine_p[1] - 0.5, 64.45, plate_top.right, 65.45)
+    rect(core, "m4", strip.left, 64.45, spine_n[0] + 0.5, 65.45)
+
+    # substrate tap along the bottom edge
+    tap(core, "p", X(0), -0.9, X(CENTRE_WIDTH), -0.37)
+    rect(core, "m2", X(0), BUS_VSS[1] - 0.1, X(CENTRE_WIDTH), -0.37)
+    cut_array(core, "via1", 0.15, 0.17, 0.085, X(0), -0.9, X(CENTRE_WIDTH), -0.37)
+
+    # substrate taps beside the pair and the bank switches
+    for x in (12.0, 33.47):
+        tap(core, "p", X(x), 20.5, X(x + 0.53), 62.0)
+    return en
+
+
+def draw_core(half):
+    core = ly.create_cell("osc_cell")
+    width = 2 * HALF_WIDTH + CENTRE_WIDTH
+    place(core, half, 0, 0)
+    place(core, half, width, 0, mirror=True)
+    en = draw_centre(core, HALF_WIDTH)
+    return core, width, en
+
+
+# ------------------------------------------------------------------------------
+# Gate-bias ladder
+# ------------------------------------------------------------------------------
+# Five xhigh_po resistors from the tank common mode down to vss, and the
+# decoupling MIMs on the four ladder taps. Each resistor drops its lower end
+# straight to its bus and its upper end through a lane beside it.
+
+LADDER = [("rl_5", 19.73, "var5", "tankcm"), ("rl_4", 28.8, "var4", "var5"),
+          ("rl_2", 50.4, "var2", "var4"), ("rl_1", 21.6, "var1", "var2"),
+          ("rl_0", 57.6, "vss", "var1")]
+DECOUPLED = ["var5", "var4", "var2", "var1"]
+
+
+def draw_ladder(top, x0):
+    for index, (name, length, lower, upper) in enumerate(LADDER):
+        x = x0 + 1.0 + index * 3.0
+        head_top, head_bottom = resistor(top, x, length / 2 + 3.0, "sky130_fd_pr__res_xhigh_po", length)
+        y0, y1 = head_stack(top, head_bottom, False)
+        drop(top, x, y1, lower)
+        y0, y1 = head_stack(top, head_top, True)
+        rect(top, "m3", x - 0.25, y0, x + 1.35, y1)
+        drop(top, x + 1.1, y1, upper)
+
+    x_mim = x0 + 22.0
+    for index, net in enumerate(DECOUPLED):
+        y = 2.0 + index * 19.0
+        plate_top, strip, plate = mim(top, x_mim, y, 16.0)
+        lane_x = x_mim - 2.0 - index * 1.0
+        rect(top, "m4", lane_x - 0.25, y + 7.0, plate_top.left + 2.0, y + 9.0)
+        stack(top, lane_x - 0.25, y + 7.75, lane_x + 0.25, y + 8.25, 3, 4)
+        drop(top, lane_x, y + 8.25, net)
+    drop(top, x_mim + 17.0, 2.0 + 3 * 19.0 + 16.0, "vss", width=1.2)
+    return x_mim + 19.0
+
+
+# ------------------------------------------------------------------------------
+# Coupling channel
+# ------------------------------------------------------------------------------
+# Floorplan: the four cores sit in a row in one orientation, coil ports on
+# the bottom edge. Above them every tank node has a metal-5 track over the
+# whole channel, with a vss shield on both sides, so each node sees the same
+# length and the same neighbours. Every riser (core spine or MIM plate) is
+# metal 4 across the whole channel and meets its own track with one via4. The
+# anti-phase return from core 3 to core 0 is a pair of such risers like the
+# in-phase links, so it needs no crossing of its own.
+
+TRACKS      = ["xp0", "xn0", "xp1", "xn1", "xp2", "xn2", "xp3", "xn3"]
+CHANNEL_Y   = CORE_TOP + 1.0
+LINE_PITCH  = 3.2
+LINE_WIDTH  = 1.6
+CHANNEL_TOP = CHANNEL_Y + 16 * LINE_PITCH + LINE_WIDTH
+COUPLING    = 13.99
+LINKS       = [("xp%d" % k, ("xp%d" % (k + 1)) if k < 3 else "xn0") for k in range(4)] + \
+              [("xn%d" % k, ("xn%d" % (k + 1)) if k < 3 else "xp0") for k in range(4)]
+
+
+def track_y(net):
+    index = 2 * TRACKS.index(net) + 1
+    return CHANNEL_Y + index * LINE_PITCH
+
+
+def riser(top, x0, x1, net, y_top, y_bottom=CHANNEL_Y):
+    rect(top, "m4", x0, y_bottom, x1, y_top)
+    y = track_y(net)
+    stack(top, x0, y, x1, y + LINE_WIDTH, 4, 5)
+
+
+def draw_channel(top, pitch, width, right):
+    for line in range(17):
+        y = CHANNEL_Y + line * LINE_PITCH
+        if line % 2:
+            rect(top, "m5", -1.0, y, right + 1.0, y + LINE_WIDTH)
+        else:
+            rect(top, "m5", -3.5, y, right + 3.5, y + LINE_WIDTH)
+            for x in (-3.5, right + 1.5):
+                stack(top, x, y, x + 2.0, y + LINE_WIDTH, 4, 5)
+    for x in (-3.5, right + 1.5):
+        rect(top, "m4", x, BUS_VSS[0], x + 2.0, CHANNEL_TOP)
+        stack(top, x, BUS_VSS[0] + 0.25, x + 2.0, BUS_VSS[1] - 0.25, 2, 4)
+
+    # core risers
+    for k in range(4):
+        riser(top, k * pitch + SPINE[0], k * pitch + SPINE[1], "xp%d" % k, CHANNEL_TOP, CORE_TOP)
+        riser(top, k * pitch + width - SPINE[1], k * pitch + width - SPINE[0], "xn%d" % k, CHANNEL_TOP, CORE_TOP)
+
+    # coupling MIMs above the channel, two over each core
+    y = CHANNEL_TOP + 2.5
+    for index, (upper, lower) in enumerate(LINKS):
+        k = index % 4
+        x = k * pitch + (50.0 if index < 4 else 90.0)
+        plate_top, strip, plate = mim(top, x, y, COUPLING)
+        riser(top, x + 2.0, x + 4.0, upper, y + 2.0)
+        riser(top, x + COUPLING + 0.4, x + COUPLING + 2.4, lower, y + 2.0)
+
+
+# ------------------------------------------------------------------------------
+# Top level
+# ------------------------------------------------------------------------------
+
+def main(target):
+    top = ly.create_cell("osc_core")
+    half = draw_half()
+    core, width, en = draw_core(half)
+    pitch = width + 2.0
+    for k in range(4):
+        place(top, core, k * pitch, 0)
+        label(top, "m4", "xp%d" % k, k * pitch + sum(SPINE) / 2, BOTTOM + 0.5)
+        label(top, "m4", "xn%d" % k, k * pitch + width - sum(SPINE) / 2, BOTTOM + 0.5)
+        label(top, "m3", "en%d" % k, k * pitch + en, BOTTOM + 0.3)
+    right = 3 * pitch + width
+    draw_channel(top, pitch, width, right)
+    end = draw_ladder(top, right + 6.0)
+
+    # buses
+    for net, (bottom, top_y) in BUS.items():
+        rect(top, "m2", -4.0, bottom, end, top_y)
+        if net not in ("var1", "var2", "var4", "var5", "tankcm"):
+            label(top, "m2", net, -3.8, (bottom + top_y) / 2)
+
+    ly.write(target)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
