@@ -32,8 +32,9 @@ KICK         = 3.5e-3
 # Tuning runs at 50 points a cycle. Tank capacitance is linear in the band
 # code, so the band nearest the target at vmid is picked on 1/f^2 from one
 # code's share of the tank at 4 GHz, and from the measured share after a
-# second band.
-FIRST_BAND   = {"tt": 6, "ss": 3, "ff": 10}
+# second band. The first bands are those that this bench settled on without
+# mismatch.
+FIRST_BAND   = {"tt": 7, "ss": 6, "ff": 13}
 BAND_SHARE   = 0.0267
 BAND_TRIES   = 3
 KVCO_GUESS   = 200e6
@@ -43,11 +44,12 @@ TUNE_STEP    = 5e-12
 TUNE_STOP    = 6e-9
 TUNE_WINDOW  = (3e-9, 6e-9)
 
-# The spacing run at 200 points a cycle. The ring settles within 3 ns of the
-# kicks, and the window holds 24 cycles.
+# The spacing run at 200 points a cycle. The swing settles within 3 ns of the
+# kicks and the phases within 0.02 degree by 5 ns, and the window holds 24
+# cycles.
 STEP         = 1.25e-12
-STOP         = 10e-9
-WINDOW       = (4e-9, 10e-9)
+STOP         = 11e-9
+WINDOW       = (5e-9, 11e-9)
 SETTLED      = 0.01
 
 # vmid and the vctl flags are taps of the bias ladder, in 36ths of VDD
