@@ -315,11 +315,6 @@ def draw_half():
     stack(half, SPINE[0] + 0.5, y0, SPINE[0] + 1.0, y1, 3, 4)
     y0, y1 = head_stack(half, bottom, False)
     drop(half, x_res, y1, "tankcm")
-
-    # substrate tap along the bottom edge
-    tap(half, "p", 0.3, -0.9, HALF_WIDTH, -0.37)
-    rect(half, "m2", 0.3, BUS_VSS[1] - 0.1, HALF_WIDTH, -0.37)
-    cut_array(half, "via1", 0.15, 0.17, 0.085, 0.3, -0.9, HALF_WIDTH, -0.37)
     return half
 
 
@@ -473,8 +468,11 @@ def draw_centre(core, x0):
     cut_array(core, "via1", 0.15, 0.17, 0.085, X(0), -0.9, X(CENTRE_WIDTH), -0.37)
 
     # substrate taps beside the pair and the bank switches
+    # Short pieces only, because Magic adds all tap area on vss to the source
+    # of one vss-connected varactor, which then loads vctl in the netlist.
     for x in (12.0, 33.47):
-        tap(core, "p", X(x), 20.5, X(x + 0.53), 62.0)
+        for y in (24.0, 38.0, 52.0):
+            tap(core, "p", X(x), y, X(x + 0.53), y + 2.0)
     return en
 
 
@@ -535,7 +533,7 @@ def draw_ladder(top, x0):
 
 TRACKS      = ["xp0", "xn0", "xp1", "xn1", "xp2", "xn2", "xp3", "xn3"]
 CHANNEL_Y   = CORE_TOP + 1.0
-LINE_PITCH  = 3.2
+LINE_PITCH  = 4.8
 LINE_WIDTH  = 1.6
 CHANNEL_TOP = CHANNEL_Y + 16 * LINE_PITCH + LINE_WIDTH
 COUPLING    = 13.99
@@ -558,7 +556,7 @@ def draw_channel(top, pitch, width, right):
     for line in range(17):
         y = CHANNEL_Y + line * LINE_PITCH
         if line % 2:
-            rect(top, "m5", -1.0, y, right + 1.0, y + LINE_WIDTH)
+            rect(top, "m5", SPINE[0], y, right - SPINE[0], y + LINE_WIDTH)
         else:
             rect(top, "m5", -3.5, y, right + 3.5, y + LINE_WIDTH)
             for x in (-3.5, right + 1.5):
