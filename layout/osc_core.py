@@ -537,8 +537,8 @@ LINE_PITCH  = 4.8
 LINE_WIDTH  = 1.6
 CHANNEL_TOP = CHANNEL_Y + 16 * LINE_PITCH + LINE_WIDTH
 COUPLING    = 13.99
-LINKS       = [("xp%d" % k, ("xp%d" % (k + 1)) if k < 3 else "xn0") for k in range(4)] + \
-              [("xn%d" % k, ("xn%d" % (k + 1)) if k < 3 else "xp0") for k in range(4)]
+LINKS       = [("xp0", "xp1"), ("xp1", "xp2"), ("xp2", "xp3"), ("xp3", "xn0"),
+               ("xn0", "xn1"), ("xn1", "xn2"), ("xn2", "xn3"), ("xn3", "xp0")]
 
 
 def track_y(net):
