@@ -25,7 +25,7 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
     "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
     "via3": (70, 44), "m4": (71, 20), "via4": (71, 44), "m5": (72, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "boundary": (235, 4),
+    "nsdm": (93, 44), "psdm": (94, 20),
 }
 TEXT   = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
 METALS = ["li", "m1", "m2", "m3", "m4", "m5"]
@@ -39,13 +39,13 @@ CUTS = [
     ("via4", 0.80, 0.80, 0.31),
 ]
 
-ly = db.Layout()
-ly.dbu = 0.001
+layout = db.Layout()
+layout.dbu = 0.001
 cells.sky130()
 
 
 def layer(name):
-    return ly.layer(*LAYERS[name])
+    return layout.layer(*LAYERS[name])
 
 
 # ------------------------------------------------------------------------------
@@ -79,7 +79,7 @@ def stack(cell, x0, y0, x1, y1, low, high):
 
 
 def label(cell, metal, text, x, y):
-    cell.shapes(ly.layer(*TEXT[metal])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+    cell.shapes(layout.layer(*TEXT[metal])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
 
 def tap(cell, kind, x0, y0, x1, y1):
@@ -105,14 +105,14 @@ def shapes_of(child, name):
 # Devices
 # ------------------------------------------------------------------------------
 # The kit's fet PCell takes the width of one finger and leaves the fingers
-# unstrapped. fet() places it and adds the straps: metal-1 gate bar, and metal-2
-# bars on the even (lower) and odd (upper) source-drain strips.
+# unstrapped. Fet places it and adds the straps: a metal-1 gate bar, and
+# metal-2 bars on the even (lower) and odd (upper) source-drain strips.
 
 class Fet:
     def __init__(self, cell, x, y, model, w, l, nf, top=False, single=False, extend=(0.0, 0.0, 0.0, 0.0)):
         kind = "pfet" if "pfet" in model else "nfet"
         params = {"type": model, "w": w / nf, "l": l, "nf": nf, "gate_con_pos": "top" if top else "bottom"}
-        child = ly.create_cell(kind, "skywater130", params)
+        child = layout.create_cell(kind, "skywater130", params)
         place(cell, child, x, y)
         height = w / nf
         strips, pads = [], []
@@ -146,7 +146,7 @@ class Fet:
 
 def mim(cell, x, y, side, flip=False):
     """MIM cap with its capm corner at (x, y); returns top plate, strip and plate."""
-    child = ly.create_cell("mim_cap", "skywater130", {"type": "sky130_fd_pr__model__cap_mim", "w": side, "l": side})
+    child = layout.create_cell("mim_cap", "skywater130", {"type": "sky130_fd_pr__model__cap_mim", "w": side, "l": side})
     if flip:
         place(cell, child, x + side, y, mirror=True)
         strip = db.DBox(x - 1.64, y - 0.14, x - 1.16, y + side + 0.14)
@@ -162,7 +162,7 @@ def mim(cell, x, y, side, flip=False):
 def resistor(cell, x, y, model, length):
     """Vertical poly resistor centred at (x, y); returns its top and bottom heads."""
     params = {"type": model + "_0p35", "len": length, "w": 0.35, "gr": False}
-    child = ly.create_cell("res_poly", "skywater130", params)
+    child = layout.create_cell("res_poly", "skywater130", params)
     place(cell, child, x, y)
     heads = sorted((box.moved(db.DVector(x, y)) for box in shapes_of(child, "m1")), key=lambda box: box.bottom)
     return heads[1], heads[0]
@@ -240,7 +240,7 @@ def bank_levels():
 
 
 def draw_half():
-    half = ly.create_cell("osc_half")
+    half = layout.create_cell("osc_half")
 
     # spine
     rect(half, "m4", SPINE[0], BOTTOM, SPINE[1], CORE_TOP)
@@ -341,8 +341,11 @@ def join(cell, x, bar, low=2):
 
 
 def draw_centre(core, x0):
+    def at(x):
+        return x0 + x
+
     def fet(x, y, model, w, l, nf, **options):
-        return Fet(core, x0 + x, y, model, w, l, nf, **options)
+        return Fet(core, at(x), y, model, w, l, nf, **options)
 
     # tail rows
     row1 = [fet(0.6 + i * 11.5, 2.0, SVT, 32, 1, 8) for i in range(4)]
@@ -365,41 +368,40 @@ def draw_centre(core, x0):
     amp0   = fet(35.1, 15.0, LVT, 3, 0.15, 1, extend=(0, 1.8, 0, 0))
     row3 = [amp2, amp3, unit, amp1, enable, amp0]
     rail = (19.6, 20.1)
-    rect(core, "m2", x0 + 0.6, rail[0], amp0.bars["upper"].right, rail[1])
+    rect(core, "m2", at(0.6), rail[0], amp0.bars["upper"].right, rail[1])
     for device in row3:
         bar = device.bars["upper"]
         rect(core, "m2", bar.left, bar.bottom, bar.right, rail[1])
 
     # lanes between the rows
-    X = lambda x: x0 + x  # noqa: E731
-    lane(core, X(2.2), row2[0].bars["upper"].bottom, amp2.bars["lower"].top)
-    join(core, X(2.2), row2[0].bars["upper"])
-    join(core, X(2.2), amp2.bars["lower"])
-    lane(core, X(7.2), row1[0].bars["upper"].bottom, amp3.bars["lower"].top)
-    join(core, X(7.2), row1[0].bars["upper"])
-    join(core, X(7.2), amp3.bars["lower"])
-    lane(core, X(25.3), row2[2].bars["upper"].bottom, amp1.bars["lower"].top)
-    join(core, X(25.3), row2[2].bars["upper"])
-    join(core, X(25.3), amp1.bars["lower"])
-    lane(core, X(36.8), row2[3].bars["upper"].bottom, amp0.bars["lower"].top)
-    join(core, X(36.8), row2[3].bars["upper"])
-    join(core, X(36.8), amp0.bars["lower"])
+    lane(core, at(2.2), row2[0].bars["upper"].bottom, amp2.bars["lower"].top)
+    join(core, at(2.2), row2[0].bars["upper"])
+    join(core, at(2.2), amp2.bars["lower"])
+    lane(core, at(7.2), row1[0].bars["upper"].bottom, amp3.bars["lower"].top)
+    join(core, at(7.2), row1[0].bars["upper"])
+    join(core, at(7.2), amp3.bars["lower"])
+    lane(core, at(25.3), row2[2].bars["upper"].bottom, amp1.bars["lower"].top)
+    join(core, at(25.3), row2[2].bars["upper"])
+    join(core, at(25.3), amp1.bars["lower"])
+    lane(core, at(36.8), row2[3].bars["upper"].bottom, amp0.bars["lower"].top)
+    join(core, at(36.8), row2[3].bars["upper"])
+    join(core, at(36.8), amp0.bars["lower"])
 
     # gate lanes down to the buses
     for x, device, net in ((1.1, amp2, "amp2"), (4.3, amp3, "amp3"), (23.6, amp1, "amp1"), (34.6, amp0, "amp0")):
         gate = device.gate
-        rect(core, "m1", min(X(x) - 0.25, gate.left), gate.bottom, max(X(x) + 0.25, gate.right), gate.top)
-        join(core, X(x), gate, low=1)
-        drop(core, X(x), gate.center().y + 0.25, net)
-    vbn = X(10.0)
+        rect(core, "m1", min(at(x) - 0.25, gate.left), gate.bottom, max(at(x) + 0.25, gate.right), gate.top)
+        join(core, at(x), gate, low=1)
+        drop(core, at(x), gate.center().y + 0.25, net)
+    vbn = at(10.0)
     for gate in (unit.gate, row2[0].gate, row1[0].gate):
         join(core, vbn, gate, low=1)
     drop(core, vbn, unit.gate.center().y + 0.25, "vbn")
-    vss = X(15.0)
+    vss = at(15.0)
     for bar in (unit.bars["lower"], row2[0].bars["lower"], row1[0].bars["lower"]):
         join(core, vss, bar)
     drop(core, vss, unit.bars["lower"].center().y + 0.25, "vss")
-    en = X(27.5)
+    en = at(27.5)
     gate = enable.gate
     rect(core, "m1", min(en - 0.25, gate.left), gate.bottom, gate.right, gate.top)
     join(core, en, gate, low=1)
@@ -407,9 +409,9 @@ def draw_centre(core, x0):
 
     # pair
     axis = CENTRE_WIDTH / 2
-    pair_p = fet(axis - 0.6 - 3.9, 22.5, LVT, 40, 0.15, 8, extend=(0, 0, 0, 0))
+    pair_p = fet(axis - 0.6 - 3.9, 22.5, LVT, 40, 0.15, 8)
     pair_n = fet(axis + 0.6, 22.5, LVT, 40, 0.15, 8, top=True)
-    tail = X(31.5)
+    tail = at(31.5)
     rect(core, "m2", pair_p.bars["lower"].left, pair_p.bars["lower"].bottom, tail + 0.25, pair_p.bars["lower"].top)
     lane(core, tail, enable.bars["lower"].bottom, pair_p.bars["lower"].top)
     join(core, tail, enable.bars["lower"])
@@ -439,18 +441,18 @@ def draw_centre(core, x0):
         span = 0.6 + 0.15 * nf + 0.3 * (nf - 1)
         left = axis - span / 2
         switch = fet(left, level - 2.0, LVT, width, 0.15, nf, extend=(1.5, 0, 0, 1.5))
-        jog_p = X(left - 1.0)
-        rect(core, "m2", X(0) - 0.1, level - 0.25, jog_p + 0.25, level + 0.25)
+        jog_p = at(left - 1.0)
+        rect(core, "m2", at(0) - 0.1, level - 0.25, jog_p + 0.25, level + 0.25)
         lane(core, jog_p, level + 0.25, switch.bars["lower"].bottom)
         join(core, jog_p, switch.bars["lower"])
         stack(core, jog_p - 0.25, level - 0.25, jog_p + 0.25, level + 0.25, 2, 3)
-        jog_n = X(left + span + 1.0)
-        rect(core, "m2", jog_n - 0.25, level - 0.25, X(CENTRE_WIDTH) + 0.1, level + 0.25)
+        jog_n = at(left + span + 1.0)
+        rect(core, "m2", jog_n - 0.25, level - 0.25, at(CENTRE_WIDTH) + 0.1, level + 0.25)
         lane(core, jog_n, level - 0.25, switch.bars["upper"].top)
         join(core, jog_n, switch.bars["upper"])
         stack(core, jog_n - 0.25, level - 0.25, jog_n + 0.25, level + 0.25, 2, 3)
         gate = switch.gate
-        band = X(41.5 + index)
+        band = at(41.5 + index)
         stub = (gate.center().y - 0.25, gate.center().y + 0.25)
         stack(core, gate.left, stub[0], gate.left + 0.5, stub[1], 1, 2)
         rect(core, "m2", gate.left, stub[0], band + 0.25, stub[1])
@@ -458,26 +460,26 @@ def draw_centre(core, x0):
         drop(core, band, stub[1], "band%d" % index)
 
     # centring MIM
-    plate_top, strip, plate = mim(core, X(axis - 1.45), 63.5, 2.9)
+    plate_top, strip, plate = mim(core, at(axis - 1.45), 63.5, 2.9)
     rect(core, "m4", spine_p[1] - 0.5, 64.45, plate_top.right, 65.45)
     rect(core, "m4", strip.left, 64.45, spine_n[0] + 0.5, 65.45)
 
     # substrate tap along the bottom edge
-    tap(core, "p", X(0), -0.9, X(CENTRE_WIDTH), -0.37)
-    rect(core, "m2", X(0), BUS_VSS[1] - 0.1, X(CENTRE_WIDTH), -0.37)
-    cut_array(core, "via1", 0.15, 0.17, 0.085, X(0), -0.9, X(CENTRE_WIDTH), -0.37)
+    tap(core, "p", at(0), -0.9, at(CENTRE_WIDTH), -0.37)
+    rect(core, "m2", at(0), BUS_VSS[1] - 0.1, at(CENTRE_WIDTH), -0.37)
+    cut_array(core, "via1", 0.15, 0.17, 0.085, at(0), -0.9, at(CENTRE_WIDTH), -0.37)
 
     # substrate taps beside the pair and the bank switches
     # Short pieces only, because Magic adds all tap area on vss to the source
     # of one vss-connected varactor, which then loads vctl in the netlist.
     for x in (12.0, 33.47):
         for y in (24.0, 38.0, 52.0):
-            tap(core, "p", X(x), y, X(x + 0.53), y + 2.0)
+            tap(core, "p", at(x), y, at(x + 0.53), y + 2.0)
     return en
 
 
 def draw_core(half):
-    core = ly.create_cell("osc_cell")
+    core = layout.create_cell("osc_cell")
     width = 2 * HALF_WIDTH + CENTRE_WIDTH
     place(core, half, 0, 0)
     place(core, half, width, 0, mirror=True)
@@ -585,7 +587,7 @@ def draw_channel(top, pitch, width, right):
 # ------------------------------------------------------------------------------
 
 def main(target):
-    top = ly.create_cell("osc_core")
+    top = layout.create_cell("osc_core")
     half = draw_half()
     core, width, en = draw_core(half)
     pitch = width + 2.0
@@ -604,7 +606,7 @@ def main(target):
         if net not in ("var1", "var2", "var4", "var5", "tankcm"):
             label(top, "m2", net, -3.8, (bottom + top_y) / 2)
 
-    ly.write(target)
+    layout.write(target)
 
 
 if __name__ == "__main__":
