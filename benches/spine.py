@@ -34,7 +34,7 @@ KICK         = 3.5e-3
 # code's share of the tank at 4 GHz, and from the measured share after a
 # second band. The first bands are those that this bench settled on without
 # mismatch.
-FIRST_BAND   = {"tt": 7, "ss": 6, "ff": 13}
+FIRST_BAND   = {"tt": 9, "ss": 6, "ff": 13}
 BAND_SHARE   = 0.0267
 BAND_TRIES   = 3
 KVCO_GUESS   = 200e6
