@@ -209,30 +209,33 @@ RES_PITCH  = 2.2
 VAR_SIDES  = [7.38, 7.38, 7.38, 8.52, 8.52]
 VAR_NETS   = ["var1", "var2", "vgb", "var4", "var5"]
 BANK_SIDES = [3.66, 5.24, 7.47, 10.62]
-SPINE      = (29.0, 31.0)
-HALF_WIDTH = 55.6
-VAR_RIGHT  = 28.0
-BANK_LEFT  = 32.0
-LANE_VSS   = 11.0
-LANE_VCTL  = 12.0
-PFET_X     = 13.2
-CORE_TOP   = 67.5
+LANE_VSS   = 22.2
+LANE_VCTL  = 23.2
+PFET_X     = 24.4
+MIM_RIGHT  = 39.2
+SPINE      = (40.2, 42.2)
+HALF_WIDTH = 43.2
+CORE_TOP   = 89.0
+
+
+def res_x(index):
+    return 1.0 + index * RES_PITCH
+
+
+def stacked_rows(y, sides):
+    rows = []
+    for side in sides:
+        rows.append(y)
+        y += side + 1.6
+    return rows
 
 
 def var_rows():
-    rows, y = [], 6.0
-    for side in VAR_SIDES:
-        rows.append(y)
-        y += side + 1.6
-    return rows
+    return stacked_rows(6.0, VAR_SIDES)
 
 
 def bank_rows():
-    rows, y = [], 30.5
-    for side in BANK_SIDES:
-        rows.append(y)
-        y += side + 1.6
-    return rows
+    return stacked_rows(53.2, BANK_SIDES)
 
 
 def bank_levels():
@@ -249,7 +252,7 @@ def draw_half():
     nwell = [PFET_X - 1.0, None, PFET_X + 4.6, None]
     for index, (y, side) in enumerate(zip(var_rows(), VAR_SIDES)):
         level = y + side / 2
-        x_res = 1.0 + index * RES_PITCH
+        x_res = res_x(5 + index)
 
         # bias resistor, lane over it down to the section's level
         top, bottom = resistor(half, x_res, 33.0, "sky130_fd_pr__res_high_po", 60)
@@ -272,12 +275,12 @@ def draw_half():
         nwell[3] = fet.top + 0.5
 
         # coupling MIM, bottom plate to the gate line, top plate to the spine
-        plate_top, strip, plate = mim(half, VAR_RIGHT - side, y, side, flip=True)
+        plate_top, strip, plate = mim(half, MIM_RIGHT - side, y, side, flip=True)
         rect(half, "m2", x_res - 0.25, level - 0.25, strip.right, level + 0.25)
         stack(half, x_res - 0.25, level - 0.25, x_res + 0.25, level + 0.25, 2, 3)
         stack(half, fet.gate.left, level - 0.25, fet.gate.left + 0.6, level + 0.25, 1, 2)
         stack(half, strip.left + 0.02, level - 0.25, strip.right - 0.02, level + 0.25, 2, 3)
-        rect(half, "m4", VAR_RIGHT - 1.0, level - 1.0, SPINE[0] + 0.5, level + 1.0)
+        rect(half, "m4", MIM_RIGHT - 1.0, level - 1.0, SPINE[0] + 0.5, level + 1.0)
 
     # varactor well and its tap on vctl
     rect(half, "nwell", *nwell)
@@ -290,29 +293,34 @@ def draw_half():
     drop(half, LANE_VCTL, nwell[3] - 1.0, "vctl")
     drop(half, LANE_VSS, var_rows()[2] + VAR_SIDES[2], "vss")
 
-    # bank units, bottom plate to the switch line, top plate to the spine
+    # bank units above the varactor MIMs; the switch line runs under the unit
+    # and the spine to the centre, and out to the bank resistor's lane
     for index, (y, side) in enumerate(zip(bank_rows(), BANK_SIDES)):
         level = y + side / 2
-        plate_top, strip, plate = mim(half, BANK_LEFT, y, side)
-        rect(half, "m4", SPINE[1] - 0.5, level - 1.0, BANK_LEFT + 1.0, level + 1.0)
+        x_res = res_x(index)
+        plate_top, strip, plate = mim(half, MIM_RIGHT - side, y, side, flip=True)
+        rect(half, "m4", MIM_RIGHT - 1.0, level - 1.0, SPINE[0] + 0.5, level + 1.0)
         stack(half, strip.left + 0.02, level - 0.25, strip.right - 0.02, level + 0.25, 2, 3)
-        rect(half, "m2", strip.left + 0.02, level - 0.25, HALF_WIDTH, level + 0.25)
+        rect(half, "m2", x_res - 0.25, level - 0.25, HALF_WIDTH, level + 0.25)
 
         # bank resistor to vss, lane over it down to the line
-        x_res = 45.5 + index * RES_PITCH
-        top, bottom = resistor(half, x_res, 33.0, "sky130_fd_pr__res_high_po", 50)
+        top, bottom = resistor(half, x_res, 57.0, "sky130_fd_pr__res_high_po", 50)
         y0, y1 = head_stack(half, top, True)
         rect(half, "m3", x_res - 0.25, level - 0.25, x_res + 0.25, y1)
         stack(half, x_res - 0.25, level - 0.25, x_res + 0.25, level + 0.25, 2, 3)
         y0, y1 = head_stack(half, bottom, False)
         drop(half, x_res, y1, "vss")
 
-    # tank common-mode resistor
-    x_res = 45.5 + 4 * RES_PITCH
-    top, bottom = resistor(half, x_res, 10.0, "sky130_fd_pr__res_xhigh_po", 15)
-    y0, y1 = head_stack(half, top, True)
-    rect(half, "m3", SPINE[0] + 0.5, y0, x_res + 0.25, y1)
-    stack(half, SPINE[0] + 0.5, y0, SPINE[0] + 1.0, y1, 3, 4)
+    # tank common-mode resistor, its line to the spine between the first two
+    # varactor MIMs
+    x_res = res_x(4)
+    top, bottom = resistor(half, x_res, 9.0, "sky130_fd_pr__res_xhigh_po", 15)
+    y0, y1 = head_stack(half, top, False)
+    line = var_rows()[1] - 0.85
+    rect(half, "m3", x_res - 0.25, line - 0.25, x_res + 0.25, y1)
+    stack(half, x_res - 0.25, line - 0.25, x_res + 0.25, line + 0.25, 2, 3)
+    rect(half, "m2", x_res - 0.25, line - 0.25, SPINE[1] - 0.2, line + 0.25)
+    stack(half, SPINE[0] + 0.6, line - 0.25, SPINE[1] - 0.2, line + 0.25, 2, 4)
     y0, y1 = head_stack(half, bottom, False)
     drop(half, x_res, y1, "tankcm")
     return half
@@ -460,9 +468,10 @@ def draw_centre(core, x0):
         drop(core, band, stub[1], "band%d" % index)
 
     # centring MIM
-    plate_top, strip, plate = mim(core, at(axis - 1.45), 63.5, 2.9)
-    rect(core, "m4", spine_p[1] - 0.5, 64.45, plate_top.right, 65.45)
-    rect(core, "m4", strip.left, 64.45, spine_n[0] + 0.5, 65.45)
+    plate_top, strip, plate = mim(core, at(axis - 1.45), CORE_TOP - 4.5, 2.9)
+    line = (CORE_TOP - 3.55, CORE_TOP - 2.55)
+    rect(core, "m4", spine_p[1] - 0.5, line[0], plate_top.right, line[1])
+    rect(core, "m4", strip.left, line[0], spine_n[0] + 0.5, line[1])
 
     # substrate tap along the bottom edge
     tap(core, "p", at(0), -0.9, at(CENTRE_WIDTH), -0.37)
@@ -473,7 +482,7 @@ def draw_centre(core, x0):
     # Short pieces only, because Magic adds all tap area on vss to the source
     # of one vss-connected varactor, which then loads vctl in the netlist.
     for x in (12.0, 33.47):
-        for y in (24.0, 38.0, 52.0):
+        for y in (24.0, 38.0, 52.0, 66.0, 80.0):
             tap(core, "p", at(x), y, at(x + 0.53), y + 2.0)
     return en
 
@@ -572,14 +581,21 @@ def draw_channel(top, pitch, width, right):
         riser(top, k * pitch + SPINE[0], k * pitch + SPINE[1], "xp%d" % k, CHANNEL_TOP, CORE_TOP)
         riser(top, k * pitch + width - SPINE[1], k * pitch + width - SPINE[0], "xn%d" % k, CHANNEL_TOP, CORE_TOP)
 
-    # coupling MIMs above the channel, two over each core
+    # coupling MIMs above the channel, two over each core and mirrored like
+    # the core, so the upper-plate riser of each sits beside its core's riser
     y = CHANNEL_TOP + 2.5
     for index, (upper, lower) in enumerate(LINKS):
         k = index % 4
-        x = k * pitch + (50.0 if index < 4 else 90.0)
-        plate_top, strip, plate = mim(top, x, y, COUPLING)
-        riser(top, x + 2.0, x + 4.0, upper, y + 2.0)
-        riser(top, x + COUPLING + 0.4, x + COUPLING + 2.4, lower, y + 2.0)
+        if index < 4:
+            x = k * pitch + HALF_WIDTH + 1.8
+            mim(top, x, y, COUPLING)
+            riser(top, x + 2.0, x + 4.0, upper, y + 2.0)
+            riser(top, x + COUPLING + 0.4, x + COUPLING + 2.4, lower, y + 2.0)
+        else:
+            x = k * pitch + width - HALF_WIDTH - 1.8 - COUPLING
+            mim(top, x, y, COUPLING, flip=True)
+            riser(top, x + COUPLING - 4.0, x + COUPLING - 2.0, upper, y + 2.0)
+            riser(top, x - 2.4, x - 0.4, lower, y + 2.0)
 
 
 # ------------------------------------------------------------------------------
