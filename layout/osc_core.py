@@ -213,7 +213,7 @@ LANE_VSS   = 22.2
 LANE_VCTL  = 23.2
 PFET_X     = 24.4
 MIM_RIGHT  = 39.2
-SPINE      = (40.2, 42.2)
+SPINE      = (40.8, 42.0)
 HALF_WIDTH = 43.2
 CORE_TOP   = 89.0
 
@@ -319,8 +319,8 @@ def draw_half():
     line = var_rows()[1] - 0.85
     rect(half, "m3", x_res - 0.25, line - 0.25, x_res + 0.25, y1)
     stack(half, x_res - 0.25, line - 0.25, x_res + 0.25, line + 0.25, 2, 3)
-    rect(half, "m2", x_res - 0.25, line - 0.25, SPINE[1] - 0.2, line + 0.25)
-    stack(half, SPINE[0] + 0.6, line - 0.25, SPINE[1] - 0.2, line + 0.25, 2, 4)
+    rect(half, "m2", x_res - 0.25, line - 0.25, SPINE[1], line + 0.25)
+    stack(half, SPINE[0], line - 0.25, SPINE[1], line + 0.25, 2, 4)
     y0, y1 = head_stack(half, bottom, False)
     drop(half, x_res, y1, "tankcm")
     return half
@@ -429,11 +429,11 @@ def draw_centre(core, x0):
     spine_p = SPINE
     spine_n = (2 * HALF_WIDTH + CENTRE_WIDTH - SPINE[1], 2 * HALF_WIDTH + CENTRE_WIDTH - SPINE[0])
     bar = pair_p.bars["upper"]
-    rect(core, "m2", spine_p[0] + 0.6, bar.bottom, bar.right, bar.top)
-    stack(core, spine_p[0] + 0.6, bar.bottom, spine_p[1] - 0.2, bar.top, 2, 4)
+    rect(core, "m2", spine_p[0], bar.bottom, bar.right, bar.top)
+    stack(core, spine_p[0], bar.bottom, spine_p[1], bar.top, 2, 4)
     bar = pair_n.bars["upper"]
-    rect(core, "m2", bar.left, bar.bottom, spine_n[1] - 0.6, bar.top)
-    stack(core, spine_n[0] + 0.2, bar.bottom, spine_n[1] - 0.6, bar.top, 2, 4)
+    rect(core, "m2", bar.left, bar.bottom, spine_n[1], bar.top)
+    stack(core, spine_n[0], bar.bottom, spine_n[1], bar.top, 2, 4)
 
     # cross-coupled gates on metal 4
     gate = pair_p.gate
@@ -546,6 +546,7 @@ TRACKS      = ["xp0", "xn0", "xp1", "xn1", "xp2", "xn2", "xp3", "xn3"]
 CHANNEL_Y   = CORE_TOP + 1.0
 LINE_PITCH  = 4.8
 LINE_WIDTH  = 1.6
+RISER_WIDTH = 1.2
 CHANNEL_TOP = CHANNEL_Y + 16 * LINE_PITCH + LINE_WIDTH
 COUPLING    = 13.99
 LINKS       = [("xp0", "xp1"), ("xp1", "xp2"), ("xp2", "xp3"), ("xp3", "xn0"),
@@ -558,6 +559,9 @@ def track_y(net):
 
 
 def riser(top, x0, x1, net, y_top, y_bottom=CHANNEL_Y):
+    """Metal-4 riser across the channel, narrowed to the via4 enclosure."""
+    middle = (x0 + x1) / 2
+    x0, x1 = middle - RISER_WIDTH / 2, middle + RISER_WIDTH / 2
     rect(top, "m4", x0, y_bottom, x1, y_top)
     y = track_y(net)
     stack(top, x0, y, x1, y + LINE_WIDTH, 4, 5)
@@ -567,7 +571,7 @@ def draw_channel(top, pitch, width, right):
     for line in range(17):
         y = CHANNEL_Y + line * LINE_PITCH
         if line % 2:
-            rect(top, "m5", SPINE[0], y, right - SPINE[0], y + LINE_WIDTH)
+            rect(top, "m5", SPINE[0] - 1.0, y, right - SPINE[0] + 1.0, y + LINE_WIDTH)
         else:
             rect(top, "m5", -3.5, y, right + 3.5, y + LINE_WIDTH)
             for x in (-3.5, right + 1.5):
