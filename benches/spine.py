@@ -86,8 +86,12 @@ def tanks(data):
 
 def core_steps(t, cores, start, stop):
     """Delay in degrees from each rising crossing of core k to the next of core k+1, core 0 inverted after core 3."""
-    ring = list(cores) + [-cores[0]]
+    if len(cores) != 4:
+        raise MeasureError(f"four cores, not {len(cores)}")
+    ring = list(cores) + [-np.asarray(cores[0], dtype=float)]
     edges = [crossings(t, v, 0.0, "rise", start, stop) for v in ring]
+    if min(len(found) for found in edges) < 2:
+        raise MeasureError("a core with fewer than two rising crossings")
     period = np.mean(np.diff(edges[0]))
     steps = []
     for first, second in zip(edges[:-1], edges[1:]):
@@ -241,7 +245,8 @@ def main():
     figure("f_ghz", frequency(t, ends[0], 0.0, start, stop) / 1e9)
     figure("band", band)
     figure("vctl_v", vctl)
-    figure("line_swing_mv", 1e3 * min(float(np.ptp(v[(t >= start) & (t <= stop)])) / 2 for v in ends))
+    inside = (t >= start) & (t <= stop)
+    figure("line_swing_mv", 1e3 * extremes(float(np.ptp(v[inside])) / 2 for v in ends)[0])
 
 
 if __name__ == "__main__":

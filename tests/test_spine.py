@@ -125,6 +125,14 @@ def test_growing_swing_reads_its_change():
     assert change == pytest.approx(-1 / 9, abs=1e-3)
 
 
+def test_core_steps_of_the_wanted_and_the_other_rotation():
+    t = np.linspace(0, 24 * PERIOD, 24 * 400 + 1)
+    lagging = [np.sin(2 * np.pi * FREQUENCY * t - np.radians(45.0 * k)) for k in range(4)]
+    leading = [np.sin(2 * np.pi * FREQUENCY * t + np.radians(45.0 * k)) for k in range(4)]
+    assert np.allclose(spine.core_steps(t, lagging, 0, t[-1]), 45.0, atol=0.01)
+    assert np.allclose(spine.core_steps(t, leading, 0, t[-1]), 315.0, atol=0.01)
+
+
 # ------------------------------------------------------------------------------
 # Missing or garbled input
 # ------------------------------------------------------------------------------
@@ -159,6 +167,16 @@ def test_garbled_series_fail():
         spine_measure.extremes([45.0, np.inf])
     with pytest.raises(MeasureError):
         spine_measure.amplitude_change(t, np.zeros_like(t), 0, t[-1])
+
+
+def test_core_steps_need_four_running_cores():
+    t = np.linspace(0, 24 * PERIOD, 24 * 400 + 1)
+    cores = [np.sin(2 * np.pi * FREQUENCY * t - np.radians(45.0 * k)) for k in range(4)]
+    with pytest.raises(MeasureError):
+        spine.core_steps(t, cores[:3], 0, t[-1])
+    cores[2] = np.zeros_like(t)
+    with pytest.raises(MeasureError):
+        spine.core_steps(t, cores, 0, t[-1])
 
 
 def test_table_without_a_line_end_fails():
