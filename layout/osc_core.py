@@ -329,13 +329,17 @@ def draw_half():
 # ------------------------------------------------------------------------------
 # Core centre
 # ------------------------------------------------------------------------------
-# Tail DAC in three rows (tail_2 and tail_3 drawn as parallel nf = 8 parts),
-# code switches and enable above it, the pair, the bank switches on the bank
-# levels and the centring MIM. Gate lanes go down to the buses on metal 3.
+# Tail DAC in four rows of two (tail_2 and tail_3 drawn as parallel nf = 8
+# parts), the code switches with the tail unit and the enable, the pair, the
+# bank switches on the bank levels and the centring MIM. Lanes between rows
+# and down to the buses are metal 3, bars metal 2.
 
-CENTRE_WIDTH = 46.0
+CENTRE_WIDTH = 29.0
 LVT          = "sky130_fd_pr__nfet_01v8_lvt"
 SVT          = "sky130_fd_pr__nfet_01v8"
+ROWS         = [2.0, 8.5, 15.0, 21.5, 28.0]
+PAIR_Y       = 36.5
+RAIL         = (32.6, 33.1)
 
 
 def lane(cell, x, y0, y1):
@@ -355,75 +359,80 @@ def draw_centre(core, x0):
     def fet(x, y, model, w, l, nf, **options):
         return Fet(core, at(x), y, model, w, l, nf, **options)
 
-    # tail rows
-    row1 = [fet(0.6 + i * 11.5, 2.0, SVT, 32, 1, 8) for i in range(4)]
-    row2 = [fet(0.6, 8.5, SVT, 32, 1, 8), fet(12.1, 8.5, SVT, 32, 1, 8),
-            fet(23.6, 8.5, SVT, 32, 1, 8), fet(35.1, 8.5, SVT, 16, 1, 4)]
-    for row, groups in ((row1, [row1]), (row2, [row2[:2], [row2[2]], [row2[3]]])):
-        rect(core, "m1", row[0].gate.left, row[0].gate.bottom, row[-1].gate.right, row[0].gate.top)
-        rect(core, "m2", row[0].bars["lower"].left, row[0].bars["lower"].bottom,
-             row[-1].bars["lower"].right, row[0].bars["lower"].top)
-        for group in groups:
-            rect(core, "m2", group[0].bars["upper"].left, group[0].bars["upper"].bottom,
-                 group[-1].bars["upper"].right, group[0].bars["upper"].top)
+    def bar_span(devices, name):
+        first, last = devices[0].bars[name], devices[-1].bars[name]
+        rect(core, "m2", first.left, first.bottom, last.right, first.top)
+        return db.DBox(first.left, first.bottom, last.right, first.top)
 
-    # code switches, tail unit and enable
-    amp2   = fet(0.6, 15.0, LVT, 12, 0.15, 4)
-    amp3   = fet(3.8, 15.0, LVT, 24, 0.15, 8)
-    unit   = fet(9.0, 15.0, SVT, 32, 1, 8)
-    amp1   = fet(23.6, 15.0, LVT, 6, 0.15, 2, extend=(0, 1.0, 0, 0))
-    enable = fet(27.0, 15.0, LVT, 48, 0.15, 12)
-    amp0   = fet(35.1, 15.0, LVT, 3, 0.15, 1, extend=(0, 1.8, 0, 0))
-    row3 = [amp2, amp3, unit, amp1, enable, amp0]
-    rail = (19.6, 20.1)
-    rect(core, "m2", at(0.6), rail[0], amp0.bars["upper"].right, rail[1])
-    for device in row3:
+    def gate_span(devices):
+        first, last = devices[0].gate, devices[-1].gate
+        rect(core, "m1", first.left, first.bottom, last.right, first.top)
+        return db.DBox(first.left, first.bottom, last.right, first.top)
+
+    # tail rows, sources on the lower bars, gates on vbn
+    pairs = [[fet(0.6, y, SVT, 32, 1, 8), fet(12.1, y, SVT, 32, 1, 8)] for y in ROWS[:3]]
+    unit1 = fet(0.6, ROWS[3], SVT, 32, 1, 8)
+    unit0 = fet(12.1, ROWS[3], SVT, 16, 1, 4)
+    enable = fet(18.5, ROWS[3], LVT, 48, 0.15, 12)
+    sources = [bar_span(row, "lower") for row in pairs] + [bar_span([unit1, unit0], "lower")]
+    gates = [gate_span(row) for row in pairs] + [gate_span([unit1, unit0])]
+    bit3 = [bar_span(row, "upper") for row in pairs[:2]]
+    bit2 = bar_span(pairs[2], "upper")
+
+    # code switches and tail unit, drains on the dac rail
+    amp1 = fet(0.6, ROWS[4], LVT, 6, 0.15, 2, extend=(0, 0.7, 0, 0))
+    amp2 = fet(3.2, ROWS[4], LVT, 12, 0.15, 4)
+    amp3 = fet(6.2, ROWS[4], LVT, 24, 0.15, 8)
+    amp0 = fet(12.1, ROWS[4], LVT, 3, 0.15, 1, extend=(0, 1.5, 0, 0))
+    unit = fet(14.2, ROWS[4], SVT, 32, 1, 8)
+    rect(core, "m2", at(0.6), RAIL[0], unit.bars["upper"].right, RAIL[1])
+    for device in (amp1, amp2, amp3, amp0, unit):
         bar = device.bars["upper"]
-        rect(core, "m2", bar.left, bar.bottom, bar.right, rail[1])
+        rect(core, "m2", bar.left, bar.bottom, bar.right, RAIL[1])
 
     # lanes between the rows
-    lane(core, at(2.2), row2[0].bars["upper"].bottom, amp2.bars["lower"].top)
-    join(core, at(2.2), row2[0].bars["upper"])
-    join(core, at(2.2), amp2.bars["lower"])
-    lane(core, at(7.2), row1[0].bars["upper"].bottom, amp3.bars["lower"].top)
-    join(core, at(7.2), row1[0].bars["upper"])
-    join(core, at(7.2), amp3.bars["lower"])
-    lane(core, at(25.3), row2[2].bars["upper"].bottom, amp1.bars["lower"].top)
-    join(core, at(25.3), row2[2].bars["upper"])
-    join(core, at(25.3), amp1.bars["lower"])
-    lane(core, at(36.8), row2[3].bars["upper"].bottom, amp0.bars["lower"].top)
-    join(core, at(36.8), row2[3].bars["upper"])
-    join(core, at(36.8), amp0.bars["lower"])
+    for x, low, high in ((2.1, unit1.bars["upper"], amp1.bars["lower"]),
+                         (4.9, bit2, amp2.bars["lower"]),
+                         (13.45, unit0.bars["upper"], amp0.bars["lower"])):
+        lane(core, at(x), low.bottom, high.top)
+        join(core, at(x), low)
+        join(core, at(x), high)
+    lane(core, at(9.6), bit3[0].bottom, amp3.bars["lower"].top)
+    for bar in bit3 + [amp3.bars["lower"]]:
+        join(core, at(9.6), bar)
+    dac = at(23.5)
+    lane(core, dac, enable.bars["upper"].bottom, RAIL[1])
+    join(core, dac, enable.bars["upper"])
+    stack(core, dac - 0.25, RAIL[0], dac + 0.25, RAIL[1], 2, 3)
 
     # gate lanes down to the buses
-    for x, device, net in ((1.1, amp2, "amp2"), (4.3, amp3, "amp3"), (23.6, amp1, "amp1"), (34.6, amp0, "amp0")):
+    for x, device, net in ((1.0, amp1, "amp1"), (3.6, amp2, "amp2"), (6.7, amp3, "amp3"), (11.6, amp0, "amp0")):
         gate = device.gate
         rect(core, "m1", min(at(x) - 0.25, gate.left), gate.bottom, max(at(x) + 0.25, gate.right), gate.top)
         join(core, at(x), gate, low=1)
         drop(core, at(x), gate.center().y + 0.25, net)
-    vbn = at(10.0)
-    for gate in (unit.gate, row2[0].gate, row1[0].gate):
+    vbn = at(15.0)
+    for gate in [unit.gate] + gates:
         join(core, vbn, gate, low=1)
     drop(core, vbn, unit.gate.center().y + 0.25, "vbn")
-    vss = at(15.0)
-    for bar in (unit.bars["lower"], row2[0].bars["lower"], row1[0].bars["lower"]):
+    vss = at(16.5)
+    for bar in [unit.bars["lower"]] + sources:
         join(core, vss, bar)
     drop(core, vss, unit.bars["lower"].center().y + 0.25, "vss")
-    en = at(27.5)
-    gate = enable.gate
-    rect(core, "m1", min(en - 0.25, gate.left), gate.bottom, gate.right, gate.top)
-    join(core, en, gate, low=1)
-    lane(core, en, BOTTOM, gate.center().y + 0.25)
+    en = at(19.0)
+    join(core, en, enable.gate, low=1)
+    lane(core, en, BOTTOM, enable.gate.center().y + 0.25)
 
-    # pair
+    # pair, sources to the enable through the tail lane
     axis = CENTRE_WIDTH / 2
-    pair_p = fet(axis - 0.6 - 3.9, 22.5, LVT, 40, 0.15, 8)
-    pair_n = fet(axis + 0.6, 22.5, LVT, 40, 0.15, 8, top=True)
-    tail = at(31.5)
-    rect(core, "m2", pair_p.bars["lower"].left, pair_p.bars["lower"].bottom, tail + 0.25, pair_p.bars["lower"].top)
-    lane(core, tail, enable.bars["lower"].bottom, pair_p.bars["lower"].top)
+    pair_p = fet(axis - 0.6 - 3.9, PAIR_Y, LVT, 40, 0.15, 8)
+    pair_n = fet(axis + 0.6, PAIR_Y, LVT, 40, 0.15, 8, top=True)
+    tail = at(21.0)
+    bar = pair_p.bars["lower"]
+    rect(core, "m2", bar.left, bar.bottom, tail + 0.25, bar.top)
+    lane(core, tail, enable.bars["lower"].bottom, bar.top)
     join(core, tail, enable.bars["lower"])
-    join(core, tail, pair_p.bars["lower"])
+    join(core, tail, bar)
 
     # drains out to the spines
     spine_p = SPINE
@@ -460,7 +469,7 @@ def draw_centre(core, x0):
         join(core, jog_n, switch.bars["upper"])
         stack(core, jog_n - 0.25, level - 0.25, jog_n + 0.25, level + 0.25, 2, 3)
         gate = switch.gate
-        band = at(41.5 + index)
+        band = at(25.5 + index)
         stub = (gate.center().y - 0.25, gate.center().y + 0.25)
         stack(core, gate.left, stub[0], gate.left + 0.5, stub[1], 1, 2)
         rect(core, "m2", gate.left, stub[0], band + 0.25, stub[1])
@@ -478,11 +487,11 @@ def draw_centre(core, x0):
     rect(core, "m2", at(0), BUS_VSS[1] - 0.1, at(CENTRE_WIDTH), -0.37)
     cut_array(core, "via1", 0.15, 0.17, 0.085, at(0), -0.9, at(CENTRE_WIDTH), -0.37)
 
-    # substrate taps beside the pair and the bank switches
+    # substrate taps up both sides of the centre
     # Short pieces only, because Magic adds all tap area on vss to the source
     # of one vss-connected varactor, which then loads vctl in the netlist.
-    for x in (12.0, 33.47):
-        for y in (24.0, 38.0, 52.0, 66.0, 80.0):
+    for x in (-0.25, 28.3):
+        for y in range(4, int(CORE_TOP) - 6, 12):
             tap(core, "p", at(x), y, at(x + 0.53), y + 2.0)
     return en
 
@@ -547,6 +556,7 @@ CHANNEL_Y   = CORE_TOP + 1.0
 LINE_PITCH  = 4.8
 LINE_WIDTH  = 1.6
 RISER_WIDTH = 1.2
+RISER_GAP   = 4.0
 CHANNEL_TOP = CHANNEL_Y + 16 * LINE_PITCH + LINE_WIDTH
 COUPLING    = 13.99
 LINKS       = [("xp0", "xp1"), ("xp1", "xp2"), ("xp2", "xp3"), ("xp3", "xn0"),
@@ -558,48 +568,55 @@ def track_y(net):
     return CHANNEL_Y + index * LINE_PITCH
 
 
-def riser(top, x0, x1, net, y_top, y_bottom=CHANNEL_Y):
-    """Metal-4 riser across the channel, narrowed to the via4 enclosure."""
-    middle = (x0 + x1) / 2
+def riser(top, middle, net, y_top, y_bottom=CHANNEL_Y):
+    """Metal-4 riser across the channel, as narrow as the via4 allows."""
     x0, x1 = middle - RISER_WIDTH / 2, middle + RISER_WIDTH / 2
     rect(top, "m4", x0, y_bottom, x1, y_top)
     y = track_y(net)
     stack(top, x0, y, x1, y + LINE_WIDTH, 4, 5)
+    return middle
 
 
-def draw_channel(top, pitch, width, right):
-    for line in range(17):
-        y = CHANNEL_Y + line * LINE_PITCH
-        if line % 2:
-            rect(top, "m5", SPINE[0] - 1.0, y, right - SPINE[0] + 1.0, y + LINE_WIDTH)
-        else:
-            rect(top, "m5", -3.5, y, right + 3.5, y + LINE_WIDTH)
-            for x in (-3.5, right + 1.5):
-                stack(top, x, y, x + 2.0, y + LINE_WIDTH, 4, 5)
-    for x in (-3.5, right + 1.5):
-        rect(top, "m4", x, BUS_VSS[0], x + 2.0, CHANNEL_TOP)
-        stack(top, x, BUS_VSS[0] + 0.25, x + 2.0, BUS_VSS[1] - 0.25, 2, 4)
+def draw_channel(top, pitch, width):
+    spine = sum(SPINE) / 2
+    risers = []
 
     # core risers
     for k in range(4):
-        riser(top, k * pitch + SPINE[0], k * pitch + SPINE[1], "xp%d" % k, CHANNEL_TOP, CORE_TOP)
-        riser(top, k * pitch + width - SPINE[1], k * pitch + width - SPINE[0], "xn%d" % k, CHANNEL_TOP, CORE_TOP)
+        risers.append(riser(top, k * pitch + spine, "xp%d" % k, CHANNEL_TOP, CORE_TOP))
+        risers.append(riser(top, k * pitch + width - spine, "xn%d" % k, CHANNEL_TOP, CORE_TOP))
 
     # coupling MIMs above the channel, two over each core and mirrored like
-    # the core, so the upper-plate riser of each sits beside its core's riser
+    # the core; the lower-plate riser of each sits beside the core's riser
     y = CHANNEL_TOP + 2.5
     for index, (upper, lower) in enumerate(LINKS):
         k = index % 4
         if index < 4:
-            x = k * pitch + HALF_WIDTH + 1.8
-            mim(top, x, y, COUPLING)
-            riser(top, x + 2.0, x + 4.0, upper, y + 2.0)
-            riser(top, x + COUPLING + 0.4, x + COUPLING + 2.4, lower, y + 2.0)
-        else:
-            x = k * pitch + width - HALF_WIDTH - 1.8 - COUPLING
+            x = k * pitch + spine - RISER_GAP + 1.4
             mim(top, x, y, COUPLING, flip=True)
-            riser(top, x + COUPLING - 4.0, x + COUPLING - 2.0, upper, y + 2.0)
-            riser(top, x - 2.4, x - 0.4, lower, y + 2.0)
+            risers.append(riser(top, x + COUPLING - 3.0, upper, y + 2.0))
+            risers.append(riser(top, x - 1.4, lower, y + 2.0))
+        else:
+            x = k * pitch + width - spine + RISER_GAP - 1.4 - COUPLING
+            mim(top, x, y, COUPLING)
+            risers.append(riser(top, x + 3.0, upper, y + 2.0))
+            risers.append(riser(top, x + COUPLING + 1.4, lower, y + 2.0))
+
+    # tracks over every riser, shields tied to vss beyond both ends of the row
+    left, right = min(risers) - RISER_WIDTH / 2 - 1.0, max(risers) + RISER_WIDTH / 2 + 1.0
+    ties = (min(left, 0.0) - 5.0, max(right, 3 * pitch + width) + 3.0)
+    for line in range(17):
+        y = CHANNEL_Y + line * LINE_PITCH
+        if line % 2:
+            rect(top, "m5", left, y, right, y + LINE_WIDTH)
+        else:
+            rect(top, "m5", ties[0], y, ties[1] + 2.0, y + LINE_WIDTH)
+            for x in ties:
+                stack(top, x, y, x + 2.0, y + LINE_WIDTH, 4, 5)
+    for x in ties:
+        rect(top, "m4", x, BUS_VSS[0], x + 2.0, CHANNEL_TOP)
+        stack(top, x, BUS_VSS[0] + 0.25, x + 2.0, BUS_VSS[1] - 0.25, 2, 4)
+    return ties[0], ties[1] + 2.0
 
 
 # ------------------------------------------------------------------------------
@@ -616,15 +633,14 @@ def main(target):
         label(top, "m4", "xp%d" % k, k * pitch + sum(SPINE) / 2, BOTTOM + 0.5)
         label(top, "m4", "xn%d" % k, k * pitch + width - sum(SPINE) / 2, BOTTOM + 0.5)
         label(top, "m3", "en%d" % k, k * pitch + en, BOTTOM + 0.3)
-    right = 3 * pitch + width
-    draw_channel(top, pitch, width, right)
-    end = draw_ladder(top, right + 6.0)
+    start, right = draw_channel(top, pitch, width)
+    end = draw_ladder(top, right + 4.0)
 
     # buses
     for net, (bottom, top_y) in BUS.items():
-        rect(top, "m2", -4.0, bottom, end, top_y)
+        rect(top, "m2", start, bottom, end, top_y)
         if net not in ("var1", "var2", "var4", "var5", "tankcm"):
-            label(top, "m2", net, -3.8, (bottom + top_y) / 2)
+            label(top, "m2", net, start + 0.2, (bottom + top_y) / 2)
 
     layout.write(target)
 
