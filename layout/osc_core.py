@@ -168,11 +168,11 @@ def resistor(cell, x, y, model, length):
     return heads[1], heads[0]
 
 
-def head_stack(cell, head, at_top, high=3):
-    """Via stack on a resistor head from metal 1 up to metal high."""
+def head_stack(cell, head, at_top):
+    """Via stack from a resistor head up to metal 3; returns its span."""
     x = head.center().x
     y = head.top - 0.6 if at_top else head.bottom + 0.1
-    stack(cell, x - 0.25, y, x + 0.25, y + 0.5, 1, high)
+    stack(cell, x - 0.25, y, x + 0.25, y + 0.5, 1, 3)
     return y, y + 0.5
 
 
@@ -275,7 +275,7 @@ def draw_half():
         nwell[3] = fet.top + 0.5
 
         # coupling MIM, bottom plate to the gate line, top plate to the spine
-        plate_top, strip, plate = mim(half, MIM_RIGHT - side, y, side, flip=True)
+        strip = mim(half, MIM_RIGHT - side, y, side, flip=True)[1]
         rect(half, "m2", x_res - 0.25, level - 0.25, strip.right, level + 0.25)
         stack(half, x_res - 0.25, level - 0.25, x_res + 0.25, level + 0.25, 2, 3)
         stack(half, fet.gate.left, level - 0.25, fet.gate.left + 0.6, level + 0.25, 1, 2)
@@ -298,7 +298,7 @@ def draw_half():
     for index, (y, side) in enumerate(zip(bank_rows(), BANK_SIDES)):
         level = y + side / 2
         x_res = res_x(index)
-        plate_top, strip, plate = mim(half, MIM_RIGHT - side, y, side, flip=True)
+        strip = mim(half, MIM_RIGHT - side, y, side, flip=True)[1]
         rect(half, "m4", MIM_RIGHT - 1.0, level - 1.0, SPINE[0] + 0.5, level + 1.0)
         stack(half, strip.left + 0.02, level - 0.25, strip.right - 0.02, level + 0.25, 2, 3)
         rect(half, "m2", x_res - 0.25, level - 0.25, HALF_WIDTH, level + 0.25)
@@ -477,7 +477,7 @@ def draw_centre(core, x0):
         drop(core, band, stub[1], "band%d" % index)
 
     # centring MIM
-    plate_top, strip, plate = mim(core, at(axis - 1.45), CORE_TOP - 4.5, 2.9)
+    plate_top, strip, _ = mim(core, at(axis - 1.45), CORE_TOP - 4.5, 2.9)
     line = (CORE_TOP - 3.55, CORE_TOP - 2.55)
     rect(core, "m4", spine_p[1] - 0.5, line[0], plate_top.right, line[1])
     rect(core, "m4", strip.left, line[0], spine_n[0] + 0.5, line[1])
@@ -544,12 +544,14 @@ def draw_ladder(top, x0):
 # Coupling channel
 # ------------------------------------------------------------------------------
 # Floorplan: the four cores sit in a row in one orientation, coil ports on
-# the bottom edge. Above them every tank node has a metal-5 track over the
-# whole channel, with a vss shield on both sides, so each node sees the same
-# length and the same neighbours. Every riser (core spine or MIM plate) is
-# metal 4 across the whole channel and meets its own track with one via4. The
-# anti-phase return from core 3 to core 0 is a pair of such risers like the
-# in-phase links, so it needs no crossing of its own.
+# the bottom edge. Each core is mirrored about its centre, with the tank
+# spines beside the pair, so the row and the channel stay short. Above the
+# cores every tank node has a metal-5 track over the whole channel, with a vss
+# shield on both sides, so each node sees the same length and the same
+# neighbours. Every riser (core spine or MIM plate) is metal 4 across the
+# whole channel and meets its own track with one via4. The anti-phase return
+# from core 3 to core 0 is a pair of such risers like the in-phase links, so
+# it needs no crossing of its own.
 
 TRACKS      = ["xp0", "xn0", "xp1", "xn1", "xp2", "xn2", "xp3", "xn3"]
 CHANNEL_Y   = CORE_TOP + 1.0
