@@ -22,7 +22,7 @@ deps:
 
 build: $(BUILD)/netlist/kotep.spice
 
-$(BUILD)/netlist/kotep.spice: $(addprefix circuits/,$(addsuffix .spice,$(CELLS))) circuits/vco.spice circuits/pll.spice tools/netlist.py
+$(BUILD)/netlist/kotep.spice: $(addprefix circuits/,$(addsuffix .spice,$(CELLS))) circuits/vco.spice circuits/spine.spice circuits/pll.spice tools/netlist.py
 	$(PYTHON) tools/netlist.py $@ $(CELLS)
 
 # ------------------------------------------------------------------------------

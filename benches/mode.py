@@ -127,13 +127,9 @@ def controls(vdd):
 
 
 def tank_loads():
-    lines = ["* spine buffers on their lines"]
-    for k in range(8):
-        core = k % 4
-        first, second = (f"xp{core}", f"xn{core}") if k < 4 else (f"xn{core}", f"xp{core}")
-        lines.append(f"xspine{k} {first} {second} sp{k} sn{k} vbn vdd 0 cml_buf units=5")
-        lines.append(f"xlinep{k} sp{k} lp{k} 0 line")
-        lines.append(f"xlinen{k} sn{k} ln{k} 0 line")
+    lines = ["* spine on its lines",
+             "xspine xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 " + " ".join(f"lp{k}" for k in range(8)) + " "
+             + " ".join(f"ln{k}" for k in range(8)) + " vbn vdd 0 spine"]
     lines.append("* peak detector, real on xp0 and dummies elsewhere")
     for side in "pn":
         for core in range(4):
@@ -185,27 +181,12 @@ def kicks(step):
     return lines
 
 
-LINE = """.subckt line near far vss
-r1 near n1  30
-c1 n1   vss 40f
-r2 n1   n2  30
-c2 n2   vss 40f
-r3 n2   n3  30
-c3 n3   vss 40f
-r4 n3   n4  30
-c4 n4   vss 40f
-r5 n4   far 30
-c5 far  vss 40f
-cload far vss 10f
-.ends line"""
-
 
 def deck(corner, name, step):
     probes = ("v(xp0) v(xn0) v(xp1) v(xn1) v(xp2) v(xn2) v(xp3) v(xn3) v(mp0) v(mn0) "
               f"v({ROT_NODE}) v({ODD_NODE})")
     lines = [f"* mode bench, {name}, {corner.name}",
-             corner.preamble("circuits/vco.spice"), "",
-             "* spine line, 150 ohm and 200 fF in five sections, sampler gate at the end", LINE, ""]
+             corner.preamble("circuits/vco.spice", "circuits/spine.spice"), ""]
     lines += controls(corner.vdd)
     lines += ["", "xbias vbn vbp vmid vgb vthr vlo vhi vdd 0 bias", "",
               "xvco xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 vctl vgb band0 band1 band2 band3 "

@@ -145,25 +145,13 @@ def bias_part():
     return ["xbias vbn vbp vmid vgb vthr vlo vhi vdd 0 bias"]
 
 
-def spine_line(node):
-    # 150 ohm and 200 fF in five sections, then the sampler's 10 fF
-    lines, near = [], node
-    for section in range(5):
-        far = f"{node}_{section}"
-        lines += [f"rl_{far} {near} {far} 30", f"cl_{far} {far} 0 40f"]
-        near = far
-    return lines + [f"cs_{node} {near} 0 10f"]
-
-
 def load_part():
-    # Spine phases k and k+4 take core k both ways round, so every tank node
-    # carries two spine inputs, one tap input and one detector gate.
-    lines = []
+    # Every tank node carries two spine inputs, one tap input and one
+    # detector gate.
+    lines = ["xspine xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 " + " ".join(f"php{k}" for k in range(8)) + " "
+             + " ".join(f"phn{k}" for k in range(8)) + " vbn vdd 0 spine"]
     for index in range(4):
         p, n = f"xp{index}", f"xn{index}"
-        for name, inp, inn in ((f"spine{index}", p, n), (f"spine{index + 4}", n, p)):
-            lines.append(f"x{name} {inp} {inn} {name}p {name}n vbn vdd 0 cml_buf units=5")
-            lines += spine_line(f"{name}p") + spine_line(f"{name}n")
         lines += [f"xtap{index} {p} {n} tap{index}p tap{index}n vbn vdd 0 cml_buf units=2",
                   f"cl_tap{index}p tap{index}p 0 20f",
                   f"cl_tap{index}n tap{index}n 0 20f",
@@ -276,7 +264,7 @@ def control(vdd):
 
 def deck(corner):
     lines = ["* osc.sp  oscillator bands, gain, amplitude and stress",
-             corner.preamble("circuits/vco.spice"),
+             corner.preamble("circuits/vco.spice", "circuits/spine.spice"),
              ".option method=trap",
              ""]
     lines += sources(corner.vdd) + bias_part() + [""]
