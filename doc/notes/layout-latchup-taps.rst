@@ -24,7 +24,8 @@ device, and the column is about 45 um tall.
 3 Fix
 =====
 
-Short p-tap pieces stand beside the pair and the switches in every core, and
-an n-tap strip runs up the varactor well beside the devices. Both decks then
-passed. The p-taps are kept short for the reason given in the note on tap
-area in the extracted netlist.
+Short p-tap pieces stand every 12 um up both sides of every core's centre,
+beside the tail rows, the pair and the switches, and an n-tap strip runs up
+the varactor well beside the devices. Both decks then passed. The p-taps are
+kept short for the reason given in the note on tap area in the extracted
+netlist.

@@ -25,6 +25,6 @@ plates of the varactor coupling MIMs on the other side of the spine.
 3 Fix
 =====
 
-The stacks start 0.6 um inside the spine on the side away from the MIMs, so
-their metal 3 is 1.4 um from the plates and 1.6 um from the capm. Both decks
-then passed.
+The spine was moved to leave 1.4 um between its edge and the plates, and the
+stacks fill the spine's width, so their metal 3 is 1.4 um from the plates and
+1.6 um from the capm. Both decks then passed.

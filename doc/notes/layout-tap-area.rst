@@ -25,6 +25,7 @@ beside the pair held most of it.
 =====
 
 The half cores have no n-devices and lost their tap strip, and the taps
-beside the pair and the switches are three 2 um pieces each. The same device
-then had as = 188 um2 and ps = 969 um. The remainder is the tap under the tail
-rows and the drawn sources of the vss varactors, and it stays in the netlist.
+beside the pair and the switches are 2 um pieces. The lumped device then had
+as = 186 um2 and ps = 995 um in the final layout. The remainder is the tap
+under the tail rows, the tap pieces and the drawn sources of the vss
+varactors, and it stays in the netlist.
