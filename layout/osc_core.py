@@ -201,9 +201,9 @@ def drop(cell, x, y_top, net, width=0.5):
 # ------------------------------------------------------------------------------
 # Half core
 # ------------------------------------------------------------------------------
-# One side of a core: varactor resistors, varactors, coupling MIMs, the tank
-# spine, bank MIMs, bank resistors and the tank common-mode resistor. The xn
-# side is the same cell mirrored, so both tank nodes see the same wiring.
+# One side of a core: varactor resistors, varactors and their MIMs, bank MIMs
+# and resistors, the tank common-mode resistor and the tank spine. The xn side
+# is the same cell mirrored, so both tank nodes see the same wiring.
 
 RES_PITCH  = 2.2
 VAR_SIDES  = [7.38, 7.38, 7.38, 8.52, 8.52]
