@@ -29,13 +29,14 @@ $(BUILD)/netlist/kotep.spice: $(addprefix circuits/,$(addsuffix .spice,$(CELLS))
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: deps build rtl model unit pending signoff
+test: deps build rtl model layout unit pending signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/osc_core.toml
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -101,10 +102,10 @@ $(BUILD)/model/kotep_model: $(MODEL_SV) $(MODEL_RTL)
 # Main job: the transistor loop at the typical corner
 # ------------------------------------------------------------------------------
 
-lock-typical: deps build model
+lock-typical: deps build model layout
 	SIGNOFF=$(SIGNOFF) PYTHON=$(PYTHON) bash tools/lock_typical.sh
 
-bench: build
+bench: build layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),$(TYPICAL))
 
 loop-behavioural:

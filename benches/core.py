@@ -44,14 +44,14 @@ def cover_margin(frequencies):
 # Deck
 # ------------------------------------------------------------------------------
 
-def control(vdd):
+def control(vdd, netlist):
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
     lines += osc.alter(osc.bit_levels(osc.AMPS, osc.START_CODE, vdd))
     lines += osc.alter(osc.bit_levels(osc.ENABLE, 15, vdd))
     for code in osc.CODES:
         lines += ["", f"* code {code}"] + osc.alter(osc.bit_levels(osc.BITS, code, vdd))
         for vctl in (osc.VCTL_LOW, osc.VCTL_HIGH):
-            lines += [f"alter vctl dc = {vctl:g}"] + osc.run_lines(f"band_{code}_{vctl:g}") + ["destroy all"]
+            lines += [f"alter vctl dc = {vctl:g}"] + osc.run_lines(netlist, f"band_{code}_{vctl:g}") + ["destroy all"]
     return lines + [".endc"]
 
 
@@ -63,7 +63,7 @@ def deck(corner):
     lines += osc.sources(corner.vdd) + osc.bias_part() + [""]
     lines.append("xvco xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 vctl vgb band0 band1 band2 band3 "
                  "amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbn vdd 0 vco")
-    lines += osc.load_part() + osc.kicks() + [""] + control(corner.vdd) + [".end", ""]
+    lines += osc.load_part() + osc.kicks() + [""] + control(corner.vdd, corner.netlist) + [".end", ""]
     return "\n".join(lines)
 
 

@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -12,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError, band_overlap, crossings, frequency  # noqa: E402
-from spicelib import BenchError, Corner, figure, measures, read_table, run_deck  # noqa: E402
+from spicelib import ROOT, BenchError, Corner, figure, measures, read_table, run_deck  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -35,7 +36,7 @@ SETTLED      = 0.05
 DYING        = 0.01
 KICK         = 3.5e-3
 NEIGHBOURS   = 2            # bands on each side of the window-end choice run at vmid
-PATH         = "xvco.xcore.xcore0"
+CORE         = "xvco.xcore.xcore0"
 
 # varactor gates of core 0 and the node that each one's source and drain sit on
 GATES        = {"g1p": "vss", "g2p": "vss", "g3p": "vss", "g4p": "vctl", "g5p": "vctl", "g5n": "vctl"}
@@ -182,13 +183,31 @@ def alter(levels):
     return [f"alter v{name} dc = {level:g}" for name, level in levels]
 
 
-def run_lines(name):
+def core_node(netlist, node):
+    """Name of a node inside core 0 of the vco, in the schematic or the flat extracted core."""
+    text = Path(netlist).read_text().lower()
+    match = re.search(r"^\.subckt\s+osc_core\s.*?^\.ends", text, re.M | re.S)
+    if not match:
+        raise BenchError(f"{netlist} defines no osc_core")
+    flat = f"xcore0_{node}" in match.group(0)
+    return f"{CORE}_{node}" if flat else f"{CORE}.{node}"
+
+
+def coil_resistance():
+    text = (ROOT / "circuits" / "vco.spice").read_text()
+    match = re.search(r"^rhalf_p\s+\S+\s+\S+\s+(\S+)", text, re.M | re.I)
+    if not match:
+        raise BenchError("no series resistance in the coil model")
+    return float(match.group(1))
+
+
+def run_lines(netlist, name):
     return [
         f"tran {STEP:g} {STOP:g} {SAVE_FROM:g} {STEP:g}",
         "let vd0 = v(xp0) - v(xn0)",
         "let vd1 = v(xp1) - v(xn1)",
-        f"let tail = v({PATH}.tail)",
-    ] + [f"let {gate} = v({PATH}.{gate})" for gate in GATES] + [
+        f"let tail = v({core_node(netlist, 'tail')})",
+    ] + [f"let {gate} = v({core_node(netlist, gate)})" for gate in GATES] + [
         "let ctl = v(vctl)",
         f"wrdata {name}.txt vd0 vd1 v(xp0) v(xn0) tail {' '.join(GATES)} ctl",
     ]
@@ -202,21 +221,24 @@ def select(code, vdd):
     return [f"if $bestcode = {code}"] + ["  " + line for line in alter(bit_levels(BITS, code, vdd))] + ["end"]
 
 
-def control(vdd):
+def control(vdd, netlist):
     levels = ladder(vdd)
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "set besterr = 1e12", "set bestcode = -1"]
     lines += alter(bit_levels(AMPS, START_CODE, vdd)) + alter(bit_levels(ENABLE, 15, vdd))
 
-    # tail currents at the start code
+    # Tail currents at the start code, from the coil halves, because the
+    # extracted core renumbers its devices.
+    resistance = coil_resistance()
     lines += ["op"]
-    lines += [f"let itail{core} = @m.xvco.xcore.xcore{core}.xenable.msky130_fd_pr__nfet_01v8_lvt[id]" for core in range(4)]
+    lines += [f"let itail{core} = (2 * v(vdd) - v(xvco.xcoil{core}.midp) - v(xvco.xcoil{core}.midn)) / {resistance:g}"
+              for core in range(4)]
     lines += ["let tail_total = itail0 + itail1 + itail2 + itail3", "print itail0 tail_total", "destroy all"]
 
     # band table at the window ends
     for code in CODES:
         lines += ["", f"* code {code}"] + alter(bit_levels(BITS, code, vdd))
         for vctl in (VCTL_LOW, VCTL_HIGH):
-            lines += [f"alter vctl dc = {vctl:g}"] + run_lines(f"band_{code}_{vctl:g}")
+            lines += [f"alter vctl dc = {vctl:g}"] + run_lines(netlist, f"band_{code}_{vctl:g}")
             lines += [f"meas tran ta when vd0=0 td={WINDOW[0]:g} rise=1",
                       f"meas tran tb when vd0=0 td={WINDOW[0]:g} rise=9",
                       "let fm = 8 / (tb - ta)"]
@@ -237,7 +259,7 @@ def control(vdd):
               "set candidate = $bestcode", "set besterr = 1e12", f"alter vctl dc = {levels['mid']:.4f}"]
     for code in CODES:
         lines += [f"if abs($candidate - {code}) < {NEIGHBOURS + 0.5}"]
-        lines += ["  " + line for line in alter(bit_levels(BITS, code, vdd)) + run_lines(f"vmid_{code}")]
+        lines += ["  " + line for line in alter(bit_levels(BITS, code, vdd)) + run_lines(netlist, f"vmid_{code}")]
         lines += [f"  meas tran ta when vd0=0 td={WINDOW[0]:g} rise=1",
                   f"  meas tran tb when vd0=0 td={WINDOW[0]:g} rise=9",
                   "  let err = abs(8 / (tb - ta) - 4e9)",
@@ -253,12 +275,12 @@ def control(vdd):
     for code in CODES:
         lines += select(code, vdd)
     for vctl in sweep_points(vdd):
-        lines += [f"alter vctl dc = {vctl:.4f}"] + run_lines(f"sweep_{label(vctl)}") + ["destroy all"]
+        lines += [f"alter vctl dc = {vctl:.4f}"] + run_lines(netlist, f"sweep_{label(vctl)}") + ["destroy all"]
 
     # amplitude against tail code
     lines += ["", "* amplitude"] + alter(bit_levels(BITS, AMP_BAND, vdd)) + [f"alter vctl dc = {levels['mid']:.4f}"]
     for code in AMP_CODES:
-        lines += alter(bit_levels(AMPS, code, vdd)) + run_lines(f"amp_{code}") + ["destroy all"]
+        lines += alter(bit_levels(AMPS, code, vdd)) + run_lines(netlist, f"amp_{code}") + ["destroy all"]
     return lines + [".endc"]
 
 
@@ -270,7 +292,7 @@ def deck(corner):
     lines += sources(corner.vdd) + bias_part() + [""]
     lines.append("xvco xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 vctl vgb band0 band1 band2 band3 "
                  "amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbn vdd 0 vco")
-    lines += load_part() + kicks() + [""] + control(corner.vdd) + [".end", ""]
+    lines += load_part() + kicks() + [""] + control(corner.vdd, corner.netlist) + [".end", ""]
     return "\n".join(lines)
 
 

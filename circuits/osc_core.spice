@@ -101,8 +101,6 @@ xsw_3    b3p band3 b3n vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=24 ad=27.8
 xrb3_p   b3p vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb3_n   b3n vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
-* centring capacitor
-xcfix    xp xn sky130_fd_pr__cap_mim_m3_1 w=2.9  l=2.9                                                    $ about 20 fF across, set from the band ends
 
 .ends osc_core_cell
 
@@ -142,15 +140,15 @@ xcd_2    var2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcd_1    var1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * coupling, in phase from core to core
-xccp_p01 xp0 xp1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99                                               $ 400 fF
-xccp_n01 xn0 xn1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-xccp_p12 xp1 xp2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-xccp_n12 xn1 xn2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-xccp_p23 xp2 xp3 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-xccp_n23 xn2 xn3 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xccp_p01 xp0 xp1 sky130_fd_pr__cap_mim_m3_1 w=12.71 l=12.71                                               $ 330 fF, Ccp/C near 0.35 at 4 GHz
+xccp_n01 xn0 xn1 sky130_fd_pr__cap_mim_m3_1 w=12.71 l=12.71
+xccp_p12 xp1 xp2 sky130_fd_pr__cap_mim_m3_1 w=12.71 l=12.71
+xccp_n12 xn1 xn2 sky130_fd_pr__cap_mim_m3_1 w=12.71 l=12.71
+xccp_p23 xp2 xp3 sky130_fd_pr__cap_mim_m3_1 w=12.71 l=12.71
+xccp_n23 xn2 xn3 sky130_fd_pr__cap_mim_m3_1 w=12.71 l=12.71
 
 * coupling, anti-phase back to core 0
-xccp_p30 xp3 xn0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-xccp_n30 xn3 xp0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xccp_p30 xp3 xn0 sky130_fd_pr__cap_mim_m3_1 w=12.71 l=12.71
+xccp_n30 xn3 xp0 sky130_fd_pr__cap_mim_m3_1 w=12.71 l=12.71
 
 .ends osc_core

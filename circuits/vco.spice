@@ -7,10 +7,10 @@
 * ------------------------------------------------------------------------------
 
 .subckt osc_coil endp endn tap vss
-lhalf_p endp midp 1.8n
-rhalf_p midp tap  4.52                    $ Q = 10 at 4 GHz
-lhalf_n endn midn 1.8n
-rhalf_n midn tap  4.52
+lhalf_p endp midp 1.7n                    $ centres the bands on the extracted core
+rhalf_p midp tap  4.27                    $ Q = 10 at 4 GHz
+lhalf_n endn midn 1.7n
+rhalf_n midn tap  4.27
 cend_p  endp vss  30f
 cend_n  endn vss  30f
 .ends osc_coil

@@ -476,12 +476,6 @@ def draw_centre(core, x0):
         stack(core, band - 0.25, stub[0], band + 0.25, stub[1], 2, 3)
         drop(core, band, stub[1], "band%d" % index)
 
-    # centring MIM
-    plate_top, strip, _ = mim(core, at(axis - 1.45), CORE_TOP - 4.5, 2.9)
-    line = (CORE_TOP - 3.55, CORE_TOP - 2.55)
-    rect(core, "m4", spine_p[1] - 0.5, line[0], plate_top.right, line[1])
-    rect(core, "m4", strip.left, line[0], spine_n[0] + 0.5, line[1])
-
     # substrate tap along the bottom edge
     tap(core, "p", at(0), -0.9, at(CENTRE_WIDTH), -0.37)
     rect(core, "m2", at(0), BUS_VSS[1] - 0.1, at(CENTRE_WIDTH), -0.37)
@@ -560,7 +554,7 @@ LINE_WIDTH  = 1.6
 RISER_WIDTH = 1.2
 RISER_GAP   = 4.0
 CHANNEL_TOP = CHANNEL_Y + 16 * LINE_PITCH + LINE_WIDTH
-COUPLING    = 13.99
+COUPLING    = 12.71
 LINKS       = [("xp0", "xp1"), ("xp1", "xp2"), ("xp2", "xp3"), ("xp3", "xn0"),
                ("xn0", "xn1"), ("xn1", "xn2"), ("xn2", "xn3"), ("xn3", "xp0")]
 

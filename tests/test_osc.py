@@ -229,3 +229,45 @@ def test_135_degree_mode_is_refused(tmp_path):
     path = write_run(tmp_path / "run.txt", lambda t: np.full_like(t, 0.35), lag=3 * np.pi / 4)
     with pytest.raises(osc.BenchError):
         osc.analyse(path)
+
+
+# ------------------------------------------------------------------------------
+# Nodes inside the core
+# ------------------------------------------------------------------------------
+
+SCHEMATIC = """.subckt osc_core_cell xp xn vss
+m1 xp xn tail vss nfet
+.ends osc_core_cell
+.subckt osc_core xp0 xn0 vss
+xcore0 xp0 xn0 vss osc_core_cell
+.ends osc_core
+"""
+
+EXTRACTED = """.subckt osc_core xp0 xn0 vss
+X0 xp0 xn0 xcore0_tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+C0 xcore0_tail vss 2.1f
+.ends
+"""
+
+
+def test_schematic_core_node_is_hierarchical(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SCHEMATIC)
+    assert osc.core_node(netlist, "tail") == "xvco.xcore.xcore0.tail"
+
+
+def test_extracted_core_node_is_flat(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+    assert osc.core_node(netlist, "tail") == "xvco.xcore.xcore0_tail"
+
+
+def test_netlist_without_the_core_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cml_buf a b\n.ends\n")
+    with pytest.raises(osc.BenchError):
+        osc.core_node(netlist, "tail")
+
+
+def test_coil_resistance_is_read_from_the_coil():
+    assert osc.coil_resistance() == pytest.approx(4.52)
