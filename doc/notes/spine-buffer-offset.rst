@@ -12,7 +12,7 @@ Spine buffer offset under mismatch
 Without mismatch the spine bench (schematic, core at 4.0 GHz, tail code 12)
 gives every spacing within 0.05 degree of 45 and every duty cycle within
 0.01 % of 50 at all three corners. With the kit's mismatch models the rows
-are missed. The figures below come from ``signoff sim`` with 12 samples at
+were missed. The figures below come from ``signoff sim`` with 12 samples at
 tt_27C_1v80, and from the bench run by hand with the header that signoff
 writes for samples 1 and 2 at ss_125C_1v71 and sample 1 at ff_n40C_1v89.
 
@@ -47,10 +47,10 @@ phase 7). The line passes that offset at DC but attenuates the 4 GHz swing
 to about 0.45 V at tt and 0.33 V at ss, so 10 mV of offset moves a crossing
 by about 1.3 degrees at tt and 1.7 degrees at ss.
 
-Most of the offset comes from the two load resistors. At units=5 each is a
+Most of the offset came from the two load resistors. At units=5 each was a
 res_high_po of 2.5 by 1.5 um, of which about 130 ohm of the 357 ohm is the
 poly head. The kit gives the head a mismatch of 6.3 % over the square root
-of its width, so the two loads differ by about 8 ohm (one sigma) and the
+of its width, so the two loads differed by about 8 ohm (one sigma) and the
 output by about 10 mV at 1.25 mA a side. The rest is the threshold mismatch
 of the pair (about 3.6 mV a device at 15 by 0.15 um), which the pair's DC
 gain carries to the line.
@@ -58,37 +58,84 @@ gain carries to the line.
 3 Fix
 =====
 
-Resistors of 2 x units by 9.7 um keep 357 ohm at units=5 and cut the head
-to about 34 ohm, so the load mismatch falls to about 1.3 ohm. This change
-lies in cml_buf, which the taps and mode buffers share, and it is not yet
-made. With it applied to the leaf netlist of the run, the bench gave the
-figures below.
+Both causes are mended in cml_buf, which the spine, tap and mode buffers
+share.
+
+The loads are now 2 x units by 9.5 um. The head falls to about 34 ohm at
+units=5 and the load mismatch to about 1.3 ohm. Loads of 2 x units by 9.7 um
+alone, applied to the leaf netlist of the run, still gave 41.23 to 49.03
+degrees at ss (schematic core), with the pair's offset as the residual.
+
+The pair is therefore degenerated at DC only. The tail is split into two
+halves of 10 references a unit, one under each side of the pair, and the two
+sources are joined by a res_high_po of about 3700 ohm over units in parallel
+with a MIM of 0.2 pF a unit. Below about 200 MHz the resistor cuts the
+differential gain to a third (1.81 to 0.57 at units=5, tt), so the pair's
+offset reaches the line end much weakened. At 4 GHz the capacitor shorts the
+resistor and the gain falls by only 5 %. The resistor carries no current at
+balance, so the tail headroom is unchanged.
+
+The table below compares the buffer before and after the change, by an AC
+run at 4 GHz (tt_27C_1v80, inputs at VDD, 10 fF a unit on each output) and
+by the operating point of one load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Units
+     - Use
+     - Load before (ohm)
+     - Load after (ohm)
+     - Input before (fF)
+     - Input after (fF)
+   * - 1
+     - mode buffer
+     - 1705
+     - 1743
+     - 4.60
+     - 4.53
+   * - 2
+     - tap buffer
+     - 867
+     - 874
+     - 9.58
+     - 9.44
+   * - 5
+     - spine buffer
+     - 357
+     - 350
+     - 23.35
+     - 22.89
+
+4 Result
+========
+
+The spine bench with the change gave the figures below, from ``signoff sim``
+with 12 samples at each corner, on the extracted osc_core with the other
+blocks as schematics. The coil halves were 1.7 nH at tt and ss, and 1.8 nH
+in the ff run.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Samples
+     - Band
      - Spacing (deg)
      - Duty (%)
    * - tt_27C_1v80
-     - 1 to 12
-     - 42.67 to 47.58
-     - 48.98 to 50.95
+     - 7
+     - 43.66 to 46.79
+     - 49.39 to 50.50
    * - ss_125C_1v71
-     - 1 to 12
-     - 41.23 to 49.03
-     - 48.39 to 51.48
+     - 4
+     - 43.25 to 47.64
+     - 49.18 to 50.68
    * - ff_n40C_1v89
-     - 1 to 3
-     - 43.42 to 46.36
-     - 49.51 to 50.69
+     - 2, 3
+     - 44.15 to 45.84
+     - 49.68 to 50.47
 
-The delays then agree within 0.25 degree and the residual is the pair's
-offset. At ss sample 8 still misses the spacing limit of 49 degrees by
-0.03 degree. Two further steps were tried at ss. Loads of 10 by 6.5 um
-(253 ohm) on the spine buffer alone lower the pair's DC gain more than the
-line-end swing and gave 42.08 to 48.57 degrees at sample 8. A pair length of
-0.3 um lowered the line-end swing to 250 mV and gave no gain (41.69 and
-42.15 degrees least at samples 2 and 3). The spine rows stay open until the
-load change is made and the bench passes at every corner.
+Every spacing lies within 45 +- 2.7 degrees and every duty cycle within
+50 +- 0.9 %. With the schematic core and 1.8 nH halves the same change gave
+43.11 to 46.56 degrees and 49.31 to 50.69 % at ss_125C_1v71. The stretch
+bound of 47 degrees is still missed at ss by sample 1 (47.64 degrees).
