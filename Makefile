@@ -29,7 +29,7 @@ $(BUILD)/netlist/kotep.spice: $(addprefix circuits/,$(addsuffix .spice,$(CELLS))
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: deps build rtl model layout unit pending signoff
+test: deps build rtl model extracted unit pending signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -102,10 +102,10 @@ $(BUILD)/model/kotep_model: $(MODEL_SV) $(MODEL_RTL)
 # Main job: the transistor loop at the typical corner
 # ------------------------------------------------------------------------------
 
-lock-typical: deps build model layout
+lock-typical: deps build model extracted
 	SIGNOFF=$(SIGNOFF) PYTHON=$(PYTHON) bash tools/lock_typical.sh
 
-bench: build layout
+bench: build extracted
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),$(TYPICAL))
 
 loop-behavioural:
@@ -131,7 +131,7 @@ LAYOUT_VENV  := $(BUILD)/layout/venv
 LAYOUT_GDS   := $(BUILD)/layout/osc_core.gds
 LAYOUT_PLOT  := doc/plots/osc_core_layout.png
 
-.PHONY: layout layout-plot
+.PHONY: layout extracted layout-plot
 
 layout: $(LAYOUT_VENV)/installed
 	$(LAYOUT_VENV)/bin/python layout/osc_core.py $(LAYOUT_GDS)
@@ -141,6 +141,15 @@ $(LAYOUT_VENV)/installed:
 	$(PYTHON_EXE) -m venv --system-site-packages $(LAYOUT_VENV)
 	$(LAYOUT_VENV)/bin/pip install --quiet --disable-pip-version-check gdsfactory==8.5.0
 	touch $@
+
+# Magic's extraction has every finger as a device, so the benches simulate a
+# copy with the fingers merged, which signoff takes as the core's own
+# extraction and matches against the schematic.
+LAYOUT_PEX   := $(BUILD)/layout/osc_core.pex.spice
+
+extracted: layout
+	$(SIGNOFF) extract -D pex= signoff/osc_core.toml osc_core
+	$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/osc_core.spice $(LAYOUT_PEX)
 
 layout-plot: layout
 	$(PYTHON_EXE) tools/plot_layout.py $(LAYOUT_GDS) $(LAYOUT_PLOT)
