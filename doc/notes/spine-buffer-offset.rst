@@ -112,8 +112,7 @@ by the operating point of one load.
 
 The spine bench with the change gave the figures below, from ``signoff sim``
 with 12 samples at each corner, on the extracted osc_core with the other
-blocks as schematics. The coil halves were 1.7 nH at tt and ss, and 1.8 nH
-in the ff run.
+blocks as schematics and coil halves of 1.7 nH.
 
 .. list-table::
    :header-rows: 1
@@ -131,9 +130,9 @@ in the ff run.
      - 43.25 to 47.64
      - 49.18 to 50.68
    * - ff_n40C_1v89
-     - 2, 3
-     - 44.15 to 45.84
-     - 49.68 to 50.47
+     - 10
+     - 44.01 to 46.35
+     - 49.51 to 50.40
 
 Every spacing lies within 45 +- 2.7 degrees and every duty cycle within
 50 +- 0.9 %. With the schematic core and 1.8 nH halves the same change gave
