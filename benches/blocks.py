@@ -22,7 +22,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fit  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from osc import phase_step  # noqa: E402
-from spicelib import BenchError, Corner, figure, measures, read_table, run_deck  # noqa: E402
+from spicelib import (OPERATING_POINT, SHUNT, BenchError, Corner, check_operating_point, figure,  # noqa: E402
+                      measures, read_table, run_deck)
 
 # The loop model shares its file name with the loop bench, so it is loaded under its own name.
 _spec = importlib.util.spec_from_file_location("loop_model", Path(__file__).resolve().parent.parent / "model" / "loop.py")
@@ -281,7 +282,7 @@ def bias_net(design, port):
 
 def title(corner, text):
     return [f"* {text}, {corner.name}", corner.preamble("circuits/vco.spice", "circuits/pll.spice"),
-            ".option method=trap", ""]
+            f".option method=trap {SHUNT}", ""]
 
 
 # ------------------------------------------------------------------------------
@@ -314,7 +315,7 @@ def oscillator_deck(corner, design, runs):
     lines += supplies(design, vdd) + [f"vvctl     vctl      0 {vdd / 2}"]
     lines += controls(design, 8, START_CODE, vdd) + [""]
     lines += oscillator_part(design) + kicks(tank) + [""]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "op", f"let vpreset = v({vmid})",
+    lines += [".control", OPERATING_POINT, "set wr_singlescale", "set wr_vecnames", "op", f"let vpreset = v({vmid})",
               "print vpreset", 'set vpreset = "$&vpreset"', "destroy all"]
     for run in runs:
         for prefix, code in (("band", run.band), ("amp", run.amp)):
@@ -390,7 +391,7 @@ def drive_deck(corner, design, band, run, tail):
     for index, (net, phase) in enumerate(zip(tank, phases)):
         lines.append(f"vdrive{index} {net} 0 dc {vdd} ac 1 {phase} "
                      f"sin({vdd} {run['amp']:.6g} {run['f']:.8g} 0 0 {phase + 90})")
-    lines += [""] + coil_part(design) + ["", ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += [""] + coil_part(design) + ["", ".control", OPERATING_POINT, "set wr_singlescale", "set wr_vecnames"]
     currents = " ".join(f"i(vdrive{index})" for index in range(8))
     lines += [f"tran {STEP:g} {STOP:g} 2n {STEP:g}", f"wrdata drive_{band}.txt {currents}", "destroy all"]
     for name, step in (("45", 45), ("135", 135)):
@@ -515,7 +516,7 @@ def top_deck(corner, design, kit, band, tail=START_CODE):
     lines += controls(design, band, tail, vdd) + ["", pll_line(design), ""]
     lines += filter_part(design) + [""]
     vmid, vlo, vhi = (f"xpll.{bias_net(design, port)}" for port in ("vmid", "vlo", "vhi"))
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "op",
+    lines += [".control", OPERATING_POINT, "set wr_singlescale", "set wr_vecnames", "op",
               f"let vmid_v = v({vmid})", f"let vlo_v = v({vlo})", f"let vhi_v = v({vhi})",
               "print vmid_v vlo_v vhi_v", "destroy all"]
     for index, vctl in enumerate(VCTL_AC):
@@ -550,7 +551,7 @@ def sense_deck(corner, design, kit):
     idle = {pins["up"]: "0", pins["upb"]: "vdd", pins["dn"]: "0", pins["dnb"]: "vdd", ground: "0"}
     lines += [pump.line(idle), ""] + pump_part(design) + [""]
     vlo, vhi = (bias_net(design, port) for port in ("vlo", "vhi"))
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [".control", OPERATING_POINT, "set wr_singlescale", "set wr_vecnames",
               f"dc vvctl {SENSE[0]} {SENSE[1]} {SENSE[2]}",
               f"wrdata sense.txt v(vctl) v({sensed['vlo']}) v({sensed['vhi']}) v({vlo}) v({vhi})",
               "destroy all",
@@ -634,7 +635,7 @@ def edges_deck(corner, design, kit):
     up, dn = design.pins(pfd)["up"], design.pins(pfd)["dn"]
     probes += [f"v({net})" for net in ("ref_in", ref, up, dn)]
     probes += [f"v(bench_pk{k}) v(bench_rpk{k})" for k in range(len(TRIP_AMPS))]
-    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += ["", ".control", OPERATING_POINT, "set wr_singlescale", "set wr_vecnames",
               f"tran {STEP:g} {EDGES_STOP:g} 0 {STEP:g}", "wrdata edges.txt " + " ".join(probes),
               "rusage everything", ".endc", ".end", ""]
     return "\n".join(lines), chain, (ref, up, dn)
@@ -676,7 +677,9 @@ def analyse_edges(folder, vdd, chain, nets):
 # ------------------------------------------------------------------------------
 
 def simulate(corner, name, deck, minutes=20):
-    return run_deck(corner, name, deck, minutes)
+    log = run_deck(corner, name, deck, minutes)
+    check_operating_point(name, log)
+    return log
 
 
 def parallel(jobs):

@@ -104,10 +104,12 @@ xfbhalf   fb fb_half_n vss vss vdd vdd fb_half fb_half_n sky130_fd_sc_hd__dfxbp_
 xpfd      ref fb up upb dn dnb vdd vss                         pfd
 xpump     up upb dn dnb cp_en vctl vbn vdd vss                 cpump
 
-* The oscillator puts about 1.1 pF on vctl, which serves as most of C2. R and
-* C1 give 3.8 to 5.0 MHz and at least 57 degrees over every lock point at
-* 180 to 260 MHz/V. The limit comparators sense vint, inside C1.
-xfilter   vctl vint vctl_preset vmid vss  lpf r=16k c1=24p c2=0.1p
+* The drawn oscillator core puts 1.5 to 2.5 pF on vctl, which serves as most
+* of C2. R and C1 give about 3 to 4 MHz and at least 58 degrees over every
+* lock point at 160 to 235 MHz/V; C1 is 15 times the largest C2 so that the
+* margin stays up where vctl is low and the load high. The limit comparators
+* sense vint, inside C1.
+xfilter   vctl vint vctl_preset vmid vss  lpf r=13.5k c1=36p c2=0.1p
 
 * ------------------------------------------------------------------------------
 * Clock spine

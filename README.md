@@ -111,12 +111,12 @@ oscillator's swing and frequency on the tank nodes (see
 8 cores (92 CPU-minutes), its longest bench the loop at ss, and
 `make lock-typical` on another clean clone took 14 minutes.
 
-The loop filter is R = 16 kOhm, C1 = 24 pF and a drawn C2 of 0.1 pF, with
-Icp = 170 uA. The oscillator's own load on vctl serves as the rest of C2, and
-both vctl comparators sense the filter's integrating node behind R. The
-five-section varactor that gives the reach at the slow corner raised Kvco to
-180 to 260 MHz/V, so the bandwidth sits in the upper half of its window and
-the phase margin 2 to 4 degrees above its limit.
+The loop filter is R = 13.5 kOhm, C1 = 36 pF and a drawn C2 of 0.1 pF, with
+Icp = 170 uA. The oscillator's own load on vctl, 1.5 to 2.5 pF from the
+extracted core, serves as the rest of C2, and both vctl comparators sense the
+filter's integrating node behind R. C1 is 15 times the largest C2 so that the
+phase margin holds where vctl is low (see
+`doc/notes/loop-filter-extracted-load.rst`).
 
 The single-run form of the loop bench (`make loop-whole`), every block on
 transistors from the same start, took 64.1 minutes of ngspice analysis time
