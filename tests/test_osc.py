@@ -270,4 +270,4 @@ def test_netlist_without_the_core_fails(tmp_path):
 
 
 def test_coil_resistance_is_read_from_the_coil():
-    assert osc.coil_resistance() == pytest.approx(4.52)
+    assert osc.coil_resistance() == pytest.approx(4.27)

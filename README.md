@@ -13,9 +13,11 @@ so adjacent outputs sit 180/4 = 45 degrees apart. Eight CML buffers carry the
 phases down matched lines to the samplers. Calibration logic in
 SystemVerilog starts the cores, checks the coupling mode, trims the
 amplitude, searches the band and reports lock. Every analog block is a
-hand-written ngspice subcircuit on the kit's devices, and a real-number
-SystemVerilog model of the blocks, fitted to them at each corner, closes the
-loop around the logic.
+hand-written ngspice subcircuit on the kit's devices. The four cores with
+their coupling ring are drawn (`layout/osc_core.py`), and every bench that
+uses them simulates the extracted layout. A real-number SystemVerilog model
+of the blocks, fitted to them at each corner, closes the loop around the
+logic.
 
 ## 1 Block diagram
 
@@ -34,10 +36,12 @@ cores ─► 8 CML spine buffers ─► 150 Ω, 200 fF lines ─► 10 fF sample
 ## 2 Results
 
 The table below gives every figure of the specification's rows measured so
-far, from one whole run of `make test` (`signoff run signoff/kotep.toml`) on
-a clean clone. Each names its bench and whether it comes from the schematic (transistors)
-or from the model fitted at that corner. No layout exists yet, so no figure
-comes from an extracted layout.
+far, from one whole run of `make test` (`signoff run signoff/kotep.toml` and
+`signoff run signoff/osc_core.toml`) on a clean clone. Each names its bench
+and whether it comes from transistors or from the model fitted at that
+corner. Every transistor figure of a bench that uses osc_core comes from its
+extracted layout with the other blocks as schematics; the divider, logic and
+model figures do not use osc_core.
 
 | Row | Specification limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench and view |
 |---|---|---|---|---|---|
@@ -135,7 +139,82 @@ from the oscillator bench's tt run, both of that run.
 Open items, including every row not met yet, are listed in
 `signoff/pending`, which CI prints.
 
-## 3 Calibration logic
+## 3 Drawn oscillator core
+
+osc_core, the four cores with their coupling ring, is the one drawn block.
+`layout/osc_core.py`, a klayout.db script on the kit's own PCells, draws it
+into `build/layout/osc_core.gds` (`make layout`); the GDS is never committed.
+The four cores stand in one row in the same orientation, each with its coil
+ports on the bottom edge. Above them a channel of eight full-length metal-5
+tank tracks, one for each tank node and each between vss shields, carries the
+ring, and the eight coupling MIMs stand above the channel, mirrored like the
+cores so that every link has the same riser length and neighbours. The
+anti-phase return from core 3 to core 0 runs in the same channel as the
+in-phase links, crossed by its risers, so its two lines match them in length
+and surroundings. The coils are not drawn; their ports are labelled on metal
+in the top cell with the supplies and every other port.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area | 1.0625e5 um² | `make layout`, bounding box of the top cell |
+| DRC, KLayout deck and Magic's full rules | 0 errors | `signoff run signoff/osc_core.toml` (drc) |
+| LVS against `circuits/osc_core.spice` | match | `signoff run signoff/osc_core.toml` (lvs) |
+| Extracted capacitance on each tank node | 210.6 to 212.8 fF, 91 to 92 fF of it to vss | `make extracted`, sum over each node of the pex netlist |
+| Of which in parallel with each coupling link | 22.9 fF, all eight within 0.1 fF | same |
+| Band ends, schematic without wire loads, tt | 3.912 to 5.099 GHz | core bench with the schematic core in place of the extracted one |
+| Band ends, extracted core, tt | 3.597 to 4.424 GHz (−8.1 % and −13.2 %) | core bench, `signoff sim signoff/osc_core.toml core` |
+
+The extracted capacitance, about 160 fF per node above the 50 fF that the
+schematic had estimated, lowered the range by 8 % at first; the centring MIM
+was then left out, the coupling capacitors went from 400 to 330 fF and the
+coils from 1.8 to 1.7 nH a half (see `doc/notes/osc-extracted-tank.rst` and
+`doc/notes/layout-tank-wiring.rst`). The same load raised the oscillator's
+capacitance on vctl to 1.5 to 2.5 pF, so the loop filter was re-sized (see
+`doc/notes/loop-filter-extracted-load.rst`).
+
+`make extracted` extracts the drawn core with `signoff extract` (Magic) into
+`build/extracted/osc_core.spice` and merges the fingers that Magic extracts
+as separate devices (`tools/merge_fingers.py`, 905 devices to 273), which
+runs the benches 4.5 times faster with the frequency within 0.06 %. Every
+bench of both configurations that uses osc_core simulates that merged
+extracted netlist, `build/layout/osc_core.pex.spice`. `signoff` labels these
+figures "on the schematic" because the other blocks in the same decks are
+schematics. `make layout-plot` draws the picture below from the GDS with
+KLayout (`tools/plot_layout.py`).
+
+![Drawn oscillator core](doc/plots/osc_core_layout.png)
+
+## 4 Clock spine and phase pins
+
+Eight CML buffers (`circuits/cml_buf.spice`, in `circuits/spine.spice`) take
+the tank nodes to the eight differential outputs, each through a 150 Ω,
+200 fF line into a 10 fF sampler load. Phases are numbered in time order at
+the line ends: phase k + 1 rises 45 degrees (31.25 ps at 4 GHz) after phase
+k. In the wanted mode, in which both mode latches read low, core k + 1 lags
+core k by 45 degrees, so phase k comes from core k and phases 4 to 7 from the
+same cores inverted (see `doc/notes/spine-phase-order.rst`).
+
+| Phase (php, phn) | Driven from (inp, inn) | Rises at |
+|---|---|---|
+| 0 | xp0, xn0 | 0 degrees |
+| 1 | xp1, xn1 | 45 degrees |
+| 2 | xp2, xn2 | 90 degrees |
+| 3 | xp3, xn3 | 135 degrees |
+| 4 | xn0, xp0 | 180 degrees |
+| 5 | xn1, xp1 | 225 degrees |
+| 6 | xn2, xp2 | 270 degrees |
+| 7 | xn3, xp3 | 315 degrees |
+
+The spine bench (`benches/spine.py`, deck `benches/spine.sp`) runs the
+extracted core with its coils, taps, peak detector, bias and the whole spine
+at the band and vctl for 4.0 GHz at each corner, in 12 fixed-seed mismatch
+samples that signoff draws for every device of the deck, at 200 time steps a
+cycle. It takes the spacing
+between rising differential zero crossings of adjacent line ends, phase 7 to
+phase 0 included, over at least 20 cycles after the amplitude has settled,
+and fails on any order other than time order.
+
+## 5 Calibration logic
 
 The logic (`rtl/kotep_cal.sv`) runs on clk_logic, the reference halved. After
 reset release it waits for the bias, enables the cores one clock apart,
@@ -166,18 +245,19 @@ loop, lost oscillation, relock from either vctl limit, cycle slips and
 amplitude drift in lock. The Icarus reset test (`make reset-test`) drives
 random inputs through reset and fails on any unknown output.
 
-## 4 Use
+## 6 Use
 
 Two commands serve on a fresh machine of the project's kind, from a clone:
 
 | Command | What it does |
 |---|---|
 | `make lock-typical` | The main job: the loop bench at the typical corner, a PNG of its lock transient in `doc/plots/`, and the bench's rows marked met or missed |
-| `make test` | Builds the netlist, lints and synthesises the logic, builds the model, runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/kotep.toml` whole |
+| `make test` | Builds the netlist, lints and synthesises the logic, builds the model, draws and extracts the oscillator core, runs the unit tests, prints `signoff/pending`, and runs `signoff run` whole on `signoff/kotep.toml` and then on `signoff/osc_core.toml` |
 
 Both install the Python packages they use from PyPI first. `.ci/run`
 installs any missing system tools and calls `make test`. Other targets are
 `make bench BENCH=osc CORNER=tt_27C_1v80` for one bench at one corner,
+`make layout`, `make extracted` and `make layout-plot` for the drawn core,
 `make reset-test` and `make cal-smoke` for the logic in Icarus,
 `make loop-behavioural` for the loop bring-up on behavioural blocks,
 `make loop-whole` for the single-run transistor loop at tt,
@@ -186,24 +266,28 @@ installs any missing system tools and calls `make test`. Other targets are
 crossings of the specification's ranges. Their results are recorded in
 `doc/notes/`.
 
-## 5 Tools
+## 7 Tools
 
 The project needs ngspice 45, Icarus Verilog, Verilator 5, Yosys with
-read_slang built in, Python 3 with NumPy, pytest and Matplotlib, the SKY130
-kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the
-machine. `signoff run` judges every locked row of the specification at each
+read_slang built in, Python 3 with NumPy, pytest and Matplotlib, KLayout's
+Python module in `$PYTHON_EXE`, gdsfactory 8.5.0 (which the kit's KLayout
+PCells import; `make layout` installs it from PyPI into
+`build/layout/venv`), Magic and Netgen, which `signoff` runs for DRC,
+extraction and LVS, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
+sign-off command installed on the machine. `signoff run` judges every locked row of the specification at each
 corner and plants the faults of `tests/faults/` in a copy of the project.
 Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of
 `SIGNOFF OPEN` means that everything that failed is on the pending list,
 which CI accepts while the design is incomplete.
 
-## 6 Layout of the repository
+## 8 Layout of the repository
 
 | Folder | Content |
 |---|---|
-| `circuits/` | One subcircuit a block, with `vco.spice` and `pll.spice` above them |
+| `circuits/` | One subcircuit a block, with `vco.spice`, `spine.spice` and `pll.spice` above them |
+| `layout/` | The klayout.db script that draws the oscillator core |
 | `benches/` | Command benches run by `signoff`, the measurement code, and behavioural blocks for bring-up |
-| `signoff/` | The configuration, the locked limits and the pending list |
+| `signoff/` | The configurations of the whole IP and of the drawn core, the locked limits and the pending list |
 | `tests/` | Unit tests of the measurement and fitting code and the model, with `cases/`, `fixtures/` and `faults/` (planted test bugs) |
 | `rtl/` | Calibration logic, synthesisable SystemVerilog |
 | `tb/` | Icarus reset test and smoke test of the logic |
