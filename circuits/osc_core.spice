@@ -101,6 +101,8 @@ xsw_3    b3p band3 b3n vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=24 ad=27.8
 xrb3_p   b3p vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb3_n   b3n vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
+* No centring capacitor: the drawn core's own wiring, about 160 fF a node more
+* than the schematic's estimate, took its place and more.
 
 .ends osc_core_cell
 

@@ -331,7 +331,7 @@ def draw_half():
 # ------------------------------------------------------------------------------
 # Tail DAC in four rows of two (tail_2 and tail_3 drawn as parallel nf = 8
 # parts), the code switches with the tail unit and the enable, the pair, the
-# bank switches on the bank levels and the centring MIM. Lanes between rows
+# bank switches on the bank levels. Lanes between rows
 # and down to the buses are metal 3, bars metal 2.
 
 CENTRE_WIDTH = 29.0
