@@ -3,15 +3,11 @@ PFD, charge pump and filter unit testbench
 * pump_unit.sp         PFD and pump unit testbench
 * ==============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../circuits/bias.spice
-.include ../circuits/pfd.spice
-.include ../circuits/cpump.spice
-.include ../circuits/lpf.spice
+* corner.inc holds the model header, the leaf netlist, the kit's cells, the
+* supply and the temperature, and is written into the run folder by
+* 'pump.py --unit'.
+.include "corner.inc"
 
-.temp 27
-.param supply = 1.8
 .param period = 8n
 .param start  = 24n
 

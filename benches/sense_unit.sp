@@ -1,35 +1,32 @@
 kotep sense unit testbench
 * ==============================================================================
-* sense_unit.sp        peak detector and comparators, tt
+* sense_unit.sp        peak detector and comparators unit testbench
 * ==============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../circuits/peak_det.spice
-.include ../circuits/amp_cmp.spice
+* corner.inc holds the model header, the leaf netlist, the kit's cells, the
+* supply and the temperature, and is written into the run folder by
+* 'pump.py --unit'.
+.include "corner.inc"
 
 .option method=trap
-.temp 27
-.param vsupply = 1.8
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------
 * Each block has its own supply source so that its current can be read.
-vdd     vdd    0  {vsupply}
-vddpd   vddpd  0  {vsupply}
-vddamp  vddamp 0  {vsupply}
-vddlo   vddlo  0  {vsupply}
-vddhi   vddhi  0  {vsupply}
+vdd     vdd    0  {supply}
+vddpd   vddpd  0  {supply}
+vddamp  vddamp 0  {supply}
+vddlo   vddlo  0  {supply}
+vddhi   vddhi  0  {supply}
 
-ibn     vdd vbn 25u
-xmref   vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias   vbn bias_vbp bias_vmid bias_vgb bias_vthr bias_vlo bias_vhi vdd 0 bias
 
 * ------------------------------------------------------------------------------
 * Logic clock
 * ------------------------------------------------------------------------------
 * 62.5 MHz, rising edges at 4 ns + k x 16 ns
-vck     ckin 0 pulse({vsupply} 0 4n 100p 100p 7.9n 16n)
+vck     ckin 0 pulse({supply} 0 4n 100p 100p 7.9n 16n)
 xckbuf  ckin 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 
 * ------------------------------------------------------------------------------
@@ -40,8 +37,8 @@ xckbuf  ckin 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 * 0.26 V step before the ramp clears amp_ok through the 40 ns input filter.
 vamp    amp 0 pwl(0 0 1n 0.20 128n 0.20 129n 0.28 256n 0.28 257n 0.32
 +                 384n 0.32 385n 0.40 512n 0.40 513n 0.26 640n 0.26 641n 0.28 1280n 0.32 1360n 0.32)
-btankp  srcp 0 v = {vsupply} + v(amp)*sin(2*pi*4e9*time)
-btankn  srcn 0 v = {vsupply} - v(amp)*sin(2*pi*4e9*time)
+btankp  srcp 0 v = {supply} + v(amp)*sin(2*pi*4e9*time)
+btankn  srcn 0 v = {supply} - v(amp)*sin(2*pi*4e9*time)
 rtankp  srcp tankp 50
 rtankn  srcn tankn 50
 
@@ -75,7 +72,7 @@ xhiff   clk vctl_hi 0 0 vdd vdd hi_q sky130_fd_sc_hd__dfxtp_1
 * ------------------------------------------------------------------------------
 * Input capacitance probe
 * ------------------------------------------------------------------------------
-vprobe  probe 0 dc {vsupply} ac 1
+vprobe  probe 0 dc {supply} ac 1
 xprobe  probe pkc rpkc vbn vdd 0 peak_det
 
 .tran 5p 1360n
