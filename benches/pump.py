@@ -9,8 +9,9 @@
 # oscillator running at its lock band. The clocks come from pulse sources
 # through the kit's clock buffers, the feedback delayed so that the filter
 # holds still, which is the loop's settled offset at this corner. Kvco is the
-# slope of the same oscillator's tuning curve at the lock point, from short
-# runs in this command.
+# slope of the same oscillator's tuning curve at the lock point, at the band
+# and tail code that the search and the trim leave, from short runs in this
+# command.
 #
 # The figure includes charge sharing, switch injection, pump mismatch, the
 # leakage of every device on vctl and vint, and the comparators' kickback, as
@@ -45,7 +46,6 @@ from spicelib import OPERATING_POINT, BenchError, Corner, figure, read_table, ru
 F_REF        = 125e6
 T_REF        = 1 / F_REF
 N_DIV        = 32
-TAIL         = blocks.START_CODE
 FIRST_EDGE   = 2e-9          # first reference edge
 HOLD         = 3             # reference cycles with both filter nodes held at the lock point
 SETTLE       = 3             # cycles after release that are not measured
@@ -145,10 +145,30 @@ def settled(first, second):
 # Oscillator gain at the lock point
 # ------------------------------------------------------------------------------
 
-def oscillator_gain(corner, design):
+def tail_code(corner, design, kit):
+    """Tail code that the amplitude trim leaves, from the swing at band 8 and the detector's trip."""
+    folder = Path(corner.dir)
+    amps = [blocks.Run(f"amp_{code}", 8, None, code) for code in blocks.AMP_CODES]
+    edges, chain, nets = blocks.edges_deck(corner, design, kit)
+    blocks.parallel([(blocks.simulate, (corner, "osc_amps", blocks.oscillator_deck(corner, design, amps))),
+                     (blocks.simulate, (corner, "edges", edges))])
+    trip = blocks.analyse_edges(folder, corner.vdd, chain, nets)["amp_trip"]
+    amplitude = {}
+    for code in blocks.AMP_CODES:
+        run = blocks.analyse_oscillation(folder / f"amp_{code}.txt", dying=True)
+        amplitude[code] = run["amp"] if run else 0.0
+    measured = sorted(amplitude)
+    table = np.interp(list(blocks.CODES), measured, [amplitude[code] for code in measured])
+    tail = fit.trim_code(table, trip, blocks.START_CODE)
+    if tail is None:
+        raise BenchError(f"the swing at code {blocks.START_CODE} does not reach the detector's trip")
+    return tail
+
+
+def oscillator_gain(corner, design, tail):
     """Band that the search leaves for 4 GHz at vmid, the lock point on its tuning curve and Kvco there."""
     folder = Path(corner.dir)
-    table = [blocks.Run(f"band_{code}", code, None, TAIL) for code in blocks.CODES]
+    table = [blocks.Run(f"band_{code}", code, None, tail) for code in blocks.CODES]
     blocks.parallel([(blocks.simulate, (corner, "osc_bands_a", blocks.oscillator_deck(corner, design, table[:8]))),
                      (blocks.simulate, (corner, "osc_bands_b", blocks.oscillator_deck(corner, design, table[8:])))])
     bands = {code: blocks.analyse_oscillation(folder / f"band_{code}.txt") for code in blocks.CODES}
@@ -157,7 +177,7 @@ def oscillator_gain(corner, design):
     f_vmid = np.array([bands[code]["f"] for code in blocks.CODES])
     band = fit.bands_left(f_vmid, N_DIV * F_REF)[0]
 
-    tuning = [blocks.Run(f"tune_{band}_{vctl:g}", band, vctl, TAIL) for vctl in blocks.TUNING]
+    tuning = [blocks.Run(f"tune_{band}_{vctl:g}", band, vctl, tail) for vctl in blocks.TUNING]
     half = (len(tuning) + 1) // 2
     blocks.parallel([(blocks.simulate, (corner, "osc_tune_a", blocks.oscillator_deck(corner, design, tuning[:half]))),
                      (blocks.simulate, (corner, "osc_tune_b", blocks.oscillator_deck(corner, design, tuning[half:])))])
@@ -169,7 +189,7 @@ def oscillator_gain(corner, design):
         points.append((vctl, run["f"]))
     vctl, frequency = (np.array(column) for column in zip(*sorted(points)))
     vlock, kvco = fit.tuning_point(vctl, frequency, N_DIV * F_REF)
-    return {"band": band, "vlock": vlock, "kvco": kvco, "vmid": bands[band]["vctl"]}
+    return {"band": band, "tail": tail, "vlock": vlock, "kvco": kvco}
 
 
 # ------------------------------------------------------------------------------
@@ -207,7 +227,7 @@ def spur_deck(corner, design, kit, gain, delay, measured, name):
     lines = blocks.title(corner, f"pump spur at {delay * 1e12:+.2f} ps")
     lines.insert(2, f'.include "{kit}"')
     lines += blocks.supplies(design, vdd)
-    lines += blocks.controls(design, gain["band"], TAIL, vdd) + [""]
+    lines += blocks.controls(design, gain["band"], gain["tail"], vdd) + [""]
     lines += blocks.oscillator_part(design) + blocks.kicks(design.tank()) + [""]
     lines += [f"vref      bench_ref 0 pulse(0 {vdd} {FIRST_EDGE:.6g} {EDGE:g} {EDGE:g} {width:.6g} {T_REF:.6g})",
               f"rref      bench_ref ref_in {BENCH_R}",
@@ -310,7 +330,7 @@ def main():
     design = blocks.read_design(corner)
     kit = blocks.kit_cells(corner, design, folder)
 
-    gain = oscillator_gain(corner, design)
+    gain = oscillator_gain(corner, design, tail_code(corner, design, kit))
     run, runs, slope = settled_offset(corner, design, kit, gain)
     if not settled(run["first"], run["second"]):
         raise BenchError(f"ripple still moving, {run['first'] * 1e6:.2f} then {run['second'] * 1e6:.2f} uV")
@@ -324,7 +344,7 @@ def main():
     figure("vctl_lock_v", gain["vlock"])
     figure("vctl_run_v", run["vctl"])
     figure("band_lock", gain["band"])
-    figure("tail_code", TAIL)
+    figure("tail_code", gain["tail"])
     figure("settled_offset_ps", run["offset"] * 1e12)
     figure("residual_offset_ps", run["drift"] / slope * 1e12)
     figure("offset_runs", len(runs))

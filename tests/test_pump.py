@@ -245,7 +245,7 @@ def test_loop_part_keeps_the_loop_and_drops_the_feedback_driver():
 
 
 def test_spur_deck_drives_feedback_late_by_the_delay_and_holds_the_filter(tmp_path):
-    gain = {"band": 6, "vlock": 0.91, "kvco": 2e8}
+    gain = {"band": 6, "tail": 11, "vlock": 0.91, "kvco": 2e8}
     deck, start = pump.spur_deck(corner(tmp_path), small_design(), tmp_path / "kit.spice", gain, 12e-12, 8, "run")
     ref = re.search(r"(?m)^vref\s+\S+\s+0 pulse\(0 1.8 (\S+) ", deck)
     fb = re.search(r"(?m)^vfb\s+\S+\s+0 pulse\(0 1.8 (\S+) ", deck)
@@ -253,6 +253,7 @@ def test_spur_deck_drives_feedback_late_by_the_delay_and_holds_the_filter(tmp_pa
     assert re.search(r"(?m)^vhold\s+hold\s+0 0.91$", deck) and "sholdint holdint  vint" in deck
     assert re.search(r"(?m)^xbench_fb .* fb sky130_fd_sc_hd__clkbuf_2$", deck)
     assert re.search(r"(?m)^vband1\s+band1\s+0 1.8$", deck) and re.search(r"(?m)^vband0\s+band0\s+0 0$", deck)
+    assert re.search(r"(?m)^vamp3\s+amp3\s+0 1.8$", deck) and re.search(r"(?m)^vamp2\s+amp2\s+0 0$", deck)
     assert "wrdata run.txt" in deck and start > pump.FIRST_EDGE + pump.HOLD * pump.T_REF
 
 
