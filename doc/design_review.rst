@@ -117,9 +117,9 @@ listed below with their state in this release.
        reach between the flag thresholds.
      - Bench osc prints the reach to the corner's own flags, and
        ``make osc-drift`` the drift (0.75 % from -40 to 125 C at tt with
-       the five-section varactor). The rule holds at every corner, with
-       only 0.03 % to spare upwards at ss and downwards at ff (see finding
-       12).
+       the five-section varactor on the schematic core). The rule held at
+       every corner on the schematic core and misses on the extracted core
+       (see finding 12).
    * - C
      - The varactor wells and junctions load vctl and roughly double C2, so
        the true phase margin is below 55 degrees.
@@ -171,8 +171,9 @@ first loop's measured values. Its findings keep their numbers below.
        point. A band-set pump trim is kept in reserve.
      - Bench blocks, ``bandwidth`` and ``phase_margin`` as the worst over
        the reference range and every lock point that the band search can
-       leave. At ff_n40C_1v89 the worst lock point
-       gave 3.75 MHz and 59.4 degrees, so no pump trim was needed.
+       leave. With the extracted core and the filter re-sized for its
+       load, the worst lock point at ff_n40C_1v89 gave 2.79 MHz and 60.1
+       degrees, so no pump trim was needed.
    * - 9
      - amp_ok in the loss-of-lock rule drops a good lock when the part warms.
      - high
@@ -204,7 +205,10 @@ first loop's measured values. Its findings keep their numbers below.
      - Flags and vmid are taps of the bias ladder, so fractions of VDD, and
        the reach rule is read between the corner's own flags.
      - Bench osc prints ``reach_up_pct`` and ``reach_down_pct`` at every
-       corner. With the five-section varactor the
-       reach is 2.49 and 2.37 % at tt, 2.94 and 2.30 % at ss and 2.09 and
-       2.23 % at ff, against 2.20, 2.27 and 2.06 % needed with the measured
-       drift of 0.75 %.
+       corner. With the five-section varactor on the schematic core the
+       reach was 2.49 and 2.37 % at tt, 2.94 and 2.30 % at ss and 2.09 and
+       2.23 % at ff (down and up), against 2.20, 2.27 and 2.06 % needed with
+       the measured drift of 0.75 %. On the extracted core it is 2.26 and
+       2.15 % at tt, 2.72 and 2.12 % at ss and 1.90 and 2.01 % at ff, so the
+       rule misses upwards at tt and ss and downwards at ff. The drift-reach
+       row is open in ``signoff/pending``.

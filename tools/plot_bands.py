@@ -26,7 +26,7 @@ def main(source, target, label):
     axes.set_ylabel("frequency (GHz)")
     axes.legend(title="band", fontsize=6, ncol=4)
     axes.grid(alpha=0.3)
-    axes.set_title(f"Tuning curves, oscillator bench, {label}, schematic", fontsize=10)
+    axes.set_title(f"Tuning curves, oscillator bench, {label}", fontsize=10)
     figure.tight_layout()
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target, dpi=80)

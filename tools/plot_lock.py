@@ -40,7 +40,7 @@ def main(folder, target, corner="tt_27C_1v80"):
     bottom.set_xlabel("reference cycle after the pump is enabled")
     bottom.legend(fontsize=7)
     bottom.grid(alpha=0.3)
-    figure.suptitle(f"Lock transient, loop bench, {corner}, schematic", fontsize=10)
+    figure.suptitle(f"Lock transient, loop bench settling run, {corner}", fontsize=10)
     figure.tight_layout()
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target, dpi=80)

@@ -39,29 +39,38 @@ The table below gives every figure of the specification's rows measured so
 far, from one whole run of `make test` (`signoff run signoff/kotep.toml` and
 `signoff run signoff/osc_core.toml`) on a clean clone. Each names its bench
 and whether it comes from transistors or from the model fitted at that
-corner. Every transistor figure of a bench that uses osc_core comes from its
-extracted layout with the other blocks as schematics; the divider, logic and
-model figures do not use osc_core.
+corner. Every bench that uses osc_core simulates its extracted layout, with
+the other blocks as schematics, and the model takes its parameters from those
+runs. The divider and logic figures do not use osc_core.
 
 | Row | Specification limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench and view |
 |---|---|---|---|---|---|
-| tuning_low | at most 3.9 GHz | 3.564 | 3.403 | 3.723 | osc, schematic |
-| tuning_high | at least 4.1 GHz | 4.467 | 4.351 | 4.563 | osc, schematic |
-| band_overlap | at least 10 MHz | 136.0 | 125.4 | 123.2 | osc, schematic |
+| tuning_low | at most 3.9 GHz | 3.597 | 3.457 | 3.734 | osc, extracted core |
+| tuning_high | at least 4.1 GHz | 4.424 | 4.355 | 4.470 | osc, extracted core |
+| band_overlap | at least 10 MHz | 125.6 | 119.1 | 110.2 | osc, extracted core |
+| tuning_cover | at least 0 MHz | 303.2 | 255.3 | 165.6 | core (`signoff/osc_core.toml`), extracted core |
+| spacing_low | at least 41 deg | 43.67 | 43.18 | 43.94 | spine, extracted core, least of 12 mismatch samples |
+| spacing_high | at most 49 deg | 46.77 | 47.33 | 46.47 | spine, extracted core, greatest of 12 mismatch samples |
+| duty_low | at least 48 % | 49.32 | 49.10 | 49.45 | spine, extracted core, least of 12 mismatch samples |
+| duty_high | at most 52 % | 50.51 | 50.70 | 50.40 | spine, extracted core, greatest of 12 mismatch samples |
 | divider_range | 0 miscounts from 3.0 to 5.0 GHz | 0 | 0 | 0 | divider, schematic (3.0, 3.5, 3.8 to 4.5 by 0.1, and 5.0 GHz) |
-| mode_decode | 0 misread modes | 0 | 0 | 0 | mode, schematic |
-| bandwidth | 2 to 6 MHz | 4.23 to 4.93 | 4.25 to 5.04 | 3.75 to 4.55 | blocks, model fitted at the corner, over 67, 66 and 70 lock points |
-| phase_margin | at least 55 deg | 58.7 | 57.1 | 59.4 | blocks, model fitted at the corner |
+| mode_decode | 0 misread modes | 0 | 0 | 0 | mode, extracted core |
+| bandwidth | 2 to 6 MHz | 3.13 to 3.69 | 3.17 to 3.86 | 2.79 to 3.35 | blocks, model fitted at the corner, over 67, 66 and 72 lock points |
+| phase_margin | at least 55 deg | 60.2 | 58.5 | 60.1 | blocks, model fitted at the corner |
 | lock_time | at most 30 us | 21.2 | 20.7 | 21.6 | blocks, logic and model, worst of 121.875, 125 and 128.125 MHz |
-| model_formula | at most 1 % | 0.169 | 0.145 | 0.188 | blocks, formula against the schematic oscillator at bands 0, 8 and 15 |
-| lock_typical, lock_corners | wander at most 5 ps | 0.175 | 1.79 | 0.673 | loop, settling run |
-| lock_count | 0 | 0 | 0 | 0 | loop, transistor run |
-| lock_sign | 0 | 0 | 0 | 0 | loop, transistor run |
-| model_agreement | at most 20 % | 1.43 | 3.96 | 1.41 | loop, model against the settling run |
-| pll_power | at most 40 mW, tt | 34.5 | not judged | not judged | loop, transistor run |
-| spine_power | reported, tt | 39.3 | not judged | not judged | loop, transistor run |
+| model_formula | at most 1 % | 0.162 | 0.138 | 0.180 | blocks, formula against the extracted oscillator at bands 0, 8 and 15 |
+| lock_typical, lock_corners | wander at most 5 ps | 0.435 | 2.81 | 3.54 | loop, settling run |
+| lock_count | 0 | 0 | 0 | 0 | loop, transistor run with the extracted core |
+| lock_sign | 0 | 0 | 0 | 0 | loop, transistor run with the extracted core |
+| model_agreement | at most 20 % | 1.22 | 2.16 | 1.48 | loop, model against the settling run |
+| pll_power | at most 40 mW, tt | 34.5 | not judged | not judged | loop, transistor run with the extracted core |
+| spine_power | reported, tt | 39.4 | not judged | not judged | loop, transistor run with the extracted core |
 | logic_bench | 0 failures | 0 | - | - | logic, 22 cases, logic and model |
 | logic_reset | 0 unknown outputs | 0 | - | - | logic, Icarus reset test of the logic |
+
+Of the stretch rows, spacing_low_stretch (at least 43 degrees) is met with
+43.18 at ss_125C_1v71, and spacing_high_stretch (at most 47 degrees) is
+missed there, with 47.33 in one sample and 2 of the 36 values above 47.
 
 The loop rows come from the two runs that the specification allows when the
 whole transistor loop takes over 30 minutes a corner. wander comes from the
@@ -75,45 +84,46 @@ The benches also print the figures below, which no row judges.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench and view |
 |---|---|---|---|---|
-| Kvco at vmid on the band nearest 4 GHz (MHz/V) | 209 | 243 | 180 | osc, schematic |
-| Kvco over the lock points (MHz/V) | 209 to 238 | 213 to 259 | 182 to 216 | blocks, schematic |
-| Varactor reach down and up from vmid to the flags (%) | 2.49, 2.37 | 2.94, 2.30 | 2.09, 2.23 | osc, schematic |
-| Tail current per core at code 15 (mA) | 1.70 | 1.36 | 2.08 | osc, schematic |
-| Swing per side at code 15, band 8 (mV) | 455 | 331 | 574 | osc, schematic |
-| Largest tank peak, varactor oxide voltage (V) | 2.37, 1.63 | 2.17, 1.49 | 2.55, 1.76 | osc, schematic |
-| Phase steps core 0 to 1, 1 to 2, 2 to 3, 3 to 0 (deg) | 45.03, 44.96, 44.97, 45.04 | 45.02, 44.90, 44.99, 45.12 | 45.00, 45.00, 45.00, 45.00 | mode, schematic |
-| Settled static phase offset (ps) | -16.6 | +11.9 | -18.4 | loop, settling run |
-| Low and high flags where they trip on vint (V) | 0.357, 1.351 | 0.336, 1.280 | 0.379, 1.418 | loop, schematic |
-| Largest difference of vint from vctl, 0.25 to 1.45 V (mV) | 0.00002 | 0.0005 | 0.00002 | blocks, schematic |
-| PLL power (mW) | 34.5 | 27.0 | 43.5 | loop, transistor run |
-| Loop bench CPU time (min) | 13.5 | 15.8 | 13.9 | loop |
-| Blocks bench CPU time (min) | 4.6 | 4.1 | 8.2 | blocks |
+| Kvco at vmid on the band nearest 4 GHz (MHz/V) | 189 | 226 | 164 | osc, extracted core |
+| Kvco over the lock points (MHz/V) | 186 to 216 | 193 to 235 | 163 to 193 | blocks, extracted core |
+| Varactor reach down and up from vmid to the flags (%) | 2.26, 2.15 | 2.72, 2.12 | 1.90, 2.01 | osc, extracted core |
+| Tail current per core at code 15 (mA) | 1.70 | 1.36 | 2.08 | osc, extracted core |
+| Swing per side at code 15 (mV) | 444 | 323 | 560 | osc, extracted core |
+| Largest tank peak, varactor oxide voltage (V) | 2.36, 1.62 | 2.17, 1.48 | 2.55, 1.75 | osc, extracted core |
+| Phase steps core 0 to 1, 1 to 2, 2 to 3, 3 to 0 (deg) | 45.08, 45.02, 44.94, 44.97 | 45.08, 44.94, 44.93, 45.05 | 45.06, 45.06, 44.95, 44.92 | mode, extracted core |
+| Settled static phase offset (ps) | -15.2 | +13.7 | -26.0 | loop, settling run |
+| Low and high flags where they trip on vint (V) | 0.357, 1.351 | 0.338, 1.280 | 0.379, 1.417 | loop, schematic |
+| Largest difference of vint from vctl, 0.25 to 1.45 V (mV) | 0.0001 | 0.0005 | 0.0001 | blocks, schematic |
+| PLL power (mW) | 34.5 | 27.0 | 43.5 | loop, transistor run with the extracted core |
+| Loop bench CPU time (min) | 12.4 | 12.9 | 15.0 | loop |
+| Blocks bench CPU time (min) | 4.4 | 3.7 | 7.1 | blocks |
 
-The model takes the values below from block simulations of the schematic at
-each corner, made by the blocks bench in the same command (the loop bench
+The model takes the values below from block simulations at each corner (the
+extracted core and the other blocks' schematics), made by the blocks bench in the same command (the loop bench
 fits its own set the same way).
 
 | Value | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| l_coil (nH) | 1.881 | 1.878 | 1.885 |
-| c_ccp (fF) | 399.9 | 451.9 | 351.1 |
-| c_fixed (fF) | 419.9 | 438.5 | 411.2 |
-| c_band_15 (fF) | 316.2 | 362.4 | 270.0 |
-| i_up, i_dn (uA) | 173.3, 172.0 | 141.0, 138.2 | 210.5, 210.8 |
-| r_filter (kOhm) | 15.44 | 18.56 | 13.00 |
-| c1, c2, c_vctl (pF) | 26.18, 0.103, 1.181 | 29.15, 0.118, 1.095 | 23.38, 0.089, 1.159 |
-| r_preset (kOhm) | 25.7 | 40.2 | 19.4 |
-| t_div, t_reset, t_ref_buf (ps) | 962, 583, 73 | 1265, 790, 96 | 745, 450, 58 |
+| l_coil (nH) | 1.773 | 1.771 | 1.776 |
+| c_ccp (fF) | 348.0 | 391.5 | 307.3 |
+| c_fixed (fF) | 505.8 | 515.1 | 504.6 |
+| c_band_15 (fF) | 307.6 | 356.5 | 258.4 |
+| i_up, i_dn (uA) | 173.4, 171.9 | 140.7, 138.4 | 210.8, 210.6 |
+| r_filter (kOhm) | 13.00 | 15.74 | 10.90 |
+| c1, c2, c_vctl (pF) | 38.19, 0.103, 1.836 | 42.52, 0.117, 1.635 | 34.09, 0.089, 1.849 |
+| r_preset (kOhm) | 25.6 | 39.8 | 19.4 |
+| t_div, t_reset, t_ref_buf (ps) | 959, 583, 73 | 1264, 791, 96 | 742, 450, 58 |
 | amp_trip (mV), tail code after the trim | 294, 11 | 290, 15 | 308, 9 |
-| vmid, vlo, vhi (V) | 0.900, 0.350, 1.350 | 0.855, 0.333, 1.283 | 0.945, 0.368, 1.418 |
+| vmid, vlo, vhi (V) | 0.900, 0.350, 1.350 | 0.855, 0.332, 1.283 | 0.945, 0.368, 1.418 |
 
 The formula's terms are each obtained apart: L from the coil alone in an
 .ac run, Ccp from the difference of the tank's 45 and 135 degree drive
 patterns, and the tank's own capacitance from a transient with the
 oscillator's swing and frequency on the tank nodes (see
-`doc/notes/blocks-formula-large-signal.rst`). `.ci/run` on a clean clone took 22 minutes on
-8 cores (92 CPU-minutes), its longest bench the loop at ss, and
-`make lock-typical` on another clean clone took 14 minutes.
+`doc/notes/blocks-formula-large-signal.rst`). `.ci/run` on a clean clone took 37 minutes on
+8 cores (146 CPU-minutes) with both configurations, its longest bench the
+loop at ff. `make lock-typical` took 14 minutes on a clean clone with the
+schematic core and has not been timed with the extracted one.
 
 The loop filter is R = 13.5 kOhm, C1 = 36 pF and a drawn C2 of 0.1 pF, with
 Icp = 170 uA. The oscillator's own load on vctl, 1.5 to 2.5 pF from the
