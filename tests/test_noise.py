@@ -154,7 +154,7 @@ def test_bad_noise_tables_fail(name):
 def test_reference_assumption_is_the_stated_level():
     table = noise.reference_table()
     f, level = np.array(table["f"]), np.array(table["dbc"])
-    assert np.interp(4, np.log10(f), level) == pytest.approx(10 * math.log10(1e-14 + 10 ** -15.5 * 0), abs=0.2)
+    assert np.interp(4, np.log10(f), level) == pytest.approx(-140, abs=0.01)
     assert level[-1] == pytest.approx(-155, abs=0.01)
 
 
