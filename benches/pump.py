@@ -47,10 +47,10 @@ F_REF        = 125e6
 T_REF        = 1 / F_REF
 N_DIV        = 32
 FIRST_EDGE   = 2e-9          # first reference edge
-HOLD         = 3             # reference cycles with both filter nodes held at the lock point
+HOLD         = 2             # reference cycles with both filter nodes held at the lock point
 SETTLE       = 3             # cycles after release that are not measured
 MEASURED     = 8             # whole cycles in the DFT, an even number for the half-rate line
-SEARCH       = 6             # cycles of vint's drift, and the window of the search runs
+SEARCH       = 4             # cycles of the drift of vctl, and the window of the search runs
 DELAYS       = (-20e-12, 20e-12)
 SEARCH_RUNS  = 4
 CLOSE        = 1e-12         # settled offset found to within this
@@ -259,7 +259,8 @@ def analyse_spur(path, vdd, start, measured):
     if len(reference) < measured or len(feedback) < measured:
         raise BenchError(f"{Path(path).name}: fewer than {measured} clock edges in the window")
     flags = [data[f"v({net})"][t >= start] for net in ("vctl_lo", "vctl_hi")]
-    return {"drift": drift(t, data[f"v({FILTER_NET})"], F_REF, start, SEARCH, 2),
+    # vint carries the comparators' kickback, so the drift is read on vctl
+    return {"drift": drift(t, vctl, F_REF, start, SEARCH, 2),
             "ripple": fundamental(t, vctl, F_REF, start, measured, 2),
             "first": fundamental(t, vctl, F_REF, start, half, 2),
             "second": fundamental(t, vctl, F_REF, start + half * T_REF, half, 2),
@@ -276,7 +277,7 @@ def spur_run(corner, design, kit, gain, delay, measured, name):
 
 
 def settled_offset(corner, design, kit, gain):
-    """Runs from two feedback delays and the secant on vint's drift, to a run where the filter holds still."""
+    """Runs from two feedback delays and the secant on the drift of vctl, to a run where the filter holds still."""
     runs = blocks.parallel([(spur_run, (corner, design, kit, gain, delay, SEARCH, f"search_{index}"))
                             for index, delay in enumerate(DELAYS)])
     while True:
