@@ -47,7 +47,7 @@ SAVE_FROM      = 3e-9
 READ_CYCLES    = 2             # cycles before the next kick over which the phase is read
 READ_MARGIN    = 0.5           # cycles kept clear of the next kick
 BIAS_POINTS    = 12
-SWEEP          = (10, 1e3, 1e10)   # points a decade, start, stop
+SWEEP          = (10, 1e3, 1e11)   # points a decade, start, stop
 PLATEAU        = 200e6         # white level of the device noise below the oscillation frequency
 PUMP_WHITE     = 500e6
 CORES          = 4
@@ -153,6 +153,16 @@ def isf(kicked, reference, times, spacing, charge, frequency):
     return steps / charge, float(np.max(np.abs(late - early)) / largest)
 
 
+def crossing_slope(t, v, start):
+    """Mean slope in V/s of v at its rising zero crossings after start."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    edges = crossings(t, v, 0.0, "rise", start)
+    if len(edges) < 2:
+        raise MeasureError("fewer than two rising crossings for a slope")
+    slope = np.gradient(v, t)
+    return float(np.mean(np.interp(edges, t, slope)))
+
+
 def bias_points(t, nodes, frequency, count, at):
     """Voltages of every node at count phases of the cycle that starts at the rising crossing at."""
     t = np.asarray(t, dtype=float)
@@ -193,6 +203,14 @@ def kick_source(tank, times, charge):
     return [f"ikisf {tank[4]} {tank[0]} pwl(" + " ".join(points) + ")"]
 
 
+def line_end(design):
+    """The pll's two line-end pins of phase 0."""
+    pins = ("php0", "phn0")
+    if not set(pins) <= set(design.pll.ports):
+        raise BenchError("the pll has no php0 and phn0")
+    return pins
+
+
 def isf_deck(corner, design, band, tail, vctl, times, charge, name):
     tank = design.tank()
     step = 1 / F_OUT / STEPS
@@ -201,7 +219,7 @@ def isf_deck(corner, design, band, tail, vctl, times, charge, name):
     lines += blocks.oscillator_part(design) + blocks.kicks(tank) + kick_source(tank, times, charge) + [""]
     lines += [".control", OPERATING_POINT, "set wr_singlescale", "set wr_vecnames",
               f"tran {step:.6g} {stop:.6g} {SAVE_FROM:g} {step:.6g}",
-              f"wrdata {name}.txt " + " ".join(f"v({net})" for net in tank),
+              f"wrdata {name}.txt " + " ".join(f"v({net})" for net in [*tank, *line_end(design)]),
               "rusage everything", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -231,6 +249,8 @@ def oscillator_noise_deck(corner, design, band, tail, vctl, points):
     for index, voltages in enumerate(points):
         lines += [f"alter vhold{k} dc = {value:.6g}" for k, value in enumerate(voltages)]
         lines += noise_lines("ncore", "vhold0", f"core_noise_{index}")
+        if index == 0:
+            lines += noise_lines("{},{}".format(*line_end(design)), "vhold0", "spine_noise")
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -349,6 +369,9 @@ def main():
         if len(f_core) != len(f) or np.any(np.abs(f_core / f - 1) > 1e-6):
             raise BenchError(f"core_noise_{index}: frequencies differ from the coil run")
         density.append(row)
+    f_spine, spine = noise_table(folder / "spine_noise.txt")
+    plus, minus = (f"v({pin})" for pin in line_end(design))
+    line_slope = crossing_slope(reference["time"], reference[plus] - reference[minus], times[-1]) / (2 * np.pi * frequency)
     f_pump, pump = noise_table(folder / "pump_noise.txt")
     f_filter, voltage = noise_table(folder / "filter_noise.txt")
 
@@ -369,6 +392,8 @@ def main():
         "divider": {"f": [1e3, 1e10], "dbc": [DIVIDER_FLOOR, DIVIDER_FLOOR],
                     "reason": "edges of the divider, detector and reference buffer, assumed floor"},
         "reference": reference_table(),
+        "spine": {"f": f_spine.tolist(), "density": spine.tolist(), "slope": line_slope, "f_osc": frequency,
+                  "f_plateau": PLATEAU},
     }
     (folder / "noise_inputs.json").write_text(json.dumps(inputs, indent=1))
     result = jitter.budget(inputs)
@@ -383,6 +408,7 @@ def main():
     figure("q_max_fc", q_max * 1e15)
     figure("swing_mv", amplitude * 1e3)
     figure("isf_unsettled_pct", unsettled * 100)
+    figure("line_slope_mv_per_deg", line_slope * 1e3 * np.pi / 180)
     figure("isf_gap_deg", gap * 360)
     figure("isf_peak_rad_per_fc", float(np.max(np.abs(per_charge))) * 1e-15)
     figure("band", band)

@@ -22,7 +22,7 @@ BAND          = (10e3, 40e6)      # jitter band of the specification's row
 REPORT_OFFSET = 3e6
 GRID_POINTS   = 4000
 PHASE_POINTS  = 360
-SOURCES       = ("oscillator", "pump", "filter", "divider", "reference")
+SOURCES       = ("oscillator", "pump", "filter", "divider", "reference", "spine")
 ESTIMATE      = "estimate from simulated sensitivities and device noise"
 
 
@@ -213,6 +213,25 @@ def switched_density(f, density, duty, white_at):
     return duty * white + duty ** 2 * np.clip(density - white, 0, None)
 
 
+def additive_phase_noise(offsets, buffer):
+    """Phase noise that a buffer's output noise adds to its edges, power ratio per Hz.
+
+    The buffer's noise, held at its crossing, is read through the edge slope
+    (V/rad). Both edges of each cycle sample it, so its white part folds into
+    the band as its whole variance over f_osc; its 1/f excess over the
+    plateau is read where it falls.
+    """
+    f = _array(_field(buffer, "f", "spine"), "spine frequencies")
+    density = _array(_field(buffer, "density", "spine"), "spine density")
+    slope = _positive(_field(buffer, "slope", "spine"), "spine slope")
+    f_osc = _positive(_field(buffer, "f_osc", "spine"), "spine f_osc")
+    plateau = float(log_table(f, density, [_positive(_field(buffer, "f_plateau", "spine"), "spine f_plateau")],
+                              "spine")[0])
+    variance = float(np.trapezoid(density, f))
+    excess = log_table(f, np.clip(density - plateau, 0, None) + 1e-300, offsets, "spine")
+    return (variance / f_osc + excess) / (2 * slope ** 2)
+
+
 def source_noise(offsets, inputs):
     """Phase noise at the output (power ratio per Hz) of each source, and the free-running oscillator."""
     values = loop_values(inputs)
@@ -243,6 +262,9 @@ def source_noise(offsets, inputs):
         table = _field(inputs, name, "inputs")
         level = np.power(10.0, _array(_field(table, "dbc", name), f"{name} dbc") / 10)
         result[name] = log_table(_field(table, "f", name), level, offsets, name) * in_band
+
+    # spine buffer, after the loop
+    result["spine"] = additive_phase_noise(offsets, _field(inputs, "spine", "inputs"))
     return result, free, isf
 
 

@@ -233,3 +233,21 @@ def test_density_of_the_wrong_shape_fails():
     values["oscillator"]["density"] = values["oscillator"]["density"][:1]
     with pytest.raises(jitter.JitterError):
         jitter.budget(values)
+
+
+# ------------------------------------------------------------------------------
+# Spine buffer
+# ------------------------------------------------------------------------------
+
+def test_white_buffer_noise_folds_its_whole_variance_over_the_edge_slope():
+    buffer = {"f": [1e3, 1e10], "density": [1e-17, 1e-17], "slope": 0.3, "f_osc": 4e9, "f_plateau": 2e8}
+    value = jitter.additive_phase_noise(np.array([1e5, 1e7]), buffer)
+    expected = 1e-17 * (1e10 - 1e3) / 4e9 / (2 * 0.3 ** 2)
+    assert value == pytest.approx([expected, expected], rel=1e-6)
+
+
+def test_twice_the_edge_slope_takes_six_db_off_the_buffer():
+    buffer = {"f": [1e3, 1e10], "density": [1e-17, 1e-17], "slope": 0.3, "f_osc": 4e9, "f_plateau": 2e8}
+    steep = dict(buffer, slope=0.6)
+    ratio = jitter.additive_phase_noise(np.array([1e6]), buffer) / jitter.additive_phase_noise(np.array([1e6]), steep)
+    assert 10 * math.log10(ratio[0]) == pytest.approx(6.0206, abs=1e-3)

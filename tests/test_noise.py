@@ -163,3 +163,13 @@ def test_largest_gap_wraps_around_the_cycle():
     assert noise.largest_gap([0.95, 0.05, 0.5]) == pytest.approx(0.45)
     with pytest.raises(MeasureError):
         noise.largest_gap([0.3])
+
+
+def test_crossing_slope_of_a_sine_is_two_pi_f_a():
+    t = np.arange(0, 3e-9, STEP)
+    slope = noise.crossing_slope(t, 0.4 * np.sin(2 * np.pi * F0 * t), 0.5e-9)
+    assert slope == pytest.approx(2 * np.pi * F0 * 0.4, rel=1e-3)
+    falling = noise.crossing_slope(t, -0.4 * np.sin(2 * np.pi * F0 * t), 0.5e-9)
+    assert falling == pytest.approx(2 * np.pi * F0 * 0.4, rel=1e-3)
+    with pytest.raises(MeasureError):
+        noise.crossing_slope(t, np.full_like(t, 0.3), 0.5e-9)

@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 
 LABELS = {"free_running": "oscillator, free running", "oscillator": "oscillator in the loop",
           "pump": "pump and its bias", "filter": "loop filter", "divider": "divider and detector (assumed)",
-          "reference": "reference (assumed)", "total": "total"}
+          "reference": "reference (assumed)", "spine": "spine buffer and line", "total": "total"}
 
 
 def read_curves(path):
