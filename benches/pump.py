@@ -8,10 +8,12 @@
 # comparators (with the flop that clocks them), loaded by the extracted
 # oscillator running at its lock band. The clocks come from pulse sources
 # through the kit's clock buffers, the feedback delayed so that the filter
-# holds still, which is the loop's settled offset at this corner. Kvco is the
-# slope of the same oscillator's tuning curve at the lock point, at the band
-# and tail code that the search and the trim leave, from short runs in this
-# command.
+# holds still, which is the loop's settled offset at this corner and lock
+# point. A kit buffer stands in for the divider's last stage, which can move
+# the offset read at the detector's inputs but not the net charge of zero
+# that defines it. Kvco is the slope of the same oscillator's tuning curve at
+# the lock point, at the band and tail code that the search and the trim
+# leave, from short runs in this command.
 #
 # The figure includes charge sharing, switch injection, pump mismatch, the
 # leakage of every device on vctl and vint, and the comparators' kickback, as
@@ -37,7 +39,7 @@ import fit  # noqa: E402
 import measure  # noqa: E402
 from loop import FILTER_NET, holds  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from spicelib import OPERATING_POINT, BenchError, Corner, figure, read_table, run_deck  # noqa: E402
+from spicelib import OPERATING_POINT, BenchError, Corner, figure, read_table  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -49,7 +51,7 @@ N_DIV        = 32
 FIRST_EDGE   = 2e-9          # first reference edge
 HOLD         = 2             # reference cycles with both filter nodes held at the lock point
 SETTLE       = 3             # cycles after release that are not measured
-MEASURED     = 8             # whole cycles in the DFT, an even number for the half-rate line
+MEASURED     = 8             # whole cycles in the DFT, a multiple of four for the half-rate line
 SEARCH       = 4             # cycles of the drift of vctl, and the window of the search runs
 DELAYS       = (-20e-12, 20e-12)
 SEARCH_RUNS  = 4
