@@ -45,6 +45,11 @@ pending:
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
+.PHONY: flow
+
+flow:
+	bash flow/run.sh $(BUILD)/flow
+
 # ------------------------------------------------------------------------------
 # Calibration logic: lint and synthesis
 # ------------------------------------------------------------------------------
