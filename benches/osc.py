@@ -38,6 +38,14 @@ KICK         = 3.5e-3
 NEIGHBOURS   = 2            # bands on each side of the window-end choice run at vmid
 CORE         = "xvco.xcore.xcore0"
 
+# The lock band is run again at the ends of the temperature range, with the
+# corner's process and supply. The reach rule asks for half a band step, two
+# counts of the band search (two of 256, which the rule rounds to 0.8 %) and
+# that drift on each side of vmid.
+DRIFT_TEMPS  = {"cold": -40, "hot": 125}
+COUNTS_PCT   = 0.8
+BIAS_MOVED   = 0.01         # least vbn shift from -40 to 125 C, V
+
 # varactor gates of core 0 and the node that each one's source and drain sit on
 GATES        = {"g1p": "vss", "g2p": "vss", "g3p": "vss", "g4p": "vctl", "g5p": "vctl", "g5n": "vctl"}
 
@@ -103,6 +111,11 @@ def largest(values):
     return float(values.max())
 
 
+def least(values):
+    """Smallest of the values, which must all be finite."""
+    return -largest(-value for value in values)
+
+
 def reach(f_low_flag, f_mid, f_high_flag):
     """Tuning from vmid down to the low flag and up to the high flag, in percent of the vmid frequency."""
     values = np.array([f_low_flag, f_mid, f_high_flag], dtype=float)
@@ -111,6 +124,37 @@ def reach(f_low_flag, f_mid, f_high_flag):
     if not f_low_flag < f_mid < f_high_flag:
         raise MeasureError("frequency must rise from the low flag through vmid to the high flag")
     return 100 * (1 - f_low_flag / f_mid), 100 * (f_high_flag / f_mid - 1)
+
+
+def drift(frequencies):
+    """Spread of one band's frequency over temperature, in percent of its lowest."""
+    values = np.asarray(list(frequencies), dtype=float)
+    if len(values) < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("two finite positive frequencies or more")
+    return 100 * (values.max() / values.min() - 1)
+
+
+def drift_margins(reach_down, reach_up, step, spread):
+    """Reach left below and above vmid after half a band step, two counts and the drift, in percent."""
+    values = np.array([reach_down, reach_up, step, spread], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("reach, band step and drift must be finite")
+    if reach_down <= 0 or reach_up <= 0 or step <= 0 or spread < 0:
+        raise MeasureError("reach and band step must be positive, and the drift not negative")
+    need = step / 2 + COUNTS_PCT + spread
+    return reach_down - need, reach_up - need
+
+
+def temperature_moved(values):
+    """Shift of vbn between the cold and hot runs, which must show that the devices saw both."""
+    names = [f"vbn_{name}" for name in DRIFT_TEMPS]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"no {', '.join(missing)} in the log")
+    shift = abs(values["vbn_hot"] - values["vbn_cold"])
+    if not np.isfinite(shift) or shift < BIAS_MOVED:
+        raise BenchError(f"vbn moved {shift * 1e3:.2f} mV from -40 to 125 C, so the temperature did not reach the devices")
+    return shift
 
 
 def band_step(frequencies, code):
@@ -281,6 +325,17 @@ def control(vdd, netlist):
     lines += ["", "* amplitude"] + alter(bit_levels(BITS, AMP_BAND, vdd)) + [f"alter vctl dc = {levels['mid']:.4f}"]
     for code in AMP_CODES:
         lines += alter(bit_levels(AMPS, code, vdd)) + run_lines(netlist, f"amp_{code}") + ["destroy all"]
+
+    # lock band at both ends of the temperature range
+    # The header sets the corner's temperature, and option temp overrides it
+    # for the analyses that follow, so these runs come last.
+    lines += ["", "* drift of the lock band"] + alter(bit_levels(AMPS, START_CODE, vdd))
+    lines += [f"alter vctl dc = {levels['mid']:.4f}"]
+    for code in CODES:
+        lines += select(code, vdd)
+    for name, temp in DRIFT_TEMPS.items():
+        lines += [f"option temp={temp}", "op", f"let vbn_{name} = v(vbn)", f"print vbn_{name}", "destroy all"]
+        lines += run_lines(netlist, f"drift_{name}") + ["destroy all"]
     return lines + [".endc"]
 
 
@@ -347,6 +402,7 @@ def main():
              for code in CODES for vctl in (VCTL_LOW, VCTL_HIGH)}
     sweep = {vctl: analyse(folder / f"sweep_{label(vctl)}.txt") for vctl in points}
     amps = {code: analyse(folder / f"amp_{code}.txt", dying=True) for code in AMP_CODES}
+    drifted = {name: analyse(folder / f"drift_{name}.txt") for name in DRIFT_TEMPS}
 
     # band table
     if any(run["f"] is None for run in bands.values()):
@@ -384,6 +440,14 @@ def main():
     below, above = round(levels["mid"] - KVCO_HALF, 4), round(levels["mid"] + KVCO_HALF, 4)
     kvco = (sweep[above]["f"] - sweep[below]["f"]) / (above - below)
     down, up = reach(sweep[low_point]["f"], f_mid[swept], sweep[high_point]["f"])
+    step = band_step(f_mid, swept)
+
+    # drift of the lock band against the reach
+    if any(run["f"] is None for run in drifted.values()):
+        raise BenchError("a drift run did not oscillate")
+    temperature_moved(values)
+    spread = drift([drifted["cold"]["f"], f_mid[swept], drifted["hot"]["f"]])
+    margin_down, margin_up = drift_margins(down, up, step, spread)
 
     if "itail0" not in values or "tail_total" not in values:
         raise BenchError("no tail current in the log")
@@ -401,10 +465,18 @@ def main():
     figure("flag_high_v", high_point)
     figure("reach_down_pct", down)
     figure("reach_up_pct", up)
-    figure("band_step_pct", band_step(f_mid, swept))
+    figure("band_step_pct", step)
+    figure("f_cold_ghz", drifted["cold"]["f"] / 1e9)
+    figure("f_hot_ghz", drifted["hot"]["f"] / 1e9)
+    figure("drift_cold_pct", 100 * (drifted["cold"]["f"] / f_mid[swept] - 1))
+    figure("drift_hot_pct", 100 * (drifted["hot"]["f"] / f_mid[swept] - 1))
+    figure("drift_pct", spread)
+    figure("drift_margin_down_pct", margin_down)
+    figure("drift_margin_up_pct", margin_up)
+    figure("drift_margin_pct", least([margin_down, margin_up]))
     for code in AMP_CODES:
         figure(f"amp_mv_code{code}", amps[code]["amp"] * 1e3)
-    stressed = (list(bands.values()) + list(at_mid.values()) + list(sweep.values())
+    stressed = (list(bands.values()) + list(at_mid.values()) + list(sweep.values()) + list(drifted.values())
                 + [run for run in amps.values() if run["f"] is not None])
     figure("tank_peak_v", largest(run["peak"] for run in stressed))
     figure("vmax_pair_v", largest(run["pair"] for run in stressed))

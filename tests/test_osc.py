@@ -166,6 +166,87 @@ def test_band_step_needs_the_band_and_a_neighbour():
 
 
 # ------------------------------------------------------------------------------
+# Drift of the lock band against the reach
+# ------------------------------------------------------------------------------
+
+def test_drift_is_the_spread_over_the_lowest_in_either_order():
+    assert osc.drift([3.99e9, 4.0e9, 4.01e9]) == pytest.approx(100 * (4.01 / 3.99 - 1), abs=1e-9)
+    assert osc.drift([4.01e9, 4.0e9, 3.99e9]) == pytest.approx(100 * (4.01 / 3.99 - 1), abs=1e-9)
+
+
+def test_drift_counts_a_middle_temperature_that_sits_outside_the_ends():
+    assert osc.drift([4.0e9, 4.02e9, 4.0e9]) == pytest.approx(0.5, abs=1e-9)
+
+
+def test_drift_refuses_garbled_frequencies():
+    for frequencies in ([4.0e9], [], [4.0e9, float("nan")], [4.0e9, -4.0e9], [4.0e9, 0.0]):
+        with pytest.raises(MeasureError):
+            osc.drift(frequencies)
+
+
+def test_margins_take_half_a_step_two_counts_and_the_drift():
+    down, up = osc.drift_margins(2.5, 2.0, 1.4, 0.45)
+    assert down == pytest.approx(0.55, abs=1e-9)
+    assert up == pytest.approx(0.05, abs=1e-9)
+
+
+def test_margins_keep_their_sides_in_either_order():
+    down, up = osc.drift_margins(2.0, 2.5, 1.4, 0.45)
+    assert down == pytest.approx(0.05, abs=1e-9)
+    assert up == pytest.approx(0.55, abs=1e-9)
+
+
+def test_short_reach_gives_a_negative_margin():
+    down, up = osc.drift_margins(1.5, 1.9, 1.4, 0.45)
+    assert down == pytest.approx(-0.45, abs=1e-9)
+    assert up == pytest.approx(-0.05, abs=1e-9)
+
+
+def test_margins_refuse_garbled_input():
+    for arguments in ((float("nan"), 2.0, 1.4, 0.45), (2.5, 2.0, float("inf"), 0.45), (-2.5, 2.0, 1.4, 0.45),
+                      (2.5, 0.0, 1.4, 0.45), (2.5, 2.0, -1.4, 0.45), (2.5, 2.0, 1.4, -0.45)):
+        with pytest.raises(MeasureError):
+            osc.drift_margins(*arguments)
+
+
+def test_least_in_either_order():
+    assert osc.least([0.55, -0.05]) == -0.05
+    assert osc.least([-0.05, 0.55]) == -0.05
+
+
+def test_least_refuses_empty_or_garbled():
+    with pytest.raises(MeasureError):
+        osc.least([])
+    with pytest.raises(MeasureError):
+        osc.least([0.5, float("nan")])
+
+
+def test_temperature_moved_reads_the_bias_shift():
+    assert osc.temperature_moved({"vbn_cold": 0.74, "vbn_hot": 0.62}) == pytest.approx(0.12)
+    assert osc.temperature_moved({"vbn_cold": 0.62, "vbn_hot": 0.74}) == pytest.approx(0.12)
+
+
+def test_temperature_that_did_not_reach_the_devices_fails():
+    with pytest.raises(osc.BenchError):
+        osc.temperature_moved({"vbn_cold": 0.7, "vbn_hot": 0.7001})
+    with pytest.raises(osc.BenchError):
+        osc.temperature_moved({"vbn_cold": 0.7, "vbn_hot": float("nan")})
+    with pytest.raises(osc.BenchError):
+        osc.temperature_moved({"vbn_cold": 0.7})
+
+
+def test_drift_runs_come_last_at_both_temperatures(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+    lines = osc.control(1.8, netlist)
+    temps = [line for line in lines if line.startswith("option temp")]
+    assert temps == ["option temp=-40", "option temp=125"]
+    first = lines.index(temps[0])
+    assert not any(line.startswith("wrdata") and "drift" not in line for line in lines[first:])
+    assert sum(line.startswith("wrdata drift_") for line in lines) == 2
+
+
+# ------------------------------------------------------------------------------
 # One run read back from its table
 # ------------------------------------------------------------------------------
 
@@ -271,3 +352,131 @@ def test_netlist_without_the_core_fails(tmp_path):
 
 def test_coil_resistance_is_read_from_the_coil():
     assert osc.coil_resistance() == pytest.approx(4.27)
+
+
+# ------------------------------------------------------------------------------
+# Drift and crossing tools
+# ------------------------------------------------------------------------------
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import crossings  # noqa: E402
+import osc_drift  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "osc"
+
+
+def test_band_at_vmid_from_the_band_table():
+    assert osc_drift.at_vmid(CASES / "bands.csv", 6, 0.9) == pytest.approx(4.00894)
+    assert osc_drift.at_vmid(CASES / "bands.csv", 5, 0.9) == pytest.approx(4.06420)
+
+
+def test_band_missing_at_vmid_fails():
+    with pytest.raises(ValueError):
+        osc_drift.at_vmid(CASES / "bands.csv", 8, 0.9)
+    with pytest.raises(ValueError):
+        osc_drift.at_vmid(CASES / "bands.csv", 6, 0.855)
+
+
+def test_garbled_or_repeated_band_table_fails():
+    with pytest.raises(ValueError):
+        osc_drift.at_vmid(CASES / "bands_garbled.csv", 6, 0.9)
+    with pytest.raises(ValueError):
+        osc_drift.at_vmid(CASES / "bands_twice.csv", 6, 0.9)
+
+
+def test_difference_keeps_its_sign():
+    assert osc_drift.difference(4.02, 4.0) == pytest.approx(0.5)
+    assert osc_drift.difference(4.0, 4.02) == pytest.approx(100 * (4.0 / 4.02 - 1))
+
+
+def test_bench_figures_are_read_and_other_lines_skipped():
+    found = osc_drift.figures((CASES / "bench_output.txt").read_text())
+    assert found == {"band_4g": 6, "f_vmid_ghz": 4.00894, "f_cold_ghz": 3.9981, "f_hot_ghz": 4.0207,
+                     "drift_margin_pct": -0.12}
+
+
+def test_figure_printed_twice_or_garbled_fails():
+    with pytest.raises(ValueError):
+        osc_drift.figures("drift_pct = 0.4\ndrift_pct = 0.5\n")
+    with pytest.raises(ValueError):
+        osc_drift.figures("drift_pct = 0.4x\n")
+
+
+def fake_kit(folder):
+    for process in ("ss", "ff", "tt"):
+        (folder / "corners" / process).mkdir(parents=True, exist_ok=True)
+        (folder / "corners" / f"{process}.spice").write_text("")
+        (folder / "corners" / process / "specialized_cells.spice").write_text("")
+    (folder / "continuous").mkdir(exist_ok=True)
+    (folder / "rescap").mkdir(exist_ok=True)
+    for name in ["parameters_fet_ss", "parameters_fet_ff", "parameters_fet_tt"] + \
+            [f"parameters_{part}_{level}" for part in ("res", "cap") for level in ("low", "high", "nom")] + \
+            [f"models_{part}" for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]:
+        (folder / "continuous" / f"{name}.spice").write_text("")
+    for level in ("low", "high", "typical"):
+        (folder / "rescap" / f"res_{level}__cap_{level}.spice").write_text("")
+        (folder / "rescap" / f"res_{level}__cap_{level}__lin.spice").write_text("")
+    return folder
+
+
+def test_crossings_put_the_passives_against_the_transistors():
+    assert crossings.CROSSINGS["ss_n40C_1v71"] == ("ss", -40, 1.71, "low")
+    assert crossings.CROSSINGS["ff_125C_1v71"] == ("ff", 125, 1.71, "high")
+
+
+def test_header_takes_the_corner_and_its_passives(tmp_path):
+    kit = fake_kit(tmp_path)
+    text = crossings.header("ss_n40C_1v71", "ss", -40, 1.71, "low", kit=kit)
+    assert "parameters_fet_ss.spice" in text and "parameters_res_low.spice" in text
+    assert "parameters_cap_low.spice" in text and "res_low__cap_low__lin.spice" in text
+    assert "high" not in text and "nom" not in text
+    assert text.splitlines()[-2:] == [".temp -40", ".param vdd=1.71"]
+    text = crossings.header("tt_125C_1v80", "tt", 125, 1.8, "typ", kit=kit)
+    assert "parameters_res_nom.spice" in text and "res_typical__cap_typical.spice" in text
+
+
+def test_header_fails_on_a_kit_that_lacks_a_file(tmp_path):
+    kit = fake_kit(tmp_path)
+    (kit / "rescap" / "res_high__cap_high__lin.spice").unlink()
+    with pytest.raises(FileNotFoundError):
+        crossings.header("ff_125C_1v71", "ff", 125, 1.71, "high", kit=kit)
+    with pytest.raises(FileNotFoundError):
+        crossings.header("nokit", "xx", 27, 1.8, "low", kit=kit)
+
+
+KIT_CELLS = """.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
+X0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+"""
+
+
+def test_kit_cells_cut_only_what_a_cell_uses(tmp_path):
+    path = tmp_path / "kit.spice"
+    path.write_text(KIT_CELLS)
+    text = ".subckt pfd ref fb vdd vss\nxi ref vss vss vdd vdd fb sky130_fd_sc_hd__inv_1\n.ends\n"
+    cut = crossings.kit_cells(text, path)
+    assert "sky130_fd_sc_hd__inv_1" in cut and "buf_2" not in cut
+    assert crossings.kit_cells(".subckt bias a b\n.ends\n", path) == ""
+
+
+def test_kit_cell_missing_from_the_kit_fails(tmp_path):
+    path = tmp_path / "kit.spice"
+    path.write_text(KIT_CELLS)
+    with pytest.raises(FileNotFoundError):
+        crossings.kit_cells("xi a 0 0 vdd vdd y sky130_fd_sc_hd__nand2_1\n", path)
+
+
+def test_netlist_takes_a_drawn_cell_from_its_extraction(tmp_path):
+    extracted = tmp_path / "osc_core.pex.spice"
+    extracted.write_text(EXTRACTED)
+    text = crossings.netlist(["osc_core", "bias"], {"osc_core": extracted})
+    assert "xcore0_tail" in text and ".subckt bias " in text
+    assert "osc_core_cell" not in text
+
+
+def test_netlist_with_a_missing_extraction_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        crossings.netlist(["osc_core"], {"osc_core": tmp_path / "osc_core.pex.spice"})
