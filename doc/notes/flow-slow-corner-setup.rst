@@ -12,9 +12,8 @@ Logic short of setup at the slow corner
 The first run of ``flow/run.sh`` (stock flow, sky130hd, routed and extracted
 by the flow, slow view ss_100C_1v60 and fast view ff_n40C_1v95 with 5 %
 derates) ended with a worst setup slack of -2.67 ns at the slow corner and a
-total negative slack of -130 ns. Timing repair warned that it could not
-repair every setup violation (RSZ-0062). Every failing endpoint was a
-register of the sequencer (state, timer, band, amp, base, phase, preset_age
+total negative slack of -130 ns. Every failing endpoint was a register of
+the sequencer (state, timer, band, amp, base, phase, preset_age
 and cp_en among them). The fast corner met setup with 2.0 ns, and hold met
 at both corners.
 
