@@ -10,7 +10,6 @@ import contextlib
 import importlib.util
 import io
 import json
-import math
 import re
 import resource
 import sys
@@ -82,10 +81,9 @@ def phase_shift(kicked, reference, frequency, start, stop):
         ours = crossings(*kicked, 0.0, edge, start - pad, stop + pad)
         if len(ours) == 0:
             raise MeasureError(f"no kicked crossing near {start:.4g} s")
-        index = np.clip(np.searchsorted(ours, theirs), 1, max(len(ours) - 1, 1))
-        index = np.minimum(index, len(ours) - 1)
-        before = ours[np.maximum(index - 1, 0)]
-        nearest = np.where(np.abs(ours[index] - theirs) < np.abs(before - theirs), ours[index], before)
+        index = np.searchsorted(ours, theirs)
+        after, before = ours[np.minimum(index, len(ours) - 1)], ours[np.maximum(index - 1, 0)]
+        nearest = np.where(np.abs(after - theirs) < np.abs(before - theirs), after, before)
         lags.extend(nearest - theirs)
     if not lags:
         raise MeasureError(f"no crossing between {start:.4g} and {stop:.4g} s")
@@ -254,33 +252,28 @@ def oscillator_noise_deck(corner, design, band, tail, vctl, points):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def loop_noise_deck(corner, design, kit, vctl, c_vctl):
-    """Both pumps on into vctl held at the lock point; the filter alone with the oscillator's load on vctl."""
+def loop_noise_deck(corner, design, kit, band, tail, vctl):
+    """Both pumps on into a source at the lock point; the filter on vctl, loaded by the oscillator."""
     lines = blocks.title(corner, "pump and filter noise")
     lines.insert(2, f'.include "{kit}"')
-    lines += blocks.supplies(design, corner.vdd) + blocks.pump_part(design)
-    lines += ["hpump npump 0 vpwin 1", ""]
+    lines += blocks.supplies(design, corner.vdd) + blocks.controls(design, band, tail, corner.vdd)
+    lines += blocks.pump_part(design) + ["hpump npump 0 vpwin 1", ""]
 
-    # The filter as the pll connects it, preset off. vctl is held at the lock
-    # point through 1 MH, open at every offset of the band, and the
-    # oscillator's varactors load it as the blocks fit measured.
-    item, bias = design.one("lpf"), design.one("bias")
-    vmid = blocks.bias_net(design, "vmid")
-    if "vctl" not in item.nodes or vmid not in item.nodes:
-        raise BenchError("the loop filter does not sit on vctl and vmid")
-    mapping = {node: f"flt_{node}" for node in set(item.nodes) | set(bias.nodes)}
-    mapping.update({"vdd": "vdd", design.pll.ports[-1]: "0"})
-    lines += [bias.line(mapping, "xflt_bias"), item.line(mapping, "xflt_filter"),
-              f"cflt_load flt_vctl 0 {c_vctl:.6g}",
-              f"vflt_hold flt_hold 0 dc {vctl:.6g} ac 1", "lflt_hold flt_hold flt_vctl 1e6"]
+    # The filter as the pll connects it, preset off, with the oscillator and
+    # its tank loads on vctl. vctl is held at the lock point through 1 MH,
+    # which is open at every offset of the band.
+    item = design.one("lpf")
     pins = design.pins(item)
-    if "preset" not in pins:
-        raise BenchError("the loop filter has no preset pin")
-    lines += [f"vflt_preset {mapping[pins['preset']]} 0 0", ""]
+    if pins.get("vctl") != "vctl" or "preset" not in pins:
+        raise BenchError("the loop filter has no vctl or preset pin")
+    lines += blocks.oscillator_part(design) + [item.line(blocks.ground_map(design)),
+                                                f"vflt_preset {pins['preset']} 0 0",
+                                                f"vflt_hold flt_hold 0 dc {vctl:.6g} ac 1",
+                                                "lflt_hold flt_hold vctl 1e6", ""]
     lines += [".control", OPERATING_POINT, "set wr_singlescale", "set wr_vecnames",
               f"alter vpwin dc = {vctl:.6g}", "alter @vpwin[acmag] = 1"]
     lines += noise_lines("npump", "vpwin", "pump_noise")
-    lines += noise_lines("flt_vctl", "vflt_hold", "filter_noise")
+    lines += noise_lines("vctl", "vflt_hold", "filter_noise")
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -361,7 +354,7 @@ def main():
     noise_phase, points = bias_points(reference["time"], [reference[name] for name in tank], frequency,
                                       BIAS_POINTS, rising[0])
     blocks.parallel([(simulate, (corner, "osc_noise", oscillator_noise_deck(corner, design, band, tail, vlock, points))),
-                     (simulate, (corner, "loop_noise", loop_noise_deck(corner, design, kit, vlock, params["c_vctl"])))])
+                     (simulate, (corner, "loop_noise", loop_noise_deck(corner, design, kit, band, tail, vlock)))])
     f, coil = noise_table(folder / "coil_noise.txt")
     density = []
     for index in range(BIAS_POINTS):

@@ -11,7 +11,7 @@ transient, so every figure below is an estimate from simulated sensitivities
 and device noise, never the jitter of a noisy run. All of them come from one
 run of ``signoff sim signoff/kotep.toml noise --corner ss_125C_1v71``, with
 the oscillator core extracted (merged fingers) and every other block a
-schematic. The bench took 7.7 CPU-minutes and 4.2 minutes of wall time, of
+schematic. The bench took 7.6 CPU-minutes and 4.1 minutes of wall time, of
 which the blocks fit took 3.5 CPU-minutes.
 
 1 Method
@@ -51,8 +51,9 @@ The sources of the loop are measured apart, each with .noise:
   flow only during the detector's reset pulse (t_reset = 791 ps, a duty of
   0.099), so the white part is scaled by the duty and the part below it by
   the duty squared.
-- Filter: the filter as the pll connects it, preset off, vctl held at the
-  lock point through 1 MH and loaded by the oscillator's 1.64 pF from the fit.
+- Filter: the filter as the pll connects it, preset off, with the oscillator
+  and its tank loads on vctl, and vctl held at the lock point through 1 MH,
+  which is open at every offset of the band.
 - Spine: the differential noise at the phase 0 line end with the tank held
   at core 0's crossing, read through the line end's measured edge slope
   (6.10 mV per degree). Both edges of every cycle sample it.
@@ -81,7 +82,7 @@ The table below gives each source's share of the budget.
 Source                                   Jitter (ps)  Share (%)
 ======================================== ============ ==========
 Pump and its bias                        0.559        90.4
-Loop filter                              0.135        5.2
+Loop filter                              0.134        5.2
 Oscillator                               0.084        2.0
 Reference (assumed)                      0.080        1.9
 Divider, detector, buffer (assumed)      0.037        0.4
