@@ -106,7 +106,9 @@ The reference is taken as a 125 MHz low-noise crystal oscillator of the kind
 used for serial links, -140 dBc/Hz at 10 kHz falling as 1/f to a -155 dBc/Hz
 floor. The edges of the divider, detector and reference buffer are not yet
 simulated for noise and are taken as a -160 dBc/Hz floor at the detector,
-about 0.14 ps rms on each 125 MHz edge.
+about 0.14 ps rms on each 125 MHz edge. The budget moves little with either:
+a divider floor 10 or 20 dB higher gives 0.599 or 0.695 ps in all, and a
+reference 10 dB worse everywhere gives 0.635 ps.
 
 The budget leaves out the phase of each core against the ring (the kicks'
 relative modes settle within the read, and only the ring's common phase is
