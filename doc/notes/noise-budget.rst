@@ -26,7 +26,8 @@ connects them.
 
 The impulse sensitivity function (ISF) comes from one transient at 200 steps
 a cycle in which 32 triangular kicks of 10 fC each move charge from xn0 to
-xp0, 8 1/32 cycles apart, so that they step through the phase of the cycle.
+xp0, 8 and 1/32 cycles apart, so that they step through the phase of the
+cycle.
 The same deck with kicks of zero charge is the reference; it keeps every
 breakpoint, so the numeric drift of the two runs cancels (their crossings
 are identical before the first kick). The ring's phase is the mean over the
@@ -110,14 +111,14 @@ about 0.14 ps rms on each 125 MHz edge. The budget moves little with either:
 a divider floor 10 or 20 dB higher gives 0.599 or 0.695 ps in all, and a
 reference 10 dB worse everywhere gives 0.635 ps.
 
-The budget leaves out the phase of each core against the ring (the kicks'
-relative modes settle within the read, and only the ring's common phase is
-kept), the common-mode part of the tank noise, and supply and substrate
-noise. The 1/f noise at the 12 bias points is taken as one process, fully
-correlated over the cycle, and the white noise at the oscillation frequency
-stands for its folding from every harmonic. The ISF read still moved by up to 3.0 % of the
-largest step between the last two cycles before each kick, and the kicks
-leave at most 15 degrees of the cycle between samples.
+The budget keeps only the ring's common phase. It leaves out the phase of
+each core against the ring, the common-mode part of the tank noise, and
+supply and substrate noise. The 1/f noise at the 12 bias points is taken as
+one process, fully correlated over the cycle, and the white noise at the
+oscillation frequency stands for its folding from every harmonic. The ISF
+read still moved by up to 3.0 % of the largest step between the last two
+cycles before each kick, and the kicks leave at most 15 degrees of the cycle
+between samples.
 
 4 Largest part
 ==============
@@ -126,6 +127,6 @@ The pump dominates. Its white part alone gives 0.34 ps, and the 1/f and
 filtered mirror noise below the pump's 500 MHz plateau (2.98e-20 A^2/Hz at
 10 kHz and 1.39e-21 A^2/Hz at 1 MHz for both currents on, against 8.5e-23
 A^2/Hz white) gives the rest. Both parts scale with the reset pulse, the
-white one as its duty and the slower one as the duty squared: the budget
-gives 0.38 ps in all with half the reset pulse. The jitter row (1.5 ps) and
+white one as its duty and the slower one as the duty squared, so half the
+reset pulse would give 0.38 ps in all. The jitter row (1.5 ps) and
 its stretch (1.2 ps) are both met without a change.
