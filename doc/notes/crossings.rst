@@ -9,12 +9,16 @@ Block benches at the corner crossings
 1 Runs
 ======
 
-``tools/crossings.py FOLDER [BENCH ...]`` runs the oscillator, divider and
-mode benches outside CI at two crossings that the specification's ranges
-allow, with the passives at the corner opposite to the transistors. It builds
-the corner's header from the kit's model files in the same way as the
-sign-off corners, so the benches run unchanged. These are schematic runs and
-no sign-off figures.
+``make crossings`` (``tools/crossings.py``) runs each block's shortest bench
+once outside CI at the two crossings below, which the specification's ranges
+allow. The sign-off corners pair slow transistors with high resistors and
+capacitors and fast transistors with low ones, so the crossings take the
+other pairing. The header is built from the kit's model files in the same
+form as the sign-off corners, and each bench gets the cells that
+``signoff/kotep.toml`` lists for it, osc_core from its extracted netlist with
+the fingers merged and every other block as its schematic. The spine bench
+runs once at the nominal devices, without a mismatch sample. No figure here
+is a sign-off figure.
 
 .. list-table::
    :header-rows: 1
@@ -28,52 +32,116 @@ no sign-off figures.
      - ss
      - -40 C
      - 1.71 V
-     - low, low
+     - low
    * - ff_125C_1v71
      - ff
      - 125 C
      - 1.71 V
-     - high, high
+     - high
 
-2 Results
-=========
+The results below come from two calls of the tool on the present design,
+``tools/crossings.py -j 1 build/crossings osc divider spine`` and
+``tools/crossings.py build/crossings blocks mode pump``, so that no more than
+two ngspice processes ran at a time. The pump bench ran with the cells of its
+``[[bench]]`` entry, which was not yet committed to ``signoff/kotep.toml``.
 
-The rows of the three benches at each crossing are listed below, against the
-specification's limits.
+2 Rows
+======
+
+The table below holds every row that the benches judge, against the
+specification's limits and the project's own ``drift_reach`` row.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Row (bench figure)
      - Limit
      - ss_n40C_1v71
      - ff_125C_1v71
-   * - osc f_low_ghz
-     - at most 3.9
-     - 3.732
-     - 3.361
-   * - osc f_high_ghz
-     - at least 4.1
-     - 4.589
-     - 4.281
-   * - osc overlap_min_mhz
-     - at least 10
-     - 83.7
-     - 43.3
-   * - divider errors (3.0 to 5.0 GHz)
+   * - tuning_low (osc f_low_ghz)
+     - at most 3.9 GHz
+     - 3.748
+     - 3.455
+   * - tuning_high (osc f_high_ghz)
+     - at least 4.1 GHz
+     - 4.485
+     - 4.371
+   * - band_overlap (osc overlap_min_mhz)
+     - at least 10 MHz
+     - 124.2
+     - 116.2
+   * - drift_reach (osc drift_margin_pct)
+     - at least 0 %
+     - -0.321, missed
+     - -0.045, missed
+   * - divider_range (divider errors)
+     - 0
+     - 1, missed at 5.0 GHz
+     - 0
+   * - mode_decode (mode errors)
      - 0
      - 0
      - 0
-   * - mode errors
-     - 0
-     - 0
-     - 0 (1 with the first kick)
-   * - CPU time, osc, divider, mode
-     -
-     - 2.3, 2.7, 0.5 min
-     - 2.1, 2.5, 0.5 min
+   * - bandwidth (blocks bw_mhz)
+     - 2 to 6 MHz
+     - no value, bench stopped
+     - 2.80 to 3.51
+   * - phase_margin (blocks pm_deg)
+     - at least 55 deg
+     - no value, bench stopped
+     - 59.6
+   * - lock_time (blocks lock_us)
+     - at most 30 us
+     - no value, bench stopped
+     - 60, never locked, missed
+   * - model_formula (blocks formula_err_pct)
+     - at most 1 %
+     - no value, bench stopped
+     - 0.133
+   * - spacing_low, spacing_high (spine)
+     - 41 to 49 deg
+     - 44.93 to 45.06
+     - 44.91 to 45.09
+   * - duty_low, duty_high (spine)
+     - 48 to 52 %
+     - 49.999 to 50.001
+     - 49.999 to 50.001
+   * - reference_spur (pump spur_dbc)
+     - at most -42 dBc
+     - -63.8
+     - no value, bench stopped
 
-Other figures of the same runs are given below.
+Each bench's CPU time is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_n40C_1v71
+     - ff_125C_1v71
+   * - osc
+     - 2.9 min
+     - 2.6 min
+   * - divider
+     - 2.2 min
+     - 2.2 min
+   * - spine
+     - 0.8 min
+     - 0.8 min
+   * - blocks
+     - 1.7 min, stopped
+     - 3.6 min
+   * - mode
+     - 0.7 min
+     - 0.6 min
+   * - pump
+     - 7.4 min
+     - 0.7 min, stopped
+
+3 Other figures
+===============
+
+The same runs printed the figures below, which no row judges.
 
 .. list-table::
    :header-rows: 1
@@ -82,54 +150,109 @@ Other figures of the same runs are given below.
      - ss_n40C_1v71
      - ff_125C_1v71
    * - Tail current a core at code 15
-     - 2.07 mA
-     - 1.14 mA
-   * - Band nearest 4 GHz, frequency at vmid
-     - 10, 3.982 GHz
-     - 4, 3.971 GHz
-   * - Reach below and above vmid to the flags
-     - 1.47 %, 1.63 %
-     - 2.19 %, 0.97 %
-   * - Band step at that band
-     - 1.12 %
-     - 1.67 %
-   * - Swing per side at band 8, codes 15, 13, 11, 7
-     - 571, 504, 431, 279 mV
-     - 241, 204, 0, 0 mV
-   * - Highest tank peak
-     - 2.41 V
-     - 2.07 V
+     - 2.20 mA
+     - 1.21 mA
+   * - Lock band, frequency at vmid
+     - 9, 4.007 GHz
+     - 5, 3.978 GHz
+   * - Reach down and up to the flags
+     - 1.80 %, 1.94 %
+     - 2.70 %, 2.03 %
+   * - Band step, drift from -40 to 125 C
+     - 0.93 %, 0.86 %
+     - 1.32 %, 0.62 %
+   * - Swing per side at band 8, codes 15, 13, 11, 7, 3
+     - 600, 542, 480, 335, 182 mV
+     - 290, 252, 214, 0, 0 mV
+   * - Detector trip and swing at code 15 (blocks)
+     - no value
+     - 301 mV, 284 mV
+   * - Tank peak, varactor oxide, pair
+     - 2.43, 1.62, 1.49 V
+     - 2.11, 1.45, 0.92 V
    * - Converter duty at 5.0 GHz
-     - 54.8 %
-     - 33.2 %
+     - 55.0 %
+     - 32.7 %
    * - Divider chain current at 4 GHz
      - 0.91 mA
-     - 1.00 mA
+     - 0.99 mA
    * - Phase steps of the +45 degree mode
-     - 44.97, 44.96, 45.03, 45.05
-     - 45.01, 44.87, 45.00, 45.15
+     - 45.05, 45.02, 44.96, 44.97
+     - 45.10, 44.95, 44.92, 45.03
+   * - Swing of the ±135 degree modes
+     - 318 mV
+     - 144 mV
+   * - r_preset
+     - 121 kOhm, from the stopped run
+     - 32.5 kOhm
 
-3 Findings
+4 Findings
 ==========
 
-The first oscillator run at ff_125C_1v71 stopped in the bench's own check,
-because the band nearest 4 GHz at vmid was the last of the three bands run at
-vmid. At 125 C the tuning curve falls again near 1.4 V, and the mean of the
-window ends sat a whole band away. The bench now runs two bands on each side
-of the window-end choice, and the repeated run passed with the figures above.
+Drift reach
+-----------
+The oscillator misses its drift-reach row at both crossings, by 0.32 %
+downwards at ss_n40C_1v71 and by 0.05 % upwards at ff_125C_1v71, as it does at
+the three sign-off corners (see the note on fixed-band drift over
+temperature). At ss_n40C_1v71 the band step is small (0.93 %) but the drift
+is 0.86 % and the reach below vmid only 1.80 %.
 
-The mode bench first missed at ff_125C_1v71. The latches read every mode
-right, but the -135 degree mode had faded to 40 mV per side within the read
-window and one core step read -120 degrees, so the bench counted that mode as
-not held. At this crossing, as at ss_125C_1v71, the tail gives the least
-current and the ±135 degree modes decay fastest. The bench's kick burst was
-raised from 1 mA to 2 mA, which keeps those modes at 56 mV per side through
-the reads. The repeated runs at both crossings and at the three sign-off
-corners then read every mode right with no mode lost.
+Amplitude trim at fast and hot with high passives
+-------------------------------------------------
+At ff_125C_1v71 the tail gives 1.21 mA a core at code 15, the least of any
+corner, and the swing at code 15 (284 mV in the blocks bench, 290 mV at band
+8 in the oscillator bench) stays below the detector's trip of 301 mV. The
+amplitude trim therefore fails, and the model fitted at that crossing never
+locked at any of the three reference frequencies, so ``lock_time`` reads its
+own 60 us limit. The pump bench stops at the same point because it takes its
+tail code from the trim. Tail codes 7 and 3 do not oscillate at band 8. The
+tail current comes from a reference through one res_high_po, while the trip
+is a tap of the bias ladder and so a fraction of VDD. The high resistor
+corner therefore lowers the swing and leaves the trip where it is. At
+ss_125C_1v71 the trim already ends at code 15. A mend needs more tail current
+at the top code or a trip that follows the tail reference, which changes the
+drawn core or the amplitude target at every corner, so none was made here.
 
-At ss_n40C_1v71 the tail gives 2.07 mA a core at code 15 and the tank peaks at
-2.41 V, which is VDD + 0.70 V against the plan's ceiling of VDD + 0.55 V
-during calibration. At ff_125C_1v71 the upward reach is 0.97 %, short of half a
-band step plus two counts (1.62 %), and tail code 11 no longer oscillates at
-band 8, so the amplitude trim has only codes 12 to 15 to work with. Both stay
-open.
+Divider at 5.0 GHz, slow and cold
+---------------------------------
+At ss_n40C_1v71 the first counted period at 5.0 GHz held 33 input cycles and
+every later one 32. The converter output was regular from about 2 ns and its
+duty settled at 55 % by 6 ns, but the first TSPC stage divided unevenly
+(periods of 347 to 1192 ps against 400 ps) until about 9.8 ns, after the
+bench's counting had begun at 4.36 ns. Every frequency up to 4.5 GHz counted
+32 throughout, and the oscillator reaches at most 4.48 GHz at this crossing.
+The first stage is close to its speed limit at 5.0 GHz there, and a mend
+would resize it and take the divider bench through every corner again.
+
+Blocks bench operating point, slow and cold
+-------------------------------------------
+At ss_n40C_1v71 the blocks bench stopped in its top-level deck. The operating
+points for the vctl impedance at 0.85 and 1.1 V needed ngspice's
+pseudo-transient fallback, which finished, but the bench refuses any deck that
+used it (see the note on the blocks bench stalled at the fast corner), so no
+blocks row has a value there. Before it stopped the deck printed r_preset of
+121 kOhm, three times its 39.8 kOhm at ss_125C_1v71. The preset switch has
+about 0.85 V of gate drive there with slow cold thresholds, so the preset
+would settle about three times slower than at ss_125C_1v71.
+
+Tank peak at slow and cold
+--------------------------
+At ss_n40C_1v71 the tank peaks at 2.43 V at tail code 15, VDD + 0.72 V
+against the plan's VDD + 0.55 V during calibration, with 1.62 V on the
+varactor oxide and 1.49 V across the pair.
+
+Blocks that hold
+----------------
+The mode latches read all four modes right at both crossings, with the ±135
+degree modes at 144 mV per side at ff_125C_1v71. The spine holds 44.9 to
+45.1 degrees and 50.0 % duty at the line ends without mismatch, and the pump
+bench's spur at ss_n40C_1v71 is -63.8 dBc.
+
+5 Open
+======
+
+None of the misses above was mended, because each mend moves the drawn core,
+a block's sizing or a bench that other rows rely on. The drift reach, the
+amplitude trim at ff_125C_1v71, the divider's start at 5.0 GHz at
+ss_n40C_1v71 and the blocks bench's operating point at ss_n40C_1v71 stay on
+the pending list.

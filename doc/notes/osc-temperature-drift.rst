@@ -2,53 +2,106 @@
 .. osc-temperature-drift.rst   fixed-band drift over temperature
 .. ==============================================================================
 
+=================================
 Fixed-band drift over temperature
 =================================
 
-Seen
-----
-``make osc-drift`` runs the oscillator bench at tt and 1.80 V at -40, 27 and
-125 C, with the schematic. At 27 C band 6 is nearest 4 GHz, with 4.0008 GHz
-at vmid. The varactor reaches +1.7 % up to the vctl_hi threshold (1.35 V) and
--1.7 % down to the vctl_lo threshold (0.35 V). At -40 C the same band gives
-3.9945 GHz at vmid, 0.16 % lower. The run at 125 C stopped in the
-oscillator bench's own check that band 6 tunes evenly enough to pick bands
-from the window ends, so no hot figure exists yet.
+1 Measurement
+=============
 
-Reading
--------
-A band kept at a count of 254 sits up to 1.17 % from 4 GHz at vmid. With
-0.16 % of drift over 67 K, a linear extrapolation gives about 0.4 % from
--40 to 125 C, which together with the band error is 1.57 % against a reach
-of 1.7 %. The margin is therefore thin, and the hot end is not measured.
+A part that calibrates at one end of the temperature range keeps its band
+while it moves to the other, so the loop must take up the band's drift with
+the varactor alone. The oscillator bench therefore runs its lock band (the
+band nearest 4 GHz at vmid) twice more at the end of its deck, at -40 and
+125 C, with the corner's process, passives and supply. The temperature is set
+by ``option temp`` in the control section, after the header's ``.temp``, and
+the bench fails unless vbn moves by 10 mV or more between the two runs.
 
-Hot end
--------
-With the oscillator bench's start-up and band choice mended (see the note on
-the bench at the slow corner), ``make osc-drift`` completed at all three
-temperatures (schematic, tt, 1.80 V, 6.8 CPU minutes). Band 6 at vmid
-(0.90 V) gives the frequencies below.
+The drift is the spread of the band's frequency at vmid over -40 C, the
+corner's own temperature and 125 C, in percent of the lowest. On each side of
+vmid the bench subtracts half the band step, 0.8 % for two counts of the band
+search and the drift from the reach to the corner's flag, and prints the
+result as ``drift_margin_down_pct`` and ``drift_margin_up_pct`` and their
+least as ``drift_margin_pct``. The project's row ``drift_reach`` holds that
+least at zero or more at every corner.
+
+2 Check of the temperature setting
+==================================
+
+``make osc-drift`` runs the whole oscillator bench at tt and 1.80 V with the
+header at -40, 27 and 125 C (extracted core, the other blocks as schematics)
+and compares the 27 C run's lock band, band 7, at vmid in the two end runs
+with the 27 C run's own drift runs. The table below gives the frequencies.
 
 .. list-table::
    :header-rows: 1
 
    * - Temperature
-     - Band 6 at vmid
-     - Against 27 C
+     - Header at that temperature
+     - option temp after a 27 C header
    * - -40 C
-     - 4.00249 GHz
-     - -0.161 %
-   * - 27 C
-     - 4.00894 GHz
-     -
+     - 3.97899 GHz
+     - 3.97899 GHz
    * - 125 C
-     - 4.02070 GHz
-     - +0.293 %
+     - 4.00642 GHz
+     - 4.00642 GHz
 
-The frequency of a fixed band therefore rises by 0.45 % from -40 to 125 C.
-At 27 C the varactor reaches 1.94 % down to the low flag (0.35 V) and 1.58 %
-up to the high flag (1.35 V), and the band step there is 1.39 %. Half a step
-plus two counts is 1.47 %, so with the drift the rule asks for 1.92 % on each
-side. A part calibrated cold that warms is held with 0.02 % to spare, and a
-part calibrated hot that cools is 0.34 % short of the upward reach. The
-upward reach therefore stays open, as at the slow corner.
+Both ways agree to the five digits printed, so ``option temp`` reaches every
+device. Each run took 2.8 to 3.0 CPU minutes, and the hot run completes. The
+earlier form of the tool ran the schematic core, where the hot run once
+stopped in the bench's band choice (see the note on the bench at the slow
+corner).
+
+3 Results
+=========
+
+The figures below come from ``signoff sim signoff/kotep.toml osc`` at each
+corner, on the extracted core with the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - Lock band, frequency at vmid
+     - 7, 3.989 GHz
+     - 4, 4.020 GHz
+     - 9, 4.002 GHz
+   * - At -40 C and 125 C against the corner's temperature
+     - -0.252 %, +0.436 %
+     - -0.617 %, 0
+     - 0, +0.859 %
+   * - Drift from -40 to 125 C
+     - 0.689 %
+     - 0.621 %
+     - 0.859 %
+   * - Band step
+     - 1.354 %
+     - 1.478 %
+     - 0.953 %
+   * - Reach down and up to the flags
+     - 2.262 %, 2.147 %
+     - 2.720 %, 2.116 %
+     - 1.900 %, 2.014 %
+   * - Margin down and up
+     - +0.095 %, -0.019 %
+     - +0.559 %, -0.044 %
+     - -0.236 %, -0.121 %
+
+The frequency of a fixed band rises with temperature at every corner. The
+row misses at all three, upwards by 0.02 % at tt and 0.04 % at ss and on both
+sides at ff, where the drift is largest and the reach down is least. On the
+schematic core the reach was 2.49 and 2.37 % at tt. The drawn core adds
+about 160 fF of fixed capacitance to each tank node (see the note on the
+bands of the extracted core), which lowers the varactor's share of the tank
+and with it the reach. Two counts taken as 2/256
+(0.78 %) in place of 0.8 % would still leave tt 0.0003 % short.
+
+4 Open
+======
+
+A margin needs more varactor reach on the drawn core, a smaller drift, or
+flags further from vmid, and each of those moves other rows. The row stays
+open in the pending list.
