@@ -52,7 +52,7 @@ FIRST_EDGE   = 2e-9          # first reference edge
 HOLD         = 2             # reference cycles with both filter nodes held at the lock point
 SETTLE       = 3             # cycles after release that are not measured
 MEASURED     = 8             # whole cycles in the DFT, a multiple of four for the half-rate line
-SEARCH       = 4             # cycles of the drift of vctl, and the window of the search runs
+SEARCH       = 4             # cycles of the charge reading, and the window of the search runs
 DELAYS       = (-20e-12, 20e-12)
 SEARCH_RUNS  = 4
 CLOSE        = 1e-12         # settled offset found to within this
@@ -121,18 +121,18 @@ def spur_dbc(amplitude, kvco, fref):
 
 def next_delay(points):
     """Feedback delay at which the filter holds still, by the secant through the two runs
-    nearest to it. A later feedback edge widens the up pulse, so the drift must rise with it."""
+    nearest to it. A later feedback edge widens the up pulse, so the charge must rise with it."""
     if len(points) < 2:
         raise MeasureError("the secant needs two runs")
     values = np.asarray(points, dtype=float)
     if values.ndim != 2 or values.shape[1] != 2 or not np.all(np.isfinite(values)):
-        raise MeasureError("runs must be finite (delay, drift) pairs")
+        raise MeasureError("runs must be finite (delay, charge) pairs")
     (d1, r1), (d2, r2) = sorted(points, key=lambda point: abs(point[1]))[:2]
     if d1 == d2:
         raise MeasureError("two runs at one delay")
     slope = (r2 - r1) / (d2 - d1)
     if not slope > 0:
-        raise MeasureError("vctl does not drift up as the feedback comes later")
+        raise MeasureError("the charge does not rise as the feedback comes later")
     return d1 - r1 / slope, slope
 
 
@@ -215,7 +215,9 @@ def loop_part(design):
     for item in design.pll.instances:
         if item is not driver and item not in chosen and item.model.lower() != "vco" and clocks & set(item.nodes):
             chosen.append(item)
-    return [item.line(blocks.ground_map(design)) for item in chosen]
+    ground = blocks.ground_map(design)
+    lines = [item.line({**ground, "vctl": "bench_pump_out"} if item is pump else ground) for item in chosen]
+    return lines + ["vpumpout  bench_pump_out vctl 0"]
 
 
 def spur_deck(corner, design, kit, gain, delay, measured, name):
@@ -240,18 +242,27 @@ def spur_deck(corner, design, kit, gain, delay, measured, name):
               "vpreset   vctl_preset 0 0", ""]
     lines += loop_part(design) + [""]
     lines += holds(gain["vlock"], gain["vlock"], release, "").splitlines() + [""]
-    probes = f"v(ref) v(fb) v(vctl) v({FILTER_NET}) v(vctl_lo) v(vctl_hi)"
+    probes = f"v(ref) v(fb) v(vctl) v({FILTER_NET}) v(vctl_lo) v(vctl_hi) i(vpumpout) i(vhold) i(vholdint)"
     lines += [".control", OPERATING_POINT, "set wr_singlescale", "set wr_vecnames",
               f"tran {STEP:g} {stop:.6g} 0 {STEP:g}", "rusage everything", f"wrdata {name}.txt {probes}",
               ".endc", ".end", ""]
     return "\n".join(lines), start
 
 
+COLUMNS = ("time", "v(ref)", "v(fb)", "v(vctl)", f"v({FILTER_NET})", "v(vctl_lo)", "v(vctl_hi)", "i(vpumpout)",
+           "i(vhold)", "i(vholdint)")
+
+
 def analyse_spur(path, vdd, start, measured):
-    """Ripple, drift and offsets of one spur run over measured whole reference periods from start."""
+    """Ripple, offsets and the charge left on the filter each cycle, over measured whole reference
+    periods from start.
+
+    The charge is the pump's output charge less what the loads on vctl and vint leak, which the
+    hold sources and the pump supply at the operating point. It is read from currents, because
+    after release the filter shares charge between C2 and C1 for several cycles, which moves
+    the drift of either node even where the net charge is zero."""
     data = read_table(path)
-    missing = [name for name in ("time", "v(ref)", "v(fb)", "v(vctl)", f"v({FILTER_NET})", "v(vctl_lo)", "v(vctl_hi)")
-               if name not in data]
+    missing = [name for name in COLUMNS if name not in data]
     if missing:
         raise BenchError(f"{Path(path).name} has no {missing[0]}")
     t, vctl = data["time"], data["v(vctl)"]
@@ -261,8 +272,10 @@ def analyse_spur(path, vdd, start, measured):
     if len(reference) < measured or len(feedback) < measured:
         raise BenchError(f"{Path(path).name}: fewer than {measured} clock edges in the window")
     flags = [data[f"v({net})"][t >= start] for net in ("vctl_lo", "vctl_hi")]
-    # vint carries the comparators' kickback, so the drift is read on vctl
-    return {"drift": drift(t, vctl, F_REF, start, SEARCH, 2),
+    pump = data["i(vpumpout)"]
+    leak = float(pump[0] - data["i(vhold)"][0] - data["i(vholdint)"][0])
+    charge = measure.charge(t, pump, start, start + SEARCH * T_REF) / SEARCH - leak * T_REF
+    return {"charge": charge, "leak": leak,
             "ripple": fundamental(t, vctl, F_REF, start, measured, 2),
             "first": fundamental(t, vctl, F_REF, start, half, 2),
             "second": fundamental(t, vctl, F_REF, start + half * T_REF, half, 2),
@@ -279,16 +292,16 @@ def spur_run(corner, design, kit, gain, delay, measured, name):
 
 
 def settled_offset(corner, design, kit, gain):
-    """Runs from two feedback delays and the secant on the drift of vctl, to a run where the filter holds still."""
+    """Runs from two feedback delays and the secant on the charge left each cycle, to a run where the filter holds still."""
     runs = blocks.parallel([(spur_run, (corner, design, kit, gain, delay, SEARCH, f"search_{index}"))
                             for index, delay in enumerate(DELAYS)])
     while True:
-        delay, slope = next_delay([(run["delay"], run["drift"]) for run in runs])
+        delay, slope = next_delay([(run["delay"], run["charge"]) for run in runs])
         if len(runs) >= SEARCH_RUNS:
-            raise BenchError(f"no settled offset after {len(runs)} runs, last drift {runs[-1]['drift']:.4g} V/s")
+            raise BenchError(f"no settled offset after {len(runs)} runs, last charge {runs[-1]['charge'] * 1e15:.3g} fC")
         run = spur_run(corner, design, kit, gain, delay, MEASURED, f"spur_{len(runs)}")
         runs.append(run)
-        if abs(run["drift"] / slope) <= CLOSE:
+        if abs(run["charge"] / slope) <= CLOSE:
             return run, runs, slope
 
 
@@ -349,7 +362,9 @@ def main():
     figure("band_lock", gain["band"])
     figure("tail_code", gain["tail"])
     figure("settled_offset_ps", run["offset"] * 1e12)
-    figure("residual_offset_ps", run["drift"] / slope * 1e12)
+    figure("residual_offset_ps", run["charge"] / slope * 1e12)
+    figure("detector_gain_ua", slope * 1e6)
+    figure("leakage_na", run["leak"] * 1e9)
     figure("offset_runs", len(runs))
     spent = time.process_time() - began + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     figure("cpu_min", spent / 60)

@@ -140,28 +140,41 @@ def test_settled_of_garbled_ripple_fails():
 # Analysis of a run
 # ------------------------------------------------------------------------------
 
-def write_run(path, amplitude=1e-3, offset=-16e-12, rate=2e4, flag=0.0, cycles=16, points=800):
+def write_run(path, amplitude=1e-3, offset=-16e-12, rate=2e4, flag=0.0, cycles=16, points=800, width=100e-12,
+              hold=(-3e-9, -1e-9)):
     t = np.linspace(0, cycles / FREF, cycles * points + 1)
 
     def clock(delay):
         return 0.9 + 0.9 * np.tanh(20 * np.sin(2 * np.pi * FREF * (t - delay)))
 
+    # 170 uA up pulses with 50 ps ramps, so that each carries 170 uA x width
+    phase = (t - 2e-9) % (1 / FREF)
+    pump = 170e-6 * np.clip(np.minimum(phase, width + 50e-12 - phase) / 50e-12, 0, 1)
     vctl = 0.9 + rate * t + amplitude * np.sin(2 * np.pi * FREF * t + 0.3)
-    vint = 0.9 + rate * t
-    columns = [t, clock(2e-9), clock(2e-9 + offset), vctl, vint, np.full_like(t, flag), np.zeros_like(t)]
-    lines = ["time v(ref) v(fb) v(vctl) v(vint) v(vctl_lo) v(vctl_hi)"]
+    vint = 0.9 + rate * t + 0.2e-3 * np.sign(np.sin(np.pi * FREF * t))
+    columns = [t, clock(2e-9), clock(2e-9 + offset), vctl, vint, np.full_like(t, flag), np.zeros_like(t),
+               pump, np.full_like(t, hold[0]), np.full_like(t, hold[1])]
+    lines = ["time v(ref) v(fb) v(vctl) v(vint) v(vctl_lo) v(vctl_hi) i(vpumpout) i(vhold) i(vholdint)"]
     lines += [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def test_run_gives_ripple_drift_and_offset(tmp_path):
+def test_run_gives_ripple_charge_and_offset(tmp_path):
     result = pump.analyse_spur(write_run(tmp_path / "run.txt"), 1.8, 5.5 / FREF, 8)
     assert result["ripple"] == pytest.approx(1e-3, rel=1e-3)
-    assert result["drift"] == pytest.approx(2e4, rel=1e-3)
     assert result["offset"] == pytest.approx(-16e-12, abs=0.5e-12)
     assert result["half_rate"] < 1e-6 and result["flags"] == [0, 0]
     assert pump.settled(result["first"], result["second"])
+
+
+def test_charge_is_the_pump_charge_less_the_leakage(tmp_path):
+    result = pump.analyse_spur(write_run(tmp_path / "run.txt", width=100e-12), 1.8, 5.5 / FREF, 8)
+    assert result["leak"] == pytest.approx(4e-9, rel=1e-9)
+    assert result["charge"] == pytest.approx(170e-6 * 100e-12 - 4e-9 / FREF, rel=1e-6)
+    doubled = pump.analyse_spur(write_run(tmp_path / "run.txt", width=200e-12, hold=(1e-9, 3e-9)), 1.8, 5.5 / FREF, 8)
+    assert doubled["leak"] == pytest.approx(-4e-9, rel=1e-9)
+    assert doubled["charge"] == pytest.approx(170e-6 * 200e-12 + 4e-9 / FREF, rel=1e-6)
 
 
 def test_run_with_late_feedback_reads_a_positive_offset(tmp_path):
@@ -242,6 +255,13 @@ def test_loop_part_keeps_the_loop_and_drops_the_feedback_driver():
     names = {line.split()[0] for line in pump.loop_part(small_design())}
     assert {"xpfd", "xpump", "xfilter", "xlocmp", "xhicmp", "xrefbuf"} <= names
     assert not names & {"xdiv8", "xdiv2b", "xvco", "xtap0", "xbias"}
+
+
+def test_pump_output_reaches_vctl_through_an_ammeter():
+    lines = pump.loop_part(small_design())
+    assert [line for line in lines if line.startswith("xpump ")][0].split()[6] == "bench_pump_out"
+    assert "vpumpout  bench_pump_out vctl 0" in lines
+    assert [line for line in lines if line.startswith("xfilter ")][0].split()[1] == "vctl"
 
 
 def test_spur_deck_drives_feedback_late_by_the_delay_and_holds_the_filter(tmp_path):
