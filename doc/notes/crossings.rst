@@ -39,11 +39,13 @@ is a sign-off figure.
      - 1.71 V
      - high
 
-The results below come from two calls of the tool on the present design,
-``tools/crossings.py -j 1 build/crossings osc divider spine`` and
-``tools/crossings.py build/crossings blocks mode pump``, so that no more than
-two ngspice processes ran at a time. The pump bench ran with the cells of its
-``[[bench]]`` entry, which was not yet committed to ``signoff/kotep.toml``.
+The results below come from one run of ``make crossings`` on the present
+design, which took 15.7 minutes on two ngspice processes at most. The tool
+runs the benches of one ngspice process two at a time and the blocks, mode
+and pump benches, which start two each, one at a time. The pump bench ran
+with the cells of its ``[[bench]]`` entry, which was not yet committed to
+``signoff/kotep.toml``. An earlier pair of calls of the tool gave the same
+figures to the last digit for every other bench.
 
 2 Rows
 ======
@@ -108,7 +110,7 @@ specification's limits and the project's own ``drift_reach`` row.
      - 49.999 to 50.001
    * - reference_spur (pump spur_dbc)
      - at most -42 dBc
-     - -63.8
+     - -64.3
      - no value, bench stopped
 
 Each bench's CPU time is given below.
@@ -120,8 +122,8 @@ Each bench's CPU time is given below.
      - ss_n40C_1v71
      - ff_125C_1v71
    * - osc
-     - 2.9 min
-     - 2.6 min
+     - 3.1 min
+     - 2.8 min
    * - divider
      - 2.2 min
      - 2.2 min
@@ -133,9 +135,9 @@ Each bench's CPU time is given below.
      - 3.6 min
    * - mode
      - 0.7 min
-     - 0.6 min
+     - 0.5 min
    * - pump
-     - 7.4 min
+     - 8.3 min
      - 0.7 min, stopped
 
 3 Other figures
@@ -246,7 +248,7 @@ Blocks that hold
 The mode latches read all four modes right at both crossings, with the ±135
 degree modes at 144 mV per side at ff_125C_1v71. The spine holds 44.9 to
 45.1 degrees and 50.0 % duty at the line ends without mismatch, and the pump
-bench's spur at ss_n40C_1v71 is -63.8 dBc.
+bench's spur at ss_n40C_1v71 is -64.3 dBc.
 
 5 Open
 ======
