@@ -9,7 +9,7 @@ TYPICAL := tt_27C_1v80
 CELLS   := osc_core cml_buf cml_latch cml2cmos tspc_div2 div8 pfd cpump lpf bias peak_det amp_cmp
 BUILD   := build
 
-.PHONY: all deps build test unit signoff pending lock lock-typical loop-behavioural loop-whole osc-drift crossings bench clean rtl model
+.PHONY: all deps build test unit signoff pending lock lock-typical loop-behavioural loop-whole osc-drift crossings bench clean rtl model flow noise-plot
 
 all: build rtl model
 
@@ -49,6 +49,10 @@ lock:
 
 flow:
 	bash flow/run.sh $(BUILD)/flow
+
+# phase noise by source from the noise bench of the last whole run
+noise-plot:
+	$(PYTHON) tools/plot_noise.py $(BUILD)/signoff/kotep/spec doc/plots/phase_noise_ss.png
 
 # ------------------------------------------------------------------------------
 # Calibration logic: lint and synthesis
