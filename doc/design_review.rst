@@ -11,9 +11,12 @@ Kotep design review record
 
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it and reported only faults they could
-show. The reviews also found the spacing budget sound; the spine bench
-covers it (``spacing_low``, ``spacing_high``, ``duty_low``, ``duty_high``)
-on the extracted core at every corner, in 12 fixed-seed mismatch samples. The table below keeps each finding with its severity, the fix or
+show. The reviews also found the spacing budget, the spur and the jitter
+estimate sound. The spine bench covers the spacing (``spacing_low``,
+``spacing_high``, ``duty_low``, ``duty_high``) on the extracted core at every
+corner, in 12 fixed-seed mismatch samples, the pump bench the spur
+(``reference_spur``) at every corner, and the noise bench the jitter
+(``jitter``) at ss_125C_1v71. The table below keeps each finding with its severity, the fix or
 the reason for none, and the bench that covers it. A bench named as not built
 yet has a row in ``signoff/pending``.
 
@@ -115,11 +118,16 @@ listed below with their state in this release.
      - medium
      - The fixed-band drift over temperature is counted in the varactor
        reach between the flag thresholds.
-     - Bench osc prints the reach to the corner's own flags, and
-       ``make osc-drift`` the drift (0.75 % from -40 to 125 C at tt with
-       the five-section varactor on the schematic core). The rule held at
-       every corner on the schematic core and misses on the extracted core
-       (see finding 12).
+     - Bench osc runs its lock band again at -40 and 125 C with the
+       corner's process, passives and supply, and prints the reach left on
+       each side of vmid after half a band step, two counts and that drift
+       (``drift_margin_pct``). The project's row ``drift_reach`` holds it at
+       zero or more. ``signoff sim`` of bench osc on the extracted core gave
+       a drift of 0.69, 0.62 and 0.86 % and a least margin of -0.019,
+       -0.044 and -0.236 % at tt, ss and ff, so the row is open (see
+       finding 12). ``make osc-drift`` showed that the bench's own
+       temperature setting gives the same frequencies as a header at -40
+       and at 125 C.
    * - C
      - The varactor wells and junctions load vctl and roughly double C2, so
        the true phase margin is below 55 degrees.
@@ -209,6 +217,9 @@ first loop's measured values. Its findings keep their numbers below.
        reach was 2.49 and 2.37 % at tt, 2.94 and 2.30 % at ss and 2.09 and
        2.23 % at ff (down and up), against 2.20, 2.27 and 2.06 % needed with
        the measured drift of 0.75 %. On the extracted core it is 2.26 and
-       2.15 % at tt, 2.72 and 2.12 % at ss and 1.90 and 2.01 % at ff, so the
-       rule misses upwards at tt and ss and downwards at ff. The drift-reach
-       row is open in ``signoff/pending``.
+       2.15 % at tt, 2.72 and 2.12 % at ss and 1.90 and 2.01 % at ff. With
+       the drifts of 0.69, 0.62 and 0.86 % measured in the same command the
+       rule needs 2.17, 2.16 and 2.14 %, which leaves margins of +0.10 and
+       -0.02, +0.56 and -0.04, and -0.24 and -0.12 % (down and up). The
+       row ``drift_reach`` misses at every corner and is open in
+       ``signoff/pending``.

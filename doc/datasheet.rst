@@ -1,0 +1,747 @@
+.. ==============================================================================
+.. datasheet.rst        kotep eight-phase 4 GHz clock generator
+.. ==============================================================================
+
+==========================================
+Kotep eight-phase 4 GHz clock generator
+==========================================
+
+1 Design
+========
+
+Kotep generates eight clock phases at 4 GHz, 45 degrees (31.25 ps) apart,
+for the data and edge samplers of a 16 Gb/s quarter-rate serial receiver on
+SKY130. It runs from 1.8 V ± 5 % over −40 to 125 °C. An integer-N
+charge-pump PLL (N = 32) locks to a 125 MHz reference. Its oscillator is four
+identical cross-coupled LC cores joined in a ring by capacitors, in phase
+from each core to the next and in anti-phase from core 3 back to core 0, so
+adjacent tank nodes sit 180/4 = 45 degrees apart. Eight CML buffers drive
+the phases down matched lines to the samplers. Calibration logic on the
+halved reference starts the cores, checks the coupling mode, trims the tail
+current, searches the band and reports lock.
+
+The block diagram below shows the signal path.
+
+.. code-block:: text
+
+   ref_in ─► ref buffer ─► PFD ─► pump ─► filter ─► vctl ─► osc_core (4 cores, Ccp ring) ◄─ 4 coils
+      │                     ▲                                 │
+      └─► ÷2 ─► clk_logic   └─ ÷8 ◄─ TSPC ÷2 ◄─ TSPC ÷2 ◄─ cml2cmos ◄─ tap 0
+                               └─► ÷2 ─► fb_half ─► band and lock counter
+   taps 1, 2 ─► mode latches, clocked by tap 0 ─► mode_rot, mode_odd
+   core 0 ─► peak detector ─► comparator ─► amp_ok
+   vint (filter node behind R) ─► two comparators at 7/36 and 27/36 of VDD ─► vctl_lo, vctl_hi
+   logic (clk_logic) ─► band[3:0], amp[3:0], core_en[3:0], cp_en, vctl_preset
+   cores ─► 8 CML spine buffers ─► 150 Ω, 200 fF lines ─► 10 fF sampler loads
+
+Each core is an nfet_01v8_lvt cross-coupled pair on a binary tail DAC of
+(2 + code) × 100 uA, five sections of pfet_01v8 varactors AC-coupled to the
+tank, and a four-bit bank of cap_mim_m3_1 units on one shared band code. The
+coils (1.7 nH a half, Q of 10) are pi models outside the drawn cell.
+
+2 Pins
+======
+
+The analog top level (``circuits/pll.spice``, subcircuit ``pll``) has the
+pins below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ref_in
+     - in
+     - 125 MHz reference (121.875 to 128.125 MHz)
+   * - clk_logic
+     - out
+     - reference halved, 62.5 MHz, clocks the logic
+   * - fb_half
+     - out
+     - divided clock halved again by a transistor flop, counted by the logic
+   * - amp_ok
+     - out
+     - peak detector comparator, tank swing above its trip level
+   * - vctl_lo, vctl_hi
+     - out
+     - vint below 7/36 or above 27/36 of VDD
+   * - mode_rot, mode_odd
+     - out
+     - mode latches, both low in the wanted +45 degree mode
+   * - band0 to band3
+     - in
+     - band code, shared by the four cores
+   * - amp0 to amp3
+     - in
+     - tail code, shared by the four cores
+   * - en0 to en3
+     - in
+     - core enables
+   * - cp_en
+     - in
+     - charge pump enable
+   * - vctl_preset
+     - in
+     - presets vctl and the filter's zero node to vmid
+   * - php0 to php7, phn0 to phn7
+     - out
+     - the eight differential phases at the line ends
+   * - vctl
+     - out
+     - control voltage, for test
+   * - vdd, vdd_spine, vss
+     - supply
+     - 1.8 V for the PLL, 1.8 V for the spine, ground
+
+The eight phases come from the tank nodes in time order, as the table below
+gives. In the wanted mode core k + 1 lags core k by 45 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase (php, phn)
+     - Driven from (inp, inn)
+     - Rises at
+   * - 0
+     - xp0, xn0
+     - 0 degrees
+   * - 1
+     - xp1, xn1
+     - 45 degrees
+   * - 2
+     - xp2, xn2
+     - 90 degrees
+   * - 3
+     - xp3, xn3
+     - 135 degrees
+   * - 4
+     - xn0, xp0
+     - 180 degrees
+   * - 5
+     - xn1, xp1
+     - 225 degrees
+   * - 6
+     - xn2, xp2
+     - 270 degrees
+   * - 7
+     - xn3, xp3
+     - 315 degrees
+
+The logic (``rtl/kotep_cal.sv``) has the ports below besides the analog
+pins of the same names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - clk_logic, 62.5 MHz
+   * - rst_n
+     - in
+     - asynchronous reset, released synchronously
+   * - reg_we, reg_addr[3:0], reg_wdata[7:0]
+     - in
+     - register write
+   * - reg_rdata[7:0]
+     - out
+     - register read, combinational on reg_addr
+   * - band[3:0], amp[3:0], core_en[3:0], cp_en, vctl_preset
+     - out
+     - analog controls
+   * - locked, lock_lost, band_fail, amp_fail, mode_fail
+     - out
+     - status
+
+3 Registers
+===========
+
+The register block is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Content
+   * - 0
+     - CTRL
+     - enable, auto_relock, band_manual, amp_manual (reset 0x03)
+   * - 1
+     - BAND
+     - manual band, reads the applied band
+   * - 2
+     - AMP
+     - manual tail code and start code, reads the applied code (reset 0xF8)
+   * - 3
+     - STATUS
+     - locked, lock_lost (sticky, write 1 to clear), band_fail, amp_fail,
+       mode_fail, restarts
+   * - 4
+     - COUNT
+     - last window count, halved
+   * - 5
+     - STATE
+     - sequencer state
+   * - 6
+     - PHASE
+     - running phase count
+
+4 Calibration sequence
+======================
+
+After reset release the logic runs the steps below on clk_logic (16 ns a
+cycle). The lock time of 20.7 to 21.6 us (model, every corner, worst of
+121.875, 125 and 128.125 MHz) includes one mode restart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+     - Action
+   * - Bias
+     - 64
+     - bias settles, cores off, vctl preset
+   * - Stagger
+     - 36
+     - cores enabled one clock apart, then the mode latches are sampled
+   * - Mode check
+     - 2
+     - a wrong mode restarts the cores in the other order (16 cycles off,
+       at most three times, then mode_fail)
+   * - Amplitude trim
+     - 8 a code
+     - from the start code down to the lowest code with amp_ok, ending one
+       code above it, at band 8
+   * - Band search
+     - 4 × (16 + 128)
+     - binary search, most significant bit first, on both edges of fb_half
+       against 128 reference cycles; a band is kept at a count of 254 or more
+   * - Final count
+     - 16 + 128
+     - band_fail beyond 3 counts from 256
+   * - Mode check, loop close
+     - 8 + 2
+     - amp_ok checked, mode checked again, cp_en asserted, preset released
+   * - Loop settle
+     - 96
+     - loop settles before lock detection
+   * - Lock detect
+     - 4 × 64
+     - running phase count within one count in four windows, neither vctl
+       flag set
+   * - Locked
+     - −
+     - the same windows run on, two low amp_ok samples raise the tail code
+       by one, a slip or a flag clears locked and sets lock_lost
+
+No band count starts before vctl_preset has been asserted for 192 cycles, so
+that a relock from a railed vctl starts at vmid.
+
+5 Electrical characteristics
+============================
+
+The table below gives every figure of the specification's rows by corner,
+from one whole run of ``make test`` on a clean clone (``signoff run`` on
+``signoff/kotep.toml`` and ``signoff/osc_core.toml``). The view says whether
+a figure comes from the extracted core (with the other blocks as
+schematics), the schematic alone or the model fitted at that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+     - Bench, view
+   * - Lowest frequency of the lowest band (GHz)
+     - at most 3.9
+     - 3.597
+     - 3.457
+     - 3.734
+     - osc, extracted
+   * - Highest frequency of the highest band (GHz)
+     - at least 4.1
+     - 4.424
+     - 4.355
+     - 4.470
+     - osc, extracted
+   * - Least overlap of adjacent bands (MHz)
+     - at least 10
+     - 125.6
+     - 119.1
+     - 110.2
+     - osc, extracted
+   * - Cover margin of 3.9 to 4.1 GHz (MHz)
+     - at least 0
+     - 303.2
+     - 255.3
+     - 165.6
+     - core, extracted
+   * - Kvco at vmid, band nearest 4 GHz (MHz/V)
+     - none
+     - 189
+     - 226
+     - 164
+     - osc, extracted
+   * - Tail current per core at code 15 (mA)
+     - none
+     - 1.70
+     - 1.36
+     - 2.08
+     - osc, extracted
+   * - Swing per side at code 15 (mV)
+     - none
+     - 444
+     - 323
+     - 560
+     - osc, extracted
+   * - Miscounts of the divider, 3.0 to 5.0 GHz
+     - 0
+     - 0
+     - 0
+     - 0
+     - divider, schematic
+   * - Misread coupling modes of the four
+     - 0
+     - 0
+     - 0
+     - 0
+     - mode, extracted
+   * - Coupled-frequency formula against the oscillator (%)
+     - at most 1
+     - 0.162
+     - 0.138
+     - 0.180
+     - blocks, model against extracted
+   * - Reference spur at 125 MHz (dBc)
+     - at most −42
+     - −68.2
+     - −62.9
+     - −73.4
+     - pump, transistors with the extracted core as load
+   * - Reach left after half a band step, two counts and drift (%)
+     - at least 0 (the project's own row)
+     - −0.019
+     - −0.044
+     - −0.236
+     - osc, extracted
+   * - Drift of the lock band from −40 to 125 °C (%)
+     - none
+     - 0.689
+     - 0.621
+     - 0.859
+     - osc, extracted
+
+6 Loop
+======
+
+The loop filter is R = 13.5 kOhm in series with C1 = 36 pF, beside a drawn
+C2 of 0.1 pF, with Icp = 170 uA. The oscillator's own load on vctl (1.64 to
+1.85 pF at the lock point, from the extracted core) serves as the rest of C2.
+Both vctl comparators sense the integrating node behind R. The table below
+gives the loop figures by corner, the bandwidth and margin as the worst over
+every lock point that the band search can leave from 121.875 to 128.125 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+     - Bench, view
+   * - Closed-loop −3 dB bandwidth (MHz)
+     - 2 to 6
+     - 3.13 to 3.69
+     - 3.17 to 3.86
+     - 2.79 to 3.35
+     - blocks, model fitted at the corner
+   * - Phase margin (deg)
+     - at least 55
+     - 60.2
+     - 58.5
+     - 60.1
+     - blocks, model fitted at the corner
+   * - Kvco over the lock points (MHz/V)
+     - none
+     - 186 to 216
+     - 193 to 235
+     - 163 to 193
+     - blocks, extracted
+   * - Reset release to lock (us)
+     - at most 30
+     - 21.2
+     - 20.7
+     - 21.6
+     - blocks, logic and model
+   * - Divided-clock edge wander, last ten cycles (ps)
+     - at most 5
+     - 0.435
+     - 2.81
+     - 3.54
+     - loop, settling run
+   * - Settled static phase offset (ps)
+     - none
+     - −15.2
+     - +13.7
+     - −26.0
+     - loop, settling run
+   * - Cycles of ten with a wrong count or sign
+     - 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - loop, transistor run with the extracted core
+   * - Model against transistors, phase step (%)
+     - at most 20
+     - 1.22
+     - 2.16
+     - 1.48
+     - loop, model against the settling run
+
+The whole transistor loop takes more than 30 minutes a corner, so two runs
+stand in its place. The settling run keeps the detector, pump, filter, bias,
+both comparators and their flop on transistors, with the oscillator and
+dividers behavioural and fitted at that corner. Ten reference cycles on
+transistors alone, started in lock, give the count, sign and power figures.
+
+7 Phase noise and jitter
+========================
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so every figure in this section is an estimate from simulated
+sensitivities and device noise (model). The noise bench takes the
+oscillator's impulse sensitivity from 32 small differential charge kicks on
+the extracted core, its device noise from .noise with the tank held at 12
+points of the cycle, and the pump, filter, coil and spine noise from .noise
+runs of their own. ``model/jitter.py`` shapes each source by the loop fitted
+at the corner and integrates from 10 kHz to 40 MHz. The reference is assumed
+to be a low-noise 125 MHz crystal oscillator, −140 dBc/Hz at 10 kHz falling
+as 1/f to a −155 dBc/Hz floor. The divider, detector and reference buffer
+are assumed as a −160 dBc/Hz floor at the detector. The table below gives
+the budget at the slow corner, where the specification sets the jitter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Jitter (ps rms)
+     - Share (%)
+   * - Pump and its bias
+     - 0.559
+     - 90.4
+   * - Loop filter
+     - 0.134
+     - 5.2
+   * - Oscillator
+     - 0.084
+     - 2.0
+   * - Reference (assumed)
+     - 0.080
+     - 1.9
+   * - Divider, detector and buffer (assumed)
+     - 0.037
+     - 0.4
+   * - Spine buffer and line
+     - 0.008
+     - 0.02
+   * - Total, limit 1.5 (stretch 1.2)
+     - 0.588
+     - 
+
+The free-running oscillator gives −126.3 dBc/Hz at 3 MHz offset, and the
+locked output −108.6 dBc/Hz there. A divider floor 10 or 20 dB higher would
+give 0.599 or 0.695 ps, and a reference 10 dB worse 0.635 ps. The plot
+below shows each source at the output.
+
+.. image:: plots/phase_noise_ss.png
+   :alt: Phase noise by source at ss_125C_1v71
+
+8 Spacing and duty
+==================
+
+The spine bench runs the extracted core with its coils, taps, peak detector,
+bias and the whole spine into the 10 fF sampler loads, at the band and vctl
+for 4.0 GHz, in 12 fixed-seed mismatch samples at each corner and 200 time
+steps a cycle. Spacing is the delay between rising differential zero
+crossings of adjacent line ends, phase 7 to phase 0 included, over at least
+20 cycles after the swing has settled. The table below gives the least and
+greatest of the 12 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - Least adjacent-phase spacing (deg)
+     - at least 41 (stretch 43)
+     - 43.67
+     - 43.18
+     - 43.94
+   * - Greatest adjacent-phase spacing (deg)
+     - at most 49 (stretch 47)
+     - 46.77
+     - 47.33
+     - 46.47
+   * - Least duty cycle (%)
+     - at least 48
+     - 49.32
+     - 49.10
+     - 49.45
+   * - Greatest duty cycle (%)
+     - at most 52
+     - 50.51
+     - 50.70
+     - 50.40
+
+The stretch spacing of 45 ± 2 degrees is missed at ss_125C_1v71, where one
+sample reaches 47.33 degrees and 2 of the 36 values lie above 47. Without
+mismatch the core steps are 44.93 to 45.08 degrees at every corner (mode
+bench, extracted core), so the spread comes from mismatch in the cores and
+the spine buffers. A digital trim of the coupling capacitors is later work.
+
+9 Power
+=======
+
+The table below gives the power by part. The PLL and spine figures come
+from the loop bench's ten reference cycles on transistors with the extracted
+core, the logic from the stock flow's estimate with no switching activity
+given, at its own slow and fast views.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Limit
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - PLL without the spine (mW)
+     - at most 40, tt
+     - 34.5
+     - 27.0
+     - 43.5
+   * - Spine, eight buffers (mW)
+     - reported
+     - 39.4
+     - 30.6
+     - 49.9
+   * - Logic (mW)
+     - none
+     - 1.15 (ss_100C_1v60 view), 1.68 (ff_n40C_1v95 view)
+     - −
+     - −
+
+The logic occupies 13574 um² of standard cells at 48 % utilisation.
+
+10 Layout
+=========
+
+osc_core is the one drawn block. ``layout/osc_core.py`` (klayout.db on the
+kit's PCells) draws the four cores in one row in the same orientation, each
+with its coil ports on the bottom edge, a channel of eight full-length
+metal-5 tank tracks between vss shields, and the eight coupling capacitors
+above it, mirrored so that every link has the same risers and neighbours.
+The anti-phase return from core 3 to core 0 runs in the same channel. The
+table below gives the drawn core's figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Area
+     - 1.0625e5 um²
+     - ``make layout``, bounding box of the top cell
+   * - DRC, KLayout deck and Magic's full rules
+     - 0 errors
+     - ``signoff run signoff/osc_core.toml``
+   * - LVS
+     - match
+     - ``signoff run signoff/osc_core.toml``
+   * - Extracted capacitance on each tank node
+     - 210.6 to 212.8 fF, 91 to 92 fF of it to vss
+     - ``make extracted``
+   * - Extracted capacitance beside each coupling link
+     - 22.9 fF, all eight within 0.1 fF
+     - ``make extracted``
+   * - Band ends at tt, schematic without wire loads and extracted
+     - 3.912 to 5.099 GHz, 3.597 to 4.424 GHz
+     - core bench
+
+.. image:: plots/osc_core_layout.png
+   :alt: Drawn oscillator core
+
+11 Verification
+===============
+
+``signoff`` judges two configurations. ``signoff/kotep.toml`` (kind models)
+holds every locked row of the specification and the project's own
+``drift_reach`` row, with nine benches. ``signoff/osc_core.toml`` (kind
+analog) holds the drawn core, with its DRC, LVS, extraction and the
+``tuning_cover`` row from the core bench. ``make test`` runs both whole, and
+only a last line of ``SIGNOFF PASS`` is signed off. The table below gives
+each bench of the whole run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corners
+     - View
+     - CPU time a corner (min)
+   * - osc
+     - tt, ss, ff
+     - extracted core, bias, taps, peak detector
+     - about 3
+   * - mode
+     - tt, ss, ff
+     - extracted core, taps, mode latches
+     - under 1
+   * - divider
+     - tt, ss, ff
+     - schematic, cml2cmos to fb_half
+     - about 2
+   * - spine
+     - tt, ss, ff, 12 mismatch samples each
+     - extracted core and spine
+     - under 1 a sample
+   * - blocks
+     - tt, ss, ff
+     - every block, model fitted at the corner
+     - 3.7 to 7.1
+   * - loop
+     - tt, ss, ff
+     - settling run and ten cycles on transistors
+     - 12.4 to 15.0
+   * - pump
+     - tt, ss, ff
+     - detector, pump, filter and comparators on transistors
+     - 6.9 to 7.9
+   * - noise
+     - ss
+     - ISF and .noise of the extracted core, other sources apart
+     - about 8
+   * - logic, flow
+     - none
+     - logic and model, stock OpenROAD flow
+     - under 5
+
+The logic is taken through the stock OpenROAD flow on sky130hd by
+``flow/run.sh``, at 62.5 MHz with the slow and fast views and a 5 % derate.
+The table below gives its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - Worst setup slack, ss_100C_1v60 and ff_n40C_1v95 (ns)
+     - at least 0
+     - 0.205 (slow), 2.05 (fast)
+   * - Worst hold slack (ns)
+     - at least 0
+     - 0.343 (slow), 0.123 (fast)
+   * - Detailed router violations
+     - 0
+     - 0
+
+Four planted faults, each a patch in ``tests/faults/`` applied to a copy of
+the project, must each fail a check that passes without it. The table below
+lists them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - band_keep_full_count
+     - the band search keeps a bit only at the full count of 256 in place
+       of 254
+     - logic_bench
+   * - filter_c1_decimal
+     - C1 of 3.6 pF in place of 36 pF
+     - phase_margin (a row of the model)
+   * - spine_buffer_units
+     - the phase 6 spine buffer at the tap buffer's size (units=2 in place
+       of 5)
+     - spacing_low
+   * - layout_return_in_phase
+     - the return from core 3 to core 0 drawn in phase
+     - lvs of ``signoff/osc_core.toml``
+
+``make crossings`` ran every block bench once outside CI at ss, −40 °C,
+1.71 V with low resistors and capacitors, and at ff, 125 °C, 1.71 V with
+high ones. The oscillator, mode and spine benches work at both. At the fast
+crossing the swing at tail code 15 (284 mV) stays below the detector's trip
+(301 mV), so the amplitude trim fails and the model never locks. At the slow
+crossing the divider miscounts once at 5.0 GHz, above the 4.48 GHz that the
+oscillator reaches there, and the blocks bench stops on an operating point
+that needs ngspice's fallback. drift_reach misses at both. The spur is
+−64.3 dBc at the slow crossing.
+
+The whole transistor loop in one run (``make loop-whole``) took 64.1 minutes
+of ngspice analysis time at tt with the first oscillator, more than the 30
+minutes a corner that the specification allows, so the loop bench uses the
+settling run and the ten-cycle transistor run in its place.
+
+``signoff run --release`` was run once on each configuration in this state
+of the design. Its last lines were the ones below. The release of
+``signoff/kotep.toml`` fails on ``drift_reach`` alone, which is open; every
+other row of the specification was met.
+
+.. code-block:: text
+
+   SIGNOFF FAIL kotep (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+   SIGNOFF PASS osc_core: 6 passed; not applicable: lef, rebuilt, goals
+
+12 Open items
+=============
+
+The items below are open in ``signoff/pending``, each with its best figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Best figure
+     - State
+   * - drift_reach
+     - −0.019 % tt, −0.044 % ss, −0.236 % ff
+     - needs more varactor reach on the drawn core, less drift or wider
+       flags; no attempt made yet
+   * - spacing_high_stretch (stretch)
+     - 47.33 deg at ss
+     - a spacing trim on the coupling capacitors is later work
+   * - Amplitude trim at ff, 125 °C, 1.71 V
+     - 284 mV against a 301 mV trip
+     - not mended
+   * - Divider at 5.0 GHz, ss, −40 °C, 1.71 V
+     - 1 miscount
+     - not mended, above the oscillator's reach there
+   * - Blocks bench operating point at ss, −40 °C, 1.71 V
+     - no value
+     - not mended
+   * - Divider, detector and reference buffer noise
+     - assumed −160 dBc/Hz floor
+     - not simulated
+   * - Each core's phase against the ring in the noise budget
+     - not estimated
+     - left out of the budget
+   * - vctl flag chatter near its threshold
+     - toggles over 13 to 25 mV of vint
+     - not mended

@@ -53,6 +53,9 @@ runs. The divider and logic figures do not use osc_core.
 | spacing_high | at most 49 deg | 46.77 | 47.33 | 46.47 | spine, extracted core, greatest of 12 mismatch samples |
 | duty_low | at least 48 % | 49.32 | 49.10 | 49.45 | spine, extracted core, least of 12 mismatch samples |
 | duty_high | at most 52 % | 50.51 | 50.70 | 50.40 | spine, extracted core, greatest of 12 mismatch samples |
+| jitter | at most 1.5 ps, ss | not judged | 0.588 | not judged | noise, estimate from simulated sensitivities and device noise (model); core extracted, other blocks schematic |
+| oscillator_phase_noise | reported, ss | not judged | -126.3 dBc/Hz at 3 MHz | not judged | noise, free-running oscillator, estimate (model) |
+| reference_spur | at most -42 dBc | -68.2 | -62.9 | -73.4 | pump, transistor detector, pump, filter and comparators with the extracted oscillator as load and for Kvco |
 | divider_range | 0 miscounts from 3.0 to 5.0 GHz | 0 | 0 | 0 | divider, schematic (3.0, 3.5, 3.8 to 4.5 by 0.1, and 5.0 GHz) |
 | mode_decode | 0 misread modes | 0 | 0 | 0 | mode, extracted core |
 | bandwidth | 2 to 6 MHz | 3.13 to 3.69 | 3.17 to 3.86 | 2.79 to 3.35 | blocks, model fitted at the corner, over 67, 66 and 72 lock points |
@@ -67,10 +70,19 @@ runs. The divider and logic figures do not use osc_core.
 | spine_power | reported, tt | 39.4 | not judged | not judged | loop, transistor run with the extracted core |
 | logic_bench | 0 failures | 0 | - | - | logic, 22 cases, logic and model |
 | logic_reset | 0 unknown outputs | 0 | - | - | logic, Icarus reset test of the logic |
+| flow_setup | no negative slack, slow and fast with 5 % derate | 0.205 ns | - | - | flow, stock OpenROAD flow, routed, the flow's own extraction |
+| flow_hold | no negative slack, slow and fast with 5 % derate | 0.123 ns | - | - | flow, stock OpenROAD flow, routed, the flow's own extraction |
+| flow_route | 0 router violations | 0 | - | - | flow, stock OpenROAD flow |
+| drift_reach (the project's own row) | at least 0 % | -0.019 | -0.044 | -0.236 | osc, extracted core |
 
 Of the stretch rows, spacing_low_stretch (at least 43 degrees) is met with
-43.18 at ss_125C_1v71, and spacing_high_stretch (at most 47 degrees) is
-missed there, with 47.33 in one sample and 2 of the 36 values above 47.
+43.18 at ss_125C_1v71, spacing_high_stretch (at most 47 degrees) is missed
+there, with 47.33 in one sample and 2 of the 36 values above 47, and
+jitter_stretch (at most 1.2 ps) is met with 0.588 ps. drift_reach, a row of
+the project's own configuration, holds the varactor reach left on each side
+of vmid after half a band step, two counts of the band search and the lock
+band's drift from -40 to 125 C at zero or more. It is missed at every corner
+and stands in `signoff/pending`.
 
 The loop rows come from the two runs that the specification allows when the
 whole transistor loop takes over 30 minutes a corner. wander comes from the
@@ -87,6 +99,7 @@ The benches also print the figures below, which no row judges.
 | Kvco at vmid on the band nearest 4 GHz (MHz/V) | 189 | 226 | 164 | osc, extracted core |
 | Kvco over the lock points (MHz/V) | 186 to 216 | 193 to 235 | 163 to 193 | blocks, extracted core |
 | Varactor reach down and up from vmid to the flags (%) | 2.26, 2.15 | 2.72, 2.12 | 1.90, 2.01 | osc, extracted core |
+| Drift of the lock band from -40 to 125 C (%) | 0.689 | 0.621 | 0.859 | osc, extracted core |
 | Tail current per core at code 15 (mA) | 1.70 | 1.36 | 2.08 | osc, extracted core |
 | Swing per side at code 15 (mV) | 444 | 323 | 560 | osc, extracted core |
 | Largest tank peak, varactor oxide voltage (V) | 2.36, 1.62 | 2.17, 1.48 | 2.55, 1.75 | osc, extracted core |
@@ -97,6 +110,10 @@ The benches also print the figures below, which no row judges.
 | PLL power (mW) | 34.5 | 27.0 | 43.5 | loop, transistor run with the extracted core |
 | Loop bench CPU time (min) | 12.4 | 12.9 | 15.0 | loop |
 | Blocks bench CPU time (min) | 4.4 | 3.7 | 7.1 | blocks |
+| Settled offset in the pump bench, fb minus ref (ps) | +8.2 | +30.4 | +5.5 | pump, transistor run |
+| Pump bench CPU time (min) | 7.9 | 6.9 | 7.7 | pump |
+| Logic area, standard cells (um²) | 13574 (48 % utilisation) | - | - | flow, stock OpenROAD flow |
+| Logic power at the flow's slow and fast corners (mW) | 1.15, 1.68 | - | - | flow, the flow's estimate with no switching activity given |
 
 The model takes the values below from block simulations at each corner (the
 extracted core and the other blocks' schematics), made by the blocks bench in the same command (the loop bench
@@ -146,8 +163,36 @@ from the oscillator bench's tt run, both of that run.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
+The noise bench (`benches/noise.py`) fits the loop with the blocks bench in
+the same command. It takes the oscillator's impulse sensitivity from 32
+small differential charge kicks on core 0 of the extracted core, against the
+same run with empty kicks, and its noise from .noise with the tank held at
+12 points of the cycle. The pump, filter, coil and spine get .noise runs of
+their own. `model/jitter.py` shapes each source by the fitted loop and
+integrates from 10 kHz to 40 MHz. The reference (-140 dBc/Hz at 10 kHz,
+-155 dBc/Hz floor) and the divider edges (-160 dBc/Hz at the detector) are
+assumed. The pump takes 90 % of the 0.588 ps (see
+`doc/notes/noise-budget.rst`). Every jitter and phase-noise figure is an
+estimate from simulated sensitivities and device noise. `make noise-plot`
+draws the plot below from the noise bench's ss run.
+
+![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
+
+The pump bench (`benches/pump.py`) holds the detector, pump, filter, bias
+and both comparators on transistors at the lock point that the band search
+leaves, with the extracted oscillator on vctl, finds the settled phase
+offset where the pump's charge each cycle meets the leakage, and turns the
+125 MHz ripple on vctl into a spur with the Kvco measured in the same
+command. `make flow` takes the calibration logic through the stock OpenROAD
+flow on sky130hd (`flow/run.sh`, output in `build/flow`), and the flow bench
+runs the same script in its own folder. The flow times the logic at the
+sky130hd views ss_100C_1v60 and ff_n40C_1v95 with 5 % derates. The kit has no
+standard-cell view at 125 C or at 1.71 V, and these two lie outside the
+supply range on either side.
+
 Open items, including every row not met yet, are listed in
-`signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints. The datasheet (`doc/datasheet.rst`) gives
+the pins, registers, calibration timing and every figure by corner.
 
 ## 3 Drawn oscillator core
 
@@ -271,10 +316,12 @@ installs any missing system tools and calls `make test`. Other targets are
 `make reset-test` and `make cal-smoke` for the logic in Icarus,
 `make loop-behavioural` for the loop bring-up on behavioural blocks,
 `make loop-whole` for the single-run transistor loop at tt,
-`make osc-drift` for the fixed-band drift over temperature and
-`make crossings` for the oscillator, divider and mode benches at the
-crossings of the specification's ranges. Their results are recorded in
-`doc/notes/`.
+`make osc-drift` for the fixed-band drift over temperature,
+`make crossings` for every block bench at the crossings of the
+specification's ranges (ss at -40 C and ff at 125 C, both at 1.71 V, each
+with the passives of the other corner), `make flow` for the logic's layout
+and `make noise-plot` for the phase-noise plot. Their results are recorded
+in `doc/notes/`.
 
 ## 7 Tools
 
@@ -302,5 +349,6 @@ which CI accepts while the design is incomplete.
 | `rtl/` | Calibration logic, synthesisable SystemVerilog |
 | `tb/` | Icarus reset test and smoke test of the logic |
 | `model/` | Real-number SystemVerilog block models built by `make model`, and the loop equations in `model/loop.py` |
+| `flow/` | The stock OpenROAD flow's settings and constraints for the logic, and its run script |
 | `tools/` | Netlist and plot generators, and drivers for the longer runs |
-| `doc/` | Design review record, design notes and plots |
+| `doc/` | Datasheet, design review record, design notes and plots |
