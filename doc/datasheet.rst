@@ -593,7 +593,9 @@ holds every locked row of the specification and the project's own
 analog) holds the drawn core, with its DRC, LVS, extraction and the
 ``tuning_cover`` row from the core bench. ``make test`` runs both whole, and
 only a last line of ``SIGNOFF PASS`` is signed off. The table below gives
-each bench of the whole run.
+each bench of the whole run, with the CPU time that a bench printed in the
+clean-clone run of ``.ci/run`` on 8 cores, or the wall time of its run there
+where it prints none. Benches running side by side take longer than alone.
 
 .. list-table::
    :header-rows: 1
@@ -601,43 +603,43 @@ each bench of the whole run.
    * - Bench
      - Corners
      - View
-     - CPU time a corner (min)
+     - Time a corner (min)
    * - osc
      - tt, ss, ff
      - extracted core, bias, taps, peak detector
-     - about 3
+     - 3.1 to 3.6 wall
    * - mode
      - tt, ss, ff
      - extracted core, taps, mode latches
-     - under 1
+     - 0.4 to 0.5 wall
    * - divider
      - tt, ss, ff
      - schematic, cml2cmos to fb_half
-     - about 2
+     - 2.6 to 2.9 wall
    * - spine
      - tt, ss, ff, 12 mismatch samples each
      - extracted core and spine
-     - under 1 a sample
+     - 0.7 to 1.6 wall a sample
    * - blocks
      - tt, ss, ff
      - every block, model fitted at the corner
-     - 3.7 to 7.1
+     - 4.8 to 9.1
    * - loop
      - tt, ss, ff
      - settling run and ten cycles on transistors
-     - 12.4 to 15.0
+     - 16.7 to 19.9
    * - pump
      - tt, ss, ff
      - detector, pump, filter and comparators on transistors
-     - 6.9 to 7.9
+     - 10.2 to 10.5
    * - noise
      - ss
      - ISF and .noise of the extracted core, other sources apart
-     - about 8
+     - 9.9
    * - logic, flow
      - none
      - logic and model, stock OpenROAD flow
-     - under 5
+     - 0.4 (logic) and 4.9 (flow) wall
 
 The logic is taken through the stock OpenROAD flow on sky130hd by
 ``flow/run.sh``, at 62.5 MHz with the slow and fast views and a 5 % derate.
@@ -693,6 +695,10 @@ crossing the divider miscounts once at 5.0 GHz, above the 4.48 GHz that the
 oscillator reaches there, and the blocks bench stops on an operating point
 that needs ngspice's fallback. drift_reach misses at both. The spur is
 −64.3 dBc at the slow crossing.
+
+``.ci/run`` on a clean clone took 51 minutes on 8 cores (228 CPU-minutes)
+and ended with ``SIGNOFF OPEN`` for ``signoff/kotep.toml`` and
+``SIGNOFF PASS`` for ``signoff/osc_core.toml``.
 
 The whole transistor loop in one run (``make loop-whole``) took 64.1 minutes
 of ngspice analysis time at tt with the first oscillator, more than the 30

@@ -108,10 +108,11 @@ The benches also print the figures below, which no row judges.
 | Low and high flags where they trip on vint (V) | 0.357, 1.351 | 0.338, 1.280 | 0.379, 1.417 | loop, schematic |
 | Largest difference of vint from vctl, 0.25 to 1.45 V (mV) | 0.0001 | 0.0005 | 0.0001 | blocks, schematic |
 | PLL power (mW) | 34.5 | 27.0 | 43.5 | loop, transistor run with the extracted core |
-| Loop bench CPU time (min) | 12.4 | 12.9 | 15.0 | loop |
-| Blocks bench CPU time (min) | 4.4 | 3.7 | 7.1 | blocks |
+| Loop bench CPU time (min) | 17.5 | 16.7 | 19.9 | loop |
+| Blocks bench CPU time (min) | 5.7 | 4.8 | 9.1 | blocks |
 | Settled offset in the pump bench, fb minus ref (ps) | +8.2 | +30.4 | +5.5 | pump, transistor run |
-| Pump bench CPU time (min) | 7.9 | 6.9 | 7.7 | pump |
+| Pump bench CPU time (min) | 10.2 | 10.2 | 10.5 | pump |
+| Noise bench CPU time (min) | - | 9.9 | - | noise |
 | Logic area, standard cells (um²) | 13574 (48 % utilisation) | - | - | flow, stock OpenROAD flow |
 | Logic power at the flow's slow and fast corners (mW) | 1.15, 1.68 | - | - | flow, the flow's estimate with no switching activity given |
 
@@ -137,9 +138,10 @@ The formula's terms are each obtained apart: L from the coil alone in an
 .ac run, Ccp from the difference of the tank's 45 and 135 degree drive
 patterns, and the tank's own capacitance from a transient with the
 oscillator's swing and frequency on the tank nodes (see
-`doc/notes/blocks-formula-large-signal.rst`). `.ci/run` on a clean clone took 37 minutes on
-8 cores (146 CPU-minutes) with both configurations, its longest bench the
-loop at ff. `make lock-typical` took 14 minutes on a clean clone with the
+`doc/notes/blocks-formula-large-signal.rst`). `.ci/run` on a clean clone took 51 minutes on
+8 cores (228 CPU-minutes) with both configurations, over the 30 minutes that
+CI aims at, its longest bench the loop at ff. The faults took 16 minutes of
+it, each rerunning its row's bench at every corner. `make lock-typical` took 14 minutes on a clean clone with the
 schematic core and has not been timed with the extracted one.
 
 The loop filter is R = 13.5 kOhm, C1 = 36 pF and a drawn C2 of 0.1 pF, with
