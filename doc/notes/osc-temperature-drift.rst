@@ -105,3 +105,20 @@ and with it the reach. Two counts taken as 2/256
 A margin needs more varactor reach on the drawn core, a smaller drift, or
 flags further from vmid, and each of those moves other rows. The row stays
 open in the pending list.
+
+5 Ways to a margin
+==================
+
+The figures below are arithmetic on the results above, not runs. The two
+counts of the band search are 0.78 % because the search counts 256 edges of
+fb_half in 128 cycles of clk_logic. A window of 192 cycles would make two
+counts 0.52 % and give margins of about +0.24, +0.21 and +0.02 % at tt, ss
+and ff on the weaker side, at the cost of 5 windows of 64 more cycles, about
+5.1 us, against the 8.4 us that lock_time has left at ff. It changes the
+logic's thresholds (keep at 382, final count within 3 of 384), the model,
+the logic bench's cases and the planted band fault, and the margin that the
+oscillator bench subtracts, so it needs a whole run of both configurations.
+Moving the flags from 7/36 and 27/36 of VDD to 6/36 and 29/36 would reach
+below 0.32 V and above 1.45 V at ff, where the pump's sink and source lose
+their headroom and the tuning curve flattens, so it gains less than the
+window and moves the spur and the lock rows.
