@@ -118,7 +118,8 @@ and ff on the weaker side, at the cost of 5 windows of 64 more cycles, about
 logic's thresholds (keep at 382, final count within 3 of 384), the model,
 the logic bench's cases and the planted band fault, and the margin that the
 oscillator bench subtracts, so it needs a whole run of both configurations.
-Moving the flags from 7/36 and 27/36 of VDD to 6/36 and 29/36 would reach
-below 0.32 V and above 1.45 V at ff, where the pump's sink and source lose
-their headroom and the tuning curve flattens, so it gains less than the
-window and moves the spur and the lock rows.
+Moving the flags from 7/36 and 27/36 of VDD to 6/36 and 29/36 would put
+them at 0.32 V and 1.52 V at ff. There the pump's sink and source are
+expected to lose headroom and the tuning curve to flatten, so the gain is
+likely smaller than the window's and the spur and lock rows would move; this
+has not been simulated.
