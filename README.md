@@ -141,8 +141,9 @@ oscillator's swing and frequency on the tank nodes (see
 `doc/notes/blocks-formula-large-signal.rst`). `.ci/run` on a clean clone took 51 minutes on
 8 cores (228 CPU-minutes) with both configurations, over the 30 minutes that
 CI aims at, its longest bench the loop at ff. The faults took 16 minutes of
-it, each rerunning its row's bench at every corner. `make lock-typical` took 14 minutes on a clean clone with the
-schematic core and has not been timed with the extracted one.
+it, each rerunning its row's bench at every corner. `make lock-typical` took 15.7 minutes
+(env -i, empty HOME) on the clone of that CI run after it had finished, with
+the build present, and met lock_typical with 0.435 ps.
 
 The loop filter is R = 13.5 kOhm, C1 = 36 pF and a drawn C2 of 0.1 pF, with
 Icp = 170 uA. The oscillator's own load on vctl, 1.5 to 2.5 pF from the
