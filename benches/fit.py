@@ -8,7 +8,7 @@ import numpy as np
 
 from measure import MeasureError, crossings
 
-COUNT = 1 / 256          # one count of the band search
+COUNT = 1 / 384          # one count of the band search (2W edges, W = 192)
 KEEP_COUNTS = 2          # a bit is kept at 2W - 2 counts or more
 
 

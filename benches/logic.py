@@ -28,8 +28,8 @@ CASES  = ROOT / "tests" / "cases" / "logic"
 # ------------------------------------------------------------------------------
 
 N_DIV        = 32
-WINDOW_EDGES = 256       # both fb_half edges over the 128-cycle band window
-KEEP         = 254       # a band bit is kept from this count up
+WINDOW_EDGES = 384       # both fb_half edges over the 192-cycle band window
+KEEP         = 382       # a band bit is kept from this count up
 LOCK_LIMIT   = 30.0      # us from reset release, the specification's lock time
 SETTLED_PS   = 2.0       # phase error over the last 2 us of a run
 SECONDS      = 60        # one model run

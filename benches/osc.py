@@ -40,10 +40,10 @@ CORE         = "xvco.xcore.xcore0"
 
 # The lock band is run again at the ends of the temperature range, with the
 # corner's process and supply. The reach rule asks for half a band step, two
-# counts of the band search (two of 256, which the rule rounds to 0.8 %) and
-# that drift on each side of vmid.
+# counts of the band search (two of 2W = 384, 0.52 %, which the rule rounds up
+# to 0.53 %) and that drift on each side of vmid.
 DRIFT_TEMPS  = {"cold": -40, "hot": 125}
-COUNTS_PCT   = 0.8
+COUNTS_PCT   = 0.53
 BIAS_MOVED   = 0.01         # least vbn shift from -40 to 125 C, V
 
 # varactor gates of core 0 and the node that each one's source and drain sit on

@@ -74,7 +74,7 @@ module kotep_model;
   int   locks = 0, band_lock = -1, amp_lock = -1, band_last = -1, amp_last = -1, loop_closes = 0;
   real  vctl_at_preset = -1;
   real  count_offset_first = 1e9, count_offset_relock = 1e9;
-  real  vctl_history [128];
+  real  vctl_history [192];
   int   history_place = 0;
   logic [3:0] band_seen = 4'd8;
   logic locked_seen = 0, lost_seen = 0, cp_en_seen = 0, preset_seen = 1, lose_pending = 0;
@@ -236,7 +236,7 @@ module kotep_model;
   // ---------------------------------------------------------------------------
 
   // The search starts at band 8 and leaves it for 12 or 4 at the end of its
-  // first count, which began W = 128 cycles before.
+  // first count, which began W = 192 cycles before.
   always @(posedge clk) begin
     if (band_seen == 4'd8 && (band == 4'd12 || band == 4'd4) && !bypass) begin
       if (count_offset_first > 1e8)
@@ -246,7 +246,7 @@ module kotep_model;
     end
     band_seen = band;
     vctl_history[history_place] = vctl;
-    history_place = (history_place + 1) % 128;
+    history_place = (history_place + 1) % 192;
   end
 
   // ---------------------------------------------------------------------------

@@ -51,7 +51,7 @@ module cal_sequencer (
     localparam logic [7:0] RESTART_OFF   = 8'd16;
     localparam logic [7:0] TRIM_STEP     = 8'd8;
     localparam logic [7:0] SETTLE        = 8'd16;
-    localparam logic [7:0] BAND_WINDOW   = 8'd128;
+    localparam logic [7:0] BAND_WINDOW   = 8'd192;   // one count 0.26 %, for the drift reach
     localparam logic [7:0] LOOP_SETTLE   = 8'd96;
     localparam logic [7:0] LOCK_WINDOW   = 8'd64;
     localparam logic [1:0] LOCK_WINDOWS  = 2'd3;     // four windows, counted from 0
@@ -67,9 +67,9 @@ module cal_sequencer (
     localparam logic [1:0] MODE_RESTARTS = 2'd3;
     localparam logic [3:0] TRIM_BAND     = 4'd8;
     localparam logic [3:0] AMP_MAX       = 4'd15;
-    localparam logic [9:0] BAND_KEEP     = 10'd254;  // 2W - 2
-    localparam logic [9:0] BAND_LOW      = 10'd253;  // 2W - 3
-    localparam logic [9:0] BAND_HIGH     = 10'd259;  // 2W + 3
+    localparam logic [9:0] BAND_KEEP     = 10'd382;  // 2W - 2
+    localparam logic [9:0] BAND_LOW      = 10'd381;  // 2W - 3
+    localparam logic [9:0] BAND_HIGH     = 10'd389;  // 2W + 5: a band kept at 2W - 3, one step (1.5 %) faster
     localparam logic [9:0] LOCK_TARGET   = 10'd128;
 
     // ------------------------------------------------------------------------

@@ -182,9 +182,9 @@ BANDS = 4.40e9 * (1 - 0.013) ** np.arange(16)
 
 
 def test_band_search_keeps_the_largest_code_at_two_counts():
-    target = BANDS[6] / (1 - 1.5 / 256)
+    target = BANDS[6] / (1 - 1.5 / 384)
     assert fit.bands_left(BANDS, target) == [6]
-    target = BANDS[6] / (1 - 2.5 / 256)
+    target = BANDS[6] / (1 - 2.5 / 384)
     assert fit.bands_left(BANDS, target) == [5, 6]
 
 

@@ -84,8 +84,8 @@ def test_assertion_and_stop_are_told_apart():
 # ------------------------------------------------------------------------------
 
 def test_band_count_known_answer(typical):
-    # band 6 at vmid runs at 3.98757 GHz, so 256 x 3.98757 / 4.0 edges
-    assert logic.band_count(typical, 6, 125e6) == pytest.approx(255.205, abs=0.01)
+    # band 6 at vmid runs at 3.98757 GHz, so 384 x 3.98757 / 4.0 edges
+    assert logic.band_count(typical, 6, 125e6) == pytest.approx(382.807, abs=0.01)
 
 
 def test_expected_band_at_125_mhz(typical):
@@ -94,7 +94,7 @@ def test_expected_band_at_125_mhz(typical):
 
 def test_boundary_reference_allows_both_bands(typical):
     reference = logic.boundary_reference(typical, 6)
-    assert logic.band_count(typical, 6, reference) == pytest.approx(253.5)
+    assert logic.band_count(typical, 6, reference) == pytest.approx(381.5)
     assert logic.expected_bands(typical, reference) == {5, 6}
 
 
@@ -107,8 +107,8 @@ def test_trimmed_amp(typical):
 
 def test_preset_error_in_counts(typical):
     assert logic.preset_error(typical, 0.0, 125e6) == 0
-    # 30 mV at about 160 MHz/V on band 8 is close to a third of a count
-    assert 0.25 < logic.preset_error(typical, 0.03, 125e6) < 0.40
+    # 30 mV at about 160 MHz/V on band 8 is 0.12 %, close to half a count of 1/384
+    assert 0.38 < logic.preset_error(typical, 0.03, 125e6) < 0.55
     assert logic.preset_error(typical, -0.03, 125e6) == pytest.approx(logic.preset_error(typical, 0.03, 125e6),
                                                                        rel=0.1)
 

@@ -185,21 +185,22 @@ def test_drift_refuses_garbled_frequencies():
 
 
 def test_margins_take_half_a_step_two_counts_and_the_drift():
+    # 2.5 - (0.7 + 0.53 + 0.45) and 2.0 - 1.68
     down, up = osc.drift_margins(2.5, 2.0, 1.4, 0.45)
-    assert down == pytest.approx(0.55, abs=1e-9)
-    assert up == pytest.approx(0.05, abs=1e-9)
+    assert down == pytest.approx(0.82, abs=1e-9)
+    assert up == pytest.approx(0.32, abs=1e-9)
 
 
 def test_margins_keep_their_sides_in_either_order():
     down, up = osc.drift_margins(2.0, 2.5, 1.4, 0.45)
-    assert down == pytest.approx(0.05, abs=1e-9)
-    assert up == pytest.approx(0.55, abs=1e-9)
+    assert down == pytest.approx(0.32, abs=1e-9)
+    assert up == pytest.approx(0.82, abs=1e-9)
 
 
 def test_short_reach_gives_a_negative_margin():
-    down, up = osc.drift_margins(1.5, 1.9, 1.4, 0.45)
-    assert down == pytest.approx(-0.45, abs=1e-9)
-    assert up == pytest.approx(-0.05, abs=1e-9)
+    down, up = osc.drift_margins(1.5, 1.6, 1.4, 0.45)
+    assert down == pytest.approx(-0.18, abs=1e-9)
+    assert up == pytest.approx(-0.08, abs=1e-9)
 
 
 def test_margins_refuse_garbled_input():

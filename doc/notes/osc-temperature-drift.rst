@@ -99,27 +99,51 @@ bands of the extracted core), which lowers the varactor's share of the tank
 and with it the reach. Two counts taken as 2/256
 (0.78 %) in place of 0.8 % would still leave tt 0.0003 % short.
 
-4 Open
-======
+4 First result
+==============
 
-A margin needs more varactor reach on the drawn core, a smaller drift, or
-flags further from vmid, and each of those moves other rows. The row stays
-open in the pending list.
+Section 3 gives the misses with a band search of 128 cycles, in which two
+counts are 0.78 %. Sections 5 and 6 give the arithmetic of the ways to a
+margin and the change that was made.
 
 5 Ways to a margin
 ==================
 
-The figures below are arithmetic on the results above, not runs. The two
-counts of the band search are 0.78 % because the search counts 256 edges of
-fb_half in 128 cycles of clk_logic. A window of 192 cycles would make two
-counts 0.52 % and give margins of about +0.24, +0.21 and +0.02 % at tt, ss
-and ff on the weaker side, at the cost of 5 windows of 64 more cycles, about
-5.1 us, against the 8.4 us that lock_time has left at ff. It changes the
-logic's thresholds (keep at 382, final count within 3 of 384), the model,
-the logic bench's cases and the planted band fault, and the margin that the
-oscillator bench subtracts, so it needs a whole run of both configurations.
-Moving the flags from 7/36 and 27/36 of VDD to 6/36 and 29/36 would put
-them at 0.32 V and 1.52 V at ff. There the pump's sink and source are
-expected to lose headroom and the tuning curve to flatten, so the gain is
-likely smaller than the window's and the spur and lock rows would move; this
-has not been simulated.
+The figures below are arithmetic on the results of section 3, not runs.
+The two counts of the band search are 0.78 % because the search counts 256
+edges of fb_half in 128 cycles of clk_logic. A window of 192 cycles makes
+two counts 0.52 % and gives margins of about +0.25, +0.23 and +0.03 % at tt,
+ss and ff on the weaker side, at the cost of 5 windows of 64 more cycles,
+about 5.1 us, against the 8.4 us that lock_time had left at ff. Moving the
+flags from 7/36 and 27/36 of VDD to 6/36 and 29/36 would put them at
+0.32 V and 1.52 V at ff. There the pump's sink and source are expected to
+lose headroom and the tuning curve to flatten, so the gain is likely
+smaller than the window's and the spur and lock rows would move; this has
+not been simulated. More varactor on the drawn core moves the oscillator
+gain and with it the loop's bandwidth and margin.
+
+6 Attempt 1: a band window of 192 cycles
+========================================
+
+The band search now counts over W = 192 cycles of clk_logic (2W = 384
+edges of fb_half, one count 0.26 %). A bit is kept at 2W - 2 = 382 counts,
+and the final count accepts 2W - 3 to 2W + 5 (see the note on the final
+count window). The oscillator bench rounds two counts, 0.52 %, up to 0.53 %.
+The model's record of vctl at the first count, the logic bench's expected
+bands and the planted fault band_keep_full_count (382 to 384) follow.
+
+Runs while working, on the extracted core with the other blocks as
+schematics:
+
+- ``signoff sim signoff/kotep.toml osc --corner ff_n40C_1v89``:
+  drift_reach met with +0.034 %, the corner that missed by most.
+- ``signoff sim signoff/kotep.toml blocks --corner ff_n40C_1v89``:
+  lock_time 26.85 us (was 21.6 us), bandwidth 2.78 MHz, phase margin
+  60.0 deg, unchanged.
+- ``signoff sim signoff/kotep.toml logic``: 0 failures of 22 cases, lock
+  25.2 to 26.4 us; with the fault patch applied to a copy, 5 cases fail.
+
+The whole CI run gives the row at every corner; the datasheet's table of
+electrical characteristics carries its figures. The margin at ff is thin,
+0.034 % of 1.9 %, so a change of the tank or of the flags must be run
+against this row at ff first.
