@@ -218,12 +218,12 @@ cycle). The lock time of 20.7 to 21.6 us (model, every corner, worst of
      - from the start code down to the lowest code with amp_ok, ending one
        code above it, at band 8
    * - Band search
-     - 4 × (16 + 128)
+     - 4 × (16 + 192)
      - binary search, most significant bit first, on both edges of fb_half
-       against 128 reference cycles; a band is kept at a count of 254 or more
+       against 192 cycles; a band is kept at a count of 382 or more
    * - Final count
-     - 16 + 128
-     - band_fail beyond 3 counts from 256
+     - 16 + 192
+     - band_fail below 381 or above 389 counts
    * - Mode check, loop close
      - 8 + 2
      - amp_ok checked, mode checked again, cp_en asserted, preset released
@@ -672,8 +672,8 @@ lists them.
      - Slip
      - Caught by
    * - band_keep_full_count
-     - the band search keeps a bit only at the full count of 256 in place
-       of 254
+     - the band search keeps a bit only at the full count of 384 in place
+       of 382
      - logic_bench
    * - filter_c1_decimal
      - C1 of 3.6 pF in place of 36 pF

@@ -278,8 +278,8 @@ The logic (`rtl/kotep_cal.sv`) runs on clk_logic, the reference halved. After
 reset release it waits for the bias, enables the cores one clock apart,
 checks the coupling mode and restarts the cores in the other order on a
 wrong mode (three times, then mode_fail), trims the tail code at band 8,
-searches the band by counting both edges of fb_half over 128 cycles, counts
-the final band once more (band_fail beyond 3 counts), checks the mode again
+searches the band by counting both edges of fb_half over 192 cycles, counts
+the final band once more (band_fail outside 381 to 389), checks the mode again
 and closes the loop. Lock is a running phase count within one count for four
 windows of 64 cycles with neither vctl flag set. Its registers are given in
 the table below.
