@@ -68,6 +68,9 @@ FILTER_NET  = "vint"       # integrating node of the filter, behind R
 FLAG_SPAN   = 0.03       # ramp from 30 mV inside each flag to 30 mV beyond it
 FLAG_RATE   = 20e3       # V/s, 0.8 mV of lag through the comparator's 40 ns input filter
 FLAG_HOLD   = 2e-6       # settling of R and C1 before each ramp
+# Steps of 0.5 to 1 ns let the comparators' kick integrate with an error that
+# changes with each decision, and the flags then chatter over 10 mV or more.
+FLAG_STEP   = 100e-12    # largest time step of the flags run
 FOLLOW      = (0.25, 1.45)
 # Output switches of the pump, whose drain currents make its output current.
 # ngspice gives a conducting pfet's id as positive out of its drain.
@@ -248,7 +251,7 @@ set wr_vecnames
 dc vctl {FOLLOW[0]} {FOLLOW[1]} 0.05
 let follow_mv = 1e3 * vecmax(abs(v({FILTER_NET}) - v(vctl)))
 print follow_mv
-tran 100p {points[-1][0]:.9g} 0 1n
+tran 100p {points[-1][0]:.9g} 0 {FLAG_STEP:g}
 rusage everything
 wrdata flags.txt v({FILTER_NET}) v(vctl_lo) v(vctl_hi) v(vlo) v(vhi)
 .endc

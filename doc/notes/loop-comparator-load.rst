@@ -125,3 +125,7 @@ depends on how long vctl lingers near the tap. The likely cause is a clock
 kick that depends on the last decision and settles on the 1 pF input
 capacitors and on C1 over several cycles. It was not mended, and it stays
 open for the comparator.
+
+The chatter and the low offsets above were later traced to the 1 ns time step
+of the flags run (see the note on vctl flag chatter and the time step). With
+steps of 100 ps the flags change within 0.5 mV at every corner.
