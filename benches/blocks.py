@@ -23,7 +23,7 @@ import fit  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from osc import phase_step  # noqa: E402
 from spicelib import (OPERATING_POINT, SHUNT, BenchError, Corner, check_operating_point, figure,  # noqa: E402
-                      measures, read_table, run_deck)
+                      measures, read_operating_point, read_table, run_deck)
 
 # The loop model shares its file name with the loop bench, so it is loaded under its own name.
 _spec = importlib.util.spec_from_file_location("loop_model", Path(__file__).resolve().parent.parent / "model" / "loop.py")
@@ -506,15 +506,48 @@ def pump_part(design):
     return lines + ["vpwin bench_win 0 0.85"]
 
 
-def top_deck(corner, design, kit, band, tail=START_CODE):
+def top_netlist(corner, design, kit, band, tail, text):
     vdd = corner.vdd
-    lines = title(corner, "vctl impedance, preset, flags and pump currents")
+    lines = title(corner, text)
     lines.insert(2, f'.include "{kit}"')
     lines += supplies(design, vdd) + ["vvctl     vctl      0 dc 0.9 ac 1",
                                        "vref      bench_ref 0 0", f"rref      bench_ref ref_in {BENCH_R}",
                                        "vcpen     cp_en     0 0", "vpreset   vctl_preset 0 0"]
     lines += controls(design, band, tail, vdd) + ["", pll_line(design), ""]
-    lines += filter_part(design) + [""]
+    return lines + filter_part(design) + [""]
+
+
+def seed_deck(corner, design, kit, band, tail=START_CODE):
+    lines = top_netlist(corner, design, kit, band, tail, "operating point that seeds the top deck")
+    lines += [".control", OPERATING_POINT, "set filetype=ascii", "op", "write top_seed.raw", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def seeded_nodes(design):
+    """Prefixes and nets of the oscillator and its taps in the flat top deck."""
+    tank = set(design.tank())
+    vco = design.one("vco")
+    prefixes, nets = [f"xpll.{vco.name.lower()}."], {f"xpll.{net.lower()}" for net in tank}
+    for item in design.pll.instances:
+        if item.model.lower() == "cml_buf" and tank & set(item.nodes):
+            prefixes.append(f"xpll.{item.name.lower()}.")
+            nets |= {f"xpll.{node.lower()}" for node in item.nodes[:4]}
+    return tuple(prefixes), nets
+
+
+def nodesets(values, design):
+    prefixes, nets = seeded_nodes(design)
+    chosen = sorted(name for name in values
+                    if "#" not in name and (name in nets or name.startswith(prefixes)))
+    missing = sorted(net for net in nets if net not in values)
+    if missing:
+        raise BenchError(f"top_seed: no voltage for {missing[0]}")
+    return [f".nodeset v({name})={values[name]:.9g}" for name in chosen]
+
+
+def top_deck(corner, design, kit, band, tail=START_CODE, seeds=()):
+    lines = top_netlist(corner, design, kit, band, tail, "vctl impedance, preset, flags and pump currents")
+    lines += list(seeds) + [""]
     vmid, vlo, vhi = (f"xpll.{bias_net(design, port)}" for port in ("vmid", "vlo", "vhi"))
     lines += [".control", OPERATING_POINT, "set wr_singlescale", "set wr_vecnames", "op",
               f"let vmid_v = v({vmid})", f"let vlo_v = v({vlo})", f"let vhi_v = v({vhi})",
@@ -524,7 +557,7 @@ def top_deck(corner, design, kit, band, tail=START_CODE):
                   "let zr = real(-1/i(vvctl))", "let zi = imag(-1/i(vvctl))",
                   "let fr = real(-1/i(vfctl))", "let fi = imag(-1/i(vfctl))",
                   f"wrdata zvctl_{index}.txt zr zi fr fi", "destroy all"]
-    lines += ["alter vvctl dc = 0.9", "alter vpreset dc = {0}".format(vdd), "ac lin 3 90 110",
+    lines += ["alter vvctl dc = 0.9", "alter vpreset dc = {0}".format(corner.vdd), "ac lin 3 90 110",
               "let preset_z = real(-1/i(vvctl))", "let r_preset = preset_z[1]", "print r_preset",
               ".endc", ".end", ""]
     return "\n".join(lines)
@@ -682,6 +715,15 @@ def simulate(corner, name, deck, minutes=20):
     return log
 
 
+def run_top(corner, design, kit, band):
+    # Seed the oscillator and its taps from an op of the same deck. At ss_n40C_1v71
+    # gmin and source stepping fail at some vctl levels although the operating point
+    # exists, and the seeds only start the iteration, so every op still converges.
+    simulate(corner, "top_seed", seed_deck(corner, design, kit, band))
+    seeds = nodesets(read_operating_point(Path(corner.dir) / "top_seed.raw"), design)
+    return simulate(corner, "top", top_deck(corner, design, kit, band, seeds=seeds))
+
+
 def parallel(jobs):
     """Run (function, args) pairs, two ngspice processes at most, and return their results in order."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -783,11 +825,10 @@ def main():
 
     # amplitude against tail code at band 8, and the blocks around the oscillator
     amps = [Run(f"amp_{code}", 8, None, code) for code in AMP_CODES]
-    top = top_deck(corner, design, kit, 8)
     sensing, sensed = sense_deck(corner, design, kit)
     edges, chain, nets = edges_deck(corner, design, kit)
     parallel([(simulate, (corner, "osc_amps", oscillator_deck(corner, design, amps))),
-              (sequence, ((simulate, (corner, "top", top)), (simulate, (corner, "sense", sensing)),
+              (sequence, ((run_top, (corner, design, kit, 8)), (simulate, (corner, "sense", sensing)),
                           (simulate, (corner, "edges", edges))))])
     edge = analyse_edges(folder, vdd, chain, nets)
     amplitude = {}

@@ -142,6 +142,28 @@ def read_table(path):
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
 
 
+def read_operating_point(path):
+    """Node voltages of an ASCII raw file written after an op, node name -> volts."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing {path}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        first = lines.index("Values:") + 1
+        words = " ".join(lines[first:]).split()
+        values = [float(word) for word in words[1:count + 1]]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"{path}: unparsed raw file ({error})") from None
+    if points != 1 or len(values) != count or len(words) != count + 1:
+        raise BenchError(f"{path}: not one operating point")
+    return {name[2:-1].lower(): value for name, value in zip(names, values)
+            if name.lower().startswith("v(") and name.endswith(")")}
+
+
 def figure(name, value):
     """Print one figure in the form signoff reads."""
     if value is None or not np.isfinite(value):

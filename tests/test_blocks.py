@@ -301,6 +301,26 @@ def small_design():
     return blocks.Design(cells["pll"], cells["vco"], cells)
 
 
+def test_seeds_cover_the_oscillator_and_its_taps_only():
+    design = small_design()
+    values = {"xpll.xvco.xcore.tail": 0.82, "xpll.xvco.xcoil0.midp": 1.7, "xpll.xp0": 1.69, "xpll.xn0": 1.69,
+              "xpll.tp0": 1.4, "xpll.tn0": 1.5, "xpll.xtap0.tail": 0.3, "xpll.xpeak.pk": 0.7, "xpll.fb": 0.43,
+              "xpll.xvco.xcore.x12.x0#body": 0.0}
+    for net in design.tank():
+        values.setdefault(f"xpll.{net}", 1.69)
+    seeds = blocks.nodesets(values, design)
+    assert ".nodeset v(xpll.xvco.xcore.tail)=0.82" in seeds
+    assert ".nodeset v(xpll.tn0)=1.5" in seeds
+    assert ".nodeset v(xpll.xtap0.tail)=0.3" in seeds
+    assert not any("xpeak" in line or "xpll.fb)" in line or "#" in line for line in seeds)
+
+
+def test_seeds_without_a_tank_voltage_fail():
+    design = small_design()
+    with pytest.raises(BenchError, match="no voltage"):
+        blocks.nodesets({"xpll.xvco.xcore.tail": 0.82}, design)
+
+
 def test_subcircuits_with_continuations_and_comments():
     design = small_design()
     assert design.pll.ports[-3:] == ["vctl", "vdd", "vss"]

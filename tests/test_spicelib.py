@@ -8,7 +8,9 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from spicelib import BenchError, check_operating_point, errors  # noqa: E402
+from spicelib import BenchError, check_operating_point, errors, read_operating_point  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "spicelib"
 
 CONVERGED = "Note: Starting source stepping\nNote: Source stepping completed\nTotal analysis time (seconds) = 12.3\n"
 FELL_BACK = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
@@ -26,3 +28,18 @@ def test_operating_point_from_the_fallback_fails():
 def test_fallback_is_not_an_ngspice_error_line():
     # The fallback finishes without an error, so only the explicit check catches it.
     assert errors(FELL_BACK) == []
+
+
+# ------------------------------------------------------------------------------
+# Operating point from a raw file
+# ------------------------------------------------------------------------------
+
+def test_raw_operating_point_gives_node_voltages_only():
+    values = read_operating_point(CASES / "op_good.txt")
+    assert values == {"vdd": 1.71, "xpll.xvco.xcore.tail": 0.8244, "xpll.xp0": 1.7053}
+
+
+@pytest.mark.parametrize("name", ["op_short.txt", "op_garbled.txt", "op_two_points.txt", "op_absent.txt"])
+def test_raw_operating_point_that_is_cut_garbled_swept_or_missing_fails(name):
+    with pytest.raises(BenchError):
+        read_operating_point(CASES / name)
