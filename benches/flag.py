@@ -56,16 +56,15 @@ def band(level, state, entering=True):
     level, state = np.asarray(level, dtype=float), np.asarray(state, dtype=bool)
     if level.shape != state.shape or level.ndim != 1 or len(level) < 2:
         raise MeasureError("band needs equal series of two samples or more")
-    start = state if entering else ~state
-    if start[0]:
+    reached = state if entering else ~state
+    if reached[0]:
         raise MeasureError("flag already in its end state at the start of the ramp")
-    ends = np.nonzero(start)[0]
-    if not len(ends):
+    if not np.any(reached):
         raise MeasureError("flag never changed on its ramp")
-    if not start[-1]:
+    if not reached[-1]:
         raise MeasureError("flag not in its end state at the end of the ramp")
-    first = ends[0]
-    last = np.nonzero(~start)[0][-1]
+    first = np.nonzero(reached)[0][0]
+    last = np.nonzero(~reached)[0][-1]
     width = abs(level[last] - level[first]) if last > first else 0.0
     changes = int(np.count_nonzero(state[1:] != state[:-1]))
     return float(level[first]), float(width), changes
