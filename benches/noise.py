@@ -57,10 +57,12 @@ CORES          = 4
 REFERENCE_10K   = -140.0
 REFERENCE_FLOOR = -155.0
 
-# Divider, detector and reference buffer edges: not simulated for noise yet,
-# and taken as a -160 dBc/Hz floor at the detector, about 0.14 ps rms on each
-# 125 MHz edge.
-DIVIDER_FLOOR   = -160.0
+# Divider, detector and reference buffer edges
+EDGE_FROM       = 12e-9         # the edges run has settled by here
+EDGE_SWING      = 0.2           # smallest peak-to-peak of a switching node, volts
+EDGE_WHITE      = 1e9           # white current density of a held node is read here
+EDGE_CAP_AT     = (1e9, 1e10)   # node capacitance from the admittance at these two
+EDGE_SWEEP      = (5, 1e8, 2e10)
 
 
 # ------------------------------------------------------------------------------
@@ -151,6 +153,64 @@ def isf(kicked, reference, times, spacing, charge, frequency):
     return steps / charge, float(np.max(np.abs(late - early)) / largest)
 
 
+def core_phases(kicked, reference, frequency, start, stop):
+    """Phase (rad) by which each core leads its reference, at every crossing of core 0 in the window.
+
+    Each core's lag is read at its own crossings of both directions and
+    interpolated onto the crossings of core 0.
+    """
+    tracks = []
+    for a, b in zip(kicked, reference):
+        pairs = []
+        for edge in ("rise", "fall"):
+            theirs = crossings(*b, 0.0, edge, start, stop)
+            ours = crossings(*a, 0.0, edge, start - 0.5 / frequency, stop + 0.5 / frequency)
+            if len(theirs) == 0 or len(ours) == 0:
+                raise MeasureError("a core has no crossing in the window")
+            index = np.clip(np.searchsorted(ours, theirs), 1, len(ours) - 1)
+            nearest = np.where(np.abs(ours[index] - theirs) < np.abs(ours[index - 1] - theirs),
+                               ours[index], ours[index - 1])
+            pairs += list(zip(theirs, nearest - theirs))
+        pairs.sort()
+        tracks.append(np.array(pairs))
+    moments = tracks[0][:, 0]
+    if len(moments) < 4:
+        raise MeasureError("too few crossings of core 0 for a deviation")
+    phases = np.array([-2 * np.pi * frequency * np.interp(moments, track[:, 0], track[:, 1]) for track in tracks])
+    return moments, phases
+
+
+def deviation_rate(t, deviation, kicks, period, rates=None):
+    """Decay rate (1/s) of a deviation made of one exponential after each kick, and the unfitted share.
+
+    The deviation is taken as the sum over kicks of a_j exp(-rate (t - t_j));
+    for each trial rate the a_j follow by least squares, and the rate with
+    the least residual is kept. Samples within a period after a kick are left
+    out, because the kick itself is still under way there.
+    """
+    t, deviation, kicks = (np.asarray(x, dtype=float) for x in (t, deviation, kicks))
+    if rates is None:
+        rates = 2 * np.pi * np.logspace(5, 9.5, 451)
+    since = t[:, None] - kicks[None, :]
+    keep = (t > kicks[0] + period) & np.all((since < 0) | (since > period), axis=1)
+    if keep.sum() <= len(kicks) + 1:
+        raise MeasureError("too few samples for the deviation fit")
+    since, target = since[keep], deviation[keep]
+    scale = float(np.sqrt(np.mean(target ** 2)))
+    if not scale > 0:
+        raise MeasureError("the kicks moved no core against the ring")
+    best = None
+    for rate in rates:
+        basis = np.where(since > 0, np.exp(-rate * np.maximum(since, 0)), 0.0)
+        amplitude, *_ = np.linalg.lstsq(basis, target, rcond=None)
+        residual = float(np.sqrt(np.mean((basis @ amplitude - target) ** 2)))
+        if best is None or residual < best[1]:
+            best = (float(rate), residual)
+    if best[0] in (rates[0], rates[-1]):
+        raise MeasureError("the deviation's decay rate lies at the end of the trial range")
+    return best[0], best[1] / scale
+
+
 def crossing_slope(t, v, start):
     """Mean slope in V/s of v at its rising zero crossings after start."""
     t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
@@ -180,6 +240,99 @@ def noise_table(path):
     if len(f) < 2 or np.any(np.diff(f) <= 0) or np.any(f <= 0):
         raise BenchError(f"{Path(path).name}: frequencies do not rise")
     return f, density
+
+
+# ------------------------------------------------------------------------------
+# Edge jitter of the divider, detector and reference buffer
+# ------------------------------------------------------------------------------
+
+def edge_windows(t, stages, start):
+    """Window (t_in, t_out) of each stage for one edge that passes the whole path.
+
+    stages run from the first to the last, each (input, input level, output,
+    output level). The path's edge is the first rising output crossing of the
+    last stage after start, and each stage's input edge is the last rising
+    input crossing before its output edge.
+    """
+    if not stages:
+        raise MeasureError("no stage in the path")
+    ends = crossings(t, stages[-1][2], stages[-1][3], "rise", start)
+    if len(ends) == 0:
+        raise MeasureError("the path's last stage has no rising edge after the start")
+    moment = ends[0]
+    windows = []
+    for source, level, _, _ in stages[::-1]:
+        edges = crossings(t, source, level, "rise")
+        edges = edges[edges < moment]
+        if len(edges) == 0:
+            raise MeasureError("a stage has no input edge before its output edge")
+        windows.append((float(edges[-1]), float(moment)))
+        moment = edges[-1]
+    return windows[::-1]
+
+
+def switching_nodes(t, waves, window, swing_min=EDGE_SWING):
+    """Nodes that cross their own mid level inside the window, each once, at its last crossing.
+
+    waves maps names to voltages over t. Returns (name, time, level, slew, swing)
+    with the slew in V/s, positive for a rising edge.
+    """
+    t = np.asarray(t, dtype=float)
+    begin, end = window
+    tolerance = 0.1 * (end - begin)
+    found = []
+    for name, v in waves.items():
+        v = np.asarray(v, dtype=float)
+        swing = float(np.ptp(v))
+        if swing < swing_min:
+            continue
+        level = (float(np.max(v)) + float(np.min(v))) / 2
+        edges = [(moment, edge) for edge in ("rise", "fall") for moment in crossings(t, v, level, edge)
+                 if begin < moment <= end + tolerance]
+        if not edges:
+            continue
+        moment, _ = max(edges)
+        slew = float(np.interp(moment, t, np.gradient(v, t)))
+        found.append((name, float(moment), level, slew, swing))
+    return found
+
+
+def node_capacitance(f, admittance, at=EDGE_CAP_AT):
+    """Capacitance from |Y| = |g + j w C| read at two frequencies."""
+    low, high = log_points(f, admittance, at)
+    square = high ** 2 - low ** 2
+    if not square > 0:
+        raise MeasureError("the node admittance does not rise with frequency")
+    return float(np.sqrt(square) / (2 * np.pi * np.sqrt(at[1] ** 2 - at[0] ** 2)))
+
+
+def log_points(f, values, at):
+    f, values = np.asarray(f, dtype=float), np.asarray(values, dtype=float)
+    if len(f) < 2 or np.any(np.diff(f) <= 0) or min(at) < f[0] or max(at) > f[-1]:
+        raise MeasureError("the sweep does not cover the frequencies read")
+    return np.exp(np.interp(np.log(at), np.log(f), np.log(np.maximum(values, 1e-300))))
+
+
+def edge_jitter(current_density, capacitance, slew, swing):
+    """rms time error of one edge from the white noise current charged onto its node.
+
+    The noise is integrated over the half swing before the crossing, so the
+    charge error has a variance of S_i T / 2 with T = swing / (2 slew), and it
+    moves the crossing by q / (C slew).
+    """
+    slew = abs(slew)
+    for value in (current_density, capacitance, slew, swing):
+        if not (np.isfinite(value) and value > 0):
+            raise MeasureError("edge jitter needs a positive density, capacitance, slew and swing")
+    window = swing / (2 * slew)
+    return float(np.sqrt(current_density * window / 2) / (capacitance * slew))
+
+
+def detector_floor(sigma, f_ref):
+    """Phase noise floor (dBc/Hz) of white edge jitter sigma (s) sampled once a reference cycle."""
+    if not (np.isfinite(sigma) and sigma > 0 and f_ref > 0):
+        raise MeasureError("detector floor needs a positive jitter and reference frequency")
+    return float(10 * np.log10((2 * np.pi * f_ref * sigma) ** 2 / f_ref))
 
 
 # ------------------------------------------------------------------------------
@@ -277,6 +430,168 @@ def loop_noise_deck(corner, design, kit, band, tail, vctl):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
+def edge_transient_deck(corner, design, kit):
+    """The blocks bench's edges deck, every node written from EDGE_FROM on."""
+    text, chain, nets = blocks.edges_deck(corner, design, kit)
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("tran "):
+            line = f"tran {blocks.STEP:g} {blocks.EDGES_STOP:g} {EDGE_FROM:g} {blocks.STEP:g}"
+        elif line.startswith("wrdata edges.txt"):
+            line = "wrdata edge_nodes.txt all"
+        elif line.startswith("* divider, detector"):
+            line = f"* divider, detector and reference edges, every node, {corner.name}"
+        lines.append(line)
+    if "wrdata edge_nodes.txt all" not in lines:
+        raise BenchError("the edges deck has no wrdata line to replace")
+    return "\n".join(lines), chain, nets
+
+
+def edge_paths(design, chain, nets):
+    """The feedback and reference paths as stages of (instance, input, output)."""
+    pfd = design.one("pfd")
+    pins = design.pins(pfd)
+    buffers = [item for item in design.pll.instances
+               if item.model.lower().startswith("sky130_fd_sc_hd__clkbuf") and pins["ref"] in item.nodes]
+    if len(buffers) != 1 or buffers[0].nodes[0] != "ref_in":
+        raise BenchError("no single reference buffer from ref_in to the detector")
+    feedback = [(item, source, output) for item, source, output in chain] + [(pfd, pins["fb"], pins["dn"])]
+    reference = [(buffers[0], "ref_in", pins["ref"]), (pfd, pins["ref"], pins["up"])]
+    return {"feedback": feedback, "reference": reference}
+
+
+def instance_nodes(item, names, design, inputs):
+    """Every node of an instance but its inputs, by hierarchical name, and its other pins.
+
+    The kit's cells name their inner nets with a trailing #. A deeper node
+    without one lies inside a device (a resistor's body), and device nodes
+    (m. prefix) and branch currents are no nets, so all of these are dropped.
+    """
+    prefix = item.name.lower() + "."
+    nodes = {name for name in names if name.startswith(prefix)
+             and (name.count(".") == 1 or name.endswith("#"))}
+    nodes |= {net.lower() for net in item.nodes if net != design.pll.ports[-1] and not net.startswith("vdd")}
+    nodes -= {net.lower() for net in inputs}
+    return sorted(node for node in nodes if not node.startswith("m.") and not node.endswith("#branch"))
+
+
+def read_wide(path):
+    """A wrdata file of many columns, read by numpy because read_table is slow at this width."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing {path}")
+    with open(path) as handle:
+        names = handle.readline().lower().split()
+    try:
+        values = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path.name}: unparsed line ({error})") from None
+    if values.shape[1] != len(names) or len(values) < 3:
+        raise BenchError(f"{path.name}: {len(names)} names but rows of another width")
+    return {name: values[:, index] for index, name in enumerate(names)}
+
+
+def find_edges(data, design, paths, vdd):
+    """Switching nodes of every stage of both paths, with the node voltages at each crossing."""
+    t = data["time"]
+
+    def wave(net):
+        if isinstance(net, tuple):
+            return data[net[0].lower()] - data[net[1].lower()], 0.0
+        return data[net.lower()], vdd / 2
+
+    edges = []
+    for path, stages in paths.items():
+        # one reference period in, so that every stage's input edge lies inside the run
+        windows = edge_windows(t, [(*wave(source), *wave(output)) for _, source, output in stages],
+                               t[0] + 1 / blocks.F_REF)
+        for (item, source, _), window in zip(stages, windows):
+            nodes = instance_nodes(item, data, design, source if isinstance(source, tuple) else (source,))
+            missing = [node for node in nodes if node not in data]
+            if missing:
+                raise BenchError(f"the edges run wrote no {missing[0]}")
+            # Pins are held, inner nodes only where they move; a tie net
+            # held by a source would close a loop of sources with vdd.
+            inputs = [net.lower() for net in item.nodes if net.lower() not in nodes and net.lower() in data
+                      and not net.lower().startswith("vdd")]
+            holds = [node for node in nodes + inputs if "." not in node or np.ptp(data[node]) > 1e-3]
+            for name, moment, level, slew, swing in switching_nodes(t, {node: data[node] for node in nodes}, window):
+                held = {node: float(np.interp(moment, t, data[node])) for node in holds}
+                held[name] = level
+                edges.append({"path": path, "stage": item.name, "node": name, "time": moment, "level": level,
+                              "slew": slew, "swing": swing, "held": held})
+    return edges
+
+
+def edge_loads(design, paths):
+    """Instances that load a net of the path other than the tank and the bias nets."""
+    path = {item.name for stages in paths.values() for item, _, _ in stages}
+    nets = {net for stages in paths.values() for item, _, _ in stages for net in item.nodes}
+    nets -= {design.pll.ports[-1]} | {net for net in nets if net.startswith("vdd")}
+    nets -= set(design.tank()) | set(design.one("bias").nodes)
+    return [item for item in design.pll.instances if item.name not in path and set(item.nodes) & nets
+            and item.model.lower() not in ("vco", "bias", "lpf")]
+
+
+def edge_noise_deck(corner, design, kit, paths, edges, data):
+    """Every node of the path's instances held; the current noise of each switching node in turn.
+
+    The loads of the path's pins sit on their nets as in the edges run, their
+    own pins held at the run's final values, so that each node keeps its load
+    capacitance.
+    """
+    instances = {item.name: item for stages in paths.values() for item, _, _ in stages}
+    loads = edge_loads(design, paths)
+    nodes = sorted({node for edge in edges for node in edge["held"]})
+    fixed = sorted({net.lower() for item in loads for net in item.nodes
+                    if net.lower() in data and net.lower() not in nodes and not net.lower().startswith("vdd")})
+    index = {node: k for k, node in enumerate(nodes)}
+    lines = blocks.title(corner, "current noise of the divider, detector and buffer edges")
+    lines.insert(2, f'.include "{kit}"')
+    lines += blocks.supplies(design, corner.vdd)
+    lines += [item.line(blocks.ground_map(design)) for item in [*instances.values(), *loads]]
+    lines += [f"vq{index[node]} {node} 0 dc 0" for node in nodes]
+    lines += [f"vfix{k} {net} 0 dc {float(data[net][-1]):.6g}" for k, net in enumerate(fixed)]
+    lines += [f"hq{index[edge['node']]} pq{index[edge['node']]} 0 vq{index[edge['node']]} 1"
+              for edge in {edge["node"]: edge for edge in edges}.values()]
+    lines += ["", ".control", OPERATING_POINT, "set wr_singlescale", "set wr_vecnames"]
+    points, start, stop = EDGE_SWEEP
+    for number, edge in enumerate(edges):
+        k = index[edge["node"]]
+        lines += [f"alter vq{index[node]} dc = {value:.6g}" for node, value in edge["held"].items()]
+        lines += [f"alter @vq{k}[acmag] = 1", f"noise v(pq{k}) vq{k} dec {points} {start:g} {stop:g}",
+                  "setplot noise1", f"wrdata edge_noise_{number}.txt onoise_spectrum inoise_spectrum",
+                  "destroy all", f"alter @vq{k}[acmag] = 0"]
+    return "\n".join(lines + ["rusage everything", ".endc", ".end", ""])
+
+
+def edge_budget(folder, edges):
+    """Jitter of every counted edge, and the detector's phase noise floor from both paths."""
+    squares = {"feedback": 0.0, "reference": 0.0}
+    rows = []
+    for number, edge in enumerate(edges):
+        data = read_table(Path(folder) / f"edge_noise_{number}.txt")
+        if "onoise_spectrum" not in data or "inoise_spectrum" not in data:
+            raise BenchError(f"edge_noise_{number}: no noise spectra")
+        f = data[list(data)[0]]
+        current, admittance = data["onoise_spectrum"], data["onoise_spectrum"] / data["inoise_spectrum"]
+        density = float(log_points(f, current ** 2, [EDGE_WHITE])[0])
+        capacitance = node_capacitance(f, admittance)
+        sigma = edge_jitter(density, capacitance, edge["slew"], edge["swing"])
+        squares[edge["path"]] += sigma ** 2
+        rows.append((edge["path"], edge["stage"], edge["node"], edge["slew"], capacitance, density, sigma))
+    with open(Path(folder) / "edge_noise.csv", "w") as handle:
+        handle.write("path,stage,node,slew_v_per_ns,c_ff,density_a2_per_hz,jitter_fs\n")
+        for path, stage, node, slew, capacitance, density, sigma in rows:
+            handle.write(f"{path},{stage},{node},{slew * 1e-9:.4g},{capacitance * 1e15:.4g},"
+                         f"{density:.4g},{sigma * 1e15:.4g}\n")
+    for path, value in squares.items():
+        if value == 0:
+            raise BenchError(f"no switching node counted on the {path} path")
+    sigma = float(np.sqrt(sum(squares.values())))
+    return sigma, {path: float(np.sqrt(value)) for path, value in squares.items()}, len(rows)
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -322,11 +637,14 @@ def main():
     kit = blocks.kit_cells(corner, design, folder)
     band, vlock = int(params["band_lock"]), params["vctl_lock"]
 
-    # impulse sensitivity: kicked run and the same deck with empty kicks
+    # impulse sensitivity: kicked run and the same deck with empty kicks;
+    # divider, detector and buffer edges beside them
     times = kick_times(F_OUT)
     spacing = (KICK_SPACING + 1 / KICKS) / F_OUT
+    edge_deck, chain, nets = edge_transient_deck(corner, design, kit)
     blocks.parallel([(simulate, (corner, name, isf_deck(corner, design, band, tail, vlock, times, charge, name), 60))
-                     for name, charge in (("isf_kicked", KICK_CHARGE), ("isf_reference", 0.0))])
+                     for name, charge in (("isf_kicked", KICK_CHARGE), ("isf_reference", 0.0))]
+                    + [(simulate, (corner, "edge_nodes", edge_deck))])
     kicked, reference = read_table(folder / "isf_kicked.txt"), read_table(folder / "isf_reference.txt")
     tank = [f"v({net})" for net in design.tank()]
     if len(kicked["time"]) < 2 or len(reference["time"]) < 2:
@@ -342,6 +660,12 @@ def main():
     gap = largest_gap(phases)
     if gap > 3 / KICKS:
         raise BenchError(f"the kicks leave {gap * 360:.1f} degrees of the cycle without a sample")
+    # each core against the ring after the kicks on core 0
+    moments, core_phase = core_phases(cores(kicked), cores(reference), frequency, times[0] - 1 / frequency,
+                                      times[-1] + (KICK_SPACING - READ_MARGIN) / frequency)
+    deviation = core_phase[0] - core_phase.mean(axis=0)
+    core_rate, core_unfitted = deviation_rate(moments, deviation, times, 1 / frequency)
+
     late = reference["time"] >= times[-1]
     amplitude = float(np.ptp(reference[tank[0]][late])) / 2
     c_side = 1 / ((2 * np.pi * frequency) ** 2 * params["l_coil"])
@@ -353,8 +677,14 @@ def main():
         raise BenchError("no whole cycle after the last kick")
     noise_phase, points = bias_points(reference["time"], [reference[name] for name in tank], frequency,
                                       BIAS_POINTS, rising[0])
+    edge_data = read_wide(folder / "edge_nodes.txt")
+    paths = edge_paths(design, chain, nets)
+    edges = find_edges(edge_data, design, paths, corner.vdd)
     blocks.parallel([(simulate, (corner, "osc_noise", oscillator_noise_deck(corner, design, band, tail, vlock, points))),
-                     (simulate, (corner, "loop_noise", loop_noise_deck(corner, design, kit, band, tail, vlock)))])
+                     (simulate, (corner, "loop_noise", loop_noise_deck(corner, design, kit, band, tail, vlock))),
+                     (simulate, (corner, "edge_noise", edge_noise_deck(corner, design, kit, paths, edges, edge_data)))])
+    edge_sigma, edge_paths_sigma, edge_count = edge_budget(folder, edges)
+    divider_floor = detector_floor(edge_sigma, blocks.F_REF)
     f, coil = noise_table(folder / "coil_noise.txt")
     density = []
     for index in range(BIAS_POINTS):
@@ -382,8 +712,9 @@ def main():
         "pump": {"f": f_pump.tolist(), "density": pump.tolist(), "f_white": PUMP_WHITE,
                  "duty": params["t_reset"] * blocks.F_REF},
         "filter": {"f": f_filter.tolist(), "density": voltage.tolist()},
-        "divider": {"f": [1e3, 1e10], "dbc": [DIVIDER_FLOOR, DIVIDER_FLOOR],
-                    "reason": "edges of the divider, detector and reference buffer, assumed floor"},
+        "core": {"cores": CORES, "f_corner": core_rate / (2 * np.pi)},
+        "divider": {"f": [1e3, 1e10], "dbc": [divider_floor, divider_floor],
+                    "reason": "edges of the divider, detector and reference buffer, from device noise at each crossing"},
         "reference": reference_table(),
         "spine": {"f": f_spine.tolist(), "density": spine.tolist(), "slope": line_slope, "f_osc": frequency,
                   "f_plateau": PLATEAU},
@@ -404,6 +735,13 @@ def main():
     figure("line_slope_mv_per_deg", line_slope * 1e3 * np.pi / 180)
     figure("isf_gap_deg", gap * 360)
     figure("isf_peak_rad_per_fc", float(np.max(np.abs(per_charge))) * 1e-15)
+    figure("edge_jitter_fs", edge_sigma * 1e15)
+    figure("edge_feedback_fs", edge_paths_sigma["feedback"] * 1e15)
+    figure("edge_reference_fs", edge_paths_sigma["reference"] * 1e15)
+    figure("edge_nodes", edge_count)
+    figure("divider_floor_dbc", divider_floor)
+    figure("core_corner_mhz", core_rate / (2 * np.pi) / 1e6)
+    figure("core_unfitted_pct", core_unfitted * 100)
     figure("band", band)
     figure("tail_code", tail)
     figure("vctl_lock_v", vlock)

@@ -22,7 +22,7 @@ BAND          = (10e3, 40e6)      # jitter band of the specification's row
 REPORT_OFFSET = 3e6
 GRID_POINTS   = 4000
 PHASE_POINTS  = 360
-SOURCES       = ("oscillator", "pump", "filter", "divider", "reference", "spine")
+SOURCES       = ("oscillator", "core", "pump", "filter", "divider", "reference", "spine")
 ESTIMATE      = "estimate from simulated sensitivities and device noise"
 
 
@@ -232,6 +232,23 @@ def additive_phase_noise(offsets, buffer):
     return (variance / f_osc + excess) / (2 * slope ** 2)
 
 
+def core_phase_noise(offsets, free, cores, f_corner):
+    """Phase noise of one core against the ring's common phase.
+
+    Each core's phase relaxes to the ring mean at the rate 2 pi f_corner and
+    is driven by its own noise less the ring's share, (cores - 1)/cores of it.
+    The ring's free-running phase noise carries 1/cores of one core's, so the
+    deviation is (cores - 1) times the ring's noise, high-passed at f_corner.
+    The loop does not see it, because the divider reads one core.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    cores = int(_positive(cores, "cores"))
+    if cores < 2:
+        raise JitterError("a core deviation needs two cores or more")
+    f_corner = _positive(f_corner, "core f_corner")
+    return (cores - 1) * np.asarray(free, dtype=float) * offsets ** 2 / (offsets ** 2 + f_corner ** 2)
+
+
 def source_noise(offsets, inputs):
     """Phase noise at the output (power ratio per Hz) of each source, and the free-running oscillator."""
     values = loop_values(inputs)
@@ -241,6 +258,8 @@ def source_noise(offsets, inputs):
 
     free, isf = oscillator_noise(offsets, _field(inputs, "oscillator", "inputs"))
     result = {"oscillator": free * oscillator_transfer}
+    core = _field(inputs, "core", "inputs")
+    result["core"] = core_phase_noise(offsets, free, _field(core, "cores", "core"), _field(core, "f_corner", "core"))
 
     # pump current to phase at the detector, 2 pi / Icp
     pump = _field(inputs, "pump", "inputs")

@@ -251,3 +251,36 @@ def test_twice_the_edge_slope_takes_six_db_off_the_buffer():
     steep = dict(buffer, slope=0.6)
     ratio = jitter.additive_phase_noise(np.array([1e6]), buffer) / jitter.additive_phase_noise(np.array([1e6]), steep)
     assert 10 * math.log10(ratio[0]) == pytest.approx(6.0206, abs=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Core against the ring
+# ------------------------------------------------------------------------------
+
+def test_core_deviation_is_three_rings_above_its_corner_and_high_passed_below():
+    offsets = np.array([1e5, 1e9])
+    free = np.array([1e-10, 1e-18])
+    value = jitter.core_phase_noise(offsets, free, 4, 1e7)
+    assert value[1] == pytest.approx(3e-18, rel=1e-3)
+    assert value[0] == pytest.approx(3e-10 * 1e10 / (1e10 + 1e14), rel=1e-6)
+
+
+def test_a_wider_core_corner_leaves_less_deviation_in_both_orders():
+    offsets = np.array([1e6])
+    narrow = jitter.core_phase_noise(offsets, [1e-12], 4, 1e7)
+    wide = jitter.core_phase_noise(offsets, [1e-12], 4, 1e8)
+    assert wide[0] < narrow[0] / 50
+    assert jitter.core_phase_noise(offsets, [1e-12], 2, 1e7)[0] == pytest.approx(narrow[0] / 3)
+
+
+@pytest.mark.parametrize("cores, corner", [(1, 1e7), (4, 0.0), (4, -1e7), (4, "wide")])
+def test_bad_core_inputs_fail(cores, corner):
+    with pytest.raises(jitter.JitterError):
+        jitter.core_phase_noise(np.array([1e6]), [1e-12], cores, corner)
+
+
+def test_budget_without_a_core_entry_fails():
+    values = inputs()
+    del values["core"]
+    with pytest.raises(jitter.JitterError):
+        jitter.budget(values)

@@ -173,3 +173,114 @@ def test_crossing_slope_of_a_sine_is_two_pi_f_a():
     assert falling == pytest.approx(2 * np.pi * F0 * 0.4, rel=1e-3)
     with pytest.raises(MeasureError):
         noise.crossing_slope(t, np.full_like(t, 0.3), 0.5e-9)
+
+
+# ------------------------------------------------------------------------------
+# Divider, detector and buffer edges
+# ------------------------------------------------------------------------------
+
+def ramp(t, start, edge=50e-12, high=1.8):
+    return np.clip((t - start) / edge, 0, 1) * high
+
+
+def test_edge_windows_chain_back_from_the_last_stage():
+    t = np.arange(0, 2e-9, 1e-12)
+    first, second, third = ramp(t, 0.3e-9), ramp(t, 0.5e-9), ramp(t, 0.9e-9)
+    windows = noise.edge_windows(t, [(first, 0.9, second, 0.9), (second, 0.9, third, 0.9)], 0)
+    assert windows[0] == pytest.approx((0.325e-9, 0.525e-9), abs=2e-12)
+    assert windows[1] == pytest.approx((0.525e-9, 0.925e-9), abs=2e-12)
+
+
+def test_edge_windows_without_an_output_edge_fail():
+    t = np.arange(0, 2e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        noise.edge_windows(t, [(ramp(t, 0.3e-9), 0.9, np.zeros_like(t), 0.9)], 0)
+
+
+def test_switching_nodes_keep_the_window_and_the_swing():
+    t = np.arange(0, 2e-9, 1e-12)
+    waves = {"inside": ramp(t, 0.5e-9), "falling": 1.8 - ramp(t, 0.6e-9, 100e-12),
+             "early": ramp(t, 0.1e-9), "small": ramp(t, 0.5e-9, high=0.1)}
+    found = {row[0]: row for row in noise.switching_nodes(t, waves, (0.4e-9, 0.8e-9))}
+    assert set(found) == {"inside", "falling"}
+    assert found["inside"][1] == pytest.approx(0.525e-9, abs=2e-12)
+    assert found["inside"][3] == pytest.approx(1.8 / 50e-12, rel=0.05)
+    assert found["falling"][3] == pytest.approx(-1.8 / 100e-12, rel=0.05)
+    assert found["falling"][2] == pytest.approx(0.9)
+
+
+def test_node_capacitance_of_a_resistor_and_capacitor():
+    f = np.logspace(8, 11, 31)
+    admittance = np.abs(1e-3 + 2j * np.pi * f * 5e-15)
+    assert noise.node_capacitance(f, admittance) == pytest.approx(5e-15, rel=1e-3)
+    with pytest.raises(MeasureError):
+        noise.node_capacitance(f, np.full_like(f, 1e-3))
+    with pytest.raises(MeasureError):
+        noise.node_capacitance(f[:5], admittance[:5])
+
+
+def test_edge_jitter_has_the_known_value_and_scaling():
+    # 1e-23 A^2/Hz over 25 ps, 10 fF at 36 V/ns: sqrt(1e-23 * 25e-12 / 2) / 360e-6
+    value = noise.edge_jitter(1e-23, 10e-15, 36e9, 1.8)
+    assert value == pytest.approx(math.sqrt(1e-23 * 25e-12 / 2) / 360e-6, rel=1e-9)
+    assert noise.edge_jitter(1e-23, 10e-15, -36e9, 1.8) == pytest.approx(value)
+    assert noise.edge_jitter(4e-23, 10e-15, 36e9, 1.8) == pytest.approx(2 * value)
+    assert noise.edge_jitter(1e-23, 20e-15, 36e9, 1.8) == pytest.approx(value / 2)
+    with pytest.raises(MeasureError):
+        noise.edge_jitter(0.0, 10e-15, 36e9, 1.8)
+
+
+def test_detector_floor_of_the_old_assumption():
+    assert noise.detector_floor(0.142e-12, 125e6) == pytest.approx(-160.0, abs=0.05)
+    assert noise.detector_floor(0.284e-12, 125e6) == pytest.approx(-160.0 + 6.02, abs=0.05)
+    with pytest.raises(MeasureError):
+        noise.detector_floor(float("nan"), 125e6)
+
+
+def test_wide_table_reads_and_garbled_fails(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" time v(a) xb.c#\n 0 1 2\n 1 3 4\n 2 5 6\n")
+    data = noise.read_wide(good)
+    assert data["xb.c#"] == pytest.approx([2, 4, 6])
+    bad = tmp_path / "bad.txt"
+    bad.write_text(" time v(a)\n 0 1\n 1 x\n 2 5\n")
+    with pytest.raises(BenchError):
+        noise.read_wide(bad)
+    with pytest.raises(BenchError):
+        noise.read_wide(tmp_path / "none.txt")
+
+
+# ------------------------------------------------------------------------------
+# Core against the ring
+# ------------------------------------------------------------------------------
+
+def test_core_phases_follow_each_core():
+    t = np.arange(0, 6e-9, STEP)
+    reference = ring(t, lambda t: 0 * t)
+    kicked = ring(t, lambda t: 0 * t)
+    kicked[2] = (t, np.sin(2 * np.pi * F0 * t - np.pi / 2 + 0.01))
+    moments, phases = noise.core_phases(kicked, reference, F0, 1e-9, 5e-9)
+    assert phases[2] == pytest.approx(np.full(len(moments), 0.01), abs=1e-4)
+    assert phases[0] == pytest.approx(np.zeros(len(moments)), abs=1e-4)
+
+
+def test_deviation_rate_of_a_known_decay():
+    period = 1 / F0
+    kicks = 2e-9 + np.arange(6) * 8.03 * period
+    t = np.arange(1e-9, kicks[-1] + 8 * period, period / 2)
+    deviation = np.zeros_like(t)
+    for index, kick in enumerate(kicks):
+        deviation += np.where(t > kick, (-1) ** index * (1 + index) * 1e-3 * np.exp(-2 * np.pi * 50e6 * (t - kick)), 0)
+    rate, unfitted = noise.deviation_rate(t, deviation, kicks, period)
+    assert rate / (2 * np.pi) == pytest.approx(50e6, rel=0.03)
+    assert unfitted < 0.01
+    slow = np.where(t > kicks[0], np.exp(-2 * np.pi * 5e6 * (t - kicks[0])), 0) * 1e-3
+    assert noise.deviation_rate(t, slow, kicks, period)[0] / (2 * np.pi) == pytest.approx(5e6, rel=0.05)
+
+
+def test_deviation_rate_without_any_deviation_fails():
+    period = 1 / F0
+    kicks = 2e-9 + np.arange(3) * 8 * period
+    t = np.arange(1e-9, 9e-9, period / 2)
+    with pytest.raises(MeasureError):
+        noise.deviation_rate(t, np.zeros_like(t), kicks, period)

@@ -12,7 +12,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 LABELS = {"free_running": "oscillator, free running", "oscillator": "oscillator in the loop",
-          "pump": "pump and its bias", "filter": "loop filter", "divider": "divider and detector (assumed)",
+          "core": "one core against the ring", "pump": "pump and its bias", "filter": "loop filter",
+          "divider": "divider, detector and buffer",
           "reference": "reference (assumed)", "spine": "spine buffer and line", "total": "total"}
 
 

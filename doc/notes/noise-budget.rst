@@ -11,8 +11,8 @@ transient, so every figure below is an estimate from simulated sensitivities
 and device noise, never the jitter of a noisy run. All of them come from one
 run of ``signoff sim signoff/kotep.toml noise --corner ss_125C_1v71``, with
 the oscillator core extracted (merged fingers) and every other block a
-schematic. The bench took 7.6 CPU-minutes and 4.1 minutes of wall time, of
-which the blocks fit took 3.5 CPU-minutes.
+schematic. The bench took 9.1 CPU-minutes and 5.1 minutes of wall time. The
+edges run and its noise deck add about 25 CPU-seconds to the run before them.
 
 1 Method
 ========
@@ -59,7 +59,26 @@ The sources of the loop are measured apart, each with .noise:
   at core 0's crossing, read through the line end's measured edge slope
   (6.10 mV per degree). Both edges of every cycle sample it.
 
-The reference and the divider are assumptions, given in section 3.
+- Divider, detector and reference buffer: the blocks bench's edges deck
+  (the divider chain from the tank at 0.3 V a side, the detector, the
+  reference buffer and the loads of their nets) is run once more and every
+  node is written. The feedback edge is followed back from the rising dn
+  output to the tank, stage by stage, and the reference edge from up to
+  ref_in. Every node of a stage whose swing exceeds 0.2 V and which crosses
+  its own mid level inside the stage's window counts as one switching edge.
+  At each crossing, .noise gives the current noise into that node held at
+  its mid level, with every other node of the instance held at its value at
+  that moment, and the admittance read at 1 and 10 GHz gives the node's
+  capacitance. The white noise charge over the half swing before the
+  crossing, divided by the charging current, is the edge's time error. The
+  edges add in power over both paths, and the sum is sampled once a
+  reference cycle, so it is a white floor at the detector.
+- Core against the ring: in the kicked ISF run only core 0 is kicked. Its
+  phase less the mean of the four is its deviation, read at every crossing
+  and fitted as one decaying exponential after each kick, which gives the
+  rate at which the coupling pulls a core back to the ring.
+
+The reference is an assumption, given in section 3.
 
 2 Budget
 ========
@@ -69,64 +88,81 @@ general theory of phase noise in electrical oscillators, sections III and
 IV), with each source shaped by the loop of ``model/loop.py`` at the fitted
 values. The oscillator passes through 1/(1 + G), the pump, divider and
 reference through N G/(1 + G) (the pump after 2 pi/Icp), and the filter's
-vctl noise through Kvco/f and 1/(1 + G). The spine adds after the loop. The
-rms jitter is integrated from 10 kHz to 40 MHz.
+vctl noise through Kvco/f and 1/(1 + G). The spine adds after the loop. Each
+core's deviation from the ring is driven by its own noise less the ring's
+share, which is (N - 1) times the ring's free-running phase noise for N
+cores, and is high-passed at the fitted corner. The loop does not act on it,
+and it adds to the phase of that core's outputs. The rms jitter is
+integrated from 10 kHz to 40 MHz.
 
-The budget takes the loop at the nominal lock point (band 5, vctl 0.977 V):
-Icp = 139.5 uA, R = 15.74 kOhm, C1 = 42.5 pF, 1.75 pF on vctl and
-Kvco = 214 MHz/V, for 3.53 MHz of bandwidth and 61.0 degrees of margin. The
-narrowest lock point of the same fit has 3.17 MHz.
-
-The table below gives each source's share of the budget.
+The budget takes the loop at the lock point of this run's fit (band 4, vctl
+0.751 V): Icp = 139.4 uA, R = 15.45 kOhm, C1 = 42.6 pF, 1.99 pF on vctl and
+Kvco = 223 MHz/V. The table below gives each source's share of the budget.
 
 ======================================== ============ ==========
 Source                                   Jitter (ps)  Share (%)
 ======================================== ============ ==========
-Pump and its bias                        0.559        90.4
-Loop filter                              0.134        5.2
-Oscillator                               0.084        2.0
-Reference (assumed)                      0.080        1.9
-Divider, detector, buffer (assumed)      0.037        0.4
-Spine buffer and line                    0.008        0.02
-Total, rms sum                           0.588
+Divider, detector, buffer                0.641        53.6
+Pump and its bias                        0.568        42.1
+Loop filter                              0.138        2.5
+Oscillator                               0.085        0.9
+Reference (assumed)                      0.081        0.9
+One core against the ring                0.010        0.01
+Spine buffer and line                    0.008        0.01
+Total, rms sum                           0.875
 ======================================== ============ ==========
 
-The free-running oscillator gives -126.3 dBc/Hz at 3 MHz (-116.6 at 1 MHz),
-with Gamma_rms = 0.171 (0.151 with the cycle's noise weighting) and
-Gamma_dc = -0.005 against q_max = 318 fC (891 fF a side at 357 mV). The
-device noise at the tank is 1.58e-22 A^2/Hz at the crossing and
-0.94e-22 to 1.06e-22 A^2/Hz elsewhere in the cycle, against 0.25e-22 A^2/Hz
-from the coil. Locked, the output carries -108.6 dBc/Hz at 3 MHz.
-``tools/plot_noise.py`` draws the curves of every source from the same run
-into ``doc/plots/phase_noise_ss.png``.
+The free-running oscillator gives -126.3 dBc/Hz at 3 MHz, with
+Gamma_rms = 0.171 (0.151 with the cycle's noise weighting) and
+Gamma_dc = -0.005 against q_max = 321 fC at 360 mV. Locked, the output
+carries -104.5 dBc/Hz at 3 MHz. ``tools/plot_noise.py`` draws the curves of
+every source from the same run into ``doc/plots/phase_noise_ss.png``.
+
+The divider, detector and buffer edges give 2.41 ps rms at the detector
+(2.06 ps on the feedback path, 1.26 ps on the reference path, from 63
+counted edges), which is a floor of -135.4 dBc/Hz. The largest single edges
+are slow inner nodes: n1 of the first TSPC stage (1.17 ps at 4.8 V/ns), a
+keeper node of each detector flop that swings only 0.35 V (1.06 ps), and the
+AND gate's inner node (0.93 ps). The core deviation relaxes with a corner of
+85 MHz. The fit leaves 48 % of the deviation unexplained, because the
+deviation also rings with a period of two to three oscillation cycles as it
+decays. With a corner ten times lower the deviation gives 0.056 ps and the
+total 0.877 ps, so the fit's error does not bear on the total.
 
 3 Assumptions and what is left out
 ==================================
 
 The reference is taken as a 125 MHz low-noise crystal oscillator of the kind
 used for serial links, -140 dBc/Hz at 10 kHz falling as 1/f to a -155 dBc/Hz
-floor. The edges of the divider, detector and reference buffer are not yet
-simulated for noise and are taken as a -160 dBc/Hz floor at the detector,
-about 0.14 ps rms on each 125 MHz edge. The budget moves little with either:
-a divider floor 10 or 20 dB higher gives 0.599 or 0.695 ps in all, and a
-reference 10 dB worse everywhere gives 0.635 ps.
+floor. A reference 10 dB worse everywhere gives 0.908 ps in all, and an
+edge floor 6 dB lower gives 0.677 ps (both from the same run's inputs
+through ``model/jitter.py``).
 
-The budget keeps only the ring's common phase. It leaves out the phase of
-each core against the ring, the common-mode part of the tank noise, and
-supply and substrate noise. The 1/f noise at the 12 bias points is taken as
-one process, fully correlated over the cycle, and the white noise at the
-oscillation frequency stands for its folding from every harmonic. The ISF
-read still moved by up to 3.0 % of the largest step between the last two
-cycles before each kick, and the kicks leave at most 15 degrees of the cycle
-between samples.
+The edge estimate errs high. Every node that swings more than 0.2 V inside a
+stage's window is counted as an independent edge, including series nodes of
+a stack, keeper nodes and outputs off the edge's path (dnb and upb), and a
+differential pair's two sides are counted apart. The holding sources take no
+noise from the bias lines (vbn is held), the 1/f part of the edge noise is
+left out, and the tank is driven by a sine of 0.3 V a side as in the blocks
+bench rather than by the oscillator.
 
-4 Largest part
-==============
+The core deviation takes the coupled cores as one mean-field mode with one
+rate, and every core with the same noise as core 0. The common-mode part of
+the tank noise is not in the budget. Its conversion to phase was not
+measured, because it needs a second kicked run with common-mode kicks, and
+supply and substrate noise are left out as before. The 1/f noise at the 12
+bias points is taken as one process, fully correlated over the cycle, and
+the white noise at the oscillation frequency stands for its folding from
+every harmonic. The ISF read still moved by up to 3.0 % of the largest step
+between the last two cycles before each kick, and the kicks leave at most
+15 degrees of the cycle between samples.
 
-The pump dominates. Its white part alone gives 0.34 ps, and the 1/f and
-filtered mirror noise below the pump's 500 MHz plateau (2.98e-20 A^2/Hz at
-10 kHz and 1.39e-21 A^2/Hz at 1 MHz for both currents on, against 8.5e-23
-A^2/Hz white) gives the rest. Both parts scale with the reset pulse, the
-white one as its duty and the slower one as the duty squared, so half the
-reset pulse would give 0.38 ps in all. The jitter row (1.5 ps) and
+4 Largest parts
+===============
+
+The divider edges and the pump now share the budget. The pump's white part
+scales with the reset pulse's duty and its slower part with the duty
+squared. The edge floor falls with the slow inner nodes of the first TSPC
+stage and of the detector flops, and it would fall further if the counting
+were narrowed to the nodes on each edge's path. The jitter row (1.5 ps) and
 its stretch (1.2 ps) are both met without a change.
