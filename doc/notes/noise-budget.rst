@@ -147,10 +147,20 @@ left out, and the tank is driven by a sine of 0.3 V a side as in the blocks
 bench rather than by the oscillator.
 
 The core deviation takes the coupled cores as one mean-field mode with one
-rate, and every core with the same noise as core 0. The common-mode part of
-the tank noise is not in the budget. Its conversion to phase was not
-measured, because it needs a second kicked run with common-mode kicks, and
-supply and substrate noise are left out as before. The 1/f noise at the 12
+rate, and every core with the same noise as core 0. Supply and substrate
+noise are left out as before.
+
+The common-mode part of the tank noise is not in the budget. Its conversion
+to phase was measured once, outside the bench, by the bench's ISF deck at
+the same lock point with each kick split into 10 fC from ground into both
+xp0 and xn0, read against the bench's reference run. The ring's phase moved
+by 1.1e-5 rad/fC rms over the cycle (1.6e-5 at the peak, with 8 % unsettled
+between the last two cycles), against 5.1e-4 rad/fC rms for the
+differential kick, so a common-mode charge converts about 33 dB below a
+differential one. The common-mode noise density at the tank was not
+simulated, so no figure enters the budget. It would have to exceed the
+differential density by about 20 dB for its share to reach that of the
+oscillator. The 1/f noise at the 12
 bias points is taken as one process, fully correlated over the cycle, and
 the white noise at the oscillation frequency stands for its folding from
 every harmonic. The ISF read still moved by up to 3.0 % of the largest step
