@@ -159,7 +159,7 @@ between the last two cycles), against 5.1e-4 rad/fC rms for the
 differential kick, so a common-mode charge converts about 33 dB below a
 differential one. The common-mode noise density at the tank was not
 simulated, so no figure enters the budget. It would have to exceed the
-differential density by about 20 dB for its share to reach that of the
+differential density by about 33 dB for its share to reach that of the
 oscillator. The 1/f noise at the 12
 bias points is taken as one process, fully correlated over the cycle, and
 the white noise at the oscillation frequency stands for its folding from
