@@ -110,6 +110,13 @@ extracted core, with the working tree's peak detector of that time).
      - 0.182
      - 0.133
 
+``signoff sim`` of the blocks bench afterwards met all four rows at
+ff_n40C_1v89 (bandwidth 2.78 MHz, margin 60.0 degrees, lock 26.7 us, formula
+0.180 %) and at ss_125C_1v71 (3.32 MHz, 58.3 degrees, 26.1 us, 0.137 %), with
+the same working tree. At ff_n40C_1v89 r_preset matched the last sign-off
+run to eight digits and the vctl impedance stayed within 0.23 % of it. tt_27C_1v80
+was not run.
+
 Preset settling
 ---------------
 The sequencer waits PRESET_SETTLE, 192 cycles of clk_logic at 62.5 MHz
