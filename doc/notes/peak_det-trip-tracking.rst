@@ -120,11 +120,30 @@ The study deck gave the trips below before and after the change.
      - 314.0 mV
      - 1.91
 
-The blocks bench at ff_125C_1v71 (``tools/crossings.py``) then gave a trip
-of 254.8 mV, the trim ended at code 15, and the model locked in 25.9 us at
-the worst of the three reference frequencies. At ss_n40C_1v71 the bench still
-stops in its top deck before the trip is measured, as listed in the note on
-the crossings.
+The blocks bench at both crossings (``tools/crossings.py``, extracted core,
+other blocks schematic) then gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_n40C_1v71
+     - ff_125C_1v71
+   * - amp_trip_mv
+     - 314.0
+     - 254.8
+   * - amp_code_15_mv
+     - 588.9
+     - 284.1
+   * - tail_code after the trim
+     - 8
+     - 15
+   * - lock_us, worst of three reference frequencies
+     - 26.85
+     - 25.93
+   * - bw_mhz, pm_deg
+     - 3.08, 59.3
+     - 2.97, 59.4
 
 4 Cost
 ======
