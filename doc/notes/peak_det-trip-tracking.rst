@@ -86,7 +86,10 @@ reference's own width, so that it follows the Vgs that sets the tail:
   about half of the droop at every temperature
 
 The follower, its hold capacitor and its gate load on the tank are
-unchanged, so the oscillator's load is the same. The start code stays 15, so
+unchanged, so the oscillator's load is the same. The oscillator bench at
+ss_125C_1v71 (``signoff sim``, extracted core) gave 3.457 and 4.355 GHz at
+the band ends, 119.1 MHz of overlap, 323 mV at code 15 and a tank peak of
+2.17 V, the figures it gave before the change. The start code stays 15, so
 the largest tank peak during calibration does not move. The trip at tt stays
 at 294 mV.
 
