@@ -49,6 +49,7 @@ STOP         = 6e-9
 MEASURED     = (3e-9, 6e-9)
 SETTLED      = 0.05
 VCTL_AC      = (0.35, 0.6, 0.85, 1.1, 1.35)
+SEED_VCTL    = (0.9, 0.6, 0.35, 1.35)  # levels tried in turn for the op that seeds the top deck
 AC_FIT       = (1e5, 1e8)
 SENSE        = (0.25, 1.45, 0.05)
 PUMP_SWEEP   = (0.3, 1.4, 0.02)
@@ -517,9 +518,10 @@ def top_netlist(corner, design, kit, band, tail, text):
     return lines + filter_part(design) + [""]
 
 
-def seed_deck(corner, design, kit, band, tail=START_CODE):
+def seed_deck(corner, design, kit, band, vctl, tail=START_CODE):
     lines = top_netlist(corner, design, kit, band, tail, "operating point that seeds the top deck")
-    lines += [".control", OPERATING_POINT, "set filetype=ascii", "op", "write top_seed.raw", ".endc", ".end", ""]
+    lines += [".control", OPERATING_POINT, "set filetype=ascii", f"alter vvctl dc = {vctl}", "op",
+              "write top_seed.raw", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -719,7 +721,14 @@ def run_top(corner, design, kit, band):
     # Seed the oscillator and its taps from an op of the same deck. At ss_n40C_1v71
     # gmin and source stepping fail at some vctl levels although the operating point
     # exists, and the seeds only start the iteration, so every op still converges.
-    simulate(corner, "top_seed", seed_deck(corner, design, kit, band))
+    # The seeded nodes do not move with vctl, so the first level whose op converges serves.
+    for vctl in SEED_VCTL:
+        try:
+            simulate(corner, "top_seed", seed_deck(corner, design, kit, band, vctl))
+            break
+        except BenchError:
+            if vctl == SEED_VCTL[-1]:
+                raise
     seeds = nodesets(read_operating_point(Path(corner.dir) / "top_seed.raw"), design)
     return simulate(corner, "top", top_deck(corner, design, kit, band, seeds=seeds))
 

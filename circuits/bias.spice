@@ -56,43 +56,44 @@ xcbp   vdd   vbp               sky130_fd_pr__cap_mim_m3_1   w=32  l=32   $ 2 pF,
 * Reference ladder
 * ------------------------------------------------------------------------------
 
-* 36 equal units of 2.4 kohm (21 uA), taps at 7, 18, 20, 27 and 30 units
-xl01   vss   l01   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl02   l01   l02   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl03   l02   l03   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl04   l03   l04   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl05   l04   l05   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl06   l05   l06   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl07   l06   vlo   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl08   vlo   l08   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl09   l08   l09   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl10   l09   l10   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl11   l10   l11   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl12   l11   l12   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl13   l12   l13   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl14   l13   l14   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl15   l14   l15   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl16   l15   l16   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl17   l16   l17   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl18   l17   vmid  vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl19   vmid  l19   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl20   l19   vgb   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl21   vgb   l21   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl22   l21   l22   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl23   l22   l23   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl24   l23   l24   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl25   l24   l25   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl26   l25   l26   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl27   l26   vhi   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl28   vhi   l28   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl29   l28   l29   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl30   l29   vthr  vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl31   vthr  l31   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl32   l31   l32   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl33   l32   l33   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl34   l33   l34   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl35   l34   l35   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
-xl36   l35   vdd   vss         sky130_fd_pr__res_high_po    w=0.69 l=4
+* 36 equal units of 0.58 kohm (86 uA), taps at 7, 18, 20, 27 and 30 units
+* 5.2 kohm at vmid, so the preset settles C1 in five time constants of 192 clocks
+xl01   vss   l01   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl02   l01   l02   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl03   l02   l03   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl04   l03   l04   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl05   l04   l05   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl06   l05   l06   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl07   l06   vlo   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl08   vlo   l08   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl09   l08   l09   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl10   l09   l10   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl11   l10   l11   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl12   l11   l12   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl13   l12   l13   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl14   l13   l14   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl15   l14   l15   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl16   l15   l16   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl17   l16   l17   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl18   l17   vmid  vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl19   vmid  l19   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl20   l19   vgb   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl21   vgb   l21   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl22   l21   l22   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl23   l22   l23   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl24   l23   l24   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl25   l24   l25   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl26   l25   l26   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl27   l26   vhi   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl28   vhi   l28   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl29   l28   l29   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl30   l29   vthr  vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl31   vthr  l31   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl32   l31   l32   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl33   l32   l33   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl34   l33   l34   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl35   l34   l35   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
+xl36   l35   vdd   vss         sky130_fd_pr__res_high_po    w=2.85 l=4
 
 * tap decoupling, 2 pF each
 xclo   vlo   vss               sky130_fd_pr__cap_mim_m3_1   w=32  l=32

@@ -56,7 +56,7 @@ module cal_sequencer (
     localparam logic [7:0] LOCK_WINDOW   = 8'd64;
     localparam logic [1:0] LOCK_WINDOWS  = 2'd3;     // four windows, counted from 0
 
-    // Five time constants of the preset path (ladder and C1, about 0.6 us)
+    // Five time constants of the preset path (switches, ladder and C1, 0.4 us at ss)
     // before any band count, so that a relock from a railed vctl starts at vmid.
     localparam logic [7:0] PRESET_SETTLE = 8'd192;
 
