@@ -209,8 +209,9 @@ locked at any of the three reference frequencies, so ``lock_time`` reads its
 own 60 us limit. The pump bench stops at the same point because it takes its
 tail code from the trim. Tail codes 7 and 3 do not oscillate at band 8. The
 tail current comes from a reference through one res_high_po, while the trip
-is a tap of the bias ladder and so a fraction of VDD. The high resistor
-corner therefore lowers the swing and leaves the trip where it is. At
+was set by the detector's own discharge current, hold resistor and follower
+droop, which did not follow that reference. The high resistor corner
+therefore lowered the swing and left the trip where it was. At
 ss_125C_1v71 the trim already ends at code 15. A mend needs more tail current
 at the top code or a trip that follows the tail reference, which changes the
 drawn core or the amplitude target at every corner, so none was made here.
@@ -250,11 +251,59 @@ degree modes at 144 mV per side at ff_125C_1v71. The spine holds 44.9 to
 45.1 degrees and 50.0 % duty at the line ends without mismatch, and the pump
 bench's spur at ss_n40C_1v71 is -64.3 dBc.
 
-5 Open
+5 Reruns after the mends
+========================
+
+Each miss of section 4 was then worked at its cause, and the benches that the
+mends move were run again at both crossings with ``tools/crossings.py``, one
+bench at a time. The table below gives those runs. The mode, spine and pump
+benches were not run again, so their figures above stand for the earlier
+design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench figure)
+     - ss_n40C_1v71
+     - ff_125C_1v71
+     - Change, and the note that gives it
+   * - drift_reach (osc drift_margin_pct)
+     - -0.051, missed
+     - +0.225
+     - band search over 192 cycles (fixed-band drift over temperature)
+   * - divider_range (divider errors)
+     - 0
+     - 0
+     - first TSPC stage widened (first TSPC stage at 5 GHz, slow and cold)
+   * - bandwidth (blocks bw_mhz)
+     - 3.07 to 3.66
+     - 2.97 to 3.51
+     - top deck seeded from its own operating point (blocks bench top deck
+       at the slow cold crossing)
+   * - phase_margin (blocks pm_deg)
+     - 59.3
+     - 59.4
+     -
+   * - lock_time (blocks lock_us)
+     - 26.85
+     - 25.93
+     - detector trip follows the tail reference (detector trip above the
+       swing at fast and hot)
+   * - model_formula (blocks formula_err_pct)
+     - 0.181
+     - 0.133
+     -
+
+With the detector mend the trip is 314 mV at ss_n40C_1v71 (tail code 8 after
+the trim) and 255 mV at ff_125C_1v71, where code 15 gives 284 mV and the trim
+now ends there. r_preset is 9.0 and 7.6 kOhm after the preset mend (preset of
+the loop filter), against 121 and 32.5 kOhm before. The oscillator runs came
+before the detector and preset mends, which change the load of the core only
+through the detector's bias (10 to 11 uA). The blocks runs are on the final
+circuits.
+
+6 Open
 ======
 
-None of the misses above was mended, because each mend moves the drawn core,
-a block's sizing or a bench that other rows rely on. The drift reach, the
-amplitude trim at ff_125C_1v71, the divider's start at 5.0 GHz at
-ss_n40C_1v71 and the blocks bench's operating point at ss_n40C_1v71 stay on
-the pending list.
+The drift reach at ss_n40C_1v71 stays short by 0.051 % and is on the pending
+list. The tank peak of 2.43 V at ss_n40C_1v71 is not a row.
