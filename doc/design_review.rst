@@ -117,15 +117,17 @@ listed below with their state in this release.
        less reach than the drift from -40 to 125 C.
      - medium
      - The fixed-band drift over temperature is counted in the varactor
-       reach between the flag thresholds.
+       reach between the flag thresholds, and the band search counts over
+       192 cycles (a band is kept at 382 of 384) so that two counts take
+       less of the reach.
      - Bench osc runs its lock band again at -40 and 125 C with the
        corner's process, passives and supply, and prints the reach left on
        each side of vmid after half a band step, two counts and that drift
        (``drift_margin_pct``). The project's row ``drift_reach`` holds it at
        zero or more. ``signoff sim`` of bench osc on the extracted core gave
-       a drift of 0.69, 0.62 and 0.86 % and a least margin of -0.019,
-       -0.044 and -0.236 % at tt, ss and ff, so the row is open (see
-       finding 12). ``make osc-drift`` showed that the bench's own
+       a drift of 0.69, 0.62 and 0.86 % and, with 128-cycle counts, a least
+       margin of -0.019, -0.044 and -0.236 % at tt, ss and ff; with
+       192-cycle counts the row is met (see finding 12). ``make osc-drift`` showed that the bench's own
        temperature setting gives the same frequencies as a header at -40
        and at 125 C.
    * - C
@@ -197,7 +199,10 @@ first loop's measured values. Its findings keep their numbers below.
        off, and the first count waits 192 cycles of preset.
      - Logic bench cases ``relock_vctl_low`` and ``relock_vctl_high``,
        with the preset settling through r_preset. Bench blocks measures
-       r_preset at every corner.
+       r_preset at every corner. It was 25.6 to 39.8 kOhm, so the wait held
+       only 1.7 to 3.0 time constants. A 5.2 kOhm ladder and low-threshold
+       switches bring it to 4.8 to 8.9 kOhm and 7.7 time constants or more
+       (note on the preset of the loop filter).
    * - 11
      - The comparators sensed a buffer that does not reach the low flag.
      - medium
@@ -219,7 +224,10 @@ first loop's measured values. Its findings keep their numbers below.
        the measured drift of 0.75 %. On the extracted core it is 2.26 and
        2.15 % at tt, 2.72 and 2.12 % at ss and 1.90 and 2.01 % at ff. With
        the drifts of 0.69, 0.62 and 0.86 % measured in the same command the
-       rule needs 2.17, 2.16 and 2.14 %, which leaves margins of +0.10 and
-       -0.02, +0.56 and -0.04, and -0.24 and -0.12 % (down and up). The
-       row ``drift_reach`` misses at every corner and is open in
+       rule needed 2.17, 2.16 and 2.14 % with a band search over 128
+       cycles and misses at every corner. The search now counts over 192
+       cycles, so two counts are 0.53 % in place of 0.8 %, and the margins
+       are +0.37 and +0.25, +0.83 and +0.23, and +0.03 and +0.15 % (down and
+       up), so ``drift_reach`` is met at tt, ss and ff. It misses by
+       0.05 % at the ss_n40C_1v71 crossing, which stays in
        ``signoff/pending``.
