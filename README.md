@@ -49,40 +49,40 @@ runs. The divider and logic figures do not use osc_core.
 | tuning_high | at least 4.1 GHz | 4.424 | 4.355 | 4.470 | osc, extracted core |
 | band_overlap | at least 10 MHz | 125.6 | 119.1 | 110.2 | osc, extracted core |
 | tuning_cover | at least 0 MHz | 303.2 | 255.3 | 165.6 | core (`signoff/osc_core.toml`), extracted core |
-| spacing_low | at least 41 deg | 43.67 | 43.18 | 43.94 | spine, extracted core, least of 12 mismatch samples |
-| spacing_high | at most 49 deg | 46.77 | 47.33 | 46.47 | spine, extracted core, greatest of 12 mismatch samples |
-| duty_low | at least 48 % | 49.32 | 49.10 | 49.45 | spine, extracted core, least of 12 mismatch samples |
-| duty_high | at most 52 % | 50.51 | 50.70 | 50.40 | spine, extracted core, greatest of 12 mismatch samples |
-| jitter | at most 1.5 ps, ss | not judged | 0.588 | not judged | noise, estimate from simulated sensitivities and device noise (model); core extracted, other blocks schematic |
-| oscillator_phase_noise | reported, ss | not judged | -126.3 dBc/Hz at 3 MHz | not judged | noise, free-running oscillator, estimate (model) |
-| reference_spur | at most -42 dBc | -68.2 | -62.9 | -73.4 | pump, transistor detector, pump, filter and comparators with the extracted oscillator as load and for Kvco |
+| spacing_low | at least 41 deg | 43.71 | 43.21 | 43.93 | spine, extracted core, least of 12 mismatch samples |
+| spacing_high | at most 49 deg | 46.62 | 47.20 | 46.38 | spine, extracted core, greatest of 12 mismatch samples |
+| duty_low | at least 48 % | 49.53 | 49.34 | 49.63 | spine, extracted core, least of 12 mismatch samples |
+| duty_high | at most 52 % | 50.52 | 50.69 | 50.43 | spine, extracted core, greatest of 12 mismatch samples |
+| jitter | at most 1.5 ps, ss | not judged | 0.879 | not judged | noise, estimate from simulated sensitivities and device noise (model); core extracted, other blocks schematic |
+| oscillator_phase_noise | reported, ss | not judged | -125.9 dBc/Hz at 3 MHz | not judged | noise, free-running oscillator, estimate (model) |
+| reference_spur | at most -42 dBc | -68.2 | -62.7 | -73.4 | pump, transistor detector, pump, filter and comparators with the extracted oscillator as load and for Kvco |
 | divider_range | 0 miscounts from 3.0 to 5.0 GHz | 0 | 0 | 0 | divider, schematic (3.0, 3.5, 3.8 to 4.5 by 0.1, and 5.0 GHz) |
 | mode_decode | 0 misread modes | 0 | 0 | 0 | mode, extracted core |
-| bandwidth | 2 to 6 MHz | 3.13 to 3.69 | 3.17 to 3.86 | 2.79 to 3.35 | blocks, model fitted at the corner, over 67, 66 and 72 lock points |
-| phase_margin | at least 55 deg | 60.2 | 58.5 | 60.1 | blocks, model fitted at the corner |
-| lock_time | at most 30 us | 21.2 | 20.7 | 21.6 | blocks, logic and model, worst of 121.875, 125 and 128.125 MHz |
-| model_formula | at most 1 % | 0.162 | 0.138 | 0.180 | blocks, formula against the extracted oscillator at bands 0, 8 and 15 |
-| lock_typical, lock_corners | wander at most 5 ps | 0.435 | 2.81 | 3.54 | loop, settling run |
+| bandwidth | 2 to 6 MHz | 3.08 to 3.66 | 3.32 to 3.92 | 2.78 to 3.34 | blocks, model fitted at the corner, over 61, 60 and 67 lock points |
+| phase_margin | at least 55 deg | 60.0 | 58.3 | 60.0 | blocks, model fitted at the corner |
+| lock_time | at most 30 us | 26.5 | 26.1 | 26.7 | blocks, logic and model, worst of 121.875, 125 and 128.125 MHz |
+| model_formula | at most 1 % | 0.161 | 0.137 | 0.180 | blocks, formula against the extracted oscillator at bands 0, 8 and 15 |
+| lock_typical, lock_corners | wander at most 5 ps | 0.433 | 2.82 | 3.52 | loop, settling run |
 | lock_count | 0 | 0 | 0 | 0 | loop, transistor run with the extracted core |
 | lock_sign | 0 | 0 | 0 | 0 | loop, transistor run with the extracted core |
-| model_agreement | at most 20 % | 1.22 | 2.16 | 1.48 | loop, model against the settling run |
-| pll_power | at most 40 mW, tt | 34.5 | not judged | not judged | loop, transistor run with the extracted core |
+| model_agreement | at most 20 % | 1.22 | 2.16 | 1.58 | loop, model against the settling run |
+| pll_power | at most 40 mW, tt | 34.8 | not judged | not judged | loop, transistor run with the extracted core |
 | spine_power | reported, tt | 39.4 | not judged | not judged | loop, transistor run with the extracted core |
 | logic_bench | 0 failures | 0 | - | - | logic, 22 cases, logic and model |
 | logic_reset | 0 unknown outputs | 0 | - | - | logic, Icarus reset test of the logic |
-| flow_setup | no negative slack, slow and fast with 5 % derate | 0.205 ns | - | - | flow, stock OpenROAD flow, routed, the flow's own extraction |
-| flow_hold | no negative slack, slow and fast with 5 % derate | 0.123 ns | - | - | flow, stock OpenROAD flow, routed, the flow's own extraction |
+| flow_setup | no negative slack, slow and fast with 5 % derate | 0.168 ns | - | - | flow, stock OpenROAD flow, routed, the flow's own extraction |
+| flow_hold | no negative slack, slow and fast with 5 % derate | 0.131 ns | - | - | flow, stock OpenROAD flow, routed, the flow's own extraction |
 | flow_route | 0 router violations | 0 | - | - | flow, stock OpenROAD flow |
-| drift_reach (the project's own row) | at least 0 % | -0.019 | -0.044 | -0.236 | osc, extracted core |
+| drift_reach (the project's own row) | at least 0 % | 0.250 | 0.225 | 0.033 | osc, extracted core |
 
 Of the stretch rows, spacing_low_stretch (at least 43 degrees) is met with
-43.18 at ss_125C_1v71, spacing_high_stretch (at most 47 degrees) is missed
-there, with 47.33 in one sample and 2 of the 36 values above 47, and
-jitter_stretch (at most 1.2 ps) is met with 0.588 ps. drift_reach, a row of
+43.21 at ss_125C_1v71, spacing_high_stretch (at most 47 degrees) is missed
+there, with 47.20 in one sample and 1 of the 36 values above 47, and
+jitter_stretch (at most 1.2 ps) is met with 0.879 ps. drift_reach, a row of
 the project's own configuration, holds the varactor reach left on each side
 of vmid after half a band step, two counts of the band search and the lock
-band's drift from -40 to 125 C at zero or more. It is missed at every corner
-and stands in `signoff/pending`.
+band's drift from -40 to 125 C at zero or more. It is met at every corner
+since the band search counts over 192 cycles, with 0.033 % to spare at ff.
 
 The loop rows come from the two runs that the specification allows when the
 whole transistor loop takes over 30 minutes a corner. wander comes from the
@@ -97,24 +97,24 @@ The benches also print the figures below, which no row judges.
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench and view |
 |---|---|---|---|---|
 | Kvco at vmid on the band nearest 4 GHz (MHz/V) | 189 | 226 | 164 | osc, extracted core |
-| Kvco over the lock points (MHz/V) | 186 to 216 | 193 to 235 | 163 to 193 | blocks, extracted core |
+| Kvco over the lock points (MHz/V) | 186 to 216 | 201 to 239 | 163 to 193 | blocks, extracted core |
 | Varactor reach down and up from vmid to the flags (%) | 2.26, 2.15 | 2.72, 2.12 | 1.90, 2.01 | osc, extracted core |
-| Drift of the lock band from -40 to 125 C (%) | 0.689 | 0.621 | 0.859 | osc, extracted core |
+| Drift of the lock band from -40 to 125 C (%) | 0.690 | 0.622 | 0.860 | osc, extracted core |
 | Tail current per core at code 15 (mA) | 1.70 | 1.36 | 2.08 | osc, extracted core |
 | Swing per side at code 15 (mV) | 444 | 323 | 560 | osc, extracted core |
 | Largest tank peak, varactor oxide voltage (V) | 2.36, 1.62 | 2.17, 1.48 | 2.55, 1.75 | osc, extracted core |
 | Phase steps core 0 to 1, 1 to 2, 2 to 3, 3 to 0 (deg) | 45.08, 45.02, 44.94, 44.97 | 45.08, 44.94, 44.93, 45.05 | 45.06, 45.06, 44.95, 44.92 | mode, extracted core |
-| Settled static phase offset (ps) | -15.2 | +13.7 | -26.0 | loop, settling run |
-| Low and high flags where they trip on vint (V) | 0.357, 1.351 | 0.338, 1.280 | 0.379, 1.417 | loop, schematic |
-| Largest difference of vint from vctl, 0.25 to 1.45 V (mV) | 0.0001 | 0.0005 | 0.0001 | blocks, schematic |
-| PLL power (mW) | 34.5 | 27.0 | 43.5 | loop, transistor run with the extracted core |
-| Loop bench CPU time (min) | 17.5 | 16.7 | 19.9 | loop |
-| Blocks bench CPU time (min) | 5.7 | 4.8 | 9.1 | blocks |
-| Settled offset in the pump bench, fb minus ref (ps) | +8.2 | +30.4 | +5.5 | pump, transistor run |
-| Pump bench CPU time (min) | 10.2 | 10.2 | 10.5 | pump |
-| Noise bench CPU time (min) | - | 9.9 | - | noise |
-| Logic area, standard cells (um²) | 13574 (48 % utilisation) | - | - | flow, stock OpenROAD flow |
-| Logic power at the flow's slow and fast corners (mW) | 1.15, 1.68 | - | - | flow, the flow's estimate with no switching activity given |
+| Settled static phase offset (ps) | -15.2 | +13.8 | -26.4 | loop, settling run |
+| Low and high flags where they trip on vint (V) | 0.349, 1.351 | 0.332, 1.284 | 0.367, 1.418 | loop, schematic |
+| Largest difference of vint from vctl, 0.25 to 1.45 V (mV) | 0.0001 | 0.0043 | 0.0001 | blocks, schematic |
+| PLL power (mW) | 34.8 | 27.1 | 43.4 | loop, transistor run with the extracted core |
+| Loop bench CPU time (min) | 19.1 | 16.0 | 17.2 | loop |
+| Blocks bench CPU time (min) | 7.3 | 6.5 | 11.7 | blocks |
+| Settled offset in the pump bench, fb minus ref (ps) | +8.2 | +9.9 | +5.6 | pump, transistor run |
+| Pump bench CPU time (min) | 12.4 | 11.3 | 12.8 | pump |
+| Noise bench CPU time (min) | - | 13.3 | - | noise |
+| Logic area, standard cells (um²) | 13510 | - | - | flow, stock OpenROAD flow |
+| Logic power at the flow's slow and fast corners (mW) | 1.12, 1.63 | - | - | flow, the flow's estimate with no switching activity given |
 
 The model takes the values below from block simulations at each corner (the
 extracted core and the other blocks' schematics), made by the blocks bench in the same command (the loop bench
@@ -124,26 +124,27 @@ fits its own set the same way).
 |---|---|---|---|
 | l_coil (nH) | 1.773 | 1.771 | 1.776 |
 | c_ccp (fF) | 348.0 | 391.5 | 307.3 |
-| c_fixed (fF) | 505.8 | 515.1 | 504.6 |
-| c_band_15 (fF) | 307.6 | 356.5 | 258.4 |
-| i_up, i_dn (uA) | 173.4, 171.9 | 140.7, 138.4 | 210.8, 210.6 |
-| r_filter (kOhm) | 13.00 | 15.74 | 10.90 |
-| c1, c2, c_vctl (pF) | 38.19, 0.103, 1.836 | 42.52, 0.117, 1.635 | 34.09, 0.089, 1.849 |
-| r_preset (kOhm) | 25.6 | 39.8 | 19.4 |
-| t_div, t_reset, t_ref_buf (ps) | 959, 583, 73 | 1264, 791, 96 | 742, 450, 58 |
-| amp_trip (mV), tail code after the trim | 294, 11 | 290, 15 | 308, 9 |
+| c_fixed (fF) | 505.8 | 513.9 | 504.7 |
+| c_band_15 (fF) | 307.6 | 358.3 | 258.4 |
+| i_up, i_dn (uA) | 173.4, 171.9 | 141.2, 137.6 | 210.8, 210.6 |
+| r_filter (kOhm) | 12.99 | 15.45 | 10.88 |
+| c1, c2, c_vctl (pF) | 38.20, 0.104, 1.836 | 42.57, 0.119, 1.865 | 34.03, 0.090, 1.849 |
+| r_preset (kOhm) | 6.2 | 8.9 | 4.8 |
+| t_div, t_reset, t_ref_buf (ps) | 948, 583, 73 | 1251, 791, 96 | 730, 451, 58 |
+| amp_trip (mV), tail code after the trim | 294, 11 | 265, 14 | 315, 9 |
 | vmid, vlo, vhi (V) | 0.900, 0.350, 1.350 | 0.855, 0.332, 1.283 | 0.945, 0.368, 1.418 |
 
 The formula's terms are each obtained apart: L from the coil alone in an
 .ac run, Ccp from the difference of the tank's 45 and 135 degree drive
 patterns, and the tank's own capacitance from a transient with the
 oscillator's swing and frequency on the tank nodes (see
-`doc/notes/blocks-formula-large-signal.rst`). `.ci/run` on a clean clone took 51 minutes on
-8 cores (228 CPU-minutes) with both configurations, over the 30 minutes that
-CI aims at, its longest bench the loop at ff. The faults took 16 minutes of
-it, each rerunning its row's bench at every corner. `make lock-typical` took 15.7 minutes
-(env -i, empty HOME) on the clone of that CI run after it had finished, with
-the build present, and met lock_typical with 0.435 ps.
+`doc/notes/blocks-formula-large-signal.rst`). `.ci/run` on a clean clone took 59 minutes on
+8 cores with both configurations, over the 30 minutes that CI aims at, and
+ended with `SIGNOFF PASS` for both. Its longest bench was the loop at tt
+(19.1 CPU-minutes), and the faults took 16 minutes of it, each rerunning its
+row's bench at every corner. `make lock-typical` took 15.7 minutes on the
+clone of an earlier CI run, before the band search and preset changes, and
+met lock_typical with 0.435 ps; it has not been run on this state.
 
 The loop filter is R = 13.5 kOhm, C1 = 36 pF and a drawn C2 of 0.1 pF, with
 Icp = 170 uA. The oscillator's own load on vctl, 1.5 to 2.5 pF from the
@@ -172,9 +173,12 @@ small differential charge kicks on core 0 of the extracted core, against the
 same run with empty kicks, and its noise from .noise with the tank held at
 12 points of the cycle. The pump, filter, coil and spine get .noise runs of
 their own. `model/jitter.py` shapes each source by the fitted loop and
-integrates from 10 kHz to 40 MHz. The reference (-140 dBc/Hz at 10 kHz,
--155 dBc/Hz floor) and the divider edges (-160 dBc/Hz at the detector) are
-assumed. The pump takes 90 % of the 0.588 ps (see
+integrates from 10 kHz to 40 MHz. The divider, detector and reference
+buffer enter as the noise charge of every switching edge from .noise at the
+edge's own bias point, over its slew, and each core's phase against the ring
+from the kicked run's relaxation. Only the reference (-140 dBc/Hz at 10 kHz,
+-155 dBc/Hz floor) is assumed. Of the 0.879 ps at ss_125C_1v71 the divider,
+detector and buffer edges give 0.644 ps and the pump 0.569 ps (see
 `doc/notes/noise-budget.rst`). Every jitter and phase-noise figure is an
 estimate from simulated sensitivities and device noise. `make noise-plot`
 draws the plot below from the noise bench's ss run.
