@@ -718,14 +718,14 @@ minutes a corner that the specification allows, so the loop bench uses the
 settling run and the ten-cycle transistor run in its place.
 
 ``signoff run --release`` was run once on each configuration in this state
-of the design. Its last lines were the ones below. The release of
-``signoff/kotep.toml`` fails on ``drift_reach`` alone, which is open. Every
-row of the specification was met, and of the stretch rows only
+of the design, in the project tree with the shared lock beside it. Its last
+lines were the ones below. The release of ``signoff/kotep.toml`` passes.
+Every row of the specification was met, and of the stretch rows only
 spacing_high_stretch was missed.
 
 .. code-block:: text
 
-   SIGNOFF FAIL kotep (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+   SIGNOFF PASS kotep: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
    SIGNOFF PASS osc_core: 6 passed; not applicable: lef, rebuilt, goals
 
 12 Open items
