@@ -8,7 +8,7 @@
 * Tail current is (2 + amp code) x 100 uA, so code 15 (the start code) gives
 * 1.7 mA and code 0 gives 0.2 mA. en low opens the tail and the core stops.
 
-.subckt osc_core_cell xp xn vctl vgb var1 var2 var4 var5 band0 band1 band2 band3 amp0 amp1 amp2 amp3 en vbn vss
+.subckt osc_core_cell xp xn vctl vgb var1 var2 var4 var5 band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 amp0 amp1 amp2 amp3 en vbn vss
 
 * cross-coupled pair
 xpair_p xp xn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64  $ wide, so 0.3 V a side steers most of the tail at ss and 125 C
@@ -75,31 +75,32 @@ xv5_p    vctl g5p vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4
 xv5_n    vctl g5n vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * band bank, about 24 fF a step on each side
-* The switch nodes are held at vss through the resistors, so an on switch gets
-* the full gate drive and an off switch stays off over the swing.
+* The resistors take the switch nodes to the bit's complement. An on switch
+* sits at vss with the full gate drive, and an off switch is held at VDD, so
+* the tank swing never lifts its gate above threshold.
 xcb0_p   xp  b0p sky130_fd_pr__cap_mim_m3_1 w=3.66  l=3.66                                                $ 1 unit, 29 fF
 xcb0_n   xn  b0n sky130_fd_pr__cap_mim_m3_1 w=3.66  l=3.66
 xsw_0    b0p band0 b0n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3  ad=3.48  as=3.48  pd=25.74  ps=25.74   $ 12 um a unit, bank Q near 35 at ss by estimate
-xrb0_p   b0p vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrb0_n   b0n vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrb0_p   b0p bandb0 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrb0_n   b0n bandb0 vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 xcb1_p   xp  b1p sky130_fd_pr__cap_mim_m3_1 w=5.24  l=5.24                                                $ 2 units
 xcb1_n   xn  b1n sky130_fd_pr__cap_mim_m3_1 w=5.24  l=5.24
 xsw_1    b1p band1 b1n vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=6  ad=6.96  as=6.96  pd=51.48  ps=51.48
-xrb1_p   b1p vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrb1_n   b1n vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrb1_p   b1p bandb1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrb1_n   b1n bandb1 vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 xcb2_p   xp  b2p sky130_fd_pr__cap_mim_m3_1 w=7.47  l=7.47                                                $ 4 units
 xcb2_n   xn  b2n sky130_fd_pr__cap_mim_m3_1 w=7.47  l=7.47
 xsw_2    b2p band2 b2n vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96
-xrb2_p   b2p vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrb2_n   b2n vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrb2_p   b2p bandb2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrb2_n   b2n bandb2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 xcb3_p   xp  b3p sky130_fd_pr__cap_mim_m3_1 w=10.62 l=10.62                                               $ 8 units
 xcb3_n   xn  b3n sky130_fd_pr__cap_mim_m3_1 w=10.62 l=10.62
 xsw_3    b3p band3 b3n vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=24 ad=27.84 as=27.84 pd=205.92 ps=205.92
-xrb3_p   b3p vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrb3_n   b3n vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrb3_p   b3p bandb3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrb3_n   b3n bandb3 vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * No centring capacitor: the drawn core's own wiring, about 160 fF a node more
 * than the schematic's estimate, took its place and more.
@@ -111,13 +112,13 @@ xrb3_n   b3n vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 * ------------------------------------------------------------------------------
 
 .subckt osc_core xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 vctl vgb band0 band1 band2 band3
-+ amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbn vss
++ bandb0 bandb1 bandb2 bandb3 amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbn vss
 
 * cores
-xcore0 xp0 xn0 vctl vgb var1 var2 var4 var5 band0 band1 band2 band3 amp0 amp1 amp2 amp3 en0 vbn vss osc_core_cell
-xcore1 xp1 xn1 vctl vgb var1 var2 var4 var5 band0 band1 band2 band3 amp0 amp1 amp2 amp3 en1 vbn vss osc_core_cell
-xcore2 xp2 xn2 vctl vgb var1 var2 var4 var5 band0 band1 band2 band3 amp0 amp1 amp2 amp3 en2 vbn vss osc_core_cell
-xcore3 xp3 xn3 vctl vgb var1 var2 var4 var5 band0 band1 band2 band3 amp0 amp1 amp2 amp3 en3 vbn vss osc_core_cell
+xcore0 xp0 xn0 vctl vgb var1 var2 var4 var5 band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 amp0 amp1 amp2 amp3 en0 vbn vss osc_core_cell
+xcore1 xp1 xn1 vctl vgb var1 var2 var4 var5 band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 amp0 amp1 amp2 amp3 en1 vbn vss osc_core_cell
+xcore2 xp2 xn2 vctl vgb var1 var2 var4 var5 band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 amp0 amp1 amp2 amp3 en2 vbn vss osc_core_cell
+xcore3 xp3 xn3 vctl vgb var1 var2 var4 var5 band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 amp0 amp1 amp2 amp3 en3 vbn vss osc_core_cell
 
 * varactor gate bias
 * The ladder hangs from the tank common mode, taken from all eight tank nodes
