@@ -49,6 +49,9 @@ BIAS_MOVED   = 0.01         # least vbn shift from -40 to 125 C, V
 # varactor gates of core 0 and the node that each one's source and drain sit on
 GATES        = {"g1p": "vss", "g2p": "vss", "g3p": "vss", "g4p": "vctl", "g5p": "vctl", "g5n": "vctl"}
 
+# switched nodes of core 0's bank, by bit
+SWITCHES     = {bit: (f"b{bit}p", f"b{bit}n") for bit in range(4)}
+
 # vmid and the vctl flags are taps of the bias ladder, in 36ths of VDD
 LADDER_LOW   = 7 / 36
 LADDER_MID   = 18 / 36
@@ -101,6 +104,18 @@ def level_crossing(x, y, target):
     if not y[0] <= target <= y[-1]:
         raise MeasureError(f"target {target:g} outside {y[0]:g} to {y[-1]:g}")
     return float(np.interp(target, y, x))
+
+
+def off_switch_low(runs):
+    """Lowest voltage on either node of a bank switch whose bit is off, over (band code, run) pairs."""
+    lows = []
+    for code, run in runs:
+        if code not in CODES:
+            raise MeasureError(f"no band code {code}")
+        lows += [run["switch"][bit] for bit in SWITCHES if not code >> bit & 1]
+    if not lows:
+        raise MeasureError("no run with a switch off")
+    return least(lows)
 
 
 def largest(values):
@@ -252,8 +267,10 @@ def run_lines(netlist, name):
         "let vd1 = v(xp1) - v(xn1)",
         f"let tail = v({core_node(netlist, 'tail')})",
     ] + [f"let {gate} = v({core_node(netlist, gate)})" for gate in GATES] + [
+        f"let {node} = v({core_node(netlist, node)})" for pair in SWITCHES.values() for node in pair] + [
         "let ctl = v(vctl)",
-        f"wrdata {name}.txt vd0 vd1 v(xp0) v(xn0) tail {' '.join(GATES)} ctl",
+        f"wrdata {name}.txt vd0 vd1 v(xp0) v(xn0) tail {' '.join(GATES)} "
+        f"{' '.join(node for pair in SWITCHES.values() for node in pair)} ctl",
     ]
 
 
@@ -377,7 +394,9 @@ def analyse(path, dying=False):
     oxide = [data[gate] - data["ctl"] for gate in GATES]
     oxide += [data[gate] for gate, node in GATES.items() if node == "vss"]
     oxide = np.concatenate(oxide)[np.tile(inside, len(oxide))]
+    switch = {bit: float(min(data[node][inside].min() for node in pair)) for bit, pair in SWITCHES.items()}
     return {
+        "switch": switch,
         "f": frequency(t, data["vd0"], 0.0, start, stop),
         "amp": swing(t, data["v(xp0)"], start, stop),
         "peak": float(data["v(xp0)"][inside].max()),
@@ -481,6 +500,11 @@ def main():
     figure("tank_peak_v", largest(run["peak"] for run in stressed))
     figure("vmax_pair_v", largest(run["pair"] for run in stressed))
     figure("vmax_var_v", largest(run["oxide"] for run in stressed))
+    # An off switch has its gate at 0 V, so its lowest node is minus its
+    # largest gate-source voltage.
+    switched = [(code, bands[code, vctl]) for code, vctl in bands] + list(at_mid.items())
+    switched += [(AMP_BAND, run) for run in amps.values() if run["f"] is not None]
+    figure("off_switch_low_v", off_switch_low(switched))
 
     with open(folder / "osc_bands.csv", "w", newline="") as handle:
         writer = csv.writer(handle)

@@ -260,6 +260,9 @@ def write_run(path, envelope, lag=np.pi / 4, frequency=4e9, gates=None):
                "tail": np.full_like(t, 1.0), "g1p": 0.6 + vd0 / 4, "g2p": 0.8 + vd0 / 4,
                "g3p": 1.0 + vd0 / 4, "g4p": 1.3 + vd0 / 4, "g5p": 1.6 + vd0 / 4,
                "g5n": 1.6 - vd0 / 4, "ctl": np.full_like(t, 0.3)}
+    for bit in range(4):
+        columns[f"b{bit}p"] = 1.8 - 0.1 * bit + 0.9 * vd0 / 2
+        columns[f"b{bit}n"] = 1.8 - 0.1 * bit - 0.9 * vd0 / 2
     columns.update(gates or {})
     rows = np.column_stack(list(columns.values()))
     path.write_text(" ".join(columns) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows) + "\n")
@@ -273,6 +276,36 @@ def test_settled_run_gives_frequency_amplitude_and_stress(tmp_path):
     assert run["peak"] == pytest.approx(2.15, abs=5e-3)
     assert run["pair"] == pytest.approx(1.15, abs=5e-3)
     assert run["oxide"] == pytest.approx(1.6 + 0.175 - 0.3, abs=5e-3)
+
+
+def test_switch_nodes_give_each_bit_its_lowest_voltage(tmp_path):
+    run = osc.analyse(write_run(tmp_path / "run.txt", lambda t: np.full_like(t, 0.35)))
+    for bit in range(4):
+        assert run["switch"][bit] == pytest.approx(1.8 - 0.1 * bit - 0.9 * 0.35, abs=5e-3)
+
+
+def test_off_switch_low_counts_only_bits_that_are_off():
+    low = {0: {"switch": {0: -0.4, 1: 1.5, 2: 1.2, 3: 1.6}}}
+    # code 1 has bit 0 on, so its -0.4 V is an on switch and does not count
+    assert osc.off_switch_low([(1, low[0])]) == pytest.approx(1.2)
+    assert osc.off_switch_low([(0, low[0])]) == pytest.approx(-0.4)
+
+
+def test_off_switch_low_takes_the_lowest_run_in_either_order():
+    first = {"switch": {0: 1.3, 1: 1.4, 2: 1.5, 3: 1.6}}
+    second = {"switch": {0: 1.1, 1: 1.4, 2: 1.5, 3: 1.6}}
+    assert osc.off_switch_low([(0, first), (0, second)]) == pytest.approx(1.1)
+    assert osc.off_switch_low([(0, second), (0, first)]) == pytest.approx(1.1)
+
+
+def test_off_switch_low_refuses_all_on_or_unknown_codes():
+    run = {"switch": {0: 1.3, 1: 1.4, 2: 1.5, 3: 1.6}}
+    with pytest.raises(MeasureError):
+        osc.off_switch_low([(15, run)])
+    with pytest.raises(MeasureError):
+        osc.off_switch_low([(16, run)])
+    with pytest.raises(MeasureError):
+        osc.off_switch_low([(0, {"switch": {0: float("nan"), 1: 1.4, 2: 1.5, 3: 1.6}})])
 
 
 def test_oxide_of_a_section_on_vss_counts_its_gate_against_vss(tmp_path):

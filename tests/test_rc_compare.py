@@ -1,0 +1,76 @@
+# ==============================================================================
+# test_rc_compare.py   known answers for the wiring comparison's measures
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import rc_compare  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+NETLIST = """\
+.subckt osc_core xp0 xn0 vss
+Rw0 xp0 xp0__a1 2.5
+Rw1 xp0__a1 xp0__a2 1e-2
+Rw2 xn0 xn0__a1 4
+X0 xp0__a2 xn0__a1 sky130_fd_pr__cap_mim_m3_1 l=5 w=5
+R5 xp0 vss 100
+C0 xp0 vss 1f
+.ends
+"""
+
+
+# ------------------------------------------------------------------------------
+# Wire scaling
+# ------------------------------------------------------------------------------
+
+def test_wires_scale_and_other_elements_stay():
+    text, count = rc_compare.scaled(NETLIST, 1.5)
+    assert count == 3
+    assert "Rw0 xp0 xp0__a1 3.75\n" in text
+    assert "Rw1 xp0__a1 xp0__a2 0.015\n" in text
+    assert "Rw2 xn0 xn0__a1 6\n" in text
+    assert "R5 xp0 vss 100\n" in text
+    assert "C0 xp0 vss 1f\n" in text
+    assert "l=5 w=5" in text
+
+
+def test_no_wire_gives_a_count_of_zero():
+    text, count = rc_compare.scaled("R5 a b 100\n", 2.0)
+    assert count == 0 and text == "R5 a b 100\n"
+
+
+def test_slow_corner_factor_is_metal_five_hot():
+    assert rc_compare.SCALE["ss_125C_1v71"] == pytest.approx(1.179 * 1.3325, rel=2e-3)
+    assert rc_compare.SCALE["tt_27C_1v80"] == 1.0
+
+
+# ------------------------------------------------------------------------------
+# Trimmed code
+# ------------------------------------------------------------------------------
+
+def test_trim_ends_two_codes_above_the_first_rejected():
+    swings = {15: 0.40, 14: 0.37, 13: 0.33, 12: 0.29, 11: 0.26, 10: 0.23}
+    assert rc_compare.trimmed_code(swings, 0.28) == 13
+    assert rc_compare.trimmed_code(dict(reversed(list(swings.items()))), 0.28) == 13
+
+
+def test_trim_stops_at_fifteen():
+    assert rc_compare.trimmed_code({15: 0.30, 14: 0.27, 13: 0.25}, 0.28) == 15
+
+
+def test_trim_with_code_fifteen_under_the_trip_fails_the_trim():
+    assert rc_compare.trimmed_code({15: 0.25, 14: 0.22}, 0.28) is None
+
+
+def test_trim_needs_a_rejected_code_and_finite_swings():
+    with pytest.raises(MeasureError):
+        rc_compare.trimmed_code({15: 0.40, 14: 0.37}, 0.28)
+    with pytest.raises(MeasureError):
+        rc_compare.trimmed_code({15: np.nan, 14: 0.37}, 0.28)
+    with pytest.raises(MeasureError):
+        rc_compare.trimmed_code({}, 0.28)
