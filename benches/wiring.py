@@ -469,9 +469,14 @@ def port_node(branches, net):
 
 
 def terminals(network, net):
-    """Device terminals on a net, node -> device and pin."""
+    """Device terminals on a net that carry tank current, node -> device and pin.
+
+    The poly resistors on a tank net are the 100 kOhm legs of the gate-bias
+    ladder, so a few ohms in their leads cost nothing and they are left out."""
     found = {}
     for device in network.devices:
+        if "__res_" in device.model:
+            continue
         for pin, node in enumerate(device.nodes):
             if net_of(node) == net and node != net:
                 found[node] = f"{device.name}:{pin}"
@@ -515,14 +520,17 @@ def pair_devices(network):
 
 
 def gate_ohm(network, sheet):
-    """Gate fingers of the pairs on a network whose wiring has no resistance.
+    """Effective gate resistance of each pair device, from its fingers on a network whose wiring has no resistance.
 
     Magic ends each finger's poly at a gate terminal in the middle of the
-    channel. A finger contacted at one end gets the half beyond it from its
-    drawn width and length at the poly sheet resistance, and one contacted at
-    both ends has its farthest point there. Returns name -> (total, network
-    part, added half, contacted ends)."""
-    values = {}
+    channel, so the network gives the leads plus half the channel from one
+    end, or half of that from two. A distributed gate has an effective
+    resistance of a third of its channel from one end and a twelfth from two,
+    so either way a finger's effective resistance is the network's figure less
+    a sixth of its channel. The fingers of a device share its gate current, so
+    they add in parallel. Returns (gate net, drain net) -> (ohm, fingers,
+    largest finger, contacted ends)."""
+    fingers = {}
     for device in pair_devices(network):
         node, net = device.nodes[1], net_of(device.nodes[1])
         branches = branches_of(network, net)
@@ -536,8 +544,17 @@ def gate_ohm(network, sheet):
         if ends not in (1, 2):
             raise WiringError(f"{device.name}: gate contacted at {ends} ends")
         own = resistances(branches, {port}, [node])[node]
-        half = sheet * device.params["w"] / 2 / device.params["l"] if ends == 1 else 0.0
-        values[device.name] = (own + half, own, half, ends)
+        channel = sheet * device.params["w"] / device.params["l"]
+        effective = own - channel / 6
+        if effective <= 0:
+            raise WiringError(f"{device.name}: {own:.1f} Ohm to mid-channel is less than its channel allows")
+        drain = sorted({net_of(item) for item in (device.nodes[0], device.nodes[2])} & set(TANKS))[0]
+        fingers.setdefault((net, drain), []).append((effective, ends))
+    values = {}
+    for key, found in fingers.items():
+        conductance = sum(1 / effective for effective, _ in found)
+        values[key] = (1 / conductance, len(found), max(effective for effective, _ in found),
+                       min(ends for _, ends in found))
     return values
 
 
@@ -645,9 +662,9 @@ def main():
     print("\ncoupling links, port to plate to port")
     for key, (device, value) in links.items():
         print(f"  {key:8s} {value:8.3f} Ohm  {device}")
-    print("\npair gate fingers (Ohm): total, to mid-channel, half finger beyond, contacted ends")
-    for device, (total, own, half, ends) in sorted(gates.items(), key=lambda item: -item[1][0])[:8]:
-        print(f"  {device:6s} {total:8.1f} {own:8.1f} {half:8.1f} {ends}")
+    print("\npair devices: effective gate resistance (Ohm), fingers, largest finger (Ohm), contacted ends")
+    for (gate, drain), (total, count, finger, ends) in sorted(gates.items()):
+        print(f"  gate {gate:4s} drain {drain:4s} {total:8.2f} {count:4d} {finger:8.1f} {ends}")
     print()
 
     figure("port_ohm", max(farthest(ports[net])[1] for net in TANKS))

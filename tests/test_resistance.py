@@ -75,6 +75,13 @@ def test_missing_port_fails():
 # Figures
 # ------------------------------------------------------------------------------
 
+def test_bias_resistor_on_a_tank_net_is_not_a_tank_terminal():
+    text = (CASES / "series.spice").read_text().replace(
+        ".ends", "R3 a.n1 a.t9 500\nX1 a.t9 cm vss sky130_fd_pr__res_xhigh_po_0p35 l=15\n.ends")
+    values = wiring.port_ohm(wiring.parse_network(text), "a")
+    assert values == {"X0:0": pytest.approx(60.0)}
+
+
 def test_farthest_device_in_either_order():
     assert wiring.farthest({"X1:0": 0.12, "X2:1": 0.31}) == ("X2:1", 0.31)
     assert wiring.farthest({"X2:1": 0.31, "X1:0": 0.12}) == ("X2:1", 0.31)
@@ -105,11 +112,17 @@ def test_link_adds_both_sides_of_the_mim():
         wiring.link_ohm(network, "xp1", "xp3")
 
 
-def test_gate_finger_adds_its_far_half_only_when_contacted_at_one_end():
+def test_gate_takes_a_third_of_the_channel_from_one_end_and_a_twelfth_from_two():
     network = wiring.read_network(CASES / "gates.spice")
     values = wiring.gate_ohm(network, sheet=48.0)
-    assert values["X0"] == pytest.approx((900.0, 100.0, 800.0, 1))
-    assert values["X1"] == pytest.approx((50.0, 50.0, 0.0, 2))
+    assert values[("xn0", "xp0")] == pytest.approx((100 + 1600 / 3, 1, 100 + 1600 / 3, 1))
+    assert values[("xn1", "xp1")] == pytest.approx(((50 + 1600 / 12) / 2, 2, 50 + 1600 / 12, 2))
+
+
+def test_gate_with_less_than_its_channel_fails():
+    text = (CASES / "gates.spice").read_text().replace("R1 xn0.n1 xn0.t1 800", "R1 xn0.n1 xn0.t1 100")
+    with pytest.raises(WiringError):
+        wiring.gate_ohm(wiring.parse_network(text), sheet=48.0)
 
 
 # ------------------------------------------------------------------------------
