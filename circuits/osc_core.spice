@@ -11,8 +11,8 @@
 .subckt osc_core_cell xp xn vctl vgb var1 var2 var4 var5 band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 amp0 amp1 amp2 amp3 en vbn vss
 
 * cross-coupled pair
-xpair_p xp xn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64  $ wide, so 0.3 V a side steers most of the tail at ss and 125 C
-xpair_n xn xp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+xpair_p xp xn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28  $ wide, so 0.3 V a side steers most of the tail at ss and 125 C; 2.5 um fingers contacted at both ends keep gate resistance off the swing
+xpair_n xn xp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
 
 * enable and code switches
 * The switches sit above the current sources. At the foot even 20 mV would

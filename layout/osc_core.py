@@ -2,6 +2,7 @@
 # osc_core.py          layout of the four coupled LC cores
 # ==============================================================================
 
+import itertools
 import os
 import sys
 import warnings
@@ -62,8 +63,8 @@ def cut_array(cell, name, size, space, margin, x0, y0, x1, y1):
         count = max(1, int((high - low - 2 * margin + space) // (size + space) + 1e-6))
         counts.append(count)
     pitch = size + space
-    xs = (x0 + x1) / 2 - (counts[0] * pitch - space) / 2
-    ys = (y0 + y1) / 2 - (counts[1] * pitch - space) / 2
+    xs = round(((x0 + x1) / 2 - (counts[0] * pitch - space) / 2) / 0.005) * 0.005
+    ys = round(((y0 + y1) / 2 - (counts[1] * pitch - space) / 2) / 0.005) * 0.005
     for i in range(counts[0]):
         for j in range(counts[1]):
             rect(cell, name, xs + i * pitch, ys + j * pitch, xs + i * pitch + size, ys + j * pitch + size)
@@ -144,6 +145,64 @@ class Fet:
         self.bottom = y
 
 
+# The pair has 2.5 um fingers with a gate contact row at both ends. The
+# PCell draws one row, so the shapes of its row are copied mirrored below the
+# fingers. Drain strips rise through metal 2 to a metal-3 and metal-4 bar the
+# size of the device. Each gate row has its own metal-1 to metal-4 bar.
+
+GATE_LAYERS = ["poly", "licon", "li", "mcon", "m1", "npc"]
+LAYERS["npc"] = (95, 20)
+
+
+class PairFet:
+    def __init__(self, cell, x, y, w, nf):
+        height = w / nf
+        params = {"type": LVT, "w": height, "l": 0.15, "nf": nf, "gate_con_pos": "top"}
+        child = layout.create_cell("nfet", "skywater130", params)
+        place(cell, child, x, y)
+        middle = y + height / 2
+        for name in GATE_LAYERS:
+            for box in shapes_of(child, name):
+                box = box.moved(db.DVector(x, y))
+                if box.top <= y + height + 1e-6:
+                    continue
+                bottom = max(box.bottom, y + height)
+                rect(cell, name, box.left, 2 * middle - box.top, box.right, 2 * middle - bottom)
+
+        pads = [box.moved(db.DVector(x, y)) for box in shapes_of(child, "m1")]
+        strips = sorted((box for box in pads if box.top <= y + height + 1e-6), key=lambda box: box.left)
+        pads = [box for box in pads if box.top > y + height + 1e-6]
+        left, right = min(b.left for b in pads), max(b.right for b in pads)
+        top = max(b.top for b in pads)
+        bars = [db.DBox(left, y + height + 0.25, right, top), db.DBox(left, 2 * middle - top, right, y - 0.25)]
+        self.gates = [db.DBox(left, y + height + 0.4, right, y + height + 1.95),
+                      db.DBox(left, y - 1.95, right, y - 0.4)]
+        for bar, row in zip(bars, self.gates):
+            rect(cell, "m1", bar.left, bar.bottom, bar.right, bar.top)
+            inner = db.DBox(bar.left, max(bar.bottom, row.bottom) + 0.05, bar.right, min(bar.top, row.top) - 0.05)
+            stack(cell, inner.left, inner.bottom, inner.right, inner.top, 1, 3)
+            rect(cell, "m4", row.left, row.bottom, row.right, row.top)
+            cut_array(cell, "via3", 0.20, 0.20, 0.09, inner.left, inner.bottom, inner.right, inner.top)
+
+        # sources on a metal-2 bar low in the strips, drains up to metal 4
+        self.source = db.DBox(strips[0].center().x - 0.2, y + 0.2, strips[-1].center().x + 0.2, y + 1.0)
+        self.drain = db.DBox(strips[1].left - 0.2, y, strips[-2].right + 0.2, y + height)
+        rect(cell, "m2", self.source.left, self.source.bottom, self.source.right, self.source.top)
+        for index, strip in enumerate(strips):
+            xm = strip.center().x
+            if index % 2 == 0:
+                rect(cell, "m1", xm - 0.16, y + 0.2, xm + 0.16, y + 1.0)
+                cut_array(cell, "via1", 0.15, 0.17, 0.085, xm - 0.16, y + 0.2, xm + 0.16, y + 1.0)
+            else:
+                rect(cell, "m1", xm - 0.16, y + 1.4, xm + 0.16, y + height - 0.2)
+                cut_array(cell, "via1", 0.15, 0.17, 0.085, xm - 0.16, y + 1.4, xm + 0.16, y + height - 0.2)
+                rect(cell, "m2", xm - 0.2, y + 1.4, xm + 0.2, y + height - 0.2)
+                cut_array(cell, "via2", 0.20, 0.20, 0.085, xm - 0.2, y + 1.4, xm + 0.2, y + height - 0.2)
+        for name in ("m3", "m4"):
+            rect(cell, name, self.drain.left, self.drain.bottom, self.drain.right, self.drain.top)
+        cut_array(cell, "via3", 0.20, 0.20, 0.09, self.drain.left, self.drain.bottom, self.drain.right, self.drain.top)
+
+
 def mim(cell, x, y, side, flip=False):
     """MIM cap with its capm corner at (x, y); returns top plate, strip and plate."""
     child = layout.create_cell("mim_cap", "skywater130", {"type": "sky130_fd_pr__model__cap_mim", "w": side, "l": side})
@@ -184,10 +243,11 @@ def head_stack(cell, head, at_top):
 
 BUS_VSS  = (-3.0, -1.0)
 BUS_NETS = ["vctl", "var1", "var2", "vgb", "var4", "var5", "tankcm", "vbn",
-            "amp0", "amp1", "amp2", "amp3", "band0", "band1", "band2", "band3"]
+            "amp0", "amp1", "amp2", "amp3", "band0", "band1", "band2", "band3",
+            "bandb0", "bandb1", "bandb2", "bandb3"]
 BUS      = {name: (-4.0 - index, -3.5 - index) for index, name in enumerate(BUS_NETS)}
 BUS["vss"] = BUS_VSS
-BOTTOM   = BUS["band3"][0] - 0.5
+BOTTOM   = BUS["bandb3"][0] - 0.5
 
 
 def drop(cell, x, y_top, net, width=0.5):
@@ -213,7 +273,8 @@ LANE_VSS   = 22.2
 LANE_VCTL  = 23.2
 PFET_X     = 24.4
 MIM_RIGHT  = 39.2
-SPINE      = (40.8, 42.0)
+SPINE      = (39.6, 43.2)
+PLATE_LEFT = 28.4
 HALF_WIDTH = 43.2
 CORE_TOP   = 89.0
 
@@ -245,8 +306,15 @@ def bank_levels():
 def draw_half():
     half = layout.create_cell("osc_half")
 
-    # spine
+    # tank plate
+    # Metal 5 over the MIM column and metal 4 beside it carry the tank from the
+    # coil port at the bottom edge to the top bank unit. A 1.2 um metal-4
+    # spine here was 4 Ohm, as much as the coil's own loss.
+    rect(half, "m5", PLATE_LEFT, BOTTOM, HALF_WIDTH, CORE_TOP)
+    rect(half, "m4", PLATE_LEFT, BOTTOM, HALF_WIDTH, 3.0)
     rect(half, "m4", SPINE[0], BOTTOM, SPINE[1], CORE_TOP)
+    cut_array(half, *CUTS[4], PLATE_LEFT, BOTTOM, HALF_WIDTH, 3.0)
+    cut_array(half, *CUTS[4], SPINE[0], 3.0, SPINE[1], CORE_TOP)
 
     # varactor sections
     nwell = [PFET_X - 1.0, None, PFET_X + 4.6, None]
@@ -280,7 +348,7 @@ def draw_half():
         stack(half, x_res - 0.25, level - 0.25, x_res + 0.25, level + 0.25, 2, 3)
         stack(half, fet.gate.left, level - 0.25, fet.gate.left + 0.6, level + 0.25, 1, 2)
         stack(half, strip.left + 0.02, level - 0.25, strip.right - 0.02, level + 0.25, 2, 3)
-        rect(half, "m4", MIM_RIGHT - 1.0, level - 1.0, SPINE[0] + 0.5, level + 1.0)
+        rect(half, "m4", MIM_RIGHT - 1.0, level - side / 2 + 0.5, SPINE[0] + 0.5, level + side / 2 - 0.5)
 
     # varactor well and its tap on vctl
     rect(half, "nwell", *nwell)
@@ -299,17 +367,17 @@ def draw_half():
         level = y + side / 2
         x_res = res_x(index)
         strip = mim(half, MIM_RIGHT - side, y, side, flip=True)[1]
-        rect(half, "m4", MIM_RIGHT - 1.0, level - 1.0, SPINE[0] + 0.5, level + 1.0)
+        rect(half, "m4", MIM_RIGHT - 1.0, level - side / 2 + 0.5, SPINE[0] + 0.5, level + side / 2 - 0.5)
         stack(half, strip.left + 0.02, level - 0.25, strip.right - 0.02, level + 0.25, 2, 3)
         rect(half, "m2", x_res - 0.25, level - 0.25, HALF_WIDTH, level + 0.25)
 
-        # bank resistor to vss, lane over it down to the line
+        # bank resistor to the bit's complement, lane over it down to the line
         top, bottom = resistor(half, x_res, 57.0, "sky130_fd_pr__res_high_po", 50)
         y0, y1 = head_stack(half, top, True)
         rect(half, "m3", x_res - 0.25, level - 0.25, x_res + 0.25, y1)
         stack(half, x_res - 0.25, level - 0.25, x_res + 0.25, level + 0.25, 2, 3)
         y0, y1 = head_stack(half, bottom, False)
-        drop(half, x_res, y1, "vss")
+        drop(half, x_res, y1, "bandb%d" % index)
 
     # tank common-mode resistor, its line to the spine between the first two
     # varactor MIMs
@@ -319,8 +387,8 @@ def draw_half():
     line = var_rows()[1] - 0.85
     rect(half, "m3", x_res - 0.25, line - 0.25, x_res + 0.25, y1)
     stack(half, x_res - 0.25, line - 0.25, x_res + 0.25, line + 0.25, 2, 3)
-    rect(half, "m2", x_res - 0.25, line - 0.25, SPINE[1], line + 0.25)
-    stack(half, SPINE[0], line - 0.25, SPINE[1], line + 0.25, 2, 4)
+    rect(half, "m2", x_res - 0.25, line - 0.25, 42.0, line + 0.25)
+    stack(half, 40.8, line - 0.25, 42.0, line + 0.25, 2, 4)
     y0, y1 = head_stack(half, bottom, False)
     drop(half, x_res, y1, "tankcm")
     return half
@@ -338,7 +406,8 @@ CENTRE_WIDTH = 29.0
 LVT          = "sky130_fd_pr__nfet_01v8_lvt"
 SVT          = "sky130_fd_pr__nfet_01v8"
 ROWS         = [2.0, 8.5, 15.0, 21.5, 28.0]
-PAIR_Y       = 36.5
+PAIR_Y       = (36.2, 43.0)
+PAIR_SPAN    = 7.5
 RAIL         = (32.6, 33.1)
 
 
@@ -423,34 +492,33 @@ def draw_centre(core, x0):
     join(core, en, enable.gate, low=1)
     lane(core, en, BOTTOM, enable.gate.center().y + 0.25)
 
-    # pair, sources to the enable through the tail lane
+    # pair, stacked, sources to the enable through the tail lane
     axis = CENTRE_WIDTH / 2
-    pair_p = fet(axis - 0.6 - 3.9, PAIR_Y, LVT, 40, 0.15, 8)
-    pair_n = fet(axis + 0.6, PAIR_Y, LVT, 40, 0.15, 8, top=True)
+    pair_p = PairFet(core, at(axis - PAIR_SPAN / 2), PAIR_Y[0], 40, 16)
+    pair_n = PairFet(core, at(axis - PAIR_SPAN / 2), PAIR_Y[1], 40, 16)
     tail = at(21.0)
-    bar = pair_p.bars["lower"]
-    rect(core, "m2", bar.left, bar.bottom, tail + 0.25, bar.top)
-    lane(core, tail, enable.bars["lower"].bottom, bar.top)
+    for device in (pair_p, pair_n):
+        bar = device.source
+        rect(core, "m2", bar.left, bar.bottom, tail + 0.25, bar.top)
+        join(core, tail, bar)
+    lane(core, tail, enable.bars["lower"].bottom, pair_n.source.top)
     join(core, tail, enable.bars["lower"])
-    join(core, tail, bar)
 
-    # drains out to the spines
-    spine_p = SPINE
-    spine_n = (2 * HALF_WIDTH + CENTRE_WIDTH - SPINE[1], 2 * HALF_WIDTH + CENTRE_WIDTH - SPINE[0])
-    bar = pair_p.bars["upper"]
-    rect(core, "m2", spine_p[0], bar.bottom, bar.right, bar.top)
-    stack(core, spine_p[0], bar.bottom, spine_p[1], bar.top, 2, 4)
-    bar = pair_n.bars["upper"]
-    rect(core, "m2", bar.left, bar.bottom, spine_n[1], bar.top)
-    stack(core, spine_n[0], bar.bottom, spine_n[1], bar.top, 2, 4)
-
-    # cross-coupled gates on metal 4
-    gate = pair_p.gate
-    stack(core, gate.left, gate.bottom, gate.left + 1.0, gate.top, 1, 4)
-    rect(core, "m4", gate.left, gate.bottom, spine_n[0] + 0.5, gate.top)
-    gate = pair_n.gate
-    stack(core, gate.right - 1.0, gate.bottom, gate.right, gate.top, 1, 4)
-    rect(core, "m4", spine_p[1] - 0.5, gate.bottom, gate.right, gate.top)
+    # tank plates over the pair
+    # Each row (a drain bar or a gate row) runs on metal 4 out towards its
+    # own tank's side, and the metal-5 plate of each tank covers that side of
+    # the pair, so no strap is longer than the device.
+    band = (pair_p.gates[1].bottom - 0.6, pair_n.gates[0].top + 0.6)
+    plates = {"xp": (at(0), at(axis - 0.8)), "xn": (at(axis + 0.8), at(CENTRE_WIDTH))}
+    for net, (left, right) in plates.items():
+        rect(core, "m5", left, band[0], right, band[1])
+    rows = [("xp", pair_p.drain)] + [("xn", gate) for gate in pair_p.gates]
+    rows += [("xn", pair_n.drain)] + [("xp", gate) for gate in pair_n.gates]
+    for net, box in rows:
+        left, right = plates[net]
+        x0, x1 = (left, box.right) if net == "xp" else (box.left, right)
+        rect(core, "m4", x0, box.bottom, x1, box.top)
+        cut_array(core, *CUTS[4], max(x0, left), box.bottom, min(x1, right), box.top)
 
     # bank switches on the bank levels
     for index, (level, width) in enumerate(zip(bank_levels(), (12, 24, 48, 96))):
@@ -538,77 +606,125 @@ def draw_ladder(top, x0):
 # Coupling channel
 # ------------------------------------------------------------------------------
 # Floorplan: the four cores sit in a row in one orientation, coil ports on
-# the bottom edge. Each core is mirrored about its centre, with the tank
-# spines beside the pair, so the row and the channel stay short. Above the
-# cores every tank node has a metal-5 track over the whole channel, with a vss
-# shield on both sides, so each node sees the same length and the same
-# neighbours. Every riser (core spine or MIM plate) is metal 4 across the
-# whole channel and meets its own track with one via4. The anti-phase return
-# from core 3 to core 0 is a pair of such risers like the in-phase links, so
-# it needs no crossing of its own.
+# the bottom edge, in the order 0, 3, 1, 2, which brings the longest link
+# down from three core pitches to two. Above the cores every tank node has a
+# metal-5 track over the whole channel, with a vss shield on both sides, so
+# each node sees the same length and the same neighbours. Every riser (core
+# plate or MIM plate) is metal 3 and metal 4 across the whole channel and meets
+# its own track with a via4 array. Each coupling MIM is placed so that the
+# track run from one core's riser to the MIM and on to the next core's riser
+# is the same for all eight links, the anti-phase return included, because a
+# link's series resistance is tank loss and sets the phase step.
 
 TRACKS      = ["xp0", "xn0", "xp1", "xn1", "xp2", "xn2", "xp3", "xn3"]
-CHANNEL_Y   = CORE_TOP + 1.0
-LINE_PITCH  = 4.8
-LINE_WIDTH  = 1.6
-RISER_WIDTH = 1.2
-RISER_GAP   = 4.0
-CHANNEL_TOP = CHANNEL_Y + 16 * LINE_PITCH + LINE_WIDTH
+SLOTS       = {0: 0, 3: 1, 1: 2, 2: 3}
+CHANNEL_Y   = CORE_TOP + 2.0
+SHIELD      = 1.6
+TRACK_WIDTH = 4.0
+TRACK_GAP   = 1.6
+LINE_PITCH  = SHIELD + TRACK_WIDTH + 2 * TRACK_GAP
+RISER_WIDTH = 3.0
+CHANNEL_TOP = CHANNEL_Y + 8 * LINE_PITCH + SHIELD
 COUPLING    = 12.71
 LINKS       = [("xp0", "xp1"), ("xp1", "xp2"), ("xp2", "xp3"), ("xp3", "xn0"),
                ("xn0", "xn1"), ("xn1", "xn2"), ("xn2", "xn3"), ("xn3", "xp0")]
 
 
 def track_y(net):
-    index = 2 * TRACKS.index(net) + 1
-    return CHANNEL_Y + index * LINE_PITCH
+    return CHANNEL_Y + SHIELD + TRACK_GAP + TRACKS.index(net) * LINE_PITCH
 
 
 def riser(top, middle, net, y_top, y_bottom=CHANNEL_Y):
-    """Metal-4 riser across the channel, as narrow as the via4 allows."""
+    """Metal-3 and metal-4 riser across the channel."""
     x0, x1 = middle - RISER_WIDTH / 2, middle + RISER_WIDTH / 2
     rect(top, "m4", x0, y_bottom, x1, y_top)
+    rect(top, "m3", x0, CHANNEL_Y, x1, CHANNEL_TOP)
+    cut_array(top, *CUTS[3], x0, CHANNEL_Y, x1, CHANNEL_TOP)
     y = track_y(net)
-    stack(top, x0, y, x1, y + LINE_WIDTH, 4, 5)
+    rect(top, "m5", x0, y, x1, y + TRACK_WIDTH)
+    cut_array(top, *CUTS[4], x0, y, x1, y + TRACK_WIDTH)
     return middle
+
+
+def mim_risers(x, flip):
+    """Centres of a coupling MIM's upper-plate and lower-plate risers."""
+    if flip:
+        return x + 6.35, x - 1.16 - RISER_WIDTH / 2
+    return x + 6.35, x + COUPLING + 1.16 + RISER_WIDTH / 2
+
+
+def mim_places(nodes):
+    """Capm corner and orientation of each coupling MIM for equal link runs."""
+    def run(x, flip, a, b):
+        upper, lower = mim_risers(x, flip)
+        return abs(nodes[a] - upper) + abs(lower - nodes[b])
+
+    def footprint(x, flip):
+        upper, lower = mim_risers(x, flip)
+        return min(x, lower - RISER_WIDTH / 2) - 1.0, max(x + COUPLING, lower + RISER_WIDTH / 2) + 1.0
+
+    def apart(first, second, space):
+        return first[1] + space <= second[0] or second[1] + space <= first[0]
+
+    cores = [(x - RISER_WIDTH / 2, x + RISER_WIDTH / 2) for x in nodes.values()]
+    span = max(nodes.values()) - min(nodes.values())
+    length = max(abs(nodes[a] - nodes[b]) for a, b in LINKS) + COUPLING
+    while length < 2 * span:
+        options = []
+        for a, b in LINKS:
+            found = []
+            for flip in (False, True):
+                grid = [min(nodes.values()) - length + 0.01 * step for step in range(int(300 * length))]
+                values = [run(x, flip, a, b) - length for x in grid]
+                for x0, v0, v1 in zip(grid, values, values[1:]):
+                    if v0 == 0 or v0 * v1 < 0:
+                        found.append((round(x0, 1), flip))
+            options.append(found)
+        best = None
+        for choice in itertools.product(*options):
+            feet = [footprint(*item) for item in choice]
+            rises = [(centre - RISER_WIDTH / 2, centre + RISER_WIDTH / 2)
+                     for item in choice for centre in mim_risers(*item)]
+            if not all(apart(f, g, 1.0) for f, g in itertools.combinations(feet, 2)):
+                continue
+            if not all(apart(r, q, 1.0) for r, q in itertools.combinations(rises + cores, 2)):
+                continue
+            width = max(f[1] for f in feet) - min(f[0] for f in feet)
+            if best is None or width < best[0]:
+                best = (width, choice)
+        if best:
+            return best[1], length
+        length += 2.0
+    raise RuntimeError("no coupling MIM placement found")
 
 
 def draw_channel(top, pitch, width):
     spine = sum(SPINE) / 2
-    risers = []
+    nodes = {}
+    for k, slot in SLOTS.items():
+        nodes["xp%d" % k] = slot * pitch + spine
+        nodes["xn%d" % k] = slot * pitch + width - spine
+    risers = [riser(top, x, net, CHANNEL_TOP, CORE_TOP) for net, x in nodes.items()]
 
-    # core risers
-    for k in range(4):
-        risers.append(riser(top, k * pitch + spine, "xp%d" % k, CHANNEL_TOP, CORE_TOP))
-        risers.append(riser(top, k * pitch + width - spine, "xn%d" % k, CHANNEL_TOP, CORE_TOP))
-
-    # coupling MIMs above the channel, two over each core and mirrored like
-    # the core; the lower-plate riser of each sits beside the core's riser
+    # coupling MIMs above the channel
     y = CHANNEL_TOP + 2.5
-    for index, (upper, lower) in enumerate(LINKS):
-        k = index % 4
-        if index < 4:
-            x = k * pitch + spine - RISER_GAP + 1.4
-            mim(top, x, y, COUPLING, flip=True)
-            risers.append(riser(top, x + COUPLING - 3.0, upper, y + 2.0))
-            risers.append(riser(top, x - 1.4, lower, y + 2.0))
-        else:
-            x = k * pitch + width - spine + RISER_GAP - 1.4 - COUPLING
-            mim(top, x, y, COUPLING)
-            risers.append(riser(top, x + 3.0, upper, y + 2.0))
-            risers.append(riser(top, x + COUPLING + 1.4, lower, y + 2.0))
+    places, length = mim_places(nodes)
+    for (upper, lower), (x, flip) in zip(LINKS, places):
+        mim(top, x, y, COUPLING, flip=flip)
+        upper_x, lower_x = mim_risers(x, flip)
+        risers.append(riser(top, upper_x, upper, y + 2.0))
+        risers.append(riser(top, lower_x, lower, y + 2.0))
 
     # tracks over every riser, shields tied to vss beyond both ends of the row
     left, right = min(risers) - RISER_WIDTH / 2 - 1.0, max(risers) + RISER_WIDTH / 2 + 1.0
     ties = (min(left, 0.0) - 5.0, max(right, 3 * pitch + width) + 3.0)
-    for line in range(17):
+    for net in TRACKS:
+        rect(top, "m5", left, track_y(net), right, track_y(net) + TRACK_WIDTH)
+    for line in range(9):
         y = CHANNEL_Y + line * LINE_PITCH
-        if line % 2:
-            rect(top, "m5", left, y, right, y + LINE_WIDTH)
-        else:
-            rect(top, "m5", ties[0], y, ties[1] + 2.0, y + LINE_WIDTH)
-            for x in ties:
-                stack(top, x, y, x + 2.0, y + LINE_WIDTH, 4, 5)
+        rect(top, "m5", ties[0], y, ties[1] + 2.0, y + SHIELD)
+        for x in ties:
+            stack(top, x, y, x + 2.0, y + SHIELD, 4, 5)
     for x in ties:
         rect(top, "m4", x, BUS_VSS[0], x + 2.0, CHANNEL_TOP)
         stack(top, x, BUS_VSS[0] + 0.25, x + 2.0, BUS_VSS[1] - 0.25, 2, 4)
@@ -624,11 +740,13 @@ def main(target):
     half = draw_half()
     core, width, en = draw_core(half)
     pitch = width + 2.0
-    for k in range(4):
-        place(top, core, k * pitch, 0)
-        label(top, "m4", "xp%d" % k, k * pitch + sum(SPINE) / 2, BOTTOM + 0.5)
-        label(top, "m4", "xn%d" % k, k * pitch + width - sum(SPINE) / 2, BOTTOM + 0.5)
-        label(top, "m3", "en%d" % k, k * pitch + en, BOTTOM + 0.3)
+    spine = sum(SPINE) / 2
+    for k, slot in SLOTS.items():
+        x = slot * pitch
+        place(top, core, x, 0)
+        label(top, "m5", "xp%d" % k, x + spine, BOTTOM + 0.5)
+        label(top, "m5", "xn%d" % k, x + width - spine, BOTTOM + 0.5)
+        label(top, "m3", "en%d" % k, x + en, BOTTOM + 0.3)
     start, right = draw_channel(top, pitch, width)
     end = draw_ladder(top, right + 4.0)
 
