@@ -469,28 +469,38 @@ def port_node(branches, net):
 
 
 def terminals(network, net):
-    """Device terminals on a net that carry tank current, node -> device and pin.
+    """Terminals on a net of the devices of its half, device name -> its nodes there.
 
-    The poly resistors on a tank net are the 100 kOhm legs of the gate-bias
-    ladder, so a few ohms in their leads cost nothing and they are left out."""
+    The fingers of one transistor are one device, since they share its
+    current. The poly resistors on a tank net are the 100 kOhm legs of the
+    gate-bias ladder, where a few ohms cost nothing, and a MIM between two
+    tank nets is a coupling link, which link_ohm measures, so both are left
+    out."""
     found = {}
     for device in network.devices:
-        if "__res_" in device.model:
+        nets = [net_of(node) for node in device.nodes]
+        if "__res_" in device.model or (device.model == MIM and all(name in TANKS for name in nets)):
             continue
         for pin, node in enumerate(device.nodes):
-            if net_of(node) == net and node != net:
-                found[node] = f"{device.name}:{pin}"
+            if net_of(node) != net or node == net:
+                continue
+            if len(device.nodes) == 4:
+                role = "gate" if pin == 1 else "channel"
+                name = f"{device.model.replace('sky130_fd_pr__', '')} {role}, gate {nets[1]}, channel {nets[0]} {nets[2]}"
+            else:
+                name = f"{device.name}:{pin}"
+            found.setdefault(name, []).append(node)
     return found
 
 
 def port_ohm(network, net):
-    """Resistance from the port to every device terminal on a net, name -> ohm."""
+    """Resistance from the port to every device of the half on a net, its terminals tied, name -> ohm."""
     branches = branches_of(network, net)
+    port = port_node(branches, net)
     named = terminals(network, net)
     if not named:
         raise WiringError(f"no device on {net}")
-    values = resistances(branches, {port_node(branches, net)}, named)
-    return {named[node]: value for node, value in values.items()}
+    return {name: resistances(branches, set(nodes), [port])[port] for name, nodes in named.items()}
 
 
 def link_ohm(network, first, second):
@@ -654,7 +664,7 @@ def main():
     for net in TANKS:
         kinds = {}
         for terminal, value in ports[net].items():
-            kind = models[terminal.split(":")[0]]
+            kind = models.get(terminal.split(":")[0], terminal.split(" ")[0])
             if value > kinds.get(kind, ("", -1.0))[1]:
                 kinds[kind] = (terminal, value)
         print(f"  {net:4s} " + ", ".join(f"{kind} {terminal} {value:.3f}"

@@ -82,6 +82,29 @@ def test_bias_resistor_on_a_tank_net_is_not_a_tank_terminal():
     assert values == {"X0:0": pytest.approx(60.0)}
 
 
+FINGERS = """\
+.subckt fingers xp0 xn0 xp1
+R0 xp0 xp0.t1 10
+R1 xp0 xp0.t2 10
+R2 xp0 xp0.t3 3
+R3 xp0 xp0.t4 7
+X0 xp0.t1 xn0.t1 tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15
+X1 xp0.t2 xn0.t2 tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15
+X2 xp0.t3 xp1.t1 sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X3 xp0.t4 g1p sky130_fd_pr__cap_mim_m3_1 l=7 w=7
+R4 xn0 xn0.t1 1
+R5 xn0 xn0.t2 1
+R6 xp1 xp1.t1 1
+.ends
+"""
+
+
+def test_fingers_of_one_transistor_are_one_device_and_links_are_left_out():
+    values = wiring.port_ohm(wiring.parse_network(FINGERS), "xp0")
+    assert values == {"nfet_01v8_lvt channel, gate xn0, channel xp0 tail": pytest.approx(5.0),
+                      "X3:0": pytest.approx(7.0)}
+
+
 def test_farthest_device_in_either_order():
     assert wiring.farthest({"X1:0": 0.12, "X2:1": 0.31}) == ("X2:1", 0.31)
     assert wiring.farthest({"X2:1": 0.31, "X1:0": 0.12}) == ("X2:1", 0.31)

@@ -50,7 +50,7 @@ schematic = "circuits/osc_core.spice"
 {extra}
 [[bench]]
 name    = "compare"
-command = "python3 tools/rc_compare.py --bench {view}"
+command = "python3 tools/rc_compare.py --bench {view} {codes}"
 cell    = "osc_core"
 minutes = {minutes}
 """
@@ -100,7 +100,7 @@ def analyse(path):
 # Bench, run by signoff at one corner
 # ------------------------------------------------------------------------------
 
-def deck(corner, netlist):
+def deck(corner, netlist, codes):
     lines = [f"* rc_compare.sp  drawn core at band {BAND}, {corner.name}",
              f'.include "{corner.header}"', f'.include "{netlist}"']
     lines += [f'.include "{ROOT / name}"' for name in LEVELS]
@@ -112,7 +112,7 @@ def deck(corner, netlist):
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     lines += osc.alter(osc.bit_levels(osc.ENABLE, 15, corner.vdd))
     lines += osc.alter(osc.bit_levels(osc.BITS, BAND, corner.vdd))
-    for code in CODES:
+    for code in codes:
         lines += osc.alter(osc.bit_levels(osc.AMPS, code, corner.vdd))
         lines += [f"echo start code {code}", f"tran {osc.STEP:g} {osc.STOP:g} {osc.SAVE_FROM:g} {osc.STEP:g}"]
         lines += [f"let vd{k} = v(xp{k}) - v(xn{k})" for k in range(4)]
@@ -120,7 +120,7 @@ def deck(corner, netlist):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def bench(view):
+def bench(view, codes):
     corner = Corner.from_env()
     folder = Path(corner.dir)
     folder.mkdir(parents=True, exist_ok=True)
@@ -133,11 +133,11 @@ def bench(view):
         print(f"# {count} wire resistors scaled by {SCALE[corner.name]:.3f}")
     netlist.write_text(text)
     print(f"# {view} view at {corner.name}: simulation starts", flush=True)
-    run_deck(corner, "rc_compare", deck(corner, netlist), minutes=MINUTES)
+    run_deck(corner, "rc_compare", deck(corner, netlist, codes), minutes=MINUTES)
     print(f"# {view} view at {corner.name}: simulation ends", flush=True)
 
     swings = {}
-    for code in CODES:
+    for code in codes:
         result = analyse(folder / f"code_{code}.txt")
         swings[code] = result["amp"]
         steps = " ".join(f"{step:.2f}" for step in result["steps"])
@@ -146,19 +146,20 @@ def bench(view):
         figure(f"swing_{code}_mv", result["amp"] * 1e3)
         for k, step in enumerate(result["steps"]):
             figure(f"step{k}_{code}_deg", step)
-    code = trimmed_code(swings, TRIP[corner.name])
-    figure("trimmed_code", -1 if code is None else code)
+    if len(codes) > 1:
+        code = trimmed_code(swings, TRIP[corner.name])
+        figure("trimmed_code", -1 if code is None else code)
 
 
 # ------------------------------------------------------------------------------
 # Driver: both views at both corners
 # ------------------------------------------------------------------------------
 
-def configure(folder):
+def configure(folder, corners, codes):
     # One configuration a run, since signoff empties a configuration's folder
     # when a run of it starts.
     configs = {}
-    for view, corner in [(view, corner) for corner in CORNERS for view in VIEWS]:
+    for view, corner in [(view, corner) for corner in corners for view in VIEWS]:
         if view == "rc":
             extra = '\n[[cell]]\nname       = "osc_core"\nparasitics = "rc"\n'
             what = "Magic's resistive extraction"
@@ -166,7 +167,8 @@ def configure(folder):
             extra = 'extracted = "build/layout/osc_core.pex.spice"\n'
             what = "the capacitance-only extraction that the benches use"
         path = folder / f"rc_compare_{view}_{corner}.toml"
-        path.write_text(CONFIG.format(what=what, view=view, corner=corner, extra=extra, minutes=MINUTES))
+        path.write_text(CONFIG.format(what=what, view=view, corner=corner, extra=extra, minutes=MINUTES,
+                                      codes=",".join(map(str, codes))))
         configs[view, corner] = path
     return configs
 
@@ -179,11 +181,11 @@ def simulate(config, corner):
     return done.stdout + done.stderr, done.returncode
 
 
-def main(folder):
+def main(folder, corners=CORNERS, codes=CODES):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    configs = configure(folder)
-    jobs = [(view, corner) for corner in CORNERS for view in VIEWS]
+    configs = configure(folder, corners, codes)
+    jobs = [(view, corner) for corner in corners for view in VIEWS]
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         outputs = list(pool.map(lambda job: simulate(configs[job], job[1]), jobs))
     failed = False
@@ -196,10 +198,19 @@ def main(folder):
         sys.exit("rc_compare: a run failed")
 
 
+def codes_of(text):
+    codes = [int(word) for word in text.split(",")]
+    if not codes or any(code not in range(16) for code in codes):
+        raise ValueError(text)
+    return codes
+
+
 if __name__ == "__main__":
-    if len(sys.argv) == 3 and sys.argv[1] == "--bench" and sys.argv[2] in VIEWS:
-        bench(sys.argv[2])
-    elif len(sys.argv) == 2:
-        main(sys.argv[1])
+    arguments = sys.argv[1:]
+    if len(arguments) == 3 and arguments[0] == "--bench" and arguments[1] in VIEWS:
+        bench(arguments[1], codes_of(arguments[2]))
+    elif len(arguments) in (1, 3):
+        # FOLDER, or FOLDER CORNER,... CODE,... for a shorter run
+        main(arguments[0], *(([*arguments[1].split(",")], codes_of(arguments[2])) if len(arguments) == 3 else ()))
     else:
-        sys.exit("usage: rc_compare.py FOLDER | --bench c|rc")
+        sys.exit("usage: rc_compare.py FOLDER [CORNER,... CODE,...] | --bench c|rc CODE,...")
