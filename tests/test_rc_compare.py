@@ -74,3 +74,43 @@ def test_trim_needs_a_rejected_code_and_finite_swings():
         rc_compare.trimmed_code({15: np.nan, 14: 0.37}, 0.28)
     with pytest.raises(MeasureError):
         rc_compare.trimmed_code({}, 0.28)
+
+
+# ------------------------------------------------------------------------------
+# Run logs and the summary
+# ------------------------------------------------------------------------------
+
+LOG = """\
+# code 13: 3.9400 GHz, swing 395.4 mV, steps 44.91 45.07 45.12 44.90 deg
+frequency_13_ghz = 3.94
+swing_13_mv = 395.4
+step0_13_deg = 44.91
+step1_13_deg = 45.07
+step2_13_deg = 45.12
+step3_13_deg = 44.9
+"""
+
+
+def test_figures_of_one_code_are_read():
+    found = rc_compare.figures(LOG, 13)
+    assert found == {"f": 3.94, "amp": 395.4, "steps": [44.91, 45.07, 45.12, 44.9]}
+
+
+def test_figures_of_a_code_that_was_not_run_fail():
+    with pytest.raises(MeasureError):
+        rc_compare.figures(LOG, 12)
+    with pytest.raises(MeasureError):
+        rc_compare.figures(LOG.replace("swing_13_mv = 395.4\n", ""), 13)
+
+
+def test_summary_gives_each_view_its_own_trim():
+    corner = "tt_27C_1v80"
+    results = {}
+    for code, c, rc in ((15, 440, 300), (14, 415, 280), (13, 390, 260), (12, 365, 240), (11, 340, 220),
+                        (10, 315, 200), (9, 290, 180)):
+        results["c", corner, code] = {"f": 3.94, "amp": c, "steps": [45.0] * 4}
+        results["rc", corner, code] = {"f": 3.90, "amp": rc, "steps": [45.0] * 4}
+    text = rc_compare.table(results, [corner], [15, 14, 13, 12, 11, 10, 9])
+    assert "c view: the trim ends at code 11" in text
+    assert "rc view: the trim ends at code 15" in text
+    assert "| 9 | 3.9400 | 290.0 | 3.9000 | 180.0 |" in text

@@ -136,66 +136,100 @@ def bench(view, codes):
     run_deck(corner, "rc_compare", deck(corner, netlist, codes), minutes=MINUTES)
     print(f"# {view} view at {corner.name}: simulation ends", flush=True)
 
-    swings = {}
     for code in codes:
         result = analyse(folder / f"code_{code}.txt")
-        swings[code] = result["amp"]
         steps = " ".join(f"{step:.2f}" for step in result["steps"])
         print(f"# code {code}: {result['f'] / 1e9:.4f} GHz, swing {result['amp'] * 1e3:.1f} mV, steps {steps} deg")
         figure(f"frequency_{code}_ghz", result["f"] / 1e9)
         figure(f"swing_{code}_mv", result["amp"] * 1e3)
         for k, step in enumerate(result["steps"]):
             figure(f"step{k}_{code}_deg", step)
-    if len(codes) > 1:
-        code = trimmed_code(swings, TRIP[corner.name])
-        figure("trimmed_code", -1 if code is None else code)
 
 
 # ------------------------------------------------------------------------------
 # Driver: both views at both corners
 # ------------------------------------------------------------------------------
 
-def configure(folder, corners, codes):
+def configure(folder, jobs):
     # One configuration a run, since signoff empties a configuration's folder
     # when a run of it starts.
     configs = {}
-    for view, corner in [(view, corner) for corner in corners for view in VIEWS]:
+    for view, corner, code in jobs:
         if view == "rc":
             extra = '\n[[cell]]\nname       = "osc_core"\nparasitics = "rc"\n'
             what = "Magic's resistive extraction"
         else:
             extra = 'extracted = "build/layout/osc_core.pex.spice"\n'
             what = "the capacitance-only extraction that the benches use"
-        path = folder / f"rc_compare_{view}_{corner}.toml"
-        path.write_text(CONFIG.format(what=what, view=view, corner=corner, extra=extra, minutes=MINUTES,
-                                      codes=",".join(map(str, codes))))
-        configs[view, corner] = path
+        path = folder / f"rc_compare_{view}_{corner}_{code}.toml"
+        path.write_text(CONFIG.format(what=what, view=view, corner=corner, extra=extra, minutes=MINUTES, codes=code))
+        configs[view, corner, code] = path
     return configs
 
 
 def simulate(config, corner):
-    print(f"start {config.stem} at {corner}", flush=True)
+    print(f"start {config.stem}", flush=True)
     done = subprocess.run(["signoff", "sim", str(config), "compare", "--corner", corner],
                           cwd=ROOT, capture_output=True, text=True)
-    print(f"end {config.stem} at {corner} (exit {done.returncode})", flush=True)
-    return done.stdout + done.stderr, done.returncode
+    print(f"end {config.stem} (exit {done.returncode})", flush=True)
+    log = ROOT / "build/signoff" / f"{config.stem}.sim.compare/spec/compare" / corner / "command.log"
+    return log.read_text() if log.is_file() else "", done.stdout + done.stderr, done.returncode
 
 
-def main(folder, corners=CORNERS, codes=CODES):
+def figures(text, code):
+    """Frequency, swing and steps of one code from a run's printed figures."""
+    values = dict(re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)$", text))
+    names = [f"frequency_{code}_ghz", f"swing_{code}_mv"] + [f"step{k}_{code}_deg" for k in range(4)]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"no {', '.join(missing)} in the run's log")
+    return {"f": float(values[names[0]]), "amp": float(values[names[1]]),
+            "steps": [float(values[name]) for name in names[2:]]}
+
+
+def table(results, corners, codes):
+    lines = []
+    for corner in corners:
+        lines += [f"{corner}, band {BAND}, trip {TRIP[corner] * 1e3:.0f} mV", "",
+                  "| Code | C-only f (GHz) | C-only swing (mV) | RC f (GHz) | RC swing (mV) | RC steps (deg) |",
+                  "|---|---|---|---|---|---|"]
+        for code in codes:
+            c, rc = results["c", corner, code], results["rc", corner, code]
+            steps = " ".join(f"{step:.2f}" for step in rc["steps"])
+            lines.append(f"| {code} | {c['f']:.4f} | {c['amp']:.1f} | {rc['f']:.4f} | {rc['amp']:.1f} | {steps} |")
+        for view in VIEWS:
+            swings = {code: results[view, corner, code]["amp"] / 1e3 for code in codes}
+            try:
+                trimmed = trimmed_code(swings, TRIP[corner])
+                said = "amp_fail (code 15 under the trip)" if trimmed is None else f"code {trimmed}"
+            except MeasureError as error:
+                said = f"not found ({error})"
+            lines.append(f"{view} view: the trim ends at {said}")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def main(folder, corners=CORNERS, codes=CODES, workers=8):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    configs = configure(folder, corners, codes)
-    jobs = [(view, corner) for corner in corners for view in VIEWS]
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+    jobs = [(view, corner, code) for view in ("rc", "c") for corner in corners for code in codes]
+    configs = configure(folder, jobs)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         outputs = list(pool.map(lambda job: simulate(configs[job], job[1]), jobs))
-    failed = False
-    with open(folder / "summary.txt", "w") as summary:
-        for (view, corner), (text, code) in zip(jobs, outputs):
-            summary.write(f"## {view} view at {corner} (exit {code})\n{text}\n")
-            failed |= code != 0
-    print((folder / "summary.txt").read_text())
+    results, failed = {}, []
+    with open(folder / "runs.txt", "w") as runs:
+        for job, (log, text, status) in zip(jobs, outputs):
+            runs.write(f"## {' '.join(map(str, job))} (exit {status})\n{text}\n{log}\n")
+            try:
+                if status:
+                    raise MeasureError(f"signoff sim exit {status}")
+                results[job] = figures(log, job[2])
+            except MeasureError as error:
+                failed.append(f"{' '.join(map(str, job))}: {error}")
     if failed:
-        sys.exit("rc_compare: a run failed")
+        sys.exit("rc_compare: " + "; ".join(failed))
+    (folder / "summary.md").write_text(table(results, corners, codes))
+    print((folder / "summary.md").read_text())
 
 
 def codes_of(text):
