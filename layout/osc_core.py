@@ -2,7 +2,6 @@
 # osc_core.py          layout of the four coupled LC cores
 # ==============================================================================
 
-import itertools
 import os
 import sys
 import warnings
@@ -151,6 +150,7 @@ class Fet:
 # size of the device. Each gate row has its own metal-1 to metal-4 bar.
 
 GATE_LAYERS = ["poly", "licon", "li", "mcon", "m1", "npc"]
+GATE_ROW    = (0.9, 2.45)
 LAYERS["npc"] = (95, 20)
 
 
@@ -174,9 +174,10 @@ class PairFet:
         pads = [box for box in pads if box.top > y + height + 1e-6]
         left, right = min(b.left for b in pads), max(b.right for b in pads)
         top = max(b.top for b in pads)
-        bars = [db.DBox(left, y + height + 0.25, right, top), db.DBox(left, 2 * middle - top, right, y - 0.25)]
-        self.gates = [db.DBox(left, y + height + 0.4, right, y + height + 1.95),
-                      db.DBox(left, y - 1.95, right, y - 0.4)]
+        reach = max(top, y + height + GATE_ROW[1])
+        bars = [db.DBox(left, y + height + 0.25, right, reach), db.DBox(left, 2 * middle - reach, right, y - 0.25)]
+        self.gates = [db.DBox(left, y + height + GATE_ROW[0], right, y + height + GATE_ROW[1]),
+                      db.DBox(left, y - GATE_ROW[1], right, y - GATE_ROW[0])]
         for bar, row in zip(bars, self.gates):
             rect(cell, "m1", bar.left, bar.bottom, bar.right, bar.top)
             inner = db.DBox(bar.left, max(bar.bottom, row.bottom) + 0.05, bar.right, min(bar.top, row.top) - 0.05)
@@ -186,7 +187,7 @@ class PairFet:
 
         # sources on a metal-2 bar low in the strips, drains up to metal 4
         self.source = db.DBox(strips[0].center().x - 0.2, y + 0.2, strips[-1].center().x + 0.2, y + 1.0)
-        self.drain = db.DBox(strips[1].left - 0.2, y, strips[-2].right + 0.2, y + height)
+        self.drain = db.DBox(strips[1].left - 0.2, y + 1.3, strips[-2].right + 0.2, y + height - 0.1)
         rect(cell, "m2", self.source.left, self.source.bottom, self.source.right, self.source.top)
         for index, strip in enumerate(strips):
             xm = strip.center().x
@@ -194,13 +195,12 @@ class PairFet:
                 rect(cell, "m1", xm - 0.16, y + 0.2, xm + 0.16, y + 1.0)
                 cut_array(cell, "via1", 0.15, 0.17, 0.085, xm - 0.16, y + 0.2, xm + 0.16, y + 1.0)
             else:
-                rect(cell, "m1", xm - 0.16, y + 1.4, xm + 0.16, y + height - 0.2)
-                cut_array(cell, "via1", 0.15, 0.17, 0.085, xm - 0.16, y + 1.4, xm + 0.16, y + height - 0.2)
-                rect(cell, "m2", xm - 0.2, y + 1.4, xm + 0.2, y + height - 0.2)
-                cut_array(cell, "via2", 0.20, 0.20, 0.085, xm - 0.2, y + 1.4, xm + 0.2, y + height - 0.2)
-        for name in ("m3", "m4"):
-            rect(cell, name, self.drain.left, self.drain.bottom, self.drain.right, self.drain.top)
-        cut_array(cell, "via3", 0.20, 0.20, 0.09, self.drain.left, self.drain.bottom, self.drain.right, self.drain.top)
+                rect(cell, "m1", xm - 0.13, y + 1.4, xm + 0.13, y + height - 0.2)
+                cut_array(cell, "via1", 0.15, 0.17, 0.085, xm - 0.13, y + 1.4, xm + 0.13, y + height - 0.2)
+                rect(cell, "m2", xm - 0.15, y + 1.4, xm + 0.15, y + height - 0.2)
+                cut_array(cell, "via2", 0.20, 0.20, 0.085, xm - 0.15, y + 1.4, xm + 0.15, y + height - 0.2)
+        rect(cell, "m3", self.drain.left, self.drain.bottom, self.drain.right, self.drain.top)
+        self.span = (y - GATE_ROW[1], y + height + GATE_ROW[1])
 
 
 def mim(cell, x, y, side, flip=False):
@@ -273,7 +273,7 @@ LANE_VSS   = 22.2
 LANE_VCTL  = 23.2
 PFET_X     = 24.4
 MIM_RIGHT  = 39.2
-SPINE      = (39.6, 43.2)
+SPINE      = (39.6, 42.0)
 PLATE_LEFT = 28.4
 HALF_WIDTH = 43.2
 CORE_TOP   = 89.0
@@ -310,10 +310,10 @@ def draw_half():
     # Metal 5 over the MIM column and metal 4 beside it carry the tank from the
     # coil port at the bottom edge to the top bank unit. A 1.2 um metal-4
     # spine here was 4 Ohm, as much as the coil's own loss.
-    rect(half, "m5", PLATE_LEFT, BOTTOM, HALF_WIDTH, CORE_TOP)
-    rect(half, "m4", PLATE_LEFT, BOTTOM, HALF_WIDTH, 3.0)
+    rect(half, "m5", PLATE_LEFT, BOTTOM, SPINE[1], CORE_TOP)
+    rect(half, "m4", PLATE_LEFT, BOTTOM, SPINE[1], 3.0)
     rect(half, "m4", SPINE[0], BOTTOM, SPINE[1], CORE_TOP)
-    cut_array(half, *CUTS[4], PLATE_LEFT, BOTTOM, HALF_WIDTH, 3.0)
+    cut_array(half, *CUTS[4], PLATE_LEFT, BOTTOM, SPINE[1], 3.0)
     cut_array(half, *CUTS[4], SPINE[0], 3.0, SPINE[1], CORE_TOP)
 
     # varactor sections
@@ -406,8 +406,10 @@ CENTRE_WIDTH = 29.0
 LVT          = "sky130_fd_pr__nfet_01v8_lvt"
 SVT          = "sky130_fd_pr__nfet_01v8"
 ROWS         = [2.0, 8.5, 15.0, 21.5, 28.0]
-PAIR_Y       = (36.2, 43.0)
+PAIR_Y       = (36.2, 46.5)
 PAIR_SPAN    = 7.5
+DRAIN_VIA    = 1.6
+DRAIN_GAP    = 2.0
 RAIL         = (32.6, 33.1)
 
 
@@ -496,7 +498,7 @@ def draw_centre(core, x0):
     axis = CENTRE_WIDTH / 2
     pair_p = PairFet(core, at(axis - PAIR_SPAN / 2), PAIR_Y[0], 40, 16)
     pair_n = PairFet(core, at(axis - PAIR_SPAN / 2), PAIR_Y[1], 40, 16)
-    tail = at(21.0)
+    tail = at(22.6)
     for device in (pair_p, pair_n):
         bar = device.source
         rect(core, "m2", bar.left, bar.bottom, tail + 0.25, bar.top)
@@ -509,16 +511,38 @@ def draw_centre(core, x0):
     # own tank's side, and the metal-5 plate of each tank covers that side of
     # the pair, so no strap is longer than the device.
     band = (pair_p.gates[1].bottom - 0.6, pair_n.gates[0].top + 0.6)
-    plates = {"xp": (at(0), at(axis - 0.8)), "xn": (at(axis + 0.8), at(CENTRE_WIDTH))}
+    edges = (min(box.left for box in pair_p.gates), max(box.right for box in pair_p.gates))
+    overlap = HALF_WIDTH - SPINE[1]
+    plates = {"xp": (at(-overlap - 1.0), edges[0] - 3.0), "xn": (edges[1] + 3.0, at(CENTRE_WIDTH + overlap + 1.0))}
     for net, (left, right) in plates.items():
         rect(core, "m5", left, band[0], right, band[1])
+
+    # metal 4 stops short of the spine, and the plates carry the rows to it
+    reach = {"xp": (at(-overlap) + 0.5, plates["xp"][1]), "xn": (plates["xn"][0], at(CENTRE_WIDTH + overlap) - 0.5)}
     rows = [("xp", pair_p.drain)] + [("xn", gate) for gate in pair_p.gates]
     rows += [("xn", pair_n.drain)] + [("xp", gate) for gate in pair_n.gates]
     for net, box in rows:
-        left, right = plates[net]
-        x0, x1 = (left, box.right) if net == "xp" else (box.left, right)
-        rect(core, "m4", x0, box.bottom, x1, box.top)
-        cut_array(core, *CUTS[4], max(x0, left), box.bottom, min(x1, right), box.top)
+        left, right = reach[net]
+        if box in (pair_p.drain, pair_n.drain):
+            # The drain bar stays on metal 3 over the device, clear of the gate
+            # rows, and meets a tall metal-3 and metal-4 block beside it.
+            device = pair_p if box is pair_p.drain else pair_n
+            gates = (min(gate.left for gate in device.gates), max(gate.right for gate in device.gates))
+            if net == "xp":
+                block = db.DBox(left, device.span[0], gates[0] - DRAIN_GAP, device.span[1])
+                rect(core, "m3", block.right - 0.1, box.bottom, box.left + 0.1, box.top)
+            else:
+                block = db.DBox(gates[1] + DRAIN_GAP, device.span[0], right, device.span[1])
+                rect(core, "m3", box.right - 0.1, box.bottom, block.left + 0.1, box.top)
+            rect(core, "m4", block.left, block.bottom, block.right, block.top)
+            rect(core, "m5", block.left, block.bottom, block.right, block.top)
+            via = (block.right - DRAIN_VIA, block.right) if net == "xp" else (block.left, block.left + DRAIN_VIA)
+            stack(core, via[0], block.bottom, via[1], block.top, 3, 4)
+            cut_array(core, *CUTS[4], max(block.left, left), block.bottom, min(block.right, right), block.top)
+            continue
+        start, end = (left, box.right) if net == "xp" else (box.left, right)
+        rect(core, "m4", start, box.bottom, end, box.top)
+        cut_array(core, *CUTS[4], max(start, left), box.bottom, min(end, right), box.top)
 
     # bank switches on the bank levels
     for index, (level, width) in enumerate(zip(bank_levels(), (12, 24, 48, 96))):
@@ -605,130 +629,296 @@ def draw_ladder(top, x0):
 # ------------------------------------------------------------------------------
 # Coupling channel
 # ------------------------------------------------------------------------------
-# Floorplan: the four cores sit in a row in one orientation, coil ports on
-# the bottom edge, in the order 0, 3, 1, 2, which brings the longest link
-# down from three core pitches to two. Above the cores every tank node has a
-# metal-5 track over the whole channel, with a vss shield on both sides, so
-# each node sees the same length and the same neighbours. Every riser (core
-# plate or MIM plate) is metal 3 and metal 4 across the whole channel and meets
-# its own track with a via4 array. Each coupling MIM is placed so that the
-# track run from one core's riser to the MIM and on to the next core's riser
-# is the same for all eight links, the anti-phase return included, because a
-# link's series resistance is tank loss and sets the phase step.
+# Floorplan: cores 0 and 1 in the bottom row, cores 3 and 2 above them
+# mirrored about the horizontal axis, so every core keeps its device
+# orientation, the coil ports sit on the outer edges and the tops of all four
+# cores face one channel. The channel has six rows of coupling MIMs: the
+# links 0 to 1 in the lowest two, 2 to 3 in the highest two and the vertical
+# links 1 to 2 and 3 to 0 between them. Tracks are metal 5 and risers metal 4,
+# so a riser only crosses a track of another net, and is necked there.
+#
+# The anti-phase return 3 to 0 crosses over itself: xn3 comes down beside
+# the xn0 riser and runs across it on metal 5 to its MIM.
 
-TRACKS      = ["xp0", "xn0", "xp1", "xn1", "xp2", "xn2", "xp3", "xn3"]
-SLOTS       = {0: 0, 3: 1, 1: 2, 2: 3}
-CHANNEL_Y   = CORE_TOP + 2.0
-SHIELD      = 1.6
-TRACK_WIDTH = 4.0
-TRACK_GAP   = 1.6
-LINE_PITCH  = SHIELD + TRACK_WIDTH + 2 * TRACK_GAP
-RISER_WIDTH = 3.0
-CHANNEL_TOP = CHANNEL_Y + 8 * LINE_PITCH + SHIELD
-COUPLING    = 12.71
 LINKS       = [("xp0", "xp1"), ("xp1", "xp2"), ("xp2", "xp3"), ("xp3", "xn0"),
                ("xn0", "xn1"), ("xn1", "xn2"), ("xn2", "xn3"), ("xn3", "xp0")]
+COUPLING    = 12.71
+CHANNEL_Y   = CORE_TOP
+ROW_STEPS   = [2.0, 15.5, 15.5, 15.5, 15.5, 15.5]
+CHANNEL_TOP = CHANNEL_Y + sum(ROW_STEPS) + COUPLING + 2.0
+TRACK       = 3.5
+RISER       = 3.5
+PAD         = 5.0
+NECK        = (1.0, 1.6)
+RETURN_JOG  = 10.0
+COLUMN_XP   = 39.64
+STRIP       = (1.16, 1.64)
+MIM_PLACE   = (49.0, 54.0)
+COUNTER     = 5.0
 
 
-def track_y(net):
-    return CHANNEL_Y + SHIELD + TRACK_GAP + TRACKS.index(net) * LINE_PITCH
+def row_y(row):
+    return CHANNEL_Y + sum(ROW_STEPS[:row + 1])
 
 
-def riser(top, middle, net, y_top, y_bottom=CHANNEL_Y):
-    """Metal-3 and metal-4 riser across the channel."""
-    x0, x1 = middle - RISER_WIDTH / 2, middle + RISER_WIDTH / 2
-    rect(top, "m4", x0, y_bottom, x1, y_top)
-    rect(top, "m3", x0, CHANNEL_Y, x1, CHANNEL_TOP)
-    cut_array(top, *CUTS[3], x0, CHANNEL_Y, x1, CHANNEL_TOP)
-    y = track_y(net)
-    rect(top, "m5", x0, y, x1, y + TRACK_WIDTH)
-    cut_array(top, *CUTS[4], x0, y, x1, y + TRACK_WIDTH)
-    return middle
+def row_centre(row):
+    return row_y(row) + COUPLING / 2
 
 
-def mim_risers(x, flip):
-    """Centres of a coupling MIM's upper-plate and lower-plate risers."""
-    if flip:
-        return x + 6.35, x - 1.16 - RISER_WIDTH / 2
-    return x + 6.35, x + COUPLING + 1.16 + RISER_WIDTH / 2
+class Channel:
+    def __init__(self, top, pitch, width):
+        self.top = top
+        self.pitch = pitch
+        self.width = width
+        self.tracks = []
+        self.risers = []
+        self.pads = set()
 
+    # node places
+    def core(self, net):
+        return int(net[-1])
 
-def mim_places(nodes):
-    """Capm corner and orientation of each coupling MIM for equal link runs."""
-    def run(x, flip, a, b):
-        upper, lower = mim_risers(x, flip)
-        return abs(nodes[a] - upper) + abs(lower - nodes[b])
+    def upper(self, net):
+        return self.core(net) in (2, 3)
 
-    def footprint(x, flip):
-        upper, lower = mim_risers(x, flip)
-        return min(x, lower - RISER_WIDTH / 2) - 1.0, max(x + COUPLING, lower + RISER_WIDTH / 2) + 1.0
+    def column(self, net):
+        x = self.pitch if self.core(net) in (1, 2) else 0.0
+        return x + (COLUMN_XP if net.startswith("xp") else self.width - COLUMN_XP)
 
-    def apart(first, second, space):
-        return first[1] + space <= second[0] or second[1] + space <= first[0]
+    def home_row(self, net):
+        """Row of the track that joins a node's horizontal link."""
+        if self.upper(net):
+            return 4 if net.startswith("xp") else 5
+        return 1 if net.startswith("xp") else 0
 
-    cores = [(x - RISER_WIDTH / 2, x + RISER_WIDTH / 2) for x in nodes.values()]
-    span = max(nodes.values()) - min(nodes.values())
-    length = max(abs(nodes[a] - nodes[b]) for a, b in LINKS) + COUPLING
-    while length < 2 * span:
-        options = []
-        for a, b in LINKS:
-            found = []
-            for flip in (False, True):
-                grid = [min(nodes.values()) - length + 0.01 * step for step in range(int(300 * length))]
-                values = [run(x, flip, a, b) - length for x in grid]
-                for x0, v0, v1 in zip(grid, values, values[1:]):
-                    if v0 == 0 or v0 * v1 < 0:
-                        found.append((round(x0, 1), flip))
-            options.append(found)
-        best = None
-        for choice in itertools.product(*options):
-            feet = [footprint(*item) for item in choice]
-            rises = [(centre - RISER_WIDTH / 2, centre + RISER_WIDTH / 2)
-                     for item in choice for centre in mim_risers(*item)]
-            if not all(apart(f, g, 1.0) for f, g in itertools.combinations(feet, 2)):
-                continue
-            if not all(apart(r, q, 1.0) for r, q in itertools.combinations(rises + cores, 2)):
-                continue
-            width = max(f[1] for f in feet) - min(f[0] for f in feet)
-            if best is None or width < best[0]:
-                best = (width, choice)
-        if best:
-            return best[1], length
-        length += 2.0
-    raise RuntimeError("no coupling MIM placement found")
+    def edge(self, net):
+        return CHANNEL_TOP + 3.0 if self.upper(net) else CHANNEL_Y - 3.0
+
+    # drawing
+    def track(self, net, x0, x1, y, width=TRACK):
+        box = db.DBox(min(x0, x1), y - width / 2, max(x0, x1), y + width / 2)
+        self.tracks.append((net, box))
+
+    def riser(self, net, x, y0, y1, width=RISER):
+        self.risers.append((net, db.DBox(x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))))
+
+    def pad(self, x, y):
+        self.pads.add((round(x, 3), round(y, 3)))
+
+    def junction(self, net, x, row):
+        """Riser from the node's own track in a row, joined by a via4 pad."""
+        y = row_centre(row)
+        self.track(net, self.column(net), x, y)
+        self.pad(x, y)
+        return y
+
+    def draw(self):
+        crossings = [(riser, track) for name, riser in self.risers for other, track in self.tracks
+                     if name != other and track.left < riser.right and track.right > riser.left
+                     and track.bottom < riser.top and track.top > riser.bottom]
+
+        # each crossing necks the riser and the track
+        for net, box in self.tracks:
+            gaps = sorted((riser.left - 0.3, riser.right + 0.3) for riser, track in crossings if track is box)
+            self.necked(box, gaps, "m5", NECK[1], horizontal=True)
+        for net, box in self.risers:
+            gaps = sorted((track.bottom - 0.3, track.top + 0.3) for riser, track in crossings if riser is box)
+            self.necked(box, gaps, "m4", NECK[0], horizontal=False)
+        for x, y in sorted(self.pads):
+            stack(self.top, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2, 4, 5)
+
+    def necked(self, box, gaps, metal, neck, horizontal):
+        low, high = (box.left, box.right) if horizontal else (box.bottom, box.top)
+        middle = box.center().y if horizontal else box.center().x
+        position = low
+        for start, end in gaps + [(high, high)]:
+            start, end = max(start, low), min(end, high)
+            pieces = [(position, start, None), (start, end, neck)]
+            for first, last, width in pieces:
+                if last <= first:
+                    continue
+                if horizontal:
+                    half = box.height() / 2 if width is None else width / 2
+                    rect(self.top, metal, first, middle - half, last, middle + half)
+                else:
+                    half = box.width() / 2 if width is None else width / 2
+                    rect(self.top, metal, middle - half, first, middle + half, last)
+            position = max(position, end)
+
+    def counterpart(self):
+        """Crossing of xp2 over xn1 between the in-phase MIMs.
+
+        The return's crossing couples xn3 to xn0 by about 1 fF, which alone
+        skewed the phase steps by 0.6 degrees in the capacitance-only view. An
+        equal coupling across the in-phase link between cores 1 and 2 brings
+        the steps back to 45 degrees."""
+        strip = self.column("xp2") + COUPLING / 2 + STRIP[0] + RISER / 2
+        x, y = self.column("xn1"), row_centre(3)
+        stack(self.top, strip - 1.0, y - PAD / 2, strip + 4.0, y + PAD / 2, 4, 5)
+        rect(self.top, "m5", strip, y - COUNTER / 2, x + COUNTER / 2, y + COUNTER / 2)
+        rect(self.top, "m4", x - COUNTER / 2, row_centre(2), x + COUNTER / 2, y + COUNTER / 2)
+
+    def ballast(self, net, length):
+        """Plate of local interconnect beside a node's own pad, grown away from it."""
+        x0 = self.pitch if self.core(net) in (1, 2) else 0.0
+        xp = net.startswith("xp")
+        column = self.column(net)
+        rows = [row_centre(row) for row in range(6)]
+        if self.upper(net):
+            band = (rows[4] - 6.0, CHANNEL_TOP - 1.0) if self.core(net) == 3 or not xp else (rows[3] - 5.0, rows[4] + 5.0)
+        else:
+            band = (CHANNEL_Y + 1.0, rows[1] + 6.0) if self.core(net) == 0 or not xp else (rows[1] - 5.0, rows[2] + 5.0)
+        anchor = {"xp0": (column - 3.0, -1, 1), "xp3": (column - 3.0, -1, 4),
+                  "xn1": (column + 3.0, 1, 0), "xn2": (column + STRIP[0] + RISER / 2 + COUPLING / 2 + RISER / 2 + 3.0, 1, 5),
+                  "xp1": (column - 3.0, -1, 1), "xp2": (column - 3.0, -1, 4),
+                  "xn0": (column + 3.0, 1, 0), "xn3": (column + 3.0, 1, 5)}[net]
+        start, direction, row = anchor
+        if net in ("xn0", "xn3", "xp1", "xp2"):
+            band = (rows[row] - 4.0, rows[row] + 4.0)
+        end = start + direction * length
+        left, right = min(start, end), max(start, end)
+        rect(self.top, "li", left, band[0], right, band[1])
+        y = rows[row]
+        rect(self.top, "m5", left, y - 1.0, right, y + 1.0)
+        blocked = sorted((px - PAD / 2 - 1.0, px + PAD / 2 + 1.0) for px, py in self.pads if abs(py - y) < PAD)
+        position = left
+        for low, high in blocked + [(right, right)]:
+            if min(low, right) - position > 2.0:
+                stack(self.top, position, y - 1.0, min(low, right), y + 1.0, 0, 5)
+            position = max(position, high)
+        bridge = (start - direction * 3.5, start) if direction > 0 else (start, start + 3.5)
+        rect(self.top, "m5", min(bridge), y - 1.0, max(bridge), y + 1.0)
+
+    # links
+    def node_riser(self, net):
+        y = row_centre(self.home_row(net))
+        self.riser(net, self.column(net), self.edge(net), y)
+        self.pad(self.column(net), y)
+
+    def horizontal(self, first, second):
+        row = self.home_row(first)
+        y = row_centre(row)
+        a, b = self.column(first), self.column(second)
+        flip = a > b
+        if first.startswith("xp"):
+            x = min(a, b) - COLUMN_XP + MIM_PLACE[0]
+        else:
+            x = max(a, b) - self.width + COLUMN_XP + MIM_PLACE[1]
+        mim(self.top, x, row_y(row), COUPLING, flip=flip)
+        plate_side = x + COUPLING + 1.0 if flip else x - 1.0
+        strip_side = x - STRIP[1] - 1.0 if flip else x + COUPLING + STRIP[1] + 1.0
+        self.track(first, a, plate_side, y)
+        self.track(second, strip_side, b, y)
+
+        # hooks: metal 4 onto the top plate and the strip, via4 clear of the capm
+        if flip:
+            rect(self.top, "m4", x + COUPLING - 2.0, y - TRACK / 2, x + COUPLING + 4.5, y + TRACK / 2)
+            cut_array(self.top, *CUTS[4], x + COUPLING + 1.0, y - TRACK / 2, x + COUPLING + 4.5, y + TRACK / 2)
+            rect(self.top, "m4", x - STRIP[1] - 4.5, y - TRACK / 2, x - STRIP[0], y + TRACK / 2)
+            cut_array(self.top, *CUTS[4], x - STRIP[1] - 4.5, y - TRACK / 2, x - STRIP[1] - 1.0, y + TRACK / 2)
+        else:
+            rect(self.top, "m4", x - 4.5, y - TRACK / 2, x + 2.0, y + TRACK / 2)
+            cut_array(self.top, *CUTS[4], x - 4.5, y - TRACK / 2, x - 1.0, y + TRACK / 2)
+            rect(self.top, "m4", x + COUPLING + STRIP[0], y - TRACK / 2, x + COUPLING + STRIP[1] + 4.5, y + TRACK / 2)
+            cut_array(self.top, *CUTS[4], x + COUPLING + STRIP[1] + 1.0, y - TRACK / 2,
+                      x + COUPLING + STRIP[1] + 4.5, y + TRACK / 2)
+
+    def vertical(self, first, second):
+        row = 3 if first.startswith("xp") else 2
+        y = row_y(row)
+        if not self.upper(first):
+            # straight: first rises into the top plate, second leaves the strip upwards
+            a = self.column(first)
+            x = a - COUPLING / 2
+            mim(self.top, x, y, COUPLING)
+            low = self.junction(first, a, self.home_row(first))
+            self.riser(first, a, low, y + COUPLING / 2)
+            strip = x + COUPLING + STRIP[0] + RISER / 2
+            high = self.junction(second, strip, self.home_row(second))
+            self.riser(second, strip, y + 1.0, high)
+        elif first.startswith("xp"):
+            # return, upper row: first drops into the top plate, a hook takes
+            # the strip across to second's column
+            a, b = self.column(first), self.column(second)
+            x = a - COUPLING / 2
+            mim(self.top, x, y, COUPLING)
+            high = self.junction(first, a, self.home_row(first))
+            self.riser(first, a, high, y + COUPLING / 2)
+            middle = y + COUPLING / 2
+            rect(self.top, "m4", x + COUPLING + STRIP[0], middle - TRACK / 2, b + RISER / 2, middle + TRACK / 2)
+            low = self.junction(second, b, self.home_row(second))
+            self.riser(second, b, low, middle + TRACK / 2)
+        else:
+            # return, lower row: second rises onto the strip, first comes down
+            # beside second's column and crosses it on metal 5
+            a, b = self.column(first), self.column(second)
+            x = b + RISER / 2 + STRIP[0]
+            mim(self.top, x, y, COUPLING, flip=True)
+            low = self.junction(second, b, self.home_row(second))
+            self.riser(second, b, low, y + COUPLING - 1.0)
+            middle = y + COUPLING / 2
+            drop_x = a + RETURN_JOG
+            high = self.junction(first, drop_x, self.home_row(first))
+            self.riser(first, drop_x, high, middle)
+            self.pad(drop_x, middle)
+            plate = x + COUPLING
+            self.track(first, drop_x, plate + 1.0, middle)
+            rect(self.top, "m4", plate - 2.0, middle - TRACK / 2, plate + 4.5, middle + TRACK / 2)
+            cut_array(self.top, *CUTS[4], plate + 1.0, middle - TRACK / 2, plate + 4.5, middle + TRACK / 2)
 
 
 def draw_channel(top, pitch, width):
-    spine = sum(SPINE) / 2
-    nodes = {}
-    for k, slot in SLOTS.items():
-        nodes["xp%d" % k] = slot * pitch + spine
-        nodes["xn%d" % k] = slot * pitch + width - spine
-    risers = [riser(top, x, net, CHANNEL_TOP, CORE_TOP) for net, x in nodes.items()]
+    channel = Channel(top, pitch, width)
+    for k in range(4):
+        for net in ("xp%d" % k, "xn%d" % k):
+            channel.node_riser(net)
+    for first, second in LINKS:
+        if channel.upper(first) == channel.upper(second):
+            channel.horizontal(first, second)
+        else:
+            channel.vertical(first, second)
+    channel.draw()
+    channel.counterpart()
+    for net, length in BALLAST.items():
+        channel.ballast(net, length)
 
-    # coupling MIMs above the channel
-    y = CHANNEL_TOP + 2.5
-    places, length = mim_places(nodes)
-    for (upper, lower), (x, flip) in zip(LINKS, places):
-        mim(top, x, y, COUPLING, flip=flip)
-        upper_x, lower_x = mim_risers(x, flip)
-        risers.append(riser(top, upper_x, upper, y + 2.0))
-        risers.append(riser(top, lower_x, lower, y + 2.0))
 
-    # tracks over every riser, shields tied to vss beyond both ends of the row
-    left, right = min(risers) - RISER_WIDTH / 2 - 1.0, max(risers) + RISER_WIDTH / 2 + 1.0
-    ties = (min(left, 0.0) - 5.0, max(right, 3 * pitch + width) + 3.0)
-    for net in TRACKS:
-        rect(top, "m5", left, track_y(net), right, track_y(net) + TRACK_WIDTH)
-    for line in range(9):
-        y = CHANNEL_Y + line * LINE_PITCH
-        rect(top, "m5", ties[0], y, ties[1] + 2.0, y + SHIELD)
-        for x in ties:
-            stack(top, x, y, x + 2.0, y + SHIELD, 4, 5)
-    for x in ties:
-        rect(top, "m4", x, BUS_VSS[0], x + 2.0, CHANNEL_TOP)
-        stack(top, x, BUS_VSS[0] + 0.25, x + 2.0, BUS_VSS[1] - 0.25, 2, 4)
-    return ties[0], ties[1] + 2.0
+# ------------------------------------------------------------------------------
+# Ballast
+# ------------------------------------------------------------------------------
+# The bands were centred on the first drawn core's 211 fF a node, and the
+# channel of this floorplan is lighter than the old one and unequal from node
+# to node. Each node therefore carries a local-interconnect plate over the
+# substrate, about 0.45 fF an um of length, sized so that all eight nodes
+# carry the same load. A via stack along the plate keeps its series
+# resistance under an ohm.
+
+BALLAST = {"xp0": 31.3, "xp1": 59.0, "xp2": 46.8, "xp3": 32.0,
+           "xn0": 39.3, "xn1": 24.0, "xn2": 23.6, "xn3": 39.0}
+
+
+# ------------------------------------------------------------------------------
+# Buses of the upper row
+# ------------------------------------------------------------------------------
+# The upper cores reach a mirrored copy of the buses above them. Each copy
+# joins its bus on a metal-3 lane down the left side of the block.
+
+def mirrored(y):
+    return CHANNEL_TOP + CORE_TOP - y
+
+
+def draw_buses(top, start, end):
+    for net, (bottom, top_y) in BUS.items():
+        rect(top, "m2", start, bottom, end, top_y)
+        rect(top, "m2", start, mirrored(top_y), end, mirrored(bottom))
+        if net not in ("var1", "var2", "var4", "var5", "tankcm"):
+            label(top, "m2", net, start + 0.2, (bottom + top_y) / 2)
+    for index, (net, (bottom, top_y)) in enumerate(BUS.items()):
+        x = start + 1.0 + index * 1.0
+        middle = (bottom + top_y) / 2
+        rect(top, "m3", x - 0.25, middle - 0.25, x + 0.25, mirrored(middle) + 0.25)
+        for y in (middle, mirrored(middle)):
+            stack(top, x - 0.25, y - 0.25, x + 0.25, y + 0.25, 2, 3)
 
 
 # ------------------------------------------------------------------------------
@@ -741,21 +931,20 @@ def main(target):
     core, width, en = draw_core(half)
     pitch = width + 2.0
     spine = sum(SPINE) / 2
-    for k, slot in SLOTS.items():
-        x = slot * pitch
-        place(top, core, x, 0)
-        label(top, "m5", "xp%d" % k, x + spine, BOTTOM + 0.5)
-        label(top, "m5", "xn%d" % k, x + width - spine, BOTTOM + 0.5)
-        label(top, "m3", "en%d" % k, x + en, BOTTOM + 0.3)
-    start, right = draw_channel(top, pitch, width)
-    end = draw_ladder(top, right + 4.0)
-
-    # buses
-    for net, (bottom, top_y) in BUS.items():
-        rect(top, "m2", start, bottom, end, top_y)
-        if net not in ("var1", "var2", "var4", "var5", "tankcm"):
-            label(top, "m2", net, start + 0.2, (bottom + top_y) / 2)
-
+    for k in range(4):
+        x = pitch if k in (1, 2) else 0.0
+        if k in (2, 3):
+            top.insert(db.DCellInstArray(core.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(x, mirrored(0.0)))))
+            edge, en_edge = mirrored(BOTTOM + 0.5), mirrored(BOTTOM + 0.3)
+        else:
+            place(top, core, x, 0)
+            edge, en_edge = BOTTOM + 0.5, BOTTOM + 0.3
+        label(top, "m5", "xp%d" % k, x + spine, edge)
+        label(top, "m5", "xn%d" % k, x + width - spine, edge)
+        label(top, "m3", "en%d" % k, x + en, en_edge)
+    draw_channel(top, pitch, width)
+    end = draw_ladder(top, pitch + width + 4.0)
+    draw_buses(top, -2.0 - len(BUS) * 1.0, end)
     layout.write(target)
 
 
