@@ -647,13 +647,17 @@ CHANNEL_Y   = CORE_TOP
 ROW_STEPS   = [2.0, 15.5, 15.5, 15.5, 15.5, 15.5]
 CHANNEL_TOP = CHANNEL_Y + sum(ROW_STEPS) + COUPLING + 2.0
 TRACK       = 3.5
+TRACK_XP    = 7.0
+RISER_XP    = 5.0
+RISER_XN    = 3.0
+RETURN      = (8.0, 6.0, 5.5)
 RISER       = 3.5
-PAD         = 5.0
-NECK        = (1.0, 1.6)
+PAD         = 6.0
+NECK        = (1.6, 1.6)
 RETURN_JOG  = 10.0
 COLUMN_XP   = 39.64
 STRIP       = (1.16, 1.64)
-MIM_PLACE   = (49.0, 54.0)
+MIM_PLACE   = (49.6, 54.0)
 COUNTER     = 5.0
 
 
@@ -708,7 +712,7 @@ class Channel:
     def junction(self, net, x, row):
         """Riser from the node's own track in a row, joined by a via4 pad."""
         y = row_centre(row)
-        self.track(net, self.column(net), x, y)
+        self.track(net, self.column(net), x, y, TRACK_XP if row in (1, 4) else TRACK)
         self.pad(x, y)
         return y
 
@@ -792,7 +796,7 @@ class Channel:
     # links
     def node_riser(self, net):
         y = row_centre(self.home_row(net))
-        self.riser(net, self.column(net), self.edge(net), y)
+        self.riser(net, self.column(net), self.edge(net), y, RISER_XP if net.startswith("xp") else RISER)
         self.pad(self.column(net), y)
 
     def horizontal(self, first, second):
@@ -805,23 +809,24 @@ class Channel:
         else:
             x = max(a, b) - self.width + COLUMN_XP + MIM_PLACE[1]
         mim(self.top, x, row_y(row), COUPLING, flip=flip)
+        width = TRACK_XP if first.startswith("xp") else TRACK
         plate_side = x + COUPLING + 1.0 if flip else x - 1.0
         strip_side = x - STRIP[1] - 1.0 if flip else x + COUPLING + STRIP[1] + 1.0
-        self.track(first, a, plate_side, y)
-        self.track(second, strip_side, b, y)
+        self.track(first, a, plate_side, y, width)
+        self.track(second, strip_side, b, y, width)
 
         # hooks: metal 4 onto the top plate and the strip, via4 clear of the capm
         if flip:
-            rect(self.top, "m4", x + COUPLING - 2.0, y - TRACK / 2, x + COUPLING + 4.5, y + TRACK / 2)
-            cut_array(self.top, *CUTS[4], x + COUPLING + 1.0, y - TRACK / 2, x + COUPLING + 4.5, y + TRACK / 2)
-            rect(self.top, "m4", x - STRIP[1] - 4.5, y - TRACK / 2, x - STRIP[0], y + TRACK / 2)
-            cut_array(self.top, *CUTS[4], x - STRIP[1] - 4.5, y - TRACK / 2, x - STRIP[1] - 1.0, y + TRACK / 2)
+            rect(self.top, "m4", x + COUPLING - 2.0, y - width / 2, x + COUPLING + 4.5, y + width / 2)
+            cut_array(self.top, *CUTS[4], x + COUPLING + 1.0, y - width / 2, x + COUPLING + 4.5, y + width / 2)
+            rect(self.top, "m4", x - STRIP[1] - 4.5, y - width / 2, x - STRIP[0], y + width / 2)
+            cut_array(self.top, *CUTS[4], x - STRIP[1] - 4.5, y - width / 2, x - STRIP[1] - 1.0, y + width / 2)
         else:
-            rect(self.top, "m4", x - 4.5, y - TRACK / 2, x + 2.0, y + TRACK / 2)
-            cut_array(self.top, *CUTS[4], x - 4.5, y - TRACK / 2, x - 1.0, y + TRACK / 2)
-            rect(self.top, "m4", x + COUPLING + STRIP[0], y - TRACK / 2, x + COUPLING + STRIP[1] + 4.5, y + TRACK / 2)
-            cut_array(self.top, *CUTS[4], x + COUPLING + STRIP[1] + 1.0, y - TRACK / 2,
-                      x + COUPLING + STRIP[1] + 4.5, y + TRACK / 2)
+            rect(self.top, "m4", x - 4.5, y - width / 2, x + 2.0, y + width / 2)
+            cut_array(self.top, *CUTS[4], x - 4.5, y - width / 2, x - 1.0, y + width / 2)
+            rect(self.top, "m4", x + COUPLING + STRIP[0], y - width / 2, x + COUPLING + STRIP[1] + 4.5, y + width / 2)
+            cut_array(self.top, *CUTS[4], x + COUPLING + STRIP[1] + 1.0, y - width / 2,
+                      x + COUPLING + STRIP[1] + 4.5, y + width / 2)
 
     def vertical(self, first, second):
         row = 3 if first.startswith("xp") else 2
@@ -835,7 +840,7 @@ class Channel:
             self.riser(first, a, low, y + COUPLING / 2)
             strip = x + COUPLING + STRIP[0] + RISER / 2
             high = self.junction(second, strip, self.home_row(second))
-            self.riser(second, strip, y + 1.0, high)
+            self.riser(second, strip, y + 1.0, high, RISER if first.startswith("xp") else RISER_XN)
         elif first.startswith("xp"):
             # return, upper row: first drops into the top plate, a hook takes
             # the strip across to second's column
@@ -845,26 +850,26 @@ class Channel:
             high = self.junction(first, a, self.home_row(first))
             self.riser(first, a, high, y + COUPLING / 2)
             middle = y + COUPLING / 2
-            rect(self.top, "m4", x + COUPLING + STRIP[0], middle - TRACK / 2, b + RISER / 2, middle + TRACK / 2)
+            rect(self.top, "m4", x + COUPLING + STRIP[0], middle - RETURN[0] / 2, b + RISER / 2, middle + RETURN[0] / 2)
             low = self.junction(second, b, self.home_row(second))
-            self.riser(second, b, low, middle + TRACK / 2)
+            self.riser(second, b, low, middle + RETURN[0] / 2, RETURN[2])
         else:
             # return, lower row: second rises onto the strip, first comes down
             # beside second's column and crosses it on metal 5
             a, b = self.column(first), self.column(second)
-            x = b + RISER / 2 + STRIP[0]
+            x = b + RISER_XP / 2 + STRIP[0]
             mim(self.top, x, y, COUPLING, flip=True)
             low = self.junction(second, b, self.home_row(second))
-            self.riser(second, b, low, y + COUPLING - 1.0)
+            self.riser(second, b, low, y + COUPLING - 1.0, RISER_XP)
             middle = y + COUPLING / 2
             drop_x = a + RETURN_JOG
             high = self.junction(first, drop_x, self.home_row(first))
-            self.riser(first, drop_x, high, middle)
+            self.riser(first, drop_x, high, middle, RETURN[0])
             self.pad(drop_x, middle)
             plate = x + COUPLING
-            self.track(first, drop_x, plate + 1.0, middle)
-            rect(self.top, "m4", plate - 2.0, middle - TRACK / 2, plate + 4.5, middle + TRACK / 2)
-            cut_array(self.top, *CUTS[4], plate + 1.0, middle - TRACK / 2, plate + 4.5, middle + TRACK / 2)
+            self.track(first, drop_x, plate + 1.0, middle, RETURN[1])
+            rect(self.top, "m4", plate - 2.0, middle - RETURN[1] / 2, plate + 4.5, middle + RETURN[1] / 2)
+            cut_array(self.top, *CUTS[4], plate + 1.0, middle - RETURN[1] / 2, plate + 4.5, middle + RETURN[1] / 2)
 
 
 def draw_channel(top, pitch, width):
@@ -893,8 +898,8 @@ def draw_channel(top, pitch, width):
 # carry the same load. A via stack along the plate keeps its series
 # resistance under an ohm.
 
-BALLAST = {"xp0": 31.3, "xp1": 59.0, "xp2": 46.8, "xp3": 32.0,
-           "xn0": 39.3, "xn1": 24.0, "xn2": 23.6, "xn3": 39.0}
+BALLAST = {"xp0": 31.0, "xp1": 57.1, "xp2": 44.0, "xp3": 32.0,
+           "xn0": 36.5, "xn1": 24.4, "xn2": 23.6, "xn3": 36.2}
 
 
 # ------------------------------------------------------------------------------
