@@ -241,11 +241,11 @@ def head_stack(cell, head, at_top):
 # Metal-2 buses run under the whole block below the cores. Lanes drop to them
 # on metal 3 and meet them with via2.
 
-BUS_VSS  = (-3.0, -1.0)
+BUS_VSS  = (-7.0, -1.0)
 BUS_NETS = ["vctl", "var1", "var2", "vgb", "var4", "var5", "tankcm", "vbn",
             "amp0", "amp1", "amp2", "amp3", "band0", "band1", "band2", "band3",
             "bandb0", "bandb1", "bandb2", "bandb3"]
-BUS      = {name: (-4.0 - index, -3.5 - index) for index, name in enumerate(BUS_NETS)}
+BUS      = {name: (-8.0 - index, -7.5 - index) for index, name in enumerate(BUS_NETS)}
 BUS["vss"] = BUS_VSS
 BOTTOM   = BUS["bandb3"][0] - 0.5
 
@@ -894,8 +894,9 @@ def draw_channel(top, pitch, width):
 # The bands were centred on the first drawn core's 211 fF a node, and the
 # channel of this floorplan is lighter than the old one and unequal from node
 # to node. Each node therefore carries a local-interconnect plate over the
-# substrate, about 0.45 fF an um of length, sized so that all eight nodes
-# carry the same load. A via stack along the plate keeps its series
+# substrate, sized so that all eight nodes carry the same load (about 0.5 fF
+# an um of length for a plate under a track, 1.4 fF for the taller plates at
+# the block's sides). A via stack along the plate keeps its series
 # resistance under an ohm.
 
 BALLAST = {"xp0": 31.0, "xp1": 57.1, "xp2": 44.0, "xp3": 32.0,
@@ -913,6 +914,21 @@ def mirrored(y):
 
 
 def draw_buses(top, start, end):
+    # vss carries the tail currents of both rows, so it is 6 um of metal 2 on
+    # metal 1 (kept 0.6 um off the core's tap strip), and a 6 um metal-4
+    # strap beyond the lanes joins its copies.
+    # A 0.5 um lane there was about 40 Ohm, enough to starve the upper cores.
+    strap = (start - 8.0, start - 2.0)
+    rows = [(BUS_VSS, (BUS_VSS[0], BUS_VSS[1] - 0.6)),
+            ((mirrored(BUS_VSS[1]), mirrored(BUS_VSS[0])), (mirrored(BUS_VSS[1]) + 0.6, mirrored(BUS_VSS[0])))]
+    for (bottom, top_y), (low, high) in rows:
+        rect(top, "m1", start, low, end, high)
+        for first, last in ((low + 0.2, low + 1.0), (high - 1.0, high - 0.2)):
+            cut_array(top, *CUTS[1], start, first, end, last)
+        rect(top, "m2", strap[0], bottom, start, top_y)
+        stack(top, strap[0], bottom, strap[1], top_y, 2, 4)
+    rect(top, "m4", strap[0], BUS_VSS[0], strap[1], mirrored(BUS_VSS[0]))
+
     for net, (bottom, top_y) in BUS.items():
         rect(top, "m2", start, bottom, end, top_y)
         rect(top, "m2", start, mirrored(top_y), end, mirrored(bottom))

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-WIDTH  = 1600
-HEIGHT = 600
+WIDTH  = 1200
+HEIGHT = 1200
 
 
 def main(source, target):
