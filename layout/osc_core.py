@@ -635,7 +635,11 @@ def draw_ladder(top, x0):
 # cores face one channel. The channel has six rows of coupling MIMs: the
 # links 0 to 1 in the lowest two, 2 to 3 in the highest two and the vertical
 # links 1 to 2 and 3 to 0 between them. Tracks are metal 5 and risers metal 4,
-# so a riser only crosses a track of another net, and is necked there.
+# so a riser only crosses a track of another net, and is necked there. Each
+# horizontal link has its MIM in the centre gap of one core, where no riser
+# of that core's other node has to pass its track. The runs that are longest
+# or cross most are drawn wider (TRACK_XP, RISER_XP, RETURN) to keep the
+# eight links close in resistance.
 #
 # The anti-phase return 3 to 0 crosses over itself: xn3 comes down beside
 # the xn0 riser and runs across it on metal 5 to its MIM.
