@@ -73,3 +73,16 @@ def test_garbled_transistor_fails(line):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(merge_fingers.NetlistError):
         merge_fingers.main(tmp_path / "none.spice", tmp_path / "out.spice")
+
+
+def test_scale_suffix_is_read():
+    [device] = devices(f"X0 d g vss vctl sky130_fd_pr__pfet_01v8 ad=0.5 pd=3.8 as=192.84 ps=1.0428k w=3.5 l=1\n")
+    assert device["params"]["ps"] == pytest.approx(1042.8)
+    assert merge_fingers.number("2.5meg") == pytest.approx(2.5e6)
+    assert merge_fingers.number("3m") == pytest.approx(3e-3)
+
+
+@pytest.mark.parametrize("text", ["1.2x", "k", "", "1..2"])
+def test_garbled_number_fails(text):
+    with pytest.raises(ValueError):
+        merge_fingers.number(text)

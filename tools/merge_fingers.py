@@ -14,6 +14,17 @@ class NetlistError(RuntimeError):
     pass
 
 
+# Magic writes large perimeters with a SPICE scale suffix (ps=1.0428k)
+SCALE   = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?", text.lower())
+    if not match:
+        raise ValueError(text)
+    return float(match[1]) * SCALE.get(match[2] or "", 1.0)
+
+
 def parse_device(line):
     words = line.split()
     models = [index for index, word in enumerate(words) if FET.match(word)]
@@ -27,7 +38,7 @@ def parse_device(line):
             raise NetlistError(f"unparsed parameter {word!r} in: {line.strip()}")
         key, value = word.split("=", 1)
         try:
-            params[key.lower()] = float(value)
+            params[key.lower()] = number(value)
         except ValueError:
             raise NetlistError(f"unparsed value {word!r} in: {line.strip()}") from None
     for key in ("w", "l"):
