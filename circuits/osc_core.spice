@@ -43,15 +43,15 @@ xc1_p    xp g1p sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38                        
 xc1_n    xn g1n sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38
 xr1_p    g1p var1 vss sky130_fd_pr__res_high_po w=0.35 l=60                                               $ about 60 kOhm, 1 % of tank loss for all five
 xr1_n    g1n var1 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xv1_p    vss g1p vss vctl sky130_fd_pr__pfet_01v8 w=6  l=1   nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16      $ gate at 0.32 VDD, long so less source and drain junction sits on vctl
-xv1_n    vss g1n vss vctl sky130_fd_pr__pfet_01v8 w=6  l=1   nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xv1_p    vss g1p vss vctl sky130_fd_pr__pfet_01v8 w=7  l=1   nf=2 ad=2.03 as=2.03 pd=15.16 ps=15.16      $ gate at 0.32 VDD, long so less source and drain junction sits on vctl; 7 um for reach below vmid at ff
+xv1_n    vss g1n vss vctl sky130_fd_pr__pfet_01v8 w=7  l=1   nf=2 ad=2.03 as=2.03 pd=15.16 ps=15.16
 
 xc2_p    xp g2p sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38
 xc2_n    xn g2n sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38
 xr2_p    g2p var2 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xr2_n    g2n var2 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xv2_p    vss g2p vss vctl sky130_fd_pr__pfet_01v8 w=6  l=1   nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16      $ gate at 0.44 VDD
-xv2_n    vss g2n vss vctl sky130_fd_pr__pfet_01v8 w=6  l=1   nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xv2_p    vss g2p vss vctl sky130_fd_pr__pfet_01v8 w=7  l=1   nf=2 ad=2.03 as=2.03 pd=15.16 ps=15.16      $ gate at 0.44 VDD
+xv2_n    vss g2n vss vctl sky130_fd_pr__pfet_01v8 w=7  l=1   nf=2 ad=2.03 as=2.03 pd=15.16 ps=15.16
 
 xc3_p    xp g3p sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38
 xc3_n    xn g3n sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38
@@ -78,26 +78,26 @@ xv5_n    vctl g5n vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4
 * The resistors take the switch nodes to the bit's complement. An on switch
 * sits at vss with the full gate drive, and an off switch is held at VDD, so
 * the tank swing never lifts its gate above threshold.
-xcb0_p   xp  b0p sky130_fd_pr__cap_mim_m3_1 w=3.66  l=3.66                                                $ 1 unit, 29 fF
-xcb0_n   xn  b0n sky130_fd_pr__cap_mim_m3_1 w=3.66  l=3.66
+xcb0_p   xp  b0p sky130_fd_pr__cap_mim_m3_1 w=3.55  l=3.55                                                $ 1 unit, 27 fF, sized so half a band step leaves the drift reach
+xcb0_n   xn  b0n sky130_fd_pr__cap_mim_m3_1 w=3.55  l=3.55
 xsw_0    b0p band0 b0n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3  ad=3.48  as=3.48  pd=25.74  ps=25.74   $ 12 um a unit, bank Q near 35 at ss by estimate
 xrb0_p   b0p bandb0 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb0_n   b0n bandb0 vss sky130_fd_pr__res_high_po w=0.35 l=50
 
-xcb1_p   xp  b1p sky130_fd_pr__cap_mim_m3_1 w=5.24  l=5.24                                                $ 2 units
-xcb1_n   xn  b1n sky130_fd_pr__cap_mim_m3_1 w=5.24  l=5.24
+xcb1_p   xp  b1p sky130_fd_pr__cap_mim_m3_1 w=5.08  l=5.08                                                $ 2 units
+xcb1_n   xn  b1n sky130_fd_pr__cap_mim_m3_1 w=5.08  l=5.08
 xsw_1    b1p band1 b1n vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=6  ad=6.96  as=6.96  pd=51.48  ps=51.48
 xrb1_p   b1p bandb1 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb1_n   b1n bandb1 vss sky130_fd_pr__res_high_po w=0.35 l=50
 
-xcb2_p   xp  b2p sky130_fd_pr__cap_mim_m3_1 w=7.47  l=7.47                                                $ 4 units
-xcb2_n   xn  b2n sky130_fd_pr__cap_mim_m3_1 w=7.47  l=7.47
+xcb2_p   xp  b2p sky130_fd_pr__cap_mim_m3_1 w=7.25  l=7.25                                                $ 4 units
+xcb2_n   xn  b2n sky130_fd_pr__cap_mim_m3_1 w=7.25  l=7.25
 xsw_2    b2p band2 b2n vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96
 xrb2_p   b2p bandb2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb2_n   b2n bandb2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 
-xcb3_p   xp  b3p sky130_fd_pr__cap_mim_m3_1 w=10.62 l=10.62                                               $ 8 units
-xcb3_n   xn  b3n sky130_fd_pr__cap_mim_m3_1 w=10.62 l=10.62
+xcb3_p   xp  b3p sky130_fd_pr__cap_mim_m3_1 w=10.30 l=10.30                                               $ 8 units
+xcb3_n   xn  b3n sky130_fd_pr__cap_mim_m3_1 w=10.30 l=10.30
 xsw_3    b3p band3 b3n vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=24 ad=27.84 as=27.84 pd=205.92 ps=205.92
 xrb3_p   b3p bandb3 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb3_n   b3n bandb3 vss sky130_fd_pr__res_high_po w=0.35 l=50

@@ -268,7 +268,8 @@ def drop(cell, x, y_top, net, width=0.5):
 RES_PITCH  = 2.2
 VAR_SIDES  = [7.38, 7.38, 7.38, 8.52, 8.52]
 VAR_NETS   = ["var1", "var2", "vgb", "var4", "var5"]
-BANK_SIDES = [3.66, 5.24, 7.47, 10.62]
+VAR_WIDTHS = [7, 7, 6]
+BANK_SIDES = [3.55, 5.08, 7.25, 10.30]
 LANE_VSS   = 22.2
 LANE_VCTL  = 23.2
 PFET_X     = 24.4
@@ -331,7 +332,7 @@ def draw_half():
 
         # varactor, gate bar on the section's level
         if index < 3:
-            fet = Fet(half, PFET_X, level + 0.715, "sky130_fd_pr__pfet_01v8", 6, 1, 2, single=True)
+            fet = Fet(half, PFET_X, level + 0.715, "sky130_fd_pr__pfet_01v8", VAR_WIDTHS[index], 1, 2, single=True)
             lane = LANE_VSS
         else:
             fet = Fet(half, PFET_X, level + 0.715, "sky130_fd_pr__pfet_01v8", 16, 0.5, 4, single=True)
