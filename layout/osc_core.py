@@ -125,7 +125,8 @@ class Fet:
         rect(cell, "m1", self.gate.left, self.gate.bottom, self.gate.right, self.gate.top)
         low, high = strips[0].bottom, strips[0].top
         if single:
-            bars = {"lower": (low + 0.05, high - 0.05)}
+            # under 3 um, so the bar never counts as wide metal 2
+            bars = {"lower": (low + 0.05, min(high - 0.05, low + 2.95))}
         else:
             bar = min(1.0, (high - low - 0.5) / 2)
             bars = {"lower": (low + 0.05, low + 0.05 + bar), "upper": (high - 0.05 - bar, high - 0.05)}
