@@ -114,3 +114,11 @@ def test_summary_gives_each_view_its_own_trim():
     assert "c view: the trim ends at code 11" in text
     assert "rc view: the trim ends at code 15" in text
     assert "| 9 | 3.9400 | 290.0 | 3.9000 | 180.0 |" in text
+
+
+def test_summary_without_code_fifteen_judges_no_trim():
+    corner = "tt_27C_1v80"
+    results = {(view, corner, 8): {"f": 3.9, "amp": 200.0, "steps": [45.0] * 4} for view in ("c", "rc")}
+    text = rc_compare.table(results, [corner], [8])
+    assert "c view: the trim is not judged without code 15" in text
+    assert "amp_fail" not in text

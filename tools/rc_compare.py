@@ -199,6 +199,9 @@ def table(results, corners, codes):
             lines.append(f"| {code} | {c['f']:.4f} | {c['amp']:.1f} | {rc['f']:.4f} | {rc['amp']:.1f} | {steps} |")
         for view in VIEWS:
             swings = {code: results[view, corner, code]["amp"] / 1e3 for code in codes}
+            if 15 not in codes:
+                lines.append(f"{view} view: the trim is not judged without code 15")
+                continue
             try:
                 trimmed = trimmed_code(swings, TRIP[corner])
                 said = "amp_fail (code 15 under the trip)" if trimmed is None else f"code {trimmed}"
