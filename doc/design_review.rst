@@ -231,3 +231,95 @@ first loop's measured values. Its findings keep their numbers below.
        up), so ``drift_reach`` is met at tt, ss and ff. It misses by
        0.05 % at the ss_n40C_1v71 crossing, which stays in
        ``signoff/pending``.
+
+4 Review of the drawn core's wiring
+===================================
+
+A review of the drawn core read its netlists, layout script and benches and
+ran short checks at one corner. It found that every deck simulates a
+capacitance-only extraction, so the wiring's resistance, which in an LC
+tank is loss, reaches no bench. The plan was changed to match (finding 20
+below), and the table gives each repair with the test or run that covers
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - The first drawn core had 15.1 Ohm at tt from each coil port to the
+       pair (grouped fingers) against the coil's 4.27 Ohm a half. Its full
+       resistive extraction ran at 134.6 mV a side at tt, band 8, code 15,
+       against 444 mV capacitance-only and the 294 mV trip, and did not
+       oscillate at ss_125C_1v71, so the trim would end in amp_fail.
+     - high
+     - Core redrawn in two rows with wide, short tank wiring, equal node
+       loads and the pair's drains on metal 3 to 5. Three recorded attempts
+       (note on the tank wiring resistance). The port figure is 2.39 Ohm at
+       ss_125C_1v71 against 0.40 Ohm and stays open in ``signoff/pending``.
+     - Bench wiring in ``signoff/osc_core.toml``, row ``wiring_port`` at
+       every corner, and ``make rc-compare`` (see R5).
+   * - R2
+     - The anti-phase return links ran 323 and 396 um against 120 to 128 um
+       for the in-phase links (21.3 and 22.6 Ohm against 17.5 and 18.2 Ohm
+       port to port at tt), which skews the phase steps.
+     - high
+     - Two-row floorplan with every link across one channel, 1.89 to
+       2.06 Ohm at tt. The spread is 12.2 % at ss_125C_1v71 against 5 %
+       and stays open in ``signoff/pending``.
+     - Bench wiring, row ``wiring_link_spread`` at every corner.
+   * - R3
+     - The pair's 5 um gate fingers were contacted at one end, 109 Ohm of
+       effective gate resistance a device at tt, about 7 % of swing.
+     - medium
+     - 2.5 um fingers contacted at both ends, 14.3 Ohm at tt and 19.1 Ohm
+       at ss_125C_1v71 against a 30 Ohm bound for 2 % of swing.
+     - Bench wiring, row ``wiring_gate``, and the fault
+       ``layout_gate_one_end`` (the lower contact row's licon left out,
+       DRC and LVS clean), which that row catches.
+   * - R4
+     - No capacitance-only deck can see a layout slip that raises the
+       wiring's resistance and leaves LVS clean.
+     - high
+     - A resistance check solves Magic's resistive extraction of the core
+       at DC, scaled to each corner's metal and temperature, and never
+       simulates it.
+     - Bench wiring (``benches/wiring.py``, tests in
+       ``tests/test_resistance.py``) and the fault ``layout_gate_one_end``.
+   * - R5
+     - The view that signoff judges must be shown to stand for the drawn
+       core with its resistance.
+     - high
+     - One recorded run of both views at tt_27C_1v80 and ss_125C_1v71.
+       The frequency agrees within 0.4 %, but the resistive view swings
+       249 mV at tt and 108 mV at ss_125C_1v71 at code 15, under the
+       294 and 265 mV trips, with steps of 39.6 to 50.6 degrees at ss. The
+       bank switch lines, varactor paths and vss network cost as much as
+       the tank wiring. Open in ``signoff/pending`` (``resistive_swing``).
+     - ``make rc-compare`` (``tools/rc_compare.py``), recorded in the note
+       on the tank wiring resistance.
+   * - R6
+     - Off bank switches, with their nodes held at vss, saw up to 0.43 V of
+       gate drive at ff, so the bank's capacitance depended on amplitude.
+     - medium
+     - Switch nodes biased to the bit's complement, so an off switch sits
+       at VDD. The lower varactor sections went from 6 to 7 um and the bank
+       units 3 % smaller a side to keep the drift reach (note on the bank
+       switches held off).
+     - Bench osc, row ``off_switch_low`` (at least 0.3 V) at every corner,
+       and ``drift_reach``.
+   * - 20
+     - A resistive core deck had not finished a mode run after 12 minutes,
+       so the plan's reduced resistive network in every deck could not run.
+     - medium
+     - The decks stay capacitance-only. The wiring is drawn low and
+       measured apart by the resistance check, and compared once with the
+       full resistive extraction.
+     - Bench wiring's rows and ``make rc-compare``. A resistive deck of
+       one code takes about 11 CPU-minutes at tt against under half a
+       minute for the capacitance-only one.

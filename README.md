@@ -206,33 +206,62 @@ the pins, registers, calibration timing and every figure by corner.
 osc_core, the four cores with their coupling ring, is the one drawn block.
 `layout/osc_core.py`, a klayout.db script on the kit's own PCells, draws it
 into `build/layout/osc_core.gds` (`make layout`); the GDS is never committed.
-The four cores stand in one row in the same orientation, each with its coil
-ports on the bottom edge. Above them a channel of eight full-length metal-5
-tank tracks, one for each tank node and each between vss shields, carries the
-ring, and the eight coupling MIMs stand above the channel, mirrored like the
-cores so that every link has the same riser length and neighbours. The
-anti-phase return from core 3 to core 0 runs in the same channel as the
-in-phase links, crossed by its risers, so its two lines match them in length
-and surroundings. The coils are not drawn; their ports are labelled on metal
-in the top cell with the supplies and every other port.
+The cores stand in two rows. Cores 0 and 1 form the bottom row and cores 3
+and 2 sit above them, mirrored about the horizontal axis, so every core
+keeps its device orientation, the coil ports lie on the outer edges and the
+tops of all four cores face one channel. Each coupling link crosses that
+channel once, on metal-5 tracks and metal-4 risers, with its MIM beside it,
+and the anti-phase return from core 3 to core 0 crosses itself there. A
+crossing of the same size between xp2 and xn1 gives the in-phase link from
+core 1 to core 2 the same coupling, and a local-interconnect ballast plate
+on each tank node brings all eight to the same load. The pair has 16
+fingers of 2.5 um a device with a gate contact row at both ends, and its
+drains rise to metal 3 and metal 5 over the device. The coils are not
+drawn; their ports are labelled on metal in the top cell with the supplies
+and every other port.
 
-| Figure | Value | Run |
+The wiring's resistance is loss in the tank, so it is measured apart from
+the capacitance-only extraction that every deck simulates. The wiring bench
+(`benches/wiring.py`, in `signoff/osc_core.toml`) makes Magic's resistive
+extraction of the GDS with each layer's sheet and contact resistance set to
+the corner's value at its temperature, and solves it at DC for the
+resistance from each coil port to each device of its half (a transistor's
+fingers tied), along each coupling link from port to port, and the
+effective gate resistance of each pair device. It never simulates that
+network. The table below gives the drawn core's figures.
+
+| Figure | Value | Run and view |
 |---|---|---|
-| Area | 1.0625e5 um² | `make layout`, bounding box of the top cell |
-| DRC, KLayout deck and Magic's full rules | 0 errors | `signoff run signoff/osc_core.toml` (drc) |
-| LVS against `circuits/osc_core.spice` | match | `signoff run signoff/osc_core.toml` (lvs) |
-| Extracted capacitance on each tank node | 210.6 to 212.8 fF, 91 to 92 fF of it to vss | `make extracted`, sum over each node of the pex netlist |
-| Of which in parallel with each coupling link | 22.9 fF, all eight within 0.1 fF | same |
-| Band ends, schematic without wire loads, tt | 3.912 to 5.099 GHz | core bench with the schematic core in place of the extracted one |
-| Band ends, extracted core, tt | 3.597 to 4.424 GHz (−8.1 % and −13.2 %) | core bench, `signoff sim signoff/osc_core.toml core` |
+| Area | 1.0104e5 um² | `signoff run signoff/osc_core.toml` (drc), bounding box |
+| DRC, KLayout deck and Magic's full rules | 0 errors | same |
+| LVS against `circuits/osc_core.spice` | match | same (lvs) |
+| Capacitance on each tank node | 213.5 to 213.7 fF, 79 to 91 fF of it to vss | `make extracted`, sum over each node of the extracted netlist |
+| xp to xn coupling of a core | 5.5 to 5.7 fF | same |
+| Port to farthest device (row `wiring_port`, at most 0.40 Ohm) | 1.11, 2.39, 0.55 Ohm at tt, ss, ff | wiring bench, extracted layout, resistive |
+| Coupling links, port to port | 1.89 to 2.07 Ohm at tt, 3.09 to 3.47 at ss | same |
+| Link spread (row `wiring_link_spread`, at most 5 %) | 9.0, 12.2, 12.1 % at tt, ss, ff | same |
+| Effective pair gate resistance (row `wiring_gate`, at most 30 Ohm) | 14.3, 19.1, 10.0 Ohm at tt, ss, ff | same |
 
-The extracted capacitance, about 160 fF per node above the 50 fF that the
-schematic had estimated, lowered the range by 8 % at first; the centring MIM
-was then left out, the coupling capacitors went from 400 to 330 fF and the
-coils from 1.8 to 1.7 nH a half (see `doc/notes/osc-extracted-tank.rst` and
-`doc/notes/layout-tank-wiring.rst`). The same load raised the oscillator's
-capacitance on vctl to 1.5 to 2.5 pF, so the loop filter was re-sized (see
-`doc/notes/loop-filter-extracted-load.rst`).
+The port and link-spread rows are missed after three recorded attempts and
+stand in `signoff/pending` (see `doc/notes/layout-tank-resistance.rst`,
+which also gives the first drawn core's 15.8 Ohm and 28.8 % at ss).
+`make rc-compare` runs the drawn core once from the capacitance-only
+extraction that every bench uses and once from Magic's full resistive
+extraction, at tt and ss_125C_1v71, band 8 and vmid. Its last run gave the
+figures below at code 15, the start code. The frequency agrees within
+0.4 %, but the resistive view swings under the amplitude trip at both
+corners, so on silicon the trim would end in amp_fail. The bank switch
+lines, the varactor paths and the vss network cost as much swing as the
+tank wiring, and no row covers them yet. This stays open in
+`signoff/pending` (`resistive_swing`), with the details in
+`doc/notes/layout-tank-resistance.rst`.
+
+| View, code 15 | tt_27C_1v80 | ss_125C_1v71 |
+|---|---|---|
+| Capacitance only (what signoff judges) | 3.986 GHz, 457 mV, steps 44.96 to 45.06 deg | 3.879 GHz, 337 mV, steps 44.94 to 45.07 deg |
+| Full resistive extraction | 3.981 GHz, 249 mV, steps 42.57 to 47.52 deg | 3.864 GHz, 108 mV, steps 39.65 to 50.62 deg |
+| First drawn core, full resistive | 3.799 GHz, 135 mV, steps 37.1 to 53.8 deg | no oscillation |
+| Amplitude trip | 294 mV | 265 mV |
 
 `make extracted` extracts the drawn core with `signoff extract` (Magic) into
 `build/extracted/osc_core.spice` and merges the fingers that Magic extracts
@@ -320,6 +349,7 @@ Both install the Python packages they use from PyPI first. `.ci/run`
 installs any missing system tools and calls `make test`. Other targets are
 `make bench BENCH=osc CORNER=tt_27C_1v80` for one bench at one corner,
 `make layout`, `make extracted` and `make layout-plot` for the drawn core,
+`make rc-compare` for its capacitance-only and full resistive views side by side,
 `make reset-test` and `make cal-smoke` for the logic in Icarus,
 `make loop-behavioural` for the loop bring-up on behavioural blocks,
 `make loop-whole` for the single-run transistor loop at tt,
