@@ -171,6 +171,7 @@ def transistor_deck(corner, band, name, vctl_start, zero_start, ref_delay, stop,
 xpll {PORTS} pll
 
 {holds(vctl_start, zero_start, release, "xpll.")}
+{detector_cleared("xpll.")}
 .option method=trap {SHUNT}
 .save v(xpll.ref) v(xpll.fb) v(xpll.xp0) v(xpll.xn0) v(vctl) v(xpll.{FILTER_NET}) v(vctl_lo) v(vctl_hi) i(vdd) i(vspine) {PUMP_UP} {PUMP_DOWN}
 .tran 1p {stop} 0 {STEP_MAX}
@@ -185,6 +186,16 @@ wrdata {name}.txt v(xpll.ref) v(xpll.fb) v(xpll.xp0) v(xpll.xn0) v(vctl) v(xpll.
 .endc
 .end
 """
+
+
+def detector_cleared(prefix):
+    """Both detector flops cleared at the operating point.
+
+    Otherwise a flop starts in whichever state the operating point finds. At
+    ff_n40C_1v89 the down flop started set, so the first reference edge only
+    cleared it, the detector then paired each feedback edge with the next
+    reference edge, and a run started in lock pumped the wrong way."""
+    return f".ic v({prefix}xpfd.qd)=0 v({prefix}xpfd.qu)=0"
 
 
 def load_deck(corner, band, vctl):

@@ -248,3 +248,8 @@ def test_model_tank_runs_at_the_fitted_frequency():
         assert 1 / (2 * np.pi * np.sqrt(params["l_coil"] * total)) == pytest.approx(f, rel=2e-4)
     assert all(params[f"c_band_{k + 1}"] > params[f"c_band_{k}"] for k in range(15))
     assert params["i_up"] == 171e-6 and params["c_vctl"] == 0.87e-12
+
+
+def test_detector_starts_with_both_flops_cleared():
+    line = loop.detector_cleared("xpll.")
+    assert line == ".ic v(xpll.xpfd.qd)=0 v(xpll.xpfd.qu)=0"
