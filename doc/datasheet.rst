@@ -262,33 +262,33 @@ schematics), the schematic alone or the model fitted at that corner.
      - Bench, view
    * - Lowest frequency of the lowest band (GHz)
      - at most 3.9
-     - 3.597
-     - 3.457
-     - 3.734
+     - 3.631
+     - 3.493
+     - 3.766
      - osc, extracted
    * - Highest frequency of the highest band (GHz)
      - at least 4.1
-     - 4.424
-     - 4.355
-     - 4.470
+     - 4.491
+     - 4.435
+     - 4.528
      - osc, extracted
    * - Least overlap of adjacent bands (MHz)
      - at least 10
-     - 125.6
-     - 119.1
-     - 110.2
+     - 135.7
+     - 128.2
+     - 121.1
      - osc, extracted
    * - Cover margin of 3.9 to 4.1 GHz (MHz)
      - at least 0
-     - 303.2
-     - 255.3
-     - 165.6
+     - 268.7
+     - 334.7
+     - 134.2
      - core, extracted
    * - Kvco at vmid, band nearest 4 GHz (MHz/V)
      - none
-     - 189
-     - 226
-     - 164
+     - 195
+     - 225
+     - 171
      - osc, extracted
    * - Tail current per core at code 15 (mA)
      - none
@@ -298,9 +298,9 @@ schematics), the schematic alone or the model fitted at that corner.
      - osc, extracted
    * - Swing per side at code 15 (mV)
      - none
-     - 444
-     - 323
-     - 560
+     - 457
+     - 337
+     - 572
      - osc, extracted
    * - Miscounts of the divider, 3.0 to 5.0 GHz
      - 0
@@ -316,35 +316,59 @@ schematics), the schematic alone or the model fitted at that corner.
      - mode, extracted
    * - Coupled-frequency formula against the oscillator (%)
      - at most 1
-     - 0.161
-     - 0.137
-     - 0.180
+     - 0.173
+     - 0.142
+     - 0.197
      - blocks, model against extracted
    * - Reference spur at 125 MHz (dBc)
      - at most −42
-     - −68.2
-     - −62.7
-     - −73.4
+     - −68.4
+     - −63.1
+     - −73.8
      - pump, transistors with the extracted core as load
    * - Reach left after half a band step, two counts and drift (%)
      - at least 0 (the project's own row)
-     - 0.250
-     - 0.225
-     - 0.033
+     - 0.352
+     - 0.207
+     - 0.262
      - osc, extracted
    * - Drift of the lock band from −40 to 125 °C (%)
      - none
-     - 0.690
-     - 0.622
-     - 0.860
+     - 0.698
+     - 0.725
+     - 0.745
      - osc, extracted
+   * - Lowest node of an off bank switch, gate at 0 V (V)
+     - at least 0.3 (the project's own row)
+     - 1.374
+     - 1.352
+     - 1.404
+     - osc, extracted
+   * - Coil port to farthest device of its half (Ohm)
+     - at most 0.40 (the project's own row, open)
+     - 1.11
+     - 2.39
+     - 0.55
+     - wiring, resistive extraction of the layout at DC
+   * - Spread of the eight coupling links' resistance (%)
+     - at most 5 (the project's own row, open)
+     - 9.0
+     - 12.2
+     - 12.1
+     - wiring, as above
+   * - Effective gate resistance of a pair device (Ohm)
+     - at most 30 (the project's own row)
+     - 14.3
+     - 19.1
+     - 10.0
+     - wiring, as above
 
 6 Loop
 ======
 
 The loop filter is R = 13.5 kOhm in series with C1 = 36 pF, beside a drawn
-C2 of 0.1 pF, with Icp = 170 uA. The oscillator's own load on vctl (1.84 to
-1.87 pF at the lock point, from the extracted core) serves as the rest of C2.
+C2 of 0.1 pF, with Icp = 170 uA. The oscillator's own load on vctl (1.95 to
+2.04 pF at the lock point, from the extracted core) serves as the rest of C2.
 Both vctl comparators sense the integrating node behind R. The table below
 gives the loop figures by corner, the bandwidth and margin as the worst over
 every lock point that the band search can leave from 121.875 to 128.125 MHz.
@@ -360,39 +384,39 @@ every lock point that the band search can leave from 121.875 to 128.125 MHz.
      - Bench, view
    * - Closed-loop −3 dB bandwidth (MHz)
      - 2 to 6
-     - 3.08 to 3.66
-     - 3.32 to 3.92
-     - 2.78 to 3.34
+     - 3.22 to 3.82
+     - 3.41 to 3.96
+     - 2.91 to 3.40
      - blocks, model fitted at the corner
    * - Phase margin (deg)
      - at least 55
-     - 60.0
-     - 58.3
-     - 60.0
+     - 58.8
+     - 56.7
+     - 59.4
      - blocks, model fitted at the corner
    * - Kvco over the lock points (MHz/V)
      - none
-     - 186 to 216
-     - 201 to 239
-     - 163 to 193
+     - 192 to 225
+     - 207 to 244
+     - 170 to 196
      - blocks, extracted
    * - Reset release to lock (us)
      - at most 30
-     - 26.5
-     - 26.1
-     - 26.7
+     - 26.6
+     - 26.2
+     - 26.8
      - blocks, logic and model
    * - Divided-clock edge wander, last ten cycles (ps)
      - at most 5
-     - 0.433
-     - 2.82
-     - 3.52
+     - 0.659
+     - 2.72
+     - 3.16
      - loop, settling run
    * - Settled static phase offset (ps)
      - none
-     - −15.2
-     - +13.8
-     - −26.4
+     - −4.8
+     - +11.6
+     - −25.7
      - loop, settling run
    * - Cycles of ten with a wrong count or sign
      - 0
@@ -402,16 +426,17 @@ every lock point that the band search can leave from 121.875 to 128.125 MHz.
      - loop, transistor run with the extracted core
    * - Model against transistors, phase step (%)
      - at most 20
-     - 1.22
-     - 2.16
-     - 1.58
+     - 1.09
+     - 1.93
+     - 1.64
      - loop, model against the settling run
 
 The whole transistor loop takes more than 30 minutes a corner, so two runs
 stand in its place. The settling run keeps the detector, pump, filter, bias,
 both comparators and their flop on transistors, with the oscillator and
 dividers behavioural and fitted at that corner. Ten reference cycles on
-transistors alone, started in lock, give the count, sign and power figures.
+transistors alone, started in lock with both detector flops cleared, give
+the count, sign and power figures.
 
 7 Phase noise and jitter
 ========================
@@ -439,32 +464,32 @@ budget at the slow corner, where the specification sets the jitter.
      - Jitter (ps rms)
      - Share (%)
    * - Divider, detector and buffer edges
-     - 0.644
-     - 53.7
+     - 0.652
+     - 53.6
    * - Pump and its bias
-     - 0.569
-     - 42.0
+     - 0.576
+     - 41.9
    * - Loop filter
-     - 0.138
+     - 0.141
      - 2.5
    * - Oscillator
-     - 0.089
-     - 1.0
+     - 0.096
+     - 1.2
    * - Reference (assumed)
-     - 0.081
-     - 0.9
+     - 0.082
+     - 0.8
    * - Each core against the ring
      - 0.011
-     - 0.01
+     - 0.02
    * - Spine buffer and line
      - 0.008
      - 0.01
    * - Total, limit 1.5 (stretch 1.2)
-     - 0.879
+     - 0.890
      - 
 
-The free-running oscillator gives −125.9 dBc/Hz at 3 MHz offset, and the
-locked output −104.4 dBc/Hz there. The edges give 2.42 ps rms at each
+The free-running oscillator gives −125.3 dBc/Hz at 3 MHz offset, and the
+locked output −104.1 dBc/Hz there. The edges give 2.42 ps rms at each
 detector edge from 63 counted edges, a floor of −135.4 dBc/Hz. The count
 takes series and keeper nodes as edges of their own, so the edge estimate
 errs high. The plot
@@ -494,30 +519,33 @@ greatest of the 12 samples.
      - ff_n40C_1v89
    * - Least adjacent-phase spacing (deg)
      - at least 41 (stretch 43)
-     - 43.71
-     - 43.21
-     - 43.93
+     - 43.52
+     - 43.03
+     - 43.87
    * - Greatest adjacent-phase spacing (deg)
      - at most 49 (stretch 47)
-     - 46.62
-     - 47.20
      - 46.38
+     - 46.75
+     - 46.28
    * - Least duty cycle (%)
      - at least 48
-     - 49.53
-     - 49.34
-     - 49.63
+     - 49.42
+     - 49.23
+     - 49.52
    * - Greatest duty cycle (%)
      - at most 52
-     - 50.52
-     - 50.69
-     - 50.43
+     - 50.70
+     - 50.95
+     - 50.55
 
-The stretch spacing of 45 ± 2 degrees is missed at ss_125C_1v71, where one
-sample reaches 47.20 degrees and 1 of the 36 values lies above 47. Without
-mismatch the core steps are 44.93 to 45.08 degrees at every corner (mode
-bench, extracted core), so the spread comes from mismatch in the cores and
-the spine buffers. A digital trim of the coupling capacitors is later work.
+The stretch spacing of 45 ± 2 degrees is met at every corner, with 43.03
+and 46.75 degrees at ss_125C_1v71 as the extremes of the 36 samples there.
+Without mismatch the core steps are 44.84 to 45.23 degrees at every corner
+(mode bench, extracted core), so the spread comes from mismatch in the cores
+and the spine buffers. These figures come from the capacitance-only
+extraction. The full resistive extraction of the drawn core gives steps of
+42.0 to 48.1 degrees at tt and 36.9 to 54.4 degrees at ss_125C_1v71 without
+mismatch (section 10), so the spacing on silicon is not shown here.
 
 9 Power
 =======
@@ -539,12 +567,12 @@ given, at its own slow and fast views.
      - at most 40, tt
      - 34.8
      - 27.1
-     - 43.4
+     - 43.8
    * - Spine, eight buffers (mW)
      - reported
      - 39.4
-     - 30.6
-     - 49.8
+     - 30.5
+     - 50.0
    * - Logic (mW)
      - none
      - 1.12 (ss_100C_1v60 view), 1.63 (ff_n40C_1v95 view)
@@ -557,12 +585,13 @@ The logic occupies 13510 um² of standard cells.
 =========
 
 osc_core is the one drawn block. ``layout/osc_core.py`` (klayout.db on the
-kit's PCells) draws the four cores in one row in the same orientation, each
-with its coil ports on the bottom edge, a channel of eight full-length
-metal-5 tank tracks between vss shields, and the eight coupling capacitors
-above it, mirrored so that every link has the same risers and neighbours.
-The anti-phase return from core 3 to core 0 runs in the same channel. The
-table below gives the drawn core's figures.
+kit's PCells) draws the four cores in two rows, cores 0 and 1 below and
+cores 3 and 2 above them mirrored about the horizontal axis, with the coil
+ports on the outer edges and every coupling link crossing one channel
+between the rows. The anti-phase return crosses itself in that channel, and
+a matching crossing on the in-phase link from core 1 to core 2 keeps the
+couplings equal. The pair has 16 fingers of 2.5 um a device, contacted at
+both ends. The table below gives the drawn core's figures.
 
 .. list-table::
    :header-rows: 1
@@ -571,8 +600,8 @@ table below gives the drawn core's figures.
      - Value
      - Run
    * - Area
-     - 1.0625e5 um²
-     - ``make layout``, bounding box of the top cell
+     - 1.0104e5 um²
+     - ``signoff run signoff/osc_core.toml``, bounding box
    * - DRC, KLayout deck and Magic's full rules
      - 0 errors
      - ``signoff run signoff/osc_core.toml``
@@ -580,14 +609,26 @@ table below gives the drawn core's figures.
      - match
      - ``signoff run signoff/osc_core.toml``
    * - Extracted capacitance on each tank node
-     - 210.6 to 212.8 fF, 91 to 92 fF of it to vss
+     - 213.5 to 213.7 fF, 79 to 91 fF of it to vss
      - ``make extracted``
-   * - Extracted capacitance beside each coupling link
-     - 22.9 fF, all eight within 0.1 fF
+   * - xp to xn coupling of a core
+     - 5.5 to 5.7 fF
      - ``make extracted``
-   * - Band ends at tt, schematic without wire loads and extracted
-     - 3.912 to 5.099 GHz, 3.597 to 4.424 GHz
-     - core bench
+   * - Coil port to farthest device, tt, ss, ff (Ohm)
+     - 1.11, 2.39, 0.55
+     - wiring bench, resistive extraction at DC
+   * - Coupling links port to port, tt and ss (Ohm)
+     - 1.89 to 2.07, 3.09 to 3.47
+     - wiring bench
+   * - Full resistive extraction at code 15, tt and ss
+     - 249 mV and 108 mV a side, against 457 mV and 337 mV capacitance-only
+     - ``make rc-compare``
+
+The capacitance-only extraction that every bench simulates hides the
+wiring's resistance. The full resistive extraction swings under the
+amplitude trip at tt and ss_125C_1v71, with the bank switch lines, the
+varactor paths and the vss network costing as much as the tank wiring (see
+the design note on the tank wiring resistance). This is open in section 12.
 
 .. image:: plots/osc_core_layout.png
    :alt: Drawn oscillator core
@@ -597,10 +638,11 @@ table below gives the drawn core's figures.
 
 ``signoff`` judges two configurations. ``signoff/kotep.toml`` (kind models)
 holds every locked row of the specification and the project's own
-``drift_reach`` row, with ten benches, one of which (flag, the band of the
+``drift_reach`` and ``off_switch_low`` rows, with ten benches, one of which (flag, the band of the
 vctl flags on the comparators alone) no row reads. ``signoff/osc_core.toml`` (kind
-analog) holds the drawn core, with its DRC, LVS, extraction and the
-``tuning_cover`` row from the core bench. ``make test`` runs both whole, and
+analog) holds the drawn core, with its DRC, LVS, extraction, the
+``tuning_cover`` row from the core bench and the project's three wiring rows
+from the wiring bench. ``make test`` runs both whole, and
 only a last line of ``SIGNOFF PASS`` is signed off. The table below gives
 each bench of the whole run, with the CPU time that a bench printed in the
 clean-clone run of ``.ci/run`` on 8 cores, or the wall time of its run there
@@ -645,6 +687,10 @@ where it prints none. Benches running side by side take longer than alone.
      - ss
      - ISF and .noise of the extracted core, other sources apart
      - 13.3
+   * - wiring
+     - tt, ss, ff
+     - Magic's resistive extraction of the layout, solved at DC
+     - 0.2
    * - logic, flow
      - none
      - logic and model, stock OpenROAD flow
@@ -670,7 +716,7 @@ The table below gives its figures.
      - 0
      - 0
 
-Four planted faults, each a patch in ``tests/faults/`` applied to a copy of
+Five planted faults, each a patch in ``tests/faults/`` applied to a copy of
 the project, must each fail a check that passes without it. The table below
 lists them.
 
@@ -694,6 +740,10 @@ lists them.
    * - layout_return_in_phase
      - the return from core 3 to core 0 drawn in phase
      - lvs of ``signoff/osc_core.toml``
+   * - layout_gate_one_end
+     - the pair's lower gate contact row drawn without its licon, so every
+       finger is contacted at one end
+     - wiring_gate of ``signoff/osc_core.toml``
 
 ``make crossings`` ran every block bench once outside CI at ss, −40 °C,
 1.71 V with low resistors and capacitors, and at ff, 125 °C, 1.71 V with
@@ -707,32 +757,25 @@ the drift reach at the slow crossing (−0.051 %). The mode, spine and pump
 benches were not run again, and the spur was −64.3 dBc at the slow crossing
 in the first run.
 
-``.ci/run`` on a clean clone took 59 minutes on 8 cores and ended with
-``SIGNOFF PASS`` for both ``signoff/kotep.toml`` and
-``signoff/osc_core.toml``. The clone had no copy of the shared lock beside
-it, so its lock check was not applicable there.
+``.ci/run`` on a clean clone of this state took 57 minutes on 8 cores and
+286 CPU-minutes. It ended with ``SIGNOFF PASS`` for ``signoff/kotep.toml``
+and ``SIGNOFF OPEN`` for ``signoff/osc_core.toml``, whose missed wiring rows
+are on the pending list. The clone had the shared lock beside it, and its
+lock check passed.
 
 The whole transistor loop in one run (``make loop-whole``) took 64.1 minutes
 of ngspice analysis time at tt with the first oscillator, more than the 30
 minutes a corner that the specification allows, so the loop bench uses the
 settling run and the ten-cycle transistor run in its place.
 
-``signoff run --release`` was run once on each configuration in this state
-of the design, in the project tree with the shared lock beside it. Its last
-lines were the ones below. The release of ``signoff/kotep.toml`` passes.
-Every row of the specification was met, and of the stretch rows only
-spacing_high_stretch was missed.
-
-.. code-block:: text
-
-   SIGNOFF PASS kotep: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-   SIGNOFF PASS osc_core: 6 passed; not applicable: lef, rebuilt, goals
+``signoff run --release`` was not run on this state of the design. Its
+rows ``wiring_port`` and ``wiring_link_spread`` of ``signoff/osc_core.toml``
+are open, so no release can be cut.
 
 12 Open items
 =============
 
-The items below are open in ``signoff/pending``, each with its best figure,
-with the one stretch row that is missed.
+The items below are open in ``signoff/pending``, each with its best figure.
 
 .. list-table::
    :header-rows: 1
@@ -740,14 +783,20 @@ with the one stretch row that is missed.
    * - Item
      - Best figure
      - State
+   * - wiring_port, coil port to farthest device
+     - 2.39 Ohm at ss_125C_1v71 against 0.40 Ohm
+     - three recorded attempts; the pair's drain strips and vias set it
+   * - wiring_link_spread, coupling links
+     - 12.2 % at ss_125C_1v71 against 5 %
+     - three recorded attempts; the necks where the return crosses set it
+   * - Swing of the full resistive extraction
+     - 249 mV at tt and 108 mV at ss_125C_1v71, code 15, under the trip
+     - the bank switch lines, varactor paths and vss network are not yet
+       redrawn and no row covers them
    * - Drift reach at ss, −40 °C, 1.71 V (crossing)
-     - −0.051 %
-     - one recorded attempt (the 192-cycle band search), which met the row
-       at tt, ss and ff
+     - −0.051 % before the bank switches were held off
+     - one recorded attempt; not run again on this core
    * - Tank common-mode noise in the jitter budget
      - a common-mode kick converts to phase about 33 dB below a differential
        one
      - its noise density is not simulated; one recorded attempt
-   * - spacing_high_stretch (stretch)
-     - 47.20 deg at ss
-     - a spacing trim on the coupling capacitors is later work

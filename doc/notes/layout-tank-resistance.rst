@@ -195,8 +195,13 @@ every net but the tank nodes                            204.4 mV
 every net                                               186.5 mV
 ======================================================= =========
 
-On that core the bank switch lines, the varactor paths and the vss network
-each cost about as much swing as the tank wiring, and no row covers them.
+A transient of the same resistive netlist with every node saved put 210 uW
+of loss in the wiring against 369 uW in the coils. Of it, 54 uW was in the
+tank nets, 68 uW in the bank's bit-3 lines (0.5 um metal 2, about 13 Ohm a
+side), 35 uW in vctl, 26 uW in the tail nodes and 26 uW in the varactor
+gate nodes. On that core the bank switch lines, the varactor paths and the
+vss network therefore each cost about as much swing as the tank wiring, and
+no row covers them.
 The vss figure is pessimistic, since the deck joins vss to ground at the
 label alone while the chip's grid would join it along the buses. The runs
 with only the tank nodes' resistance and with only the tail and DAC nets'

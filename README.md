@@ -35,37 +35,38 @@ cores ─► 8 CML spine buffers ─► 150 Ω, 200 fF lines ─► 10 fF sample
 
 ## 2 Results
 
-The table below gives every figure of the specification's rows measured so
-far, from one whole run of `make test` (`signoff run signoff/kotep.toml` and
-`signoff run signoff/osc_core.toml`) on a clean clone. Each names its bench
-and whether it comes from transistors or from the model fitted at that
-corner. Every bench that uses osc_core simulates its extracted layout, with
-the other blocks as schematics, and the model takes its parameters from those
-runs. The divider and logic figures do not use osc_core.
+The table below gives every figure of the specification's rows and of the
+project's own rows, from one whole run of `.ci/run` (`make test`, which runs
+`signoff run signoff/kotep.toml` and `signoff run signoff/osc_core.toml`) on
+a clean clone. Each names its bench and whether it comes from transistors or
+from the model fitted at that corner. Every bench that uses osc_core
+simulates its capacitance-only extraction, with the other blocks as
+schematics, and the model takes its parameters from those runs. The
+divider and logic figures do not use osc_core.
 
-| Row | Specification limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench and view |
+| Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench and view |
 |---|---|---|---|---|---|
-| tuning_low | at most 3.9 GHz | 3.597 | 3.457 | 3.734 | osc, extracted core |
-| tuning_high | at least 4.1 GHz | 4.424 | 4.355 | 4.470 | osc, extracted core |
-| band_overlap | at least 10 MHz | 125.6 | 119.1 | 110.2 | osc, extracted core |
-| tuning_cover | at least 0 MHz | 303.2 | 255.3 | 165.6 | core (`signoff/osc_core.toml`), extracted core |
-| spacing_low | at least 41 deg | 43.71 | 43.21 | 43.93 | spine, extracted core, least of 12 mismatch samples |
-| spacing_high | at most 49 deg | 46.62 | 47.20 | 46.38 | spine, extracted core, greatest of 12 mismatch samples |
-| duty_low | at least 48 % | 49.53 | 49.34 | 49.63 | spine, extracted core, least of 12 mismatch samples |
-| duty_high | at most 52 % | 50.52 | 50.69 | 50.43 | spine, extracted core, greatest of 12 mismatch samples |
-| jitter | at most 1.5 ps, ss | not judged | 0.879 | not judged | noise, estimate from simulated sensitivities and device noise (model); core extracted, other blocks schematic |
-| oscillator_phase_noise | reported, ss | not judged | -125.9 dBc/Hz at 3 MHz | not judged | noise, free-running oscillator, estimate (model) |
-| reference_spur | at most -42 dBc | -68.2 | -62.7 | -73.4 | pump, transistor detector, pump, filter and comparators with the extracted oscillator as load and for Kvco |
+| tuning_low | at most 3.9 GHz | 3.631 | 3.493 | 3.766 | osc, extracted core |
+| tuning_high | at least 4.1 GHz | 4.491 | 4.435 | 4.528 | osc, extracted core |
+| band_overlap | at least 10 MHz | 135.7 | 128.2 | 121.1 | osc, extracted core |
+| tuning_cover | at least 0 MHz | 268.7 | 334.7 | 134.2 | core (`signoff/osc_core.toml`), extracted core |
+| spacing_low | at least 41 deg | 43.52 | 43.03 | 43.87 | spine, extracted core, least of 12 mismatch samples |
+| spacing_high | at most 49 deg | 46.38 | 46.75 | 46.28 | spine, extracted core, greatest of 12 mismatch samples |
+| duty_low | at least 48 % | 49.42 | 49.23 | 49.52 | spine, extracted core, least of 12 mismatch samples |
+| duty_high | at most 52 % | 50.70 | 50.95 | 50.55 | spine, extracted core, greatest of 12 mismatch samples |
+| jitter | at most 1.5 ps, ss | not judged | 0.890 | not judged | noise, estimate from simulated sensitivities and device noise (model); core extracted, other blocks schematic |
+| oscillator_phase_noise | reported, ss | not judged | -125.3 dBc/Hz at 3 MHz | not judged | noise, free-running oscillator, estimate (model) |
+| reference_spur | at most -42 dBc | -68.4 | -63.1 | -73.8 | pump, transistor detector, pump, filter and comparators with the extracted oscillator as load and for Kvco |
 | divider_range | 0 miscounts from 3.0 to 5.0 GHz | 0 | 0 | 0 | divider, schematic (3.0, 3.5, 3.8 to 4.5 by 0.1, and 5.0 GHz) |
 | mode_decode | 0 misread modes | 0 | 0 | 0 | mode, extracted core |
-| bandwidth | 2 to 6 MHz | 3.08 to 3.66 | 3.32 to 3.92 | 2.78 to 3.34 | blocks, model fitted at the corner, over 61, 60 and 67 lock points |
-| phase_margin | at least 55 deg | 60.0 | 58.3 | 60.0 | blocks, model fitted at the corner |
-| lock_time | at most 30 us | 26.5 | 26.1 | 26.7 | blocks, logic and model, worst of 121.875, 125 and 128.125 MHz |
-| model_formula | at most 1 % | 0.161 | 0.137 | 0.180 | blocks, formula against the extracted oscillator at bands 0, 8 and 15 |
-| lock_typical, lock_corners | wander at most 5 ps | 0.433 | 2.82 | 3.52 | loop, settling run |
+| bandwidth | 2 to 6 MHz | 3.22 to 3.82 | 3.41 to 3.96 | 2.91 to 3.40 | blocks, model fitted at the corner, over 63, 62 and 65 lock points |
+| phase_margin | at least 55 deg | 58.8 | 56.7 | 59.4 | blocks, model fitted at the corner |
+| lock_time | at most 30 us | 26.6 | 26.2 | 26.8 | blocks, logic and model, worst of 121.875, 125 and 128.125 MHz |
+| model_formula | at most 1 % | 0.173 | 0.142 | 0.197 | blocks, formula against the extracted oscillator at bands 0, 8 and 15 |
+| lock_typical, lock_corners | wander at most 5 ps | 0.659 | 2.72 | 3.16 | loop, settling run |
 | lock_count | 0 | 0 | 0 | 0 | loop, transistor run with the extracted core |
 | lock_sign | 0 | 0 | 0 | 0 | loop, transistor run with the extracted core |
-| model_agreement | at most 20 % | 1.22 | 2.16 | 1.58 | loop, model against the settling run |
+| model_agreement | at most 20 % | 1.09 | 1.93 | 1.64 | loop, model against the settling run |
 | pll_power | at most 40 mW, tt | 34.8 | not judged | not judged | loop, transistor run with the extracted core |
 | spine_power | reported, tt | 39.4 | not judged | not judged | loop, transistor run with the extracted core |
 | logic_bench | 0 failures | 0 | - | - | logic, 22 cases, logic and model |
@@ -73,78 +74,91 @@ runs. The divider and logic figures do not use osc_core.
 | flow_setup | no negative slack, slow and fast with 5 % derate | 0.168 ns | - | - | flow, stock OpenROAD flow, routed, the flow's own extraction |
 | flow_hold | no negative slack, slow and fast with 5 % derate | 0.131 ns | - | - | flow, stock OpenROAD flow, routed, the flow's own extraction |
 | flow_route | 0 router violations | 0 | - | - | flow, stock OpenROAD flow |
-| drift_reach (the project's own row) | at least 0 % | 0.250 | 0.225 | 0.033 | osc, extracted core |
+| drift_reach (project) | at least 0 % | 0.352 | 0.207 | 0.262 | osc, extracted core |
+| off_switch_low (project) | at least 0.3 V | 1.374 | 1.352 | 1.404 | osc, extracted core, lowest node of an off bank switch |
+| wiring_port (project) | at most 0.40 Ohm | 1.11 | 2.39 | 0.55 | wiring (`signoff/osc_core.toml`), Magic's resistive extraction of the layout solved at DC; missed, open |
+| wiring_link_spread (project) | at most 5 % | 9.0 | 12.2 | 12.1 | wiring, as above; missed, open |
+| wiring_gate (project) | at most 30 Ohm | 14.3 | 19.1 | 10.0 | wiring, as above |
 
 Of the stretch rows, spacing_low_stretch (at least 43 degrees) is met with
-43.21 at ss_125C_1v71, spacing_high_stretch (at most 47 degrees) is missed
-there, with 47.20 in one sample and 1 of the 36 values above 47, and
-jitter_stretch (at most 1.2 ps) is met with 0.879 ps. drift_reach, a row of
-the project's own configuration, holds the varactor reach left on each side
-of vmid after half a band step, two counts of the band search and the lock
-band's drift from -40 to 125 C at zero or more. It is met at every corner
-since the band search counts over 192 cycles, with 0.033 % to spare at ff.
+43.03 at ss_125C_1v71, spacing_high_stretch (at most 47 degrees) is met with
+46.75 there, and jitter_stretch (at most 1.2 ps) is met with 0.890 ps.
+drift_reach holds the varactor reach left on each side of vmid after half a
+band step, two counts of the band search and the lock band's drift from -40
+to 125 C at zero or more. off_switch_low holds every off bank switch at
+least 0.3 V below zero gate drive over the swing. The three wiring rows
+judge the drawn core's resistance, which the capacitance-only decks cannot
+see; two of them are missed and stand in `signoff/pending` after three
+recorded attempts (section 3). The drawn core's full resistive extraction
+swings under the amplitude trip at tt and ss (section 3), which no row of
+the specification judges and which is also open.
 
 The loop rows come from the two runs that the specification allows when the
 whole transistor loop takes over 30 minutes a corner. wander comes from the
 settling run (transistor detector, pump, filter, bias, both vctl comparators
 and the flop that clocks them; oscillator and dividers behavioural, fitted
 at that corner), and the count, sign and power figures from ten reference
-cycles on transistors alone, started in lock. The model agreement compares
-that settling run with the model fitted in the same command.
+cycles on transistors alone, started in lock with both detector flops
+cleared. The model agreement compares that settling run with the model
+fitted in the same command.
 
 The benches also print the figures below, which no row judges.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench and view |
 |---|---|---|---|---|
-| Kvco at vmid on the band nearest 4 GHz (MHz/V) | 189 | 226 | 164 | osc, extracted core |
-| Kvco over the lock points (MHz/V) | 186 to 216 | 201 to 239 | 163 to 193 | blocks, extracted core |
-| Varactor reach down and up from vmid to the flags (%) | 2.26, 2.15 | 2.72, 2.12 | 1.90, 2.01 | osc, extracted core |
-| Drift of the lock band from -40 to 125 C (%) | 0.690 | 0.622 | 0.860 | osc, extracted core |
+| Kvco at vmid on the band nearest 4 GHz (MHz/V) | 195 | 225 | 171 | osc, extracted core |
+| Kvco over the lock points (MHz/V) | 192 to 225 | 207 to 244 | 170 to 196 | blocks, extracted core |
+| Varactor reach down and up from vmid to the flags (%) | 2.39, 2.20 | 2.78, 2.13 | 2.02, 2.08 | osc, extracted core |
+| Drift of the lock band from -40 to 125 C (%) | 0.698 | 0.725 | 0.745 | osc, extracted core |
 | Tail current per core at code 15 (mA) | 1.70 | 1.36 | 2.08 | osc, extracted core |
-| Swing per side at code 15 (mV) | 444 | 323 | 560 | osc, extracted core |
-| Largest tank peak, varactor oxide voltage (V) | 2.36, 1.62 | 2.17, 1.48 | 2.55, 1.75 | osc, extracted core |
-| Phase steps core 0 to 1, 1 to 2, 2 to 3, 3 to 0 (deg) | 45.08, 45.02, 44.94, 44.97 | 45.08, 44.94, 44.93, 45.05 | 45.06, 45.06, 44.95, 44.92 | mode, extracted core |
-| Settled static phase offset (ps) | -15.2 | +13.8 | -26.4 | loop, settling run |
+| Swing per side at code 15 (mV) | 457 | 337 | 572 | osc, extracted core |
+| Largest tank peak, varactor oxide voltage (V) | 2.37, 1.63 | 2.18, 1.49 | 2.56, 1.76 | osc, extracted core |
+| Phase steps core 0 to 1, 1 to 2, 2 to 3, 3 to 0 (deg) | 45.22, 44.96, 44.84, 44.97 | 45.21, 44.86, 44.84, 45.08 | 45.23, 45.02, 44.84, 44.90 | mode, extracted core |
+| Settled static phase offset (ps) | -4.8 | +11.6 | -25.7 | loop, settling run |
 | Low and high flags where they trip on vint (V) | 0.349, 1.351 | 0.332, 1.284 | 0.367, 1.418 | loop, schematic |
 | Largest difference of vint from vctl, 0.25 to 1.45 V (mV) | 0.0001 | 0.0043 | 0.0001 | blocks, schematic |
-| PLL power (mW) | 34.8 | 27.1 | 43.4 | loop, transistor run with the extracted core |
-| Loop bench CPU time (min) | 19.1 | 16.0 | 17.2 | loop |
-| Blocks bench CPU time (min) | 7.3 | 6.5 | 11.7 | blocks |
-| Settled offset in the pump bench, fb minus ref (ps) | +8.2 | +9.9 | +5.6 | pump, transistor run |
-| Pump bench CPU time (min) | 12.4 | 11.3 | 12.8 | pump |
-| Noise bench CPU time (min) | - | 13.3 | - | noise |
+| PLL power (mW) | 34.8 | 27.1 | 43.8 | loop, transistor run with the extracted core |
+| Loop bench CPU time (min) | 25.1 | 18.0 | 19.9 | loop |
+| Blocks bench CPU time (min) | 6.7 | 6.0 | 11.9 | blocks |
+| Settled offset in the pump bench, fb minus ref (ps) | +8.9 | +7.2 | +3.0 | pump, transistor run |
+| Pump bench CPU time (min) | 11.9 | 10.7 | 13.0 | pump |
+| Noise bench CPU time (min) | - | 12.6 | - | noise |
 | Logic area, standard cells (um²) | 13510 | - | - | flow, stock OpenROAD flow |
 | Logic power at the flow's slow and fast corners (mW) | 1.12, 1.63 | - | - | flow, the flow's estimate with no switching activity given |
 
 The model takes the values below from block simulations at each corner (the
-extracted core and the other blocks' schematics), made by the blocks bench in the same command (the loop bench
-fits its own set the same way).
+extracted core and the other blocks' schematics), made by the blocks bench
+in the same command (the loop bench fits its own set the same way).
 
 | Value | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| l_coil (nH) | 1.773 | 1.771 | 1.776 |
-| c_ccp (fF) | 348.0 | 391.5 | 307.3 |
-| c_fixed (fF) | 505.8 | 513.9 | 504.7 |
-| c_band_15 (fF) | 307.6 | 358.3 | 258.4 |
-| i_up, i_dn (uA) | 173.4, 171.9 | 141.2, 137.6 | 210.8, 210.6 |
-| r_filter (kOhm) | 12.99 | 15.45 | 10.88 |
-| c1, c2, c_vctl (pF) | 38.20, 0.104, 1.836 | 42.57, 0.119, 1.865 | 34.03, 0.090, 1.849 |
+| l_coil (nH) | 1.775 | 1.772 | 1.777 |
+| c_ccp (fF) | 345.2 | 388.7 | 304.5 |
+| c_fixed (fF) | 484.1 | 486.0 | 486.9 |
+| c_band_15 (fF) | 305.2 | 360.1 | 255.6 |
+| i_up, i_dn (uA) | 173.4, 172.0 | 141.3, 137.4 | 211.0, 210.1 |
+| r_filter (kOhm) | 12.99 | 15.38 | 10.80 |
+| c1, c2, c_vctl (pF) | 38.20, 0.104, 1.949 | 42.57, 0.119, 2.029 | 34.12, 0.090, 2.044 |
 | r_preset (kOhm) | 6.2 | 8.9 | 4.8 |
 | t_div, t_reset, t_ref_buf (ps) | 948, 583, 73 | 1251, 791, 96 | 730, 451, 58 |
-| amp_trip (mV), tail code after the trim | 294, 11 | 265, 14 | 315, 9 |
+| amp_trip (mV), tail code after the trim | 294, 11 | 265, 13 | 315, 9 |
 | vmid, vlo, vhi (V) | 0.900, 0.350, 1.350 | 0.855, 0.332, 1.283 | 0.945, 0.368, 1.418 |
 
 The formula's terms are each obtained apart: L from the coil alone in an
 .ac run, Ccp from the difference of the tank's 45 and 135 degree drive
 patterns, and the tank's own capacitance from a transient with the
 oscillator's swing and frequency on the tank nodes (see
-`doc/notes/blocks-formula-large-signal.rst`). `.ci/run` on a clean clone took 59 minutes on
-8 cores with both configurations, over the 30 minutes that CI aims at, and
-ended with `SIGNOFF PASS` for both. Its longest bench was the loop at tt
-(19.1 CPU-minutes), and the faults took 16 minutes of it, each rerunning its
-row's bench at every corner. `make lock-typical` took 15.7 minutes on the
-clone of an earlier CI run, before the band search and preset changes, and
-met lock_typical with 0.435 ps; it has not been run on this state.
+`doc/notes/blocks-formula-large-signal.rst`). `.ci/run` on a clean clone of
+commit 31d7b58 took 57 minutes on 8 cores and 286 CPU-minutes, over the 30
+minutes that CI aims at and the 45 minutes and 200 CPU-minutes it must stay
+within, which stays open in `signoff/pending`. It ended with `SIGNOFF PASS`
+for `signoff/kotep.toml` (28 of 28 rows, 3 of 3 faults) and `SIGNOFF OPEN`
+for `signoff/osc_core.toml`, whose two missed wiring rows are on the pending
+list (2 of 2 faults caught). Its longest bench was the loop at tt (25.1
+CPU-minutes), and the faults of `signoff/kotep.toml` took 17 minutes of it.
+`make lock-typical` took 15.7 minutes on the clone of an earlier CI run,
+before the band search and preset changes, and met lock_typical with
+0.435 ps; it has not been run on this state.
 
 The loop filter is R = 13.5 kOhm, C1 = 36 pF and a drawn C2 of 0.1 pF, with
 Icp = 170 uA. The oscillator's own load on vctl, 1.5 to 2.5 pF from the
