@@ -13,7 +13,7 @@ Each bank bit joins its two MIM units through an nfet_01v8_lvt switch, and
 its two switched nodes were held at vss through 285 kOhm. With the bit low
 the nodes follow the tank swing through the MIMs, so they swing about vss.
 The oscillator bench's new figure ``off_switch_low_v``, the lowest voltage
-on either node of a switch whose bit is off over every band run at the start
+on either node of a core-0 switch whose bit is off over every band run at the start
 code and the amplitude runs, read -0.434 V at ff_n40C_1v89 on the first drawn
 core (``signoff sim signoff/kotep.toml osc``, extracted core). An off switch
 with its gate at 0 V therefore saw 0.43 V of gate drive at the swing's

@@ -75,7 +75,7 @@ divider and logic figures do not use osc_core.
 | flow_hold | no negative slack, slow and fast with 5 % derate | 0.131 ns | - | - | flow, stock OpenROAD flow, routed, the flow's own extraction |
 | flow_route | 0 router violations | 0 | - | - | flow, stock OpenROAD flow |
 | drift_reach (project) | at least 0 % | 0.352 | 0.207 | 0.262 | osc, extracted core |
-| off_switch_low (project) | at least 0.3 V | 1.374 | 1.352 | 1.404 | osc, extracted core, lowest node of an off bank switch |
+| off_switch_low (project) | at least 0.3 V | 1.374 | 1.352 | 1.404 | osc, extracted core, lowest node of an off bank switch of core 0 |
 | wiring_port (project) | at most 0.40 Ohm | 1.11 | 2.39 | 0.55 | wiring (`signoff/osc_core.toml`), Magic's resistive extraction of the layout solved at DC; missed, open |
 | wiring_link_spread (project) | at most 5 % | 9.0 | 12.2 | 12.1 | wiring, as above; missed, open |
 | wiring_gate (project) | at most 30 Ohm | 14.3 | 19.1 | 10.0 | wiring, as above |
