@@ -34,9 +34,19 @@ test: deps build rtl model extracted unit pending signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The core's configuration runs beside the PLL's, whose faults leave cores
+# idle; its log is printed when both have ended. Every ngspice run takes a
+# machine slot (benches/spicelib.py), so the two never run more simulations
+# at once than there are cores.
 signoff:
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run signoff/osc_core.toml
+	@mkdir -p $(BUILD)/logs
+	@echo "signoff/osc_core.toml: started $$(date +%T), log in $(BUILD)/logs/osc_core.log"
+	@$(SIGNOFF) run signoff/osc_core.toml > $(BUILD)/logs/osc_core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(CONFIG); whole=$$?; \
+	wait $$core; part=$$?; \
+	echo "signoff/osc_core.toml: ended $$(date +%T) with exit code $$part"; \
+	cat $(BUILD)/logs/osc_core.log; \
+	test $$whole -eq 0 && test $$part -eq 0
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -8,10 +8,8 @@ import importlib.util
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,7 +21,7 @@ import fit  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from osc import phase_step  # noqa: E402
 from spicelib import (OPERATING_POINT, SHUNT, BenchError, Corner, check_operating_point, figure,  # noqa: E402
-                      measures, read_operating_point, read_table, run_deck)
+                      measures, read_operating_point, read_table, run_deck, time_figures)
 
 # The loop model shares its file name with the loop bench, so it is loaded under its own name.
 _spec = importlib.util.spec_from_file_location("loop_model", Path(__file__).resolve().parent.parent / "model" / "loop.py")
@@ -825,7 +823,6 @@ def run_model(params):
 
 def main():
     corner = Corner.from_env()
-    began = time.process_time()
     folder = Path(corner.dir)
     folder.mkdir(parents=True, exist_ok=True)
     design = read_design(corner)
@@ -1010,8 +1007,6 @@ def main():
                          f"{p['pm_z']:.3f}\n")
         for item in missed:
             handle.write(f"{item['f_ref'] / 1e6:.4f},{item['band']},,,,,,,\n")
-    spent = time.process_time() - began + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    figure("cpu_min", spent / 60)
 
     # lock time from the model
     # Where the model never locks, lock_us is its own time limit, so the row fails with a figure.
@@ -1026,6 +1021,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        time_figures()
     except (BenchError, MeasureError, loop.LoopError) as error:
         print(f"blocks bench failed: {error}", file=sys.stderr)
         sys.exit(1)

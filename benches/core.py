@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import osc  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from spicelib import BenchError, Corner, figure, run_deck  # noqa: E402
+from spicelib import BenchError, Corner, figure, run_deck, time_figures  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -96,6 +96,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        time_figures()
     except (BenchError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError, charge, crossings, cycle_counts, duty  # noqa: E402
-from spicelib import BenchError, Corner, figure, read_table, run_deck  # noqa: E402
+from spicelib import BenchError, Corner, figure, read_table, run_deck, time_figures  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -175,6 +175,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        time_figures()
     except (BenchError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,9 +4,7 @@
 # ==============================================================================
 
 import re
-import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +15,7 @@ import measure  # noqa: E402
 from blocks import simulate  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from pump import corner_file  # noqa: E402
-from spicelib import BenchError, Corner, figure, read_table  # noqa: E402
+from spicelib import BenchError, Corner, figure, read_table, time_figures  # noqa: E402
 
 HERE  = Path(__file__).resolve().parent
 DECK  = HERE / "flag_unit.sp"
@@ -90,7 +88,6 @@ def ramp_windows(deck):
 
 def main():
     corner = Corner.from_env()
-    began = time.process_time()
     folder = Path(corner.dir)
     folder.mkdir(parents=True, exist_ok=True)
     corner_file(corner, folder)
@@ -113,13 +110,12 @@ def main():
             figure(f"{flag}_{way}_band_mv", width * 1e3)
             figure(f"{flag}_{way}_changes", changes)
 
-    spent = time.process_time() - began + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    figure("cpu_min", spent / 60)
 
 
 if __name__ == "__main__":
     try:
         main()
+        time_figures()
     except (BenchError, MeasureError, KeyError) as error:
         print(f"flag bench failed: {error}", file=sys.stderr)
         sys.exit(1)

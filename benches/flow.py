@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from spicelib import ROOT, BenchError, figure  # noqa: E402
+from spicelib import ROOT, BenchError, figure, time_figures  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -180,6 +180,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        time_figures()
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

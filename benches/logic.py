@@ -13,6 +13,8 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
+from spicelib import time_figures
+
 ROOT   = Path(__file__).resolve().parent.parent
 
 # model/loop.py shares its name with benches/loop.py, so it is loaded by path.
@@ -423,6 +425,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        time_figures()
     except (LogicError, subprocess.TimeoutExpired) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         sys.exit(1)

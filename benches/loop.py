@@ -16,7 +16,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -24,7 +23,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from spicelib import (OPERATING_POINT, ROOT, SHUNT, BenchError, Corner, check_operating_point,  # noqa: E402
-                      figure, read_table, run_deck)
+                      figure, read_table, run_deck, time_figures)
 
 # The loop model shares its file name with this bench, so it is loaded under its own name.
 _spec = importlib.util.spec_from_file_location("loop_model", ROOT / "model" / "loop.py")
@@ -54,12 +53,12 @@ STEP_MAX     = 5e-12      # 50 points a cycle at 4 GHz
 LAST         = 10
 DEAD         = 2e-12
 
-# First band tried at each process corner, from the last runs of this bench,
-# and the tail start code. Tank capacitance is linear in the code, so the
+# First band tried at each process corner, the band that this bench and the
+# spine bench settle on with the two-row core, and the tail start code. Tank capacitance is linear in the code, so the
 # band nearest the target at vmid is picked on 1/f^2. BAND_SHARE is one
 # code's share of the tank at 4 GHz (23.5 fF a side against 879 fF, from the
 # oscillator bench); after a second run the bench uses the share it measured.
-PRESET_BAND = {"tt": 6, "ss": 3, "ff": 10}
+PRESET_BAND = {"tt": 8, "ss": 6, "ff": 11}
 BAND_SHARE  = 0.0267
 BAND_TRIES  = 3
 PRESET_AMP  = 12
@@ -663,7 +662,6 @@ def save_offsets(corner, name, offsets):
 
 def main(whole=False):
     corner = Corner.from_env()
-    began = time.process_time()
     flags = flags_run(corner)
     fit, runs = fit_oscillator(corner)
 
@@ -719,12 +717,12 @@ def main(whole=False):
         figure("model_filter_rms_pct", blocks["filter_rms"] * 100)
         figure("agreement_pct", agreement_pct(modelled, settled, PHASE_ERROR))
         figure("model_cpu_min", ANALYSIS_SECONDS["model_blocks"] / 60)
-    figure("cpu_min", (time.process_time() - began + sum(ANALYSIS_SECONDS.values())) / 60)
 
 
 if __name__ == "__main__":
     try:
         main("--whole" in sys.argv[1:])
+        time_figures()
     except (BenchError, measure.MeasureError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError, crossings, frequency  # noqa: E402
 from spicelib import (OPERATING_POINT, SHUNT, BenchError, Corner, check_operating_point,  # noqa: E402
-                      figure, read_table, run_deck)
+                      figure, read_table, run_deck, time_figures)
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -260,6 +260,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        time_figures()
     except (BenchError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

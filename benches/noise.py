@@ -11,7 +11,6 @@ import importlib.util
 import io
 import json
 import re
-import resource
 import sys
 import time
 from pathlib import Path
@@ -23,7 +22,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 from measure import MeasureError, crossings  # noqa: E402
 from spicelib import (OPERATING_POINT, ROOT, BenchError, Corner, check_operating_point,  # noqa: E402
-                      figure, read_table, run_deck)
+                      figure, read_table, run_deck, time_figures)
 
 _spec = importlib.util.spec_from_file_location("jitter_model", ROOT / "model" / "jitter.py")
 jitter = importlib.util.module_from_spec(_spec)
@@ -627,7 +626,6 @@ def reference_table():
 
 def main():
     corner = Corner.from_env()
-    began = time.process_time()
     folder = Path(corner.dir)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -745,13 +743,12 @@ def main():
     figure("band", band)
     figure("tail_code", tail)
     figure("vctl_lock_v", vlock)
-    spent = time.process_time() - began + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    figure("cpu_min", spent / 60)
 
 
 if __name__ == "__main__":
     try:
         main()
+        time_figures()
     except (BenchError, MeasureError, loop.LoopError, jitter.JitterError) as error:
         print(f"noise bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError, band_overlap, crossings, frequency  # noqa: E402
-from spicelib import ROOT, BenchError, Corner, figure, measures, read_table, run_deck  # noqa: E402
+from spicelib import ROOT, BenchError, Corner, figure, measures, read_table, run_deck, time_figures  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -519,6 +519,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        time_figures()
     except (BenchError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

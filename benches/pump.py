@@ -25,9 +25,7 @@
 
 import os
 import re
-import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -39,7 +37,7 @@ import fit  # noqa: E402
 import measure  # noqa: E402
 from loop import FILTER_NET, holds  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from spicelib import OPERATING_POINT, BenchError, Corner, figure, read_table  # noqa: E402
+from spicelib import OPERATING_POINT, BenchError, Corner, figure, read_table, time_figures  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -340,7 +338,6 @@ def unit_runs(corner):
 
 def main():
     corner = Corner.from_env()
-    began = time.process_time()
     folder = Path(corner.dir)
     folder.mkdir(parents=True, exist_ok=True)
     design = blocks.read_design(corner)
@@ -366,8 +363,6 @@ def main():
     figure("detector_gain_ua", slope * 1e6)
     figure("leakage_na", run["leak"] * 1e9)
     figure("offset_runs", len(runs))
-    spent = time.process_time() - began + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    figure("cpu_min", spent / 60)
 
 
 if __name__ == "__main__":
@@ -376,6 +371,7 @@ if __name__ == "__main__":
             unit_runs(Corner.from_env())
         else:
             main()
+        time_figures()
     except (BenchError, MeasureError, KeyError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         sys.exit(1)

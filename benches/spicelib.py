@@ -2,11 +2,16 @@
 # spicelib.py          ngspice runs for the command benches
 # ==============================================================================
 
+import contextlib
 import dataclasses
+import fcntl
 import os
 import re
+import resource
 import subprocess
 import sys
+import tempfile
+import time
 from pathlib import Path
 
 import numpy as np
@@ -91,6 +96,50 @@ def errors(text):
     return [line.strip() for line in text.splitlines() if ERROR.search(line)]
 
 
+# ------------------------------------------------------------------------------
+# Machine slots
+# ------------------------------------------------------------------------------
+# signoff hands each bench one core, but some benches run two ngspice processes
+# at once and a fault runs a whole configuration beside the others. Every run
+# takes one of the machine's slots first, so that no more simulations run at
+# once than there are cores, whichever bench or copy starts them.
+
+SLOTS = Path(tempfile.gettempdir()) / f"kotep-ngspice-{os.getuid()}"
+POLL  = 0.5
+
+
+def core_count():
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+@contextlib.contextmanager
+def machine_slot(folder=SLOTS, count=None, poll=POLL):
+    """Hold one of count lock files in folder while the block runs, waiting for one to come free."""
+    count = core_count() if count is None else count
+    if count < 1:
+        raise BenchError("no machine slots")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(poll)
+
+
 def run_deck(corner, name, deck, minutes=30):
     """Write the deck into the run folder, run ngspice there and return its log."""
     folder = Path(corner.dir)
@@ -101,8 +150,9 @@ def run_deck(corner, name, deck, minutes=30):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+        with machine_slot():
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                  timeout=minutes * 60, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
     except FileNotFoundError:
         raise BenchError("ngspice is not installed") from None
     except subprocess.TimeoutExpired:
@@ -170,3 +220,19 @@ def figure(name, value):
         raise BenchError(f"figure {name} has no value")
     print(f"{name} = {value:.6g}")
     sys.stdout.flush()
+
+
+# ------------------------------------------------------------------------------
+# Bench time
+# ------------------------------------------------------------------------------
+
+STARTED = time.monotonic()
+
+
+def time_figures():
+    """Print the bench's wall and CPU minutes so far, with every ngspice run and other child process."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_min", (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60)
+    figure("wall_min", (time.monotonic() - STARTED) / 60)
+

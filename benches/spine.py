@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError, crossings, frequency  # noqa: E402
 from spicelib import (OPERATING_POINT, SHUNT, BenchError, Corner, check_operating_point,  # noqa: E402
-                      figure, read_table, run_deck)
+                      figure, read_table, run_deck, time_figures)
 from spine_measure import amplitude_change, duties, extremes, spacings  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -34,7 +34,7 @@ KICK         = 3.5e-3
 # code's share of the tank at 4 GHz, and from the measured share after a
 # second band. The first bands are those that this bench settled on without
 # mismatch.
-FIRST_BAND   = {"tt": 9, "ss": 6, "ff": 13}
+FIRST_BAND   = {"tt": 8, "ss": 6, "ff": 11}
 BAND_SHARE   = 0.0267
 BAND_TRIES   = 3
 KVCO_GUESS   = 200e6
@@ -252,6 +252,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        time_figures()
     except (BenchError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

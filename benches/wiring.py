@@ -14,6 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
+from spicelib import time_figures
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -689,6 +691,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        time_figures()
     except (WiringError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from spicelib import BenchError, check_operating_point, errors, read_operating_point  # noqa: E402
+from spicelib import BenchError, check_operating_point, errors, machine_slot, read_operating_point  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "spicelib"
 
@@ -43,3 +43,35 @@ def test_raw_operating_point_gives_node_voltages_only():
 def test_raw_operating_point_that_is_cut_garbled_swept_or_missing_fails(name):
     with pytest.raises(BenchError):
         read_operating_point(CASES / name)
+
+
+# ------------------------------------------------------------------------------
+# Machine slots
+# ------------------------------------------------------------------------------
+
+def test_slots_are_handed_out_once_each(tmp_path):
+    with machine_slot(tmp_path, 2) as first, machine_slot(tmp_path, 2) as second:
+        assert {first, second} == {0, 1}
+    with machine_slot(tmp_path, 2) as again:
+        assert again == 0
+
+
+def test_a_run_waits_while_every_slot_is_held(tmp_path):
+    import threading
+    import time
+
+    taken = []
+    with machine_slot(tmp_path, 1):
+        waiting = threading.Thread(target=lambda: taken.append(machine_slot(tmp_path, 1, poll=0.01).__enter__()))
+        waiting.start()
+        time.sleep(0.2)
+        assert taken == []
+    waiting.join(2)
+    assert taken == [0]
+
+
+def test_no_slots_fails(tmp_path):
+    with pytest.raises(BenchError):
+        with machine_slot(tmp_path, 0):
+            pass
+
