@@ -525,10 +525,20 @@ def band_share(first, f_first, second, f_second, target):
 
 
 def predicted_edges(runs, vctl):
-    """Feedback edges at vctl, interpolated between two open-loop runs."""
-    (low_v, low), (high_v, high) = runs
-    count = min(len(low), len(high))
-    return low[:count] + (high[:count] - low[:count]) * (vctl - low_v) / (high_v - low_v)
+    """Feedback edges at vctl: the nearer open-loop run's, with its period moved towards the other run's.
+
+    Each run's divider starts from the state of its own operating point, so the
+    first edges of two runs can lie whole oscillator cycles apart, and only
+    their periods are interpolated."""
+    (near_v, near), (far_v, far) = sorted(runs, key=lambda run: abs(run[0] - vctl))
+    near, far = np.asarray(near, dtype=float), np.asarray(far, dtype=float)
+    if len(near) < 2 or len(far) < 2:
+        raise BenchError("an open-loop run has fewer than two feedback edges")
+    if near_v == far_v:
+        raise BenchError("the two open-loop runs share one vctl")
+    period, other = float(np.mean(np.diff(near))), float(np.mean(np.diff(far)))
+    shift = (other - period) * (vctl - near_v) / (far_v - near_v)
+    return near + shift * np.arange(len(near))
 
 
 def sign_check(data, reference, offsets, baseline, cycles):

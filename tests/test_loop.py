@@ -23,9 +23,26 @@ def test_predicted_edges_interpolate_between_runs():
     low = np.array([10e-9, 18e-9, 26e-9])
     high = np.array([10e-9, 17.9e-9, 25.8e-9])
     edges = loop.predicted_edges(((0.8, low), (0.9, high)), 0.85)
-    assert np.allclose(edges, [10e-9, 17.95e-9, 25.9e-9])
+    assert np.allclose(edges, [10e-9, 17.95e-9, 25.9e-9], rtol=0, atol=1e-15)
     edges = loop.predicted_edges(((0.9, high), (0.8, low)), 0.85)
-    assert np.allclose(edges, [10e-9, 17.95e-9, 25.9e-9])
+    assert np.allclose(edges, [10e-9, 17.95e-9, 25.9e-9], rtol=0, atol=1e-15)
+
+
+def test_predicted_edges_keep_the_nearer_runs_divider_state():
+    # The two runs' dividers started 12 oscillator cycles apart.
+    vmid = np.array([5.29e-9, 13.34e-9, 21.39e-9, 29.44e-9])
+    above = np.array([2.27e-9, 10.29e-9, 18.31e-9, 26.33e-9, 34.35e-9])
+    edges = loop.predicted_edges(((0.8925, vmid), (0.9925, above)), 1.0025)
+    assert np.allclose(edges, above - np.arange(5) * 0.003e-9, rtol=0, atol=1e-15)
+    edges = loop.predicted_edges(((0.9925, above), (0.8925, vmid)), 0.9025)
+    assert np.allclose(edges, vmid - np.arange(4) * 0.003e-9, rtol=0, atol=1e-15)
+
+
+def test_predicted_edges_from_a_run_of_one_edge_or_one_vctl_fail():
+    with pytest.raises(loop.BenchError):
+        loop.predicted_edges(((0.8, np.array([10e-9])), (0.9, np.array([10e-9, 18e-9]))), 0.85)
+    with pytest.raises(loop.BenchError):
+        loop.predicted_edges(((0.8, np.array([10e-9, 18e-9])), (0.8, np.array([10e-9, 18e-9]))), 0.85)
 
 
 def synthetic_pump(sign):
