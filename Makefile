@@ -9,7 +9,7 @@ TYPICAL := tt_27C_1v80
 CELLS   := osc_core cml_buf cml_latch cml2cmos tspc_div2 div8 pfd cpump lpf bias peak_det amp_cmp
 BUILD   := build
 
-.PHONY: all deps build test unit signoff pending lock lock-typical loop-behavioural loop-whole osc-drift crossings rc-compare bench clean rtl model flow noise-plot
+.PHONY: all deps build test unit signoff pending lock lock-typical loop-behavioural loop-whole osc-drift crossings rc-compare tank-fingers tank-groups bench clean rtl model flow noise-plot
 
 all: build rtl model
 
@@ -132,6 +132,14 @@ loop-whole:
 # drawn core with Magic's resistive extraction beside the capacitance-only one
 rc-compare: extracted
 	$(PYTHON) tools/rc_compare.py $(BUILD)/rc_compare
+
+# settled gate fingers against segmented ones, one device of each kind at tt
+tank-fingers: extracted
+	$(PYTHON) benches/tank_view.py fingers $(BUILD)/tank_fingers
+
+# each net group's share of the loss that the settled resistive view adds
+tank-groups: extracted
+	$(PYTHON) tools/tank_groups.py $(BUILD)/tank_groups
 
 # ------------------------------------------------------------------------------
 # Layout
