@@ -173,7 +173,7 @@ def cpu_seconds():
 # Main
 # ------------------------------------------------------------------------------
 
-def main():
+def main(group=None):
     corner = Corner.from_env()
     res = wiring.corner_res(corner.name)
     series, inductance = coil_values((ROOT / "circuits/vco.spice").read_text())
@@ -184,7 +184,10 @@ def main():
     c = analyse(tables, series, inductance)
 
     print("# rc view: Magic's resistive extraction at the corner", flush=True)
-    path, summary, _ = tank_view.settled_view(res, corner.temp, Path(corner.dir) / "view", corner.netlist)
+    path, summary, _ = tank_view.settled_view(res, corner.temp, Path(corner.dir) / "view", corner.netlist,
+                                              group=group)
+    if group:
+        print(f"# only the {group} group's resistors kept, every other one's nodes merged")
     print(f"# settled view: {summary['resistors']} resistors, {summary['fingers']} gate fingers settled, "
           f"{summary['grounded']} vss nodes on the buses, poly {summary['sheet']:.2f} Ohm/sq, "
           f"metal 5 x{summary['metal5_factor']:.3f}", flush=True)
@@ -224,8 +227,12 @@ def main():
 
 
 if __name__ == "__main__":
+    # --group NAME keeps one net group's resistors, for tools/tank_groups.py
+    arguments = sys.argv[1:]
+    if arguments and not (len(arguments) == 2 and arguments[0] == "--group"):
+        sys.exit("usage: tank.py [--group NAME]")
     try:
-        main()
+        main(arguments[1] if arguments else None)
     except (BenchError, MeasureError, tank_view.ViewError, wiring.WiringError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

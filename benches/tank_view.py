@@ -324,7 +324,7 @@ def build(resistive, names, capacitive, rnodes, grounded=(), keep=None, ports=No
     resistive has Magic's node names and settled resistors, names maps its nets
     to the schematic's, capacitive is the capacitance-only view, whose
     capacitors are spread over each net's nodes, and grounded holds the nodes
-    merged into vss. keep, a set of net names, keeps those nets' resistors and
+    merged into vss. keep, a set of resistor names, keeps those resistors and
     merges every other resistor's nodes."""
     def rename(node):
         net = base(node)
@@ -342,7 +342,7 @@ def build(resistive, names, capacitive, rnodes, grounded=(), keep=None, ports=No
         net = base(a)
         if base(b) != net:
             raise ViewError(f"resistor {name} joins {a} and {b}")
-        if ohm < TINY or (keep is not None and net not in keep):
+        if ohm < TINY or (keep is not None and name not in keep):
             merger.union(a, b)
         else:
             kept.append((name, a, b, ohm))
@@ -415,12 +415,82 @@ def extract(factors, folder, gds=GDS, minutes=10):
     return read(folder / output, wiring.SCALE), read_rnodes(folder / f"{CELL}_flat.res.ext")
 
 
+# ------------------------------------------------------------------------------
+# Net groups
+# ------------------------------------------------------------------------------
+
+TANKS = [f"x{side}{core}" for side in "pn" for core in range(4)]
+MIM   = "sky130_fd_pr__cap_mim_m3_1"
+GROUPS = {
+    "bank":     re.compile(r"xcore\d_b\d[pn]$|band\d$|bandb\d$"),
+    "varactor": re.compile(r"xcore\d_g\d[pn]$|vctl$|var\d$|vgb$|tankcm$"),
+    "tank":     re.compile(r"x[pn]\d$"),
+    "vss_tail": re.compile(r"vss$|xcore\d_(tail|dac|bit\d)$|en\d$|amp\d$|vbn$"),
+}
+
+
+def shortest_edges(edges, start, targets):
+    """Resistors on the least-resistance paths from start to each target."""
+    import heapq
+
+    adjacent = defaultdict(list)
+    for name, a, b, ohm in edges:
+        adjacent[a].append((b, ohm, name))
+        adjacent[b].append((a, ohm, name))
+    distance, came = {start: 0.0}, {}
+    queue = [(0.0, start)]
+    while queue:
+        length, node = heapq.heappop(queue)
+        if length > distance[node]:
+            continue
+        for other, ohm, name in adjacent[node]:
+            if length + ohm < distance.get(other, float("inf")):
+                distance[other] = length + ohm
+                came[other] = (node, name)
+                heapq.heappush(queue, (length + ohm, other))
+    used = set()
+    for target in targets:
+        if target not in distance:
+            raise ViewError(f"no path from {start} to {target}")
+        while target != start:
+            target, name = came[target]
+            used.add(name)
+    return used
+
+
+def net_groups(resistive, names):
+    """Resistor names of each net group. Links are the tank-net resistors that
+    only the paths from a port to its coupling MIM plates use."""
+    net = {item[0]: names.get(base(item[1])) for item in resistive.resistors}
+    found = {group: {name for name, value in net.items() if value and pattern.match(value)}
+             for group, pattern in GROUPS.items()}
+    links = set()
+    for tank in TANKS:
+        edges = [item for item in resistive.resistors if net[item[0]] == tank]
+        plates, others = [], []
+        for device in resistive.devices:
+            nets = [names.get(base(node)) for node in device.nodes]
+            for node, value in zip(device.nodes, nets):
+                if value == tank:
+                    coupling = device.model == MIM and all(other in TANKS for other in nets)
+                    (plates if coupling else others).append(node)
+        if not plates:
+            raise ViewError(f"no coupling MIM on {tank}")
+        port = next((node for item in edges for node in item[1:3] if node == tank), None)
+        if port is None:
+            raise ViewError(f"no port node on {tank}")
+        links |= shortest_edges(edges, port, plates) - shortest_edges(edges, port, others)
+    found["tank"] -= links
+    found["links"] = links
+    return found
+
+
 def poly_sheet(kit, coefficients, temp):
     delta = temp - wiring.TNOM
     return kit["rp1"] * (1 + coefficients["tc1rsgpu"] * delta + coefficients["tc2rsgpu"] * delta ** 2)
 
 
-def settled_view(res, temp, folder, capacitive_path, gds=GDS, named=NAMED, keep=None):
+def settled_view(res, temp, folder, capacitive_path, gds=GDS, named=NAMED, group=None):
     """The settled resistive view at a corner, written to folder; returns its path and a summary."""
     factors, kit, coefficients = wiring.corner_factors(res, temp)
     sheet = poly_sheet(kit, coefficients, temp)
@@ -432,6 +502,12 @@ def settled_view(res, temp, folder, capacitive_path, gds=GDS, named=NAMED, keep=
     grounded = on_bus(set(vss), rnodes, bus_shapes(gds))
     if len(grounded) < 10:
         raise ViewError(f"only {len(grounded)} vss nodes on the buses")
+    keep = None
+    if group is not None:
+        found = net_groups(resistive, names)
+        if group not in found:
+            raise ViewError(f"no net group {group}")
+        keep = found[group]
     text = build(resistive, names, capacitive, rnodes, grounded, keep)
     path = Path(folder) / "settled.spice"
     path.write_text(f"* Generated by benches/tank_view.py: settled resistive view of {CELL}\n" + text)
