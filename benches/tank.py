@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tank_view  # noqa: E402
 import wiring  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from spicelib import ROOT, BenchError, Corner, figure, measures, read_table, run_deck  # noqa: E402
+from spicelib import ROOT, BenchError, Corner, check_operating_point, figure, measures, read_table, run_deck  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -141,6 +141,7 @@ def simulate(corner, view, netlist, windows, series):
     started = time.time()
     log = run_deck(dataclasses.replace(corner, dir=folder), "tank", DECK.read_text(), minutes=30)
     print(f"# {view} view: simulation ends after {time.time() - started:.0f} s", flush=True)
+    check_operating_point(view, log)
     values = measures(log)
     tails = [values.get(f"tail{core}") for core in range(4)]
     if any(tail is None for tail in tails):

@@ -1,11 +1,11 @@
-* tank.sp  +45 degree mode admittance of the drawn core with its coils
+Tank testbench: drawn core with its coils in the +45 degree mode
 * ==============================================================================
 * tank.sp              +45 degree mode admittance of the drawn core
 * ==============================================================================
-* tank.py writes tank_setup.inc: the model header, the core's view, the
-* levels above it, the supply (vdd, vmid), the coil's series resistance
-* (rcoil) and the sweep of each analysis (f*_start, f*_stop, points).
 
+* Corner, view and sweeps, written by tank.py into each run's folder: the
+* model header, the core's view, the levels above it, vdd, vmid, the coil's
+* series resistance and each analysis's sweep.
 .include "tank_setup.inc"
 .option method=trap
 
