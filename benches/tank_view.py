@@ -54,7 +54,7 @@ PIECES    = 4
 BUS_LAYERS = [(69, 20), (71, 20)]
 BUS_WIDTH  = 3.0
 BUS_LENGTH = 20.0
-MAGIC_UNIT = 0.005          # um, Magic's internal unit for sky130A at this scale
+MAGIC_UNIT = 0.005          # um, Magic's internal unit in sky130A (5 nm)
 
 MOS       = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 NUMBER    = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -495,7 +495,13 @@ def settled_view(res, temp, folder, capacitive_path, gds=GDS, named=NAMED, group
     factors, kit, coefficients = wiring.corner_factors(res, temp)
     sheet = poly_sheet(kit, coefficients, temp)
     resistive, rnodes = extract(factors, Path(folder) / "magic", gds)
-    names = net_names(resistive, read(named))
+    named = read(named)
+    names = net_names(resistive, named)
+
+    # Both views hold the devices as signoff extracts them, so that they
+    # differ in resistance alone.
+    for mine, theirs in zip(resistive.devices, named.devices):
+        mine.params = dict(theirs.params)
     fingers = settle_gates(resistive, sheet)
     capacitive = read(capacitive_path)
     vss = [node for _, a, b, _ in resistive.resistors for node in (a, b) if names.get(base(node)) == "vss"]
