@@ -137,7 +137,8 @@ rc-compare: extracted
 tank-fingers: extracted
 	$(PYTHON) benches/tank_view.py fingers $(BUILD)/tank_fingers
 
-# each net group's share of the loss that the settled resistive view adds
+# each net group's share of the loss that the settled resistive view adds,
+# and the tank figures at each step of the view's settling
 tank-groups: extracted
 	$(PYTHON) tools/tank_groups.py $(BUILD)/tank_groups
 

@@ -174,7 +174,7 @@ def cpu_seconds():
 # Main
 # ------------------------------------------------------------------------------
 
-def main(group=None):
+def main(group=None, step="settled"):
     corner = Corner.from_env()
     res = wiring.corner_res(corner.name)
     series, inductance = coil_values((ROOT / "circuits/vco.spice").read_text())
@@ -186,9 +186,11 @@ def main(group=None):
 
     print("# rc view: Magic's resistive extraction at the corner", flush=True)
     path, summary, _ = tank_view.settled_view(res, corner.temp, Path(corner.dir) / "view", corner.netlist,
-                                              group=group)
+                                              group=group, step=step)
     if group:
         print(f"# only the {group} group's resistors kept, every other one's nodes merged")
+    if step != "settled":
+        print(f"# resistive view at step {step} of its settling, not the settled view")
     print(f"# settled view: {summary['resistors']} resistors, {summary['fingers']} gate fingers settled, "
           f"{summary['grounded']} vss nodes on the buses, poly {summary['sheet']:.2f} Ohm/sq, "
           f"metal 5 x{summary['metal5_factor']:.3f}", flush=True)
@@ -228,12 +230,14 @@ def main(group=None):
 
 
 if __name__ == "__main__":
-    # --group NAME keeps one net group's resistors, for tools/tank_groups.py
+    # --group NAME keeps one net group's resistors and --step NAME stops the
+    # view's settling at a step, both for tools/tank_groups.py
     arguments = sys.argv[1:]
-    if arguments and not (len(arguments) == 2 and arguments[0] == "--group"):
-        sys.exit("usage: tank.py [--group NAME]")
+    options = dict(zip(arguments[::2], arguments[1::2]))
+    if len(arguments) % 2 or not set(options) <= {"--group", "--step"}:
+        sys.exit("usage: tank.py [--group NAME] [--step NAME]")
     try:
-        main(arguments[1] if arguments else None)
+        main(options.get("--group"), options.get("--step", "settled"))
     except (BenchError, MeasureError, tank_view.ViewError, wiring.WiringError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
