@@ -262,17 +262,26 @@ def bus_shapes(gds, cell=CELL):
     return shapes
 
 
-def on_bus(nodes, rnodes, shapes, unit=MAGIC_UNIT):
-    """Nodes that lie inside any of the shapes."""
+def on_bus(net, nets, rnodes, shapes, unit=MAGIC_UNIT):
+    """Nodes of a net that lie inside the shapes where most of the nodes are that net's.
+
+    nets maps each node to its net. A wide shape of another net (a tank plate
+    over a vss tap) holds few of the net's nodes, so it is passed over."""
     import klayout.db as db
 
-    found = set()
-    for node in nodes:
+    inside = defaultdict(list)
+    for node, owner in nets.items():
         if node in rnodes:
             _, x, y = rnodes[node]
             point = db.DPoint(x * unit, y * unit)
-            if any(shape.inside(point) for shape in shapes):
-                found.add(node)
+            for index, shape in enumerate(shapes):
+                if shape.inside(point):
+                    inside[index].append((node, owner))
+    found = set()
+    for members in inside.values():
+        own = [node for node, owner in members if owner == net]
+        if 2 * len(own) > len(members):
+            found.update(own)
     return found
 
 
@@ -520,8 +529,8 @@ def settled_view(res, temp, folder, capacitive_path, gds=GDS, named=NAMED, group
     capacitive = read(capacitive_path)
     grounded = set()
     if STEPS[step]["bus"]:
-        vss = [node for _, a, b, _ in resistive.resistors for node in (a, b) if names.get(base(node)) == "vss"]
-        grounded = on_bus(set(vss), rnodes, bus_shapes(gds))
+        nets = {node: names.get(base(node)) for _, a, b, _ in resistive.resistors for node in (a, b)}
+        grounded = on_bus("vss", nets, rnodes, bus_shapes(gds))
         if len(grounded) < 10:
             raise ViewError(f"only {len(grounded)} vss nodes on the buses")
     keep = None

@@ -202,3 +202,14 @@ def test_rnodes_missing_or_garbled_fails(tmp_path):
     (tmp_path / "bad.res.ext").write_text('rnode "a.n0" 0 x 1 2 0\n')
     with pytest.raises(ViewError):
         tank_view.read_rnodes(tmp_path / "bad.res.ext")
+
+
+def test_vss_nodes_on_its_own_buses_only():
+    import klayout.db as db
+
+    bus, plate = db.DPolygon(db.DBox(0, 0, 40, 6)), db.DPolygon(db.DBox(0, 20, 40, 30))
+    at = {"vss.n0": (1, 1), "vss.n1": (30, 5), "xp0.n0": (10, 2), "vss.n2": (5, 25), "xp0.n1": (6, 26),
+          "xp0.n2": (7, 27), "vss.n3": (50, 50)}
+    rnodes = {node: (0.0, x / tank_view.MAGIC_UNIT, y / tank_view.MAGIC_UNIT) for node, (x, y) in at.items()}
+    nets = {node: tank_view.base(node) for node in at}
+    assert tank_view.on_bus("vss", nets, rnodes, [bus, plate]) == {"vss.n0", "vss.n1"}
