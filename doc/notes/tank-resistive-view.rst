@@ -125,10 +125,11 @@ the varactors' 4 by 0.5 um fingers (385 Ohm of channel) have 381 to 449 Ohm
 and 317 to 385 Ohm. Magic's figure therefore overstates a one-end finger by a
 sixth of its channel, not by a factor of three.
 
-The core's vss joins ground along its buses, as the chip's grid would: every
+The core's vss joins ground along its buses, as the chip's grid would. Every
 vss node that lies on a metal-2 or metal-4 shape at least 3 um wide and
-20 um long is merged with the vss port, which the deck grounds. That is
-1,252 nodes on the two metal-2 vss buses and their metal-4 strap.
+20 um long, where most of Magic's nodes are vss, is merged with the vss
+port, which the deck grounds. That is 1,252 nodes on the two metal-2 vss
+buses and their metal-4 strap.
 
 3 Segmented-finger check
 ========================
