@@ -32,15 +32,15 @@ view's in full and the RC view's as what it adds to the C view's.
 Corner        Band C f      RC f     C Rp a    RC Rp a   C loss   RC adds
                    (GHz)    (GHz)    half      half      (%)      (%)
 ============= ==== ======== ======== ========= ========= ======== =========
-tt_27C_1v80   0    4.548    4.563    506.1     380.7     10.1     37.2
-tt_27C_1v80   8    4.093    4.112    400.5     276.0     12.8     52.4
-tt_27C_1v80   15   3.796    3.811    344.6     246.5     13.0     46.2
-ss_125C_1v71  0    4.471    4.500    496.1     337.6     8.5      52.9
-ss_125C_1v71  8    3.980    4.036    368.8     210.7     15.9     92.7
-ss_125C_1v71  15   3.663    3.706    307.6     184.9     18.0     82.9
-ff_n40C_1v89  0    4.651    4.656    523.5     434.1     11.2     23.2
-ff_n40C_1v89  8    4.228    4.233    431.3     346.9     11.7     27.5
-ff_n40C_1v89  15   3.950    3.953    379.9     312.8     10.8     24.0
+tt_27C_1v80   0    4.548    4.564    506.1     381.0     10.1     37.1
+tt_27C_1v80   8    4.093    4.112    400.5     276.8     12.8     51.9
+tt_27C_1v80   15   3.796    3.811    344.6     247.0     13.0     45.8
+ss_125C_1v71  0    4.471    4.500    496.1     340.1     8.5      51.8
+ss_125C_1v71  8    3.980    4.037    368.8     211.4     15.9     92.0
+ss_125C_1v71  15   3.663    3.707    307.6     185.3     18.0     82.4
+ff_n40C_1v89  0    4.651    4.657    523.5     434.9     11.2     23.0
+ff_n40C_1v89  8    4.228    4.234    431.3     347.7     11.7     27.2
+ff_n40C_1v89  15   3.950    3.954    379.9     313.2     10.8     23.9
 ============= ==== ======== ======== ========= ========= ======== =========
 
 Rp is in ohms. The rows and the start-up figures are given in the next
@@ -49,29 +49,30 @@ table, with the bench's CPU time.
 ================================== ============= ============= =============
 Figure                             tt_27C_1v80   ss_125C_1v71  ff_n40C_1v89
 ================================== ============= ============= =============
-``tank_added_loss`` (at most 10 %) 52.4 %        92.7 %        27.5 %
+``tank_added_loss`` (at most 10 %) 51.9 %        92.0 %        27.2 %
 C view's loss beside it            12.8 %        15.9 %        11.7 %
-``tank_startup`` (at least 2.5)    2.45          1.26          4.20
+``tank_startup`` (at least 2.5)    2.46          1.27          4.21
 start-up margin of the C view      3.99          2.63          5.54
 tail current a core, C view        1.696 mA      1.362 mA      2.076 mA
 tail current a core, RC view       1.548 mA      1.180 mA      1.994 mA
-CPU time                           0.53 min      0.38 min      0.62 min
+CPU time                           0.52 min      0.40 min      0.60 min
 ================================== ============= ============= =============
 
 Both rows miss at tt and ss, and the added-loss row misses at ff too. The
 worst band is band 8 at every corner. The capacitance-only view's own share
 (8.5 to 18 %) is printed beside the row, which judges only what the
 resistive view adds. The start-up
-margin misses by 2 % at tt and by half at ss, where the resistive view's
-tail current is 13 % lower and the tank's loss 75 % higher than in the
+margin misses by 1.5 % at tt and by half at ss, where the resistive view's
+tail current is 13 % lower and the tank's loss 74 % higher than in the
 capacitance-only view. Both rows stand in ``signoff/pending`` until the core
 is redrawn.
 
 Magic attaches the device terminals to the pieces of a net in a different
 order from run to run, so the resistive figures move a little between runs
-of the same layout. Six runs at tt gave 51.7 to 52.4 % of added loss and a
-margin of 2.454 to 2.464, and six at ss gave 91.4 to 92.7 % and 1.263 to
-1.271 (the bench's runs and the whole-view runs of section 5). The capacitance-only figures and the tail currents did not move.
+of the same layout. Seven runs at tt gave 51.7 to 52.4 % of added loss and a
+margin of 2.454 to 2.464, seven at ss gave 91.4 to 92.7 % and 1.263 to
+1.271, and three at ff gave 27.2 to 27.6 % and 4.200 to 4.210 (the bench's
+runs and the whole-view runs of section 5). The capacitance-only figures and the tail currents did not move.
 
 2 Which view stands for silicon
 ===============================
@@ -259,9 +260,10 @@ stay as they are.
 8 Runs
 ======
 
-The tank bench ran at each corner before and after its last change, one
-corner at a time, and again five times at tt and three times at ss for the
-spread of section 1. Its CPU time is 0.38 to 0.62 minutes a corner, with two
+The tank bench ran at each corner three times, one corner at a time, the
+last after its last change, and again five times at tt and three times at
+ss for the spread of section 1. The tables of section 1 come from the last
+run at each corner. Its CPU time is 0.38 to 0.62 minutes a corner, with two
 ngspice runs of four .ac analyses each and one Magic extraction.
 ``make tank-fingers`` ran at tt, and ``make tank-groups`` ran at tt and ss
 (18 runs, 7.7 CPU-minutes in all, three at a time). Neither target ran at
