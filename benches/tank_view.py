@@ -95,13 +95,13 @@ class Netlist:
 def parse(text, source="netlist", scale=1.0):
     """The first subcircuit of an extracted netlist; any unknown line is an error."""
     lines = []
-    for number_, line in enumerate(text.splitlines(), 1):
+    for row, line in enumerate(text.splitlines(), 1):
         if line.startswith("+"):
             if not lines:
-                raise ViewError(f"{source}:{number_}: continuation with nothing before it")
+                raise ViewError(f"{source}:{row}: continuation with nothing before it")
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
         else:
-            lines.append((number_, line))
+            lines.append((row, line))
     netlist, inside, done = Netlist([], [], [], []), False, False
     for place, line in lines:
         words = line.split()
@@ -568,7 +568,7 @@ CHECK_AT  = 4e9
 CHECK_VDD = 1.8
 
 
-def finger_fingers(fingers, names, kind):
+def device_fingers(fingers, names, kind):
     """Extracted fingers of the first device of a kind: (device, ends, Magic's lead resistors)."""
     spec = KINDS[kind]
     found = [(device, ends, before) for device, ends, before, _ in fingers
@@ -620,10 +620,10 @@ def check_deck(picked, sheet, header):
     """Deck of every kind in every view, each on its own nodes and AC source."""
     lines = [f"* finger check of the settled gate resistance at {CHECK_AT / 1e9:g} GHz", header]
     order = []
-    for number_, (kind, fingers) in enumerate(picked.items()):
+    for index_kind, (kind, fingers) in enumerate(picked.items()):
         spec = KINDS[kind]
         for view in VIEWS:
-            tag = f"k{number_}{view}"
+            tag = f"k{index_kind}{view}"
             sub = []
             for index, (device, ends, before) in enumerate(fingers):
                 sub += finger_circuit(f"f{index}", device, ends, float(np.mean(before)), sheet, view)
@@ -652,7 +652,7 @@ def check(folder, gds=GDS, named=NAMED):
     names = net_names(resistive, read(named))
     sheet = poly_sheet(kit, coefficients, 27.0)
     fingers = settle_gates(resistive, sheet)
-    picked = {kind: finger_fingers(fingers, names, kind) for kind in KINDS}
+    picked = {kind: device_fingers(fingers, names, kind) for kind in KINDS}
     library = wiring.pdk_root() / wiring.NGSPICE_DIR / "sky130.lib.spice"
     if not library.is_file():
         raise ViewError(f"missing {library}")
