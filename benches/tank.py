@@ -5,7 +5,6 @@
 
 import dataclasses
 import re
-import resource
 import sys
 import time
 from pathlib import Path
@@ -17,7 +16,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tank_view  # noqa: E402
 import wiring  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from spicelib import ROOT, BenchError, Corner, check_operating_point, figure, measures, read_table, run_deck  # noqa: E402
+from spicelib import (ROOT, BenchError, Corner, check_operating_point, figure, measures,  # noqa: E402
+                      read_table, run_deck, time_figures)
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -165,11 +165,6 @@ def narrow(f0):
     return (f0 * (1 - NARROW), f0 * (1 + NARROW), points)
 
 
-def cpu_seconds():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -226,7 +221,6 @@ def main(group=None, step="settled"):
     figure("tail_ma_c", np.mean(tails_c) * 1e3)
     figure("tail_ma_rc", np.mean(tails_rc) * 1e3)
     figure("tail_min_ma_rc", min(tails_rc) * 1e3)
-    figure("cpu_min", cpu_seconds() / 60)
 
 
 if __name__ == "__main__":
@@ -238,6 +232,7 @@ if __name__ == "__main__":
         sys.exit("usage: tank.py [--group NAME] [--step NAME]")
     try:
         main(options.get("--group"), options.get("--step", "settled"))
+        time_figures()
     except (BenchError, MeasureError, tank_view.ViewError, wiring.WiringError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
