@@ -171,6 +171,7 @@ xpll {PORTS} pll
 
 {holds(vctl_start, zero_start, release, "xpll.")}
 {detector_cleared("xpll.")}
+{divider_cleared("xpll.")}
 .option method=trap {SHUNT}
 .save v(xpll.ref) v(xpll.fb) v(xpll.xp0) v(xpll.xn0) v(vctl) v(xpll.{FILTER_NET}) v(vctl_lo) v(vctl_hi) i(vdd) i(vspine) {PUMP_UP} {PUMP_DOWN}
 .tran 1p {stop} 0 {STEP_MAX}
@@ -195,6 +196,18 @@ def detector_cleared(prefix):
     cleared it, the detector then paired each feedback edge with the next
     reference edge, and a run started in lock pumped the wrong way."""
     return f".ic v({prefix}xpfd.qd)=0 v({prefix}xpfd.qu)=0"
+
+
+def divider_cleared(prefix):
+    """The divider's slave nodes and dynamic stages cleared at the operating point.
+
+    Otherwise each deck's operating point leaves the divider in a state of its
+    own. At ff_n40C_1v89 the band and open-loop runs started with fb low and
+    the transistor run with fb high, 12 oscillator cycles apart, so the
+    reference edge placed from the open-loop runs came 4 ns from the feedback
+    edge in place of 1 ns."""
+    nodes = [f"{prefix}xdiv8.s{k}" for k in (1, 2, 3)] + [f"{prefix}xdiv2{stage}.d" for stage in "ab"]
+    return ".ic " + " ".join(f"v({node})=0" for node in nodes)
 
 
 def load_deck(corner, band, vctl):

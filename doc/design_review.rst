@@ -323,3 +323,128 @@ it.
      - Bench wiring's rows and ``make rc-compare``. A resistive deck of
        one code takes about 11 CPU-minutes at tt against under half a
        minute for the capacitance-only one.
+
+5 Review of the tank loss and the off switches
+==============================================
+
+A review of the landed core measured where its resistive loss sits and read
+every device's voltages at ff (findings 21 and 22), and one reviewer then
+read the tank bench and the redrawn tank that the plan sets out (finding
+24). Finding 18, on CI's cost, is kept here because the tank bench adds to
+it. The table gives each finding with its fix and the test or run that
+covers it, or the step that will bring it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 18
+     - CI on a clean clone took 57 minutes and 286 CPU-minutes on 8 cores,
+       and 151 minutes and 709 CPU-minutes on a slower machine, where the
+       benches ran more ngspice processes at once than cores and the loop
+       bench took 42 to 57 CPU-minutes a corner.
+     - high
+     - Every ngspice run takes one of the machine's slots, so no more
+       simulations run at once than cores. The loop and spine benches start
+       their band search from the bands that the two-row core settles on,
+       which saves two 1.5-minute runs of the loop bench a corner, and the
+       two configurations run side by side. Every bench prints its wall
+       and CPU minutes.
+     - The README's table of bench times from the clean-clone run
+       (``tools/bench_times.py``). The aim of 45 minutes and 200
+       CPU-minutes stays open in ``signoff/pending`` (``ci_budget``).
+   * - 21
+     - The drawn core's loss sits in its bank switch nets and varactor
+       gates, which no row saw. Its full resistive extraction swings 249 mV
+       at tt and 108 mV at ss_125C_1v71 at code 15 against the 294 and
+       265 mV trips.
+     - high
+     - A tank bench runs the +45 degree mode's admittance on the
+       capacitance-only view and on a settled resistive view at every
+       corner's metal, with rows for what the resistive view adds to the
+       loss (at most 10 % of the coils' own) and for the start-up margin at
+       the start code with the bias block's reference (at least 2.5). Both
+       rows miss on the core as drawn (51.9, 92.0 and 27.2 % added; margin
+       2.46, 1.27 and 4.21 at tt, ss and ff) and stand in
+       ``signoff/pending``. The core is redrawn for them in the next step,
+       with the tails' reference on their own vss.
+     - Bench tank in ``signoff/osc_core.toml``, rows ``tank_added_loss``
+       and ``tank_startup``; ``make tank-groups`` for each net group's
+       share (note on the tank loss in the settled resistive view). The
+       planted layout fault and the recorded transient of both views come
+       with the redrawn core.
+   * - 22
+     - An off bank switch whose nodes are held at VDD follows the tank up
+       to 2.37 V at ff_n40C_1v89 against its 0 V gate, over the 1.95 V
+       within which the kit's device details hold its models valid.
+     - high
+     - The band complement's inverters run from their own tap near
+       0.56 VDD with 7.3 pF of decoupling, so an off switch's nodes swing
+       about that level. The bank bias resistors are res_xhigh_po of about
+       370 kOhm in place of 50 kOhm.
+     - Bench osc, rows ``device_stress`` (every 1.8 V device's largest
+       \|Vgs\|, \|Vgd\| and \|Vds\| inside the vctl window, at most 1.95 V),
+       ``off_switch_low`` and ``drift_reach`` at every corner (note on the
+       off switch stress).
+   * - 24a
+     - A bound on the drawn core's whole loss could never be met by layout,
+       since the schematic's own switches and bias resistors add 11 to 14 %.
+     - high
+     - The row judges only what the resistive view adds over the
+       capacitance-only view, at bands 0, 8 and 15, with the
+       capacitance-only view's own share printed beside it. The bank bias
+       resistors went to res_xhigh_po (see 22).
+     - Bench tank, ``added_loss_pct`` and ``share_c_pct``.
+   * - 24b
+     - Magic's resistive view does not stand for silicon. It lumps gate
+       poly and extracts diffusion and wells, which the models already hold
+       through RDSW and rbodymod.
+     - high
+     - The settled view keeps metal, vias, contacts, local interconnect and
+       poly, leaves out diffusion, its contacts and the wells, and gives
+       each gate finger its distributed equivalent. Magic places each
+       finger's terminal at the middle of its channel, so its figure
+       overstates a finger by a sixth or a third of its channel, not by a
+       factor of three. The settled resistor matches a finger split into 16
+       segments within 0.2 % for a pair device, a bank switch and a
+       varactor section.
+     - ``make tank-fingers`` and ``make tank-groups``, recorded in the note
+       on the tank loss in the settled resistive view, and
+       ``tests/test_tank.py``.
+   * - 24c
+     - The rows could all pass while the slow corner's swing at code 13
+       misses the trip, since a wider pair adds gm but no current-limited
+       swing.
+     - high
+     - The start-up margin is judged with the bias block's reference. A
+       tank-bench row for the swing at code 13 at the slow corner comes
+       with the redrawn core, together with the tail current it needs.
+     - The next step (the redrawn tank).
+   * - 24d
+     - The tank rows miss when the bench lands, so no planted fault can
+       turn a passing tank row into a failing one, and leaving out a gate's
+       one contact row opens it, which LVS catches.
+     - medium
+     - The tank fault comes with the redrawn core, on an LVS-clean slip
+       aimed at a tank row that passes with margin.
+     - The next step.
+   * - 24e
+     - Group runs and capacitance-only runs at three corners, with a
+       fault's copy, could add 25 to 90 CPU-minutes to CI.
+     - medium
+     - CI runs two ngspice runs of the tank bench a corner, one for each
+       view, each with four .ac analyses, and one Magic extraction, 0.4 to
+       0.6 CPU-minutes a corner. The group shares are a make target.
+     - Bench tank's ``cpu_min`` and ``make tank-groups``.
+   * - 24f
+     - Wider switches and doubled gate contacts add capacitance. At ss,
+       band 0 can gain only about 129 fF a side before tuning_high misses
+       4.1 GHz.
+     - medium
+     - Bounds the redraw. No change in this step.
+     - Rows ``tuning_high`` and ``tuning_cover`` on the redrawn core.
