@@ -58,7 +58,7 @@ DEAD         = 2e-12
 # band nearest the target at vmid is picked on 1/f^2. BAND_SHARE is one
 # code's share of the tank at 4 GHz (23.5 fF a side against 879 fF, from the
 # oscillator bench); after a second run the bench uses the share it measured.
-PRESET_BAND = {"tt": 8, "ss": 6, "ff": 11}
+PRESET_BAND = {"tt": 8, "ss": 5, "ff": 11}
 BAND_SHARE  = 0.0267
 BAND_TRIES  = 3
 PRESET_AMP  = 12
