@@ -5,7 +5,9 @@
 
 import csv
 import re
+import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -56,6 +58,14 @@ SWITCHES     = {bit: (f"b{bit}p", f"b{bit}n") for bit in range(4)}
 LADDER_LOW   = 7 / 36
 LADDER_MID   = 18 / 36
 LADDER_HIGH  = 27 / 36
+
+# 1.8 V devices whose terminal voltages are read, the pairs read on each, and
+# the columns written to one stress table
+STRESS_MODELS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8"}
+STRESS_PAIRS  = {"vgs": ("g", "s"), "vgd": ("g", "d"), "vds": ("d", "s")}
+STRESS_CHUNK  = 16
+VCO_TOP       = ("xvco", "xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 vctl vgb band0 band1 band2 band3 "
+                 "amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbn vdd 0", "vco")
 
 BITS   = ["band0", "band1", "band2", "band3"]
 AMPS   = ["amp0", "amp1", "amp2", "amp3"]
@@ -182,6 +192,58 @@ def band_step(frequencies, code):
     return largest(100 * abs(other / frequencies[code] - 1) for other in neighbours)
 
 
+def device_stress(series, devices):
+    """Largest |Vgs|, |Vgd| or |Vds| over devices (name, model, d, g, s), with node voltages in series."""
+    if not devices:
+        raise MeasureError("no devices to read")
+    length = None
+    worst = None
+    by_pair = {}
+    for name, model, *terminals in devices:
+        volts = {}
+        for terminal, node in zip("dgs", terminals):
+            if node == "0":
+                continue
+            if node not in series:
+                raise MeasureError(f"no voltage for node {node} of {name}")
+            values = np.asarray(series[node], dtype=float)
+            if values.ndim != 1 or len(values) == 0 or not np.all(np.isfinite(values)):
+                raise MeasureError(f"node {node} has no finite series")
+            if length is not None and len(values) != length:
+                raise MeasureError(f"node {node} has {len(values)} points, not {length}")
+            length = len(values)
+            volts[terminal] = values
+        if not volts:
+            raise MeasureError(f"{name} has every terminal on ground")
+        volts = {terminal: volts.get(terminal, np.zeros(length)) for terminal in "dgs"}
+        for pair, (first, second) in STRESS_PAIRS.items():
+            value = float(np.abs(volts[first] - volts[second]).max())
+            by_pair[pair] = max(by_pair.get(pair, 0.0), value)
+            if worst is None or value > worst["v"]:
+                worst = {"v": value, "device": name, "model": model, "pair": pair,
+                         "nodes": dict(zip("dgs", terminals))}
+    return {**worst, "by_pair": by_pair}
+
+
+def worst_stress(runs):
+    """Most stressed of (label, device_stress result) pairs, with its label and each pair's largest."""
+    runs = list(runs)
+    if not runs:
+        raise MeasureError("no run to read stress from")
+    values = [stress["v"] for _, stress in runs]
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a stress value is not finite")
+    label, stress = runs[int(np.argmax(values))]
+    by_pair = {pair: largest(run["by_pair"][pair] for _, run in runs) for pair in STRESS_PAIRS}
+    return {**stress, "run": label, "by_pair": by_pair}
+
+
+def inside_window(vctl, vdd):
+    """Whether vctl lies between the corner's flags, both included."""
+    levels = ladder(vdd)
+    return round(levels["low"], 4) - 1e-6 <= vctl <= round(levels["high"], 4) + 1e-6
+
+
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
@@ -252,6 +314,88 @@ def core_node(netlist, node):
     return f"{CORE}_{node}" if flat else f"{CORE}.{node}"
 
 
+def spice_lines(text):
+    """Lines of a SPICE netlist in lower case, continuations joined and comments dropped."""
+    lines = []
+    for raw in text.lower().splitlines():
+        line = raw.split(" $")[0].split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise BenchError("netlist starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(texts):
+    """Ports and instance lines of every .subckt in the texts, by name."""
+    found, current = {}, None
+    for text in texts:
+        for line in spice_lines(text):
+            words = line.split()
+            if words[0] == ".subckt":
+                if current is not None or len(words) < 2:
+                    raise BenchError(f"garbled or nested .subckt: {line}")
+                current = words[1]
+                found[current] = ([word for word in words[2:] if "=" not in word and word != "params:"], [])
+            elif words[0] == ".ends":
+                if current is None:
+                    raise BenchError(".ends without .subckt")
+                current = None
+            elif current is not None and words[0].startswith("x"):
+                found[current][1].append(words)
+        if current is not None:
+            raise BenchError(f"no .ends for {current}")
+    return found
+
+
+def stress_devices(texts, top=VCO_TOP):
+    """1.8 V devices below the deck's oscillator instance, as (name, model, d, g, s) in ngspice's node names."""
+    definitions = subcircuits(texts)
+    name, nodes, model = top
+    devices = []
+
+    def walk(cell, prefix, ports):
+        if cell not in definitions:
+            raise BenchError(f"no subcircuit {cell}")
+        formal, instances = definitions[cell]
+        if len(formal) != len(ports):
+            raise BenchError(f"{prefix} gives {len(ports)} nodes to {cell}, which has {len(formal)} ports")
+        local = dict(zip(formal, ports))
+
+        def node(net):
+            return "0" if net in ("0", "gnd") else local.get(net, f"{prefix}.{net}")
+
+        for words in instances:
+            plain = [word for word in words if "=" not in word]
+            child, connections = plain[-1], plain[1:-1]
+            if child in STRESS_MODELS:
+                if len(connections) != 4:
+                    raise BenchError(f"{words[0]} in {cell}: {child} needs four nodes, not {len(connections)}")
+                devices.append((f"{prefix}.{words[0]}", child, *(node(net) for net in connections[:3])))
+            elif child in definitions:
+                walk(child, f"{prefix}.{words[0]}", [node(net) for net in connections])
+
+    walk(model, name, nodes.split())
+    if not devices:
+        raise BenchError(f"no 1.8 V device below {name}")
+    return devices
+
+
+def stress_nodes(devices):
+    """Nodes whose voltages the stress reading needs, ground left out."""
+    return sorted({node for _, _, *terminals in devices for node in terminals if node != "0"})
+
+
+def stress_tables(name, nodes):
+    """Stress table names of one run, with the nodes that each one holds."""
+    return [(f"{name}_stress{index}.txt", nodes[start:start + STRESS_CHUNK])
+            for index, start in enumerate(range(0, len(nodes), STRESS_CHUNK))]
+
+
 def coil_resistance():
     text = (ROOT / "circuits" / "vco.spice").read_text()
     match = re.search(r"^rhalf_p\s+\S+\s+\S+\s+(\S+)", text, re.M | re.I)
@@ -260,7 +404,9 @@ def coil_resistance():
     return float(match.group(1))
 
 
-def run_lines(netlist, name):
+def run_lines(netlist, name, stressed=()):
+    stress = [f"wrdata {table} " + " ".join(f"v({node})" for node in chunk)
+              for table, chunk in stress_tables(name, list(stressed))]
     return [
         f"tran {STEP:g} {STOP:g} {SAVE_FROM:g} {STEP:g}",
         "let vd0 = v(xp0) - v(xn0)",
@@ -271,7 +417,7 @@ def run_lines(netlist, name):
         "let ctl = v(vctl)",
         f"wrdata {name}.txt vd0 vd1 v(xp0) v(xn0) tail {' '.join(GATES)} "
         f"{' '.join(node for pair in SWITCHES.values() for node in pair)} ctl",
-    ]
+    ] + stress
 
 
 def label(vctl):
@@ -282,8 +428,10 @@ def select(code, vdd):
     return [f"if $bestcode = {code}"] + ["  " + line for line in alter(bit_levels(BITS, code, vdd))] + ["end"]
 
 
-def control(vdd, netlist):
+def control(vdd, netlist, stressed=()):
+    """Runs of the bench; those with vctl inside the flags also write the stress nodes."""
     levels = ladder(vdd)
+    mid = list(stressed) if inside_window(levels["mid"], vdd) else []
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "set besterr = 1e12", "set bestcode = -1"]
     lines += alter(bit_levels(AMPS, START_CODE, vdd)) + alter(bit_levels(ENABLE, 15, vdd))
 
@@ -299,7 +447,8 @@ def control(vdd, netlist):
     for code in CODES:
         lines += ["", f"* code {code}"] + alter(bit_levels(BITS, code, vdd))
         for vctl in (VCTL_LOW, VCTL_HIGH):
-            lines += [f"alter vctl dc = {vctl:g}"] + run_lines(netlist, f"band_{code}_{vctl:g}")
+            nodes = stressed if inside_window(vctl, vdd) else ()
+            lines += [f"alter vctl dc = {vctl:g}"] + run_lines(netlist, f"band_{code}_{vctl:g}", nodes)
             lines += [f"meas tran ta when vd0=0 td={WINDOW[0]:g} rise=1",
                       f"meas tran tb when vd0=0 td={WINDOW[0]:g} rise=9",
                       "let fm = 8 / (tb - ta)"]
@@ -320,7 +469,7 @@ def control(vdd, netlist):
               "set candidate = $bestcode", "set besterr = 1e12", f"alter vctl dc = {levels['mid']:.4f}"]
     for code in CODES:
         lines += [f"if abs($candidate - {code}) < {NEIGHBOURS + 0.5}"]
-        lines += ["  " + line for line in alter(bit_levels(BITS, code, vdd)) + run_lines(netlist, f"vmid_{code}")]
+        lines += ["  " + line for line in alter(bit_levels(BITS, code, vdd)) + run_lines(netlist, f"vmid_{code}", mid)]
         lines += [f"  meas tran ta when vd0=0 td={WINDOW[0]:g} rise=1",
                   f"  meas tran tb when vd0=0 td={WINDOW[0]:g} rise=9",
                   "  let err = abs(8 / (tb - ta) - 4e9)",
@@ -336,12 +485,13 @@ def control(vdd, netlist):
     for code in CODES:
         lines += select(code, vdd)
     for vctl in sweep_points(vdd):
-        lines += [f"alter vctl dc = {vctl:.4f}"] + run_lines(netlist, f"sweep_{label(vctl)}") + ["destroy all"]
+        nodes = stressed if inside_window(vctl, vdd) else ()
+        lines += [f"alter vctl dc = {vctl:.4f}"] + run_lines(netlist, f"sweep_{label(vctl)}", nodes) + ["destroy all"]
 
     # amplitude against tail code
     lines += ["", "* amplitude"] + alter(bit_levels(BITS, AMP_BAND, vdd)) + [f"alter vctl dc = {levels['mid']:.4f}"]
     for code in AMP_CODES:
-        lines += alter(bit_levels(AMPS, code, vdd)) + run_lines(netlist, f"amp_{code}") + ["destroy all"]
+        lines += alter(bit_levels(AMPS, code, vdd)) + run_lines(netlist, f"amp_{code}", mid) + ["destroy all"]
 
     # lock band at both ends of the temperature range
     # The header sets the corner's temperature, and option temp overrides it
@@ -352,19 +502,18 @@ def control(vdd, netlist):
         lines += select(code, vdd)
     for name, temp in DRIFT_TEMPS.items():
         lines += [f"option temp={temp}", "op", f"let vbn_{name} = v(vbn)", f"print vbn_{name}", "destroy all"]
-        lines += run_lines(netlist, f"drift_{name}") + ["destroy all"]
+        lines += run_lines(netlist, f"drift_{name}", mid) + ["destroy all"]
     return lines + [".endc"]
 
 
-def deck(corner):
+def deck(corner, stressed=()):
     lines = ["* osc.sp  oscillator bands, gain, amplitude and stress",
              corner.preamble("circuits/vco.spice", "circuits/spine.spice"),
              ".option method=trap",
              ""]
     lines += sources(corner.vdd) + bias_part() + [""]
-    lines.append("xvco xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 vctl vgb band0 band1 band2 band3 "
-                 "amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbn vdd 0 vco")
-    lines += load_part() + kicks() + [""] + control(corner.vdd, corner.netlist) + [".end", ""]
+    lines.append(" ".join(VCO_TOP))
+    lines += load_part() + kicks() + [""] + control(corner.vdd, corner.netlist, stressed) + [".end", ""]
     return "\n".join(lines)
 
 
@@ -372,15 +521,31 @@ def deck(corner):
 # One run
 # ------------------------------------------------------------------------------
 
-def analyse(path, dying=False):
+def stress_of(path, devices):
+    """Stress reading of one run from its stress tables, over the measuring window."""
+    nodes = stress_nodes(devices)
+    series = {}
+    for table, chunk in stress_tables(Path(path).stem, nodes):
+        data = read_table(Path(path).with_name(table))
+        inside = (data["time"] >= WINDOW[0]) & (data["time"] <= WINDOW[1])
+        for node in chunk:
+            column = f"v({node})"
+            if column not in data:
+                raise BenchError(f"{table} has no column {column}")
+            series[node] = data[column][inside]
+    return device_stress(series, devices)
+
+
+def analyse(path, dying=False, devices=None):
     """Figures of one run. With dying set, a ring that decays reads as no oscillation."""
     data = read_table(path)
     t = data["time"]
     start, stop = WINDOW
     middle = (start + stop) / 2
+    stress = stress_of(path, devices) if devices else None
     early, late = swing(t, data["vd0"], start, middle), swing(t, data["vd0"], middle, stop)
     if late < 0.05 or (dying and late < (1 - DYING) * early):
-        return {"f": None, "amp": 0.0}
+        return {"f": None, "amp": 0.0, **({"stress": stress} if stress else {})}
     if abs(early - late) > SETTLED * late:
         raise BenchError(f"{path.name}: amplitude still moving ({early:.3f} V then {late:.3f} V)")
     step = phase_step(t, data["vd0"], data["vd1"], start, stop)
@@ -396,6 +561,7 @@ def analyse(path, dying=False):
     oxide = np.concatenate(oxide)[np.tile(inside, len(oxide))]
     switch = {bit: float(min(data[node][inside].min() for node in pair)) for bit, pair in SWITCHES.items()}
     return {
+        "stress": stress,
         "switch": switch,
         "f": frequency(t, data["vd0"], 0.0, start, stop),
         "amp": swing(t, data["v(xp0)"], start, stop),
@@ -410,18 +576,25 @@ def analyse(path, dying=False):
 # ------------------------------------------------------------------------------
 
 def main():
+    began = time.process_time()
     corner = Corner.from_env()
-    log = run_deck(corner, "osc", deck(corner))
+    devices = stress_devices([Path(corner.netlist).read_text(), (ROOT / "circuits" / "vco.spice").read_text()])
+    print(f"osc: deck started, stress read on {len(devices)} devices", flush=True)
+    log = run_deck(corner, "osc", deck(corner, stress_nodes(devices)))
+    print("osc: deck ended", flush=True)
     values = measures(log)
     folder = Path(corner.dir)
     levels = ladder(corner.vdd)
     points = sweep_points(corner.vdd)
 
-    bands = {(code, vctl): analyse(folder / f"band_{code}_{vctl:g}.txt")
+    def read(vctl):
+        return devices if inside_window(vctl, corner.vdd) else None
+
+    bands = {(code, vctl): analyse(folder / f"band_{code}_{vctl:g}.txt", devices=read(vctl))
              for code in CODES for vctl in (VCTL_LOW, VCTL_HIGH)}
-    sweep = {vctl: analyse(folder / f"sweep_{label(vctl)}.txt") for vctl in points}
-    amps = {code: analyse(folder / f"amp_{code}.txt", dying=True) for code in AMP_CODES}
-    drifted = {name: analyse(folder / f"drift_{name}.txt") for name in DRIFT_TEMPS}
+    sweep = {vctl: analyse(folder / f"sweep_{label(vctl)}.txt", devices=read(vctl)) for vctl in points}
+    amps = {code: analyse(folder / f"amp_{code}.txt", dying=True, devices=read(levels["mid"])) for code in AMP_CODES}
+    drifted = {name: analyse(folder / f"drift_{name}.txt", devices=read(levels["mid"])) for name in DRIFT_TEMPS}
 
     # band table
     if any(run["f"] is None for run in bands.values()):
@@ -438,7 +611,7 @@ def main():
 
     # band nearest the target at vmid
     checked = [code for code in CODES if abs(code - candidate) <= NEIGHBOURS]
-    at_mid = {code: analyse(folder / f"vmid_{code}.txt") for code in checked}
+    at_mid = {code: analyse(folder / f"vmid_{code}.txt", devices=read(levels["mid"])) for code in checked}
     if any(run["f"] is None for run in at_mid.values()):
         raise BenchError("a vmid run did not oscillate")
     f_mid = {code: run["f"] for code, run in at_mid.items()}
@@ -506,6 +679,24 @@ def main():
     switched += [(AMP_BAND, run) for run in amps.values() if run["f"] is not None]
     figure("off_switch_low_v", off_switch_low(switched))
 
+    # device stress over the runs inside the flags
+    window = [(f"band_{code}_{vctl:g}", run) for (code, vctl), run in bands.items()]
+    window += [(f"vmid_{code}", run) for code, run in at_mid.items()]
+    window += [(f"sweep_{label(vctl)}", run) for vctl, run in sweep.items()]
+    window += [(f"amp_{code}", run) for code, run in amps.items()]
+    window += [(f"drift_{name}", run) for name, run in drifted.items()]
+    window = [(name, run["stress"]) for name, run in window if run.get("stress")]
+    if len(window) < len(at_mid) + len(amps) + len(drifted) + 2:
+        raise BenchError(f"stress read on only {len(window)} runs")
+    worst = worst_stress(window)
+    figure("stress_v", worst["v"])
+    for pair in STRESS_PAIRS:
+        figure(f"stress_{pair}_v", worst["by_pair"][pair])
+    figure("stress_runs", len(window))
+    nodes = " ".join(f"{terminal}={node}" for terminal, node in worst["nodes"].items())
+    print(f"stress set by {worst['device']} ({worst['model'].replace('sky130_fd_pr__', '')}), "
+          f"|{worst['pair']}| in run {worst['run']}, {nodes}")
+
     with open(folder / "osc_bands.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["code", "vctl", "f_ghz"])
@@ -514,6 +705,9 @@ def main():
         rows += [(swept, vctl, run["f"]) for vctl, run in sweep.items()]
         for code, vctl, frequency in sorted(rows):
             writer.writerow([code, vctl, f"{frequency / 1e9:.5f}"])
+
+    spent = time.process_time() - began + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    figure("cpu_min", spent / 60)
 
 
 if __name__ == "__main__":

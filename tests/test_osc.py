@@ -389,6 +389,159 @@ def test_coil_resistance_is_read_from_the_coil():
 
 
 # ------------------------------------------------------------------------------
+# Device stress
+# ------------------------------------------------------------------------------
+
+STRESS_TOP = ("xvco", "xp0 xn0 band0 vdd 0", "vco")
+
+
+def test_stress_devices_follow_both_levels_to_ngspice_names():
+    devices = osc.stress_devices([(CASES / "stress_netlist.spice").read_text()], STRESS_TOP)
+    assert devices == [
+        ("xvco.xcore.x0", "sky130_fd_pr__nfet_01v8_lvt", "xp0", "xn0", "xvco.xcore.xcore0_tail"),
+        ("xvco.xcore.x1", "sky130_fd_pr__nfet_01v8_lvt", "xvco.xcore.xcore0_b0n", "band0", "xvco.xcore.xcore0_b0p"),
+        ("xvco.xbandb0_p", "sky130_fd_pr__pfet_01v8", "xvco.bandb0", "band0", "xvco.voff"),
+        ("xvco.xbandb0_n", "sky130_fd_pr__nfet_01v8", "xvco.bandb0", "band0", "0"),
+    ]
+    assert "0" not in osc.stress_nodes(devices)
+
+
+def test_stress_devices_of_the_schematic_core():
+    texts = [(osc.ROOT / "circuits" / name).read_text() for name in ("osc_core.spice", "vco.spice")]
+    devices = osc.stress_devices(texts)
+    names = {name for name, *_ in devices}
+    assert "xvco.xcore.xcore3.xsw_3" in names and "xvco.xbandb2_n" in names
+    assert len(devices) == 4 * 26 + 8
+    pair = next(device for device in devices if device[0] == "xvco.xcore.xcore0.xpair_p")
+    assert pair[2:] == ("xp0", "xn0", "xvco.xcore.xcore0.tail")
+
+
+def test_stress_devices_refuse_a_garbled_netlist():
+    text = (CASES / "stress_netlist.spice").read_text()
+    with pytest.raises(osc.BenchError):
+        osc.stress_devices([text.replace("+ xcore0_b0p vss", "+ vss")], STRESS_TOP)
+    with pytest.raises(osc.BenchError):
+        osc.stress_devices([text.replace(".ends vco", "")], STRESS_TOP)
+    with pytest.raises(osc.BenchError):
+        osc.stress_devices([text], ("xvco", "xp0 xn0 band0 0", "vco"))
+    with pytest.raises(osc.BenchError):
+        osc.stress_devices([text.replace(".subckt vco", ".subckt vco_old")], STRESS_TOP)
+
+
+def stressed_switch(drain_peak=1.2, source_peak=1.0):
+    t = np.linspace(0, 1e-9, 401)
+    wave = np.sin(2 * np.pi * 4e9 * t)
+    device = ("x1", "nfet", "d", "g", "s")
+    return device, {"d": drain_peak + 0.9 * wave, "g": np.zeros_like(t), "s": source_peak - 0.5 * wave}
+
+
+def test_stress_is_the_largest_pair_of_a_device():
+    device, series = stressed_switch()
+    stress = osc.device_stress(series, [device])
+    assert stress["v"] == pytest.approx(2.1, abs=1e-3)
+    assert stress["pair"] == "vgd"
+    assert stress["by_pair"]["vgs"] == pytest.approx(1.5, abs=1e-3)
+    assert stress["by_pair"]["vds"] == pytest.approx(1.6, abs=1e-3)
+
+
+def test_stress_reads_source_and_drain_the_right_way_round():
+    device, series = stressed_switch(drain_peak=1.0, source_peak=1.6)
+    stress = osc.device_stress(series, [device])
+    assert stress["pair"] == "vgs" and stress["v"] == pytest.approx(2.1, abs=1e-3)
+
+
+def test_stress_counts_ground_as_zero_volts():
+    device, series = stressed_switch()
+    del series["g"]
+    stress = osc.device_stress(series, [("x1", "nfet", "d", "0", "s")])
+    assert stress["v"] == pytest.approx(2.1, abs=1e-3)
+
+
+def test_stress_takes_the_worst_device_in_either_order():
+    _, series = stressed_switch()
+    series["quiet"] = np.full_like(series["d"], 0.5)
+    calm, hard = ("x2", "nfet", "quiet", "g", "quiet"), ("x1", "nfet", "d", "g", "s")
+    assert osc.device_stress(series, [calm, hard])["device"] == "x1"
+    assert osc.device_stress(series, [hard, calm])["device"] == "x1"
+
+
+def test_stress_refuses_missing_or_garbled_nodes():
+    device, series = stressed_switch()
+    with pytest.raises(MeasureError):
+        osc.device_stress({"d": series["d"], "g": series["g"]}, [device])
+    with pytest.raises(MeasureError):
+        osc.device_stress({**series, "s": np.where(series["s"] > 1.2, np.nan, series["s"])}, [device])
+    with pytest.raises(MeasureError):
+        osc.device_stress({**series, "s": series["s"][:-1]}, [device])
+    with pytest.raises(MeasureError):
+        osc.device_stress(series, [])
+
+
+def test_worst_stress_takes_the_worst_run_in_either_order():
+    low = {"v": 1.5, "device": "x1", "by_pair": {"vgs": 1.5, "vgd": 1.2, "vds": 0.3}}
+    high = {"v": 1.9, "device": "x2", "by_pair": {"vgs": 0.9, "vgd": 1.9, "vds": 1.0}}
+    for runs in ([("a", low), ("b", high)], [("b", high), ("a", low)]):
+        worst = osc.worst_stress(runs)
+        assert (worst["run"], worst["device"], worst["v"]) == ("b", "x2", 1.9)
+        assert worst["by_pair"] == {"vgs": 1.5, "vgd": 1.9, "vds": 1.0}
+
+
+def test_worst_stress_refuses_no_runs_or_garbled_values():
+    with pytest.raises(MeasureError):
+        osc.worst_stress([])
+    with pytest.raises(MeasureError):
+        osc.worst_stress([("a", {"v": float("nan"), "by_pair": {"vgs": 1, "vgd": 1, "vds": 1}})])
+
+
+def test_window_holds_the_flags_and_nothing_beyond():
+    assert osc.inside_window(0.35, 1.8) and osc.inside_window(1.35, 1.8)
+    assert not osc.inside_window(0.3, 1.8) and not osc.inside_window(1.4, 1.8)
+    assert osc.inside_window(1.4, 1.89) and not osc.inside_window(1.4, 1.71)
+
+
+def test_stress_tables_only_for_runs_inside_the_flags(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+    nodes = [f"n{index}" for index in range(40)]
+    typical = osc.control(1.8, netlist, nodes)
+    fast = osc.control(1.89, netlist, nodes)
+    assert not any(line.startswith("wrdata band_") and "_stress" in line for line in typical)
+    assert sum(line.startswith("wrdata band_0_1.4_stress") for line in fast) == 3
+    assert not any(line.startswith("wrdata band_0_0.3_stress") for line in fast)
+    assert sum(line.startswith("wrdata amp_15_stress") for line in typical) == 3
+    written = [word for line in typical if line.startswith("wrdata amp_15_stress") for word in line.split()[2:]]
+    assert sorted(written) == sorted(f"v({node})" for node in nodes)
+
+
+def write_stress(folder, name, series, t):
+    for table, chunk in osc.stress_tables(name, osc.stress_nodes([("x", "m", *series)])):
+        columns = {"time": t, **{f"v({node})": series[node] for node in chunk}}
+        rows = np.column_stack(list(columns.values()))
+        (folder / table).write_text(" ".join(columns) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows) + "\n")
+
+
+def test_stress_of_a_run_reads_only_the_window(tmp_path):
+    t = np.arange(0, 6e-9, 5e-12)
+    wave = np.sin(2 * np.pi * 4e9 * t)
+    kick = np.where(t < osc.WINDOW[0], 1.0, 0.0)
+    series = {"d": 1.2 + 0.9 * wave + kick, "g": np.zeros_like(t), "s": 1.0 - 0.5 * wave}
+    write_stress(tmp_path, "run", series, t)
+    stress = osc.stress_of(tmp_path / "run.txt", [("x1", "nfet", "d", "g", "s")])
+    assert stress["v"] == pytest.approx(2.1, abs=5e-3)
+
+
+def test_stress_of_a_run_without_its_table_or_column_fails(tmp_path):
+    t = np.arange(0, 6e-9, 5e-12)
+    series = {"d": np.ones_like(t), "g": np.zeros_like(t), "s": np.ones_like(t)}
+    write_stress(tmp_path, "run", series, t)
+    with pytest.raises(osc.BenchError):
+        osc.stress_of(tmp_path / "run.txt", [("x1", "nfet", "d", "g", "other")])
+    (tmp_path / "run_stress0.txt").unlink()
+    with pytest.raises(osc.BenchError):
+        osc.stress_of(tmp_path / "run.txt", [("x1", "nfet", "d", "g", "s")])
+
+
+# ------------------------------------------------------------------------------
 # Drift and crossing tools
 # ------------------------------------------------------------------------------
 
