@@ -75,32 +75,37 @@ xv5_p    vctl g5p vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4
 xv5_n    vctl g5n vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * band bank, about 24 fF a step on each side
-* The resistors take the switch nodes to the bit's complement. An on switch
-* sits at vss with the full gate drive, and an off switch is held at VDD, so
-* the tank swing never lifts its gate above threshold.
+* The resistors take the switch nodes to the bit's complement, 0 V for an on
+* switch, which keeps its full gate drive, and about 0.56 VDD for an off one,
+* so its nodes swing about that level, clear of its threshold and of the
+* 1.95 V within which the kit's models hold.
+* Each resistor loads its tank node by at most 1/R, since an off switch's
+* node follows the tank by 0.6 to 0.7. A coil half (1.7 nH, 4.27 Ohm) is
+* 427 Ohm in parallel at 4 GHz, so four resistors a side stay under 1 % of
+* its loss above 171 kOhm. res_high_po at this size was 50 kOhm, 3.5 %.
 xcb0_p   xp  b0p sky130_fd_pr__cap_mim_m3_1 w=3.55  l=3.55                                                $ 1 unit, 27 fF, sized so half a band step leaves the drift reach
 xcb0_n   xn  b0n sky130_fd_pr__cap_mim_m3_1 w=3.55  l=3.55
 xsw_0    b0p band0 b0n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3  ad=3.48  as=3.48  pd=25.74  ps=25.74   $ 12 um a unit, bank Q near 35 at ss by estimate
-xrb0_p   b0p bandb0 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrb0_n   b0n bandb0 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrb0_p   b0p bandb0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50                                           $ 369 kOhm, 0.46 % of the coil's loss; bit 3's nodes settle with about 0.11 us
+xrb0_n   b0n bandb0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
 
 xcb1_p   xp  b1p sky130_fd_pr__cap_mim_m3_1 w=5.08  l=5.08                                                $ 2 units
 xcb1_n   xn  b1n sky130_fd_pr__cap_mim_m3_1 w=5.08  l=5.08
 xsw_1    b1p band1 b1n vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=6  ad=6.96  as=6.96  pd=51.48  ps=51.48
-xrb1_p   b1p bandb1 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrb1_n   b1n bandb1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrb1_p   b1p bandb1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
+xrb1_n   b1n bandb1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
 
 xcb2_p   xp  b2p sky130_fd_pr__cap_mim_m3_1 w=7.25  l=7.25                                                $ 4 units
 xcb2_n   xn  b2n sky130_fd_pr__cap_mim_m3_1 w=7.25  l=7.25
 xsw_2    b2p band2 b2n vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96
-xrb2_p   b2p bandb2 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrb2_n   b2n bandb2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrb2_p   b2p bandb2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
+xrb2_n   b2n bandb2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
 
 xcb3_p   xp  b3p sky130_fd_pr__cap_mim_m3_1 w=10.30 l=10.30                                               $ 8 units
 xcb3_n   xn  b3n sky130_fd_pr__cap_mim_m3_1 w=10.30 l=10.30
 xsw_3    b3p band3 b3n vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=24 ad=27.84 as=27.84 pd=205.92 ps=205.92
-xrb3_p   b3p bandb3 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrb3_n   b3n bandb3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrb3_p   b3p bandb3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
+xrb3_n   b3n bandb3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
 
 * No centring capacitor: the drawn core's own wiring, about 160 fF a node more
 * than the schematic's estimate, took its place and more.

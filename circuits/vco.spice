@@ -26,20 +26,36 @@ xcore xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 vctl vgb band0 band1 band2 band3
 + bandb0 bandb1 bandb2 bandb3 amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbn vss osc_core
 
 * band code complement
-* It only biases the bank's switch nodes through 285 kOhm, so the smallest
-* devices serve.
-xbandb0_p bandb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xbandb0_n bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The inverters run from voff, about 0.56 VDD, so an off switch's nodes sit
+* there and swing about it. Held at VDD they followed the tank up to 2.37 V
+* at ff against the switch's 0 V gate. They carry only leakage, so the
+* smallest devices serve, and the pfet's well on voff keeps it free of body
+* effect.
+xbandb0_p bandb0 band0 voff voff sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbandb0_n bandb0 band0 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cbandb0   bandb0 vss 2f
-xbandb1_p bandb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xbandb1_n bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbandb1_p bandb1 band1 voff voff sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbandb1_n bandb1 band1 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cbandb1   bandb1 vss 2f
-xbandb2_p bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xbandb2_n bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbandb2_p bandb2 band2 voff voff sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbandb2_n bandb2 band2 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cbandb2   bandb2 vss 2f
-xbandb3_p bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xbandb3_n bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbandb3_p bandb3 band3 voff voff sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbandb3_n bandb3 band3 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cbandb3   bandb3 vss 2f
+
+* off-switch bias tap
+* A bit that turns off charges its nodes from voff through the bank
+* resistors, about 4 pF at 1 V when every bit turns off at once. The 7.3 pF
+* of decoupling holds that sag to about a third of voff, and the ladder's
+* 22 kOhm restores it with a time constant near 0.2 us, inside the 16 cycles
+* (0.26 us) that the band search waits before each count.
+xroff_h   vdd  voff vss sky130_fd_pr__res_xhigh_po w=0.35 l=5.4                                         $ 40 kOhm, 0.44 of the ladder
+xroff_l   voff vss  vss sky130_fd_pr__res_xhigh_po w=0.35 l=6.8                                         $ 50 kOhm, voff at 0.56 VDD with 20 uA
+xcoff_0   voff vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                 $ 1.8 pF each
+xcoff_1   voff vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcoff_2   voff vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcoff_3   voff vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * coils
 xcoil0 xp0 xn0 vdd vss osc_coil

@@ -374,7 +374,7 @@ def draw_half():
         rect(half, "m2", x_res - 0.25, level - 0.25, HALF_WIDTH, level + 0.25)
 
         # bank resistor to the bit's complement, lane over it down to the line
-        top, bottom = resistor(half, x_res, 57.0, "sky130_fd_pr__res_high_po", 50)
+        top, bottom = resistor(half, x_res, 57.0, "sky130_fd_pr__res_xhigh_po", 50)
         y0, y1 = head_stack(half, top, True)
         rect(half, "m3", x_res - 0.25, level - 0.25, x_res + 0.25, y1)
         stack(half, x_res - 0.25, level - 0.25, x_res + 0.25, level + 0.25, 2, 3)
