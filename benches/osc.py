@@ -59,11 +59,10 @@ LADDER_LOW   = 7 / 36
 LADDER_MID   = 18 / 36
 LADDER_HIGH  = 27 / 36
 
-# 1.8 V devices whose terminal voltages are read, the pairs read on each, and
-# the columns written to one stress table
+# device stress reading, and the deck's oscillator instance that it walks
 STRESS_MODELS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8"}
 STRESS_PAIRS  = {"vgs": ("g", "s"), "vgd": ("g", "d"), "vds": ("d", "s")}
-STRESS_CHUNK  = 16
+STRESS_CHUNK  = 16          # node columns a table
 VCO_TOP       = ("xvco", "xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 vctl vgb band0 band1 band2 band3 "
                  "amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbn vdd 0", "vco")
 
@@ -318,7 +317,7 @@ def spice_lines(text):
     """Lines of a SPICE netlist in lower case, continuations joined and comments dropped."""
     lines = []
     for raw in text.lower().splitlines():
-        line = raw.split(" $")[0].split(";")[0].strip()
+        line = re.sub(r"\s*=\s*", "=", raw.split(" $")[0].split(";")[0]).strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):

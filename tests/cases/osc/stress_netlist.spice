@@ -12,7 +12,7 @@ C0 xcore0_tail vss 2.1f
 xcore xp0 xn0 band0 bandb0 vss osc_core
 * the inverter's supply is a node of vco's own
 xbandb0_p bandb0 band0 voff voff sky130_fd_pr__pfet_01v8 w=0.84 l=0.15  $ comment
-xbandb0_n bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbandb0_n bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w = 0.42 l = 0.15
 xcoil0 xp0 xn0 vdd vss osc_coil
 .ends vco
 
