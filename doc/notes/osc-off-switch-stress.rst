@@ -1,0 +1,116 @@
+.. ==============================================================================
+.. osc-off-switch-stress.rst   off bank switches past the models' voltage range
+.. ==============================================================================
+
+=====================================================
+Oscillator off bank switches past the models' range
+=====================================================
+
+1 Observation
+=============
+
+The oscillator bench's stress reading (``osc.stress_v``, the largest
+\|Vgs\|, \|Vgd\| or \|Vds\| of every 1.8 V device in the extracted core and
+the band complement inverters, over the runs with vctl between the corner's
+flags) read 2.378 V at ff_n40C_1v89, 2.147 V at tt_27C_1v80 and 2.038 V at
+ss_125C_1v71. Each time an off bank switch set it, with its gate at 0 V and
+one of its switched nodes high. At ff the worst run was band 0 with the
+start code at vctl = 1.4 V, where the bit-3 switch of core 1 saw 2.378 V from
+gate to source. The kit's device details hold the 1.8 V devices' models valid
+to 1.95 V (Operating Voltages where SPICE models are valid).
+
+2 Cause
+=======
+
+The previous repair (Oscillator bank switches not held off, section 2) held
+an off switch's nodes at VDD through the bank resistors. Each node is joined
+to its tank node through the bank MIM, so it follows the tank by 0.6 to 0.7
+of the swing about that bias. At 1.89 V any swing of more than about 60 mV
+on the node passes 1.95 V, so no lower tail code or swing target could cure
+it. The off nodes ran from 1.45 to 2.14 V at tt and from 1.41 to 2.00 V at
+ss.
+
+3 Fix
+=====
+
+The band complement inverters in ``circuits/vco.spice`` now run from voff, a
+tap at 0.5575 of VDD on a res_xhigh_po ladder (40 and 50 kOhm, 20 uA)
+decoupled by four 30 by 30 um MIMs (7.3 pF), outside the drawn core. A bit
+that is off puts its switch's nodes at voff, and a bit that is on puts them
+at 0 V, so the on switch keeps its full gate drive. The pfet of each inverter
+has its well on voff. When every bit turns off at once, about 4 pF of
+switch nodes charge from voff, which sags by about a third and recovers
+through the ladder's 22 kOhm with a time constant near 0.2 us, inside the
+16 cycles (0.26 us) that the band search waits before each count. That sag
+and its effect on a count were estimated and not simulated.
+
+The bank resistors were 50 kOhm (res_high_po, 0.35 by 50 um), not the
+285 kOhm that the previous note and a comment gave. An off switch's node
+follows its tank node by at most 1, so each resistor loads the tank by at
+most 1/R. A coil half of 1.7 nH and 4.27 Ohm is (2 pi 4 GHz 1.7 nH)^2 / 4.27
+= 427 Ohm in parallel, 2.34 mS, and four resistors a side stay under 1 % of
+that loss above 171 kOhm. The 50 kOhm resistors cost up to 3.5 %. They are now
+res_xhigh_po of the same size, 369 kOhm at tt, which costs at most 0.46 %
+(about 0.2 % at the node's real 0.65 of the swing), and a node of bit 3
+(about 0.3 pF) settles through one with about 0.11 us. ``layout/osc_core.py``
+draws them on the same footprint, and the rebuilt core passes DRC and LVS
+(``signoff run signoff/osc_core.toml --only drc,lvs``).
+
+4 Figures by corner
+===================
+
+The table below gives the oscillator bench before and after the fix, each
+from ``signoff sim signoff/kotep.toml osc --corner C`` on the extracted,
+capacitance-only core with the same bench code. Before is the core with the
+VDD-held nodes and res_high_po bank resistors, after is the fix above.
+
+============================== ============ ============ ============
+Figure                         tt_27C_1v80  ss_125C_1v71 ff_n40C_1v89
+============================== ============ ============ ============
+tuning_low before (GHz)        3.631        3.493        3.766
+tuning_low after (GHz)         3.631        3.493        3.766
+tuning_high before (GHz)       4.491        4.435        4.528
+tuning_high after (GHz)        4.478        4.420        4.516
+band_overlap before (MHz)      135.7        128.2        121.1
+band_overlap after (MHz)       136.1        128.5        121.4
+drift_reach before (%)         0.352        0.207        0.262
+drift_reach after (%)          0.351        0.221        0.263
+off_switch_low before (V)      1.374        1.352        1.404
+off_switch_low after (V)       0.582        0.600        0.571
+off switch node peak after (V) 1.343        1.244        1.533
+device_stress before (V)       2.147        2.038        2.378
+device_stress after (V)        1.821        1.734        1.915
+swing at code 15 before (mV)   457          337          572
+swing at code 15 after (mV)    460          339          576
+bench CPU time before (min)    3.21         2.92         3.40
+bench CPU time after (min)     4.67         4.26         4.93
+============================== ============ ============ ============
+
+After the fix the stress is set by an on bank switch, its gate at VDD and its
+nodes a few tens of millivolts below 0 V at the swing's troughs. It is the
+bit-0 switch of core 0 at ff (band 1, vctl = 1.4 V) and at ss (band 5 at the
+high flag), and the bit-1 switch of core 0 at tt (band 6 at vmid). The band complement
+inverters' nfets come next at 1.90 V at ff, and the highest varactor reads
+1.63 V. The off switches' nodes run from 0.57 to 1.53 V at ff, band 0 with
+the start code. The core's own tuning cover at tt (``signoff sim
+signoff/osc_core.toml core --corner tt_27C_1v80``, extracted,
+capacitance-only) is 268.7 MHz after the fix, as before it.
+
+5 Run time
+==========
+
+The bench's CPU time rose by about 45 % at every corner. One band run of the
+same deck took 3.60 s of analysis with the old core and 5.20 s with the new
+one, with the same 1263 time points and 4480 against 4496 iterations, so each
+iteration costs more. The kit models res_xhigh_po's body as a resistor whose
+value is an expression of its terminal voltages, which ngspice evaluates at
+every iteration, and the core now holds 32 more of them. Every deck that
+holds the core (mode, spine, loop, pump, noise, core) pays the same in its
+share of device evaluation. Those benches were not run here.
+
+6 What was not run
+==================
+
+The tank bench's resistive view, the crossings, and the mode, loop, spine,
+pump and noise benches were not run with the new bias. The sag of voff when
+the band search turns bits off was estimated, not simulated.
