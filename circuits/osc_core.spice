@@ -80,13 +80,13 @@ xv5_n    vctl g5n vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4
 * so its nodes swing about that level, clear of its threshold and of the
 * 1.95 V within which the kit's models hold.
 * Each resistor loads its tank node by at most 1/R, since an off switch's
-* node follows the tank by 0.6 to 0.7. A coil half (1.7 nH, 4.27 Ohm) is
+* node follows the tank by less than 1. A coil half (1.7 nH, 4.27 Ohm) is
 * 427 Ohm in parallel at 4 GHz, so four resistors a side stay under 1 % of
 * its loss above 171 kOhm. res_high_po at this size was 50 kOhm, 3.5 %.
 xcb0_p   xp  b0p sky130_fd_pr__cap_mim_m3_1 w=3.55  l=3.55                                                $ 1 unit, 27 fF, sized so half a band step leaves the drift reach
 xcb0_n   xn  b0n sky130_fd_pr__cap_mim_m3_1 w=3.55  l=3.55
 xsw_0    b0p band0 b0n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3  ad=3.48  as=3.48  pd=25.74  ps=25.74   $ 12 um a unit, bank Q near 35 at ss by estimate
-xrb0_p   b0p bandb0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50                                           $ 369 kOhm, 0.46 % of the coil's loss; bit 3's nodes settle with about 0.11 us
+xrb0_p   b0p bandb0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50                                           $ 369 kOhm, at most 0.46 % of the coil's loss
 xrb0_n   b0n bandb0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
 
 xcb1_p   xp  b1p sky130_fd_pr__cap_mim_m3_1 w=5.08  l=5.08                                                $ 2 units

@@ -46,10 +46,10 @@ cbandb3   bandb3 vss 2f
 
 * off-switch bias tap
 * A bit that turns off charges its nodes from voff through the bank
-* resistors, about 4 pF at 1 V when every bit turns off at once. The 7.3 pF
-* of decoupling holds that sag to about a third of voff, and the ladder's
-* 22 kOhm restores it with a time constant near 0.2 us, inside the 16 cycles
-* (0.26 us) that the band search waits before each count.
+* resistors, so voff sags by about 0.12 V and the nodes take a few tenths
+* of a microsecond to settle. The band counted 16 cycles after such a step
+* reads 0.17 % low at first and 0.01 % low over the whole count, a fortieth
+* of one count (0.39 %).
 xroff_h   vdd  voff vss sky130_fd_pr__res_xhigh_po w=0.35 l=5.4                                         $ 40 kOhm, 0.44 of the ladder
 xroff_l   voff vss  vss sky130_fd_pr__res_xhigh_po w=0.35 l=6.8                                         $ 50 kOhm, voff at 0.56 VDD with 20 uA
 xcoff_0   voff vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                 $ 1.8 pF each

@@ -38,21 +38,39 @@ tap at 0.5575 of VDD on a res_xhigh_po ladder (40 and 50 kOhm, 20 uA)
 decoupled by four 30 by 30 um MIMs (7.3 pF), outside the drawn core. A bit
 that is off puts its switch's nodes at voff, and a bit that is on puts them
 at 0 V, so the on switch keeps its full gate drive. The pfet of each inverter
-has its well on voff. When every bit turns off at once, about 4 pF of
-switch nodes charge from voff, which sags by about a third and recovers
-through the ladder's 22 kOhm with a time constant near 0.2 us, inside the
-16 cycles (0.26 us) that the band search waits before each count. That sag
-and its effect on a count were estimated and not simulated.
+has its well on voff.
+
+A bit that turns off now charges its nodes from voff through the bank
+resistors below, so voff sags and the nodes settle more slowly than they did
+from VDD through 50 kOhm. A one-off transient of the oscillator with its
+loads (the bench's deck with the band code stepped from 8 to 4 at 30 ns,
+tt_27C_1v80, extracted capacitance-only core, not kept as a bench) gave the
+figures in the table below, each averaged over 20 ns and set against band
+4's frequency between 1.07 and 1.17 us after the step (4.1579 GHz). The band
+search waits 16 cycles (0.26 us) after a step and then counts for 2.05 us.
+Counted from 0.26 us after the step, with the error past the end of the run
+taken as zero, the band reads 0.010 % low (0.85 of 8515 cycles), a fortieth
+of one count (0.39 %).
+
+=============== ============ ========= =====================
+After the step  Band 4 error voff      Bit-3 node of core 0
+=============== ============ ========= =====================
+0.01 us         -0.270 %     0.970 V   -0.274 V
+0.07 us         -0.425 %     0.912 V   -0.056 V
+0.26 us         -0.167 %     0.886 V   0.388 V
+0.57 us         -0.033 %     0.928 V   0.814 V
+0.97 us         -0.002 %     0.981 V   0.959 V
+=============== ============ ========= =====================
 
 The bank resistors were 50 kOhm (res_high_po, 0.35 by 50 um), not the
 285 kOhm that the previous note and a comment gave. An off switch's node
-follows its tank node by at most 1, so each resistor loads the tank by at
+follows its tank node by less than 1, so each resistor loads the tank by at
 most 1/R. A coil half of 1.7 nH and 4.27 Ohm is (2 pi 4 GHz 1.7 nH)^2 / 4.27
 = 427 Ohm in parallel, 2.34 mS, and four resistors a side stay under 1 % of
 that loss above 171 kOhm. The 50 kOhm resistors cost up to 3.5 %. They are now
-res_xhigh_po of the same size, 369 kOhm at tt, which costs at most 0.46 %
-(about 0.2 % at the node's real 0.65 of the swing), and a node of bit 3
-(about 0.3 pF) settles through one with about 0.11 us. ``layout/osc_core.py``
+res_xhigh_po of the same size, 369 kOhm at tt, which costs at most 0.46 %.
+The swing at code 15 rose by 0.6 to 0.7 % with them (table below).
+``layout/osc_core.py``
 draws them on the same footprint, and the rebuilt core passes DRC and LVS
 (``signoff run signoff/osc_core.toml --only drc,lvs``).
 
@@ -89,10 +107,10 @@ bench CPU time after (min)     4.67         4.26         4.93
 After the fix the stress is set by an on bank switch, its gate at VDD and its
 nodes a few tens of millivolts below 0 V at the swing's troughs. It is the
 bit-0 switch of core 0 at ff (band 1, vctl = 1.4 V) and at ss (band 5 at the
-high flag), and the bit-1 switch of core 0 at tt (band 6 at vmid). The band complement
-inverters' nfets come next at 1.90 V at ff, and the highest varactor reads
-1.63 V. The off switches' nodes run from 0.57 to 1.53 V at ff, band 0 with
-the start code. The core's own tuning cover at tt (``signoff sim
+high flag), and the bit-1 switch of core 0 at tt (band 6 at vmid). The band
+complement inverters' nfets come next at 1.90 V at ff, and the highest
+varactor reads 1.63 V. The off switches' nodes run from 0.57 to 1.53 V at ff,
+band 0 with the start code. The core's own tuning cover at tt (``signoff sim
 signoff/osc_core.toml core --corner tt_27C_1v80``, extracted,
 capacitance-only) is 268.7 MHz after the fix, as before it.
 
@@ -102,15 +120,19 @@ capacitance-only) is 268.7 MHz after the fix, as before it.
 The bench's CPU time rose by about 45 % at every corner. One band run of the
 same deck took 3.60 s of analysis with the old core and 5.20 s with the new
 one, with the same 1263 time points and 4480 against 4496 iterations, so each
-iteration costs more. The kit models res_xhigh_po's body as a resistor whose
-value is an expression of its terminal voltages, which ngspice evaluates at
-every iteration, and the core now holds 32 more of them. Every deck that
-holds the core (mode, spine, loop, pump, noise, core) pays the same in its
-share of device evaluation. Those benches were not run here.
+iteration costs more. With the new ``circuits/vco.spice`` and the old core
+the run took 3.77 s, so the cost lies in the 32 bank resistors. The kit's
+res_xhigh_po model computes its end and body resistance from the terminal
+voltage at every iteration, with six exponentials in the ends alone. Every
+deck that holds the core pays the same in its share of device evaluation.
+The mode bench took 50 CPU-seconds at tt after the fix (``signoff sim
+signoff/kotep.toml mode --corner tt_27C_1v80``, mode_decode met). The spine,
+loop, pump, noise and blocks benches were not run, and their time-outs were
+not checked against the new CPU time.
 
 6 What was not run
 ==================
 
-The tank bench's resistive view, the crossings, and the mode, loop, spine,
-pump and noise benches were not run with the new bias. The sag of voff when
-the band search turns bits off was estimated, not simulated.
+The tank bench's resistive view, the crossings, and the spine, loop, pump,
+noise and blocks benches were not run with the new bias. The transient of
+voff and the band after a band step was run once, at tt only.
