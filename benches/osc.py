@@ -679,15 +679,15 @@ def main():
     figure("off_switch_low_v", off_switch_low(switched))
 
     # device stress over the runs inside the flags
-    window = [(f"band_{code}_{vctl:g}", run) for (code, vctl), run in bands.items()]
+    window = [(f"band_{code}_{vctl:g}", run) for (code, vctl), run in bands.items() if read(vctl)]
     window += [(f"vmid_{code}", run) for code, run in at_mid.items()]
-    window += [(f"sweep_{label(vctl)}", run) for vctl, run in sweep.items()]
+    window += [(f"sweep_{label(vctl)}", run) for vctl, run in sweep.items() if read(vctl)]
     window += [(f"amp_{code}", run) for code, run in amps.items()]
     window += [(f"drift_{name}", run) for name, run in drifted.items()]
-    window = [(name, run["stress"]) for name, run in window if run.get("stress")]
-    if len(window) < len(at_mid) + len(amps) + len(drifted) + 2:
-        raise BenchError(f"stress read on only {len(window)} runs")
-    worst = worst_stress(window)
+    missing = [name for name, run in window if not run.get("stress")]
+    if missing:
+        raise BenchError(f"no stress reading in {', '.join(missing)}")
+    worst = worst_stress((name, run["stress"]) for name, run in window)
     figure("stress_v", worst["v"])
     for pair in STRESS_PAIRS:
         figure(f"stress_{pair}_v", worst["by_pair"][pair])
