@@ -13,7 +13,8 @@ The oscillator bench's stress reading (``osc.stress_v``, the largest
 \|Vgs\|, \|Vgd\| or \|Vds\| of every 1.8 V device in the extracted core and
 the band complement inverters, over the runs with vctl between the corner's
 flags) read 2.378 V at ff_n40C_1v89, 2.147 V at tt_27C_1v80 and 2.038 V at
-ss_125C_1v71. Each time an off bank switch set it, with its gate at 0 V and
+ss_125C_1v71 (``signoff sim signoff/kotep.toml osc --corner C`` on the
+extracted capacitance-only core, before the fix). Each time an off bank switch set it, with its gate at 0 V and
 one of its switched nodes high. At ff the worst run was band 0 with the
 start code at vctl = 1.4 V, where the bit-3 switch of core 1 saw 2.378 V from
 gate to source. The kit's device details hold the 1.8 V devices' models valid
@@ -24,7 +25,7 @@ to 1.95 V (Operating Voltages where SPICE models are valid).
 
 The previous repair (Oscillator bank switches not held off, section 2) held
 an off switch's nodes at VDD through the bank resistors. Each node is joined
-to its tank node through the bank MIM, so it follows the tank by 0.6 to 0.7
+to its tank node through the bank MIM, so it follows the tank by about 0.7
 of the swing about that bias. At 1.89 V any swing of more than about 60 mV
 on the node passes 1.95 V, so no lower tail code or swing target could cure
 it. The off nodes ran from 1.45 to 2.14 V at tt and from 1.41 to 2.00 V at
@@ -117,22 +118,35 @@ capacitance-only) is 268.7 MHz after the fix, as before it.
 5 Run time
 ==========
 
-The bench's CPU time rose by about 45 % at every corner. One band run of the
+The oscillator bench's CPU time rose by about 45 % at every corner. One band run of the
 same deck took 3.60 s of analysis with the old core and 5.20 s with the new
 one, with the same 1263 time points and 4480 against 4496 iterations, so each
 iteration costs more. With the new ``circuits/vco.spice`` and the old core
 the run took 3.77 s, so the cost lies in the 32 bank resistors. The kit's
 res_xhigh_po model computes its end and body resistance from the terminal
-voltage at every iteration, with six exponentials in the ends alone. Every
-deck that holds the core pays the same in its share of device evaluation.
-The mode bench took 50 CPU-seconds at tt after the fix (``signoff sim
-signoff/kotep.toml mode --corner tt_27C_1v80``, mode_decode met). The spine,
-loop, pump, noise and blocks benches were not run, and their time-outs were
-not checked against the new CPU time.
+voltage at every iteration, with six exponentials in the ends alone. A deck
+pays this in proportion to the core's share of its device evaluation. The
+runs below were made after the fix, each with ``signoff sim
+signoff/kotep.toml BENCH --corner C``, and their rows were met.
+
+============ ============ ================= ==================================
+Bench        Corner       CPU time (min)    Rows
+============ ============ ================= ==================================
+mode         tt_27C_1v80  0.84 (command)    mode_decode
+blocks       ff_n40C_1v89 11.6              bandwidth, phase_margin,
+                                            lock_time, model_formula
+pump         ff_n40C_1v89 10.5              reference_spur (-73.9 dBc)
+============ ============ ================= ==================================
+
+The mode bench prints no CPU time, so its figure is the user time of the
+whole command. The blocks and pump benches hold the whole loop and took no
+more CPU time than the 11.9 and 13.0 minutes in the README's results table
+from before the fix. The spine, loop and noise benches were not run.
 
 6 What was not run
 ==================
 
-The tank bench's resistive view, the crossings, and the spine, loop, pump,
-noise and blocks benches were not run with the new bias. The transient of
-voff and the band after a band step was run once, at tt only.
+The tank bench's resistive view, the crossings, and the spine, loop and
+noise benches were not run with the new bias, and the mode, blocks and pump
+benches ran at one corner each. The transient of voff and the band after a
+band step was run once, at tt only.
