@@ -5,9 +5,7 @@
 
 import csv
 import re
-import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -575,7 +573,6 @@ def analyse(path, dying=False, devices=None):
 # ------------------------------------------------------------------------------
 
 def main():
-    began = time.process_time()
     corner = Corner.from_env()
     devices = stress_devices([Path(corner.netlist).read_text(), (ROOT / "circuits" / "vco.spice").read_text()])
     print(f"osc: deck started, stress read on {len(devices)} devices", flush=True)
@@ -705,8 +702,6 @@ def main():
         for code, vctl, frequency in sorted(rows):
             writer.writerow([code, vctl, f"{frequency / 1e9:.5f}"])
 
-    spent = time.process_time() - began + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    figure("cpu_min", spent / 60)
 
 
 if __name__ == "__main__":
