@@ -82,30 +82,48 @@ xv5_n    vctl g5n vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4
 * Each resistor loads its tank node by at most 1/R, since an off switch's
 * node follows the tank by less than 1. A coil half (1.7 nH, 4.27 Ohm) is
 * 427 Ohm in parallel at 4 GHz, so four resistors a side stay under 1 % of
-* its loss above 171 kOhm. res_high_po at this size was 50 kOhm, 3.5 %.
+* its loss above 171 kOhm. Each resistor is three res_high_po segments in
+* series, because res_xhigh_po computes its body from the terminal voltages
+* at every iteration and made every deck with the core about 45 % slower.
 xcb0_p   xp  b0p sky130_fd_pr__cap_mim_m3_1 w=3.55  l=3.55                                                $ 1 unit, 27 fF, sized so half a band step leaves the drift reach
 xcb0_n   xn  b0n sky130_fd_pr__cap_mim_m3_1 w=3.55  l=3.55
 xsw_0    b0p band0 b0n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3  ad=3.48  as=3.48  pd=25.74  ps=25.74   $ 12 um a unit, bank Q near 35 at ss by estimate
-xrb0_p   b0p bandb0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50                                           $ 369 kOhm, at most 0.46 % of the coil's loss
-xrb0_n   b0n bandb0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
+xrb0_p1  b0p    rb0p_1 vss sky130_fd_pr__res_high_po w=0.35 l=63                                          $ 63.6 kOhm at 27 C, 191 kOhm in all, at most 0.92 % of the coil's loss
+xrb0_p2  rb0p_1 rb0p_2 vss sky130_fd_pr__res_high_po w=0.35 l=63
+xrb0_p3  rb0p_2 bandb0 vss sky130_fd_pr__res_high_po w=0.35 l=63
+xrb0_n1  b0n    rb0n_1 vss sky130_fd_pr__res_high_po w=0.35 l=63
+xrb0_n2  rb0n_1 rb0n_2 vss sky130_fd_pr__res_high_po w=0.35 l=63
+xrb0_n3  rb0n_2 bandb0 vss sky130_fd_pr__res_high_po w=0.35 l=63
 
 xcb1_p   xp  b1p sky130_fd_pr__cap_mim_m3_1 w=5.08  l=5.08                                                $ 2 units
 xcb1_n   xn  b1n sky130_fd_pr__cap_mim_m3_1 w=5.08  l=5.08
 xsw_1    b1p band1 b1n vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=6  ad=6.96  as=6.96  pd=51.48  ps=51.48
-xrb1_p   b1p bandb1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
-xrb1_n   b1n bandb1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
+xrb1_p1  b1p    rb1p_1 vss sky130_fd_pr__res_high_po w=0.35 l=63
+xrb1_p2  rb1p_1 rb1p_2 vss sky130_fd_pr__res_high_po w=0.35 l=63
+xrb1_p3  rb1p_2 bandb1 vss sky130_fd_pr__res_high_po w=0.35 l=63
+xrb1_n1  b1n    rb1n_1 vss sky130_fd_pr__res_high_po w=0.35 l=63
+xrb1_n2  rb1n_1 rb1n_2 vss sky130_fd_pr__res_high_po w=0.35 l=63
+xrb1_n3  rb1n_2 bandb1 vss sky130_fd_pr__res_high_po w=0.35 l=63
 
 xcb2_p   xp  b2p sky130_fd_pr__cap_mim_m3_1 w=7.25  l=7.25                                                $ 4 units
 xcb2_n   xn  b2n sky130_fd_pr__cap_mim_m3_1 w=7.25  l=7.25
 xsw_2    b2p band2 b2n vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96
-xrb2_p   b2p bandb2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
-xrb2_n   b2n bandb2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
+xrb2_p1  b2p    rb2p_1 vss sky130_fd_pr__res_high_po w=0.35 l=63
+xrb2_p2  rb2p_1 rb2p_2 vss sky130_fd_pr__res_high_po w=0.35 l=63
+xrb2_p3  rb2p_2 bandb2 vss sky130_fd_pr__res_high_po w=0.35 l=63
+xrb2_n1  b2n    rb2n_1 vss sky130_fd_pr__res_high_po w=0.35 l=63
+xrb2_n2  rb2n_1 rb2n_2 vss sky130_fd_pr__res_high_po w=0.35 l=63
+xrb2_n3  rb2n_2 bandb2 vss sky130_fd_pr__res_high_po w=0.35 l=63
 
 xcb3_p   xp  b3p sky130_fd_pr__cap_mim_m3_1 w=10.30 l=10.30                                               $ 8 units
 xcb3_n   xn  b3n sky130_fd_pr__cap_mim_m3_1 w=10.30 l=10.30
 xsw_3    b3p band3 b3n vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=24 ad=27.84 as=27.84 pd=205.92 ps=205.92
-xrb3_p   b3p bandb3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
-xrb3_n   b3n bandb3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
+xrb3_p1  b3p    rb3p_1 vss sky130_fd_pr__res_high_po w=0.35 l=63
+xrb3_p2  rb3p_1 rb3p_2 vss sky130_fd_pr__res_high_po w=0.35 l=63
+xrb3_p3  rb3p_2 bandb3 vss sky130_fd_pr__res_high_po w=0.35 l=63
+xrb3_n1  b3n    rb3n_1 vss sky130_fd_pr__res_high_po w=0.35 l=63
+xrb3_n2  rb3n_1 rb3n_2 vss sky130_fd_pr__res_high_po w=0.35 l=63
+xrb3_n3  rb3n_2 bandb3 vss sky130_fd_pr__res_high_po w=0.35 l=63
 
 * No centring capacitor: the drawn core's own wiring, about 160 fF a node more
 * than the schematic's estimate, took its place and more.

@@ -25,7 +25,7 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
     "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
     "via3": (70, 44), "m4": (71, 20), "via4": (71, 44), "m5": (72, 20),
-    "nsdm": (93, 44), "psdm": (94, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "rpm": (86, 20),
 }
 TEXT   = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
 METALS = ["li", "m1", "m2", "m3", "m4", "m5"]
@@ -280,9 +280,20 @@ PLATE_LEFT = 28.4
 HALF_WIDTH = 43.2
 CORE_TOP   = 89.0
 
+# Bank resistor segments sit 0.95 um apart, the nearest that keeps their
+# psdm 0.38 um apart, above the tank common-mode resistor.
+BANK_RES_X      = 0.25
+BANK_RES_PITCH  = 0.95
+BANK_RES_Y      = 54.0
+BANK_RES_LENGTH = 63
+
 
 def res_x(index):
     return 1.0 + index * RES_PITCH
+
+
+def bank_res_x(index):
+    return [BANK_RES_X + (3 * index + segment) * BANK_RES_PITCH for segment in range(3)]
 
 
 def stacked_rows(y, sides):
@@ -352,6 +363,11 @@ def draw_half():
         stack(half, strip.left + 0.02, level - 0.25, strip.right - 0.02, level + 0.25, 2, 3)
         rect(half, "m4", MIM_RIGHT - 1.0, level - side / 2 + 0.5, SPINE[0] + 0.5, level + side / 2 - 0.5)
 
+    # The last bank segment's implant would end 0.03 um short of the first
+    # varactor resistor's, so one rpm shape joins the two.
+    span = BANK_RES_LENGTH / 2 + 2.36
+    rect(half, "rpm", bank_res_x(3)[2], BANK_RES_Y - span, res_x(5), 33.0 + 32.36)
+
     # varactor well and its tap on vctl
     rect(half, "nwell", *nwell)
     tap_y = nwell[1] + 0.4
@@ -367,19 +383,24 @@ def draw_half():
     # and the spine to the centre, and out to the bank resistor's lane
     for index, (y, side) in enumerate(zip(bank_rows(), BANK_SIDES)):
         level = y + side / 2
-        x_res = res_x(index)
+        x_res = bank_res_x(index)[0]
         strip = mim(half, MIM_RIGHT - side, y, side, flip=True)[1]
         rect(half, "m4", MIM_RIGHT - 1.0, level - side / 2 + 0.5, SPINE[0] + 0.5, level + side / 2 - 0.5)
         stack(half, strip.left + 0.02, level - 0.25, strip.right - 0.02, level + 0.25, 2, 3)
         rect(half, "m2", x_res - 0.25, level - 0.25, HALF_WIDTH, level + 0.25)
 
-        # bank resistor to the bit's complement, lane over it down to the line
-        top, bottom = resistor(half, x_res, 57.0, "sky130_fd_pr__res_xhigh_po", 50)
-        y0, y1 = head_stack(half, top, True)
+        # bank resistor to the bit's complement in three segments, lane over
+        # the first down to the line, the last dropped to its bus
+        heads = [resistor(half, x, BANK_RES_Y, "sky130_fd_pr__res_high_po", BANK_RES_LENGTH)
+                 for x in bank_res_x(index)]
+        y0, y1 = head_stack(half, heads[0][0], True)
         rect(half, "m3", x_res - 0.25, level - 0.25, x_res + 0.25, y1)
         stack(half, x_res - 0.25, level - 0.25, x_res + 0.25, level + 0.25, 2, 3)
-        y0, y1 = head_stack(half, bottom, False)
-        drop(half, x_res, y1, "bandb%d" % index)
+        for first, second, end in ((heads[0], heads[1], 1), (heads[1], heads[2], 0)):
+            left, right = first[end], second[end]
+            rect(half, "li", left.left - 0.05, left.bottom, right.right + 0.05, left.top)
+        y0, y1 = head_stack(half, heads[2][1], False)
+        drop(half, bank_res_x(index)[2], y1, "bandb%d" % index)
 
     # tank common-mode resistor, its line to the spine between the first two
     # varactor MIMs
