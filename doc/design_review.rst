@@ -385,8 +385,8 @@ covers it, or the step that will bring it.
      - high
      - The band complement's inverters run from their own tap near
        0.56 VDD with 7.3 pF of decoupling, so an off switch's nodes swing
-       about that level. The bank bias resistors are res_xhigh_po of about
-       370 kOhm in place of 50 kOhm.
+       about that level. The bank bias resistors are three res_high_po
+       segments in series, about 191 kOhm, in place of 50 kOhm.
      - Bench osc, rows ``device_stress`` (every 1.8 V device's largest
        \|Vgs\|, \|Vgd\| and \|Vds\| inside the vctl window, at most 1.95 V),
        ``off_switch_low`` and ``drift_reach`` at every corner (note on the
@@ -398,7 +398,7 @@ covers it, or the step that will bring it.
      - The row judges only what the resistive view adds over the
        capacitance-only view, at bands 0, 8 and 15, with the
        capacitance-only view's own share printed beside it. The bank bias
-       resistors went to res_xhigh_po (see 22).
+       resistors went to about 191 kOhm (see 22).
      - Bench tank, ``added_loss_pct`` and ``share_c_pct``.
    * - 24b
      - Magic's resistive view does not stand for silicon. It lumps gate

@@ -72,8 +72,8 @@ varactor oxide and the pair are checked by the bench's ``vmax_var_v`` and
 =================
 
 The off switch's nodes no longer sit at VDD. The complement inverters now run
-from a decoupled ladder tap at about 0.56 VDD, and the bank resistors are
-res_xhigh_po of about 370 kOhm. They were 50 kOhm res_high_po, not the
-285 kOhm given above. The oscillator bench's ``device_stress`` row now covers
+from a decoupled ladder tap at about 0.56 VDD, and each bank resistor is
+three res_high_po segments in series, about 191 kOhm. They were 50 kOhm
+res_high_po, not the 285 kOhm given above. The oscillator bench's ``device_stress`` row now covers
 every 1.8 V device of the core. The change and its figures are in
 Oscillator off bank switches past the models' range, sections 3 and 4.

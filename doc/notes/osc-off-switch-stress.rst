@@ -68,12 +68,20 @@ The bank resistors were 50 kOhm (res_high_po, 0.35 by 50 um), not the
 follows its tank node by less than 1, so each resistor loads the tank by at
 most 1/R. A coil half of 1.7 nH and 4.27 Ohm is (2 pi 4 GHz 1.7 nH)^2 / 4.27
 = 427 Ohm in parallel, 2.34 mS, and four resistors a side stay under 1 % of
-that loss above 171 kOhm. The 50 kOhm resistors cost up to 3.5 %. They are now
-res_xhigh_po of the same size, 369 kOhm at tt, which costs at most 0.46 %.
-The swing at code 15 rose by 0.6 to 0.7 % with them (table below).
-``layout/osc_core.py``
-draws them on the same footprint, and the rebuilt core passes DRC and LVS
-(``signoff run signoff/osc_core.toml --only drc,lvs``).
+that loss above 171 kOhm. The 50 kOhm resistors cost up to 3.5 %. They first
+became res_xhigh_po of the same size, 369 kOhm at tt, which costs at most
+0.46 % and raised the swing at code 15 by 0.6 to 0.7 % (table below), but
+made every deck that holds the core about 45 % slower (section 5).
+
+Each bank resistor is now three res_high_po segments of 0.35 by 63 um in
+series. An operating point of the kit's model gives 191 kOhm at 27 C,
+186 kOhm at -40 C and 203 kOhm at 125 C, so the bank costs at most 0.92 % of
+the coil's loss. ``layout/osc_core.py`` draws the twelve segments of each
+half core 0.95 um apart, between the half core's edge and the varactor
+resistors and above the tank common-mode resistor, where the four old
+resistors and their lanes were. The block's area is unchanged
+(101,042 um2), and the rebuilt core passes DRC and LVS (``signoff run
+signoff/osc_core.toml --only drc,lvs``).
 
 4 Figures by corner
 ===================
@@ -81,7 +89,9 @@ draws them on the same footprint, and the rebuilt core passes DRC and LVS
 The table below gives the oscillator bench before and after the fix, each
 from ``signoff sim signoff/kotep.toml osc --corner C`` on the extracted,
 capacitance-only core with the same bench code. Before is the core with the
-VDD-held nodes and res_high_po bank resistors, after is the fix above.
+VDD-held nodes and 50 kOhm res_high_po bank resistors, after is the fix
+above with the res_xhigh_po bank resistors. Section 5 gives the same figures
+with the three-segment resistors.
 
 ============================== ============ ============ ============
 Figure                         tt_27C_1v80  ss_125C_1v71 ff_n40C_1v89
@@ -118,16 +128,18 @@ capacitance-only) is 268.7 MHz after the fix, as before it.
 5 Run time
 ==========
 
-The oscillator bench's CPU time rose by about 45 % at every corner. One band run of the
-same deck took 3.60 s of analysis with the old core and 5.20 s with the new
-one, with the same 1263 time points and 4480 against 4496 iterations, so each
-iteration costs more. With the new ``circuits/vco.spice`` and the old core
-the run took 3.77 s, so the cost lies in the 32 bank resistors. The kit's
-res_xhigh_po model computes its end and body resistance from the terminal
-voltage at every iteration, with six exponentials in the ends alone. A deck
-pays this in proportion to the core's share of its device evaluation. The
-runs below were made after the fix, each with ``signoff sim
-signoff/kotep.toml BENCH --corner C``, and their rows were met.
+With the res_xhigh_po bank resistors the oscillator bench's CPU time rose by
+about 45 % at every corner. One band run of the same deck took 3.60 s of
+analysis with the old core and 5.20 s with the new one, with the same 1263
+time points and 4480 against 4496 iterations, so each iteration costs more.
+With the new ``circuits/vco.spice`` and the old core the run took 3.77 s, so
+the cost lay in the 32 bank resistors. The kit's res_xhigh_po model computes
+its end and body resistance from the terminal voltage at every iteration,
+with six exponentials in the ends alone. A deck pays this in proportion to
+the core's share of its device evaluation, and every deck that holds the
+core (spine, mode, loop, pump, noise, blocks and the core's own benches)
+paid it. The runs below were made with those resistors, each with
+``signoff sim signoff/kotep.toml BENCH --corner C``, and their rows were met.
 
 ============ ============ ================= ==================================
 Bench        Corner       CPU time (min)    Rows
@@ -141,12 +153,66 @@ pump         ff_n40C_1v89 10.5              reference_spur (-73.9 dBc)
 The mode bench prints no CPU time, so its figure is the user time of the
 whole command. The blocks and pump benches hold the whole loop and took no
 more CPU time than the 11.9 and 13.0 minutes in the README's results table
-from before the fix. The spine, loop and noise benches were not run.
+from before the fix.
+
+The res_high_po model is a plain resistor (a head and a body of fixed sheet
+resistance), so the bank resistors are now three res_high_po segments each
+(section 3). The table below gives the oscillator bench with the
+res_xhigh_po resistors (from section 4) and with the segments, each from
+``signoff sim signoff/kotep.toml osc --corner C`` on the extracted
+capacitance-only core. Every row stays met. The CPU time is back within 3 to
+7 % of the 50 kOhm core's (3.21, 2.92 and 3.40 minutes), which is about what
+the voff ladder and inverters in ``circuits/vco.spice`` add. The swing and
+the drift reach fall slightly because the bank now loads the tanks with
+191 kOhm instead of 369 kOhm.
+
+============================== ============ ============ ============
+Figure                         tt_27C_1v80  ss_125C_1v71 ff_n40C_1v89
+============================== ============ ============ ============
+tuning_low xhigh_po (GHz)      3.631        3.493        3.766
+tuning_low segments (GHz)      3.630        3.492        3.765
+tuning_high xhigh_po (GHz)     4.478        4.420        4.516
+tuning_high segments (GHz)     4.473        4.414        4.512
+band_overlap xhigh_po (MHz)    136.1        128.5        121.4
+band_overlap segments (MHz)    135.7        128.9        121.0
+drift_reach xhigh_po (%)       0.351        0.221        0.263
+drift_reach segments (%)       0.340        0.229        0.268
+off_switch_low xhigh_po (V)    0.582        0.600        0.571
+off_switch_low segments (V)    0.587        0.605        0.577
+device_stress xhigh_po (V)     1.821        1.734        1.915
+device_stress segments (V)     1.820        1.734        1.914
+swing at code 15 xhigh_po (mV) 460          339          576
+swing at code 15 segments (mV) 457          336          573
+bench CPU time xhigh_po (min)  4.67         4.26         4.93
+bench CPU time segments (min)  3.38         2.99         3.62
+============================== ============ ============ ============
+
+The stress is still set by an on bank switch of core 0 (bit 1 at tt, bit 0
+at ss and ff). The core's own benches were run at tt_27C_1v80 on both
+resistors with ``signoff sim signoff/osc_core.toml BENCH --corner
+tt_27C_1v80`` (extracted netlists), as the table below gives. The tank bench
+takes the loss of the capacitance-only view (``share_c_pct``) and what the
+resistive view adds to it (``added_loss_pct``) at band 8. Its two rows were
+missed with either resistor and stay pending (Tank loss in the settled
+resistive view).
+
+================================= ============ ============
+Figure at tt_27C_1v80             xhigh_po     segments
+================================= ============ ============
+core: tuning_cover (MHz)          268.7        269.7
+core: CPU time (min)              2.68         2.07
+tank: share_c_pct (%)             11.79        12.44
+tank: tank_added_loss (%)         51.31        51.37
+tank: tank_startup                2.481        2.465
+tank: CPU time (min)              0.40         0.47
+================================= ============ ============
 
 6 What was not run
 ==================
 
-The tank bench's resistive view, the crossings, and the spine, loop and
-noise benches were not run with the new bias, and the mode, blocks and pump
-benches ran at one corner each. The transient of voff and the band after a
-band step was run once, at tt only.
+The tank bench's resistive view at ss and ff, the crossings, and the spine,
+loop and noise benches were not run with the new bias or with the
+three-segment resistors. The mode, blocks and pump benches ran at one corner
+each with the res_xhigh_po resistors and were not run again with the
+segments. The transient of voff and the band after a band step was run once,
+at tt only, with the res_xhigh_po resistors.
