@@ -262,33 +262,33 @@ schematics), the schematic alone or the model fitted at that corner.
      - Bench, view
    * - Lowest frequency of the lowest band (GHz)
      - at most 3.9
-     - 3.631
-     - 3.493
-     - 3.766
+     - 3.630
+     - 3.492
+     - 3.765
      - osc, extracted
    * - Highest frequency of the highest band (GHz)
      - at least 4.1
-     - 4.491
-     - 4.435
-     - 4.528
+     - 4.473
+     - 4.414
+     - 4.512
      - osc, extracted
    * - Least overlap of adjacent bands (MHz)
      - at least 10
      - 135.7
-     - 128.2
-     - 121.1
+     - 128.9
+     - 121.0
      - osc, extracted
    * - Cover margin of 3.9 to 4.1 GHz (MHz)
      - at least 0
-     - 268.7
-     - 334.7
-     - 134.2
+     - 269.7
+     - 313.5
+     - 135.3
      - core, extracted
    * - Kvco at vmid, band nearest 4 GHz (MHz/V)
      - none
-     - 195
-     - 225
-     - 171
+     - 194
+     - 230
+     - 170
      - osc, extracted
    * - Tail current per core at code 15 (mA)
      - none
@@ -299,8 +299,8 @@ schematics), the schematic alone or the model fitted at that corner.
    * - Swing per side at code 15 (mV)
      - none
      - 457
-     - 337
-     - 572
+     - 336
+     - 573
      - osc, extracted
    * - Miscounts of the divider, 3.0 to 5.0 GHz
      - 0
@@ -316,33 +316,33 @@ schematics), the schematic alone or the model fitted at that corner.
      - mode, extracted
    * - Coupled-frequency formula against the oscillator (%)
      - at most 1
-     - 0.173
-     - 0.142
-     - 0.197
+     - 0.166
+     - 0.134
+     - 0.192
      - blocks, model against extracted
    * - Reference spur at 125 MHz (dBc)
      - at most −42
-     - −68.4
-     - −63.1
+     - −68.5
+     - −63.0
      - −73.8
      - pump, transistors with the extracted core as load
    * - Reach left after half a band step, two counts and drift (%)
      - at least 0 (the project's own row)
-     - 0.352
-     - 0.207
-     - 0.262
+     - 0.340
+     - 0.229
+     - 0.268
      - osc, extracted
    * - Drift of the lock band from −40 to 125 °C (%)
      - none
-     - 0.698
-     - 0.725
-     - 0.745
+     - 0.688
+     - 0.744
+     - 0.740
      - osc, extracted
    * - Lowest node of an off bank switch, gate at 0 V (V)
      - at least 0.3 (the project's own row)
-     - 1.374
-     - 1.352
-     - 1.404
+     - 0.587
+     - 0.605
+     - 0.577
      - osc, extracted
    * - Coil port to farthest device of its half (Ohm)
      - at most 0.40 (the project's own row, open)
@@ -362,6 +362,24 @@ schematics), the schematic alone or the model fitted at that corner.
      - 19.1
      - 10.0
      - wiring, as above
+   * - Largest \|Vgs\|, \|Vgd\| or \|Vds\| of a 1.8 V device inside the vctl flags (V)
+     - at most 1.95 (the project's own row)
+     - 1.820
+     - 1.734
+     - 1.914
+     - osc, extracted
+   * - Loss that the settled resistive view adds, share of the coils' (%)
+     - at most 10 (the project's own row, open)
+     - 51.7
+     - 91.0
+     - 27.2
+     - tank, both views of the layout, linear
+   * - Start-up margin at band 8 and code 15, resistive view
+     - at least 2.5 (the project's own row, open)
+     - 2.46
+     - 1.27
+     - 4.21
+     - tank, as above
 
 6 Loop
 ======
@@ -384,21 +402,21 @@ every lock point that the band search can leave from 121.875 to 128.125 MHz.
      - Bench, view
    * - Closed-loop −3 dB bandwidth (MHz)
      - 2 to 6
-     - 3.22 to 3.82
-     - 3.41 to 3.96
-     - 2.91 to 3.40
+     - 3.22 to 3.77
+     - 3.38 to 3.99
+     - 2.92 to 3.44
      - blocks, model fitted at the corner
    * - Phase margin (deg)
      - at least 55
-     - 58.8
-     - 56.7
+     - 58.9
+     - 56.3
      - 59.4
      - blocks, model fitted at the corner
    * - Kvco over the lock points (MHz/V)
      - none
-     - 192 to 225
-     - 207 to 244
-     - 170 to 196
+     - 192 to 222
+     - 205 to 247
+     - 170 to 198
      - blocks, extracted
    * - Reset release to lock (us)
      - at most 30
@@ -408,15 +426,15 @@ every lock point that the band search can leave from 121.875 to 128.125 MHz.
      - blocks, logic and model
    * - Divided-clock edge wander, last ten cycles (ps)
      - at most 5
-     - 0.659
-     - 2.72
-     - 3.16
+     - 0.839
+     - 3.02
+     - 0.828
      - loop, settling run
    * - Settled static phase offset (ps)
      - none
-     - −4.8
-     - +11.6
-     - −25.7
+     - −3.1
+     - +14.8
+     - −18.1
      - loop, settling run
    * - Cycles of ten with a wrong count or sign
      - 0
@@ -426,9 +444,9 @@ every lock point that the band search can leave from 121.875 to 128.125 MHz.
      - loop, transistor run with the extracted core
    * - Model against transistors, phase step (%)
      - at most 20
-     - 1.09
-     - 1.93
-     - 1.64
+     - 1.34
+     - 2.15
+     - 1.32
      - loop, model against the settling run
 
 The whole transistor loop takes more than 30 minutes a corner, so two runs
@@ -464,28 +482,28 @@ budget at the slow corner, where the specification sets the jitter.
      - Jitter (ps rms)
      - Share (%)
    * - Divider, detector and buffer edges
-     - 0.652
-     - 53.6
+     - 0.654
+     - 53.7
    * - Pump and its bias
-     - 0.576
-     - 41.9
+     - 0.577
+     - 41.8
    * - Loop filter
      - 0.141
      - 2.5
    * - Oscillator
-     - 0.096
-     - 1.2
+     - 0.095
+     - 1.1
    * - Reference (assumed)
      - 0.082
-     - 0.8
+     - 0.85
    * - Each core against the ring
      - 0.011
-     - 0.02
+     - 0.016
    * - Spine buffer and line
      - 0.008
-     - 0.01
+     - 0.0083
    * - Total, limit 1.5 (stretch 1.2)
-     - 0.890
+     - 0.892
      - 
 
 The free-running oscillator gives −125.3 dBc/Hz at 3 MHz offset, and the
@@ -519,28 +537,28 @@ greatest of the 12 samples.
      - ff_n40C_1v89
    * - Least adjacent-phase spacing (deg)
      - at least 41 (stretch 43)
-     - 43.52
-     - 43.03
-     - 43.87
+     - 43.69
+     - 43.10
+     - 43.81
    * - Greatest adjacent-phase spacing (deg)
      - at most 49 (stretch 47)
-     - 46.38
-     - 46.75
-     - 46.28
+     - 46.56
+     - 46.96
+     - 46.32
    * - Least duty cycle (%)
      - at least 48
-     - 49.42
-     - 49.23
-     - 49.52
+     - 49.58
+     - 49.43
+     - 49.66
    * - Greatest duty cycle (%)
      - at most 52
-     - 50.70
-     - 50.95
-     - 50.55
+     - 50.63
+     - 50.84
+     - 50.52
 
-The stretch spacing of 45 ± 2 degrees is met at every corner, with 43.03
-and 46.75 degrees at ss_125C_1v71 as the extremes of the 36 samples there.
-Without mismatch the core steps are 44.84 to 45.23 degrees at every corner
+The stretch spacing of 45 ± 2 degrees is met at every corner, with 43.10
+and 46.96 degrees at ss_125C_1v71 as the extremes of the 12 samples there.
+Without mismatch the core steps are 44.85 to 45.23 degrees at every corner
 (mode bench, extracted core), so the spread comes from mismatch in the cores
 and the spine buffers. These figures come from the capacitance-only
 extraction. The full resistive extraction of the drawn core gives steps of
@@ -566,12 +584,12 @@ given, at its own slow and fast views.
    * - PLL without the spine (mW)
      - at most 40, tt
      - 34.8
-     - 27.1
-     - 43.8
+     - 27.2
+     - 44.0
    * - Spine, eight buffers (mW)
      - reported
      - 39.4
-     - 30.5
+     - 30.6
      - 50.0
    * - Logic (mW)
      - none
@@ -609,7 +627,7 @@ both ends. The table below gives the drawn core's figures.
      - match
      - ``signoff run signoff/osc_core.toml``
    * - Extracted capacitance on each tank node
-     - 213.5 to 213.7 fF, 79 to 91 fF of it to vss
+     - 213.8 to 214.0 fF, 79 to 90 fF of it to vss
      - ``make extracted``
    * - xp to xn coupling of a core
      - 5.5 to 5.7 fF
@@ -628,7 +646,13 @@ The capacitance-only extraction that every bench simulates hides the
 wiring's resistance. The full resistive extraction swings under the
 amplitude trip at tt and ss_125C_1v71, with the bank switch lines, the
 varactor paths and the vss network costing as much as the tank wiring (see
-the design note on the tank wiring resistance). This is open in section 12.
+the design note on the tank wiring resistance). The tank bench measures
+that loss on a settled resistive view, which keeps only what the kit's
+models leave out and gives each gate finger its distributed equivalent. The
+view adds 51.7, 91.0 and 27.2 % of the coils' loss at tt, ss and ff, where at
+most 10 % is allowed, and leaves a start-up margin of 2.46, 1.27 and 4.21
+against at least 2.5 (see the design note on the tank loss in the settled
+resistive view). Both are open in section 12.
 
 .. image:: plots/osc_core_layout.png
    :alt: Drawn oscillator core
@@ -638,15 +662,18 @@ the design note on the tank wiring resistance). This is open in section 12.
 
 ``signoff`` judges two configurations. ``signoff/kotep.toml`` (kind models)
 holds every locked row of the specification and the project's own
-``drift_reach`` and ``off_switch_low`` rows, with ten benches, one of which (flag, the band of the
-vctl flags on the comparators alone) no row reads. ``signoff/osc_core.toml`` (kind
-analog) holds the drawn core, with its DRC, LVS, extraction, the
-``tuning_cover`` row from the core bench and the project's three wiring rows
-from the wiring bench. ``make test`` runs both whole, and
-only a last line of ``SIGNOFF PASS`` is signed off. The table below gives
-each bench of the whole run, with the CPU time that a bench printed in the
-clean-clone run of ``.ci/run`` on 8 cores, or the wall time of its run there
-where it prints none. Benches running side by side take longer than alone.
+``drift_reach``, ``off_switch_low`` and ``device_stress`` rows, with ten
+benches, one of which (flag, the band of the vctl flags on the comparators
+alone) no row reads. ``signoff/osc_core.toml`` (kind analog) holds the drawn
+core, with its DRC, LVS, extraction, the ``tuning_cover`` row from the core
+bench, the project's three wiring rows from the wiring bench and its two
+tank rows from the tank bench. ``make test`` runs both whole, side by side,
+and only a last line of ``SIGNOFF PASS`` is signed off. Every ngspice run
+takes one of the machine's slots, so no more simulations run at once than
+there are cores. The table below gives each bench of the whole run, with the
+CPU and wall minutes that it printed in the clean-clone run of ``.ci/run`` on
+8 cores (commit ce9e8b1). A bench whose wall time exceeds its CPU time
+waited for a slot.
 
 .. list-table::
    :header-rows: 1
@@ -654,47 +681,55 @@ where it prints none. Benches running side by side take longer than alone.
    * - Bench
      - Corners
      - View
-     - Time a corner (min)
+     - CPU / wall a corner (min)
    * - osc
      - tt, ss, ff
      - extracted core, bias, taps, peak detector
-     - 8.5 to 9.8 wall
+     - 3.2 to 4.0 / 3.4 to 4.2
    * - mode
      - tt, ss, ff
      - extracted core, taps, mode latches
-     - 0.4 to 0.5 wall
+     - 0.6 to 0.8 / 0.3 to 0.7
    * - divider
      - tt, ss, ff
      - schematic, cml2cmos to fb_half
-     - 2.3 to 2.6 wall
+     - 2.2 to 2.6 / 2.3 to 2.8
    * - spine
      - tt, ss, ff, 12 mismatch samples each
      - extracted core and spine
-     - 1.0 to 3.7 wall a sample
+     - 0.7 to 0.9 / 0.8 to 1.2 a sample
    * - blocks
      - tt, ss, ff
      - every block, model fitted at the corner
-     - 6.5 to 11.7
+     - 5.8 to 10.7 / 6.7 to 9.6
    * - loop
      - tt, ss, ff
      - settling run and ten cycles on transistors
-     - 16.0 to 19.1
+     - 14.2 to 16.5 / 16.0 to 16.5
    * - pump
      - tt, ss, ff
      - detector, pump, filter and comparators on transistors
-     - 11.3 to 12.8
+     - 9.1 to 10.1 / 7.5 to 9.3
    * - noise
      - ss
      - ISF and .noise of the extracted core, other sources apart
-     - 13.3
+     - 11.5 / 9.0
+   * - core
+     - tt, ss, ff
+     - extracted core with its coils, every band at the window's ends
+     - 1.9 to 2.3 / 2.8 to 3.7
    * - wiring
      - tt, ss, ff
      - Magic's resistive extraction of the layout, solved at DC
-     - 0.2
+     - 0.2 / 0.3
+   * - tank
+     - tt, ss, ff
+     - both views of the layout with the coils and bias block, linear
+     - 0.5 / 2.6 to 3.2
    * - logic, flow
      - none
      - logic and model, stock OpenROAD flow
-     - 0.3 (logic) and 5.2 (flow) wall
+     - 0.3 / 0.3 (logic) and 6.6 / 4.6 (flow)
 
 The logic is taken through the stock OpenROAD flow on sky130hd by
 ``flow/run.sh``, at 62.5 MHz with the slow and fast views and a 5 % derate.
@@ -757,11 +792,12 @@ the drift reach at the slow crossing (−0.051 %). The mode, spine and pump
 benches were not run again, and the spur was −64.3 dBc at the slow crossing
 in the first run.
 
-``.ci/run`` on a clean clone of this state took 57 minutes on 8 cores and
-286 CPU-minutes. It ended with ``SIGNOFF PASS`` for ``signoff/kotep.toml``
-and ``SIGNOFF OPEN`` for ``signoff/osc_core.toml``, whose missed wiring rows
-are on the pending list. The clone had the shared lock beside it, and its
-lock check passed.
+``.ci/run`` on a clean clone of commit ce9e8b1 took 49.2 minutes on 8 cores
+and 240 CPU-minutes, with an empty HOME. It ended with ``SIGNOFF PASS`` for
+``signoff/kotep.toml`` (29 of 29 rows, 3 of 3 faults) and ``SIGNOFF OPEN``
+for ``signoff/osc_core.toml``, whose missed wiring and tank rows are on the
+pending list. The clone had the shared lock beside it, and its lock check
+passed.
 
 The whole transistor loop in one run (``make loop-whole``) took 64.1 minutes
 of ngspice analysis time at tt with the first oscillator, more than the 30
@@ -769,8 +805,9 @@ minutes a corner that the specification allows, so the loop bench uses the
 settling run and the ten-cycle transistor run in its place.
 
 ``signoff run --release`` was not run on this state of the design. Its
-rows ``wiring_port`` and ``wiring_link_spread`` of ``signoff/osc_core.toml``
-are open, so no release can be cut.
+rows ``wiring_port``, ``wiring_link_spread``, ``tank_added_loss`` and
+``tank_startup`` of ``signoff/osc_core.toml`` are open, so no release can be
+cut.
 
 12 Open items
 =============
@@ -789,10 +826,22 @@ The items below are open in ``signoff/pending``, each with its best figure.
    * - wiring_link_spread, coupling links
      - 12.2 % at ss_125C_1v71 against 5 %
      - three recorded attempts; the necks where the return crosses set it
+   * - tank_added_loss, loss that the settled resistive view adds
+     - 91.0 % of the coils' loss at ss_125C_1v71 against 10 % (51.7 at tt,
+       27.2 at ff)
+     - the bank switch nets and varactor gate paths carry most of it; the
+       core is to be redrawn for them
+   * - tank_startup, start-up margin on the settled resistive view
+     - 1.27 at ss_125C_1v71 and 2.46 at tt against 2.5
+     - the tails lose 9 to 13 % of their current to the vss wiring; the
+       tails' reference is to follow their own vss
    * - Swing of the full resistive extraction
      - 249 mV at tt and 108 mV at ss_125C_1v71, code 15, under the trip
      - the bank switch lines, varactor paths and vss network are not yet
-       redrawn and no row covers them
+       redrawn; the tank rows above measure their loss
+   * - CI's time
+     - 49.2 minutes and 240 CPU-minutes on 8 cores
+     - over the 45 minutes and 200 CPU-minutes that CI must reach
    * - Drift reach at ss, −40 °C, 1.71 V (crossing)
      - −0.051 % before the bank switches were held off
      - one recorded attempt; not run again on this core

@@ -352,9 +352,12 @@ covers it, or the step that will bring it.
      - Every ngspice run takes one of the machine's slots, so no more
        simulations run at once than cores. The loop and spine benches start
        their band search from the bands that the two-row core settles on,
-       which saves two 1.5-minute runs of the loop bench a corner, and the
-       two configurations run side by side. Every bench prints its wall
-       and CPU minutes.
+       which saves up to two 1.5-minute runs of the loop bench a corner,
+       and the two configurations run side by side. Every bench prints its
+       wall and CPU minutes. The bank bias resistors stay plain res_high_po,
+       since res_xhigh_po's voltage-dependent model made every deck with the
+       core about 45 % slower. The clean-clone run of commit ce9e8b1 took
+       49.2 minutes and 240 CPU-minutes.
      - The README's table of bench times from the clean-clone run
        (``tools/bench_times.py``). The aim of 45 minutes and 200
        CPU-minutes stays open in ``signoff/pending`` (``ci_budget``).
@@ -369,7 +372,7 @@ covers it, or the step that will bring it.
        corner's metal, with rows for what the resistive view adds to the
        loss (at most 10 % of the coils' own) and for the start-up margin at
        the start code with the bias block's reference (at least 2.5). Both
-       rows miss on the core as drawn (51.9, 92.0 and 27.2 % added; margin
+       rows miss on the core as drawn (51.7, 91.0 and 27.2 % added; margin
        2.46, 1.27 and 4.21 at tt, ss and ff) and stand in
        ``signoff/pending``. The core is redrawn for them in the next step,
        with the tails' reference on their own vss.

@@ -18,7 +18,7 @@ import tank_view  # noqa: E402
 # Settings
 # ------------------------------------------------------------------------------
 
-CORNERS = ["tt_27C_1v80", "ss_125C_1v71"]
+CORNERS = ["tt_27C_1v80", "ss_125C_1v71", "ff_n40C_1v89"]
 GROUPS  = ["all", "bank", "varactor", "tank", "links", "vss_tail"]
 STEPS   = ["magic", "held", "bus"]
 BANDS   = [0, 8, 15]

@@ -37,8 +37,8 @@ cores ─► 8 CML spine buffers ─► 150 Ω, 200 fF lines ─► 10 fF sample
 
 The table below gives every figure of the specification's rows and of the
 project's own rows, from one whole run of `.ci/run` (`make test`, which runs
-`signoff run signoff/kotep.toml` and `signoff run signoff/osc_core.toml`) on
-a clean clone. Each names its bench and whether it comes from transistors or
+`signoff run signoff/kotep.toml` and `signoff run signoff/osc_core.toml` side
+by side) on a clean clone of commit ce9e8b1. Each names its bench and whether it comes from transistors or
 from the model fitted at that corner. Every bench that uses osc_core
 simulates its capacitance-only extraction, with the other blocks as
 schematics, and the model takes its parameters from those runs. The
@@ -46,27 +46,27 @@ divider and logic figures do not use osc_core.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench and view |
 |---|---|---|---|---|---|
-| tuning_low | at most 3.9 GHz | 3.631 | 3.493 | 3.766 | osc, extracted core |
-| tuning_high | at least 4.1 GHz | 4.491 | 4.435 | 4.528 | osc, extracted core |
-| band_overlap | at least 10 MHz | 135.7 | 128.2 | 121.1 | osc, extracted core |
-| tuning_cover | at least 0 MHz | 268.7 | 334.7 | 134.2 | core (`signoff/osc_core.toml`), extracted core |
-| spacing_low | at least 41 deg | 43.52 | 43.03 | 43.87 | spine, extracted core, least of 12 mismatch samples |
-| spacing_high | at most 49 deg | 46.38 | 46.75 | 46.28 | spine, extracted core, greatest of 12 mismatch samples |
-| duty_low | at least 48 % | 49.42 | 49.23 | 49.52 | spine, extracted core, least of 12 mismatch samples |
-| duty_high | at most 52 % | 50.70 | 50.95 | 50.55 | spine, extracted core, greatest of 12 mismatch samples |
-| jitter | at most 1.5 ps, ss | not judged | 0.890 | not judged | noise, estimate from simulated sensitivities and device noise (model); core extracted, other blocks schematic |
+| tuning_low | at most 3.9 GHz | 3.630 | 3.492 | 3.765 | osc, extracted core |
+| tuning_high | at least 4.1 GHz | 4.473 | 4.414 | 4.512 | osc, extracted core |
+| band_overlap | at least 10 MHz | 135.7 | 128.9 | 121.0 | osc, extracted core |
+| tuning_cover | at least 0 MHz | 269.7 | 313.5 | 135.3 | core (`signoff/osc_core.toml`), extracted core |
+| spacing_low | at least 41 deg | 43.69 | 43.10 | 43.81 | spine, extracted core, least of 12 mismatch samples |
+| spacing_high | at most 49 deg | 46.56 | 46.96 | 46.32 | spine, extracted core, greatest of 12 mismatch samples |
+| duty_low | at least 48 % | 49.58 | 49.43 | 49.66 | spine, extracted core, least of 12 mismatch samples |
+| duty_high | at most 52 % | 50.63 | 50.84 | 50.52 | spine, extracted core, greatest of 12 mismatch samples |
+| jitter | at most 1.5 ps, ss | not judged | 0.892 | not judged | noise, estimate from simulated sensitivities and device noise (model); core extracted, other blocks schematic |
 | oscillator_phase_noise | reported, ss | not judged | -125.3 dBc/Hz at 3 MHz | not judged | noise, free-running oscillator, estimate (model) |
-| reference_spur | at most -42 dBc | -68.4 | -63.1 | -73.8 | pump, transistor detector, pump, filter and comparators with the extracted oscillator as load and for Kvco |
+| reference_spur | at most -42 dBc | -68.5 | -63.0 | -73.8 | pump, transistor detector, pump, filter and comparators with the extracted oscillator as load and for Kvco |
 | divider_range | 0 miscounts from 3.0 to 5.0 GHz | 0 | 0 | 0 | divider, schematic (3.0, 3.5, 3.8 to 4.5 by 0.1, and 5.0 GHz) |
 | mode_decode | 0 misread modes | 0 | 0 | 0 | mode, extracted core |
-| bandwidth | 2 to 6 MHz | 3.22 to 3.82 | 3.41 to 3.96 | 2.91 to 3.40 | blocks, model fitted at the corner, over 63, 62 and 65 lock points |
-| phase_margin | at least 55 deg | 58.8 | 56.7 | 59.4 | blocks, model fitted at the corner |
+| bandwidth | 2 to 6 MHz | 3.22 to 3.77 | 3.38 to 3.99 | 2.92 to 3.44 | blocks, model fitted at the corner, over 61, 62 and 66 lock points |
+| phase_margin | at least 55 deg | 58.9 | 56.3 | 59.4 | blocks, model fitted at the corner |
 | lock_time | at most 30 us | 26.6 | 26.2 | 26.8 | blocks, logic and model, worst of 121.875, 125 and 128.125 MHz |
-| model_formula | at most 1 % | 0.173 | 0.142 | 0.197 | blocks, formula against the extracted oscillator at bands 0, 8 and 15 |
-| lock_typical, lock_corners | wander at most 5 ps | 0.659 | 2.72 | 3.16 | loop, settling run |
+| model_formula | at most 1 % | 0.166 | 0.134 | 0.192 | blocks, formula against the extracted oscillator at bands 0, 8 and 15 |
+| lock_typical, lock_corners | wander at most 5 ps | 0.839 | 3.02 | 0.828 | loop, settling run |
 | lock_count | 0 | 0 | 0 | 0 | loop, transistor run with the extracted core |
 | lock_sign | 0 | 0 | 0 | 0 | loop, transistor run with the extracted core |
-| model_agreement | at most 20 % | 1.09 | 1.93 | 1.64 | loop, model against the settling run |
+| model_agreement | at most 20 % | 1.34 | 2.15 | 1.32 | loop, model against the settling run |
 | pll_power | at most 40 mW, tt | 34.8 | not judged | not judged | loop, transistor run with the extracted core |
 | spine_power | reported, tt | 39.4 | not judged | not judged | loop, transistor run with the extracted core |
 | logic_bench | 0 failures | 0 | - | - | logic, 22 cases, logic and model |
@@ -74,24 +74,31 @@ divider and logic figures do not use osc_core.
 | flow_setup | no negative slack, slow and fast with 5 % derate | 0.168 ns | - | - | flow, stock OpenROAD flow, routed, the flow's own extraction |
 | flow_hold | no negative slack, slow and fast with 5 % derate | 0.131 ns | - | - | flow, stock OpenROAD flow, routed, the flow's own extraction |
 | flow_route | 0 router violations | 0 | - | - | flow, stock OpenROAD flow |
-| drift_reach (project) | at least 0 % | 0.352 | 0.207 | 0.262 | osc, extracted core |
-| off_switch_low (project) | at least 0.3 V | 1.374 | 1.352 | 1.404 | osc, extracted core, lowest node of an off bank switch of core 0 |
+| drift_reach (project) | at least 0 % | 0.340 | 0.229 | 0.268 | osc, extracted core |
+| off_switch_low (project) | at least 0.3 V | 0.587 | 0.605 | 0.577 | osc, extracted core, lowest node of an off bank switch of core 0 |
+| device_stress (project) | at most 1.95 V | 1.820 | 1.734 | 1.914 | osc, extracted core, largest \|Vgs\|, \|Vgd\| or \|Vds\| of every 1.8 V device inside the vctl flags |
 | wiring_port (project) | at most 0.40 Ohm | 1.11 | 2.39 | 0.55 | wiring (`signoff/osc_core.toml`), Magic's resistive extraction of the layout solved at DC; missed, open |
 | wiring_link_spread (project) | at most 5 % | 9.0 | 12.2 | 12.1 | wiring, as above; missed, open |
 | wiring_gate (project) | at most 30 Ohm | 14.3 | 19.1 | 10.0 | wiring, as above |
+| tank_added_loss (project) | at most 10 % | 51.7 | 91.0 | 27.2 | tank (`signoff/osc_core.toml`), settled resistive view against the capacitance-only extraction, band 8, the worst of bands 0, 8 and 15; missed, open |
+| tank_startup (project) | at least 2.5 | 2.46 | 1.27 | 4.21 | tank, settled resistive view, band 8, code 15, bias block's reference; missed at tt and ss, open |
 
 Of the stretch rows, spacing_low_stretch (at least 43 degrees) is met with
-43.03 at ss_125C_1v71, spacing_high_stretch (at most 47 degrees) is met with
-46.75 there, and jitter_stretch (at most 1.2 ps) is met with 0.890 ps.
+43.10 at ss_125C_1v71, spacing_high_stretch (at most 47 degrees) is met with
+46.96 there, and jitter_stretch (at most 1.2 ps) is met with 0.892 ps.
 drift_reach holds the varactor reach left on each side of vmid after half a
 band step, two counts of the band search and the lock band's drift from -40
 to 125 C at zero or more. off_switch_low holds every off bank switch at
-least 0.3 V below zero gate drive over the swing. The three wiring rows
-judge the drawn core's resistance, which the capacitance-only decks cannot
-see; two of them are missed and stand in `signoff/pending` after three
-recorded attempts (section 3). The drawn core's full resistive extraction
-swings under the amplitude trip at tt and ss (section 3), which no row of
-the specification judges and which is also open.
+least 0.3 V below zero gate drive over the swing. device_stress holds every
+nfet_01v8, nfet_01v8_lvt and pfet_01v8 of the core and of the band
+complement inverters within the 1.95 V to which the kit's device details
+hold the 1.8 V models valid. An on bank switch sets it at every corner, with
+its gate at VDD and its node dipping below 0 V at the swing's troughs. The
+three wiring rows and the two tank rows judge the drawn core's resistance,
+which the capacitance-only decks cannot see. Two wiring rows are missed and
+stand in `signoff/pending` after three recorded attempts, and both tank rows
+are missed and stand there until the core is redrawn for its tank Q
+(section 3).
 
 The loop rows come from the two runs that the specification allows when the
 whole transistor loop takes over 30 minutes a corner. wander comes from the
@@ -106,23 +113,25 @@ The benches also print the figures below, which no row judges.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench and view |
 |---|---|---|---|---|
-| Kvco at vmid on the band nearest 4 GHz (MHz/V) | 195 | 225 | 171 | osc, extracted core |
-| Kvco over the lock points (MHz/V) | 192 to 225 | 207 to 244 | 170 to 196 | blocks, extracted core |
-| Varactor reach down and up from vmid to the flags (%) | 2.39, 2.20 | 2.78, 2.13 | 2.02, 2.08 | osc, extracted core |
-| Drift of the lock band from -40 to 125 C (%) | 0.698 | 0.725 | 0.745 | osc, extracted core |
+| Kvco at vmid on the band nearest 4 GHz (MHz/V) | 194 | 230 | 170 | osc, extracted core |
+| Kvco over the lock points (MHz/V) | 192 to 222 | 205 to 247 | 170 to 198 | blocks, extracted core |
+| Varactor reach down and up from vmid to the flags (%) | 2.38, 2.19 | 2.82, 2.15 | 2.02, 2.07 | osc, extracted core |
+| Drift of the lock band from -40 to 125 C (%) | 0.688 | 0.744 | 0.740 | osc, extracted core |
 | Tail current per core at code 15 (mA) | 1.70 | 1.36 | 2.08 | osc, extracted core |
-| Swing per side at code 15 (mV) | 457 | 337 | 572 | osc, extracted core |
+| Swing per side at code 15 (mV) | 457 | 336 | 573 | osc, extracted core |
 | Largest tank peak, varactor oxide voltage (V) | 2.37, 1.63 | 2.18, 1.49 | 2.56, 1.76 | osc, extracted core |
-| Phase steps core 0 to 1, 1 to 2, 2 to 3, 3 to 0 (deg) | 45.22, 44.96, 44.84, 44.97 | 45.21, 44.86, 44.84, 45.08 | 45.23, 45.02, 44.84, 44.90 | mode, extracted core |
-| Settled static phase offset (ps) | -4.8 | +11.6 | -25.7 | loop, settling run |
+| device_stress set by | bit-1 switch of core 0, \|Vgd\|, band 6 at vmid | bit-0 switch of core 0, \|Vgd\|, band 5 at 1.28 V | bit-0 switch of core 0, \|Vgd\|, band 1 at 1.4 V | osc, extracted core |
+| Phase steps core 0 to 1, 1 to 2, 2 to 3, 3 to 0 (deg) | 45.22, 44.95, 44.85, 44.96 | 45.21, 44.85, 44.86, 45.07 | 45.23, 45.01, 44.85, 44.89 | mode, extracted core |
+| Resonance of the +45 degree mode at band 8, tails off, capacitance-only and resistive (GHz) | 4.085, 4.103 | 3.971, 4.026 | 4.220, 4.225 | tank, extracted core, both views |
+| Parallel resistance a half at band 8, capacitance-only and resistive (Ohm) | 400, 277 | 368, 212 | 432, 348 | tank, as above |
+| Capacitance-only view's own loss over the coils', band 8 (%) | 12.4 | 15.6 | 11.3 | tank, capacitance-only view |
+| Start-up margin on the capacitance-only view | 3.99 | 2.63 | 5.55 | tank, capacitance-only view |
+| Tail current per core at code 15, capacitance-only and resistive (mA) | 1.696, 1.548 | 1.362, 1.180 | 2.076, 1.994 | tank, both views, operating point |
+| Settled static phase offset (ps) | -3.1 | +14.8 | -18.1 | loop, settling run |
 | Low and high flags where they trip on vint (V) | 0.349, 1.351 | 0.332, 1.284 | 0.367, 1.418 | loop, schematic |
 | Largest difference of vint from vctl, 0.25 to 1.45 V (mV) | 0.0001 | 0.0043 | 0.0001 | blocks, schematic |
-| PLL power (mW) | 34.8 | 27.1 | 43.8 | loop, transistor run with the extracted core |
-| Loop bench CPU time (min) | 25.1 | 18.0 | 19.9 | loop |
-| Blocks bench CPU time (min) | 6.7 | 6.0 | 11.9 | blocks |
-| Settled offset in the pump bench, fb minus ref (ps) | +8.9 | +7.2 | +3.0 | pump, transistor run |
-| Pump bench CPU time (min) | 11.9 | 10.7 | 13.0 | pump |
-| Noise bench CPU time (min) | - | 12.6 | - | noise |
+| PLL power (mW) | 34.8 | 27.2 | 44.0 | loop, transistor run with the extracted core |
+| Settled offset in the pump bench, fb minus ref (ps) | +11.0 | +11.0 | +3.8 | pump, transistor run |
 | Logic area, standard cells (um²) | 13510 | - | - | flow, stock OpenROAD flow |
 | Logic power at the flow's slow and fast corners (mW) | 1.12, 1.63 | - | - | flow, the flow's estimate with no switching activity given |
 
@@ -132,13 +141,13 @@ in the same command (the loop bench fits its own set the same way).
 
 | Value | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| l_coil (nH) | 1.775 | 1.772 | 1.777 |
-| c_ccp (fF) | 345.2 | 388.7 | 304.5 |
-| c_fixed (fF) | 484.1 | 486.0 | 486.9 |
-| c_band_15 (fF) | 305.2 | 360.1 | 255.6 |
-| i_up, i_dn (uA) | 173.4, 172.0 | 141.3, 137.4 | 211.0, 210.1 |
-| r_filter (kOhm) | 12.99 | 15.38 | 10.80 |
-| c1, c2, c_vctl (pF) | 38.20, 0.104, 1.949 | 42.57, 0.119, 2.029 | 34.12, 0.090, 2.044 |
+| l_coil (nH) | 1.774 | 1.772 | 1.777 |
+| c_ccp (fF) | 345.2 | 388.7 | 304.4 |
+| c_fixed (fF) | 490.2 | 493.2 | 492.0 |
+| c_band_15 (fF) | 299.9 | 353.6 | 251.2 |
+| i_up, i_dn (uA) | 173.3, 172.1 | 141.2, 137.7 | 210.9, 210.3 |
+| r_filter (kOhm) | 13.03 | 15.45 | 10.82 |
+| c1, c2, c_vctl (pF) | 38.19, 0.104, 1.911 | 42.57, 0.119, 1.979 | 34.12, 0.090, 2.025 |
 | r_preset (kOhm) | 6.2 | 8.9 | 4.8 |
 | t_div, t_reset, t_ref_buf (ps) | 948, 583, 73 | 1251, 791, 96 | 730, 451, 58 |
 | amp_trip (mV), tail code after the trim | 294, 11 | 265, 13 | 315, 9 |
@@ -148,17 +157,49 @@ The formula's terms are each obtained apart: L from the coil alone in an
 .ac run, Ccp from the difference of the tank's 45 and 135 degree drive
 patterns, and the tank's own capacitance from a transient with the
 oscillator's swing and frequency on the tank nodes (see
-`doc/notes/blocks-formula-large-signal.rst`). `.ci/run` on a clean clone of
-commit 31d7b58 took 57 minutes on 8 cores and 286 CPU-minutes, over the 30
-minutes that CI aims at and the 45 minutes and 200 CPU-minutes it must stay
-within, which stays open in `signoff/pending`. It ended with `SIGNOFF PASS`
-for `signoff/kotep.toml` (28 of 28 rows, 3 of 3 faults) and `SIGNOFF OPEN`
-for `signoff/osc_core.toml`, whose two missed wiring rows are on the pending
-list (2 of 2 faults caught). Its longest bench was the loop at tt (25.1
-CPU-minutes), and the faults of `signoff/kotep.toml` took 17 minutes of it.
-`make lock-typical` took 15.7 minutes on the clone of an earlier CI run,
-before the band search and preset changes, and met lock_typical with
-0.435 ps; it has not been run on this state.
+`doc/notes/blocks-formula-large-signal.rst`).
+
+`.ci/run` on a clean clone of commit ce9e8b1, with an empty HOME on this
+machine of 8 cores, took 49.2 minutes of wall time and 240 CPU-minutes
+(user and system time of every process). It ended with `SIGNOFF PASS` for
+`signoff/kotep.toml` (29 of 29 rows in 30.1 minutes, 3 of 3 faults in 18.1
+minutes) and `SIGNOFF OPEN` for `signoff/osc_core.toml`, whose two missed
+wiring rows and two missed tank rows are on the pending list (2 of 2 faults
+caught), which ran beside it. That is within the 60 minutes and 300
+CPU-minutes that this step set, and over the 45 minutes and 200 CPU-minutes
+that CI must reach, which stay open in `signoff/pending`. Every ngspice run
+takes one of the machine's slots (`benches/spicelib.py`), so no more
+simulations run at once than there are cores. The table below gives each
+bench's CPU and wall minutes at each corner in that run, as the benches
+print them (`tools/bench_times.py`), with the spine's twelve samples summed
+into their corner. The faults of `signoff/kotep.toml` ran the blocks bench
+at every corner (28.2 CPU-minutes), the spine bench's 36 samples (35.9) and
+the logic bench (0.4) once more, each fault on two cores.
+
+| Bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | CPU in all |
+|---|---|---|---|---|
+| osc | 3.6 / 3.8 | 3.2 / 3.4 | 4.0 / 4.2 | 10.8 |
+| spine, 12 samples | 8.4 / 13.2 | 10.1 / 14.6 | 9.6 / 9.6 | 28.1 |
+| noise | - | 11.5 / 9.0 | - | 11.5 |
+| pump | 9.1 / 9.0 | 9.2 / 7.5 | 10.1 / 9.3 | 28.4 |
+| blocks | 6.1 / 6.7 | 5.8 / 8.6 | 10.7 / 9.6 | 22.6 |
+| loop | 15.1 / 16.5 | 14.2 / 16.0 | 16.5 / 16.5 | 45.8 |
+| mode | 0.6 / 0.3 | 0.6 / 0.7 | 0.8 / 0.5 | 2.1 |
+| divider | 2.4 / 2.8 | 2.2 / 2.3 | 2.6 / 2.6 | 7.2 |
+| logic | 0.3 / 0.3 | - | - | 0.3 |
+| flow | 6.6 / 4.6 | - | - | 6.6 |
+| core | 2.2 / 3.7 | 1.9 / 2.8 | 2.3 / 3.2 | 6.4 |
+| wiring | 0.2 / 0.3 | 0.2 / 0.3 | 0.2 / 0.3 | 0.7 |
+| tank | 0.5 / 2.6 | 0.5 / 2.9 | 0.5 / 3.2 | 1.5 |
+| all benches | | | | 172.1 |
+
+Each cell gives CPU / wall minutes. The loop bench took 10.0, 11.6 and 11.0
+CPU-minutes at tt, ss and ff run alone on the idle machine, so eight
+simulations side by side cost it about half as much again. A bench whose
+wall time exceeds its CPU time waited for a slot. `make lock-typical` took
+15.7 minutes on the clone of an earlier CI run, before the band search and
+preset changes, and met lock_typical with 0.435 ps; it has not been run on
+this state.
 
 The loop filter is R = 13.5 kOhm, C1 = 36 pF and a drawn C2 of 0.1 pF, with
 Icp = 170 uA. The oscillator's own load on vctl, 1.5 to 2.5 pF from the
@@ -249,7 +290,7 @@ network. The table below gives the drawn core's figures.
 | Area | 1.0104e5 um² | `signoff run signoff/osc_core.toml` (drc), bounding box |
 | DRC, KLayout deck and Magic's full rules | 0 errors | same |
 | LVS against `circuits/osc_core.spice` | match | same (lvs) |
-| Capacitance on each tank node | 213.5 to 213.7 fF, 79 to 91 fF of it to vss | `make extracted`, sum over each node of the extracted netlist |
+| Capacitance on each tank node | 213.8 to 214.0 fF, 79 to 90 fF of it to vss | `make extracted` of commit ce9e8b1, sum over each node of the extracted netlist |
 | xp to xn coupling of a core | 5.5 to 5.7 fF | same |
 | Port to farthest device (row `wiring_port`, at most 0.40 Ohm) | 1.11, 2.39, 0.55 Ohm at tt, ss, ff | wiring bench, extracted layout, resistive |
 | Coupling links, port to port | 1.89 to 2.07 Ohm at tt, 3.09 to 3.47 at ss | same |
@@ -266,8 +307,8 @@ figures below at code 15, the start code. The frequency agrees within
 0.4 %, but the resistive view swings under the amplitude trip at both
 corners, so on silicon the trim would end in amp_fail. The bank switch
 lines, the varactor paths and the vss network cost as much swing as the
-tank wiring, and no row covers them yet. This stays open in
-`signoff/pending` (`resistive_swing`), with the details in
+tank wiring. The tank rows below now measure that loss. The swing stays
+open in `signoff/pending` (`resistive_swing`), with the details in
 `doc/notes/layout-tank-resistance.rst`.
 
 | View, code 15 | tt_27C_1v80 | ss_125C_1v71 |
@@ -276,6 +317,31 @@ tank wiring, and no row covers them yet. This stays open in
 | Full resistive extraction | 3.981 GHz, 249 mV, steps 42.57 to 47.52 deg | 3.864 GHz, 108 mV, steps 39.65 to 50.62 deg |
 | First drawn core, full resistive | 3.799 GHz, 135 mV, steps 37.1 to 53.8 deg | no oscillation |
 | Amplitude trip | 294 mV | 265 mV |
+
+The tank bench (`benches/tank.py` with its deck `benches/tank.sp`, in
+`signoff/osc_core.toml`) drives the core's eight ports in the +45 degree mode
+through the oscillator level with its coils and the bias block, and reads
+the mode's admittance a port in two .ac runs a corner, one on the
+capacitance-only extraction and one on a settled resistive view. That view
+(`benches/tank_view.py`) keeps what the kit's models leave out (metal, vias,
+contacts, local interconnect and gate poly, each gate finger at its
+distributed equivalent) and drops what they hold (diffusion through RDSW,
+the wells through the body network), with vss joined to ground along its
+buses. `make tank-fingers` checks the distributed fingers against fingers
+split into 16 segments (within 0.2 %), and `make tank-groups` gives each net
+group's share of the added loss. The table below gives the bench's rows from
+the clean-clone run. Both miss, by most at ss_125C_1v71, where the bank
+switch nets and the varactor gate paths carry about 60 and 25 % of the added
+loss, and the core is to be redrawn for them (see
+`doc/notes/tank-resistive-view.rst`).
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| Loss the resistive view adds, % of the coils' (row `tank_added_loss`, at most 10 %) | 51.7 | 91.0 | 27.2 |
+| Capacitance-only view's own loss over the coils' (%) | 12.4 | 15.6 | 11.3 |
+| Start-up margin, resistive view (row `tank_startup`, at least 2.5) | 2.46 | 1.27 | 4.21 |
+| Start-up margin, capacitance-only view | 3.99 | 2.63 | 5.55 |
+| Tail current a core, capacitance-only and resistive (mA) | 1.696, 1.548 | 1.362, 1.180 | 2.076, 1.994 |
 
 `make extracted` extracts the drawn core with `signoff extract` (Magic) into
 `build/extracted/osc_core.spice` and merges the fingers that Magic extracts
@@ -357,13 +423,15 @@ Two commands serve on a fresh machine of the project's kind, from a clone:
 | Command | What it does |
 |---|---|
 | `make lock-typical` | The main job: the loop bench at the typical corner, a PNG of its lock transient in `doc/plots/`, and the bench's rows marked met or missed |
-| `make test` | Builds the netlist, lints and synthesises the logic, builds the model, draws and extracts the oscillator core, runs the unit tests, prints `signoff/pending`, and runs `signoff run` whole on `signoff/kotep.toml` and then on `signoff/osc_core.toml` |
+| `make test` | Builds the netlist, lints and synthesises the logic, builds the model, draws and extracts the oscillator core, runs the unit tests, prints `signoff/pending`, and runs `signoff run` whole on `signoff/kotep.toml` with `signoff/osc_core.toml` beside it |
 
 Both install the Python packages they use from PyPI first. `.ci/run`
 installs any missing system tools and calls `make test`. Other targets are
 `make bench BENCH=osc CORNER=tt_27C_1v80` for one bench at one corner,
 `make layout`, `make extracted` and `make layout-plot` for the drawn core,
 `make rc-compare` for its capacitance-only and full resistive views side by side,
+`make tank-fingers` and `make tank-groups` for the settled resistive view's
+finger check and each net group's share of the tank loss,
 `make reset-test` and `make cal-smoke` for the logic in Icarus,
 `make loop-behavioural` for the loop bring-up on behavioural blocks,
 `make loop-whole` for the single-run transistor loop at tt,
