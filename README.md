@@ -216,7 +216,8 @@ been run again since.
 
 The two plots below are generated, the lock transient by `tools/plot_lock.py`
 from the loop bench's tt run and the tuning curves by `tools/plot_bands.py`
-from the oscillator bench's tt run, both of that run.
+from the oscillator bench's tt run, both of the clean-clone run of commit
+ce9e8b1 (extracted core).
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
