@@ -205,32 +205,49 @@ checks the way the view is built.
 
 The same target keeps one net group's resistors at a time and merges the
 nodes of every other resistor. The tables below give each group's share of
-what the whole settled view adds, at tt_27C_1v80 and then ss_125C_1v71, with
-the tails off.
+what the whole settled view adds at each corner, with the tails off, from
+``make tank-groups`` on the core with the three-segment bank resistors
+(commit ce9e8b1, 27 runs, 16.2 CPU-minutes in all).
 
 ======================================= ======== ======== =========
 Group at tt_27C_1v80                    Band 0   Band 8   Band 15
 ======================================= ======== ======== =========
-whole view (% of the coils' loss)       37.4     51.7     45.7
-bank switch nets                        -5.6 %   47.1 %   53.6 %
-varactor gates, vctl, ladder taps, vgb  75.9 %   36.8 %   31.0 %
-tank nets without the links             1.5 %    3.4 %    4.7 %
-coupling links                          0.6 %    0.5 %    0.5 %
-vss and tails                           -9.0 %   -4.0 %   -3.3 %
-sum of the groups                       63.4 %   83.7 %   86.6 %
+whole view (% of the coils' loss)       37.0     51.4     45.6
+bank switch nets                        -4.7 %   46.4 %   53.1 %
+varactor gates, vctl, ladder taps, vgb  75.6 %   36.8 %   31.0 %
+tank nets without the links             1.3 %    3.4 %    4.7 %
+coupling links                          0.3 %    0.5 %    0.5 %
+vss and tails                           -9.2 %   -4.1 %   -3.3 %
+sum of the groups                       63.3 %   83.0 %   86.1 %
 ======================================= ======== ======== =========
 
 ======================================= ======== ======== =========
 Group at ss_125C_1v71                   Band 0   Band 8   Band 15
 ======================================= ======== ======== =========
-whole view (% of the coils' loss)       52.8     91.4     82.0
-bank switch nets                        0.2 %    59.6 %   65.5 %
-varactor gates, vctl, ladder taps, vgb  67.3 %   25.2 %   20.5 %
-tank nets without the links             6.5 %    5.1 %    5.9 %
-coupling links                          8.4 %    3.3 %    2.7 %
-vss and tails                           -5.0 %   -1.6 %   -1.2 %
-sum of the groups                       77.4 %   91.6 %   93.5 %
+whole view (% of the coils' loss)       51.9     91.9     82.7
+bank switch nets                        1.5 %    58.1 %   64.6 %
+varactor gates, vctl, ladder taps, vgb  69.0 %   25.7 %   20.9 %
+tank nets without the links             6.4 %    5.0 %    5.9 %
+coupling links                          8.1 %    3.2 %    2.7 %
+vss and tails                           -5.3 %   -1.6 %   -1.2 %
+sum of the groups                       79.7 %   90.4 %   92.9 %
 ======================================= ======== ======== =========
+
+======================================= ======== ======== =========
+Group at ff_n40C_1v89                   Band 0   Band 8   Band 15
+======================================= ======== ======== =========
+whole view (% of the coils' loss)       22.9     26.9     23.7
+bank switch nets                        -13.0 %  30.9 %   38.2 %
+varactor gates, vctl, ladder taps, vgb  78.4 %   46.7 %   40.6 %
+tank nets without the links             -4.9 %   0.0 %    2.0 %
+coupling links                          -8.5 %   -4.5 %   -3.8 %
+vss and tails                           -16.0 %  -9.0 %   -7.7 %
+sum of the groups                       36.1 %   64.2 %   69.3 %
+======================================= ======== ======== =========
+
+At ff the varactor gate paths carry the largest share at every band, and
+the groups cover least of the whole, so merging the other groups' nodes
+changes the loss there most.
 
 The groups do not add up to the whole, since the groups' paths share the
 tank current and each run merges the other groups' nodes. The vss and tail
@@ -265,7 +282,9 @@ last after its last change, and again five times at tt and three times at
 ss for the spread of section 1. The tables of section 1 come from the last
 run at each corner. Its CPU time is 0.38 to 0.62 minutes a corner, with two
 ngspice runs of four .ac analyses each and one Magic extraction.
-``make tank-fingers`` ran at tt, and ``make tank-groups`` ran at tt and ss
-(18 runs, 7.7 CPU-minutes in all, three at a time). Neither target ran at
-ff. No transient of the settled view was run, so its swing and phase steps
+``make tank-fingers`` ran at tt. ``make tank-groups`` ran first at tt and
+ss (18 runs, 7.7 CPU-minutes in all, three at a time) and again at all three
+corners on the core with the three-segment bank resistors (27 runs, 16.2
+CPU-minutes, 7.1 minutes of wall time), which section 5 gives.
+``make tank-fingers`` was not run at ss or ff. No transient of the settled view was run, so its swing and phase steps
 are not known.
