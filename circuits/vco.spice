@@ -52,7 +52,7 @@ cbandb3   bandb3 vss 2f
 * of one count (0.39 %).
 xroff_h   vdd  voff vss sky130_fd_pr__res_xhigh_po w=0.35 l=5.4                                         $ 40 kOhm, 0.44 of the ladder
 xroff_l   voff vss  vss sky130_fd_pr__res_xhigh_po w=0.35 l=6.8                                         $ 50 kOhm, voff at 0.56 VDD with 20 uA
-xcoff_0   voff vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                 $ 1.8 pF each
+xcoff_0   voff vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                 $ 1.8 pF each, 7.3 pF in all keeps the sag near 0.12 V
 xcoff_1   voff vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcoff_2   voff vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcoff_3   voff vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

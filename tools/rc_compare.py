@@ -167,12 +167,13 @@ def configure(folder, jobs):
     return configs
 
 
-def simulate(config, corner):
+def simulate(config, corner, bench="compare"):
+    """One signoff sim of a generated configuration's bench: its command log, signoff's output and exit code."""
     print(f"start {config.stem}", flush=True)
-    done = subprocess.run(["signoff", "sim", str(config), "compare", "--corner", corner],
+    done = subprocess.run(["signoff", "sim", str(config), bench, "--corner", corner],
                           cwd=ROOT, capture_output=True, text=True)
     print(f"end {config.stem} (exit {done.returncode})", flush=True)
-    log = ROOT / "build/signoff" / f"{config.stem}.sim.compare/spec/compare" / corner / "command.log"
+    log = ROOT / "build/signoff" / f"{config.stem}.sim.{bench}/spec/{bench}" / corner / "command.log"
     return log.read_text() if log.is_file() else "", done.stdout + done.stderr, done.returncode
 
 

@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,6 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import tank_view  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "tools"))
+import rc_compare  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -60,12 +62,7 @@ def simulate(folder, group, corner):
     config = folder / f"tank_groups_{group}_{corner}.toml"
     option = "" if group == "all" else f" --step {group}" if group in STEPS else f" --group {group}"
     config.write_text(CONFIG.format(option=option))
-    print(f"start {group} {corner}", flush=True)
-    done = subprocess.run(["signoff", "sim", str(config), "tank", "--corner", corner],
-                          cwd=ROOT, capture_output=True, text=True)
-    print(f"end {group} {corner} (exit {done.returncode})", flush=True)
-    log = ROOT / "build/signoff" / f"{config.stem}.sim.tank/spec/tank" / corner / "command.log"
-    return log.read_text() if log.is_file() else "", done.stdout + done.stderr, done.returncode
+    return rc_compare.simulate(config, corner, "tank")
 
 
 def figures(text):

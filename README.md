@@ -194,7 +194,9 @@ the logic bench (0.4) once more, each fault on two cores.
 | all benches | | | | 172.1 |
 
 Each cell gives CPU / wall minutes. The loop bench took 10.0, 11.6 and 11.0
-CPU-minutes at tt, ss and ff run alone on the idle machine, so eight
+CPU-minutes at tt, ss and ff run alone (`signoff sim signoff/kotep.toml loop
+--corner C` at commits 6a28004 and b3554d0, before the bank resistor
+change), so eight
 simulations side by side cost it about half as much again. A bench whose
 wall time exceeds its CPU time waited for a slot. `make lock-typical` took
 15.7 minutes on the clone of an earlier CI run, before the band search and
