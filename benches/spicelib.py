@@ -11,6 +11,7 @@ import resource
 import subprocess
 import sys
 import tempfile
+import threading
 import time
 from pathlib import Path
 
@@ -140,13 +141,27 @@ def machine_slot(folder=SLOTS, count=None, poll=POLL):
         time.sleep(poll)
 
 
+def write_spiceinit(folder):
+    """The run folder's .spiceinit, replaced in one step and only when it differs.
+
+    Two runs of one bench can share a folder, and rewriting the file in place
+    while the other ngspice reads it left that run without ngbehavior=hsa: the
+    kit's pfet cards then gave a negative Vsat and the run failed."""
+    path = Path(folder) / ".spiceinit"
+    if path.is_file() and path.read_text() == SPICEINIT:
+        return
+    spare = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    spare.write_text(SPICEINIT)
+    os.replace(spare, path)
+
+
 def run_deck(corner, name, deck, minutes=30):
     """Write the deck into the run folder, run ngspice there and return its log."""
     folder = Path(corner.dir)
     folder.mkdir(parents=True, exist_ok=True)
     if not deck.lstrip().startswith("*") and not deck.split("\n", 1)[0].strip():
         raise BenchError("deck needs a title line")
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     try:

@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from spicelib import BenchError, check_operating_point, errors, machine_slot, read_operating_point  # noqa: E402
+from spicelib import (SPICEINIT, BenchError, check_operating_point, errors, machine_slot,  # noqa: E402
+                      read_operating_point, write_spiceinit)
 
 CASES = Path(__file__).resolve().parent / "cases" / "spicelib"
 
@@ -74,4 +75,16 @@ def test_no_slots_fails(tmp_path):
     with pytest.raises(BenchError):
         with machine_slot(tmp_path, 0):
             pass
+
+
+def test_spiceinit_is_written_whole_and_left_alone_when_it_matches(tmp_path):
+    write_spiceinit(tmp_path)
+    assert (tmp_path / ".spiceinit").read_text() == SPICEINIT
+    before = (tmp_path / ".spiceinit").stat().st_mtime_ns
+    write_spiceinit(tmp_path)
+    assert (tmp_path / ".spiceinit").stat().st_mtime_ns == before
+    (tmp_path / ".spiceinit").write_text("")
+    write_spiceinit(tmp_path)
+    assert (tmp_path / ".spiceinit").read_text() == SPICEINIT
+    assert sorted(path.name for path in tmp_path.iterdir()) == [".spiceinit"]
 
