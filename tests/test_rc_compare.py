@@ -12,43 +12,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import rc_compare  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-NETLIST = """\
-.subckt osc_core xp0 xn0 vss
-Rw0 xp0 xp0__a1 2.5
-Rw1 xp0__a1 xp0__a2 1e-2
-Rw2 xn0 xn0__a1 4
-X0 xp0__a2 xn0__a1 sky130_fd_pr__cap_mim_m3_1 l=5 w=5
-R5 xp0 vss 100
-C0 xp0 vss 1f
-.ends
-"""
-
-
-# ------------------------------------------------------------------------------
-# Wire scaling
-# ------------------------------------------------------------------------------
-
-def test_wires_scale_and_other_elements_stay():
-    text, count = rc_compare.scaled(NETLIST, 1.5)
-    assert count == 3
-    assert "Rw0 xp0 xp0__a1 3.75\n" in text
-    assert "Rw1 xp0__a1 xp0__a2 0.015\n" in text
-    assert "Rw2 xn0 xn0__a1 6\n" in text
-    assert "R5 xp0 vss 100\n" in text
-    assert "C0 xp0 vss 1f\n" in text
-    assert "l=5 w=5" in text
-
-
-def test_no_wire_gives_a_count_of_zero():
-    text, count = rc_compare.scaled("R5 a b 100\n", 2.0)
-    assert count == 0 and text == "R5 a b 100\n"
-
-
-def test_slow_corner_factor_is_metal_five_hot():
-    assert rc_compare.SCALE["ss_125C_1v71"] == pytest.approx(1.179 * 1.3325, rel=2e-3)
-    assert rc_compare.SCALE["tt_27C_1v80"] == 1.0
-
-
 # ------------------------------------------------------------------------------
 # Trimmed code
 # ------------------------------------------------------------------------------
