@@ -62,7 +62,7 @@ def deck(corner):
              ""]
     lines += osc.sources(corner.vdd) + osc.bias_part() + [""]
     lines.append("xvco xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 vctl vgb band0 band1 band2 band3 "
-                 "amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbn vdd 0 vco")
+                 "amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbp vdd 0 vco")
     lines += osc.load_part() + osc.kicks() + [""] + control(corner.vdd, corner.netlist) + [".end", ""]
     return "\n".join(lines)
 

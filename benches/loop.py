@@ -218,7 +218,7 @@ vdd   vdd  0 {corner.vdd}
 vctl  vctl 0 dc {vctl} ac 1
 {controls(corner, band, staggered=False)}
 xbias vbn vbp vmid vgb vthr vlo vhi vdd 0 bias
-xvco  xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 vctl vgb band0 band1 band2 band3 amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbn vdd 0 vco
+xvco  xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 vctl vgb band0 band1 band2 band3 amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbp vdd 0 vco
 .ac lin 1 1meg 1meg
 .control
 run

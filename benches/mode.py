@@ -190,7 +190,7 @@ def deck(corner, name, step):
     lines += controls(corner.vdd)
     lines += ["", "xbias vbn vbp vmid vgb vthr vlo vhi vdd 0 bias", "",
               "xvco xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 vctl vgb band0 band1 band2 band3 "
-              "amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbn vdd 0 vco", ""]
+              "amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbp vdd 0 vco", ""]
     lines += tank_loads() + [""] + samplers() + [""] + kicks(step)
     lines += ["", f".option method=trap {SHUNT}", f".save {probes}",
               f".tran {STEP:g} {STOP:g} {SAVE_FROM:g} {STEP:g}",

@@ -62,7 +62,7 @@ STRESS_MODELS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky1
 STRESS_PAIRS  = {"vgs": ("g", "s"), "vgd": ("g", "d"), "vds": ("d", "s")}
 STRESS_CHUNK  = 16          # node columns a table
 VCO_TOP       = ("xvco", "xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 vctl vgb band0 band1 band2 band3 "
-                 "amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbn vdd 0", "vco")
+                 "amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbp vdd 0", "vco")
 
 BITS   = ["band0", "band1", "band2", "band3"]
 AMPS   = ["amp0", "amp1", "amp2", "amp3"]

@@ -31,7 +31,7 @@ ven2    en2    0  0
 ven3    en3    0  0
 
 xvco xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 vctl vgb band0 band1 band2 band3
-+ amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbn vdd 0 vco
++ amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbp vdd 0 vco
 
 * ------------------------------------------------------------------------------
 * +45 degree drive, 1 mA a port

@@ -434,7 +434,7 @@ GROUPS = {
     "bank":     re.compile(r"xcore\d_b\d[pn]$|band\d$|bandb\d$"),
     "varactor": re.compile(r"xcore\d_g\d[pn]$|vctl$|var\d$|vgb$|tankcm$"),
     "tank":     re.compile(r"x[pn]\d$"),
-    "vss_tail": re.compile(r"vss$|xcore\d_(tail|dac|bit\d)$|en\d$|amp\d$|vbn$"),
+    "vss_tail": re.compile(r"vss$|xcore\d_(tail|dac|bit\d)$|en\d$|amp\d$|ibn\d$"),
 }
 
 

@@ -24,6 +24,15 @@ xamp_1   dac  amp1 bit1 vss sky130_fd_pr__nfet_01v8_lvt w=6  l=0.15 nf=2  ad=1.7
 xamp_2   dac  amp2 bit2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4  ad=3.48  as=3.48  pd=26.32  ps=26.32
 xamp_3   dac  amp3 bit3 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8  ad=6.96  as=6.96  pd=52.64  ps=52.64
 
+* tail reference
+* The bias arrives as a current and each core mirrors it from its own
+* reference, whose sources sit on the tails' source bars. A vbn taken from the
+* bias block's diode on ground lost 9 % of the tail current at tt and 13 % at
+* ss to the IR drop of the core's vss. Two halves in two tail rows, because
+* the drop differs from row to row.
+xref_a   vbn  vbn vss vss sky130_fd_pr__nfet_01v8 w=8   l=1 nf=2  ad=2.32  as=2.32  pd=17.16  ps=17.16    $ 16 um in all for 100 uA, as the bias block's own vbn diode
+xref_b   vbn  vbn vss vss sky130_fd_pr__nfet_01v8 w=8   l=1 nf=2  ad=2.32  as=2.32  pd=17.16  ps=17.16
+
 * tail DAC, 16 um at L=1 per 100 uA in 4 um fingers like the reference
 xtail_u  dac  vbn vss vss sky130_fd_pr__nfet_01v8 w=32  l=1 nf=8  ad=9.28  as=9.28  pd=68.64  ps=68.64    $ always on, 200 uA so code 15 clears the trip at ss and 125 C
 xtail_0  bit0 vbn vss vss sky130_fd_pr__nfet_01v8 w=16  l=1 nf=4  ad=4.64  as=4.64  pd=34.32  ps=34.32
@@ -135,13 +144,13 @@ xrb3_n3  rb3n_2 bandb3 vss sky130_fd_pr__res_high_po w=0.35 l=63
 * ------------------------------------------------------------------------------
 
 .subckt osc_core xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 vctl vgb band0 band1 band2 band3
-+ bandb0 bandb1 bandb2 bandb3 amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbn vss
++ bandb0 bandb1 bandb2 bandb3 amp0 amp1 amp2 amp3 en0 en1 en2 en3 ibn0 ibn1 ibn2 ibn3 vss
 
 * cores
-xcore0 xp0 xn0 vctl vgb var1 var2 var4 var5 band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 amp0 amp1 amp2 amp3 en0 vbn vss osc_core_cell
-xcore1 xp1 xn1 vctl vgb var1 var2 var4 var5 band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 amp0 amp1 amp2 amp3 en1 vbn vss osc_core_cell
-xcore2 xp2 xn2 vctl vgb var1 var2 var4 var5 band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 amp0 amp1 amp2 amp3 en2 vbn vss osc_core_cell
-xcore3 xp3 xn3 vctl vgb var1 var2 var4 var5 band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 amp0 amp1 amp2 amp3 en3 vbn vss osc_core_cell
+xcore0 xp0 xn0 vctl vgb var1 var2 var4 var5 band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 amp0 amp1 amp2 amp3 en0 ibn0 vss osc_core_cell
+xcore1 xp1 xn1 vctl vgb var1 var2 var4 var5 band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 amp0 amp1 amp2 amp3 en1 ibn1 vss osc_core_cell
+xcore2 xp2 xn2 vctl vgb var1 var2 var4 var5 band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 amp0 amp1 amp2 amp3 en2 ibn2 vss osc_core_cell
+xcore3 xp3 xn3 vctl vgb var1 var2 var4 var5 band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 amp0 amp1 amp2 amp3 en3 ibn3 vss osc_core_cell
 
 * varactor gate bias
 * The ladder hangs from the tank common mode, taken from all eight tank nodes

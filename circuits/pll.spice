@@ -24,7 +24,7 @@ xrefhalf  ref clk_logic_n vss vss vdd vdd clk_logic clk_logic_n sky130_fd_sc_hd_
 * ------------------------------------------------------------------------------
 
 xvco      xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 vctl vgb band0 band1 band2 band3
-+         amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbn vdd vss      vco
++         amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbp vdd vss      vco
 
 xtap0     xp0 xn0 tp0 tn0 vbn vdd vss   cml_buf units=2
 xtap1     xp1 xn1 tp1 tn1 vbn vdd vss   cml_buf units=2

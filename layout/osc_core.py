@@ -243,7 +243,7 @@ def head_stack(cell, head, at_top):
 # on metal 3 and meet them with via2.
 
 BUS_VSS  = (-7.0, -1.0)
-BUS_NETS = ["vctl", "var1", "var2", "vgb", "var4", "var5", "tankcm", "vbn",
+BUS_NETS = ["vctl", "var1", "var2", "vgb", "var4", "var5", "tankcm",
             "amp0", "amp1", "amp2", "amp3", "band0", "band1", "band2", "band3",
             "bandb0", "bandb1", "bandb2", "bandb3"]
 BUS      = {name: (-8.0 - index, -7.5 - index) for index, name in enumerate(BUS_NETS)}
@@ -434,6 +434,8 @@ PAIR_SPAN    = 7.5
 DRAIN_VIA    = 1.6
 DRAIN_GAP    = 2.0
 RAIL         = (32.6, 33.1)
+REF_X        = 23.6
+REF_LANE     = 24.4
 
 
 def lane(cell, x, y0, y1):
@@ -508,7 +510,21 @@ def draw_centre(core, x0):
     vbn = at(15.0)
     for gate in [unit.gate] + gates:
         join(core, vbn, gate, low=1)
-    drop(core, vbn, unit.gate.center().y + 0.25, "vbn")
+    lane(core, vbn, gates[0].center().y - 0.25, unit.gate.center().y + 0.25)
+
+    # tail reference, one half at the end of rows 1 and 2
+    # Each half shares its row's source bar and gate bar, so it sees the IR
+    # drop of the tails beside it. Drains and gates meet on one lane, which
+    # takes the reference current in at the block's edge.
+    ibn = at(REF_LANE)
+    for row in (1, 2):
+        reference = fet(REF_X, ROWS[row], SVT, 8, 1, 2, extend=(0, 0, 0.9, 0))
+        source, gate = sources[row], gates[row]
+        rect(core, "m2", source.right - 0.1, source.bottom, reference.bars["lower"].left + 0.1, source.top)
+        rect(core, "m1", gate.right - 0.1, gate.bottom, reference.gate.left + 0.1, gate.top)
+        join(core, ibn, reference.bars["upper"])
+        join(core, ibn, reference.gate, low=1)
+    lane(core, ibn, BOTTOM, reference.bars["upper"].top)
     vss = at(16.5)
     for bar in [unit.bars["lower"]] + sources:
         join(core, vss, bar)
@@ -602,7 +618,7 @@ def draw_centre(core, x0):
     for x in (-0.25, 28.3):
         for y in range(4, int(CORE_TOP) - 6, 12):
             tap(core, "p", at(x), y, at(x + 0.53), y + 2.0)
-    return en
+    return en, ibn
 
 
 def draw_core(half):
@@ -610,8 +626,8 @@ def draw_core(half):
     width = 2 * HALF_WIDTH + CENTRE_WIDTH
     place(core, half, 0, 0)
     place(core, half, width, 0, mirror=True)
-    en = draw_centre(core, HALF_WIDTH)
-    return core, width, en
+    en, ibn = draw_centre(core, HALF_WIDTH)
+    return core, width, en, ibn
 
 
 # ------------------------------------------------------------------------------
@@ -976,7 +992,7 @@ def draw_buses(top, start, end):
 def main(target):
     top = layout.create_cell("osc_core")
     half = draw_half()
-    core, width, en = draw_core(half)
+    core, width, en, ibn = draw_core(half)
     pitch = width + 2.0
     spine = sum(SPINE) / 2
     for k in range(4):
@@ -990,6 +1006,7 @@ def main(target):
         label(top, "m5", "xp%d" % k, x + spine, edge)
         label(top, "m5", "xn%d" % k, x + width - spine, edge)
         label(top, "m3", "en%d" % k, x + en, en_edge)
+        label(top, "m3", "ibn%d" % k, x + ibn, en_edge)
     draw_channel(top, pitch, width)
     end = draw_ladder(top, pitch + width + 4.0)
     draw_buses(top, -2.0 - len(BUS) * 1.0, end)
