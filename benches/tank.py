@@ -13,6 +13,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import core  # noqa: E402
+import osc  # noqa: E402
 import tank_view  # noqa: E402
 import wiring  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -37,6 +39,12 @@ VMID        = 18 / 36
 WIDE        = (3.0e9, 5.5e9, 251)
 NARROW      = 0.04
 NARROW_STEP = 0.005
+
+# Amplitude trip a side of the peak detector, from the blocks bench at the
+# same corner. The trim ends two codes above its last failing code, so the
+# resistive view's swing at code 13 must clear it.
+TRIP        = {"tt_27C_1v80": 0.294, "ss_125C_1v71": 0.265, "ff_n40C_1v89": 0.315}
+SWING_CODE  = 13
 
 
 # ------------------------------------------------------------------------------
@@ -91,6 +99,32 @@ def startup_margin(off, on):
     if not np.isfinite(off) or not np.isfinite(on) or off <= 0:
         raise MeasureError("the tank's conductance with tails off must be finite and positive")
     return (off - on) / off
+
+
+def tail_mismatch(c, rc):
+    """Largest difference of a core's tail current between the views, in percent of the capacitance-only one."""
+    c, rc = np.asarray(c, dtype=float), np.asarray(rc, dtype=float)
+    if c.ndim != 1 or len(c) == 0 or c.shape != rc.shape:
+        raise MeasureError("one tail current a core in each view is needed")
+    if not np.all(np.isfinite(c)) or not np.all(np.isfinite(rc)) or np.any(c <= 0):
+        raise MeasureError("tail currents must be finite and positive in the capacitance-only view")
+    deviation = 100 * (rc / c - 1)
+    return float(deviation[np.argmax(np.abs(deviation))])
+
+
+def scaled_swing(swing_c, rp_c, rp_rc, tail_c, tail_rc):
+    """Swing of the resistive view from the capacitance-only one, scaled by parallel resistance and tail current."""
+    values = np.array([swing_c, rp_c, rp_rc, tail_c, tail_rc], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("swing, parallel resistances and tail currents must be finite and positive")
+    return float(swing_c * (rp_rc / rp_c) * (tail_rc / tail_c))
+
+
+def trip(corner_name):
+    """Amplitude trip of the corner, in volts."""
+    if corner_name not in TRIP:
+        raise BenchError(f"no amplitude trip for corner {corner_name}")
+    return TRIP[corner_name]
 
 
 def worst(values):
@@ -160,6 +194,31 @@ def analyse(tables, series, inductance):
     return result
 
 
+def swing_deck(corner):
+    """Transient of the capacitance-only view with its loads at the start band and the swing code."""
+    vdd = corner.vdd
+    lines = [f"* tank swing at band {START_BAND}, code {SWING_CODE}, {corner.name}",
+             corner.preamble(*core.LEVELS), ".option method=trap", ""]
+    lines += osc.sources(vdd) + osc.bias_part() + [" ".join(osc.VCO_TOP)] + osc.load_part() + osc.kicks()
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += osc.alter(osc.bit_levels(osc.AMPS, SWING_CODE, vdd) + osc.bit_levels(osc.ENABLE, 15, vdd)
+                       + osc.bit_levels(osc.BITS, START_BAND, vdd))
+    lines += osc.run_lines(corner.netlist, f"swing_{SWING_CODE}") + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def swing_run(corner):
+    """Swing a side of the capacitance-only view at the swing code, in volts."""
+    folder = Path(corner.dir) / "swing"
+    print(f"# c view: transient at band {START_BAND}, code {SWING_CODE} starts", flush=True)
+    run_deck(dataclasses.replace(corner, dir=folder), "swing", swing_deck(corner), minutes=30)
+    run = osc.analyse(folder / f"swing_{SWING_CODE}.txt", dying=True)
+    if run["f"] is None:
+        raise BenchError(f"the capacitance-only view does not oscillate at code {SWING_CODE}")
+    print(f"# c view: {run['amp'] * 1e3:.1f} mV a side at {run['f'] / 1e9:.4f} GHz", flush=True)
+    return run["amp"]
+
+
 def narrow(f0):
     points = int(round(2 * NARROW / NARROW_STEP)) + 1
     return (f0 * (1 - NARROW), f0 * (1 + NARROW), points)
@@ -172,6 +231,7 @@ def narrow(f0):
 def main(group=None, step="settled"):
     corner = Corner.from_env()
     res = wiring.corner_res(corner.name)
+    limit = trip(corner.name)
     series, inductance = coil_values((ROOT / "circuits/vco.spice").read_text())
     print(f"# {corner.name}: res {res}, {corner.temp:g} C, coil half {series:g} Ohm, {inductance * 1e9:g} nH")
 
@@ -221,6 +281,18 @@ def main(group=None, step="settled"):
     figure("tail_ma_c", np.mean(tails_c) * 1e3)
     figure("tail_ma_rc", np.mean(tails_rc) * 1e3)
     figure("tail_min_ma_rc", min(tails_rc) * 1e3)
+    figure("tail_mismatch_pct", tail_mismatch(tails_c, tails_rc))
+
+    # The group and step runs share the capacitance-only view, so they skip
+    # its transient.
+    if group or step != "settled":
+        return
+    swing_c = swing_run(corner)
+    swing_rc = scaled_swing(swing_c, 1 / c[START_BAND]["g"], 1 / rc[START_BAND]["g"], np.mean(tails_c), np.mean(tails_rc))
+    figure(f"swing_c_{SWING_CODE}_mv", swing_c * 1e3)
+    figure(f"swing_rc_{SWING_CODE}_mv", swing_rc * 1e3)
+    figure("trip_mv", limit * 1e3)
+    figure(f"swing_{SWING_CODE}_over_trip_mv", (swing_rc - limit) * 1e3)
 
 
 if __name__ == "__main__":

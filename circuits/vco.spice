@@ -27,14 +27,14 @@ xcore xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 vctl vgb band0 band1 band2 band3
 
 * tail reference currents
 * One source a core feeds the reference inside it, so each core's tails
-* follow their own vss. Fingers are 8.8 um against the 8 um of the bias
-* block's vbp diode, which puts 10 % more current into every tail code than
+* follow their own vss. Fingers are 9 um against the 8 um of the bias
+* block's vbp diode, which puts 12.5 % more current into every tail code than
 * a copy would, for start-up margin and swing at ss with the drawn core's
 * wiring loss.
-xiref0    ibn0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.2 l=1 nf=4 ad=10.21 as=10.21 pd=72.72 ps=72.72    $ 110 uA
-xiref1    ibn1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.2 l=1 nf=4 ad=10.21 as=10.21 pd=72.72 ps=72.72
-xiref2    ibn2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.2 l=1 nf=4 ad=10.21 as=10.21 pd=72.72 ps=72.72
-xiref3    ibn3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.2 l=1 nf=4 ad=10.21 as=10.21 pd=72.72 ps=72.72
+xiref0    ibn0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4 ad=10.44 as=10.44 pd=74.32 ps=74.32    $ 112.5 uA
+xiref1    ibn1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4 ad=10.44 as=10.44 pd=74.32 ps=74.32
+xiref2    ibn2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4 ad=10.44 as=10.44 pd=74.32 ps=74.32
+xiref3    ibn3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4 ad=10.44 as=10.44 pd=74.32 ps=74.32
 
 * band code complement
 * The inverters run from voff, about 0.56 VDD, so an off switch's nodes sit

@@ -115,6 +115,57 @@ def test_resonance_finds_a_linear_crossing():
 
 
 # ------------------------------------------------------------------------------
+# Tail match and swing at the trim's code
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rc, expected", [([1.70, 1.53, 1.72, 1.69], -10.0), ([1.53, 1.70, 1.87, 1.69], 10.0),
+                                          ([1.87, 1.70, 1.53, 1.69], 10.0)])
+def test_tail_mismatch_keeps_the_sign_of_the_largest(rc, expected):
+    assert tank.tail_mismatch([1.7] * 4, rc) == pytest.approx(expected)
+
+
+def test_tail_mismatch_against_each_core():
+    assert tank.tail_mismatch([1.0, 2.0], [1.05, 2.0]) == pytest.approx(5.0)
+    assert tank.tail_mismatch([2.0, 1.0], [2.0, 1.05]) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("c, rc", [([1.7, 1.7], [1.7]), ([], []), ([1.7, 0.0], [1.7, 1.7]),
+                                   ([1.7, 1.7], [1.7, float("nan")])])
+def test_tail_mismatch_bad_input_fails(c, rc):
+    with pytest.raises(MeasureError):
+        tank.tail_mismatch(c, rc)
+
+
+def test_swing_scales_with_resistance_and_current():
+    assert tank.scaled_swing(0.300, 400.0, 200.0, 1.5e-3, 1.2e-3) == pytest.approx(0.120)
+    assert tank.scaled_swing(0.300, 200.0, 400.0, 1.2e-3, 1.5e-3) == pytest.approx(0.750)
+    for bad in ([0.0, 400, 200, 1.5, 1.2], [0.3, 400, -200, 1.5, 1.2], [0.3, 400, 200, float("nan"), 1.2]):
+        with pytest.raises(MeasureError):
+            tank.scaled_swing(*bad)
+
+
+def test_trip_by_corner_and_an_unknown_corner():
+    assert tank.trip("ss_125C_1v71") == pytest.approx(0.265)
+    assert tank.trip("tt_27C_1v80") > tank.trip("ss_125C_1v71")
+    with pytest.raises(BenchError):
+        tank.trip("ss_n40C_1v71")
+
+
+def test_swing_deck_sets_band_code_and_enables(tmp_path):
+    from spicelib import Corner
+
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt osc_core a b\n.ends\n")
+    corner = Corner("ss_125C_1v71", "ss", 1.71, 125.0, "1", tmp_path, tmp_path / "header.spice", netlist)
+    deck = tank.swing_deck(corner)
+    assert deck.startswith("* tank swing at band 8, code 13")
+    for name, level in (("amp0", 1.71), ("amp1", 0), ("amp2", 1.71), ("amp3", 1.71), ("en3", 1.71),
+                        ("band0", 0), ("band2", 0), ("band3", 1.71)):
+        assert f"alter v{name} dc = {level:g}" in deck
+    assert "tran 5e-12 6e-09" in deck and "swing_13.txt" in deck
+
+
+# ------------------------------------------------------------------------------
 # Garbled and missing inputs
 # ------------------------------------------------------------------------------
 
