@@ -35,7 +35,7 @@ The block diagram below shows the signal path.
    cores ─► 8 CML spine buffers ─► 150 Ω, 200 fF lines ─► 10 fF sampler loads
 
 Each core is an nfet_01v8_lvt cross-coupled pair on a binary tail DAC of
-(2 + code) × 100 uA, five sections of pfet_01v8 varactors AC-coupled to the
+(2 + code) × 112.5 uA, mirrored from a reference on the core's own vss, five sections of pfet_01v8 varactors AC-coupled to the
 tank, and a four-bit bank of cap_mim_m3_1 units on one shared band code. The
 coils (1.7 nH a half, Q of 10) are pi models outside the drawn cell.
 
@@ -832,9 +832,11 @@ The items below are open in ``signoff/pending``, each with its best figure.
      - the bank switch nets and varactor gate paths carry most of it; the
        core is to be redrawn for them
    * - tank_startup, start-up margin on the settled resistive view
-     - 1.27 at ss_125C_1v71 and 2.46 at tt against 2.5
-     - the tails lose 9 to 13 % of their current to the vss wiring; the
-       tails' reference is to follow their own vss
+     - 1.46 at ss_125C_1v71 against 2.5 (2.72 at tt, 4.49 at ff)
+     - set by the added loss; 2.59 at ss with 10 % added loss
+   * - tank_swing_13, resistive swing at code 13 over the trip
+     - -75.5 mV at ss_125C_1v71 against 8 mV (+14.0 at tt, +134.4 at ff)
+     - set by the added loss; +38.5 mV at ss with 10 % added loss
    * - Swing of the full resistive extraction
      - 249 mV at tt and 108 mV at ss_125C_1v71, code 15, under the trip
      - the bank switch lines, varactor paths and vss network are not yet

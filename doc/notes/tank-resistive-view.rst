@@ -12,7 +12,7 @@ Tank loss in the settled resistive view
 The tank bench (``benches/tank.py`` with ``benches/tank.sp``) drives the
 eight ports of the drawn core, inside the oscillator level of
 ``circuits/vco.spice`` (its four coils and the band complement inverters)
-and fed by the bias block's vbn and vgb, by equal AC currents in the +45 degree mode (xp_k at k x 45 degrees, xn_k at
+and fed by the bias block's vbp and vgb, by equal AC currents in the +45 degree mode (xp_k at k x 45 degrees, xn_k at
 k x 45 + 180 degrees) and reads the mode's admittance a port. It runs the
 capacitance-only view that every bench simulates and the settled resistive
 view of section 2, scaled to the corner's metal and temperature. With the
@@ -269,10 +269,11 @@ sit on the core's own vss.
 7 Fix
 =====
 
-No fix is made here. The core is to be redrawn for the bank switch nets and
-the varactor gate paths, and the tails' reference is to follow their own
-vss, as the Kotep architecture, section 3, sets out. The rows and the bench
-stay as they are.
+No fix is made here for the loss. The core is to be redrawn for the bank
+switch nets and the varactor gate paths, as the Kotep architecture,
+section 3, sets out. The tails' reference has since moved into each core
+on the tails' own vss (Tail reference on the core's own vss), and the
+tables above are from the core before that change.
 
 8 Runs
 ======
