@@ -5,8 +5,9 @@
 * ------------------------------------------------------------------------------
 * One core: pair, tail DAC, varactors, band bank
 * ------------------------------------------------------------------------------
-* Tail current is (2 + amp code) x 100 uA, so code 15 (the start code) gives
-* 1.7 mA and code 0 gives 0.2 mA. en low opens the tail and the core stops.
+* Tail current is (2 + amp code) times the reference current, 112.5 uA, so
+* code 15 (the start code) gives 1.9 mA and code 0 gives 0.23 mA. en low
+* opens the tail and the core stops.
 
 .subckt osc_core_cell xp xn vctl vgb var1 var2 var4 var5 band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 amp0 amp1 amp2 amp3 en vbn vss
 
@@ -30,11 +31,11 @@ xamp_3   dac  amp3 bit3 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8  ad=6.9
 * bias block's diode on ground lost 9 % of the tail current at tt and 13 % at
 * ss to the IR drop of the core's vss. Two halves in two tail rows, because
 * the drop differs from row to row.
-xref_a   vbn  vbn vss vss sky130_fd_pr__nfet_01v8 w=8   l=1 nf=2  ad=2.32  as=2.32  pd=17.16  ps=17.16    $ 16 um in all for 100 uA, as the bias block's own vbn diode
+xref_a   vbn  vbn vss vss sky130_fd_pr__nfet_01v8 w=8   l=1 nf=2  ad=2.32  as=2.32  pd=17.16  ps=17.16    $ 16 um in all, as the bias block's vbn diode
 xref_b   vbn  vbn vss vss sky130_fd_pr__nfet_01v8 w=8   l=1 nf=2  ad=2.32  as=2.32  pd=17.16  ps=17.16
 
-* tail DAC, 16 um at L=1 per 100 uA in 4 um fingers like the reference
-xtail_u  dac  vbn vss vss sky130_fd_pr__nfet_01v8 w=32  l=1 nf=8  ad=9.28  as=9.28  pd=68.64  ps=68.64    $ always on, 200 uA so code 15 clears the trip at ss and 125 C
+* tail DAC, 16 um at L=1 per reference current in 4 um fingers like the reference
+xtail_u  dac  vbn vss vss sky130_fd_pr__nfet_01v8 w=32  l=1 nf=8  ad=9.28  as=9.28  pd=68.64  ps=68.64    $ always on, two units so code 15 clears the trip at ss and 125 C
 xtail_0  bit0 vbn vss vss sky130_fd_pr__nfet_01v8 w=16  l=1 nf=4  ad=4.64  as=4.64  pd=34.32  ps=34.32
 xtail_1  bit1 vbn vss vss sky130_fd_pr__nfet_01v8 w=32  l=1 nf=8  ad=9.28  as=9.28  pd=68.64  ps=68.64
 xtail_2  bit2 vbn vss vss sky130_fd_pr__nfet_01v8 w=64  l=1 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
