@@ -411,7 +411,8 @@ def test_stress_devices_of_the_schematic_core():
     devices = osc.stress_devices(texts)
     names = {name for name, *_ in devices}
     assert "xvco.xcore.xcore3.xsw_3" in names and "xvco.xbandb2_n" in names
-    assert len(devices) == 4 * 26 + 8
+    assert "xvco.xcore.xcore1.xref_b" in names and "xvco.xiref2" in names
+    assert len(devices) == 4 * 28 + 8 + 4
     pair = next(device for device in devices if device[0] == "xvco.xcore.xcore0.xpair_p")
     assert pair[2:] == ("xp0", "xn0", "xvco.xcore.xcore0.tail")
 
