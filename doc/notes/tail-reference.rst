@@ -135,10 +135,14 @@ the projection with 10 % of added loss clears the trip by 38.5 mV.
 6 Power
 =======
 
-The loop bench was not run for this change at first. At tt the trim ends
-at code 11, where each core's tail rises by about 0.14 mA, and the four
-reference sources take 0.45 mA, so the PLL's power rises by about 1.8 mW
-from 34.8 mW, within 40 mW. The detector's trip is unchanged.
+At tt the trim ends at code 11, where each core's tail rises by about
+0.14 mA, and the four reference sources take 0.45 mA, so the estimate was
+a rise of about 1.8 mW from 34.8 mW. The loop bench at tt (``signoff sim
+signoff/kotep.toml loop --corner tt_27C_1v80``, 14.4 CPU-minutes), whose
+transistor run holds the tail code at 12, gave 35.98 mW against the
+limit of 40 mW, 1.2 mW more than before, and met its other rows (wander
+0.58 ps, no count or sign error, model agreement 1.29 %). The detector's
+trip is unchanged.
 
 7 Runs
 ======
@@ -150,5 +154,10 @@ capacitance-only view and the settled resistive view. ``signoff sim
 signoff/kotep.toml osc --corner ss_125C_1v71`` met every row with the
 extracted core (tuning 3.496 to 4.405 GHz, band overlap 127.9 MHz,
 drift_reach 0.168 %, off_switch_low 0.574 V, device_stress 1.736 V) in
-3.6 CPU-minutes. The blocks bench was not run, since the bias block is
+3.6 CPU-minutes. The same bench at ff_n40C_1v89, where the extra current
+raises the swing most, met them too (3.757 to 4.497 GHz, 119.0 MHz,
+0.228 %, 0.544 V, and 1.915 V against 1.914 V before, set by the bit-0
+switch of core 0 in band 1 at 1.4 V), with the tank peak at 2.61 V. The
+wiring bench at ss gave the figures of the core before (2.39 Ohm, 12.2 %,
+19.1 Ohm). The blocks bench was not run, since the bias block is
 unchanged, and no transient of the resistive view was run.
