@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# tank.py              tank loss and start-up margin of the drawn core
+# tank.py              tank loss, start-up margin and swing of the drawn core
 # ==============================================================================
 
 import dataclasses
