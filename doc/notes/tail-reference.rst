@@ -159,5 +159,10 @@ raises the swing most, met them too (3.757 to 4.497 GHz, 119.0 MHz,
 0.228 %, 0.544 V, and 1.915 V against 1.914 V before, set by the bit-0
 switch of core 0 in band 1 at 1.4 V), with the tank peak at 2.61 V. The
 wiring bench at ss gave the figures of the core before (2.39 Ohm, 12.2 %,
-19.1 Ohm). The blocks bench was not run, since the bias block is
-unchanged, and no transient of the resistive view was run.
+19.1 Ohm). The bias block is unchanged, and the blocks bench at ss met its
+rows (bandwidth 3.39 MHz, phase margin 56.4 degrees, lock time 26.3 us,
+model formula 0.13 %) with the trip at 264.6 mV and the trim at code 12,
+one below the code 13 of the core before. The mode bench at ss met its row
+with steps of 45.23, 44.89, 44.84 and 45.04 degrees. No transient of the
+resistive view was run, and the tank bench ran on the core before the
+varactor and bank redraw.
