@@ -163,6 +163,8 @@ wiring bench at ss gave the figures of the core before (2.39 Ohm, 12.2 %,
 rows (bandwidth 3.39 MHz, phase margin 56.4 degrees, lock time 26.3 us,
 model formula 0.13 %) with the trip at 264.6 mV and the trim at code 12,
 one below the code 13 of the core before. The mode bench at ss met its row
-with steps of 45.23, 44.89, 44.84 and 45.04 degrees. No transient of the
+with steps of 45.23, 44.89, 44.84 and 45.04 degrees, and the noise bench
+at ss gave 0.890 ps of jitter (estimate, against 0.892 ps before) and
+-125.5 dBc/Hz at 3 MHz for the free-running oscillator. No transient of the
 resistive view was run, and the tank bench ran on the core before the
 varactor and bank redraw.
