@@ -50,8 +50,8 @@ The reference source mirrors the vbp diode (4 x 8 / 1 um at 100 uA), so
 each core's reference takes 112.5 uA, and the reference has the 4 um
 fingers and the current density of the bias block's vbn diode. The core's
 vbn no longer reaches the bias block. Each core has its own current port
-(``ibn0`` to ``ibn3``) in place of the shared vbn port, which drops from
-the buses, and the port's metal-3 lane runs from the block's edge to the
+(``ibn0`` to ``ibn3``) in place of the shared vbn port, whose bus is
+removed, and the port's metal-3 lane runs from the block's edge to the
 reference's drains and gates. The two reference halves share the source
 and gate bars of tail rows 1 and 2, because the drop differs from row to
 row. DRC and LVS of the drawn core are clean.
