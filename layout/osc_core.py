@@ -204,6 +204,70 @@ class PairFet:
         self.span = (y - GATE_ROW[1], y + height + GATE_ROW[1])
 
 
+# Varactor fingers end in a poly plate at both ends, and two devices of a
+# section share the plate between them. Each plate carries rows of poly
+# contacts and a metal-1 to metal-3 stack, because one contact a finger end
+# was most of a finger's resistance. The kit's fet PCell gives the diffusion,
+# the fingers and the strips; its gate pads are left out.
+
+PFET       = "sky130_fd_pr__pfet_01v8"
+PLATE      = (0.2, 1.23)
+PLATE_STEP = 1.43
+
+
+class Varactor:
+    def __init__(self, cell, x, y, finger, length, nf, count):
+        params = {"type": PFET, "w": finger, "l": length, "nf": nf, "gate_con_pos": "bottom"}
+        child = layout.create_cell("pfet", "skywater130", params)
+        self.rows = [y + index * (finger + PLATE_STEP) for index in range(count)]
+        poly = [box for box in shapes_of(child, "poly") if box.top > finger]
+        self.width = max(box.right for box in shapes_of(child, "diff"))
+        for row in self.rows:
+            for name in LAYERS:
+                if name in ("poly", "nwell", "npc"):
+                    continue
+                for item in child.begin_shapes_rec(layer(name)):
+                    shape = item.shape().dpolygon.transformed(item.dtrans())
+                    if shape.bbox().top <= 1e-6:
+                        continue
+                    cell.shapes(layer(name)).insert(shape.moved(db.DVector(x, row)))
+            for box in poly:
+                rect(cell, "poly", x + box.left, row - PLATE[0], x + box.right, row + finger + PLATE[0])
+
+        # gate plates below, between and above the devices
+        left, right = x + min(box.left for box in poly), x + max(box.right for box in poly)
+        spans = [(self.rows[0] - PLATE[1], self.rows[0] - PLATE[0])]
+        spans += [(row + finger + PLATE[0], row + finger + PLATE[1]) for row in self.rows]
+        self.plates = [db.DBox(left, bottom, right, top) for bottom, top in spans]
+        for plate in self.plates:
+            rect(cell, "poly", plate.left, plate.bottom, plate.right, plate.top)
+            rect(cell, "npc", plate.left - 0.01, plate.bottom - 0.01, plate.right + 0.01, plate.top + 0.01)
+            cut_array(cell, "licon", 0.17, 0.17, 0.0, plate.left + 0.05, plate.bottom + 0.08, plate.right - 0.05, plate.top - 0.08)
+            rect(cell, "li", plate.left, plate.bottom, plate.right, plate.top)
+            cut_array(cell, "mcon", 0.17, 0.19, 0.0, plate.left + 0.06, plate.bottom + 0.06, plate.right - 0.06, plate.top - 0.06)
+            stack(cell, plate.left, plate.bottom, plate.right, plate.top, 1, 3)
+
+        # source and drain strips on one metal-2 bar a device
+        self.bars = []
+        for row in self.rows:
+            strips = sorted((box.moved(db.DVector(x, row)) for box in shapes_of(child, "m1")
+                             if box.bottom >= -1e-6 and box.top <= finger + 1e-6), key=lambda box: box.left)
+            low, high = strips[0].bottom, strips[0].top
+            bottom, top = low + 0.05, min(high - 0.05, low + 2.95)
+            for strip in strips:
+                middle = strip.center().x
+                rect(cell, "m1", middle - 0.16, bottom, middle + 0.16, top)
+                cut_array(cell, "via1", 0.15, 0.17, 0.085, middle - 0.16, bottom, middle + 0.16, top)
+            bar = db.DBox(strips[0].center().x - 0.16, bottom, strips[-1].center().x + 0.16, top)
+            rect(cell, "m2", bar.left, bar.bottom, bar.right, bar.top)
+            self.bars.append(bar)
+        self.bottom = self.plates[0].bottom
+        self.top = self.plates[-1].top
+        self.right = x + self.width
+        if child.parent_cells() == 0:
+            layout.delete_cell(child.cell_index())
+
+
 def mim(cell, x, y, side, flip=False):
     """MIM cap with its capm corner at (x, y); returns top plate, strip and plate."""
     child = layout.create_cell("mim_cap", "skywater130", {"type": "sky130_fd_pr__model__cap_mim", "w": side, "l": side})
@@ -269,10 +333,11 @@ def drop(cell, x, y_top, net, width=0.5):
 RES_PITCH  = 2.2
 VAR_SIDES  = [7.38, 7.38, 7.38, 8.52, 8.52]
 VAR_NETS   = ["var1", "var2", "vgb", "var4", "var5"]
-VAR_WIDTHS = [7, 7, 6]
+VAR_FINGERS = [(1.75, 1, 2), (1.75, 1, 2), (1.5, 1, 2), (2.0, 0.5, 4), (2.0, 0.5, 4)]
 BANK_SIDES = [3.55, 5.08, 7.25, 10.30]
-LANE_VSS   = 22.2
-LANE_VCTL  = 23.2
+LANE_VSS   = (21.4, 22.45)
+LANE_VCTL  = (22.8, 23.95)
+VCTL_STRAP = (85.8, 88.6)
 PFET_X     = 24.4
 MIM_RIGHT  = 39.2
 SPINE      = (39.6, 42.0)
@@ -330,38 +395,40 @@ def draw_half():
     cut_array(half, *CUTS[4], SPINE[0], 3.0, SPINE[1], CORE_TOP)
 
     # varactor sections
-    nwell = [PFET_X - 1.0, None, PFET_X + 4.6, None]
+    # Each section is two stacked devices whose gate plates meet a metal-3
+    # bar on the MIM's bottom plate. Source and drain go to a wide lane,
+    # vss for the lower three sections and vctl for the upper two.
+    stacks = []
     for index, (y, side) in enumerate(zip(var_rows(), VAR_SIDES)):
         level = y + side / 2
         x_res = res_x(5 + index)
+        finger, length, nf = VAR_FINGERS[index]
+        height = 2 * finger + PLATE_STEP + 2 * PLATE[1]
+        device = Varactor(half, PFET_X, level - height / 2 + PLATE[1], finger, length, nf, 2)
+        stacks.append(device)
+        lane = LANE_VSS if index < 3 else LANE_VCTL
+        for bar in device.bars:
+            rect(half, "m2", lane[0], bar.bottom, bar.left, bar.top)
+            stack(half, lane[0], bar.bottom, lane[1], bar.top, 2, 3)
 
-        # bias resistor, lane over it down to the section's level
+        # gate bars to the MIM's bottom plate on metal 3
+        strip = mim(half, MIM_RIGHT - side, y, side, flip=True)[1]
+        joint = device.right + 0.2
+        rect(half, "m3", joint, min(y - 0.2, device.bottom), strip.left + 0.6, max(y + side + 0.2, device.top))
+        for plate in device.plates:
+            rect(half, "m3", plate.left, plate.bottom, joint, plate.top)
+        rect(half, "m4", MIM_RIGHT - 1.0, level - side / 2 + 0.5, SPINE[0] + 0.5, level + side / 2 - 0.5)
+
+        # bias resistor, lane over it down to the lowest gate plate
+        plate = device.plates[0]
+        line = plate.center().y
         top, bottom = resistor(half, x_res, 33.0, "sky130_fd_pr__res_high_po", 60)
         y0, y1 = head_stack(half, top, True)
-        rect(half, "m3", x_res - 0.25, level - 0.25, x_res + 0.25, y1)
+        rect(half, "m3", x_res - 0.25, line - 0.25, x_res + 0.25, y1)
+        stack(half, x_res - 0.25, line - 0.25, x_res + 0.25, line + 0.25, 2, 3)
+        rect(half, "m2", x_res - 0.25, line - 0.25, plate.left, line + 0.25)
         y0, y1 = head_stack(half, bottom, False)
         drop(half, x_res, y1, VAR_NETS[index])
-
-        # varactor, gate bar on the section's level
-        if index < 3:
-            fet = Fet(half, PFET_X, level + 0.715, "sky130_fd_pr__pfet_01v8", VAR_WIDTHS[index], 1, 2, single=True)
-            lane = LANE_VSS
-        else:
-            fet = Fet(half, PFET_X, level + 0.715, "sky130_fd_pr__pfet_01v8", 16, 0.5, 4, single=True)
-            lane = LANE_VCTL
-        bar = fet.bars["lower"]
-        rect(half, "m2", lane - 0.25, bar.bottom, bar.left, bar.top)
-        stack(half, lane - 0.25, bar.center().y - 0.25, lane + 0.25, bar.center().y + 0.25, 2, 3)
-        nwell[1] = fet.bottom - 2.8 if nwell[1] is None else nwell[1]
-        nwell[3] = fet.top + 0.5
-
-        # coupling MIM, bottom plate to the gate line, top plate to the spine
-        strip = mim(half, MIM_RIGHT - side, y, side, flip=True)[1]
-        rect(half, "m2", x_res - 0.25, level - 0.25, strip.right, level + 0.25)
-        stack(half, x_res - 0.25, level - 0.25, x_res + 0.25, level + 0.25, 2, 3)
-        stack(half, fet.gate.left, level - 0.25, fet.gate.left + 0.6, level + 0.25, 1, 2)
-        stack(half, strip.left + 0.02, level - 0.25, strip.right - 0.02, level + 0.25, 2, 3)
-        rect(half, "m4", MIM_RIGHT - 1.0, level - side / 2 + 0.5, SPINE[0] + 0.5, level + side / 2 - 0.5)
 
     # The last bank segment's implant would end 0.03 um short of the first
     # varactor resistor's, so one rpm shape joins the two.
@@ -369,25 +436,35 @@ def draw_half():
     rect(half, "rpm", bank_res_x(3)[2], BANK_RES_Y - span, res_x(5), 33.0 + 32.36)
 
     # varactor well and its tap on vctl
+    nwell = [PFET_X - 1.0, stacks[0].bottom - 1.57, PFET_X + 4.6, stacks[-1].top + 0.5]
     rect(half, "nwell", *nwell)
     tap_y = nwell[1] + 0.4
     tap(half, "n", PFET_X - 0.4, tap_y, PFET_X + 4.38, tap_y + 0.53)
     tap(half, "n", PFET_X + 3.85, tap_y + 0.53, PFET_X + 4.38, nwell[3] - 0.4)
     stack(half, PFET_X - 0.4, tap_y, PFET_X + 0.2, tap_y + 0.53, 1, 2)
-    rect(half, "m2", LANE_VCTL - 0.25, tap_y, PFET_X + 0.2, tap_y + 0.53)
-    stack(half, LANE_VCTL - 0.25, tap_y + 0.015, LANE_VCTL + 0.25, tap_y + 0.515, 2, 3)
-    drop(half, LANE_VCTL, nwell[3] - 1.0, "vctl")
-    drop(half, LANE_VSS, var_rows()[2] + VAR_SIDES[2], "vss")
+    rect(half, "m2", LANE_VCTL[0], tap_y, PFET_X + 0.2, tap_y + 0.53)
+    stack(half, LANE_VCTL[0], tap_y, LANE_VCTL[1], tap_y + 0.53, 2, 3)
+    drop(half, sum(LANE_VSS) / 2, stacks[2].top, "vss", width=LANE_VSS[1] - LANE_VSS[0])
 
-    # bank units above the varactor MIMs; the switch line runs under the unit
-    # and the spine to the centre, and out to the bank resistor's lane
+    # vctl lane up to the strap across the top of the core
+    # The RF current of a section flows from its p half's channel to its n
+    # half's through vctl, so the two halves meet on a wide strap over the
+    # banks instead of on the 0.5 um bus below.
+    drop(half, sum(LANE_VCTL) / 2, VCTL_STRAP[1], "vctl", width=LANE_VCTL[1] - LANE_VCTL[0])
+    stack(half, LANE_VCTL[0], VCTL_STRAP[0], HALF_WIDTH, VCTL_STRAP[1], 2, 3)
+
+    # bank units above the varactor MIMs
+    # The bottom plate runs on in metal 3, as tall as the unit, under the
+    # spine to the switch in the centre. The resistor line meets the plate
+    # along the whole strip.
     for index, (y, side) in enumerate(zip(bank_rows(), BANK_SIDES)):
         level = y + side / 2
         x_res = bank_res_x(index)[0]
         strip = mim(half, MIM_RIGHT - side, y, side, flip=True)[1]
         rect(half, "m4", MIM_RIGHT - 1.0, level - side / 2 + 0.5, SPINE[0] + 0.5, level + side / 2 - 0.5)
-        stack(half, strip.left + 0.02, level - 0.25, strip.right - 0.02, level + 0.25, 2, 3)
-        rect(half, "m2", x_res - 0.25, level - 0.25, HALF_WIDTH, level + 0.25)
+        rect(half, "m3", MIM_RIGHT, y - 0.2, HALF_WIDTH, y + side + 0.2)
+        stack(half, strip.left + 0.02, strip.bottom, strip.right - 0.02, strip.top, 2, 3)
+        rect(half, "m2", x_res - 0.25, level - 0.25, strip.right - 0.02, level + 0.25)
 
         # bank resistor to the bit's complement in three segments, lane over
         # the first down to the line, the last dropped to its bus
@@ -434,6 +511,8 @@ PAIR_SPAN    = 7.5
 DRAIN_VIA    = 1.6
 DRAIN_GAP    = 2.0
 RAIL         = (32.6, 33.1)
+BANK_SWITCHES = (12, 24, 48, 96)
+STRAP_GAP    = 0.45
 
 
 def lane(cell, x, y0, y1):
@@ -567,29 +646,43 @@ def draw_centre(core, x0):
         rect(core, "m4", start, box.bottom, end, box.top)
         cut_array(core, *CUTS[4], max(start, left), box.bottom, min(end, right), box.top)
 
-    # bank switches on the bank levels
-    for index, (level, width) in enumerate(zip(bank_levels(), (12, 24, 48, 96))):
+    # bank switches between their units' straps
+    # Each unit's bottom plate reaches the centre as a metal-3 strap as tall
+    # as the unit. The p strap covers the lower half of its switch and the n
+    # strap the upper half, with via2 along the whole source and drain bars.
+    # The band lanes run on metal 2 under the straps and turn to metal 3
+    # below the lowest unit.
+    lanes = []
+    for index, (y, side, width) in enumerate(zip(bank_rows(), BANK_SIDES, BANK_SWITCHES)):
+        level = y + side / 2
         nf = width // 4
         span = 0.6 + 0.15 * nf + 0.3 * (nf - 1)
         left = axis - span / 2
         switch = fet(left, level - 2.0, LVT, width, 0.15, nf, extend=(1.5, 0, 0, 1.5))
-        jog_p = at(left - 1.0)
-        rect(core, "m2", at(0) - 0.1, level - 0.25, jog_p + 0.25, level + 0.25)
-        lane(core, jog_p, level + 0.25, switch.bars["lower"].bottom)
-        join(core, jog_p, switch.bars["lower"])
-        stack(core, jog_p - 0.25, level - 0.25, jog_p + 0.25, level + 0.25, 2, 3)
-        jog_n = at(left + span + 1.0)
-        rect(core, "m2", jog_n - 0.25, level - 0.25, at(CENTRE_WIDTH) + 0.1, level + 0.25)
-        lane(core, jog_n, level - 0.25, switch.bars["upper"].top)
-        join(core, jog_n, switch.bars["upper"])
-        stack(core, jog_n - 0.25, level - 0.25, jog_n + 0.25, level + 0.25, 2, 3)
+        lower, upper = switch.bars["lower"], switch.bars["upper"]
+        low, high = y - 0.2, y + side + 0.2
+        xl, xr = upper.left - STRAP_GAP, lower.right + STRAP_GAP
+        rect(core, "m3", at(0), low, xl, high)
+        rect(core, "m3", xl, low, xr - STRAP_GAP, level - STRAP_GAP / 2)
+        rect(core, "m3", xl + STRAP_GAP, level + STRAP_GAP / 2, xr, high)
+        rect(core, "m3", xr, low, at(CENTRE_WIDTH), high)
+        cut_array(core, *CUTS[2][:3], 0.085, lower.left, lower.bottom, xr - STRAP_GAP, lower.top)
+        cut_array(core, *CUTS[2][:3], 0.085, xl + STRAP_GAP, upper.bottom, upper.right, upper.top)
+
         gate = switch.gate
         band = at(25.5 + index)
         stub = (gate.center().y - 0.25, gate.center().y + 0.25)
         stack(core, gate.left, stub[0], gate.left + 0.5, stub[1], 1, 2)
         rect(core, "m2", gate.left, stub[0], band + 0.25, stub[1])
-        stack(core, band - 0.25, stub[0], band + 0.25, stub[1], 2, 3)
-        drop(core, band, stub[1], "band%d" % index)
+        lanes.append((band, stub))
+    turn = min(stub[0] for band, stub in lanes)
+    for index, (band, stub) in enumerate(lanes):
+        rect(core, "m2", band - 0.25, turn, band + 0.25, stub[1])
+        stack(core, band - 0.25, turn, band + 0.25, turn + 0.5, 2, 3)
+        drop(core, band, turn + 0.5, "band%d" % index)
+
+    # vctl strap over the banks
+    stack(core, at(0), VCTL_STRAP[0], at(CENTRE_WIDTH), VCTL_STRAP[1], 2, 3)
 
     # substrate tap along the bottom edge
     tap(core, "p", at(0), -0.9, at(CENTRE_WIDTH), -0.37)
