@@ -435,15 +435,18 @@ def draw_half():
     span = BANK_RES_LENGTH / 2 + 2.36
     rect(half, "rpm", bank_res_x(3)[2], BANK_RES_Y - span, res_x(5), 33.0 + 32.36)
 
-    # varactor well and its tap on vctl
-    nwell = [PFET_X - 1.0, stacks[0].bottom - 1.57, PFET_X + 4.6, stacks[-1].top + 0.5]
+    # varactor well and its taps on vctl
+    # The lower sections' RF current leaves through the well, so a tap row
+    # at the top of the well meets the vctl lane nearest the strap.
+    nwell = [PFET_X - 1.0, stacks[0].bottom - 1.57, PFET_X + 4.6, stacks[-1].top + 1.43]
     rect(half, "nwell", *nwell)
-    tap_y = nwell[1] + 0.4
-    tap(half, "n", PFET_X - 0.4, tap_y, PFET_X + 4.38, tap_y + 0.53)
-    tap(half, "n", PFET_X + 3.85, tap_y + 0.53, PFET_X + 4.38, nwell[3] - 0.4)
-    stack(half, PFET_X - 0.4, tap_y, PFET_X + 0.2, tap_y + 0.53, 1, 2)
-    rect(half, "m2", LANE_VCTL[0], tap_y, PFET_X + 0.2, tap_y + 0.53)
-    stack(half, LANE_VCTL[0], tap_y, LANE_VCTL[1], tap_y + 0.53, 2, 3)
+    rows = (nwell[1] + 0.4, nwell[3] - 0.93)
+    for row in rows:
+        tap(half, "n", PFET_X - 0.4, row, PFET_X + 4.38, row + 0.53)
+        stack(half, PFET_X - 0.4, row, PFET_X + 4.38, row + 0.53, 1, 2)
+        rect(half, "m2", LANE_VCTL[0], row, PFET_X - 0.4, row + 0.53)
+        stack(half, LANE_VCTL[0], row, LANE_VCTL[1], row + 0.53, 2, 3)
+    tap(half, "n", PFET_X + 3.85, rows[0] + 0.53, PFET_X + 4.38, rows[1])
     drop(half, sum(LANE_VSS) / 2, stacks[2].top, "vss", width=LANE_VSS[1] - LANE_VSS[0])
 
     # vctl lane up to the strap across the top of the core
