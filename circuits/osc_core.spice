@@ -43,36 +43,36 @@ xc1_p    xp g1p sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38                        
 xc1_n    xn g1n sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38
 xr1_p    g1p var1 vss sky130_fd_pr__res_high_po w=0.35 l=60                                               $ about 60 kOhm, 1 % of tank loss for all five
 xr1_n    g1n var1 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xv1_p    vss g1p vss vctl sky130_fd_pr__pfet_01v8 w=7  l=1   nf=4 ad=2.03 as=2.03 pd=16.32 ps=16.32      $ gate at 0.32 VDD, long so less source and drain junction sits on vctl; 7 um for reach below vmid at ff
-xv1_n    vss g1n vss vctl sky130_fd_pr__pfet_01v8 w=7  l=1   nf=4 ad=2.03 as=2.03 pd=16.32 ps=16.32
+xv1_p    vss g1p vss vctl sky130_fd_pr__pfet_01v8 w=7  l=1   nf=4  ad=2.03 as=2.03 pd=16.32 ps=16.32      $ gate at 0.32 VDD, long so less source and drain junction sits on vctl; 7 um for reach below vmid at ff
+xv1_n    vss g1n vss vctl sky130_fd_pr__pfet_01v8 w=7  l=1   nf=4  ad=2.03 as=2.03 pd=16.32 ps=16.32
 
 xc2_p    xp g2p sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38
 xc2_n    xn g2n sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38
 xr2_p    g2p var2 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xr2_n    g2n var2 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xv2_p    vss g2p vss vctl sky130_fd_pr__pfet_01v8 w=7  l=1   nf=4 ad=2.03 as=2.03 pd=16.32 ps=16.32      $ gate at 0.44 VDD
-xv2_n    vss g2n vss vctl sky130_fd_pr__pfet_01v8 w=7  l=1   nf=4 ad=2.03 as=2.03 pd=16.32 ps=16.32
+xv2_p    vss g2p vss vctl sky130_fd_pr__pfet_01v8 w=7  l=1   nf=4  ad=2.03 as=2.03 pd=16.32 ps=16.32      $ gate at 0.44 VDD
+xv2_n    vss g2n vss vctl sky130_fd_pr__pfet_01v8 w=7  l=1   nf=4  ad=2.03 as=2.03 pd=16.32 ps=16.32
 
 xc3_p    xp g3p sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38
 xc3_n    xn g3n sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38
 xr3_p    g3p vgb vss sky130_fd_pr__res_high_po w=0.35 l=60
 xr3_n    g3n vgb vss sky130_fd_pr__res_high_po w=0.35 l=60
-xv3_p    vss g3p vss vctl sky130_fd_pr__pfet_01v8 w=6  l=1   nf=4 ad=1.74 as=1.74 pd=14.32 ps=14.32      $ gate at vgb, 0.56 VDD
-xv3_n    vss g3n vss vctl sky130_fd_pr__pfet_01v8 w=6  l=1   nf=4 ad=1.74 as=1.74 pd=14.32 ps=14.32
+xv3_p    vss g3p vss vctl sky130_fd_pr__pfet_01v8 w=6  l=1   nf=4  ad=1.74 as=1.74 pd=14.32 ps=14.32      $ gate at vgb, 0.56 VDD
+xv3_n    vss g3n vss vctl sky130_fd_pr__pfet_01v8 w=6  l=1   nf=4  ad=1.74 as=1.74 pd=14.32 ps=14.32
 
 xc4_p    xp g4p sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52
 xc4_n    xn g4n sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52
 xr4_p    g4p var4 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xr4_n    g4n var4 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xv4_p    vctl g4p vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64   $ gate at 0.72 VDD, wider for reach above vmid at ss
-xv4_n    vctl g4n vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
+xv4_p    vctl g4p vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28   $ gate at 0.72 VDD, wider for reach above vmid at ss
+xv4_n    vctl g4n vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
 
 xc5_p    xp g5p sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52
 xc5_n    xn g5n sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52
 xr5_p    g5p var5 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xr5_n    g5n var5 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xv5_p    vctl g5p vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64   $ gate at 0.88 VDD
-xv5_n    vctl g5n vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
+xv5_p    vctl g5p vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28   $ gate at 0.88 VDD
+xv5_n    vctl g5n vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
 
 * band bank, about 24 fF a step on each side
 * The resistors take the switch nodes to the bit's complement, 0 V for an on

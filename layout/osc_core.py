@@ -211,8 +211,9 @@ class PairFet:
 # the fingers and the strips; its gate pads are left out.
 
 PFET       = "sky130_fd_pr__pfet_01v8"
-PLATE      = (0.2, 1.23)
-PLATE_STEP = 1.43
+PLATE       = (0.2, 0.9)
+PLATE_STEP  = 1.1
+HEAD_GROWTH = 0.04
 
 
 class Varactor:
@@ -240,10 +241,13 @@ class Varactor:
         spans += [(row + finger + PLATE[0], row + finger + PLATE[1]) for row in self.rows]
         self.plates = [db.DBox(left, bottom, right, top) for bottom, top in spans]
         for plate in self.plates:
-            rect(cell, "poly", plate.left, plate.bottom, plate.right, plate.top)
-            rect(cell, "npc", plate.left - 0.01, plate.bottom - 0.01, plate.right + 0.01, plate.top + 0.01)
-            cut_array(cell, "licon", 0.17, 0.17, 0.0, plate.left + 0.05, plate.bottom + 0.08, plate.right - 0.05, plate.top - 0.08)
-            rect(cell, "li", plate.left, plate.bottom, plate.right, plate.top)
+            # one poly head a finger, so no current runs along the poly
+            for box in poly:
+                head = (x + box.left - HEAD_GROWTH, x + box.right + HEAD_GROWTH)
+                rect(cell, "poly", head[0], plate.bottom, head[1], plate.top)
+                cut_array(cell, "licon", 0.17, 0.17, 0.0, head[0] + 0.05, plate.bottom + 0.08, head[1] - 0.05, plate.top - 0.08)
+            rect(cell, "npc", plate.left - 0.05, plate.bottom - 0.01, plate.right + 0.05, plate.top + 0.01)
+            rect(cell, "li", plate.left - 0.04, plate.bottom, plate.right + 0.04, plate.top)
             cut_array(cell, "mcon", 0.17, 0.19, 0.0, plate.left + 0.06, plate.bottom + 0.06, plate.right - 0.06, plate.top - 0.06)
             stack(cell, plate.left, plate.bottom, plate.right, plate.top, 1, 3)
 
@@ -333,7 +337,7 @@ def drop(cell, x, y_top, net, width=0.5):
 RES_PITCH  = 2.2
 VAR_SIDES  = [7.38, 7.38, 7.38, 8.52, 8.52]
 VAR_NETS   = ["var1", "var2", "vgb", "var4", "var5"]
-VAR_FINGERS = [(1.75, 1, 2), (1.75, 1, 2), (1.5, 1, 2), (2.0, 0.5, 4), (2.0, 0.5, 4)]
+VAR_FINGERS = [(1.75, 1, 2, 2), (1.75, 1, 2, 2), (1.5, 1, 2, 2), (1.0, 0.5, 4, 4), (1.0, 0.5, 4, 4)]
 BANK_SIDES = [3.55, 5.08, 7.25, 10.30]
 LANE_VSS   = (21.4, 22.45)
 LANE_VCTL  = (22.8, 23.95)
@@ -402,9 +406,9 @@ def draw_half():
     for index, (y, side) in enumerate(zip(var_rows(), VAR_SIDES)):
         level = y + side / 2
         x_res = res_x(5 + index)
-        finger, length, nf = VAR_FINGERS[index]
-        height = 2 * finger + PLATE_STEP + 2 * PLATE[1]
-        device = Varactor(half, PFET_X, level - height / 2 + PLATE[1], finger, length, nf, 2)
+        finger, length, nf, count = VAR_FINGERS[index]
+        height = count * finger + (count - 1) * PLATE_STEP + 2 * PLATE[1]
+        device = Varactor(half, PFET_X, level - height / 2 + PLATE[1], finger, length, nf, count)
         stacks.append(device)
         lane = LANE_VSS if index < 3 else LANE_VCTL
         for bar in device.bars:
@@ -413,8 +417,11 @@ def draw_half():
 
         # gate bars to the MIM's bottom plate on metal 3
         strip = mim(half, MIM_RIGHT - side, y, side, flip=True)[1]
+        # The bar beside the devices may reach past the unit, but the joint to
+        # the plate stays inside it, 1.34 um clear of the next unit's capm.
         joint = device.right + 0.2
-        rect(half, "m3", joint, min(y - 0.2, device.bottom), strip.left + 0.6, max(y + side + 0.2, device.top))
+        rect(half, "m3", joint, device.bottom, joint + 0.8, device.top)
+        rect(half, "m3", joint, y - 0.2, strip.left + 0.6, y + side + 0.2)
         for plate in device.plates:
             rect(half, "m3", plate.left, plate.bottom, joint, plate.top)
         rect(half, "m4", MIM_RIGHT - 1.0, level - side / 2 + 0.5, SPINE[0] + 0.5, level + side / 2 - 0.5)
