@@ -64,15 +64,15 @@ xc4_p    xp g4p sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52
 xc4_n    xn g4n sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52
 xr4_p    g4p var4 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xr4_n    g4n var4 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xv4_p    vctl g4p vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28   $ gate at 0.72 VDD, wider for reach above vmid at ss
-xv4_n    vctl g4n vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
+xv4_p    vctl g4p vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8  ad=4.64 as=4.64 pd=36.64 ps=36.64   $ gate at 0.72 VDD, wider for reach above vmid at ss
+xv4_n    vctl g4n vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8  ad=4.64 as=4.64 pd=36.64 ps=36.64
 
 xc5_p    xp g5p sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52
 xc5_n    xn g5n sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52
 xr5_p    g5p var5 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xr5_n    g5n var5 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xv5_p    vctl g5p vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28   $ gate at 0.88 VDD
-xv5_n    vctl g5n vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
+xv5_p    vctl g5p vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8  ad=4.64 as=4.64 pd=36.64 ps=36.64   $ gate at 0.88 VDD
+xv5_n    vctl g5n vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8  ad=4.64 as=4.64 pd=36.64 ps=36.64
 
 * band bank, about 24 fF a step on each side
 * The resistors take the switch nodes to the bit's complement, 0 V for an on

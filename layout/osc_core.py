@@ -206,14 +206,17 @@ class PairFet:
 
 # Varactor fingers end in a poly plate at both ends, and two devices of a
 # section share the plate between them. Each plate carries rows of poly
-# contacts and a metal-1 to metal-3 stack, because one contact a finger end
-# was most of a finger's resistance. The kit's fet PCell gives the diffusion,
+# contacts under a metal-1 plate, because one contact a finger end was most
+# of a finger's resistance. Metal 2 and 3 meet the plate only at its end next
+# to the MIM, since metal beside the strips added capacitance from gate to
+# vctl and cut the varactors' reach. The kit's fet PCell gives the diffusion,
 # the fingers and the strips; its gate pads are left out.
 
 PFET       = "sky130_fd_pr__pfet_01v8"
 PLATE       = (0.2, 0.9)
 PLATE_STEP  = 1.1
 HEAD_GROWTH = 0.04
+PLATE_VIAS  = 1.0
 
 
 class Varactor:
@@ -249,7 +252,8 @@ class Varactor:
             rect(cell, "npc", plate.left - 0.05, plate.bottom - 0.01, plate.right + 0.05, plate.top + 0.01)
             rect(cell, "li", plate.left - 0.04, plate.bottom, plate.right + 0.04, plate.top)
             cut_array(cell, "mcon", 0.17, 0.19, 0.0, plate.left + 0.06, plate.bottom + 0.06, plate.right - 0.06, plate.top - 0.06)
-            stack(cell, plate.left, plate.bottom, plate.right, plate.top, 1, 3)
+            rect(cell, "m1", plate.left, plate.bottom, plate.right, plate.top)
+            stack(cell, plate.right - PLATE_VIAS, plate.bottom, plate.right, plate.top, 1, 3)
 
         # source and drain strips on one metal-2 bar a device
         self.bars = []
@@ -337,11 +341,12 @@ def drop(cell, x, y_top, net, width=0.5):
 RES_PITCH  = 2.2
 VAR_SIDES  = [7.38, 7.38, 7.38, 8.52, 8.52]
 VAR_NETS   = ["var1", "var2", "vgb", "var4", "var5"]
-VAR_FINGERS = [(1.75, 1, 2, 2), (1.75, 1, 2, 2), (1.5, 1, 2, 2), (1.0, 0.5, 4, 4), (1.0, 0.5, 4, 4)]
+VAR_FINGERS = [(1.75, 1, 2, 2), (1.75, 1, 2, 2), (1.5, 1, 2, 2), (2.0, 0.5, 4, 2), (2.0, 0.5, 4, 2)]
 BANK_SIDES = [3.55, 5.08, 7.25, 10.30]
 LANE_VSS   = (21.4, 22.45)
 LANE_VCTL  = (22.8, 23.95)
 VCTL_STRAP = (85.8, 88.6)
+VCTL_PLATE_RIGHT = 26.8
 PFET_X     = 24.4
 MIM_RIGHT  = 39.2
 SPINE      = (39.6, 42.0)
@@ -423,7 +428,7 @@ def draw_half():
         rect(half, "m3", joint, device.bottom, joint + 0.8, device.top)
         rect(half, "m3", joint, y - 0.2, strip.left + 0.6, y + side + 0.2)
         for plate in device.plates:
-            rect(half, "m3", plate.left, plate.bottom, joint, plate.top)
+            rect(half, "m3", plate.right - PLATE_VIAS, plate.bottom, joint, plate.top)
         rect(half, "m4", MIM_RIGHT - 1.0, level - side / 2 + 0.5, SPINE[0] + 0.5, level + side / 2 - 0.5)
 
         # bias resistor, lane over it down to the lowest gate plate
@@ -433,7 +438,7 @@ def draw_half():
         y0, y1 = head_stack(half, top, True)
         rect(half, "m3", x_res - 0.25, line - 0.25, x_res + 0.25, y1)
         stack(half, x_res - 0.25, line - 0.25, x_res + 0.25, line + 0.25, 2, 3)
-        rect(half, "m2", x_res - 0.25, line - 0.25, plate.left, line + 0.25)
+        rect(half, "m2", x_res - 0.25, line - 0.25, plate.right - PLATE_VIAS, line + 0.25)
         y0, y1 = head_stack(half, bottom, False)
         drop(half, x_res, y1, VAR_NETS[index])
 
@@ -452,16 +457,23 @@ def draw_half():
         tap(half, "n", PFET_X - 0.4, row, PFET_X + 4.38, row + 0.53)
         stack(half, PFET_X - 0.4, row, PFET_X + 4.38, row + 0.53, 1, 2)
         rect(half, "m2", LANE_VCTL[0], row, PFET_X - 0.4, row + 0.53)
-        stack(half, LANE_VCTL[0], row, LANE_VCTL[1], row + 0.53, 2, 3)
     tap(half, "n", PFET_X + 3.85, rows[0] + 0.53, PFET_X + 4.38, rows[1])
+    stack(half, LANE_VCTL[0], rows[0], LANE_VCTL[1], rows[0] + 0.53, 2, 3)
+    stack(half, LANE_VSS[0], rows[1], LANE_VCTL[1], rows[1] + 1.6, 2, 3)
     drop(half, sum(LANE_VSS) / 2, stacks[2].top, "vss", width=LANE_VSS[1] - LANE_VSS[0])
 
     # vctl lane up to the strap across the top of the core
     # The RF current of a section flows from its p half's channel to its n
     # half's through vctl, so the two halves meet on a wide strap over the
     # banks instead of on the 0.5 um bus below.
+    # Above the well the lane widens over the vss lane's column, and above
+    # the bias resistors into a plate, 0.4 um off their lanes and 1.34 um off
+    # the top bank unit's capm.
     drop(half, sum(LANE_VCTL) / 2, VCTL_STRAP[1], "vctl", width=LANE_VCTL[1] - LANE_VCTL[0])
-    stack(half, LANE_VCTL[0], VCTL_STRAP[0], HALF_WIDTH, VCTL_STRAP[1], 2, 3)
+    resistors_top = 33.0 + 32.36
+    rect(half, "m3", LANE_VSS[0], stacks[-1].top + 1.0, LANE_VCTL[1], VCTL_STRAP[1])
+    rect(half, "m3", res_x(5) - 0.25, resistors_top + 0.9, VCTL_PLATE_RIGHT, VCTL_STRAP[1])
+    stack(half, res_x(5) - 0.25, VCTL_STRAP[0], HALF_WIDTH, VCTL_STRAP[1], 1, 3)
 
     # bank units above the varactor MIMs
     # The bottom plate runs on in metal 3, as tall as the unit, under the
@@ -692,7 +704,7 @@ def draw_centre(core, x0):
         drop(core, band, turn + 0.5, "band%d" % index)
 
     # vctl strap over the banks
-    stack(core, at(0), VCTL_STRAP[0], at(CENTRE_WIDTH), VCTL_STRAP[1], 2, 3)
+    stack(core, at(0), VCTL_STRAP[0], at(CENTRE_WIDTH), VCTL_STRAP[1], 1, 3)
 
     # substrate tap along the bottom edge
     tap(core, "p", at(0), -0.9, at(CENTRE_WIDTH), -0.37)
