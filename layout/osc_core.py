@@ -450,7 +450,7 @@ def draw_half():
     # varactor well and its taps on vctl
     # The lower sections' RF current leaves through the well, so a tap row
     # at the top of the well meets the vctl lane nearest the strap.
-    nwell = [PFET_X - 1.0, stacks[0].bottom - 1.57, PFET_X + 4.6, stacks[-1].top + 1.43]
+    nwell = [PFET_X - 1.0, stacks[0].bottom - 1.57, PFET_X + 4.6, stacks[-1].top + 2.43]
     rect(half, "nwell", *nwell)
     rows = (nwell[1] + 0.4, nwell[3] - 0.93)
     for row in rows:
