@@ -269,10 +269,11 @@ sit on the core's own vss.
 7 Fix
 =====
 
-No fix is made here. The core is to be redrawn for the bank switch nets and
-the varactor gate paths, and the tails' reference is to follow their own
-vss, as the Kotep architecture, section 3, sets out. The rows and the bench
-stay as they are.
+No fix is made to the view. The bank switch nets and the varactor gate
+paths were redrawn, as the note on the layout of the varactors and bank for
+tank Q sets out with the redrawn core's figures at each corner. The
+tails' reference is to follow their own vss, as the Kotep architecture,
+section 3, sets out. The rows and the bench stay as they are.
 
 8 Runs
 ======

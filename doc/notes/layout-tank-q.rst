@@ -1,0 +1,231 @@
+.. ==============================================================================
+.. layout-tank-q.rst    varactors and bank redrawn for the tank's Q
+.. ==============================================================================
+
+=====================================
+Layout varactors and bank for tank Q
+=====================================
+
+1 Observation
+=============
+
+On the core as drawn at commit 27cff17 the settled resistive view added
+52.4, 91.1 and 82.2 % of the coils' loss at bands 0, 8 and 15 at
+ss_125C_1v71 (``signoff sim signoff/osc_core.toml tank``), against the 10 %
+of ``tank_added_loss``. The settled view of that run gave the resistances
+below for core 0 at the corner's metal and poly, each taken between the
+named terminals with all of a device's terminals on the net joined.
+
+====================================================== ====================
+Path                                                   Resistance (Ohm)
+====================================================== ====================
+bank MIM bottom plate to its switch, every bit         32.4 to 34.1
+varactor MIM bottom plate to its gate fingers          108 to 143
+vctl from p to n half, upper sections (source, drain)  60.5 to 61.6
+vctl from p to n half, lower sections (well)           89.2
+vss from p to n half, lower sections                   37.3 to 42.7
+====================================================== ====================
+
+2 Cause
+=======
+
+Each bank unit's bottom plate was contacted by one via2 cut and reached its
+switch in the core centre on a 0.5 um metal-2 line of about 30 um. Each
+varactor section had 4 um fingers with one poly contact a finger at one end,
+and its gate line met the MIM and the gate bar through single cuts. The
+differential RF current of a section flows from its p half's channel or well
+to its n half's through vctl or vss, and both ran on 0.5 um lanes down to
+the 0.5 um buses below the core.
+
+3 Fix
+=====
+
+The kept core is drawn as follows.
+
+* Each bank unit's bottom plate runs on in metal 3, as tall as the unit,
+  under the spine to its switch in the centre. The p strap covers the lower
+  half of the switch and the n strap the upper half, with via2 along the
+  whole source and drain bars, and the band lanes run on metal 2 under the
+  straps. The resistor line meets the plate along the whole strip.
+* Each varactor section is two stacked pfet_01v8 devices whose fingers end
+  in poly plates at both ends, the middle plate shared, with a poly head
+  and two to four contacts a finger end. Each plate has its own metal-1
+  plate, and metal 2 and 3 meet it only at its end next to the MIM, where a
+  metal-3 bar joins the MIM's bottom plate. The lower sections have fingers
+  of 1.75 um (1.5 um in section 3) at L = 1 um and the upper two fingers of
+  2 um at L = 0.5 um, so every section keeps its W and L.
+* The vss lane is 1.05 um and the vctl lane 1.15 um of metal 3. The vctl
+  lane rises to a strap of metal 1 to 3 over the banks that joins both
+  halves of a core, and widens above the well into a plate beside the bias
+  resistors. The varactor well has a second tap row at its top, on metal 2
+  along its length, where it meets the vctl lane.
+
+The settled view of the kept core at ss_125C_1v71 gives the paths below.
+
+====================================================== ====================
+Path                                                   Resistance (Ohm)
+====================================================== ====================
+bank MIM bottom plate to its switch, bit 0             4.35
+bank MIM bottom plate to its switch, bit 1             2.34 to 2.97
+bank MIM bottom plate to its switch, bit 2             1.47 to 1.67
+bank MIM bottom plate to its switch, bit 3             0.98 to 1.03
+varactor MIM bottom plate to its gate fingers, lower   14.2 to 14.5
+varactor MIM bottom plate to its gate fingers, upper   19.9
+vctl from p to n half, upper sections (source, drain)  3.5 to 3.9
+vctl from p to n half, lower sections (well)           5.9
+vss from p to n half, lower sections                   14.0 to 16.5
+====================================================== ====================
+
+The bank branch of each bit at 4 GHz and ss_125C_1v71 is given below, with
+the units' nominal MIM value, the switch's on resistance from an ngspice
+operating point of nfet_01v8_lvt with 1.71 V of gate drive at 125 C, and
+the wiring of both halves from the settled view. The branch is the two
+units in series through the switch.
+
+==== ======== ========= ======== ======== ====== ======== ========
+Bit  Unit C   Reactance Switch   Wiring   Q      Wiring   Q
+     (fF)     (Ohm)     (Ohm)    (Ohm)           before   before
+==== ======== ========= ======== ======== ====== ======== ========
+0    27       2947      90.1     8.7      29.8   68.1     18.6
+1    54       1474      45.1     5.3      29.2   66.2     13.2
+2    108      737       22.5     3.1      28.7   65.3     8.4
+3    216      368       11.3     2.0      27.7   65.0     4.8
+==== ======== ========= ======== ======== ====== ======== ========
+
+Each branch's Q is now set by its switch, about 33 with no wiring.
+
+4 Attempts
+==========
+
+Every step passed ``signoff run signoff/osc_core.toml --only drc,lvs`` and
+was measured with ``make extracted`` and the tank bench. The table below
+gives ``tank_added_loss`` at bands 0, 8 and 15, in percent of the coils'
+loss, at each corner run.
+
+=================================================== ================== ================== ==================
+Step                                                tt_27C_1v80        ss_125C_1v71       ff_n40C_1v89
+=================================================== ================== ================== ==================
+core before (27cff17)                               band 8: 51.7       52.4 / 91.1 / 82.2 band 8: 27.2
+1 bank straps, two-ended varactors, wide lanes      not run            21.1 / 17.8 / 15.3 not run
+2 tap row at the top of the varactor well           7.3 / 7.0 / 6.5    14.1 / 13.2 / 12.0 3.0 / 3.2 / 3.1
+3 upper sections in four devices of 1 um fingers,   not run            12.3 / 12.1 / 11.2 not run
+  per-finger heads, vctl plate and strap
+kept: metal 2 and 3 at the plates' MIM end only,    6.8 / 6.7 / 6.2    13.6 / 12.9 / 11.8 2.3 / 2.8 / 2.7
+  upper sections back to two devices
+=================================================== ================== ================== ==================
+
+The tt and ff figures of the core before come from the note on the tank
+loss in the settled resistive view, section 1. The per-finger poly heads
+alone gave 14.2 / 13.3 / 12.1 % at ss, within the spread of runs of one
+layout. Step 3 lost the drift reach. The oscillator bench (``signoff sim
+signoff/kotep.toml osc``) gave ``drift_reach`` of -0.203 % at ss with 1.78 %
+of reach above vmid, because the extra plates and the metal along them put
+10.0 and 11.9 fF from the upper sections' gates to vctl, against 7.0 and
+8.7 fF on the kept core and 4.3 and 4.2 fF on the core before. The kept core gives 0.097 % there with 2.01 % of reach, and costs 1.3
+points of added loss at band 0 against step 3.
+
+The row is met at tt and ff and missed at ss after these attempts, so it
+stays in ``signoff/pending``.
+
+The tank bench gave the figures below on the kept core with the tails off
+(``signoff sim signoff/osc_core.toml tank --corner CORNER``, one corner at a
+time), in the form of the note on the tank loss in the settled resistive
+view, section 1.
+
+============= ==== ======== ======== ========= ========= ======== =========
+Corner        Band C f      RC f     C Rp a    RC Rp a   C loss   RC adds
+                   (GHz)    (GHz)    half      half      (%)      (%)
+============= ==== ======== ======== ========= ========= ======== =========
+tt_27C_1v80   0    4.469    4.469    494.5     465.2     8.8      6.8
+tt_27C_1v80   8    4.047    4.047    394.7     372.4     12.0     6.7
+tt_27C_1v80   15   3.767    3.767    339.9     322.1     12.8     6.2
+ss_125C_1v71  0    4.391    4.391    483.2     429.2     7.5      13.6
+ss_125C_1v71  8    3.936    3.937    363.4     326.9     15.1     12.9
+ss_125C_1v71  15   3.637    3.638    303.5     276.1     17.8     11.8
+ff_n40C_1v89  0    4.571    4.570    512.9     502.0     9.7      2.3
+ff_n40C_1v89  8    4.180    4.179    425.3     414.8     10.8     2.8
+ff_n40C_1v89  15   3.917    3.916    374.4     365.2     10.6     2.7
+============= ==== ======== ======== ========= ========= ======== =========
+
+Rp is in ohms. The start-up figures are given below with the bench's CPU
+time. The tails' current is the same as on the core before, so the margin
+at ss still misses.
+
+================================== ============= ============= =============
+Figure                             tt_27C_1v80   ss_125C_1v71  ff_n40C_1v89
+================================== ============= ============= =============
+``tank_added_loss`` (at most 10 %) 6.8 %         13.6 %        2.8 %
+``tank_startup`` (at least 2.5)    3.30          1.94          5.02
+start-up margin of the C view      3.93          2.59          5.47
+tail current a core, C view        1.696 mA      1.362 mA      2.076 mA
+tail current a core, RC view       1.548 mA      1.180 mA      1.994 mA
+CPU time                           0.71 min      0.63 min      0.64 min
+================================== ============= ============= =============
+
+The oscillator bench on the kept core gave the rows below, all met. The
+whole run at commit ce9e8b1 gave 4.414 GHz and 0.229 % at ss. The
+capacitance that the redrawn core adds lowers the top of band 0, and the
+varactor gates' extra load to vctl lowers the drift reach.
+
+==================================== ============= =============
+Row                                  ss_125C_1v71  ff_n40C_1v89
+==================================== ============= =============
+``tuning_low`` (at most 3.9 GHz)     3.470         3.739
+``tuning_high`` (at least 4.1 GHz)   4.352         4.456
+``band_overlap`` (at least 10 MHz)   121.6         119.0
+``drift_reach`` (at least 0 %)       0.097         0.271
+``off_switch_low`` (at least 0.3 V)  0.622         0.599
+``device_stress`` (at most 1.95 V)   1.735         1.914
+==================================== ============= =============
+
+5 Where the rest of the loss is
+===============================
+
+``tools/tank_groups.py`` at ss_125C_1v71 alone, on the core of step 2
+(9 runs, 4.8 CPU-minutes), gave the shares below of what the settled view
+adds.
+
+======================================= ======== ======== =========
+Group at ss_125C_1v71, step 2           Band 0   Band 8   Band 15
+======================================= ======== ======== =========
+whole view (% of the coils' loss)       14.1     13.2     12.0
+bank switch nets                        -19.7 %  1.5 %    9.0 %
+varactor gates, vctl, ladder taps, vgb  9.9 %    8.7 %    7.5 %
+tank nets without the links             22.4 %   33.5 %   39.4 %
+coupling links                          26.9 %   20.5 %   17.2 %
+vss and tails                           -20.0 %  -11.9 %  -9.0 %
+sum of the groups                       19.5 %   52.2 %   64.1 %
+======================================= ======== ======== =========
+
+The groups cover a fifth of the whole at band 0, so the opposite runs were
+made as well: the tank bench with one group's resistors merged and every
+other resistor kept, through a wrapper around the bench's ``--group``
+option that was not kept. On the same core, merging the varactor group
+lowered the added loss at ss by 4.4, 2.8 and 2.1 points at bands 0, 8 and
+15, the bank group by 0.2, 1.8 and 2.2, and vss with the tails by 0.1. On
+the core of step 3 without its vctl plate, merging the gate nets alone
+lowered it by 1.3 points at band 0 and merging vctl alone by 2.2. What is
+left, about 9.5 points at band 0, is in the tank nets and the coupling
+links, the paths that ``wiring_port`` (2.39 Ohm at ss) and
+``wiring_link_spread`` bound, where the metal is 1.54 times its typical
+sheet value at ss.
+
+6 Runs
+======
+
+The tank bench ran at ss after every step, at tt and ff after step 2 and on
+the kept core, and ``signoff sim signoff/kotep.toml osc`` ran at ss on
+step 3 and on the kept core, and at ff on the kept core. The wiring bench
+ran at all three corners on the kept core and gave the figures of the core
+before (port 1.11, 2.39 and 0.55 Ohm, link spread 9.0, 12.2 and 12.1 %,
+gate 14.3, 19.1 and 10.0 Ohm at tt, ss and ff). ``make tank-fingers`` was
+not run on the new fingers, and no transient of the settled view was run.
+
+The planted fault ``layout_varactor_one_plate`` draws every plate's poly
+contacts on the lowest plate of its section, so each finger reaches a
+contact only through the fingers below it. Its copy passed ``--only
+drc,lvs``. ``signoff run signoff/osc_core.toml --only faults`` ran once, and
+the fault raised ``tank_added_loss`` from 6.8 to 13.6 % at tt, from 13.6 to
+20.6 % at ss and from 2.8 to 7.7 % at ff. Signoff does not count it as
+caught while the row misses at ss without it, so it stands in
+``signoff/pending`` with the row.
