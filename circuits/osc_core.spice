@@ -39,6 +39,9 @@ xtail_3  bit3 vbn vss vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=32 ad=37.12 as=37
 * them on vctl their channels invert above about vctl = Vg + 0.25 V at 125 C,
 * which turned the tuning curve down inside the window. On vss the channel
 * cannot invert, and the oxide still sees less than 1.5 V.
+* Every section is drawn as two stacked devices of short fingers with poly
+* contacts at both ends, so its gate poly stays small against its reactance
+* at 4 GHz.
 xc1_p    xp g1p sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38                                                  $ 2.4 times the section's largest C
 xc1_n    xn g1n sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38
 xr1_p    g1p var1 vss sky130_fd_pr__res_high_po w=0.35 l=60                                               $ about 60 kOhm, 1 % of tank loss for all five

@@ -109,7 +109,7 @@ def shapes_of(child, name):
 # metal-2 bars on the even (lower) and odd (upper) source-drain strips.
 
 class Fet:
-    def __init__(self, cell, x, y, model, w, l, nf, top=False, single=False, extend=(0.0, 0.0, 0.0, 0.0)):
+    def __init__(self, cell, x, y, model, w, l, nf, top=False, extend=(0.0, 0.0, 0.0, 0.0)):
         kind = "pfet" if "pfet" in model else "nfet"
         params = {"type": model, "w": w / nf, "l": l, "nf": nf, "gate_con_pos": "top" if top else "bottom"}
         child = layout.create_cell(kind, "skywater130", params)
@@ -124,15 +124,11 @@ class Fet:
                             max(b.right for b in pads), max(b.top for b in pads))
         rect(cell, "m1", self.gate.left, self.gate.bottom, self.gate.right, self.gate.top)
         low, high = strips[0].bottom, strips[0].top
-        if single:
-            # under 3 um, so the bar never counts as wide metal 2
-            bars = {"lower": (low + 0.05, min(high - 0.05, low + 2.95))}
-        else:
-            bar = min(1.0, (high - low - 0.5) / 2)
-            bars = {"lower": (low + 0.05, low + 0.05 + bar), "upper": (high - 0.05 - bar, high - 0.05)}
+        bar = min(1.0, (high - low - 0.5) / 2)
+        bars = {"lower": (low + 0.05, low + 0.05 + bar), "upper": (high - 0.05 - bar, high - 0.05)}
         self.bars = {}
         for index, (name, (bottom, top)) in enumerate(bars.items()):
-            chosen = strips if single else strips[index::2]
+            chosen = strips[index::2]
             for strip in chosen:
                 middle = strip.center().x
                 rect(cell, "m1", middle - 0.16, bottom, middle + 0.16, top)
@@ -212,7 +208,7 @@ class PairFet:
 # vctl and cut the varactors' reach. The kit's fet PCell gives the diffusion,
 # the fingers and the strips; its gate pads are left out.
 
-PFET       = "sky130_fd_pr__pfet_01v8"
+PFET        = "sky130_fd_pr__pfet_01v8"
 PLATE       = (0.2, 0.9)
 PLATE_STEP  = 1.1
 HEAD_GROWTH = 0.04
@@ -261,7 +257,7 @@ class Varactor:
             strips = sorted((box.moved(db.DVector(x, row)) for box in shapes_of(child, "m1")
                              if box.bottom >= -1e-6 and box.top <= finger + 1e-6), key=lambda box: box.left)
             low, high = strips[0].bottom, strips[0].top
-            bottom, top = low + 0.05, min(high - 0.05, low + 2.95)
+            bottom, top = low + 0.05, high - 0.05
             for strip in strips:
                 middle = strip.center().x
                 rect(cell, "m1", middle - 0.16, bottom, middle + 0.16, top)
@@ -341,12 +337,13 @@ def drop(cell, x, y_top, net, width=0.5):
 RES_PITCH  = 2.2
 VAR_SIDES  = [7.38, 7.38, 7.38, 8.52, 8.52]
 VAR_NETS   = ["var1", "var2", "vgb", "var4", "var5"]
-VAR_FINGERS = [(1.75, 1, 2, 2), (1.75, 1, 2, 2), (1.5, 1, 2, 2), (2.0, 0.5, 4, 2), (2.0, 0.5, 4, 2)]
+# finger, length, fingers a device and devices of each varactor section
+VAR_SPLIT  = [(1.75, 1, 2, 2), (1.75, 1, 2, 2), (1.5, 1, 2, 2), (2.0, 0.5, 4, 2), (2.0, 0.5, 4, 2)]
 BANK_SIDES = [3.55, 5.08, 7.25, 10.30]
 LANE_VSS   = (21.4, 22.45)
 LANE_VCTL  = (22.8, 23.95)
 VCTL_STRAP = (85.8, 88.6)
-VCTL_PLATE_RIGHT = 26.8
+VCTL_PLATE = 26.8
 PFET_X     = 24.4
 MIM_RIGHT  = 39.2
 SPINE      = (39.6, 42.0)
@@ -386,10 +383,6 @@ def bank_rows():
     return stacked_rows(53.2, BANK_SIDES)
 
 
-def bank_levels():
-    return [y + side / 2 for y, side in zip(bank_rows(), BANK_SIDES)]
-
-
 def draw_half():
     half = layout.create_cell("osc_half")
 
@@ -411,7 +404,7 @@ def draw_half():
     for index, (y, side) in enumerate(zip(var_rows(), VAR_SIDES)):
         level = y + side / 2
         x_res = res_x(5 + index)
-        finger, length, nf, count = VAR_FINGERS[index]
+        finger, length, nf, count = VAR_SPLIT[index]
         height = count * finger + (count - 1) * PLATE_STEP + 2 * PLATE[1]
         device = Varactor(half, PFET_X, level - height / 2 + PLATE[1], finger, length, nf, count)
         stacks.append(device)
@@ -472,7 +465,7 @@ def draw_half():
     drop(half, sum(LANE_VCTL) / 2, VCTL_STRAP[1], "vctl", width=LANE_VCTL[1] - LANE_VCTL[0])
     resistors_top = 33.0 + 32.36
     rect(half, "m3", LANE_VSS[0], stacks[-1].top + 1.0, LANE_VCTL[1], VCTL_STRAP[1])
-    rect(half, "m3", res_x(5) - 0.25, resistors_top + 0.9, VCTL_PLATE_RIGHT, VCTL_STRAP[1])
+    rect(half, "m3", res_x(5) - 0.25, resistors_top + 0.9, VCTL_PLATE, VCTL_STRAP[1])
     stack(half, res_x(5) - 0.25, VCTL_STRAP[0], HALF_WIDTH, VCTL_STRAP[1], 1, 3)
 
     # bank units above the varactor MIMs
@@ -533,7 +526,7 @@ PAIR_SPAN    = 7.5
 DRAIN_VIA    = 1.6
 DRAIN_GAP    = 2.0
 RAIL         = (32.6, 33.1)
-BANK_SWITCHES = (12, 24, 48, 96)
+SWITCHES     = (12, 24, 48, 96)
 STRAP_GAP    = 0.45
 
 
@@ -675,7 +668,7 @@ def draw_centre(core, x0):
     # The band lanes run on metal 2 under the straps and turn to metal 3
     # below the lowest unit.
     lanes = []
-    for index, (y, side, width) in enumerate(zip(bank_rows(), BANK_SIDES, BANK_SWITCHES)):
+    for index, (y, side, width) in enumerate(zip(bank_rows(), BANK_SIDES, SWITCHES)):
         level = y + side / 2
         nf = width // 4
         span = 0.6 + 0.15 * nf + 0.3 * (nf - 1)
