@@ -269,11 +269,12 @@ sit on the core's own vss.
 7 Fix
 =====
 
-No fix is made here for the loss. The core is to be redrawn for the bank
-switch nets and the varactor gate paths, as the Kotep architecture,
-section 3, sets out. The tails' reference has since moved into each core
-on the tails' own vss (Tail reference on the core's own vss), and the
-tables above are from the core before that change.
+No fix is made to the view. The bank switch nets and the varactor gate
+paths were redrawn, as the note on the layout of the varactors and bank for
+tank Q sets out with the redrawn core's figures at each corner, and the
+tails' reference moved into each core on the tails' own vss (Tail
+reference on the core's own vss). The tables above are from the core
+before both changes. The rows and the bench stay as they are.
 
 8 Runs
 ======
