@@ -148,6 +148,7 @@ class Fet:
 
 GATE_LAYERS = ["poly", "licon", "li", "mcon", "m1", "npc"]
 GATE_ROW    = (0.9, 2.45)
+SOURCE_BAR  = (-0.8, -0.65)
 LAYERS["npc"] = (95, 20)
 
 
@@ -182,10 +183,18 @@ class PairFet:
             rect(cell, "m4", row.left, row.bottom, row.right, row.top)
             cut_array(cell, "via3", 0.20, 0.20, 0.09, inner.left, inner.bottom, inner.right, inner.top)
 
-        # sources on a metal-2 bar low in the strips, drains up to metal 4
-        self.source = db.DBox(strips[0].center().x - 0.2, y + 0.2, strips[-1].center().x + 0.2, y + 1.0)
+        # sources on a metal-2 and metal-3 bar low in the strips, drains up to metal 4
+        # The source bar reaches down over the gate bar to just short of the
+        # gate row's vias, because the pair's differential current runs along
+        # it and its resistance degenerates the pair.
+        left, right = strips[0].center().x - 0.2, strips[-1].center().x + 0.2
+        self.source = db.DBox(left, y + SOURCE_BAR[0], right, y + 1.0)
+        self.source_m3 = db.DBox(left, y + SOURCE_BAR[1], right, y + 1.0)
         self.drain = db.DBox(strips[1].left - 0.2, y + 1.3, strips[-2].right + 0.2, y + height - 0.1)
         rect(cell, "m2", self.source.left, self.source.bottom, self.source.right, self.source.top)
+        rect(cell, "m3", self.source_m3.left, self.source_m3.bottom, self.source_m3.right, self.source_m3.top)
+        bar = self.source_m3
+        cut_array(cell, *CUTS[2], bar.left, bar.bottom, bar.right, bar.top)
         for index, strip in enumerate(strips):
             xm = strip.center().x
             if index % 2 == 0:
@@ -530,6 +539,7 @@ REF_X        = 23.6
 REF_LANE     = 24.4
 SWITCHES     = (12, 24, 48, 96)
 STRAP_GAP    = 0.45
+TAIL_STRAP   = 24.9
 
 
 def lane(cell, x, y0, y1):
@@ -627,16 +637,24 @@ def draw_centre(core, x0):
     join(core, en, enable.gate, low=1)
     lane(core, en, BOTTOM, enable.gate.center().y + 0.25)
 
-    # pair, stacked, sources to the enable through the tail lane
+    # pair, stacked, sources on one strap and down to the enable
+    # The strap stays right of the n device's drain vias, so that device's
+    # source bar reaches it on metal 2 alone.
     axis = CENTRE_WIDTH / 2
     pair_p = PairFet(core, at(axis - PAIR_SPAN / 2), PAIR_Y[0], 40, 16)
     pair_n = PairFet(core, at(axis - PAIR_SPAN / 2), PAIR_Y[1], 40, 16)
-    tail = at(22.6)
+    gate_edge = max(gate.right for gate in pair_n.gates)
+    strap = db.DBox(gate_edge + DRAIN_GAP + DRAIN_VIA + 0.3, pair_p.source_m3.bottom, at(TAIL_STRAP), pair_n.source.top)
+    rect(core, "m3", strap.left, strap.bottom, strap.right, strap.top)
     for device in (pair_p, pair_n):
         bar = device.source
-        rect(core, "m2", bar.left, bar.bottom, tail + 0.25, bar.top)
-        join(core, tail, bar)
-    lane(core, tail, enable.bars["lower"].bottom, pair_n.source.top)
+        rect(core, "m2", bar.left, bar.bottom, strap.right, bar.top)
+        cut_array(core, *CUTS[2], strap.left, max(bar.bottom, strap.bottom), strap.right, bar.top)
+    bar = pair_p.source_m3
+    rect(core, "m3", bar.right - 0.1, bar.bottom, strap.left + 0.1, bar.top)
+    cut_array(core, *CUTS[2], bar.right, bar.bottom, strap.left, bar.top)
+    tail = at(22.6)
+    lane(core, tail, enable.bars["lower"].bottom, strap.bottom + 0.1)
     join(core, tail, enable.bars["lower"])
 
     # tank plates over the pair
