@@ -148,8 +148,9 @@ class Fet:
 
 GATE_LAYERS = ["poly", "licon", "li", "mcon", "m1", "npc"]
 GATE_ROW    = (0.9, 2.45)
-SOURCE_BAR  = (-0.8, -0.65)
 LAYERS["npc"] = (95, 20)
+
+SOURCE_BAR  = (-0.8, -0.65)
 
 
 class PairFet:

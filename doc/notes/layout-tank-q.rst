@@ -229,3 +229,80 @@ the fault raised ``tank_added_loss`` from 6.8 to 13.6 % at tt, from 13.6 to
 20.6 % at ss and from 2.8 to 7.7 % at ff. Signoff does not count it as
 caught while the row misses at ss without it, so it stands in
 ``signoff/pending`` with the row.
+
+7 Pair source path
+==================
+
+Once the tails' reference sat on their own vss, the tank bench at
+ss_125C_1v71 on commit 0bbb85d gave a ``tank_startup`` of 2.246 on the
+settled resistive view, against 2.774 on the capacitance-only view, with
+13.6 % of added loss. A run with only the vss and tail resistors kept gave
+a margin of about 2.55 against 2.77, and a negative conductance of 6.91
+against 7.62 mS. This is the third recorded attempt on the row, after the
+two reference currents of the note on the tail reference on the core's own
+vss, section 4.
+
+The pair's differential current flows from the sources of one device to
+those of the other through the tail net, so any resistance there
+degenerates the pair. A nodal solve of net ``xcore0_tail`` in the settled
+view at ss, with the current spread evenly over each device's fingers, gave
+21.9 Ohm from source to source. About 2.5 Ohm of that is the fingers' own
+local-interconnect terminals. The rest was in the 0.8 um metal-2 source
+bars, the single via2 cut where each bar met the tail lane, and the 0.5 um
+metal-3 tail lane itself, which ran 10 um from one bar to the other.
+
+The source path is now drawn as follows. The drains, the gate rows, the
+tank plates, the bank and the varactors are unchanged.
+
+* Each source bar reaches down over its device's gate bar to 0.15 um from
+  the gate row's vias, so it is 1.8 um of metal 2 under 1.65 um of metal 3,
+  with via2 along the whole bar.
+* A metal-3 strap 2.95 um wide joins the two bars right of the devices,
+  with via2 wherever a bar crosses it. The strap stays right of the n
+  device's drain vias, so that device's bar reaches it on metal 2 alone.
+* The 0.5 um tail lane still carries the tail current from the enable
+  switch up to the strap.
+
+DRC and LVS are clean (``make extracted``, then ``signoff run
+signoff/osc_core.toml --only drc,lvs``). The tank bench (``signoff sim
+signoff/osc_core.toml tank --corner CORNER``, one run a corner) and the
+same nodal solve on each run's settled view gave the figures below. The
+core before was run at ss only.
+
+================================== ============= ============= ============= =============
+Figure                             ss, before    tt_27C_1v80   ss_125C_1v71  ff_n40C_1v89
+================================== ============= ============= ============= =============
+source-to-source resistance (Ohm)  21.9          1.91          3.91          1.08
+``tank_startup`` (at least 2.5)    2.246         3.84          2.42          5.49
+start-up margin of the C view      2.77          4.14          2.77          5.70
+negative conductance, RC view (mS) 6.87          10.33         7.43          13.27
+``tank_added_loss`` (at most 10 %) 13.6 %        6.8 %         13.5 %        2.7 %
+band 0, C view (GHz)               4.392         4.462         4.384         4.564
+tail current, RC view (mA)         1.516         1.874         1.516         2.291
+CPU time of the tank bench         0.79 min      0.96 min      0.75 min      0.90 min
+================================== ============= ============= ============= =============
+
+About 1.4 Ohm of wiring is left beside the fingers' terminals at ss. The
+wider bars and the strap under the n tank's metal-4 rows add capacitance,
+and band 0 fell by 8 MHz at ss. The oscillator bench (``signoff sim
+signoff/kotep.toml osc --corner ss_125C_1v71``) gave the rows below on the
+core before and after, all met. The 4 GHz point moved from band 5 to
+band 4, and the drift reach fell from 0.043 to 0.027 %.
+
+==================================== ============= =============
+Row at ss_125C_1v71                  before        after
+==================================== ============= =============
+``tuning_low`` (at most 3.9 GHz)     3.474         3.471
+``tuning_high`` (at least 4.1 GHz)   4.344         4.337
+``band_overlap`` (at least 10 MHz)   120.9         120.6
+``drift_reach`` (at least 0 %)       0.043         0.027
+``off_switch_low`` (at least 0.3 V)  0.592         0.591
+``device_stress`` (at most 1.95 V)   1.737         1.737
+==================================== ============= =============
+
+The row is met at tt and ff and still misses at ss by 0.08. The rest of
+the gap between the two views is the loss that section 5 places in the
+tank nets and coupling links, so the row stays in ``signoff/pending``.
+The tank bench on the core before was not run at tt and ff, the oscillator
+bench was not run at tt and ff, and the wiring bench, ``tools/tank_groups.py``
+and the planted faults were not run on the new core.
