@@ -150,6 +150,7 @@ GATE_LAYERS = ["poly", "licon", "li", "mcon", "m1", "npc"]
 GATE_ROW    = (0.9, 2.45)
 LAYERS["npc"] = (95, 20)
 
+# lower edges of the metal-2 and metal-3 source bars
 SOURCE_BAR  = (-0.8, -0.65)
 
 
