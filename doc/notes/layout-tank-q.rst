@@ -306,3 +306,97 @@ tank nets and coupling links, so the row stays in ``signoff/pending``.
 The tank bench on the core before was not run at tt and ff, the oscillator
 bench was not run at tt and ff, and the wiring bench, ``tools/tank_groups.py``
 and the planted faults were not run on the new core.
+
+8 Both views compared
+=====================
+
+``make rc-compare`` (``tools/rc_compare.py``) ran once on the kept core of
+commit 2e644d1, with the tails' own reference and the pair's source strap,
+at tt_27C_1v80 and ss_125C_1v71. It runs the core with its coils, taps,
+spine, detectors and bias at band 8 and vmid for 9 codes, once from the
+capacitance-only extraction that every bench uses and once from the tank
+bench's settled resistive view at the corner's metal and poly, each code a
+run of its own (36 runs, 83 CPU-minutes, 13 minutes of wall time). The trip
+is the detector's from the blocks bench, and the trim ends two codes above
+the last code under it. The table below gives the swing a side and the
+four phase steps of the resistive view.
+
+==== ============ ============ ============ ============ ==========================
+Code C-only f     C-only swing RC f         RC swing     RC steps (deg)
+==== ============ ============ ============ ============ ==========================
+15   3.9355 GHz   490.0 mV     3.9327 GHz   466.1 mV     44.83 44.68 45.26 45.21
+14   3.9403 GHz   465.7 mV     3.9366 GHz   442.2 mV     44.99 44.81 45.07 45.12
+13   3.9444 GHz   440.3 mV     3.9398 GHz   418.3 mV     44.87 44.90 45.21 45.02
+12   3.9476 GHz   413.8 mV     3.9418 GHz   391.9 mV     44.87 44.85 45.21 45.06
+11   3.9492 GHz   386.1 mV     3.9421 GHz   361.8 mV     44.92 44.85 45.17 45.05
+10   3.9491 GHz   356.9 mV     3.9410 GHz   334.3 mV     44.80 44.92 45.30 44.97
+9    3.9475 GHz   326.6 mV     3.9388 GHz   305.4 mV     44.79 44.91 45.29 44.99
+8    3.9446 GHz   296.1 mV     3.9355 GHz   275.7 mV     44.92 44.93 45.16 44.97
+7    3.9408 GHz   265.0 mV     3.9314 GHz   245.5 mV     44.83 44.94 45.26 44.95
+==== ============ ============ ============ ============ ==========================
+
+At tt_27C_1v80 (trip 294 mV) the capacitance-only view rejects code 7 and
+its trim ends at code 9, and the resistive view rejects code 8 and its trim
+ends at code 10.
+
+==== ============ ============ ============ ============ ==========================
+Code C-only f     C-only swing RC f         RC swing     RC steps (deg)
+==== ============ ============ ============ ============ ==========================
+15   3.8360 GHz   372.6 mV     3.8242 GHz   330.5 mV     44.79 44.87 45.34 45.03
+14   3.8361 GHz   350.5 mV     3.8229 GHz   309.8 mV     44.79 44.90 45.35 44.99
+13   3.8354 GHz   327.8 mV     3.8216 GHz   289.0 mV     44.77 44.85 45.40 45.01
+12   3.8340 GHz   304.7 mV     3.8199 GHz   267.6 mV     44.79 44.92 45.36 44.96
+11   3.8320 GHz   281.1 mV     3.8172 GHz   243.1 mV     44.85 44.94 45.28 44.96
+10   3.8296 GHz   257.2 mV     3.8147 GHz   221.7 mV     44.80 44.84 45.34 45.04
+9    3.8266 GHz   233.0 mV     3.8117 GHz   199.9 mV     44.78 44.85 45.37 45.03
+8    3.8232 GHz   208.4 mV     3.8082 GHz   177.2 mV     44.78 44.89 45.36 45.01
+7    3.8191 GHz   183.5 mV     3.8039 GHz   153.0 mV     44.72 44.75 45.44 45.14
+==== ============ ============ ============ ============ ==========================
+
+At ss_125C_1v71 (trip 265 mV) the capacitance-only view rejects code 10
+and its trim ends at code 12, and the resistive view rejects code 11 and
+its trim ends at code 13. The trim therefore ends with two codes of margin
+in both views at both corners, one code higher on the resistive view. The
+resistive view's steps stay within 44.72 to 45.44 degrees at ss, inside
+45 +/- 4 degrees, and its frequency is within 0.4 % of the
+capacitance-only view's. On the core before the redraw, Magic's full
+resistive extraction swung 249 mV at tt and 108 mV at ss at code 15 (Layout
+tank wiring resistance, section 6).
+
+The tank bench's ``tank_swing_13`` scales a capacitance-only transient at
+code 13 by the views' parallel resistance and tail current. On the same
+core it gave 293.8 mV at ss and 415.3 mV at tt for the resistive view,
+against 289.0 and 418.3 mV from these transients, so the scaling is
+4.8 mV high at ss and 3.0 mV low at tt, inside the row's 8 mV allowance.
+
+9 Planted fault
+===============
+
+The varactor fault of section 6 is aimed at ``tank_added_loss``, which
+misses at ss without it, so signoff cannot count it. A second fault,
+``layout_reference_at_edge``, is aimed at ``tank_tail_match``, which
+passes at every corner with most of its 5 % to spare. It takes each half
+of a core's tail reference off its tail row's source bar and ties its
+source to the substrate tap's vss strip along the block's lower edge on a
+metal-2 line of its own, so the reference no longer sees the drop of the
+tails' source bars. Its copy passed ``--only drc,lvs``, and the tank bench
+on the copy gave the figures below.
+
+================================ ============= =============
+Figure                           tt_27C_1v80   ss_125C_1v71
+================================ ============= =============
+``tank_tail_match`` (within 5 %) -8.81 %       -13.02 %
+``tank_swing_13`` (at least 8)   85.2 mV       -8.2 mV
+``tank_startup``                 3.66          2.24
+================================ ============= =============
+
+10 Runs on the kept core
+========================
+
+On the kept core of commit 2e644d1 the tank bench ran at every corner
+(section 7), the wiring bench ran at every corner (port 1.11, 2.39 and
+0.55 Ohm, link spread 9.03, 12.24 and 12.17 %, gate 14.31, 19.06 and
+9.98 Ohm at tt, ss and ff, the same as before the redraw), the oscillator
+bench ran at ss (section 7), and ``make rc-compare`` ran at tt and ss
+(section 8). The oscillator bench at tt and ff, ``make tank-groups`` and
+``make tank-fingers`` were not run on it.
