@@ -371,16 +371,26 @@ covers it, or the step that will bring it.
        capacitance-only view and on a settled resistive view at every
        corner's metal, with rows for what the resistive view adds to the
        loss (at most 10 % of the coils' own) and for the start-up margin at
-       the start code with the bias block's reference (at least 2.5). Both
-       rows miss on the core as drawn (51.7, 91.0 and 27.2 % added; margin
-       2.46, 1.27 and 4.21 at tt, ss and ff) and stand in
-       ``signoff/pending``. The core is redrawn for them in the next step,
-       with the tails' reference on their own vss.
-     - Bench tank in ``signoff/osc_core.toml``, rows ``tank_added_loss``
-       and ``tank_startup``; ``make tank-groups`` for each net group's
-       share (note on the tank loss in the settled resistive view). The
-       planted layout fault and the recorded transient of both views come
-       with the redrawn core.
+       the start code with the bias block's reference (at least 2.5). The
+       core is redrawn: varactor fingers end in contacted poly plates at
+       both ends, each bank unit's bottom plate reaches its switch on a
+       metal-3 strap as tall as the unit, the vss and vctl lanes are wide,
+       the pair's sources share a wide strap, and each core mirrors its
+       tail current from a reference on the tails' own source bars, fed by
+       a current from the bias block's vbp at 12.5 % more than a copy.
+       The added loss went from 51.7, 91.0 and 27.2 % to 6.8, 13.5 and
+       2.7 % at tt, ss and ff, and the margin from 2.46, 1.27 and 4.21 to
+       3.84, 2.42 and 5.49. Both rows miss at ss after three recorded
+       attempts each and stand in ``signoff/pending``. About 9.5 points of
+       the loss at ss lie in the tank nets and links.
+     - Bench tank in ``signoff/osc_core.toml``, rows ``tank_added_loss``,
+       ``tank_startup``, ``tank_tail_match`` and ``tank_swing_13``; the
+       planted fault ``layout_reference_at_edge`` (caught by
+       ``tank_tail_match``); ``make rc-compare`` on the redrawn core, where
+       the trim ends at codes 9 and 10 at tt and 12 and 13 at ss in the
+       capacitance-only and resistive views (note on the varactors and bank
+       for tank Q, sections 4, 7 and 8, and the note on the tail
+       reference).
    * - 22
      - An off bank switch whose nodes are held at VDD follows the tank up
        to 2.37 V at ff_n40C_1v89 against its 0 V gate, over the 1.95 V
@@ -424,30 +434,46 @@ covers it, or the step that will bring it.
        misses the trip, since a wider pair adds gm but no current-limited
        swing.
      - high
-     - The start-up margin is judged with the bias block's reference. A
-       tank-bench row for the swing at code 13 at the slow corner comes
-       with the redrawn core, together with the tail current it needs.
-     - The next step (the redrawn tank).
+     - The start-up margin is judged with the bias block's reference. The
+       tank bench scales a 6 ns capacitance-only transient at code 13 by
+       the views' parallel resistance and tail current, and the row asks
+       for 8 mV over the corner's trip. The recorded transients put the
+       scaling within 4.8 mV at ss. The reference current rose 12.5 % for
+       it, which took the PLL power at tt to 35.98 mW.
+     - Row ``tank_swing_13`` (121.3, 28.8 and 222.6 mV over the trip at tt,
+       ss and ff) and ``make rc-compare`` (289.0 mV at ss against the
+       265 mV trip).
    * - 24d
      - The tank rows miss when the bench lands, so no planted fault can
        turn a passing tank row into a failing one, and leaving out a gate's
        one contact row opens it, which LVS catches.
      - medium
-     - The tank fault comes with the redrawn core, on an LVS-clean slip
-       aimed at a tank row that passes with margin.
-     - The next step.
+     - Two LVS-clean slips are planted. One puts every varactor plate's
+       contacts on the lowest plate of its section and is aimed at
+       ``tank_added_loss``, which signoff cannot count while that row
+       misses at ss. The other ties the tail reference's source to the
+       block's edge instead of its tail row's bar and is aimed at
+       ``tank_tail_match``, which passes with margin.
+     - Faults ``layout_reference_at_edge`` (-8.8 % and -13.0 % at tt and
+       ss on its copy) and ``layout_varactor_one_plate`` (open in
+       ``signoff/pending``).
    * - 24e
      - Group runs and capacitance-only runs at three corners, with a
        fault's copy, could add 25 to 90 CPU-minutes to CI.
      - medium
-     - CI runs two ngspice runs of the tank bench a corner, one for each
-       view, each with four .ac analyses, and one Magic extraction, 0.4 to
-       0.6 CPU-minutes a corner. The group shares are a make target.
+     - CI runs three ngspice runs of the tank bench a corner, one for each
+       view with four .ac analyses and one 6 ns transient, and one Magic
+       extraction, 0.75 to 0.96 CPU-minutes a corner. The group shares are
+       a make target.
      - Bench tank's ``cpu_min`` and ``make tank-groups``.
    * - 24f
      - Wider switches and doubled gate contacts add capacitance. At ss,
        band 0 can gain only about 129 fF a side before tuning_high misses
        4.1 GHz.
      - medium
-     - Bounds the redraw. No change in this step.
-     - Rows ``tuning_high`` and ``tuning_cover`` on the redrawn core.
+     - Bounds the redraw. The redrawn core lowered band 0 at ss from
+       4.414 to 4.337 GHz, and the drift reach at ss from 0.229 to
+       0.027 %, since the gate plates and the wider reference current
+       add load on vctl and swing.
+     - Rows ``tuning_high``, ``tuning_cover`` and ``drift_reach`` on the
+       redrawn core.
