@@ -472,8 +472,9 @@ covers it, or the step that will bring it.
        4.1 GHz.
      - medium
      - Bounds the redraw. The redrawn core lowered band 0 at ss from
-       4.414 to 4.337 GHz, and the drift reach at ss from 0.229 to
-       0.027 %, since the gate plates and the wider reference current
-       add load on vctl and swing.
+       4.414 to 4.337 GHz, and the drift reach at ss went from 0.229 to
+       0.027 %. The gate plates add 3 to 4 fF from each upper section's
+       gate to vctl, and the larger tail current lowered it from 0.229 to
+       0.168 % on the core before the redraw, for a cause not looked into.
      - Rows ``tuning_high``, ``tuning_cover`` and ``drift_reach`` on the
        redrawn core.
