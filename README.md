@@ -273,8 +273,15 @@ and the anti-phase return from core 3 to core 0 crosses itself there. A
 crossing of the same size between xp2 and xn1 gives the in-phase link from
 core 1 to core 2 the same coupling, and a local-interconnect ballast plate
 on each tank node brings all eight to the same load. The pair has 16
-fingers of 2.5 um a device with a gate contact row at both ends, and its
-drains rise to metal 3 and metal 5 over the device. The coils are not
+fingers of 2.5 um a device with a gate contact row at both ends, its drains
+rise to metal 3 and metal 5 over the device, and the sources of its two
+devices meet on a 2.95 um metal-3 strap. Each varactor section is two
+stacked devices whose fingers end in contacted poly plates at both ends.
+Each bank unit's bottom plate runs on in metal 3, as tall as the unit, to
+its switch in the core's centre, and the vss and vctl lanes are about 1.1 um
+wide, with a vctl strap over the banks joining both halves of a core. Each
+core mirrors its tail current from a reference drawn on the tails' own
+source bars, fed by a current from the bias block's vbp. The coils are not
 drawn; their ports are labelled on metal in the top cell with the supplies
 and every other port.
 
@@ -290,36 +297,16 @@ network. The table below gives the drawn core's figures.
 
 | Figure | Value | Run and view |
 |---|---|---|
-| Area | 1.0104e5 um² | `signoff run signoff/osc_core.toml` (drc), bounding box |
+| Area | 1.001e5 um² | `signoff run signoff/osc_core.toml` (drc), bounding box |
 | DRC, KLayout deck and Magic's full rules | 0 errors | same |
 | LVS against `circuits/osc_core.spice` | match | same (lvs) |
-| Capacitance on each tank node | 213.8 to 214.0 fF, 79 to 90 fF of it to vss | `make extracted` of commit ce9e8b1, sum over each node of the extracted netlist |
-| xp to xn coupling of a core | 5.5 to 5.7 fF | same |
-| Port to farthest device (row `wiring_port`, at most 0.40 Ohm) | 1.11, 2.39, 0.55 Ohm at tt, ss, ff | wiring bench, extracted layout, resistive |
-| Coupling links, port to port | 1.89 to 2.07 Ohm at tt, 3.09 to 3.47 at ss | same |
-| Link spread (row `wiring_link_spread`, at most 5 %) | 9.0, 12.2, 12.1 % at tt, ss, ff | same |
+| Port to farthest device (row `wiring_port`, at most 0.40 Ohm) | 1.11, 2.39, 0.55 Ohm at tt, ss, ff | wiring bench on commit 2e644d1 (`signoff sim`, one corner a run), extracted layout, resistive |
+| Link spread (row `wiring_link_spread`, at most 5 %) | 9.0, 12.2, 12.2 % at tt, ss, ff | same |
 | Effective pair gate resistance (row `wiring_gate`, at most 30 Ohm) | 14.3, 19.1, 10.0 Ohm at tt, ss, ff | same |
 
 The port and link-spread rows are missed after three recorded attempts and
 stand in `signoff/pending` (see `doc/notes/layout-tank-resistance.rst`,
 which also gives the first drawn core's 15.8 Ohm and 28.8 % at ss).
-`make rc-compare` runs the drawn core once from the capacitance-only
-extraction that every bench uses and once from Magic's full resistive
-extraction, at tt and ss_125C_1v71, band 8 and vmid. Its last run gave the
-figures below at code 15, the start code. The frequency agrees within
-0.4 %, but the resistive view swings under the amplitude trip at both
-corners, so on silicon the trim would end in amp_fail. The bank switch
-lines, the varactor paths and the vss network cost as much swing as the
-tank wiring. The tank rows below now measure that loss. The swing stays
-open in `signoff/pending` (`resistive_swing`), with the details in
-`doc/notes/layout-tank-resistance.rst`.
-
-| View, code 15 | tt_27C_1v80 | ss_125C_1v71 |
-|---|---|---|
-| Capacitance only (what signoff judges) | 3.986 GHz, 457 mV, steps 44.96 to 45.06 deg | 3.879 GHz, 337 mV, steps 44.94 to 45.07 deg |
-| Full resistive extraction | 3.981 GHz, 249 mV, steps 42.57 to 47.52 deg | 3.864 GHz, 108 mV, steps 39.65 to 50.62 deg |
-| First drawn core, full resistive | 3.799 GHz, 135 mV, steps 37.1 to 53.8 deg | no oscillation |
-| Amplitude trip | 294 mV | 265 mV |
 
 The tank bench (`benches/tank.py` with its deck `benches/tank.sp`, in
 `signoff/osc_core.toml`) drives the core's eight ports in the +45 degree mode
@@ -330,21 +317,44 @@ capacitance-only extraction and one on a settled resistive view. That view
 contacts, local interconnect and gate poly, each gate finger at its
 distributed equivalent) and drops what they hold (diffusion through RDSW,
 the wells through the body network), with vss joined to ground along its
-buses. `make tank-fingers` checks the distributed fingers against fingers
-split into 16 segments (within 0.2 %), and `make tank-groups` gives each net
-group's share of the added loss. The table below gives the bench's rows from
-the clean-clone run. Both miss, by most at ss_125C_1v71, where the bank
-switch nets and the varactor gate paths carry about 60 and 25 % of the added
-loss, and the core is to be redrawn for them (see
-`doc/notes/tank-resistive-view.rst`).
+buses. A 6 ns capacitance-only transient at code 13, scaled by the two
+views' parallel resistance and tail current, gives the resistive view's
+swing at the code where the slow corner's trim ends. `make tank-fingers`
+checks the distributed fingers against fingers split into 16 segments
+(within 0.2 %), and `make tank-groups` gives each net group's share of the
+added loss. The table below gives the bench's figures on the redrawn core
+(commit 2e644d1, `signoff sim signoff/osc_core.toml tank`, one corner a
+run), with those of the core before the redraw (the clean-clone run of
+commit ce9e8b1) beside them. The added loss and the start-up margin still
+miss at ss_125C_1v71 after three recorded attempts each, and stand in
+`signoff/pending`. About 9.5 points of the loss there lie in the tank nets
+and coupling links (see `doc/notes/layout-tank-q.rst`).
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| Loss the resistive view adds, % of the coils' (row `tank_added_loss`, at most 10 %) | 51.7 | 91.0 | 27.2 |
-| Capacitance-only view's own loss over the coils' (%) | 12.4 | 15.6 | 11.3 |
-| Start-up margin, resistive view (row `tank_startup`, at least 2.5) | 2.46 | 1.27 | 4.21 |
-| Start-up margin, capacitance-only view | 3.99 | 2.63 | 5.55 |
-| Tail current a core, capacitance-only and resistive (mA) | 1.696, 1.548 | 1.362, 1.180 | 2.076, 1.994 |
+| Loss the resistive view adds, % of the coils' (row `tank_added_loss`, at most 10 %) | 6.8 (51.7 before) | 13.5 (91.0) | 2.7 (27.2) |
+| Start-up margin, resistive view (row `tank_startup`, at least 2.5) | 3.84 (2.46) | 2.42 (1.27) | 5.49 (4.21) |
+| Start-up margin, capacitance-only view | 4.14 | 2.77 | 5.70 |
+| Tail current a core, capacitance-only and resistive (mA; row `tank_tail_match`, within 5 %) | 1.876, 1.874 | 1.523, 1.516 | 2.287, 2.291 |
+| Resistive swing at code 13 over the trip (row `tank_swing_13`, at least 8 mV) | 121.3 | 28.8 | 222.6 |
+
+`make rc-compare` runs the drawn core with its coils, taps, spine, detectors
+and bias at band 8 and vmid, at tt and ss_125C_1v71, for codes 15 down to 7,
+once from the capacitance-only extraction that every bench uses and once
+from the settled resistive view. Its run on commit 2e644d1 gave the figures
+below. The trim ends with two codes of margin in both views at both
+corners, one code higher on the resistive view, and the resistive view's
+phase steps stay within 44.7 to 45.4 degrees (see
+`doc/notes/layout-tank-q.rst`, section 8). On the core before the redraw,
+Magic's full resistive extraction swung 249 and 108 mV at code 15.
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 |
+|---|---|---|
+| Amplitude trip | 294 mV | 265 mV |
+| Code 15, capacitance-only | 3.936 GHz, 490 mV | 3.836 GHz, 373 mV |
+| Code 15, settled resistive | 3.933 GHz, 466 mV, steps 44.68 to 45.26 deg | 3.824 GHz, 331 mV, steps 44.79 to 45.34 deg |
+| Code 13, capacitance-only and settled resistive | 440, 418 mV | 328, 289 mV |
+| Trim ends at, capacitance-only and settled resistive | code 9, code 10 | code 12, code 13 |
 
 `make extracted` extracts the drawn core with `signoff extract` (Magic) into
 `build/extracted/osc_core.spice` and merges the fingers that Magic extracts
