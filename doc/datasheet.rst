@@ -370,16 +370,28 @@ schematics), the schematic alone or the model fitted at that corner.
      - osc, extracted
    * - Loss that the settled resistive view adds, share of the coils' (%)
      - at most 10 (the project's own row, open)
-     - 51.7
-     - 91.0
-     - 27.2
+     - 6.8
+     - 13.5
+     - 2.7
      - tank, both views of the layout, linear
    * - Start-up margin at band 8 and code 15, resistive view
      - at least 2.5 (the project's own row, open)
-     - 2.46
-     - 1.27
-     - 4.21
+     - 3.84
+     - 2.42
+     - 5.49
      - tank, as above
+   * - Tail current, resistive view against capacitance-only (%)
+     - within 5 (the project's own row)
+     - -0.08
+     - -0.45
+     - +0.17
+     - tank, operating point of both views
+   * - Resistive swing at band 8 and code 13 over the trip (mV)
+     - at least 8 (the project's own row)
+     - 121.3
+     - 28.8
+     - 222.6
+     - tank, capacitance-only transient scaled by both views' Rp and tail
 
 6 Loop
 ======
@@ -618,7 +630,7 @@ both ends. The table below gives the drawn core's figures.
      - Value
      - Run
    * - Area
-     - 1.0104e5 um²
+     - 1.001e5 um²
      - ``signoff run signoff/osc_core.toml``, bounding box
    * - DRC, KLayout deck and Magic's full rules
      - 0 errors
@@ -626,33 +638,34 @@ both ends. The table below gives the drawn core's figures.
    * - LVS
      - match
      - ``signoff run signoff/osc_core.toml``
-   * - Extracted capacitance on each tank node
-     - 213.8 to 214.0 fF, 79 to 90 fF of it to vss
-     - ``make extracted``
-   * - xp to xn coupling of a core
-     - 5.5 to 5.7 fF
-     - ``make extracted``
    * - Coil port to farthest device, tt, ss, ff (Ohm)
      - 1.11, 2.39, 0.55
      - wiring bench, resistive extraction at DC
    * - Coupling links port to port, tt and ss (Ohm)
      - 1.89 to 2.07, 3.09 to 3.47
      - wiring bench
-   * - Full resistive extraction at code 15, tt and ss
-     - 249 mV and 108 mV a side, against 457 mV and 337 mV capacitance-only
-     - ``make rc-compare``
+   * - Settled resistive view at code 15, tt and ss
+     - 466 mV and 331 mV a side, against 490 mV and 373 mV capacitance-only
+     - ``make rc-compare`` on commit 2e644d1
+   * - Trim's ending code, capacitance-only and resistive, tt and ss
+     - 9 and 10 at tt, 12 and 13 at ss
+     - ``make rc-compare`` on commit 2e644d1
 
 The capacitance-only extraction that every bench simulates hides the
-wiring's resistance. The full resistive extraction swings under the
-amplitude trip at tt and ss_125C_1v71, with the bank switch lines, the
-varactor paths and the vss network costing as much as the tank wiring (see
-the design note on the tank wiring resistance). The tank bench measures
-that loss on a settled resistive view, which keeps only what the kit's
-models leave out and gives each gate finger its distributed equivalent. The
-view adds 51.7, 91.0 and 27.2 % of the coils' loss at tt, ss and ff, where at
-most 10 % is allowed, and leaves a start-up margin of 2.46, 1.27 and 4.21
-against at least 2.5 (see the design note on the tank loss in the settled
-resistive view). Both are open in section 12.
+wiring's resistance. The tank bench measures that loss on a settled
+resistive view, which keeps only what the kit's models leave out and gives
+each gate finger its distributed equivalent. The core is drawn for it.
+Varactor fingers end in contacted poly plates at both ends, each bank
+unit's bottom plate reaches its switch on a metal-3 strap as tall as the
+unit, the vss and vctl lanes are wide, the pair's sources share a wide
+strap, and each core mirrors its tail current from a reference on the
+tails' own source bars. The view adds 6.8, 13.5 and 2.7 % of the coils'
+loss at tt, ss and ff, where at most 10 % is allowed, and leaves a
+start-up margin of 3.84, 2.42 and 5.49 against at least 2.5. Both miss at
+ss only and are open in section 12. The transient of both views ends the
+trim with two codes of margin in each at tt and ss, with phase steps of
+44.7 to 45.4 degrees on the resistive view (see the design note on the
+varactors and bank for tank Q).
 
 .. image:: plots/osc_core_layout.png
    :alt: Drawn oscillator core
@@ -666,7 +679,7 @@ holds every locked row of the specification and the project's own
 benches, one of which (flag, the band of the vctl flags on the comparators
 alone) no row reads. ``signoff/osc_core.toml`` (kind analog) holds the drawn
 core, with its DRC, LVS, extraction, the ``tuning_cover`` row from the core
-bench, the project's three wiring rows from the wiring bench and its two
+bench, the project's three wiring rows from the wiring bench and its four
 tank rows from the tank bench. ``make test`` runs both whole, side by side,
 and only a last line of ``SIGNOFF PASS`` is signed off. Every ngspice run
 takes one of the machine's slots, so no more simulations run at once than
@@ -827,20 +840,16 @@ The items below are open in ``signoff/pending``, each with its best figure.
      - 12.2 % at ss_125C_1v71 against 5 %
      - three recorded attempts; the necks where the return crosses set it
    * - tank_added_loss, loss that the settled resistive view adds
-     - 91.0 % of the coils' loss at ss_125C_1v71 against 10 % (51.7 at tt,
-       27.2 at ff)
-     - the bank switch nets and varactor gate paths carry most of it; the
-       core is to be redrawn for them
+     - 13.5 % of the coils' loss at ss_125C_1v71 against 10 % (6.8 at tt,
+       2.7 at ff)
+     - three recorded attempts; about 9.5 points lie in the tank nets and
+       coupling links
    * - tank_startup, start-up margin on the settled resistive view
-     - 1.46 at ss_125C_1v71 against 2.5 (2.72 at tt, 4.49 at ff)
-     - set by the added loss; 2.59 at ss with 10 % added loss
-   * - tank_swing_13, resistive swing at code 13 over the trip
-     - -75.5 mV at ss_125C_1v71 against 8 mV (+14.0 at tt, +134.4 at ff)
-     - set by the added loss; +38.5 mV at ss with 10 % added loss
-   * - Swing of the full resistive extraction
-     - 249 mV at tt and 108 mV at ss_125C_1v71, code 15, under the trip
-     - the bank switch lines, varactor paths and vss network are not yet
-       redrawn; the tank rows above measure their loss
+     - 2.42 at ss_125C_1v71 against 2.5 (3.84 at tt, 5.49 at ff)
+     - three recorded attempts; set by the same loss
+   * - Planted fault layout_varactor_one_plate
+     - raises tank_added_loss by 6.8 to 7 points at every corner
+     - cannot be counted while its row misses at ss
    * - CI's time
      - 49.2 minutes and 240 CPU-minutes on 8 cores
      - over the 45 minutes and 200 CPU-minutes that CI must reach
