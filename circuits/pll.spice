@@ -104,12 +104,13 @@ xfbhalf   fb fb_half_n vss vss vdd vdd fb_half fb_half_n sky130_fd_sc_hd__dfxbp_
 xpfd      ref fb up upb dn dnb vdd vss                         pfd
 xpump     up upb dn dnb cp_en vctl vbn vdd vss                 cpump
 
-* The drawn oscillator core puts 1.5 to 2.5 pF on vctl, which serves as most
-* of C2. R and C1 give about 3 to 4 MHz and at least 58 degrees over every
-* lock point at 160 to 235 MHz/V; C1 is 15 times the largest C2 so that the
-* margin stays up where vctl is low and the load high. The limit comparators
-* sense vint, inside C1.
-xfilter   vctl vint vctl_preset vmid vss  lpf r=13.5k c1=36p c2=0.1p
+* The drawn oscillator core puts about 2.3 pF on vctl at the lock point,
+* which serves as most of C2. R and C1 give about 2.6 to 3.4 MHz and at least
+* 57 degrees over every lock point at 170 to 235 MHz/V; C1 is 15 times the
+* largest C2 so that the margin stays up where vctl is low and the load high.
+* R fell from 13.5 kOhm when the redrawn core's vctl lanes and gate plates
+* added about 0.35 pF. The limit comparators sense vint, inside C1.
+xfilter   vctl vint vctl_preset vmid vss  lpf r=12.2k c1=36p c2=0.1p
 
 * ------------------------------------------------------------------------------
 * Clock spine

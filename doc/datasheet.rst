@@ -396,9 +396,9 @@ schematics), the schematic alone or the model fitted at that corner.
 6 Loop
 ======
 
-The loop filter is R = 13.5 kOhm in series with C1 = 36 pF, beside a drawn
-C2 of 0.1 pF, with Icp = 170 uA. The oscillator's own load on vctl (1.95 to
-2.04 pF at the lock point, from the extracted core) serves as the rest of C2.
+The loop filter is R = 12.2 kOhm in series with C1 = 36 pF, beside a drawn
+C2 of 0.1 pF, with Icp = 170 uA. The oscillator's own load on vctl (2.29 to
+2.34 pF at the lock point, from the extracted core) serves as the rest of C2.
 Both vctl comparators sense the integrating node behind R. The table below
 gives the loop figures by corner, the bandwidth and margin as the worst over
 every lock point that the band search can leave from 121.875 to 128.125 MHz.

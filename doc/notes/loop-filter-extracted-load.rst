@@ -59,3 +59,22 @@ bandwidth. The blocks bench at ss_125C_1v71 with the new filter measured
 58.51 degrees and 3.17 MHz at its worst point; lock time stayed at 20.68 us,
 since the calibration's settling timer is counted in reference cycles. C1
 is now a MIM square of about 134 um.
+
+4 Redrawn core
+==============
+
+The core redrawn for its tank Q (wide vss and vctl lanes, a vctl strap over
+the banks and varactor gate plates) raised the oscillator's load on vctl at
+the lock point from 1.91 to 2.03 pF to 2.29 to 2.34 pF. The clean-clone run
+of commit a9f63c9 then gave 56.80, 54.87 and 57.44 degrees of phase margin
+at tt, ss and ff (blocks bench, worst lock point), under the 55 degrees of
+the specification at ss, where the highest oscillator gain (235 MHz/V) put
+the crossover above the geometric mean of the zero and the pole.
+
+R goes from 13.5 to 12.2 kOhm, which moves the crossover down to that mean
+again. The calculator of ``model/loop.py`` on the fitted values of that run
+gave at least 58.8, 57.4 and 58.4 degrees (tt, ss, ff) and 2.66 to
+3.37 MHz. The blocks bench at ss_125C_1v71 with the new filter
+(``signoff sim signoff/kotep.toml blocks``) measured 57.40 degrees, a
+bandwidth of 2.90 MHz at its worst point and a lock time of 26.32 us. The
+blocks bench was not run again at tt and ff before the whole CI run.

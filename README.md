@@ -203,9 +203,9 @@ wall time exceeds its CPU time waited for a slot. `make lock-typical` took
 preset changes, and met lock_typical with 0.435 ps; it has not been run on
 this state.
 
-The loop filter is R = 13.5 kOhm, C1 = 36 pF and a drawn C2 of 0.1 pF, with
-Icp = 170 uA. The oscillator's own load on vctl, 1.5 to 2.5 pF from the
-extracted core, serves as the rest of C2, and both vctl comparators sense the
+The loop filter is R = 12.2 kOhm, C1 = 36 pF and a drawn C2 of 0.1 pF, with
+Icp = 170 uA. The oscillator's own load on vctl, about 2.3 pF at the lock
+point from the extracted core, serves as the rest of C2, and both vctl comparators sense the
 filter's integrating node behind R. C1 is 15 times the largest C2 so that the
 phase margin holds where vctl is low (see
 `doc/notes/loop-filter-extracted-load.rst`).
