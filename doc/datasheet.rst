@@ -764,9 +764,10 @@ The table below gives its figures.
      - 0
      - 0
 
-Five planted faults, each a patch in ``tests/faults/`` applied to a copy of
+Seven planted faults, each a patch in ``tests/faults/`` applied to a copy of
 the project, must each fail a check that passes without it. The table below
-lists them.
+lists them. The varactor fault cannot be counted while its row misses at
+ss_125C_1v71 without it, so it is open in section 12.
 
 .. list-table::
    :header-rows: 1
@@ -792,6 +793,14 @@ lists them.
      - the pair's lower gate contact row drawn without its licon, so every
        finger is contacted at one end
      - wiring_gate of ``signoff/osc_core.toml``
+   * - layout_reference_at_edge
+     - each half of a core's tail reference tied to the vss strip along the
+       block's edge in place of its tail row's source bar
+     - tank_tail_match of ``signoff/osc_core.toml``
+   * - layout_varactor_one_plate
+     - every varactor gate plate's contacts drawn on the lowest plate of its
+       section
+     - tank_added_loss of ``signoff/osc_core.toml`` (open)
 
 ``make crossings`` ran every block bench once outside CI at ss, −40 °C,
 1.71 V with low resistors and capacitors, and at ff, 125 °C, 1.71 V with
