@@ -246,10 +246,12 @@ that a relock from a railed vctl starts at vmid.
 ============================
 
 The table below gives every figure of the specification's rows by corner,
-from one whole run of ``make test`` on a clean clone (``signoff run`` on
-``signoff/kotep.toml`` and ``signoff/osc_core.toml``). The view says whether
-a figure comes from the extracted core (with the other blocks as
-schematics), the schematic alone or the model fitted at that corner.
+from one whole run of ``make test`` on a clean clone of commit 69176eb
+(``signoff run`` on ``signoff/kotep.toml`` and ``signoff/osc_core.toml``),
+and the loop, spine and power tables below come from the same run. The
+view says whether a figure comes from the extracted core (with the other
+blocks as schematics), the schematic alone or the model fitted at that
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -262,45 +264,45 @@ schematics), the schematic alone or the model fitted at that corner.
      - Bench, view
    * - Lowest frequency of the lowest band (GHz)
      - at most 3.9
-     - 3.630
-     - 3.492
-     - 3.765
+     - 3.604
+     - 3.471
+     - 3.728
      - osc, extracted
    * - Highest frequency of the highest band (GHz)
      - at least 4.1
-     - 4.473
-     - 4.414
-     - 4.512
+     - 4.396
+     - 4.337
+     - 4.434
      - osc, extracted
    * - Least overlap of adjacent bands (MHz)
      - at least 10
-     - 135.7
      - 128.9
-     - 121.0
+     - 120.6
+     - 116.2
      - osc, extracted
    * - Cover margin of 3.9 to 4.1 GHz (MHz)
      - at least 0
-     - 269.7
-     - 313.5
-     - 135.3
+     - 295.9
+     - 237.3
+     - 171.5
      - core, extracted
    * - Kvco at vmid, band nearest 4 GHz (MHz/V)
      - none
      - 194
-     - 230
-     - 170
+     - 220
+     - 167
      - osc, extracted
    * - Tail current per core at code 15 (mA)
      - none
-     - 1.70
-     - 1.36
-     - 2.08
+     - 1.88
+     - 1.52
+     - 2.29
      - osc, extracted
    * - Swing per side at code 15 (mV)
      - none
-     - 457
-     - 336
-     - 573
+     - 490
+     - 373
+     - 608
      - osc, extracted
    * - Miscounts of the divider, 3.0 to 5.0 GHz
      - 0
@@ -316,33 +318,33 @@ schematics), the schematic alone or the model fitted at that corner.
      - mode, extracted
    * - Coupled-frequency formula against the oscillator (%)
      - at most 1
-     - 0.166
-     - 0.134
-     - 0.192
+     - 0.155
+     - 0.117
+     - 0.180
      - blocks, model against extracted
    * - Reference spur at 125 MHz (dBc)
      - at most −42
-     - −68.5
-     - −63.0
-     - −73.8
+     - −69.9
+     - −64.5
+     - −74.9
      - pump, transistors with the extracted core as load
    * - Reach left after half a band step, two counts and drift (%)
      - at least 0 (the project's own row)
-     - 0.340
-     - 0.229
-     - 0.268
+     - 0.327
+     - 0.027
+     - 0.241
      - osc, extracted
    * - Drift of the lock band from −40 to 125 °C (%)
      - none
-     - 0.688
-     - 0.744
-     - 0.740
+     - 0.738
+     - 0.754
+     - 0.751
      - osc, extracted
    * - Lowest node of an off bank switch, gate at 0 V (V)
      - at least 0.3 (the project's own row)
-     - 0.587
-     - 0.605
-     - 0.577
+     - 0.578
+     - 0.591
+     - 0.568
      - osc, extracted
    * - Coil port to farthest device of its half (Ohm)
      - at most 0.40 (the project's own row, open)
@@ -354,7 +356,7 @@ schematics), the schematic alone or the model fitted at that corner.
      - at most 5 (the project's own row, open)
      - 9.0
      - 12.2
-     - 12.1
+     - 12.2
      - wiring, as above
    * - Effective gate resistance of a pair device (Ohm)
      - at most 30 (the project's own row)
@@ -364,33 +366,33 @@ schematics), the schematic alone or the model fitted at that corner.
      - wiring, as above
    * - Largest \|Vgs\|, \|Vgd\| or \|Vds\| of a 1.8 V device inside the vctl flags (V)
      - at most 1.95 (the project's own row)
-     - 1.820
-     - 1.734
-     - 1.914
+     - 1.822
+     - 1.737
+     - 1.915
      - osc, extracted
    * - Loss that the settled resistive view adds, share of the coils' (%)
      - at most 10 (the project's own row, open)
-     - 6.8
-     - 13.5
+     - 6.7
+     - 13.4
      - 2.7
      - tank, both views of the layout, linear
    * - Start-up margin at band 8 and code 15, resistive view
      - at least 2.5 (the project's own row, open)
      - 3.84
-     - 2.42
+     - 2.43
      - 5.49
      - tank, as above
    * - Tail current, resistive view against capacitance-only (%)
      - within 5 (the project's own row)
-     - -0.08
-     - -0.45
+     - −0.08
+     - −0.45
      - +0.17
      - tank, operating point of both views
    * - Resistive swing at band 8 and code 13 over the trip (mV)
      - at least 8 (the project's own row)
-     - 121.3
-     - 28.8
-     - 222.6
+     - 121.4
+     - 28.9
+     - 222.7
      - tank, capacitance-only transient scaled by both views' Rp and tail
 
 6 Loop
@@ -414,39 +416,39 @@ every lock point that the band search can leave from 121.875 to 128.125 MHz.
      - Bench, view
    * - Closed-loop −3 dB bandwidth (MHz)
      - 2 to 6
-     - 3.22 to 3.77
-     - 3.38 to 3.99
-     - 2.92 to 3.44
+     - 2.88 to 3.32
+     - 2.90 to 3.46
+     - 2.67 to 3.10
      - blocks, model fitted at the corner
    * - Phase margin (deg)
      - at least 55
-     - 58.9
-     - 56.3
-     - 59.4
+     - 58.5
+     - 57.4
+     - 57.9
      - blocks, model fitted at the corner
    * - Kvco over the lock points (MHz/V)
      - none
-     - 192 to 222
-     - 205 to 247
-     - 170 to 198
+     - 190 to 217
+     - 196 to 235
+     - 171 to 197
      - blocks, extracted
    * - Reset release to lock (us)
      - at most 30
-     - 26.6
-     - 26.2
+     - 26.7
+     - 26.3
      - 26.8
      - blocks, logic and model
    * - Divided-clock edge wander, last ten cycles (ps)
      - at most 5
-     - 0.839
-     - 3.02
-     - 0.828
+     - 0.194
+     - 2.46
+     - 3.99
      - loop, settling run
    * - Settled static phase offset (ps)
      - none
-     - −3.1
-     - +14.8
-     - −18.1
+     - −9.7
+     - +7.7
+     - −26.4
      - loop, settling run
    * - Cycles of ten with a wrong count or sign
      - 0
@@ -456,9 +458,9 @@ every lock point that the band search can leave from 121.875 to 128.125 MHz.
      - loop, transistor run with the extracted core
    * - Model against transistors, phase step (%)
      - at most 20
-     - 1.34
-     - 2.15
-     - 1.32
+     - 0.92
+     - 1.76
+     - 1.44
      - loop, model against the settling run
 
 The whole transistor loop takes more than 30 minutes a corner, so two runs
@@ -485,7 +487,8 @@ enter as the noise charge of each switching edge, from .noise at the edge's
 own bias point, over its slew, referred to the detector. Each core's phase
 against the ring is taken from the relaxation of the kicked run. The tank's
 common-mode noise is left out (see section 12). The table below gives the
-budget at the slow corner, where the specification sets the jitter.
+budget at the slow corner, where the specification sets the jitter, from
+the clean-clone run of commit 69176eb.
 
 .. list-table::
    :header-rows: 1
@@ -494,32 +497,32 @@ budget at the slow corner, where the specification sets the jitter.
      - Jitter (ps rms)
      - Share (%)
    * - Divider, detector and buffer edges
-     - 0.654
-     - 53.7
+     - 0.618
+     - 52.8
    * - Pump and its bias
-     - 0.577
-     - 41.8
+     - 0.553
+     - 42.4
    * - Loop filter
-     - 0.141
-     - 2.5
+     - 0.138
+     - 2.7
    * - Oscillator
-     - 0.095
-     - 1.1
+     - 0.097
+     - 1.3
    * - Reference (assumed)
-     - 0.082
-     - 0.85
+     - 0.079
+     - 0.86
    * - Each core against the ring
      - 0.011
-     - 0.016
+     - 0.017
    * - Spine buffer and line
      - 0.008
-     - 0.0083
+     - 0.0086
    * - Total, limit 1.5 (stretch 1.2)
-     - 0.892
+     - 0.850
      - 
 
-The free-running oscillator gives −125.3 dBc/Hz at 3 MHz offset, and the
-locked output −104.1 dBc/Hz there. The edges give 2.42 ps rms at each
+The free-running oscillator gives −125.7 dBc/Hz at 3 MHz offset, and the
+locked output −105.1 dBc/Hz there. The edges give 2.42 ps rms at each
 detector edge from 63 counted edges, a floor of −135.4 dBc/Hz. The count
 takes series and keeper nodes as edges of their own, so the edge estimate
 errs high. The plot
@@ -549,24 +552,24 @@ greatest of the 12 samples.
      - ff_n40C_1v89
    * - Least adjacent-phase spacing (deg)
      - at least 41 (stretch 43)
-     - 43.69
-     - 43.10
-     - 43.81
+     - 42.52
+     - 42.06
+     - 42.99
    * - Greatest adjacent-phase spacing (deg)
      - at most 49 (stretch 47)
-     - 46.56
-     - 46.96
-     - 46.32
+     - 47.15
+     - 47.54
+     - 46.84
    * - Least duty cycle (%)
      - at least 48
-     - 49.58
-     - 49.43
-     - 49.66
+     - 49.42
+     - 49.23
+     - 49.53
    * - Greatest duty cycle (%)
      - at most 52
-     - 50.63
-     - 50.84
-     - 50.52
+     - 50.42
+     - 50.58
+     - 50.34
 
 The stretch spacing of 45 ± 2 degrees is met at every corner, with 43.10
 and 46.96 degrees at ss_125C_1v71 as the extremes of the 12 samples there.
@@ -595,14 +598,14 @@ given, at its own slow and fast views.
      - ff_n40C_1v89
    * - PLL without the spine (mW)
      - at most 40, tt
-     - 34.8
-     - 27.2
-     - 44.0
+     - 36.0
+     - 28.0
+     - 45.1
    * - Spine, eight buffers (mW)
      - reported
-     - 39.4
-     - 30.6
-     - 50.0
+     - 38.3
+     - 29.4
+     - 49.0
    * - Logic (mW)
      - none
      - 1.12 (ss_100C_1v60 view), 1.63 (ff_n40C_1v95 view)

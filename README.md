@@ -38,7 +38,7 @@ cores ─► 8 CML spine buffers ─► 150 Ω, 200 fF lines ─► 10 fF sample
 The table below gives every figure of the specification's rows and of the
 project's own rows, from one whole run of `.ci/run` (`make test`, which runs
 `signoff run signoff/kotep.toml` and `signoff run signoff/osc_core.toml` side
-by side) on a clean clone of commit ce9e8b1. Each names its bench and whether it comes from transistors or
+by side) on a clean clone of commit 69176eb. Each names its bench and whether it comes from transistors or
 from the model fitted at that corner. Every bench that uses osc_core
 simulates its capacitance-only extraction, with the other blocks as
 schematics, and the model takes its parameters from those runs. The
@@ -46,48 +46,50 @@ divider and logic figures do not use osc_core.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench and view |
 |---|---|---|---|---|---|
-| tuning_low | at most 3.9 GHz | 3.630 | 3.492 | 3.765 | osc, extracted core |
-| tuning_high | at least 4.1 GHz | 4.473 | 4.414 | 4.512 | osc, extracted core |
-| band_overlap | at least 10 MHz | 135.7 | 128.9 | 121.0 | osc, extracted core |
-| tuning_cover | at least 0 MHz | 269.7 | 313.5 | 135.3 | core (`signoff/osc_core.toml`), extracted core |
-| spacing_low | at least 41 deg | 43.69 | 43.10 | 43.81 | spine, extracted core, least of 12 mismatch samples |
-| spacing_high | at most 49 deg | 46.56 | 46.96 | 46.32 | spine, extracted core, greatest of 12 mismatch samples |
-| duty_low | at least 48 % | 49.58 | 49.43 | 49.66 | spine, extracted core, least of 12 mismatch samples |
-| duty_high | at most 52 % | 50.63 | 50.84 | 50.52 | spine, extracted core, greatest of 12 mismatch samples |
-| jitter | at most 1.5 ps, ss | not judged | 0.892 | not judged | noise, estimate from simulated sensitivities and device noise (model); core extracted, other blocks schematic |
-| oscillator_phase_noise | reported, ss | not judged | -125.3 dBc/Hz at 3 MHz | not judged | noise, free-running oscillator, estimate (model) |
-| reference_spur | at most -42 dBc | -68.5 | -63.0 | -73.8 | pump, transistor detector, pump, filter and comparators with the extracted oscillator as load and for Kvco |
+| tuning_low | at most 3.9 GHz | 3.604 | 3.471 | 3.728 | osc, extracted core |
+| tuning_high | at least 4.1 GHz | 4.396 | 4.337 | 4.434 | osc, extracted core |
+| band_overlap | at least 10 MHz | 128.9 | 120.6 | 116.2 | osc, extracted core |
+| tuning_cover | at least 0 MHz | 295.9 | 237.3 | 171.5 | core (`signoff/osc_core.toml`), extracted core |
+| spacing_low | at least 41 deg | 42.52 | 42.06 | 42.99 | spine, extracted core, least of 12 mismatch samples |
+| spacing_high | at most 49 deg | 47.15 | 47.54 | 46.84 | spine, extracted core, greatest of 12 mismatch samples |
+| duty_low | at least 48 % | 49.42 | 49.23 | 49.53 | spine, extracted core, least of 12 mismatch samples |
+| duty_high | at most 52 % | 50.42 | 50.58 | 50.34 | spine, extracted core, greatest of 12 mismatch samples |
+| jitter | at most 1.5 ps, ss | not judged | 0.850 | not judged | noise, estimate from simulated sensitivities and device noise (model); core extracted, other blocks schematic |
+| oscillator_phase_noise | reported, ss | not judged | -125.7 dBc/Hz at 3 MHz | not judged | noise, free-running oscillator, estimate (model) |
+| reference_spur | at most -42 dBc | -69.9 | -64.5 | -74.9 | pump, transistor detector, pump, filter and comparators with the extracted oscillator as load and for Kvco |
 | divider_range | 0 miscounts from 3.0 to 5.0 GHz | 0 | 0 | 0 | divider, schematic (3.0, 3.5, 3.8 to 4.5 by 0.1, and 5.0 GHz) |
 | mode_decode | 0 misread modes | 0 | 0 | 0 | mode, extracted core |
-| bandwidth | 2 to 6 MHz | 3.22 to 3.77 | 3.38 to 3.99 | 2.92 to 3.44 | blocks, model fitted at the corner, over 61, 62 and 66 lock points |
-| phase_margin | at least 55 deg | 58.9 | 56.3 | 59.4 | blocks, model fitted at the corner |
-| lock_time | at most 30 us | 26.6 | 26.2 | 26.8 | blocks, logic and model, worst of 121.875, 125 and 128.125 MHz |
-| model_formula | at most 1 % | 0.166 | 0.134 | 0.192 | blocks, formula against the extracted oscillator at bands 0, 8 and 15 |
-| lock_typical, lock_corners | wander at most 5 ps | 0.839 | 3.02 | 0.828 | loop, settling run |
+| bandwidth | 2 to 6 MHz | 2.88 to 3.32 | 2.90 to 3.46 | 2.67 to 3.10 | blocks, model fitted at the corner, over 62, 61 and 65 lock points |
+| phase_margin | at least 55 deg | 58.5 | 57.4 | 57.9 | blocks, model fitted at the corner |
+| lock_time | at most 30 us | 26.7 | 26.3 | 26.8 | blocks, logic and model, worst of 121.875, 125 and 128.125 MHz |
+| model_formula | at most 1 % | 0.155 | 0.117 | 0.180 | blocks, formula against the extracted oscillator at bands 0, 8 and 15 |
+| lock_typical, lock_corners | wander at most 5 ps | 0.194 | 2.46 | 3.99 | loop, settling run |
 | lock_count | 0 | 0 | 0 | 0 | loop, transistor run with the extracted core |
 | lock_sign | 0 | 0 | 0 | 0 | loop, transistor run with the extracted core |
-| model_agreement | at most 20 % | 1.34 | 2.15 | 1.32 | loop, model against the settling run |
-| pll_power | at most 40 mW, tt | 34.8 | not judged | not judged | loop, transistor run with the extracted core |
-| spine_power | reported, tt | 39.4 | not judged | not judged | loop, transistor run with the extracted core |
+| model_agreement | at most 20 % | 0.92 | 1.76 | 1.44 | loop, model against the settling run |
+| pll_power | at most 40 mW, tt | 36.0 | not judged | not judged | loop, transistor run with the extracted core |
+| spine_power | reported, tt | 38.3 | not judged | not judged | loop, transistor run with the extracted core |
 | logic_bench | 0 failures | 0 | - | - | logic, 22 cases, logic and model |
 | logic_reset | 0 unknown outputs | 0 | - | - | logic, Icarus reset test of the logic |
 | flow_setup | no negative slack, slow and fast with 5 % derate | 0.168 ns | - | - | flow, stock OpenROAD flow, routed, the flow's own extraction |
 | flow_hold | no negative slack, slow and fast with 5 % derate | 0.131 ns | - | - | flow, stock OpenROAD flow, routed, the flow's own extraction |
 | flow_route | 0 router violations | 0 | - | - | flow, stock OpenROAD flow |
-| drift_reach (project) | at least 0 % | 0.340 | 0.229 | 0.268 | osc, extracted core |
-| off_switch_low (project) | at least 0.3 V | 0.587 | 0.605 | 0.577 | osc, extracted core, lowest node of an off bank switch of core 0 |
-| device_stress (project) | at most 1.95 V | 1.820 | 1.734 | 1.914 | osc, extracted core, largest \|Vgs\|, \|Vgd\| or \|Vds\| of every 1.8 V device inside the vctl flags |
+| drift_reach (project) | at least 0 % | 0.327 | 0.027 | 0.241 | osc, extracted core |
+| off_switch_low (project) | at least 0.3 V | 0.578 | 0.591 | 0.568 | osc, extracted core, lowest node of an off bank switch of core 0 |
+| device_stress (project) | at most 1.95 V | 1.822 | 1.737 | 1.915 | osc, extracted core, largest \|Vgs\|, \|Vgd\| or \|Vds\| of every 1.8 V device inside the vctl flags |
 | wiring_port (project) | at most 0.40 Ohm | 1.11 | 2.39 | 0.55 | wiring (`signoff/osc_core.toml`), Magic's resistive extraction of the layout solved at DC; missed, open |
-| wiring_link_spread (project) | at most 5 % | 9.0 | 12.2 | 12.1 | wiring, as above; missed, open |
+| wiring_link_spread (project) | at most 5 % | 9.0 | 12.2 | 12.2 | wiring, as above; missed, open |
 | wiring_gate (project) | at most 30 Ohm | 14.3 | 19.1 | 10.0 | wiring, as above |
-| tank_added_loss (project) | at most 10 % | 51.7 | 91.0 | 27.2 | tank (`signoff/osc_core.toml`), settled resistive view against the capacitance-only extraction, the worst of bands 0, 8 and 15; missed at ss, open |
-| tank_startup (project) | at least 2.5 | 2.46 | 1.27 | 4.21 | tank, settled resistive view, band 8, code 15, each core's own reference; missed at ss, open |
-| tank_tail_match (project) | within 5 % | 0 | 0 | 0 | tank, DC tail current a core, settled resistive view against the capacitance-only extraction |
-| tank_swing_13 (project) | at least 8 mV over the trip | 0 | 0 | 0 | tank, capacitance-only transient at band 8 and code 13 scaled by both views' Rp and tail current |
+| tank_added_loss (project) | at most 10 % | 6.7 | 13.4 | 2.7 | tank (`signoff/osc_core.toml`), settled resistive view against the capacitance-only extraction, the worst of bands 0, 8 and 15; missed at ss, open |
+| tank_startup (project) | at least 2.5 | 3.84 | 2.43 | 5.49 | tank, settled resistive view, band 8, code 15, each core's own reference; missed at ss, open |
+| tank_tail_match (project) | within 5 % | -0.08 | -0.45 | +0.17 | tank, DC tail current a core, settled resistive view against the capacitance-only extraction |
+| tank_swing_13 (project) | at least 8 mV over the trip | 121.4 | 28.9 | 222.7 | tank, capacitance-only transient at band 8 and code 13 scaled by both views' Rp and tail current |
 
-Of the stretch rows, spacing_low_stretch (at least 43 degrees) is met with
-43.10 at ss_125C_1v71, spacing_high_stretch (at most 47 degrees) is met with
-46.96 there, and jitter_stretch (at most 1.2 ps) is met with 0.892 ps.
+Of the stretch rows, spacing_low_stretch (at least 43 degrees) is missed
+with 42.06 at ss_125C_1v71 (sample 6 of 12), spacing_high_stretch (at most
+47 degrees) is missed with 47.54 there (sample 11), and jitter_stretch (at
+most 1.2 ps) is met with 0.850 ps. The spacing stretch rows were met with
+43.10 and 46.96 on the core before the redraw.
 drift_reach holds the varactor reach left on each side of vmid after half a
 band step, two counts of the band search and the lock band's drift from -40
 to 125 C at zero or more. off_switch_low holds every off bank switch at
@@ -116,25 +118,25 @@ The benches also print the figures below, which no row judges.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench and view |
 |---|---|---|---|---|
-| Kvco at vmid on the band nearest 4 GHz (MHz/V) | 194 | 230 | 170 | osc, extracted core |
-| Kvco over the lock points (MHz/V) | 192 to 222 | 205 to 247 | 170 to 198 | blocks, extracted core |
-| Varactor reach down and up from vmid to the flags (%) | 2.38, 2.19 | 2.82, 2.15 | 2.02, 2.07 | osc, extracted core |
-| Drift of the lock band from -40 to 125 C (%) | 0.688 | 0.744 | 0.740 | osc, extracted core |
-| Tail current per core at code 15 (mA) | 1.70 | 1.36 | 2.08 | osc, extracted core |
-| Swing per side at code 15 (mV) | 457 | 336 | 573 | osc, extracted core |
-| Largest tank peak, varactor oxide voltage (V) | 2.37, 1.63 | 2.18, 1.49 | 2.56, 1.76 | osc, extracted core |
-| device_stress set by | bit-1 switch of core 0, \|Vgd\|, band 6 at vmid | bit-0 switch of core 0, \|Vgd\|, band 5 at 1.28 V | bit-0 switch of core 0, \|Vgd\|, band 1 at 1.4 V | osc, extracted core |
-| Phase steps core 0 to 1, 1 to 2, 2 to 3, 3 to 0 (deg) | 45.22, 44.95, 44.85, 44.96 | 45.21, 44.85, 44.86, 45.07 | 45.23, 45.01, 44.85, 44.89 | mode, extracted core |
-| Resonance of the +45 degree mode at band 8, tails off, capacitance-only and resistive (GHz) | 4.085, 4.103 | 3.971, 4.026 | 4.220, 4.225 | tank, extracted core, both views |
-| Parallel resistance a half at band 8, capacitance-only and resistive (Ohm) | 400, 277 | 368, 212 | 432, 348 | tank, as above |
-| Capacitance-only view's own loss over the coils', band 8 (%) | 12.4 | 15.6 | 11.3 | tank, capacitance-only view |
-| Start-up margin on the capacitance-only view | 3.99 | 2.63 | 5.55 | tank, capacitance-only view |
-| Tail current per core at code 15, capacitance-only and resistive (mA) | 1.696, 1.548 | 1.362, 1.180 | 2.076, 1.994 | tank, both views, operating point |
-| Settled static phase offset (ps) | -3.1 | +14.8 | -18.1 | loop, settling run |
+| Kvco at vmid on the band nearest 4 GHz (MHz/V) | 194 | 220 | 167 | osc, extracted core |
+| Kvco over the lock points (MHz/V) | 190 to 217 | 196 to 235 | 171 to 197 | blocks, extracted core |
+| Varactor reach down and up from vmid to the flags (%) | 2.35, 2.11 | 2.74, 1.97 | 1.97, 2.01 | osc, extracted core |
+| Drift of the lock band from -40 to 125 C (%) | 0.738 | 0.754 | 0.751 | osc, extracted core |
+| Tail current per core at code 15 (mA) | 1.88 | 1.52 | 2.29 | osc, extracted core |
+| Swing per side at code 15 (mV) | 490 | 373 | 608 | osc, extracted core |
+| Largest tank peak, varactor oxide voltage (V) | 2.40, 1.64 | 2.21, 1.51 | 2.60, 1.78 | osc, extracted core |
+| device_stress set by | bit-1 switch of core 0, \|Vgd\|, run sweep_1.3500 | bit-1 switch of core 0, \|Vgd\|, run vmid_2 | bit-1 switch of core 0, \|Vgd\|, run band_2_1.4 | osc, extracted core |
+| Phase steps core 0 to 1, 1 to 2, 2 to 3, 3 to 0 (deg) | 45.11, 44.90, 44.96, 44.98 | 45.05, 44.85, 45.01, 45.06 | 45.13, 44.90, 44.95, 44.94 | mode, extracted core |
+| Resonance of the +45 degree mode at band 8, tails off, capacitance-only and resistive (GHz) | 4.042, 4.042 | 3.931, 3.932 | 4.174, 4.173 | tank, extracted core, both views |
+| Parallel resistance a half at band 8, capacitance-only and resistive (Ohm) | 394, 372 | 363, 327 | 424, 414 | tank, as above |
+| Capacitance-only view's own loss over the coils', band 8 (%) | 11.9 | 15.0 | 10.7 | tank, capacitance-only view |
+| Start-up margin on the capacitance-only view | 4.14 | 2.77 | 5.70 | tank, capacitance-only view |
+| Tail current per core at code 15, capacitance-only and resistive (mA) | 1.876, 1.874 | 1.523, 1.516 | 2.287, 2.291 | tank, both views, operating point |
+| Settled static phase offset (ps) | -9.7 | +7.7 | -26.4 | loop, settling run |
 | Low and high flags where they trip on vint (V) | 0.349, 1.351 | 0.332, 1.284 | 0.367, 1.418 | loop, schematic |
-| Largest difference of vint from vctl, 0.25 to 1.45 V (mV) | 0.0001 | 0.0043 | 0.0001 | blocks, schematic |
-| PLL power (mW) | 34.8 | 27.2 | 44.0 | loop, transistor run with the extracted core |
-| Settled offset in the pump bench, fb minus ref (ps) | +11.0 | +11.0 | +3.8 | pump, transistor run |
+| Largest difference of vint from vctl, 0.25 to 1.45 V (mV) | 0.0001 | 0.0039 | 0.0001 | blocks, schematic |
+| PLL power (mW) | 36.0 | 28.0 | 45.1 | loop, transistor run with the extracted core |
+| Settled offset in the pump bench, fb minus ref (ps) | +8.3 | +8.5 | +4.6 | pump, transistor run |
 | Logic area, standard cells (um²) | 13510 | - | - | flow, stock OpenROAD flow |
 | Logic power at the flow's slow and fast corners (mW) | 1.12, 1.63 | - | - | flow, the flow's estimate with no switching activity given |
 
@@ -144,17 +146,17 @@ in the same command (the loop bench fits its own set the same way).
 
 | Value | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| l_coil (nH) | 1.774 | 1.772 | 1.777 |
+| l_coil (nH) | 1.774 | 1.772 | 1.776 |
 | c_ccp (fF) | 345.2 | 388.7 | 304.4 |
-| c_fixed (fF) | 490.2 | 493.2 | 492.0 |
-| c_band_15 (fF) | 299.9 | 353.6 | 251.2 |
-| i_up, i_dn (uA) | 173.3, 172.1 | 141.2, 137.7 | 210.9, 210.3 |
-| r_filter (kOhm) | 13.03 | 15.45 | 10.82 |
-| c1, c2, c_vctl (pF) | 38.19, 0.104, 1.911 | 42.57, 0.119, 1.979 | 34.12, 0.090, 2.025 |
+| c_fixed (fF) | 512.4 | 517.9 | 511.4 |
+| c_band_15 (fF) | 295.1 | 347.7 | 247.8 |
+| i_up, i_dn (uA) | 173.4, 171.9 | 141.2, 137.5 | 210.9, 210.4 |
+| r_filter (kOhm) | 11.73 | 13.93 | 9.81 |
+| c1, c2, c_vctl (pF) | 38.22, 0.104, 2.289 | 42.60, 0.119, 2.339 | 34.13, 0.090, 2.332 |
 | r_preset (kOhm) | 6.2 | 8.9 | 4.8 |
 | t_div, t_reset, t_ref_buf (ps) | 948, 583, 73 | 1251, 791, 96 | 730, 451, 58 |
-| amp_trip (mV), tail code after the trim | 294, 11 | 265, 13 | 315, 9 |
-| vmid, vlo, vhi (V) | 0.900, 0.350, 1.350 | 0.855, 0.332, 1.283 | 0.945, 0.368, 1.418 |
+| amp_trip (mV), tail code after the trim | 294, 10 | 265, 12 | 315, 8 |
+| vmid, vlo, vhi (V) | 0.900, 0.350, 1.350 | 0.855, 0.333, 1.282 | 0.945, 0.367, 1.417 |
 
 The formula's terms are each obtained apart: L from the coil alone in an
 .ac run, Ccp from the difference of the tank's 45 and 135 degree drive
@@ -222,7 +224,7 @@ been run again since.
 The two plots below are generated, the lock transient by `tools/plot_lock.py`
 from the loop bench's tt run and the tuning curves by `tools/plot_bands.py`
 from the oscillator bench's tt run, both of the clean-clone run of commit
-ce9e8b1 (extracted core).
+69176eb (extracted core).
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
@@ -238,8 +240,9 @@ integrates from 10 kHz to 40 MHz. The divider, detector and reference
 buffer enter as the noise charge of every switching edge from .noise at the
 edge's own bias point, over its slew, and each core's phase against the ring
 from the kicked run's relaxation. Only the reference (-140 dBc/Hz at 10 kHz,
--155 dBc/Hz floor) is assumed. Of the 0.879 ps at ss_125C_1v71 the divider,
-detector and buffer edges give 0.644 ps and the pump 0.569 ps (see
+-155 dBc/Hz floor) is assumed. Of the 0.850 ps at ss_125C_1v71 in the
+clean-clone run of commit 69176eb the divider, detector and buffer edges
+give 0.618 ps and the pump 0.553 ps (see
 `doc/notes/noise-budget.rst`). Every jitter and phase-noise figure is an
 estimate from simulated sensitivities and device noise. `make noise-plot`
 draws the plot below from the noise bench's ss run.
