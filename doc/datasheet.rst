@@ -688,7 +688,7 @@ and only a last line of ``SIGNOFF PASS`` is signed off. Every ngspice run
 takes one of the machine's slots, so no more simulations run at once than
 there are cores. The table below gives each bench of the whole run, with the
 CPU and wall minutes that it printed in the clean-clone run of ``.ci/run`` on
-8 cores (commit ce9e8b1). A bench whose wall time exceeds its CPU time
+8 cores (commit 69176eb). A bench whose wall time exceeds its CPU time
 waited for a slot.
 
 .. list-table::
@@ -701,51 +701,51 @@ waited for a slot.
    * - osc
      - tt, ss, ff
      - extracted core, bias, taps, peak detector
-     - 3.2 to 4.0 / 3.4 to 4.2
+     - 3.8 to 4.3 / 4.3 to 7.4
    * - mode
      - tt, ss, ff
      - extracted core, taps, mode latches
-     - 0.6 to 0.8 / 0.3 to 0.7
+     - 0.7 to 0.8 / 0.5 to 1.7
    * - divider
      - tt, ss, ff
      - schematic, cml2cmos to fb_half
-     - 2.2 to 2.6 / 2.3 to 2.8
+     - 2.1 to 2.4 / 2.4 to 2.5
    * - spine
      - tt, ss, ff, 12 mismatch samples each
      - extracted core and spine
-     - 0.7 to 0.9 / 0.8 to 1.2 a sample
+     - 0.8 to 1.4 / 0.9 to 2.7 a sample
    * - blocks
      - tt, ss, ff
      - every block, model fitted at the corner
-     - 5.8 to 10.7 / 6.7 to 9.6
+     - 5.8 to 11.4 / 4.7 to 10.8
    * - loop
      - tt, ss, ff
      - settling run and ten cycles on transistors
-     - 14.2 to 16.5 / 16.0 to 16.5
+     - 15.1 to 19.0 / 17.7 to 19.5
    * - pump
      - tt, ss, ff
      - detector, pump, filter and comparators on transistors
-     - 9.1 to 10.1 / 7.5 to 9.3
+     - 9.8 to 11.2 / 7.3 to 10.8
    * - noise
      - ss
      - ISF and .noise of the extracted core, other sources apart
-     - 11.5 / 9.0
+     - 11.8 / 11.1
    * - core
      - tt, ss, ff
      - extracted core with its coils, every band at the window's ends
-     - 1.9 to 2.3 / 2.8 to 3.7
+     - 2.3 to 2.7 / 2.9 to 3.5
    * - wiring
      - tt, ss, ff
      - Magic's resistive extraction of the layout, solved at DC
-     - 0.2 / 0.3
+     - 0.3 / 0.4
    * - tank
      - tt, ss, ff
      - both views of the layout with the coils and bias block, linear
-     - 0.5 / 2.6 to 3.2
+     - 0.6 to 0.8 / 2.1 to 3.3
    * - logic, flow
      - none
      - logic and model, stock OpenROAD flow
-     - 0.3 / 0.3 (logic) and 6.6 / 4.6 (flow)
+     - 0.3 / 0.3 (logic) and 6.2 / 4.4 (flow)
 
 The logic is taken through the stock OpenROAD flow on sky130hd by
 ``flow/run.sh``, at 62.5 MHz with the slow and fast views and a 5 % derate.
@@ -817,12 +817,14 @@ the drift reach at the slow crossing (−0.051 %). The mode, spine and pump
 benches were not run again, and the spur was −64.3 dBc at the slow crossing
 in the first run.
 
-``.ci/run`` on a clean clone of commit ce9e8b1 took 49.2 minutes on 8 cores
-and 240 CPU-minutes, with an empty HOME. It ended with ``SIGNOFF PASS`` for
+``.ci/run`` on a clean clone of commit 69176eb took 53.3 minutes on 8 cores
+and 259 CPU-minutes, with an empty HOME. It ended with ``SIGNOFF PASS`` for
 ``signoff/kotep.toml`` (29 of 29 rows, 3 of 3 faults) and ``SIGNOFF OPEN``
-for ``signoff/osc_core.toml``, whose missed wiring and tank rows are on the
-pending list. The clone had the shared lock beside it, and its lock check
-passed.
+for ``signoff/osc_core.toml`` (3 of 4 faults), whose missed wiring and tank
+rows and uncounted varactor fault are on the pending list. The clone had
+the shared lock beside it, and its lock check passed. The first clean-clone
+run on the redrawn core, of commit a9f63c9, failed on phase_margin at
+ss_125C_1v71 (54.87 degrees), which the filter change of section 6 mends.
 
 The whole transistor loop in one run (``make loop-whole``) took 64.1 minutes
 of ngspice analysis time at tt with the first oscillator, more than the 30

@@ -357,7 +357,8 @@ covers it, or the step that will bring it.
        wall and CPU minutes. The bank bias resistors stay plain res_high_po,
        since res_xhigh_po's voltage-dependent model made every deck with the
        core about 45 % slower. The clean-clone run of commit ce9e8b1 took
-       49.2 minutes and 240 CPU-minutes.
+       49.2 minutes and 240 CPU-minutes, and that of commit 69176eb on the
+       redrawn core 53.3 minutes and 259 CPU-minutes.
      - The README's table of bench times from the clean-clone run
        (``tools/bench_times.py``). The aim of 45 minutes and 200
        CPU-minutes stays open in ``signoff/pending`` (``ci_budget``).

@@ -164,39 +164,39 @@ patterns, and the tank's own capacitance from a transient with the
 oscillator's swing and frequency on the tank nodes (see
 `doc/notes/blocks-formula-large-signal.rst`).
 
-`.ci/run` on a clean clone of commit ce9e8b1, with an empty HOME on this
-machine of 8 cores, took 49.2 minutes of wall time and 240 CPU-minutes
+`.ci/run` on a clean clone of commit 69176eb, with an empty HOME on this
+machine of 8 cores, took 53.3 minutes of wall time and 259 CPU-minutes
 (user and system time of every process). It ended with `SIGNOFF PASS` for
-`signoff/kotep.toml` (29 of 29 rows in 30.1 minutes, 3 of 3 faults in 18.1
-minutes) and `SIGNOFF OPEN` for `signoff/osc_core.toml`, whose two missed
-wiring rows and two missed tank rows are on the pending list (2 of 2 faults
-caught), which ran beside it. That is within the 60 minutes and 300
-CPU-minutes that this step set, and over the 45 minutes and 200 CPU-minutes
-that CI must reach, which stay open in `signoff/pending`. Every ngspice run
-takes one of the machine's slots (`benches/spicelib.py`), so no more
-simulations run at once than there are cores. The table below gives each
-bench's CPU and wall minutes at each corner in that run, as the benches
-print them (`tools/bench_times.py`), with the spine's twelve samples summed
-into their corner. The faults of `signoff/kotep.toml` ran the blocks bench
-at every corner (28.2 CPU-minutes), the spine bench's 36 samples (35.9) and
-the logic bench (0.4) once more, each fault on two cores.
+`signoff/kotep.toml` (29 of 29 rows in 34.7 minutes, 3 of 3 faults in 17.6
+minutes) and `SIGNOFF OPEN` for `signoff/osc_core.toml`, which ran beside
+it, whose two missed wiring rows, two tank rows missed at ss_125C_1v71 and
+one fault that cannot be counted while its row misses are on the pending
+list (3 of 4 faults caught). That is over the 45 minutes and 200
+CPU-minutes that CI must reach, which stay open in `signoff/pending`. Every
+ngspice run takes one of the machine's slots (`benches/spicelib.py`), so no
+more simulations run at once than there are cores. The table below gives
+each bench's CPU and wall minutes at each corner in that run, as the
+benches print them (`tools/bench_times.py`), with the spine's twelve
+samples summed into their corner. The faults of `signoff/kotep.toml` ran
+the blocks bench at every corner, the spine bench's 36 samples and the
+logic bench once more, each fault on two cores.
 
 | Bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | CPU in all |
 |---|---|---|---|---|
-| osc | 3.6 / 3.8 | 3.2 / 3.4 | 4.0 / 4.2 | 10.8 |
-| spine, 12 samples | 8.4 / 13.2 | 10.1 / 14.6 | 9.6 / 9.6 | 28.1 |
-| noise | - | 11.5 / 9.0 | - | 11.5 |
-| pump | 9.1 / 9.0 | 9.2 / 7.5 | 10.1 / 9.3 | 28.4 |
-| blocks | 6.1 / 6.7 | 5.8 / 8.6 | 10.7 / 9.6 | 22.6 |
-| loop | 15.1 / 16.5 | 14.2 / 16.0 | 16.5 / 16.5 | 45.8 |
-| mode | 0.6 / 0.3 | 0.6 / 0.7 | 0.8 / 0.5 | 2.1 |
-| divider | 2.4 / 2.8 | 2.2 / 2.3 | 2.6 / 2.6 | 7.2 |
+| osc | 4.1 / 7.4 | 3.8 / 4.3 | 4.3 / 4.8 | 12.2 |
+| spine, 12 samples | 10.5 / 15.5 | 11.4 / 18.3 | 13.9 / 14.9 | 35.8 |
+| noise | - | 11.8 / 11.1 | - | 11.8 |
+| pump | 10.6 / 10.8 | 9.8 / 7.3 | 11.2 / 10.4 | 31.5 |
+| blocks | 6.4 / 4.7 | 5.8 / 7.0 | 11.4 / 10.8 | 23.7 |
+| loop | 17.5 / 17.9 | 15.1 / 17.7 | 19.0 / 19.5 | 51.5 |
+| mode | 0.8 / 0.9 | 0.7 / 1.7 | 0.8 / 0.5 | 2.3 |
+| divider | 2.3 / 2.5 | 2.1 / 2.4 | 2.4 / 2.4 | 6.9 |
 | logic | 0.3 / 0.3 | - | - | 0.3 |
-| flow | 6.6 / 4.6 | - | - | 6.6 |
-| core | 2.2 / 3.7 | 1.9 / 2.8 | 2.3 / 3.2 | 6.4 |
-| wiring | 0.2 / 0.3 | 0.2 / 0.3 | 0.2 / 0.3 | 0.7 |
-| tank | 0.5 / 2.6 | 0.5 / 2.9 | 0.5 / 3.2 | 1.5 |
-| all benches | | | | 172.1 |
+| flow | 6.2 / 4.4 | - | - | 6.2 |
+| core | 2.5 / 3.5 | 2.3 / 3.3 | 2.7 / 2.9 | 7.4 |
+| wiring | 0.3 / 0.4 | 0.3 / 0.4 | 0.3 / 0.4 | 0.9 |
+| tank | 0.8 / 3.2 | 0.6 / 3.3 | 0.8 / 2.1 | 2.2 |
+| all benches | | | | 192.6 |
 
 Each cell gives CPU / wall minutes. The loop bench took 10.0, 11.6 and 11.0
 CPU-minutes at tt, ss and ff run alone (`signoff sim signoff/kotep.toml loop
