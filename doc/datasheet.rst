@@ -713,7 +713,7 @@ waited for a slot.
    * - spine
      - tt, ss, ff, 12 mismatch samples each
      - extracted core and spine
-     - 0.8 to 1.4 / 0.9 to 2.7 a sample
+     - 0.8 to 1.2 / 0.8 to 3.2 a sample
    * - blocks
      - tt, ss, ff
      - every block, model fitted at the corner
