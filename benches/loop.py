@@ -564,8 +564,16 @@ def sign_check(data, reference, offsets, baseline, cycles):
     return measure.sign_errors(offsets[:cycles] - baseline, charges, dead=DEAD), charges
 
 
+# The calibration logic is no part of the transistor deck, so its power is
+# added as an allowance: the stock flow's report at its fast corner
+# (ff_n40C_1v95 view, 1.63 mW; 1.12 mW at ss_100C_1v60), which lies above tt.
+# A tt report of the synthesized netlist alone leaves out the clock tree and
+# the wires, about a third of the flow's figure.
+LOGIC_ALLOWANCE = 1.63e-3
+
+
 def counts_and_power(corner, data, feedback, reference, cycles):
-    """Oscillator cycles in each of the last feedback periods, and supply power over them."""
+    """Oscillator cycles in each of the last feedback periods, PLL power with the logic's allowance, spine power."""
     if len(feedback) < cycles + 1 or len(reference) < cycles + 1:
         raise BenchError(f"fewer than {cycles} whole reference cycles to count")
     t = data["time"]
@@ -575,7 +583,7 @@ def counts_and_power(corner, data, feedback, reference, cycles):
     window = (reference[-cycles - 1], reference[-1])
     pll = measure.average_power(t, data["i(vdd)"], corner.vdd, *window)
     spine = measure.average_power(t, data["i(vspine)"], corner.vdd, *window)
-    return measure.count_errors(counts, N_DIV, cycles), pll, spine
+    return measure.count_errors(counts, N_DIV, cycles), pll + LOGIC_ALLOWANCE, spine
 
 
 # ------------------------------------------------------------------------------
@@ -712,7 +720,9 @@ def main(whole=False):
 
     figure("count_errors", count_errors)
     figure("sign_errors", signs)
+    print("pll_mw includes logic_allowance_mw, the stock flow's power report at its fast corner.")
     figure("pll_mw", pll * 1e3)
+    figure("logic_allowance_mw", LOGIC_ALLOWANCE * 1e3)
     figure("spine_mw", spine * 1e3)
     figure("kvco_mhz_v", fit["kvco"] / 1e6)
     figure("f_vmid_ghz", fit["f0"] / 1e9)

@@ -41,6 +41,8 @@ KICK_SPACING   = 8             # whole cycles from one kick to the next, plus 1/
 KICK_CHARGE    = 10e-15
 KICK_EDGE      = 2e-12         # rise and fall of each triangular kick
 KICK_START     = 4e-9
+COMMON_KICKS   = 12
+COMMON_CHARGE  = 30e-15        # into each of xp0 and xn0, about a tenth of q_max
 SAVE_FROM      = 3e-9
 READ_CYCLES    = 2             # cycles before the next kick over which the phase is read
 READ_MARGIN    = 0.5           # cycles kept clear of the next kick
@@ -61,7 +63,10 @@ EDGE_FROM       = 12e-9         # the edges run has settled by here
 EDGE_SWING      = 0.2           # smallest peak-to-peak of a switching node, volts
 EDGE_WHITE      = 1e9           # white current density of a held node is read here
 EDGE_CAP_AT     = (1e9, 1e10)   # node capacitance from the admittance at these two
-EDGE_SWEEP      = (5, 1e8, 2e10)
+EDGE_SWEEP      = (5, 1e3, 2e10)
+EDGE_TABLE      = 10            # points a decade of the edges' phase noise at the detector
+EDGE_RATIO_AT   = 100e3         # flicker against white is reported here
+FOLD_POINTS     = 400
 
 
 # ------------------------------------------------------------------------------
@@ -312,6 +317,14 @@ def log_points(f, values, at):
     return np.exp(np.interp(np.log(at), np.log(f), np.log(np.maximum(values, 1e-300))))
 
 
+def edge_window(slew, swing):
+    """Time in s over which the node crosses the half swing before its mid level."""
+    slew = abs(slew)
+    if not (np.isfinite(slew) and slew > 0 and np.isfinite(swing) and swing > 0):
+        raise MeasureError("an edge window needs a positive slew and swing")
+    return swing / (2 * slew)
+
+
 def edge_jitter(current_density, capacitance, slew, swing):
     """rms time error of one edge from the white noise current charged onto its node.
 
@@ -323,8 +336,57 @@ def edge_jitter(current_density, capacitance, slew, swing):
     for value in (current_density, capacitance, slew, swing):
         if not (np.isfinite(value) and value > 0):
             raise MeasureError("edge jitter needs a positive density, capacitance, slew and swing")
-    window = swing / (2 * slew)
+    window = edge_window(slew, swing)
     return float(np.sqrt(current_density * window / 2) / (capacitance * slew))
+
+
+def edge_timing_density(f, density, capacitance, slew, swing, f_ref, offsets, white_at=EDGE_WHITE):
+    """Timing noise density (s^2/Hz) of one edge sampled once a reference cycle, at offsets below f_ref/2.
+
+    The current density S_i(f) is split into its white level at white_at and
+    the excess below it. The charge over the window T = swing / (2 slew)
+    passes |H|^2 = T^2 sinc^2(f T). Sampling spreads the white variance
+    S_w T / 2 evenly from 0 to f_ref/2, and the excess above f_ref/2 with it.
+    The excess at the offset itself is a slow current over the window and
+    gives T^2 S_x(f). All parts are divided by (C slew)^2.
+    """
+    f, density, offsets = (np.asarray(x, dtype=float) for x in (f, density, offsets))
+    slew = abs(slew)
+    for value in (capacitance, slew, swing, f_ref):
+        if not (np.isfinite(value) and value > 0):
+            raise MeasureError("edge timing noise needs a positive capacitance, slew, swing and f_ref")
+    if f.shape != density.shape or len(f) < 2 or np.any(~np.isfinite(density)) or np.any(density <= 0):
+        raise MeasureError("edge current density must be positive and match its frequencies")
+    if offsets.size == 0 or offsets.max() > f_ref / 2 or white_at > f[-1] or f_ref / 2 > white_at:
+        raise MeasureError("edge timing noise is read below f_ref/2 with the white level above it")
+    window = edge_window(slew, swing)
+    white = float(log_points(f, density, [white_at])[0])
+    in_band = np.clip(log_points(f, density, offsets) - white, 0, None) * window ** 2 * np.sinc(offsets * window) ** 2
+    grid = np.logspace(np.log10(f_ref / 2), np.log10(white_at), FOLD_POINTS)
+    above = np.clip(log_points(f, density, grid) - white, 0, None) * window ** 2 * np.sinc(grid * window) ** 2
+    flat = (white * window / 2 + float(np.trapezoid(above, grid))) * 2 / f_ref
+    return (flat + in_band) / (capacitance * slew) ** 2
+
+
+def flicker_corner(f, density, white_at=EDGE_WHITE):
+    """Highest frequency at which the density is twice its white level, or None below the sweep."""
+    f, density = np.asarray(f, dtype=float), np.asarray(density, dtype=float)
+    white = float(log_points(f, density, [white_at])[0])
+    above = np.nonzero((density >= 2 * white) & (f <= white_at))[0]
+    if len(above) == 0:
+        return None
+    index = above[-1]
+    low, high = np.log(density[index] / white - 1), np.log(max(density[index + 1] / white - 1, 1e-12))
+    weight = (low - 0.0) / (low - high) if low != high else 0.0
+    return float(np.exp(np.log(f[index]) + weight * (np.log(f[index + 1]) - np.log(f[index]))))
+
+
+def detector_phase_noise(timing_density, f_ref):
+    """Single-sideband phase noise (power ratio per Hz) at the detector of a timing noise density."""
+    timing_density = np.asarray(timing_density, dtype=float)
+    if not f_ref > 0 or np.any(~np.isfinite(timing_density)) or np.any(timing_density <= 0):
+        raise MeasureError("detector phase noise needs a positive timing density and reference frequency")
+    return (2 * np.pi * f_ref) ** 2 * timing_density / 2
 
 
 def detector_floor(sigma, f_ref):
@@ -344,13 +406,23 @@ def operating(corner, design, band, tail, vctl, title):
     return lines + blocks.controls(design, band, tail, corner.vdd) + [""]
 
 
-def kick_source(tank, times, charge):
-    """One current source from xn0 into xp0 with a triangle of the given charge at each time."""
+def triangles(times, charge):
+    """pwl of a triangle of the given charge at each time."""
     peak = charge / KICK_EDGE
     points = ["0 0"]
     for moment in times:
         points += [f"{moment - KICK_EDGE:.6e} 0", f"{moment:.6e} {peak:.6g}", f"{moment + KICK_EDGE:.6e} 0"]
-    return [f"ikisf {tank[4]} {tank[0]} pwl(" + " ".join(points) + ")"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def kick_source(tank, times, charge):
+    """One current source from xn0 into xp0 with a triangle of the given charge at each time."""
+    return [f"ikisf {tank[4]} {tank[0]} {triangles(times, charge)}"]
+
+
+def common_source(tank, times, charge):
+    """Two current sources from ground, into xp0 and into xn0, each with the given charge at each time."""
+    return [f"ikcmp 0 {tank[0]} {triangles(times, charge)}", f"ikcmn 0 {tank[4]} {triangles(times, charge)}"]
 
 
 def line_end(design):
@@ -361,12 +433,18 @@ def line_end(design):
     return pins
 
 
-def isf_deck(corner, design, band, tail, vctl, times, charge, name):
+def isf_deck(corner, design, band, tail, vctl, differential, common, last, name):
+    """Oscillator with differential and common-mode kicks, each (times, charge), run past the kick at last.
+
+    Every deck carries both sources, charged or not, so that all runs share
+    the same breakpoints.
+    """
     tank = design.tank()
     step = 1 / F_OUT / STEPS
-    stop = times[-1] + KICK_SPACING / F_OUT + 2 / F_OUT
+    stop = last + KICK_SPACING / F_OUT + 2 / F_OUT
     lines = operating(corner, design, band, tail, vctl, f"impulse sensitivity, {name}")
-    lines += blocks.oscillator_part(design) + blocks.kicks(tank) + kick_source(tank, times, charge) + [""]
+    lines += blocks.oscillator_part(design) + blocks.kicks(tank)
+    lines += kick_source(tank, *differential) + common_source(tank, *common) + [""]
     lines += [".control", OPERATING_POINT, "set wr_singlescale", "set wr_vecnames",
               f"tran {step:.6g} {stop:.6g} {SAVE_FROM:g} {step:.6g}",
               f"wrdata {name}.txt " + " ".join(f"v({net})" for net in [*tank, *line_end(design)]),
@@ -374,9 +452,12 @@ def isf_deck(corner, design, band, tail, vctl, times, charge, name):
     return "\n".join(lines)
 
 
-def probe(name, plus, minus):
-    """A voltage equal to half the difference of the currents in two sources; controlled sources are silent."""
-    return [f"h{name}a {name}_half 0 {plus} 0.5", f"h{name}b {name} {name}_half {minus} -0.5"]
+def probe(name, plus, minus, sign=-1):
+    """A voltage equal to half the difference (or with sign 1 the sum) of the currents in two sources.
+
+    Controlled sources are silent, so the probe adds no noise.
+    """
+    return [f"h{name}a {name}_half 0 {plus} 0.5", f"h{name}b {name} {name}_half {minus} {0.5 * sign:g}"]
 
 
 def noise_lines(output, source, name):
@@ -392,13 +473,15 @@ def oscillator_noise_deck(corner, design, band, tail, vctl, points):
     lines = operating(corner, design, band, tail, vctl, "device noise at the tank over the cycle")
     lines += blocks.oscillator_part(design, coils=False)
     lines += [f"vhold{k} {net} 0 dc {points[0][k]:.6g} ac {int(k == 0)}" for k, net in enumerate(tank)]
-    lines += probe("ncore", "vhold0", "vhold4")
-    lines += [""] + blocks.coil_part(design) + probe("ncoil", "vcoilp", "vcoiln") + [""]
+    lines += probe("ncore", "vhold0", "vhold4") + probe("ncommon", "vhold0", "vhold4", 1)
+    lines += [""] + blocks.coil_part(design) + probe("ncoil", "vcoilp", "vcoiln")
+    lines += probe("ncoilcm", "vcoilp", "vcoiln", 1) + [""]
     lines += [".control", OPERATING_POINT, "set wr_singlescale", "set wr_vecnames"]
-    lines += noise_lines("ncoil", "vcoilp", "coil_noise")
+    lines += noise_lines("ncoil", "vcoilp", "coil_noise") + noise_lines("ncoilcm", "vcoilp", "coil_common_noise")
     for index, voltages in enumerate(points):
         lines += [f"alter vhold{k} dc = {value:.6g}" for k, value in enumerate(voltages)]
         lines += noise_lines("ncore", "vhold0", f"core_noise_{index}")
+        lines += noise_lines("ncommon", "vhold0", f"common_noise_{index}")
         if index == 0:
             lines += noise_lines("{},{}".format(*line_end(design)), "vhold0", "spine_noise")
     return "\n".join(lines + [".endc", ".end", ""])
@@ -564,31 +647,61 @@ def edge_noise_deck(corner, design, kit, paths, edges, data):
     return "\n".join(lines + ["rusage everything", ".endc", ".end", ""])
 
 
-def edge_budget(folder, edges):
-    """Jitter of every counted edge, and the detector's phase noise floor from both paths."""
+def edge_offsets(f_ref, points=EDGE_TABLE, start=None):
+    """Offsets of the edges' phase noise table, from the sweep's start to f_ref/2."""
+    start = EDGE_SWEEP[1] if start is None else start
+    decades = np.log10(f_ref / 2 / start)
+    return np.logspace(np.log10(start), np.log10(f_ref / 2), int(np.ceil(decades * points)) + 1)
+
+
+def edge_budget(folder, edges, f_ref, band=jitter.BAND):
+    """Time error of every counted edge, and the phase noise at the detector of both paths.
+
+    Every edge is sampled once a reference cycle and the edges add in power.
+    Returns the white rms, the white rms of each path, the offsets and the
+    summed timing noise density there, and one row an edge.
+    """
     squares = {"feedback": 0.0, "reference": 0.0}
+    offsets = edge_offsets(f_ref)
+    if offsets[0] > band[0]:
+        raise BenchError(f"the edge sweep starts at {offsets[0]:g} Hz, above the band")
+    inside = (offsets >= band[0]) & (offsets <= band[1])
+    total = np.zeros_like(offsets)
     rows = []
     for number, edge in enumerate(edges):
         data = read_table(Path(folder) / f"edge_noise_{number}.txt")
         if "onoise_spectrum" not in data or "inoise_spectrum" not in data:
             raise BenchError(f"edge_noise_{number}: no noise spectra")
         f = data[list(data)[0]]
+        if f[0] > offsets[0] * (1 + 1e-6):
+            raise BenchError(f"edge_noise_{number}: the sweep starts at {f[0]:g} Hz")
         current, admittance = data["onoise_spectrum"], data["onoise_spectrum"] / data["inoise_spectrum"]
-        density = float(log_points(f, current ** 2, [EDGE_WHITE])[0])
+        density = current ** 2
+        white = float(log_points(f, density, [EDGE_WHITE])[0])
         capacitance = node_capacitance(f, admittance)
-        sigma = edge_jitter(density, capacitance, edge["slew"], edge["swing"])
+        sigma = edge_jitter(white, capacitance, edge["slew"], edge["swing"])
+        timing = edge_timing_density(f, density, capacitance, edge["slew"], edge["swing"], f_ref, offsets)
+        flat = edge_timing_density(f, np.full_like(f, white), capacitance, edge["slew"], edge["swing"], f_ref,
+                                   offsets)
+        slow = float(np.sqrt(np.trapezoid((timing - flat)[inside], offsets[inside])))
         squares[edge["path"]] += sigma ** 2
-        rows.append((edge["path"], edge["stage"], edge["node"], edge["slew"], capacitance, density, sigma))
+        total += timing
+        corner = flicker_corner(f, density)
+        ratio = float(log_points(f, density, [EDGE_RATIO_AT])[0]) / white
+        rows.append((edge["path"], edge["stage"], edge["node"], edge["slew"], capacitance,
+                     edge_window(edge["slew"], edge["swing"]), white, ratio, corner, sigma, slow))
     with open(Path(folder) / "edge_noise.csv", "w") as handle:
-        handle.write("path,stage,node,slew_v_per_ns,c_ff,density_a2_per_hz,jitter_fs\n")
-        for path, stage, node, slew, capacitance, density, sigma in rows:
-            handle.write(f"{path},{stage},{node},{slew * 1e-9:.4g},{capacitance * 1e15:.4g},"
-                         f"{density:.4g},{sigma * 1e15:.4g}\n")
+        handle.write("path,stage,node,slew_v_per_ns,c_ff,window_ps,white_a2_per_hz,ratio_100khz,corner_mhz,"
+                     "white_fs,flicker_in_band_fs\n")
+        for path, stage, node, slew, capacitance, window, white, ratio, corner, sigma, slow in rows:
+            handle.write(f"{path},{stage},{node},{slew * 1e-9:.4g},{capacitance * 1e15:.4g},{window * 1e12:.4g},"
+                         f"{white:.4g},{ratio:.4g},{'' if corner is None else f'{corner / 1e6:.4g}'},"
+                         f"{sigma * 1e15:.4g},{slow * 1e15:.4g}\n")
     for path, value in squares.items():
         if value == 0:
             raise BenchError(f"no switching node counted on the {path} path")
     sigma = float(np.sqrt(sum(squares.values())))
-    return sigma, {path: float(np.sqrt(value)) for path, value in squares.items()}, len(rows)
+    return sigma, {path: float(np.sqrt(value)) for path, value in squares.items()}, offsets, total, rows
 
 
 # ------------------------------------------------------------------------------
@@ -639,13 +752,19 @@ def main():
     # divider, detector and buffer edges beside them
     times = kick_times(F_OUT)
     spacing = (KICK_SPACING + 1 / KICKS) / F_OUT
+    common_times = kick_times(F_OUT, COMMON_KICKS)
+    common_spacing = (KICK_SPACING + 1 / COMMON_KICKS) / F_OUT
     edge_deck, chain, nets = edge_transient_deck(corner, design, kit)
-    blocks.parallel([(simulate, (corner, name, isf_deck(corner, design, band, tail, vlock, times, charge, name), 60))
-                     for name, charge in (("isf_kicked", KICK_CHARGE), ("isf_reference", 0.0))]
+    runs = (("isf_kicked", KICK_CHARGE, 0.0, times[-1]), ("isf_reference", 0.0, 0.0, times[-1]),
+            ("isf_common", 0.0, COMMON_CHARGE, common_times[-1]))
+    blocks.parallel([(simulate, (corner, name, isf_deck(corner, design, band, tail, vlock, (times, differential),
+                                                         (common_times, common), last, name), 60))
+                     for name, differential, common, last in runs]
                     + [(simulate, (corner, "edge_nodes", edge_deck))])
     kicked, reference = read_table(folder / "isf_kicked.txt"), read_table(folder / "isf_reference.txt")
+    common = read_table(folder / "isf_common.txt")
     tank = [f"v({net})" for net in design.tank()]
-    if len(kicked["time"]) < 2 or len(reference["time"]) < 2:
+    if min(len(data["time"]) for data in (kicked, reference, common)) < 2:
         raise BenchError("an ISF run wrote no waveform")
 
     def cores(data):
@@ -658,6 +777,12 @@ def main():
     gap = largest_gap(phases)
     if gap > 3 / KICKS:
         raise BenchError(f"the kicks leave {gap * 360:.1f} degrees of the cycle without a sample")
+    common_phases, _ = kick_phases(reference["time"], cores(reference)[0][1], common_times)
+    common_per_charge, common_unsettled = isf(cores(common), cores(reference), common_times, common_spacing,
+                                              COMMON_CHARGE, frequency)
+    common_gap = largest_gap(common_phases)
+    if common_gap > 3 / COMMON_KICKS:
+        raise BenchError(f"the common-mode kicks leave {common_gap * 360:.1f} degrees of the cycle without a sample")
     # each core against the ring after the kicks on core 0
     moments, core_phase = core_phases(cores(kicked), cores(reference), frequency, times[0] - 1 / frequency,
                                       times[-1] + (KICK_SPACING - READ_MARGIN) / frequency)
@@ -681,15 +806,18 @@ def main():
     blocks.parallel([(simulate, (corner, "osc_noise", oscillator_noise_deck(corner, design, band, tail, vlock, points))),
                      (simulate, (corner, "loop_noise", loop_noise_deck(corner, design, kit, band, tail, vlock))),
                      (simulate, (corner, "edge_noise", edge_noise_deck(corner, design, kit, paths, edges, edge_data)))])
-    edge_sigma, edge_paths_sigma, edge_count = edge_budget(folder, edges)
+    edge_sigma, edge_paths_sigma, edge_f, edge_timing, edge_rows = edge_budget(folder, edges, blocks.F_REF)
     divider_floor = detector_floor(edge_sigma, blocks.F_REF)
+    divider = 10 * np.log10(detector_phase_noise(edge_timing, blocks.F_REF))
     f, coil = noise_table(folder / "coil_noise.txt")
-    density = []
+    density, common_density = [], []
     for index in range(BIAS_POINTS):
-        f_core, row = noise_table(folder / f"core_noise_{index}.txt")
-        if len(f_core) != len(f) or np.any(np.abs(f_core / f - 1) > 1e-6):
-            raise BenchError(f"core_noise_{index}: frequencies differ from the coil run")
-        density.append(row)
+        for name, rows in (("core", density), ("common", common_density)):
+            f_core, row = noise_table(folder / f"{name}_noise_{index}.txt")
+            if len(f_core) != len(f) or np.any(np.abs(f_core / f - 1) > 1e-6):
+                raise BenchError(f"{name}_noise_{index}: frequencies differ from the coil run")
+            rows.append(row)
+    f_coil, coil_common = noise_table(folder / "coil_common_noise.txt")
     f_spine, spine = noise_table(folder / "spine_noise.txt")
     plus, minus = (f"v({pin})" for pin in line_end(design))
     line_slope = crossing_slope(reference["time"], reference[plus] - reference[minus], times[-1]) / (2 * np.pi * frequency)
@@ -710,9 +838,15 @@ def main():
         "pump": {"f": f_pump.tolist(), "density": pump.tolist(), "f_white": PUMP_WHITE,
                  "duty": params["t_reset"] * blocks.F_REF},
         "filter": {"f": f_filter.tolist(), "density": voltage.tolist()},
+        "common": {"cores": CORES, "q_max": q_max, "f_osc": frequency, "f_plateau": PLATEAU,
+                   "isf_phase": common_phases.tolist(), "isf": common_per_charge.tolist(),
+                   "noise_phase": noise_phase.tolist(), "f": f.tolist(),
+                   "density": [row.tolist() for row in common_density],
+                   "coil_white": float(jitter.log_table(f_coil, coil_common, [frequency], "coil common mode")[0])},
         "core": {"cores": CORES, "f_corner": core_rate / (2 * np.pi)},
-        "divider": {"f": [1e3, 1e10], "dbc": [divider_floor, divider_floor],
-                    "reason": "edges of the divider, detector and reference buffer, from device noise at each crossing"},
+        "divider": {"f": edge_f.tolist(), "dbc": divider.tolist(),
+                    "reason": "edges of the divider, detector and reference buffer, from device noise at each "
+                              "crossing, white and flicker over each edge's window"},
         "reference": reference_table(),
         "spine": {"f": f_spine.tolist(), "density": spine.tolist(), "slope": line_slope, "f_osc": frequency,
                   "f_plateau": PLATEAU},
@@ -724,6 +858,10 @@ def main():
         handle.write("phase_cycles,rad_per_fc,gamma\n")
         for phase, value in sorted(zip(phases, per_charge)):
             handle.write(f"{phase:.5f},{value * 1e-15:.6g},{value * q_max:.6g}\n")
+    with open(folder / "common_isf.csv", "w") as handle:
+        handle.write("phase_cycles,rad_per_fc_each_side\n")
+        for phase, value in sorted(zip(common_phases, common_per_charge)):
+            handle.write(f"{phase:.5f},{value * 1e-15:.6g}\n")
 
     jitter.print_figures(result)
     figure("f_osc_ghz", frequency / 1e9)
@@ -733,11 +871,23 @@ def main():
     figure("line_slope_mv_per_deg", line_slope * 1e3 * np.pi / 180)
     figure("isf_gap_deg", gap * 360)
     figure("isf_peak_rad_per_fc", float(np.max(np.abs(per_charge))) * 1e-15)
+    figure("common_isf_rms_rad_per_fc", float(np.sqrt(np.mean(common_per_charge ** 2))) * 1e-15)
+    figure("common_isf_mean_rad_per_fc", float(np.mean(common_per_charge)) * 1e-15)
+    figure("common_isf_unsettled_pct", common_unsettled * 100)
+    figure("common_isf_gap_deg", common_gap * 360)
     figure("edge_jitter_fs", edge_sigma * 1e15)
     figure("edge_feedback_fs", edge_paths_sigma["feedback"] * 1e15)
     figure("edge_reference_fs", edge_paths_sigma["reference"] * 1e15)
-    figure("edge_nodes", edge_count)
+    figure("edge_nodes", len(edge_rows))
+    corners = [row[8] for row in edge_rows if row[8] is not None]
+    figure("edge_flicker_nodes", len(corners))
+    if corners:
+        figure("edge_corner_low_mhz", min(corners) / 1e6)
+        figure("edge_corner_high_mhz", max(corners) / 1e6)
+    figure("edge_ratio_100khz_low", min(row[7] for row in edge_rows))
+    figure("edge_ratio_100khz_high", max(row[7] for row in edge_rows))
     figure("divider_floor_dbc", divider_floor)
+    figure("divider_100khz_dbc", float(np.interp(np.log(1e5), np.log(edge_f), divider)))
     figure("core_corner_mhz", core_rate / (2 * np.pi) / 1e6)
     figure("core_unfitted_pct", core_unfitted * 100)
     figure("band", band)

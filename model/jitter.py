@@ -22,7 +22,7 @@ BAND          = (10e3, 40e6)      # jitter band of the specification's row
 REPORT_OFFSET = 3e6
 GRID_POINTS   = 4000
 PHASE_POINTS  = 360
-SOURCES       = ("oscillator", "core", "pump", "filter", "divider", "reference", "spine")
+SOURCES       = ("oscillator", "common", "core", "pump", "filter", "divider", "reference", "spine")
 ESTIMATE      = "estimate from simulated sensitivities and device noise"
 
 
@@ -250,14 +250,22 @@ def core_phase_noise(offsets, free, cores, f_corner):
 
 
 def source_noise(offsets, inputs):
-    """Phase noise at the output (power ratio per Hz) of each source, and the free-running oscillator."""
+    """Phase noise at the output (power ratio per Hz) of each source, and the free-running oscillator.
+
+    The tank's common-mode noise enters through its own ISF, the phase per
+    charge put into both nodes of a core at once, and is taken as independent
+    of the differential noise.
+    """
     values = loop_values(inputs)
     gain = open_loop_gain(offsets, values)
     oscillator_transfer = np.abs(1 / (1 + gain)) ** 2
     in_band = np.abs(values["n"] * gain / (1 + gain)) ** 2
 
-    free, isf = oscillator_noise(offsets, _field(inputs, "oscillator", "inputs"))
-    result = {"oscillator": free * oscillator_transfer}
+    differential, isf = oscillator_noise(offsets, _field(inputs, "oscillator", "inputs"))
+    common, common_isf = oscillator_noise(offsets, _field(inputs, "common", "inputs"))
+    free = differential + common
+    isf = {**isf, "common_gamma_rms": common_isf["gamma_rms"], "common_gamma_dc": common_isf["gamma_dc"]}
+    result = {"oscillator": differential * oscillator_transfer, "common": common * oscillator_transfer}
     core = _field(inputs, "core", "inputs")
     result["core"] = core_phase_noise(offsets, free, _field(core, "cores", "core"), _field(core, "f_corner", "core"))
 
@@ -335,7 +343,8 @@ def print_figures(result, out=None):
         value = result["shares"][name]
         lines += [(f"jitter_{name}_ps", value * 1e12), (f"share_{name}_pct", 100 * value ** 2 / squares)]
     lines += [("gamma_rms", result["isf"]["gamma_rms"]), ("gamma_rms_eff", result["isf"]["gamma_rms_eff"]),
-              ("gamma_dc", result["isf"]["gamma_dc"])]
+              ("gamma_dc", result["isf"]["gamma_dc"]), ("gamma_common_rms", result["isf"]["common_gamma_rms"]),
+              ("gamma_common_dc", result["isf"]["common_gamma_dc"])]
     for name, value in lines:
         if not math.isfinite(value):
             raise JitterError(f"{name} has no value")

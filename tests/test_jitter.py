@@ -19,6 +19,11 @@ CASES = Path(__file__).resolve().parent / "cases" / "noise"
 BOLTZMANN = 1.380649e-23
 
 
+def close(expected, rel=1e-6):
+    """pytest.approx without its absolute floor of 1e-12, which would pass any phase noise or jitter."""
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
 def inputs(name="inputs.json"):
     return json.loads((CASES / name).read_text())
 
@@ -40,8 +45,8 @@ def test_white_plateau_integrates_to_its_known_jitter():
     offsets = jitter.band_grid()
     level = 1e-12                                   # -120 dBc/Hz
     expected = math.sqrt(2 * level * (40e6 - 10e3)) / (2 * math.pi * 4e9)
-    assert jitter.rms_jitter(offsets, np.full_like(offsets, level), 4e9) == pytest.approx(expected, rel=1e-6)
-    assert expected == pytest.approx(0.3559e-12, rel=1e-3)
+    assert jitter.rms_jitter(offsets, np.full_like(offsets, level), 4e9) == close(expected, rel=1e-6)
+    assert expected == close(0.3559e-12, rel=1e-3)
 
 
 def test_jitter_needs_rising_offsets():
@@ -144,7 +149,7 @@ def test_a_sine_isf_upconverts_no_flicker():
 
     total, figures = jitter.oscillator_noise(np.array([1e4]), oscillator(sine, [density, density], f=f))
     white_only = jitter.white_phase_noise(np.array([1e4]), figures["gamma_rms_eff"], 3e-13, figures["peak_white"])
-    assert total[0] == pytest.approx(white_only[0], rel=1e-3)
+    assert total[0] == close(white_only[0], rel=1e-3)
 
 
 # ------------------------------------------------------------------------------
@@ -158,7 +163,7 @@ def test_reference_is_raised_by_n_squared_in_band():
 
 def test_oscillator_passes_outside_the_loop_and_is_held_inside():
     result, free, _ = jitter.source_noise(np.array([1e4, 40e6]), inputs())
-    assert result["oscillator"][1] == pytest.approx(free[1], rel=0.1)
+    assert result["oscillator"][1] == close(free[1], rel=0.1)
     assert result["oscillator"][0] < free[0] * 1e-4
 
 
@@ -168,7 +173,7 @@ def test_pump_in_band_has_the_known_level():
     result, _, _ = jitter.source_noise(np.array([1e4]), values)
     icp = 140e-6
     expected = 0.1 * 1e-24 * (2 * math.pi / icp) ** 2 / 2 * 32 ** 2
-    assert result["pump"][0] == pytest.approx(expected, rel=0.01)
+    assert result["pump"][0] == close(expected, rel=0.01)
 
 
 def test_filter_voltage_outside_the_loop_is_kvco_over_f():
@@ -181,7 +186,7 @@ def test_switched_source_keeps_duty_of_white_and_duty_squared_of_flicker():
     f = np.array([1e3, 1e6, 5e8])
     density = np.array([101e-24, 1e-24, 1e-24])
     value = jitter.switched_density(f, density, 0.1, 5e8)
-    assert value == pytest.approx([0.1e-24 + 0.01 * 100e-24, 0.1e-24, 0.1e-24])
+    assert value == close([0.1e-24 + 0.01 * 100e-24, 0.1e-24, 0.1e-24])
 
 
 def test_the_larger_source_takes_the_larger_share_in_both_orders():
@@ -243,7 +248,7 @@ def test_white_buffer_noise_folds_its_whole_variance_over_the_edge_slope():
     buffer = {"f": [1e3, 1e10], "density": [1e-17, 1e-17], "slope": 0.3, "f_osc": 4e9, "f_plateau": 2e8}
     value = jitter.additive_phase_noise(np.array([1e5, 1e7]), buffer)
     expected = 1e-17 * (1e10 - 1e3) / 4e9 / (2 * 0.3 ** 2)
-    assert value == pytest.approx([expected, expected], rel=1e-6)
+    assert value == close([expected, expected], rel=1e-6)
 
 
 def test_twice_the_edge_slope_takes_six_db_off_the_buffer():
@@ -261,8 +266,8 @@ def test_core_deviation_is_three_rings_above_its_corner_and_high_passed_below():
     offsets = np.array([1e5, 1e9])
     free = np.array([1e-10, 1e-18])
     value = jitter.core_phase_noise(offsets, free, 4, 1e7)
-    assert value[1] == pytest.approx(3e-18, rel=1e-3)
-    assert value[0] == pytest.approx(3e-10 * 1e10 / (1e10 + 1e14), rel=1e-6)
+    assert value[1] == close(3e-18, rel=1e-3)
+    assert value[0] == close(3e-10 * 1e10 / (1e10 + 1e14), rel=1e-6)
 
 
 def test_a_wider_core_corner_leaves_less_deviation_in_both_orders():
@@ -270,7 +275,7 @@ def test_a_wider_core_corner_leaves_less_deviation_in_both_orders():
     narrow = jitter.core_phase_noise(offsets, [1e-12], 4, 1e7)
     wide = jitter.core_phase_noise(offsets, [1e-12], 4, 1e8)
     assert wide[0] < narrow[0] / 50
-    assert jitter.core_phase_noise(offsets, [1e-12], 2, 1e7)[0] == pytest.approx(narrow[0] / 3)
+    assert jitter.core_phase_noise(offsets, [1e-12], 2, 1e7)[0] == close(narrow[0] / 3)
 
 
 @pytest.mark.parametrize("cores, corner", [(1, 1e7), (4, 0.0), (4, -1e7), (4, "wide")])
@@ -282,5 +287,37 @@ def test_bad_core_inputs_fail(cores, corner):
 def test_budget_without_a_core_entry_fails():
     values = inputs()
     del values["core"]
+    with pytest.raises(jitter.JitterError):
+        jitter.budget(values)
+
+
+# ------------------------------------------------------------------------------
+# Tank common mode
+# ------------------------------------------------------------------------------
+
+def test_common_mode_with_the_differential_isf_and_noise_equals_the_oscillator():
+    values = inputs()
+    values["common"] = copy.deepcopy(values["oscillator"])
+    offsets = np.array([1e5, 3e6, 40e6])
+    result, free, _ = jitter.source_noise(offsets, values)
+    assert result["common"] == close(result["oscillator"], rel=1e-9)
+    assert free == close(2 * result["oscillator"] / np.abs(1 / (1 + jitter.open_loop_gain(
+        offsets, jitter.loop_values(values)))) ** 2, rel=1e-9)
+
+
+def test_half_the_common_mode_isf_takes_six_db_off_its_share():
+    values = inputs()
+    half = copy.deepcopy(values)
+    half["common"]["isf"] = [value / 2 for value in values["common"]["isf"]]
+    offsets = np.array([1e5, 3e6])
+    full, _, _ = jitter.source_noise(offsets, values)
+    halved, _, _ = jitter.source_noise(offsets, half)
+    assert 10 * np.log10(full["common"] / halved["common"]) == pytest.approx([6.0206, 6.0206], abs=1e-3)
+    assert halved["oscillator"] == close(full["oscillator"], rel=1e-12)
+
+
+def test_budget_without_a_common_mode_entry_fails():
+    values = inputs()
+    del values["common"]
     with pytest.raises(jitter.JitterError):
         jitter.budget(values)

@@ -270,3 +270,19 @@ def test_model_tank_runs_at_the_fitted_frequency():
 def test_detector_starts_with_both_flops_cleared():
     line = loop.detector_cleared("xpll.")
     assert line == ".ic v(xpll.xpfd.qd)=0 v(xpll.xpfd.qu)=0"
+
+
+def test_pll_power_is_the_supply_power_with_the_logic_allowance():
+    f_osc, vdd = 4e9, 1.8
+    t = np.arange(0, 100e-9, 1 / f_osc / 50)
+    data = {"time": t, "v(xpll.xp0)": np.sin(2 * np.pi * f_osc * t), "v(xpll.xn0)": -np.sin(2 * np.pi * f_osc * t),
+            "i(vdd)": np.full_like(t, -20e-3), "i(vspine)": np.full_like(t, -10e-3)}
+    reference = 1e-9 + np.arange(12) * 8e-9
+    feedback = reference + 0.3e-9
+    errors, pll, spine = loop.counts_and_power(type("Corner", (), {"vdd": vdd}), data, feedback, reference, 10)
+    assert errors == 0
+    assert pll == pytest.approx(36e-3 + loop.LOGIC_ALLOWANCE, rel=1e-6, abs=0)
+    assert loop.LOGIC_ALLOWANCE == pytest.approx(1.63e-3, rel=1e-9, abs=0)
+    assert spine == pytest.approx(18e-3, rel=1e-6, abs=0)
+    with pytest.raises(BenchError):
+        loop.counts_and_power(type("Corner", (), {"vdd": vdd}), data, feedback[:5], reference[:5], 10)

@@ -25,6 +25,11 @@ F0 = 4e9
 STEP = 1 / F0 / 200
 
 
+def close(expected, rel=1e-6):
+    """pytest.approx without its absolute floor of 1e-12, which would pass any charge or density."""
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
 def ring(t, phase):
     """Four cores 45 degrees apart, each carrying the extra phase phase(t) in rad."""
     extra = phase(t)
@@ -116,8 +121,22 @@ def test_kick_source_carries_the_charge_at_the_times():
     assert line.startswith("ikisf t4 t0 pwl(")
     numbers = [float(word) for word in re.findall(r"[-+0-9.e]+", line.split("pwl(")[1])]
     t, i = np.array(numbers[0::2]), np.array(numbers[1::2])
-    assert np.trapezoid(i, t) == pytest.approx(20e-15, rel=1e-6)
+    assert np.trapezoid(i, t) == close(20e-15, rel=1e-6)
     assert t[np.argmax(i)] == pytest.approx(1e-9)
+
+
+def test_common_source_puts_the_charge_into_both_nodes():
+    tank = [f"t{k}" for k in range(8)]
+    lines = noise.common_source(tank, [1e-9, 2e-9, 3e-9], 30e-15)
+    assert [line.split()[:3] for line in lines] == [["ikcmp", "0", "t0"], ["ikcmn", "0", "t4"]]
+    for line in lines:
+        numbers = [float(word) for word in re.findall(r"[-+0-9.e]+", line.split("pwl(")[1])]
+        assert np.trapezoid(numbers[1::2], numbers[0::2]) == close(90e-15)
+
+
+def test_probes_take_half_the_difference_or_half_the_sum():
+    assert noise.probe("n", "va", "vb") == ["hna n_half 0 va 0.5", "hnb n n_half vb -0.5"]
+    assert noise.probe("n", "va", "vb", 1) == ["hna n_half 0 va 0.5", "hnb n n_half vb 0.5"]
 
 
 # ------------------------------------------------------------------------------
@@ -142,7 +161,7 @@ def test_bias_points_beyond_the_run_fail():
 def test_noise_table_squares_the_spectrum():
     f, density = noise.noise_table(CASES / "noise_good.txt")
     assert f == pytest.approx([1e3, 1e4, 1e5])
-    assert density == pytest.approx([4e-24, 1e-24, 1e-24])
+    assert density == close([4e-24, 1e-24, 1e-24])
 
 
 @pytest.mark.parametrize("name", ["noise_garbled.txt", "noise_no_spectrum.txt", "noise_falling.txt", "missing.txt"])
@@ -212,7 +231,7 @@ def test_switching_nodes_keep_the_window_and_the_swing():
 def test_node_capacitance_of_a_resistor_and_capacitor():
     f = np.logspace(8, 11, 31)
     admittance = np.abs(1e-3 + 2j * np.pi * f * 5e-15)
-    assert noise.node_capacitance(f, admittance) == pytest.approx(5e-15, rel=1e-3)
+    assert noise.node_capacitance(f, admittance) == close(5e-15, rel=1e-3)
     with pytest.raises(MeasureError):
         noise.node_capacitance(f, np.full_like(f, 1e-3))
     with pytest.raises(MeasureError):
@@ -222,10 +241,10 @@ def test_node_capacitance_of_a_resistor_and_capacitor():
 def test_edge_jitter_has_the_known_value_and_scaling():
     # 1e-23 A^2/Hz over 25 ps, 10 fF at 36 V/ns: sqrt(1e-23 * 25e-12 / 2) / 360e-6
     value = noise.edge_jitter(1e-23, 10e-15, 36e9, 1.8)
-    assert value == pytest.approx(math.sqrt(1e-23 * 25e-12 / 2) / 360e-6, rel=1e-9)
-    assert noise.edge_jitter(1e-23, 10e-15, -36e9, 1.8) == pytest.approx(value)
-    assert noise.edge_jitter(4e-23, 10e-15, 36e9, 1.8) == pytest.approx(2 * value)
-    assert noise.edge_jitter(1e-23, 20e-15, 36e9, 1.8) == pytest.approx(value / 2)
+    assert value == close(math.sqrt(1e-23 * 25e-12 / 2) / 360e-6, rel=1e-9)
+    assert noise.edge_jitter(1e-23, 10e-15, -36e9, 1.8) == close(value)
+    assert noise.edge_jitter(4e-23, 10e-15, 36e9, 1.8) == close(2 * value)
+    assert noise.edge_jitter(1e-23, 20e-15, 36e9, 1.8) == close(value / 2)
     with pytest.raises(MeasureError):
         noise.edge_jitter(0.0, 10e-15, 36e9, 1.8)
 
@@ -235,6 +254,116 @@ def test_detector_floor_of_the_old_assumption():
     assert noise.detector_floor(0.284e-12, 125e6) == pytest.approx(-160.0 + 6.02, abs=0.05)
     with pytest.raises(MeasureError):
         noise.detector_floor(float("nan"), 125e6)
+
+
+F_REF = 125e6
+
+
+def one_over_f(f, white, corner):
+    return white * (1 + corner / np.asarray(f, dtype=float))
+
+
+def flicker_timing(white, corner, window, low, high, f_ref=F_REF, top=noise.EDGE_WHITE):
+    """Timing variance (s^2 times (C slew)^2) from low to high of white plus 1/f current over a window.
+
+    The white level is read at top, so the excess is white corner (1/f - 1/top).
+    """
+    read = white * (1 + corner / top)
+    in_band = window ** 2 * white * corner * (math.log(high / low) - (high - low) / top)
+    folded = window ** 2 * white * corner * (math.log(top / (f_ref / 2)) - (top - f_ref / 2) / top)
+    return in_band + (read * window / 2 + folded) * 2 / f_ref * (high - low)
+
+
+def test_edge_timing_density_integrates_to_the_closed_form():
+    f = np.logspace(3, math.log10(2e10), 300)
+    capacitance, slew, swing = 10e-15, 5e9, 1.0      # a window of 100 ps
+    offsets = np.logspace(4, math.log10(40e6), 2000)
+    # at 100 MHz the in-band, folded and white parts are each a tenth of the sum or more
+    for corner in (1e6, 100e6):
+        density = noise.edge_timing_density(f, one_over_f(f, 1e-23, corner), capacitance, slew, swing, F_REF, offsets)
+        variance = np.trapezoid(density, offsets) * (capacitance * slew) ** 2
+        assert variance == close(flicker_timing(1e-23, corner, 100e-12, 1e4, 40e6), rel=0.01)
+
+
+def test_edge_timing_density_is_a_slow_current_at_low_offsets_and_white_above():
+    f = np.logspace(3, math.log10(2e10), 300)
+    capacitance, slew, swing = 10e-15, -20e9, 0.8
+    low = noise.edge_timing_density(f, one_over_f(f, 1e-23, 100e6), capacitance, slew, swing, F_REF, [1e4])[0]
+    slow = (20e-12) ** 2 * 1e-23 * 100e6 * (1 / 1e4 - 1 / 1e9)
+    flat = flicker_timing(1e-23, 100e6, 20e-12, 1e4, 1e4 + 1, top=1e9) - (20e-12) ** 2 * 1e-23 * 100e6 * math.log1p(1e-4)
+    assert low * (capacitance * 20e9) ** 2 == close(slow + flat, rel=0.01)
+    assert slow > 20 * flat
+    white = noise.edge_timing_density(f, np.full_like(f, 1e-23), capacitance, slew, swing, F_REF, [1e4, 1e7])
+    assert white * (capacitance * 20e9) ** 2 == close([1e-23 * 20e-12 / F_REF] * 2, rel=1e-6)
+    twice = noise.edge_timing_density(f, np.full_like(f, 1e-23), 2 * capacitance, slew, swing, F_REF, [1e4])
+    assert twice[0] == close(white[0] / 4, rel=1e-6)
+
+
+def test_edge_timing_density_of_white_noise_is_the_detector_floor():
+    f = np.logspace(3, math.log10(2e10), 100)
+    density = noise.edge_timing_density(f, np.full_like(f, 1e-23), 10e-15, 36e9, 1.8, F_REF, [1e5])
+    sigma = noise.edge_jitter(1e-23, 10e-15, 36e9, 1.8)
+    level = 10 * math.log10(noise.detector_phase_noise(density, F_REF)[0])
+    assert level == pytest.approx(noise.detector_floor(sigma, F_REF), abs=0.01)
+
+
+def test_edge_timing_density_refuses_a_short_sweep_and_a_bad_density():
+    f = np.logspace(8, math.log10(2e10), 30)
+    with pytest.raises(MeasureError):
+        noise.edge_timing_density(f, np.full_like(f, 1e-23), 10e-15, 20e9, 0.8, F_REF, [1e4])
+    f = np.logspace(3, 8.5, 30)
+    with pytest.raises(MeasureError):
+        noise.edge_timing_density(f, np.full_like(f, 1e-23), 10e-15, 20e9, 0.8, F_REF, [1e4])
+    f = np.logspace(3, math.log10(2e10), 30)
+    garbled = np.full_like(f, 1e-23)
+    garbled[5] = np.nan
+    with pytest.raises(MeasureError):
+        noise.edge_timing_density(f, garbled, 10e-15, 20e9, 0.8, F_REF, [1e4])
+    with pytest.raises(MeasureError):
+        noise.edge_timing_density(f, np.full_like(f, 1e-23), 10e-15, 20e9, 0.8, F_REF, [80e6])
+
+
+def test_flicker_corner_of_a_one_over_f_density():
+    f = np.logspace(3, math.log10(2e10), 300)
+    assert noise.flicker_corner(f, one_over_f(f, 1e-23, 10e6)) == pytest.approx(10e6 / 1.02, rel=0.02)
+    assert noise.flicker_corner(f, np.full_like(f, 1e-23)) is None
+    with pytest.raises(MeasureError):
+        noise.flicker_corner(f[f < 5e8], one_over_f(f[f < 5e8], 1e-23, 10e6))
+
+
+def write_edge_noise(path, f, density, capacitance):
+    current = np.sqrt(density)
+    admittance = 2 * np.pi * f * capacitance
+    rows = [" frequency onoise_spectrum frequency inoise_spectrum"]
+    rows += [f" {x:.9e} {i:.9e} {x:.9e} {i / y:.9e}" for x, i, y in zip(f, current, admittance)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_edge_budget_adds_the_edges_and_fails_on_a_missing_or_short_file(tmp_path):
+    f = np.logspace(3, math.log10(2e10), 37)
+    edges = [{"path": "feedback", "stage": "x1", "node": "x1.a", "slew": 20e9, "swing": 0.8},
+             {"path": "reference", "stage": "x2", "node": "x2.b", "slew": -10e9, "swing": 1.6}]
+    write_edge_noise(tmp_path / "edge_noise_0.txt", f, one_over_f(f, 1e-23, 20e6), 5e-15)
+    write_edge_noise(tmp_path / "edge_noise_1.txt", f, one_over_f(f, 4e-23, 1e6), 10e-15)
+    sigma, paths, offsets, total, rows = noise.edge_budget(tmp_path, edges, F_REF)
+    expected = sum(noise.edge_timing_density(f, one_over_f(f, white, corner), c, edge["slew"], edge["swing"],
+                                             F_REF, offsets)
+                   for edge, white, corner, c in zip(edges, (1e-23, 4e-23), (20e6, 1e6), (5e-15, 10e-15)))
+    assert total == close(expected, rel=1e-3)
+    assert paths["feedback"] == close(noise.edge_jitter(1e-23 * 1.02, 5e-15, 20e9, 0.8), rel=1e-3)
+    assert sigma == close(math.hypot(paths["feedback"], paths["reference"]))
+    assert rows[0][8] == pytest.approx(20e6 / 1.04, rel=0.03)
+    assert (tmp_path / "edge_noise.csv").read_text().count("\n") == 3
+
+    write_edge_noise(tmp_path / "edge_noise_1.txt", f[f >= 1e8], one_over_f(f[f >= 1e8], 4e-23, 1e6), 10e-15)
+    with pytest.raises(BenchError):
+        noise.edge_budget(tmp_path, edges, F_REF)
+    (tmp_path / "edge_noise_1.txt").write_text(" frequency onoise_spectrum\n 1e3 x\n 1e4 2\n 1e5 3\n")
+    with pytest.raises(BenchError):
+        noise.edge_budget(tmp_path, edges, F_REF)
+    (tmp_path / "edge_noise_1.txt").unlink()
+    with pytest.raises(BenchError):
+        noise.edge_budget(tmp_path, edges, F_REF)
 
 
 def test_wide_table_reads_and_garbled_fails(tmp_path):

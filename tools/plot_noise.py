@@ -12,6 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 LABELS = {"free_running": "oscillator, free running", "oscillator": "oscillator in the loop",
+          "common": "tank common mode",
           "core": "one core against the ring", "pump": "pump and its bias", "filter": "loop filter",
           "divider": "divider, detector and buffer",
           "reference": "reference (assumed)", "spine": "spine buffer and line", "total": "total"}
