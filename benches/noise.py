@@ -369,15 +369,16 @@ def edge_timing_density(f, density, capacitance, slew, swing, f_ref, offsets, wh
 
 
 def flicker_corner(f, density, white_at=EDGE_WHITE):
-    """Highest frequency at which the density is twice its white level, or None below the sweep."""
+    """Highest frequency at which the density is twice its white level, or None where it never is."""
     f, density = np.asarray(f, dtype=float), np.asarray(density, dtype=float)
     white = float(log_points(f, density, [white_at])[0])
     above = np.nonzero((density >= 2 * white) & (f <= white_at))[0]
     if len(above) == 0:
         return None
     index = above[-1]
+    # log of the excess over white, which crosses zero at the corner
     low, high = np.log(density[index] / white - 1), np.log(max(density[index + 1] / white - 1, 1e-12))
-    weight = (low - 0.0) / (low - high) if low != high else 0.0
+    weight = low / (low - high) if low != high else 0.0
     return float(np.exp(np.log(f[index]) + weight * (np.log(f[index + 1]) - np.log(f[index]))))
 
 
