@@ -180,10 +180,11 @@ node, each over its own window, and errs high. Every node that swings more
 than 0.2 V inside a stage's window is counted as an independent edge,
 including series nodes of a stack, keeper nodes and outputs off the edge's
 path (dnb and upb), and a differential pair's two sides are counted apart.
-The density at 1 GHz is taken as the white level, so the flicker between
-1 GHz and the window's bandwidth counts as white. The holding sources take
-no noise from the bias lines (vbn is held), and the tank is driven by a sine
-of 0.3 V a side as in the blocks bench rather than by the oscillator.
+The density at 1 GHz is taken as the white level, and it still holds up to
+17 % of flicker on the nodes with the highest corners, so the white part
+errs high as well. The holding sources take no noise from the bias lines
+(vbn is held), and the tank is driven by a sine of 0.3 V a side as in the
+blocks bench rather than by the oscillator.
 
 The core deviation takes the coupled cores as one mean-field mode with one
 rate, and every core with the same noise as core 0. Supply and substrate
