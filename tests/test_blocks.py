@@ -18,6 +18,11 @@ from spicelib import BenchError  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases" / "blocks"
 
 
+def close(expected, rel=1e-6):
+    """pytest.approx without its absolute floor of 1e-12, which would pass any capacitance."""
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
 def sine(frequency, amplitude=1.0, phase_deg=0.0, cycles=20, points=256, offset=0.0):
     t = np.linspace(0, cycles / frequency, cycles * points + 1)
     return t, offset + amplitude * np.cos(2 * np.pi * frequency * t + math.radians(phase_deg))
@@ -54,8 +59,8 @@ def test_capacitor_current_gives_its_capacitance_and_sign():
     f, c = 4e9, 650e-15
     voltage = 0.3 * np.exp(1j * 0.7)
     current = 2j * np.pi * f * c * voltage
-    assert fit.capacitance(voltage, current, f) == pytest.approx(c, rel=1e-9)
-    assert fit.capacitance(voltage, -current, f) == pytest.approx(-c, rel=1e-9)
+    assert fit.capacitance(voltage, current, f) == close(c, rel=1e-9)
+    assert fit.capacitance(voltage, -current, f) == close(-c, rel=1e-9)
 
 
 def test_eight_nodes_in_the_ring_pattern_give_their_capacitance():
@@ -65,7 +70,7 @@ def test_eight_nodes_in_the_ring_pattern_give_their_capacitance():
         # a source's current flows out of its + pin into the node, so ngspice reads it negative
         currents = [-(2j * np.pi * f * c * np.exp(1j * math.radians(p))) for p in phases]
         mean, spread = blocks.node_capacitance(currents, phases, f)
-        assert mean == pytest.approx(c, rel=1e-9) and spread == pytest.approx(0, abs=1e-20)
+        assert mean == close(c, rel=1e-9) and spread == pytest.approx(0, abs=1e-20)
 
 
 def test_ring_pattern_closes_in_anti_phase():
@@ -84,7 +89,7 @@ def test_coil_inductance_keeps_the_series_loss():
     l, r = 1.8e-9, 4.52
     admittance = 1 / (r + 2j * np.pi * f * l)
     q = 2 * np.pi * f * l / r
-    assert fit.coil_inductance(f, admittance) == pytest.approx(l * (1 + 1 / q ** 2), rel=1e-9)
+    assert fit.coil_inductance(f, admittance) == close(l * (1 + 1 / q ** 2), rel=1e-9)
 
 
 def test_coil_end_capacitance_raises_the_inductance():
@@ -92,7 +97,7 @@ def test_coil_end_capacitance_raises_the_inductance():
     l, c = 1.8e-9, 30e-15
     admittance = 1 / (2j * np.pi * f * l) + 2j * np.pi * f * c
     expected = l / (1 - (2 * np.pi * f) ** 2 * l * c)
-    assert fit.coil_inductance(f, admittance) == pytest.approx(expected, rel=1e-9)
+    assert fit.coil_inductance(f, admittance) == close(expected, rel=1e-9)
 
 
 def test_a_capacitive_coil_fails():
@@ -104,8 +109,8 @@ def test_coupling_from_the_two_patterns():
     c_side, c_ccp = 500e-15, 400e-15
     c_45 = c_side + 2 * c_ccp * (1 - math.cos(math.pi / 4))
     c_135 = c_side + 2 * c_ccp * (1 - math.cos(3 * math.pi / 4))
-    assert fit.coupling_from_modes(c_45, c_135) == pytest.approx(c_ccp, rel=1e-9)
-    assert fit.coupling_load(c_ccp) == pytest.approx(234.31e-15, rel=1e-4)
+    assert fit.coupling_from_modes(c_45, c_135) == close(c_ccp, rel=1e-9)
+    assert fit.coupling_load(c_ccp) == close(234.31e-15, rel=1e-4)
 
 
 def test_formula_frequency_by_hand():
@@ -149,8 +154,8 @@ def test_filter_fit_returns_known_values():
     z = fit.filter_model(f, 16e3, 24e-12, 1.0e-12)
     found = fit.fit_filter(f, z)
     assert found["r"] == pytest.approx(16e3, rel=1e-3)
-    assert found["c1"] == pytest.approx(24e-12, rel=1e-3)
-    assert found["c2"] == pytest.approx(1.0e-12, rel=1e-3)
+    assert found["c1"] == close(24e-12, rel=1e-3)
+    assert found["c2"] == close(1.0e-12, rel=1e-3)
     assert found["rms"] < 1e-4
 
 
@@ -165,7 +170,7 @@ def test_filter_model_is_the_loop_equation():
 def test_filter_fit_tells_c1_from_c2():
     f = np.geomspace(1e5, 1e8, 61)
     found = fit.fit_filter(f, fit.filter_model(f, 16e3, 1.0e-12, 24e-12))
-    assert found["c1"] == pytest.approx(1.0e-12, rel=1e-3) and found["c2"] == pytest.approx(24e-12, rel=1e-3)
+    assert found["c1"] == close(1.0e-12, rel=1e-3) and found["c2"] == close(24e-12, rel=1e-3)
 
 
 @pytest.mark.parametrize("z", [np.full(20, np.nan), np.ones(3)])

@@ -19,6 +19,11 @@ CASES = Path(__file__).resolve().parent / "cases" / "blocks"
 ICP, R, C1, KVCO = 170e-6, 16e3, 24e-12, 160e6
 
 
+def close(expected, rel=1e-6):
+    """pytest.approx without its absolute floor of 1e-12, which would pass any capacitance or delay."""
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
 def second_order(icp=ICP, r=R, c1=C1, kvco=KVCO, n=32):
     """Crossover, margin and -3 dB bandwidth of the loop without C2 or delay, by hand."""
     a = icp * kvco / (n * c1)
@@ -109,7 +114,7 @@ def test_parameter_file_reads_back(tmp_path):
     assert values["r_filter"] == 16e3 and values["i_up"] == pytest.approx(171e-6)
     path = tmp_path / "again.txt"
     loop.write_params(path, values, ["written again"])
-    assert loop.read_params(path) == pytest.approx(values)
+    assert loop.read_params(path) == close(values)
 
 
 @pytest.mark.parametrize("name", ["params_garbled.txt", "params_missing_key.txt", "params_twice.txt", "no_such_file.txt"])

@@ -13,6 +13,11 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
+def close(expected, rel=1e-6):
+    """pytest.approx without its absolute floor of 1e-12, which would pass any edge offset or charge."""
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
 def sine(frequency, cycles=20, points=200, phase=0.0, offset=0.0):
     t = np.linspace(0, cycles / frequency, cycles * points + 1)
     return t, offset + np.sin(2 * np.pi * frequency * t + phase)
@@ -74,14 +79,14 @@ def test_unknown_edge_name_fails():
 
 def test_offsets_have_the_sign_of_a_late_feedback():
     reference = np.arange(10) * 8e-9
-    assert np.allclose(measure.edge_offsets(reference, reference + 30e-12), 30e-12)
-    assert np.allclose(measure.edge_offsets(reference, reference - 30e-12), -30e-12)
+    assert measure.edge_offsets(reference, reference + 30e-12) == close(30e-12)
+    assert measure.edge_offsets(reference, reference - 30e-12) == close(-30e-12)
 
 
 def test_wander_is_peak_to_peak_of_the_last_cycles():
     offsets = np.r_[np.full(20, 1e-9), np.linspace(-2e-12, 3e-12, 10)]
-    assert measure.wander(offsets) == pytest.approx(5e-12)
-    assert measure.wander(offsets[::-1][:10].tolist() + offsets[-10:][::-1].tolist()) == pytest.approx(5e-12)
+    assert measure.wander(offsets) == close(5e-12)
+    assert measure.wander(offsets[::-1][:10].tolist() + offsets[-10:][::-1].tolist()) == close(5e-12)
     with pytest.raises(MeasureError):
         measure.wander(offsets[:5])
 
@@ -114,8 +119,8 @@ def test_counts_need_ordered_slow_edges():
 def test_charge_of_a_pulse():
     t = np.linspace(0, 10e-9, 10001)
     i = np.where((t > 2e-9) & (t < 3e-9), 170e-6, 0.0)
-    assert measure.charge(t, i, 0, 10e-9) == pytest.approx(170e-6 * 1e-9, rel=2e-3)
-    assert measure.charge(t, -i, 0, 10e-9) == pytest.approx(-170e-6 * 1e-9, rel=2e-3)
+    assert measure.charge(t, i, 0, 10e-9) == close(170e-6 * 1e-9, rel=2e-3)
+    assert measure.charge(t, -i, 0, 10e-9) == close(-170e-6 * 1e-9, rel=2e-3)
     with pytest.raises(MeasureError):
         measure.charge(t, i, 0, 20e-9)
 

@@ -14,6 +14,11 @@ MODEL   = ROOT / "build" / "model" / "kotep_model"
 TYPICAL = ROOT / "tests" / "cases" / "logic" / "typical.params"
 
 
+def close(expected, rel=1e-6):
+    """pytest.approx without its absolute floor of 1e-12, which would pass any charge."""
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
 @pytest.fixture(scope="module")
 def model():
     if not MODEL.is_file():
@@ -141,14 +146,14 @@ def test_late_feedback_pumps_up(model, tmp_path):
     code, figures, text = run(model, TYPICAL, "+case=step", "+band=6", "+vctl0=0.9", "+phase0_s=1e-9",
                               "+cycles=20", f"+out={tmp_path / 'step.csv'}")
     assert code == 0, text
-    assert float(figures["charge_first_c"]) == pytest.approx(170e-15, rel=0.01)
+    assert float(figures["charge_first_c"]) == close(170e-15, rel=0.01)
 
 
 def test_early_feedback_pumps_down(model, tmp_path):
     code, figures, text = run(model, TYPICAL, "+case=step", "+band=6", "+vctl0=0.9", "+phase0_s=-1e-9",
                               "+cycles=20", f"+out={tmp_path / 'step.csv'}")
     assert code == 0, text
-    assert float(figures["charge_first_c"]) == pytest.approx(-170e-15, rel=0.01)
+    assert float(figures["charge_first_c"]) == close(-170e-15, rel=0.01)
 
 
 def test_step_offsets_start_at_the_step_and_settle(model, tmp_path):

@@ -21,6 +21,11 @@ CASES = Path(__file__).resolve().parent / "cases"
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
 
+def close(expected, rel=1e-6):
+    """pytest.approx without its absolute floor of 1e-12, which would pass any charge."""
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
 def ripple(amplitude, frequency=FREF, cycles=12, points=400, offset=0.85, drift=0.0):
     t = np.linspace(0, cycles / FREF, cycles * points + 1)
     return t, offset + drift * t + amplitude * np.sin(2 * np.pi * frequency * t + 0.7)
@@ -170,11 +175,11 @@ def test_run_gives_ripple_charge_and_offset(tmp_path):
 
 def test_charge_is_the_pump_charge_less_the_leakage(tmp_path):
     result = pump.analyse_spur(write_run(tmp_path / "run.txt", width=100e-12), 1.8, 5.5 / FREF, 8)
-    assert result["leak"] == pytest.approx(4e-9, rel=1e-9)
-    assert result["charge"] == pytest.approx(170e-6 * 100e-12 - 4e-9 / FREF, rel=1e-6)
+    assert result["leak"] == close(4e-9, rel=1e-9)
+    assert result["charge"] == close(170e-6 * 100e-12 - 4e-9 / FREF, rel=1e-6)
     doubled = pump.analyse_spur(write_run(tmp_path / "run.txt", width=200e-12, hold=(1e-9, 3e-9)), 1.8, 5.5 / FREF, 8)
-    assert doubled["leak"] == pytest.approx(-4e-9, rel=1e-9)
-    assert doubled["charge"] == pytest.approx(170e-6 * 200e-12 + 4e-9 / FREF, rel=1e-6)
+    assert doubled["leak"] == close(-4e-9, rel=1e-9)
+    assert doubled["charge"] == close(170e-6 * 200e-12 + 4e-9 / FREF, rel=1e-6)
 
 
 def test_run_with_late_feedback_reads_a_positive_offset(tmp_path):
