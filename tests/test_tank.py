@@ -228,7 +228,7 @@ def test_build_merges_tiny_resistors_and_grounds_the_bus():
     assert not any(line.startswith("R6 ") for line in lines)
     assert "X0 drain gate.t1 source.t0 vss" in text and "X1 drain.t1 gate.t2 source.t1 vss" in text
     capacitors = [line.split() for line in lines if line.startswith("C")]
-    assert sum(float(words[3]) for words in capacitors) == pytest.approx(6e-15)
+    assert sum(float(words[3]) for words in capacitors) == pytest.approx(6e-15, rel=1e-9, abs=0)
 
 
 def test_build_keeps_only_the_named_resistors():
