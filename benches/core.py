@@ -50,7 +50,7 @@ def control(vdd, netlist):
     lines += osc.alter(osc.bit_levels(osc.ENABLE, 15, vdd))
     for code in osc.CODES:
         lines += ["", f"* code {code}"] + osc.alter(osc.bit_levels(osc.BITS, code, vdd))
-        for vctl in (osc.VCTL_LOW, osc.VCTL_HIGH):
+        for vctl in osc.table_vctl(vdd):
             lines += [f"alter vctl dc = {vctl:g}"] + osc.run_lines(netlist, f"band_{code}_{vctl:g}") + ["destroy all"]
     return lines + [".endc"]
 
@@ -77,7 +77,7 @@ def main():
     folder = Path(corner.dir)
 
     runs = {(code, vctl): osc.analyse(folder / f"band_{code}_{vctl:g}.txt")
-            for code in osc.CODES for vctl in (osc.VCTL_LOW, osc.VCTL_HIGH)}
+            for code in osc.CODES for vctl in osc.table_vctl(corner.vdd)}
     if any(run["f"] is None for run in runs.values()):
         raise BenchError("a band run did not oscillate")
     frequencies = [run["f"] for run in runs.values()]

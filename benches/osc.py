@@ -20,8 +20,6 @@ from spicelib import ROOT, BenchError, Corner, figure, measures, read_table, run
 # ------------------------------------------------------------------------------
 
 CODES        = range(16)
-VCTL_LOW     = 0.3
-VCTL_HIGH    = 1.4
 SHAPE        = [0.6, 0.8, 1.0, 1.1]
 KVCO_HALF    = 0.05
 TARGET       = 4.0e9
@@ -250,6 +248,12 @@ def ladder(vdd):
     return {"low": LADDER_LOW * vdd, "mid": LADDER_MID * vdd, "high": LADDER_HIGH * vdd}
 
 
+def table_vctl(vdd):
+    """vctl of the band table's two runs on every band, the low and high flag at this supply."""
+    levels = ladder(vdd)
+    return round(levels["low"], 4), round(levels["high"], 4)
+
+
 def sweep_points(vdd):
     levels = ladder(vdd)
     points = SHAPE + [levels["low"], levels["mid"] - KVCO_HALF, levels["mid"] + KVCO_HALF, levels["high"]]
@@ -440,16 +444,17 @@ def control(vdd, netlist, stressed=()):
               for core in range(4)]
     lines += ["let tail_total = itail0 + itail1 + itail2 + itail3", "print itail0 tail_total", "destroy all"]
 
-    # band table at the window ends
+    # band table at the flags
+    ends = table_vctl(vdd)
     for code in CODES:
         lines += ["", f"* code {code}"] + alter(bit_levels(BITS, code, vdd))
-        for vctl in (VCTL_LOW, VCTL_HIGH):
+        for vctl in ends:
             nodes = stressed if inside_window(vctl, vdd) else ()
             lines += [f"alter vctl dc = {vctl:g}"] + run_lines(netlist, f"band_{code}_{vctl:g}", nodes)
             lines += [f"meas tran ta when vd0=0 td={WINDOW[0]:g} rise=1",
                       f"meas tran tb when vd0=0 td={WINDOW[0]:g} rise=9",
                       "let fm = 8 / (tb - ta)"]
-            if vctl == VCTL_LOW:
+            if vctl == ends[0]:
                 lines.append("set flow = \"$&fm\"")
             else:
                 lines += ["let err = abs(($flow + fm) / 2 - 4e9)",
@@ -586,8 +591,9 @@ def main():
     def read(vctl):
         return devices if inside_window(vctl, corner.vdd) else None
 
+    ends = table_vctl(corner.vdd)
     bands = {(code, vctl): analyse(folder / f"band_{code}_{vctl:g}.txt", devices=read(vctl))
-             for code in CODES for vctl in (VCTL_LOW, VCTL_HIGH)}
+             for code in CODES for vctl in ends}
     sweep = {vctl: analyse(folder / f"sweep_{label(vctl)}.txt", devices=read(vctl)) for vctl in points}
     amps = {code: analyse(folder / f"amp_{code}.txt", dying=True, devices=read(levels["mid"])) for code in AMP_CODES}
     drifted = {name: analyse(folder / f"drift_{name}.txt", devices=read(levels["mid"])) for name in DRIFT_TEMPS}
@@ -595,8 +601,8 @@ def main():
     # band table
     if any(run["f"] is None for run in bands.values()):
         raise BenchError("a band run did not oscillate")
-    f_low = np.array([bands[code, VCTL_LOW]["f"] for code in CODES])
-    f_high = np.array([bands[code, VCTL_HIGH]["f"] for code in CODES])
+    f_low = np.array([bands[code, ends[0]]["f"] for code in CODES])
+    f_high = np.array([bands[code, ends[1]]["f"] for code in CODES])
     middle = (f_low + f_high) / 2
     nearest = int(np.argmin(np.abs(middle - TARGET)))
     candidate = int(values.get("band_ends", -1))

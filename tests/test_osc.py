@@ -140,6 +140,23 @@ def test_ladder_fractions_at_the_slow_supply():
     assert levels["high"] == pytest.approx(1.2825)
 
 
+def test_band_table_runs_at_the_flags_of_each_supply():
+    assert osc.table_vctl(1.71) == (0.3325, 1.2825)
+    assert osc.table_vctl(1.8) == (0.35, 1.35)
+    assert osc.table_vctl(1.89) == (0.3675, 1.4175)
+
+
+def test_band_table_deck_names_its_runs_by_the_flags(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+    lines = osc.control(1.71, netlist)
+    runs = [line.split()[1] for line in lines if line.startswith("wrdata band_")]
+    assert len(runs) == 2 * len(osc.CODES)
+    assert {run.rsplit("_", 1)[1] for run in runs} == {"0.3325.txt", "1.2825.txt"}
+    assert "alter vctl dc = 0.3325" in lines and "alter vctl dc = 1.2825" in lines
+    assert "alter vctl dc = 0.3" not in lines and "alter vctl dc = 1.4" not in lines
+
+
 def test_sweep_holds_both_flags_and_the_gain_points():
     points = osc.sweep_points(1.8)
     for vctl in (0.35, 0.85, 0.95, 1.35):
@@ -506,9 +523,10 @@ def test_stress_tables_only_for_runs_inside_the_flags(tmp_path):
     nodes = [f"n{index}" for index in range(40)]
     typical = osc.control(1.8, netlist, nodes)
     fast = osc.control(1.89, netlist, nodes)
-    assert not any(line.startswith("wrdata band_") and "_stress" in line for line in typical)
-    assert sum(line.startswith("wrdata band_0_1.4_stress") for line in fast) == 3
-    assert not any(line.startswith("wrdata band_0_0.3_stress") for line in fast)
+    assert sum(line.startswith("wrdata band_0_0.35_stress") for line in typical) == 3
+    assert sum(line.startswith("wrdata band_15_1.35_stress") for line in typical) == 3
+    assert sum(line.startswith("wrdata band_0_1.4175_stress") for line in fast) == 3
+    assert not any(line.startswith("wrdata band_") and ("_0.3_" in line or "_1.4_" in line) for line in fast)
     assert sum(line.startswith("wrdata amp_15_stress") for line in typical) == 3
     written = [word for line in typical if line.startswith("wrdata amp_15_stress") for word in line.split()[2:]]
     assert sorted(written) == sorted(f"v({node})" for node in nodes)
