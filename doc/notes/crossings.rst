@@ -302,8 +302,39 @@ before the detector and preset mends, which change the load of the core only
 through the detector's bias (10 to 11 uA). The blocks runs are on the final
 circuits.
 
-6 Open
+6 Drift reach on the present design
+===================================
+
+The oscillator bench was run once more at ss_n40C_1v71 alone on the present
+design, the redrawn core with its bank switches held off, its lower varactor
+sections widened and its band ends read at the flags. The table below gives
+its rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench figure)
+     - ss_n40C_1v71
+   * - tuning_low (osc f_low_ghz)
+     - 3.750
+   * - tuning_high (osc f_high_ghz)
+     - 4.441
+   * - band_overlap (osc overlap_min_mhz)
+     - 110.0
+   * - drift_reach (osc drift_margin_pct)
+     - +0.100
+   * - off_switch_low (osc off_switch_low_v)
+     - 0.455
+   * - device_stress (osc stress_v)
+     - 1.739
+
+The drift reach is met, with 1.88 % of reach below vmid against a band step
+of 0.89 % and a drift of 0.81 % (Fixed-band drift over temperature, section
+7). The run took 4.2 CPU minutes. The other benches and the ff_125C_1v71
+crossing were not run again.
+
+7 Open
 ======
 
-The drift reach at ss_n40C_1v71 stays short by 0.051 % and is on the pending
-list. The tank peak of 2.43 V at ss_n40C_1v71 is not a row.
+The tank peak at ss_n40C_1v71 (2.45 V at tail code 15 in the run of section
+6) is not a row.
