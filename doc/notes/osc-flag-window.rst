@@ -89,6 +89,10 @@ design at commit 69176eb.
      - 0.327 (0.327)
      - 0.027 (0.027)
      - 0.241 (0.241)
+   * - off_switch_low (V), at least 0.3
+     - 0.579 (0.578)
+     - 0.593 (0.591)
+     - 0.567 (0.568)
    * - device_stress (V), at most 1.95
      - 1.826 (1.822)
      - 1.740 (1.737)
