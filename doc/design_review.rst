@@ -228,9 +228,10 @@ first loop's measured values. Its findings keep their numbers below.
        cycles and misses at every corner. The search now counts over 192
        cycles, so two counts are 0.53 % in place of 0.8 %, and the margins
        are +0.37 and +0.25, +0.83 and +0.23, and +0.03 and +0.15 % (down and
-       up), so ``drift_reach`` is met at tt, ss and ff. It misses by
-       0.05 % at the ss_n40C_1v71 crossing, which stays in
-       ``signoff/pending``.
+       up), so ``drift_reach`` is met at tt, ss and ff. On the redrawn
+       core it is met at the ss_n40C_1v71 crossing with +0.100 % (the
+       oscillator bench run through ``tools/crossings.py`` at that one
+       crossing, extracted core), where it missed by 0.051 % before.
 
 4 Review of the drawn core's wiring
 ===================================
