@@ -11,6 +11,7 @@
 # run's phase step for the comparison. With --whole it runs the single
 # transistor deck instead.
 
+import concurrent.futures
 import importlib.util
 import os
 import re
@@ -30,7 +31,9 @@ _spec = importlib.util.spec_from_file_location("loop_model", ROOT / "model" / "l
 loop_model = importlib.util.module_from_spec(_spec)
 sys.modules["loop_model"] = loop_model
 _spec.loader.exec_module(loop_model)
+import blocks  # noqa: E402
 import fit  # noqa: E402
+import trim  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -53,15 +56,17 @@ STEP_MAX     = 5e-12      # 50 points a cycle at 4 GHz
 LAST         = 10
 DEAD         = 2e-12
 
-# First band tried at each process corner, the band that this bench and the
-# spine bench settle on with the two-row core, and the tail start code. Tank capacitance is linear in the code, so the
-# band nearest the target at vmid is picked on 1/f^2. BAND_SHARE is one
+# First band tried at each process corner, the lock band that this bench
+# settles on with the redrawn core. Tank capacitance is linear in the code,
+# so the band nearest the target at vmid is picked on 1/f^2. BAND_SHARE is one
 # code's share of the tank at 4 GHz (23.5 fF a side against 879 fF, from the
 # oscillator bench); after a second run the bench uses the share it measured.
-PRESET_BAND = {"tt": 8, "ss": 5, "ff": 11}
+# The tail code is the one that the amplitude trim leaves at this corner,
+# found by the blocks bench's rule before the first transistor run.
+PRESET_BAND = {"tt": 7, "ss": 4, "ff": 9}
 BAND_SHARE  = 0.0267
 BAND_TRIES  = 3
-PRESET_AMP  = 12
+TAIL_CODE   = {}         # corner name -> trimmed code, set by main
 
 FILTER_NET  = "vint"       # integrating node of the filter, behind R
 FLAG_SPAN   = 0.03       # ramp from 30 mV inside each flag to 30 mV beyond it
@@ -118,8 +123,11 @@ def reference_delay(first_edge):
 
 def controls(corner, band, staggered=True):
     vdd = corner.vdd
+    if corner.name not in TAIL_CODE:
+        raise BenchError(f"no trimmed tail code for {corner.name}")
+    tail = TAIL_CODE[corner.name]
     code = {**{f"band{bit}": (band >> bit) & 1 for bit in range(4)},
-            **{f"amp{bit}": (PRESET_AMP >> bit) & 1 for bit in range(4)}}
+            **{f"amp{bit}": (tail >> bit) & 1 for bit in range(4)}}
     lines = [f"v{node:<8} {node:<8} 0 {vdd * level}" for node, level in code.items()]
     # Staggered core enable, in the order that starts the +45 degree mode
     if staggered:
@@ -683,10 +691,23 @@ def save_offsets(corner, name, offsets):
                header="cycle,feedback_minus_reference_s", comments="")
 
 
+def trimmed_tail(corner):
+    """Tail code that the amplitude trim leaves at this corner."""
+    design = blocks.read_design(corner)
+    kit = blocks.kit_cells(corner, design, corner.dir)
+    return trim.tail_code(corner, design, kit)
+
+
 def main(whole=False):
     corner = Corner.from_env()
-    flags = flags_run(corner)
-    fit, runs = fit_oscillator(corner)
+    corner.dir.mkdir(parents=True, exist_ok=True)
+    TAIL_CODE[corner.name] = trimmed_tail(corner)
+
+    # The flags run needs no oscillator, so it runs beside the open-loop runs
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        flagged = pool.submit(flags_run, corner)
+        fit, runs = fit_oscillator(corner)
+        flags = flagged.result()
 
     if whole:
         start = {"vctl": fit["vlock"] + VCTL_OFFSET, "zero": fit["vlock"] + VCTL_OFFSET}
@@ -722,6 +743,7 @@ def main(whole=False):
     figure("fit_runs", fit["runs"])
     figure("band", fit["band"])
     figure("band_runs", fit["band_runs"])
+    figure("tail_code", TAIL_CODE[corner.name])
     figure("vctl_lo_v", flags["low"])
     figure("vctl_hi_v", flags["high"])
     figure("vctl_lo_offset_mv", (flags["low"] - flags["ladder_low"]) * 1e3)

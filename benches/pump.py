@@ -38,6 +38,7 @@ import measure  # noqa: E402
 from loop import FILTER_NET, holds  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from spicelib import OPERATING_POINT, BenchError, Corner, figure, read_table, time_figures  # noqa: E402
+from trim import tail_code  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -144,26 +145,6 @@ def settled(first, second):
 # ------------------------------------------------------------------------------
 # Oscillator gain at the lock point
 # ------------------------------------------------------------------------------
-
-def tail_code(corner, design, kit):
-    """Tail code that the amplitude trim leaves, from the swing at band 8 and the detector's trip."""
-    folder = Path(corner.dir)
-    amps = [blocks.Run(f"amp_{code}", 8, None, code) for code in blocks.AMP_CODES]
-    edges, chain, nets = blocks.edges_deck(corner, design, kit)
-    blocks.parallel([(blocks.simulate, (corner, "osc_amps", blocks.oscillator_deck(corner, design, amps))),
-                     (blocks.simulate, (corner, "edges", edges))])
-    trip = blocks.analyse_edges(folder, corner.vdd, chain, nets)["amp_trip"]
-    amplitude = {}
-    for code in blocks.AMP_CODES:
-        run = blocks.analyse_oscillation(folder / f"amp_{code}.txt", dying=True)
-        amplitude[code] = run["amp"] if run else 0.0
-    measured = sorted(amplitude)
-    table = np.interp(list(blocks.CODES), measured, [amplitude[code] for code in measured])
-    tail = fit.trim_code(table, trip, blocks.START_CODE)
-    if tail is None:
-        raise BenchError(f"the swing at code {blocks.START_CODE} does not reach the detector's trip")
-    return tail
-
 
 def oscillator_gain(corner, design, tail):
     """Band that the search leaves for 4 GHz at vmid, the lock point on its tuning curve and Kvco there."""

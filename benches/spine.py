@@ -3,6 +3,9 @@
 # spine.py             phase spacing and duty at the spine line ends
 # ==============================================================================
 
+import concurrent.futures
+import dataclasses
+import os
 import re
 import shutil
 import sys
@@ -12,9 +15,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import blocks  # noqa: E402
+import fit  # noqa: E402
 from measure import MeasureError, crossings, frequency  # noqa: E402
 from spicelib import (OPERATING_POINT, SHUNT, BenchError, Corner, check_operating_point,  # noqa: E402
-                      figure, read_table, run_deck, time_figures)
+                      figure, measures, read_table, run_deck, time_figures)
 from spine_measure import amplitude_change, duties, extremes, spacings  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -26,15 +31,39 @@ RUN_FILE     = "spine_run.spice"
 LEVELS       = ("circuits/vco.spice", "circuits/spine.spice")
 
 TARGET       = 4.0e9
-AMP_CODE     = 12           # the loop bench's preset tail code
 KICK         = 3.5e-3
 
-# Tuning runs at 50 points a cycle. Tank capacitance is linear in the band
-# code, so the band nearest the target at vmid is picked on 1/f^2 from one
-# code's share of the tank at 4 GHz, and from the measured share after a
-# second band. The first bands are those that this bench settled on without
-# mismatch.
-FIRST_BAND   = {"tt": 8, "ss": 6, "ff": 11}
+# Nominal tuning at each corner, which serves all of its mismatch samples:
+# the band nearest 4 GHz at vmid, the vctl for 4 GHz on it and the tail code
+# that the amplitude trim leaves, from SPINE_TUNE=1 runs of this bench with
+# mismatch off. A sample runs at its corner's band and vctl with the code of
+# its own trim, and must land within FREQUENCY_CLOSE of the target, or the
+# table is stale.
+TUNING = {
+    "tt_27C_1v80":  (7,  0.9141, 10),
+    "ss_125C_1v71": (5,  0.9600, 12),
+    "ff_n40C_1v89": (10, 0.9635, 8),
+}
+FREQUENCY_CLOSE = 0.005
+
+# Amplitude trim as the sequencer runs it, at band 8 with vctl at vmid: the
+# code steps down from 15 while the swing stays above the detector's trip,
+# and ends two codes above the first code rejected. Swing and trip are read
+# as the blocks bench reads them, the trip from one peak detector and the bias
+# block in a deck of their own, with the sample's mismatch. The swing falls
+# with the code, so only the codes next to the first rejection are run,
+# starting from the corner's nominal code.
+TRIM_BAND    = 8
+START_CODE   = 15
+TRIM_STEP    = 5e-12
+TRIM_STOP    = 6e-9
+TRIM_SAVE    = 2e-9
+TRIP_READ    = 8e-9         # end of each detector run that is averaged
+
+# Tuning runs at 50 points a cycle for SPINE_TUNE=1. Tank capacitance is
+# linear in the band code, so the band nearest the target at vmid is picked
+# on 1/f^2 from one code's share of the tank at 4 GHz, and from the measured
+# share after a second band.
 BAND_SHARE   = 0.0267
 BAND_TRIES   = 3
 KVCO_GUESS   = 200e6
@@ -111,44 +140,155 @@ def bits(prefix, code):
     return " ".join(f"{prefix}{bit}={code >> bit & 1}" for bit in range(4))
 
 
-def run_values(corner, band, vctl, step, stop, save_from):
+def run_values(corner, band, code, vctl, step, stop, save_from):
     return "\n".join([
         f"* {RUN_FILE:<20} corner and run values, written by spine.py",
         corner.preamble(*LEVELS),
         f".option method=trap {SHUNT}",
         f".param {bits('band_bit', band)}",
-        f".param {bits('amp_bit', AMP_CODE)}",
+        f".param {bits('amp_bit', code)}",
         f".param vctl_run={vctl:.5f} kick={KICK:g}",
         f".param step={step:g} stop={stop:g} save_from={save_from:g}",
         ""])
 
 
-def simulate(corner, name, band, vctl, step, stop, save_from):
+def keep_seconds(name, log):
+    spent = re.findall(r"(?m)^\s*Total analysis time \(seconds\) = (\S+)", log)
+    if not spent:
+        raise BenchError(f"{name}: ngspice printed no analysis time")
+    SECONDS[name] = float(spent[-1])
+
+
+def simulate(corner, name, band, code, vctl, step, stop, save_from):
     """One run of the fixed deck; the table of its waveforms."""
     deck = DECK.read_text()
     if OPERATING_POINT not in deck:
         raise BenchError(f"{DECK.name} does not start its transient with '{OPERATING_POINT}'")
     folder = Path(corner.dir)
     folder.mkdir(parents=True, exist_ok=True)
-    values = run_values(corner, band, vctl, step, stop, save_from)
+    values = run_values(corner, band, code, vctl, step, stop, save_from)
     (folder / RUN_FILE).write_text(values)
     (folder / f"{name}.values.spice").write_text(values)
     (folder / "spine.txt").unlink(missing_ok=True)
     log = run_deck(corner, name, deck)
     check_operating_point(name, log)
-    spent = re.findall(r"(?m)^\s*Total analysis time \(seconds\) = (\S+)", log)
-    if not spent:
-        raise BenchError(f"{name}: ngspice printed no analysis time")
-    SECONDS[name] = float(spent[-1])
+    keep_seconds(name, log)
     if not (folder / "spine.txt").is_file():
         raise BenchError(f"{name}: no waveforms written")
     shutil.move(folder / "spine.txt", folder / f"{name}.txt")
     return read_table(folder / f"{name}.txt")
 
 
-def tuning_run(corner, band, vctl):
+# ------------------------------------------------------------------------------
+# Amplitude trim
+# ------------------------------------------------------------------------------
+
+def trip_deck(corner):
+    """One peak detector and the bias, driven by a 4 GHz sine of each of the blocks bench's trip amplitudes."""
+    vdd = corner.vdd
+    lines = [f"* spine detector trip, {corner.name}", corner.preamble(), f".option method=trap {SHUNT}", "",
+             f"vdd      vdd      0 {vdd}",
+             "xbias    vbn vbp vmid vgb vthr vlo vhi vdd 0 bias",
+             f"vtrip    tripsrc  0 sin({vdd} {blocks.TRIP_AMPS[0]} {blocks.DRIVE_F:.8g} 0 0 0)",
+             f"rtrip    tripsrc  trip {blocks.BENCH_R}",
+             "xtrip    trip pk rpk vbn vdd 0 peak_det", "",
+             ".control", OPERATING_POINT]
+    stop = blocks.EDGES_STOP
+    for index, amplitude in enumerate(blocks.TRIP_AMPS):
+        lines += [f"alter @vtrip[sin] = [ {vdd} {amplitude} {blocks.DRIVE_F:.8g} 0 0 0 ]",
+                  f"tran {TRIM_STEP:g} {stop:g} 0 {TRIM_STEP:g}",
+                  f"meas tran trip_pk{index} avg v(pk) from={stop - TRIP_READ:g} to={stop:g}",
+                  f"meas tran trip_rpk{index} avg v(rpk) from={stop - TRIP_READ:g} to={stop:g}",
+                  "destroy all"]
+    return "\n".join(lines + ["rusage everything", ".endc", ".end", ""])
+
+
+def trip_level(readings):
+    """Swing at which the peak meets the replica, from trip_pkN and trip_rpkN readings, N for each trip amplitude."""
+    differences = []
+    for index, amplitude in enumerate(blocks.TRIP_AMPS):
+        if f"trip_pk{index}" not in readings or f"trip_rpk{index}" not in readings:
+            raise BenchError(f"trip: no detector reading at {amplitude:g} V")
+        differences.append(readings[f"trip_pk{index}"] - readings[f"trip_rpk{index}"])
+    return fit.level_at(blocks.TRIP_AMPS, differences, 0.0)
+
+
+def trip(corner):
+    """Tank swing at which the detector's peak meets its replica."""
+    log = run_deck(corner, "trip", trip_deck(corner))
+    check_operating_point("trip", log)
+    keep_seconds("trip", log)
+    level = trip_level(measures(log))
+    print(f"# trip: {1e3 * level:.1f} mV")
+    return level
+
+
+def trim_swing(corner, code):
+    """Tank swing at band 8, vmid and this tail code, 0 where the ring dies."""
+    name = f"trim_{code}"
+    simulate(corner, name, TRIM_BAND, code, LADDER_MID * corner.vdd, TRIM_STEP, TRIM_STOP, TRIM_SAVE)
+    run = blocks.analyse_oscillation(Path(corner.dir) / f"{name}.txt", dying=True)
+    swing = run["amp"] if run else 0.0
+    print(f"# {name}: {1e3 * swing:.1f} mV")
+    return swing
+
+
+def trim(corner, guess):
+    """Tail code that the trim leaves. The trip deck runs beside the first swing run, which
+    trimmed_code asks for first; swing runs share the run file, so they run one at a time."""
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        level = pool.submit(trip, corner)
+        first = max(guess - 2, 0)
+        swings = {first: trim_swing(corner, first)}
+        level = level.result()
+
+    def passes(code):
+        if code not in swings:
+            swings[code] = trim_swing(corner, code)
+        return swings[code] > level
+
+    return trimmed_code(passes, guess)
+
+
+def trimmed_code(passes, guess, start=START_CODE):
+    """Tail code that the trim leaves, asking passes(code) only for codes next to the first rejection.
+
+    The trim steps down from start while the swing passes and ends two codes
+    above the first code rejected, or at 1 if code 0 passes. The swing falls
+    with the code, so the first rejection is the highest failing code, looked
+    for from two below guess."""
+    if not 0 <= guess <= start:
+        raise BenchError(f"guess {guess} outside codes 0 to {start}")
+    known = {}
+
+    def ask(code):
+        if code not in known:
+            known[code] = bool(passes(code))
+        return known[code]
+
+    code = max(guess - 2, 0)
+    if ask(code):
+        while code > 0 and ask(code - 1):
+            code -= 1
+        if code == 0:
+            return 1
+        rejected = code - 1
+    else:
+        while code < start and not ask(code + 1):
+            code += 1
+        if code == start:
+            raise BenchError(f"the swing at code {start} does not reach the detector's trip")
+        rejected = code
+    return min(rejected + 2, start)
+
+
+# ------------------------------------------------------------------------------
+# Tuning
+# ------------------------------------------------------------------------------
+
+def tuning_run(corner, band, code, vctl):
     name = f"tune_{band}_{vctl:.4f}"
-    data = simulate(corner, name, band, vctl, TUNE_STEP, TUNE_STOP, TUNE_WINDOW[0])
+    data = simulate(corner, name, band, code, vctl, TUNE_STEP, TUNE_STOP, TUNE_WINDOW[0])
     core = tanks(data)[0]
     if float(np.ptp(core[data["time"] >= TUNE_WINDOW[0]])) < 0.1:
         raise BenchError(f"{name}: the ring does not oscillate")
@@ -171,17 +311,15 @@ def band_share(first, f_first, second, f_second):
     return share
 
 
-def tune(corner):
+def tune(corner, code, first_band):
     """Band nearest the target at vmid, and the vctl that gives the target on it."""
     vdd = corner.vdd
     vmid, low, high = LADDER_MID * vdd, LADDER_LOW * vdd, LADDER_HIGH * vdd
-    if corner.process not in FIRST_BAND:
-        raise BenchError(f"no first band for process {corner.process}")
 
     # band
-    band, share, tried = FIRST_BAND[corner.process], BAND_SHARE, {}
+    band, share, tried = first_band, BAND_SHARE, {}
     for _ in range(BAND_TRIES):
-        tried[band] = tuning_run(corner, band, vmid)
+        tried[band] = tuning_run(corner, band, code, vmid)
         if len(tried) > 1:
             (first, f_first), (second, f_second) = list(tried.items())[-2:]
             share = band_share(first, f_first, second, f_second)
@@ -197,7 +335,7 @@ def tune(corner):
     for _ in range(VCTL_TRIES):
         if not low <= vctl <= high:
             raise BenchError(f"band {band} reaches 4 GHz at vctl {vctl:.3f} V, outside the flags")
-        runs.append((vctl, tuning_run(corner, band, vctl)))
+        runs.append((vctl, tuning_run(corner, band, code, vctl)))
         (v1, f1), (v2, f2) = sorted(runs, key=lambda run: abs(run[1] - TARGET))[:2]
         if abs(f1 / TARGET - 1) < VCTL_CLOSE:
             return band, v1
@@ -211,13 +349,37 @@ def tune(corner):
 # Main
 # ------------------------------------------------------------------------------
 
+def nominal(corner):
+    """The corner with mismatch switched off in a copy of its model header."""
+    header = Path(corner.dir) / "nominal_header.spice"
+    header.parent.mkdir(parents=True, exist_ok=True)
+    header.write_text(Path(corner.header).read_text() + "\n.param MC_MM_SWITCH=0\n")
+    return dataclasses.replace(corner, header=header)
+
+
 def main():
     corner = Corner.from_env()
-    band, vctl = tune(corner)
-    data = simulate(corner, "spine", band, vctl, STEP, STOP, WINDOW[0] - 0.5e-9)
+    if corner.name not in TUNING:
+        raise BenchError(f"no nominal tuning for corner {corner.name}")
+    band, vctl, guess = TUNING[corner.name]
+
+    # SPINE_TUNE=1 measures the corner's nominal tuning for the table
+    tuning = os.environ.get("SPINE_TUNE") == "1"
+    if tuning:
+        corner = nominal(corner)
+    code = trim(corner, guess)
+    if tuning:
+        band, vctl = tune(corner, code, band)
+        print(f"# nominal tuning of {corner.name}: band {band}, vctl {vctl:.4f} V, tail code {code}")
+
+    data = simulate(corner, "spine", band, code, vctl, STEP, STOP, WINDOW[0] - 0.5e-9)
     t = data["time"]
     start, stop = WINDOW
     cores, ends = tanks(data), line_ends(data)
+    found = frequency(t, ends[0], 0.0, start, stop)
+    if abs(found / TARGET - 1) > FREQUENCY_CLOSE:
+        raise BenchError(f"band {band} at vctl {vctl:.4f} V runs at {found / 1e9:.4f} GHz, more than "
+                         f"{FREQUENCY_CLOSE:.1%} from the target; the nominal tuning of {corner.name} is stale")
 
     # settling
     for name, wave in [(f"core {k}", v) for k, v in enumerate(cores)] + [(f"phase {k}", v) for k, v in enumerate(ends)]:
@@ -228,7 +390,7 @@ def main():
     steps = spacings(t, ends, start, stop)
     duty = duties(t, ends, start, stop)
     cycles = len(crossings(t, ends[0], 0.0, "rise", start, stop)) - 1
-    print(f"# band {band}, vctl {vctl:.4f} V, amp code {AMP_CODE}, {cycles} cycles from {start * 1e9:g} ns "
+    print(f"# band {band}, vctl {vctl:.4f} V, tail code {code}, {cycles} cycles from {start * 1e9:g} ns "
           f"at {STEP * 1e12:g} ps steps")
     print("# core steps " + " ".join(f"{step:.3f}" for step in core_steps(t, cores, start, stop)) + " deg")
     print("# spacing " + " ".join(f"{step:.3f}" for step in steps) + " deg")
@@ -242,9 +404,10 @@ def main():
     least, greatest = extremes(duty)
     figure("duty_min_pct", least)
     figure("duty_max_pct", greatest)
-    figure("f_ghz", frequency(t, ends[0], 0.0, start, stop) / 1e9)
+    figure("f_ghz", found / 1e9)
     figure("band", band)
     figure("vctl_v", vctl)
+    figure("tail_code", code)
     inside = (t >= start) & (t <= stop)
     figure("line_swing_mv", 1e3 * extremes(float(np.ptp(v[inside])) / 2 for v in ends)[0])
 

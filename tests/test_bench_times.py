@@ -43,3 +43,15 @@ def test_samples_add_up_into_their_corner_and_benches_stay_apart(tmp_path):
 def test_no_runs_fail(tmp_path):
     with pytest.raises(TimesError):
         collect([tmp_path])
+
+
+def test_a_faults_rerun_is_kept_apart_from_the_bench(tmp_path):
+    spec = tmp_path / "kotep" / "spec" / "spine" / "tt_27C_1v80_sample_1"
+    fault = tmp_path / "kotep" / "faults" / "spine_buffer_units" / "run" / "spec" / "spine" / "tt_27C_1v80_sample_1"
+    for folder in (spec, fault):
+        folder.mkdir(parents=True)
+        shutil.copy(CASES / "good.log", folder / "command.log")
+    table = collect([tmp_path / "kotep" / "spec", tmp_path / "kotep" / "faults" / "spine_buffer_units" / "run" / "spec"])
+    assert table[("spine", "tt_27C_1v80")] == pytest.approx((12.5, 13.1))
+    assert table[("spine, fault spine_buffer_units", "tt_27C_1v80")] == pytest.approx((12.5, 13.1))
+    assert "| all benches |  | 25.0 |" in markdown(table)

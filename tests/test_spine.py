@@ -196,3 +196,65 @@ def test_table_gives_differential_line_ends():
     assert len(ends) == 8
     assert ends[0][0] == pytest.approx(0.3)
     assert ends[7][0] == pytest.approx(-0.2)
+
+
+# ------------------------------------------------------------------------------
+# Amplitude trim
+# ------------------------------------------------------------------------------
+
+def swing_passes(first_rejected, asked=None):
+    """Trim check of a swing that falls with the code and fails from first_rejected down."""
+    def passes(code):
+        if asked is not None:
+            asked.append(code)
+        return code > first_rejected
+    return passes
+
+
+@pytest.mark.parametrize("rejected", [0, 3, 8, 9, 12, 13, 14])
+@pytest.mark.parametrize("guess", [1, 9, 11, 15])
+def test_trim_ends_two_codes_above_the_first_rejection(rejected, guess):
+    assert spine.trimmed_code(swing_passes(rejected), guess) == min(rejected + 2, 15)
+
+
+def test_trim_from_the_right_guess_asks_two_codes():
+    asked = []
+    assert spine.trimmed_code(swing_passes(9, asked), 11) == 11
+    assert sorted(asked) == [9, 10]
+
+
+def test_trim_passing_at_code_0_leaves_1():
+    assert spine.trimmed_code(lambda code: True, 9) == 1
+
+
+def test_trim_rejecting_the_start_code_fails():
+    with pytest.raises(BenchError, match="code 15"):
+        spine.trimmed_code(lambda code: False, 14)
+
+
+def test_trim_guess_outside_the_codes_fails():
+    with pytest.raises(BenchError):
+        spine.trimmed_code(swing_passes(9), 16)
+
+
+def trip_readings(level, gain=0.8, replica=1.02):
+    return {**{f"trip_pk{k}": replica + gain * (a - level) for k, a in enumerate(spine.blocks.TRIP_AMPS)},
+            **{f"trip_rpk{k}": replica for k in range(len(spine.blocks.TRIP_AMPS))}}
+
+
+@pytest.mark.parametrize("level", [0.22, 0.302, 0.41])
+def test_trip_level_known_answer(level):
+    assert spine.trip_level(trip_readings(level)) == pytest.approx(level, abs=1e-9)
+
+
+def test_trip_level_of_a_detector_that_never_trips_fails():
+    readings = {key: (1.2 if "rpk" not in key else 1.0) for key in trip_readings(0.302)}
+    with pytest.raises(MeasureError):
+        spine.trip_level(readings)
+
+
+def test_trip_level_missing_reading_fails():
+    readings = trip_readings(0.302)
+    del readings["trip_rpk3"]
+    with pytest.raises(BenchError, match="no detector reading"):
+        spine.trip_level(readings)

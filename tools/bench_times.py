@@ -8,7 +8,8 @@ import sys
 from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parent.parent
-RUNS    = [ROOT / "build/signoff/kotep/spec", ROOT / "build/signoff/osc_core/spec"]
+RUNS    = [ROOT / "build/signoff/kotep/spec", ROOT / "build/signoff/osc_core/spec",
+           *sorted(ROOT.glob("build/signoff/*/faults/*/run/spec"))]
 NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURES = ("cpu_min", "wall_min")
 
@@ -36,11 +37,17 @@ def read_times(log):
 
 
 def collect(folders):
-    """{(bench, corner): (cpu, wall)} over every run folder, samples summed into their corner."""
+    """{(bench, corner): (cpu, wall)} over every run folder, samples summed into their corner.
+
+    A fault's rerun (faults/NAME/run/spec) is kept apart as "bench, fault NAME"."""
     table = {}
     for folder in folders:
-        for log in sorted(Path(folder).glob("*/*/command.log")):
+        folder = Path(folder)
+        fault = folder.parent.parent.name if folder.parent.name == "run" and folder.parent.parent.parent.name == "faults" else None
+        for log in sorted(folder.glob("*/*/command.log")):
             bench, point = log.parent.parent.name, log.parent.name
+            if fault:
+                bench = f"{bench}, fault {fault}"
             corner = re.sub(r"_sample_\d+$", "", point)
             times = read_times(log)
             cpu, wall = table.get((bench, corner), (0.0, 0.0))
