@@ -20,7 +20,7 @@ import fit  # noqa: E402
 from measure import MeasureError, crossings, frequency  # noqa: E402
 from spicelib import (OPERATING_POINT, SHUNT, BenchError, Corner, check_operating_point,  # noqa: E402
                       figure, measures, read_table, run_deck, time_figures)
-from spine_measure import amplitude_change, duties, extremes, spacings  # noqa: E402
+from spine_measure import amplitude_change, duties, extremes, spacing_drift, spacings  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -31,7 +31,7 @@ RUN_FILE     = "spine_run.spice"
 LEVELS       = ("circuits/vco.spice", "circuits/spine.spice")
 
 TARGET       = 4.0e9
-KICK         = 3.5e-3
+KICK         = 3.5e-3       # trim and tuning runs
 
 # Nominal tuning at each corner, which serves all of its mismatch samples:
 # the band nearest 4 GHz at vmid, the vctl for 4 GHz on it and the tail code
@@ -73,13 +73,18 @@ TUNE_STEP    = 5e-12
 TUNE_STOP    = 6e-9
 TUNE_WINDOW  = (3e-9, 6e-9)
 
-# The spacing run at 200 points a cycle. The swing settles within 3 ns of the
-# kicks and the phases within 0.02 degree by 5 ns, and the window holds 24
-# cycles.
+# The spacing run at 200 points a cycle. Its kicks put about the settled
+# swing on each core (0.72 V across a tank at tt, against 0.48 V from the
+# trim runs' kicks), so the swing settles within 2 ns and the mean steps
+# over the window lie within about 0.03 degree of their settled values from
+# 3.75 ns. The window holds at least the 20 cycles that the spacing reading
+# needs.
+START_KICK   = 5.3e-3
 STEP         = 1.25e-12
-STOP         = 11e-9
-WINDOW       = (5e-9, 11e-9)
+STOP         = 9.25e-9
+WINDOW       = (3.75e-9, 9.25e-9)
 SETTLED      = 0.01
+SETTLED_DEG  = 0.1
 
 # vmid and the vctl flags are taps of the bias ladder, in 36ths of VDD
 LADDER_LOW   = 7 / 36
@@ -140,14 +145,14 @@ def bits(prefix, code):
     return " ".join(f"{prefix}{bit}={code >> bit & 1}" for bit in range(4))
 
 
-def run_values(corner, band, code, vctl, step, stop, save_from):
+def run_values(corner, band, code, vctl, step, stop, save_from, kick=KICK):
     return "\n".join([
         f"* {RUN_FILE:<20} corner and run values, written by spine.py",
         corner.preamble(*LEVELS),
         f".option method=trap {SHUNT}",
         f".param {bits('band_bit', band)}",
         f".param {bits('amp_bit', code)}",
-        f".param vctl_run={vctl:.5f} kick={KICK:g}",
+        f".param vctl_run={vctl:.5f} kick={kick:g}",
         f".param step={step:g} stop={stop:g} save_from={save_from:g}",
         ""])
 
@@ -159,14 +164,14 @@ def keep_seconds(name, log):
     SECONDS[name] = float(spent[-1])
 
 
-def simulate(corner, name, band, code, vctl, step, stop, save_from):
+def simulate(corner, name, band, code, vctl, step, stop, save_from, kick=KICK):
     """One run of the fixed deck; the table of its waveforms."""
     deck = DECK.read_text()
     if OPERATING_POINT not in deck:
         raise BenchError(f"{DECK.name} does not start its transient with '{OPERATING_POINT}'")
     folder = Path(corner.dir)
     folder.mkdir(parents=True, exist_ok=True)
-    values = run_values(corner, band, code, vctl, step, stop, save_from)
+    values = run_values(corner, band, code, vctl, step, stop, save_from, kick)
     (folder / RUN_FILE).write_text(values)
     (folder / f"{name}.values.spice").write_text(values)
     (folder / "spine.txt").unlink(missing_ok=True)
@@ -372,7 +377,7 @@ def main():
         band, vctl = tune(corner, code, band)
         print(f"# nominal tuning of {corner.name}: band {band}, vctl {vctl:.4f} V, tail code {code}")
 
-    data = simulate(corner, "spine", band, code, vctl, STEP, STOP, WINDOW[0] - 0.5e-9)
+    data = simulate(corner, "spine", band, code, vctl, STEP, STOP, WINDOW[0] - 0.5e-9, START_KICK)
     t = data["time"]
     start, stop = WINDOW
     cores, ends = tanks(data), line_ends(data)
@@ -386,6 +391,9 @@ def main():
         change = amplitude_change(t, wave, start, stop)
         if abs(change) > SETTLED:
             raise BenchError(f"{name}: swing still moving by {100 * change:+.2f} % across the window")
+    drift = spacing_drift(t, ends, start, stop)
+    if drift > SETTLED_DEG:
+        raise BenchError(f"a step moves by {drift:.3f} degree from the first half of the window to the second")
 
     steps = spacings(t, ends, start, stop)
     duty = duties(t, ends, start, stop)
@@ -395,6 +403,7 @@ def main():
     print("# core steps " + " ".join(f"{step:.3f}" for step in core_steps(t, cores, start, stop)) + " deg")
     print("# spacing " + " ".join(f"{step:.3f}" for step in steps) + " deg")
     print("# duty " + " ".join(f"{value:.3f}" for value in duty) + " %")
+    print(f"# greatest step change across the window {drift:.3f} deg")
     print(f"# ngspice analysis {sum(SECONDS.values()):.1f} s in {len(SECONDS)} runs, "
           f"spacing run {SECONDS['spine']:.1f} s")
 

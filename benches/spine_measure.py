@@ -99,3 +99,13 @@ def amplitude_change(t, v, start, stop):
     if late <= 0:
         raise MeasureError("no swing in the second half of the window")
     return (late - early) / late
+
+
+def spacing_drift(t, phases, start, stop, cycles=8):
+    """Largest change of any step from the first half of the window to the second, in degrees."""
+    if not start < stop:
+        raise MeasureError("window must end after it starts")
+    middle = (start + stop) / 2
+    early = spacings(t, phases, start, middle, cycles)
+    late = spacings(t, phases, middle, stop, cycles)
+    return float(np.max(np.abs(late - early)))

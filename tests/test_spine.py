@@ -125,6 +125,34 @@ def test_growing_swing_reads_its_change():
     assert change == pytest.approx(-1 / 9, abs=1e-3)
 
 
+def drifting_clock(early_step, late_step, cycles=24, points=400):
+    """Eight clocks whose step from phase 2 to 3 moves from early_step to late_step halfway through."""
+    t_early, early = clock(ordered(np.array([45, 45, early_step, 90 - early_step, 45, 45, 45, 45], dtype=float)),
+                           cycles, points)
+    _, late = clock(ordered(np.array([45, 45, late_step, 90 - late_step, 45, 45, 45, 45], dtype=float)),
+                    cycles, points)
+    halfway = t_early >= t_early[-1] / 2
+    return t_early, [np.where(halfway, b, a) for a, b in zip(early, late)]
+
+
+def test_spacing_drift_reads_its_change_in_either_direction():
+    t, phases = drifting_clock(44.0, 45.0)
+    assert spine_measure.spacing_drift(t, phases, 0, t[-1]) == pytest.approx(1.0, abs=0.01)
+    t, phases = drifting_clock(44.5, 44.0)
+    assert spine_measure.spacing_drift(t, phases, 0, t[-1]) == pytest.approx(0.5, abs=0.01)
+
+
+def test_settled_spacing_reads_no_drift():
+    t, phases = drifting_clock(43.0, 43.0)
+    assert spine_measure.spacing_drift(t, phases, 0, t[-1]) == pytest.approx(0.0, abs=0.01)
+
+
+def test_spacing_drift_over_too_short_a_window_fails():
+    t, phases = drifting_clock(44.0, 44.0, cycles=14)
+    with pytest.raises(MeasureError, match="fewer than"):
+        spine_measure.spacing_drift(t, phases, 0, t[-1])
+
+
 def test_core_steps_of_the_wanted_and_the_other_rotation():
     t = np.linspace(0, 24 * PERIOD, 24 * 400 + 1)
     lagging = [np.sin(2 * np.pi * FREQUENCY * t - np.radians(45.0 * k)) for k in range(4)]
