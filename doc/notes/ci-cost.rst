@@ -1,0 +1,283 @@
+.. ==============================================================================
+.. ci-cost.rst          CI's CPU time, wall time and bench time-outs
+.. ==============================================================================
+
+=========================
+CI time and bench limits
+=========================
+
+1 Design
+========
+
+CI runs ``signoff/kotep.toml`` and ``signoff/osc_core.toml`` side by side on
+a machine of 8 cores. Every ngspice run first takes one of the machine's
+slots (``benches/spicelib.py``), so no more simulations run at once than
+there are cores, whichever bench, sample or fault starts them. A bench's
+wall time is therefore its own CPU time plus the time that its runs wait
+for a slot, and its ``minutes`` in the configuration is a wall-clock
+time-out. CI must stay within 45 minutes of wall time on 8 cores and 200
+CPU-minutes in all.
+
+2 Observation
+=============
+
+``.ci/run`` on a clean clone of commit 69176eb took 53.3 minutes of wall
+time and 259 CPU-minutes. The spec phase of ``signoff/kotep.toml`` took
+34.7 minutes, with the loop bench at 15 to 19 CPU-minutes a corner as its
+tail, and its three faults took 17.6 minutes more. The faults rerun the
+blocks bench at every corner, the spine bench's 36 samples and the logic
+bench, so the spine and blocks benches are paid twice. The benches' own
+figures in that run are listed below in CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+     - In all
+   * - spine, 12 samples
+     - 10.5
+     - 11.4
+     - 13.9
+     - 35.8, and 35.8 again under the fault spine_buffer_units
+   * - loop
+     - 17.5
+     - 15.1
+     - 19.0
+     - 51.5
+   * - pump
+     - 10.6
+     - 9.8
+     - 11.2
+     - 31.5
+   * - blocks
+     - 6.4
+     - 5.8
+     - 11.4
+     - 23.7, and about as much again under the faults
+   * - noise
+     - not run
+     - 11.8
+     - not run
+     - 11.8
+
+On a loaded machine an earlier clean-clone CI ran the pump bench past its
+20-minute time-out at all three corners, while the same bench took 12.4
+CPU-minutes at tt_27C_1v80 on an idle machine. reference_spur then had no
+value in three of three runs and the spec check failed.
+
+3 Cause
+=======
+
+A loaded machine doubled the CPU time of the same run, and a bench's runs
+also wait for a slot while other benches, samples and faults hold them. A
+time-out set a little above the idle CPU time therefore fails a bench that
+is working.
+
+Each spine sample searched its own band and vctl for 4 GHz with one to
+three band runs and one to three vctl runs at 50 points a cycle, and then
+ran 11 ns at 200 points a cycle from small kicks, of which the first 5 ns
+were settling. The search repeats for every sample what mismatch barely
+moves, and the fault repeats all of it. The loop bench's first bands (8, 5
+and 11 at tt, ss and ff) sat one or two above the lock bands of the redrawn
+core (7, 4 and 9), which cost one band run of about 1.5 minutes at tt and
+ss and two at ff on the loop's critical path.
+
+4 Fix
+=====
+
+The changes are listed below.
+
+- Each corner's nominal tuning serves all of its mismatch samples. The spine
+  bench holds the band and vctl for 4 GHz and the nominal tail code at each
+  corner in a table, measured with mismatch switched off (``SPINE_TUNE=1``).
+  A sample that runs more than 0.5 % from 4 GHz fails the bench, so a stale
+  table cannot pass.
+- Each sample is trimmed on its own (Tail code of the spine and loop
+  benches, section 3) with one detector deck and two swing runs of 6 ns at
+  50 points a cycle, in place of the band and vctl search.
+- A sample then runs once at 200 points a cycle, 9.25 ns in all. Its kicks
+  put about the settled swing on each core (5.3 mA for 40 ps, against 3.5 mA
+  before), so the run starts near its settled state, and the window runs
+  from 3.75 to 9.25 ns (21 cycles, at least the 20 that the spacing reading
+  needs). A sample fails unless every swing changes by less than 1 % and
+  every step by less than 0.1 degree from the first half of the window to
+  the second.
+- The loop bench starts its band search at the lock bands (7, 4 and 9), and
+  finds its tail code with the blocks bench's swing runs and detector deck.
+- Every bench's time-out is at least three times its CPU time at the worst
+  corner. The noise bench's rose from 40 to 45 minutes for its edge flicker
+  sweep. The pump bench's was raised from 20 to 40 minutes in commit
+  5770000.
+
+The kicks were sized from sample 1's spine deck of ``signoff sim
+signoff/kotep.toml spine --corner tt_27C_1v80 --samples 2`` before this
+change, run again by ngspice with its waveforms saved from 0 ns, once with
+each kick. With 3.5 mA kicks the tank swing reached 0.72 V across a tank by 4 ns
+and the steps were still moving by 0.1 degree between 5 and 8 ns. With
+5.3 mA kicks the swing settled by 2 ns and the mean steps from 3.75 ns lay
+within 0.05 degree of their values at 10 ns.
+
+5 Results
+=========
+
+The runs below were made on this machine while other sessions shared it,
+with the capacitance-only extraction of osc_core and the other blocks as
+schematics. CPU minutes are the benches' own ``cpu_min`` figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - CPU-minutes
+     - Wall minutes
+   * - ``signoff sim signoff/kotep.toml spine --corner ss_125C_1v71``, 12 samples
+     - ss_125C_1v71
+     - 10.3 (0.74 to 1.04 a sample)
+     - 0.89 to 3.51 a sample
+   * - ``signoff sim signoff/kotep.toml spine --corner tt_27C_1v80 --samples 2``
+     - tt_27C_1v80
+     - 0.84 and 0.92
+     - 0.85 and 1.00
+   * - ``SPINE_TUNE=1 signoff sim signoff/kotep.toml spine --corner tt_27C_1v80,ss_125C_1v71,ff_n40C_1v89 --samples 2``
+     - each
+     - 1.03 to 1.04, 1.02 to 1.07, 1.14 to 1.17 a sample
+     - 0.94 to 1.49 a sample
+   * - ``signoff sim signoff/kotep.toml loop --corner tt_27C_1v80``
+     - tt_27C_1v80
+     - 17.0
+     - 14.6
+
+The loop bench at tt_27C_1v80 found its band at the first band run and
+spent about 1 CPU-minute on its trim (the swing runs, 37 s, beside the
+detector deck, 21 s). Its critical path ran through the trim, the band run
+(141 s), two open-loop runs (163 and 136 s), the settling run (91 s) and the
+ten reference cycles on transistors (283 s), 14.2 of its 14.6 minutes. It
+took 17.5 CPU-minutes in the CI run of 69176eb, where the first band was
+one above the lock band, and 10.0 run alone at an earlier commit, so its
+time depends on the load as much as on its runs.
+
+A spine sample at ss_125C_1v71 now spends 25 to 35 CPU-seconds in its
+spacing run and 15 to 25 in its trim. The spine bench at that corner fell
+from 11.4 to 10.3 CPU-minutes for 12 samples, with the trim's runs in place
+of the search. The ``SPINE_TUNE=1`` runs gave the table's tuning again at
+every corner, listed below, with identical samples because mismatch is off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - vctl (V)
+     - Tail code
+     - Frequency at 200 points a cycle (GHz)
+   * - tt_27C_1v80
+     - 7
+     - 0.9141
+     - 10
+     - 4.0051
+   * - ss_125C_1v71
+     - 5
+     - 0.9600
+     - 12
+     - 4.0051
+   * - ff_n40C_1v89
+     - 10
+     - 0.9635
+     - 8
+     - 4.0043
+
+The greatest change of a step across the window was 0.021 to 0.071 degree
+over the 12 samples at ss_125C_1v71 and 0.058 and 0.075 degree over the two at
+tt_27C_1v80. Without mismatch it was 0.062, 0.029 and 0.059 degree at tt, ss
+and ff. The spacing of sample 1 at
+tt_27C_1v80 moved by at most 0.03 degree from the 11 ns run to the 9.25 ns
+run (46.523 to 46.495 degree at its widest step).
+
+From these runs, the spine bench's 36 samples should take about 32
+CPU-minutes, and as much again under its fault, against 35.8 each in the CI
+run of 69176eb. The loop bench saves one band run at tt and ss and two at
+ff, about 1.5 CPU-minutes each, and spends about 1 CPU-minute a corner on
+its trim. Together that is about 10 of the 59 CPU-minutes that CI is over,
+so these changes alone do not close the budget. The spine fault's rerun of
+36 samples and the blocks bench's rerun under its fault are the largest
+items that a fault aimed at a shorter bench would remove.
+
+6 Time-outs
+===========
+
+Each bench's time-out and the CPU time that sets it are given below, from
+the CI run of 69176eb, except the noise bench's, which comes from the run
+with the edge flicker sweep at ss_125C_1v71 (Jitter budget at the slow
+corner), and the spine bench's, which covers the runs of section 5 too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU-minutes at the worst corner
+     - Time-out (minutes)
+     - What sets its time
+   * - osc
+     - 4.3
+     - 30
+     - band and amplitude runs of the oscillator
+   * - mode
+     - 0.8
+     - 15
+     - start-up runs of the ring in each mode
+   * - divider
+     - 2.4
+     - 10
+     - one run a frequency point
+   * - loop
+     - 19.0
+     - 80
+     - open-loop fit, settling run and ten reference cycles on transistors
+   * - blocks
+     - 11.4
+     - 40
+     - block runs and the model's lock points
+   * - spine
+     - 1.2 a sample
+     - 20 a sample
+     - one 9.25 ns run at 200 points a cycle and the trim
+   * - pump
+     - 12.4
+     - 40
+     - band runs for Kvco and the spur runs that search the settled offset
+   * - noise
+     - 11.9
+     - 45
+     - .noise of the edges from 1 kHz and the cycle's bias points
+   * - logic
+     - 0.3
+     - 10
+     - Icarus and the model's cases
+   * - flow
+     - 6.2
+     - 20
+     - the stock OpenROAD flow
+   * - core
+     - 2.7
+     - 20
+     - .ac of the resistive extraction
+   * - wiring
+     - 0.3
+     - 5
+     - DC solve of the resistive extraction
+   * - tank
+     - 0.8
+     - 15
+     - .ac of both views and one transient
+
+7 Not run
+=========
+
+CI as a whole was not run on this state, so its wall and CPU time are not
+known yet and the budget stays open. The spine bench ran all 12 samples at
+ss_125C_1v71 only, and two samples at tt_27C_1v80. The loop bench ran at
+tt_27C_1v80 only. The pump, blocks and noise benches were not run again.
