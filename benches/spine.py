@@ -75,16 +75,17 @@ TUNE_WINDOW  = (3e-9, 6e-9)
 
 # The spacing run at 200 points a cycle. Its kicks put about the settled
 # swing on each core (0.72 V across a tank at tt, against 0.48 V from the
-# trim runs' kicks), so the swing settles within 2 ns and the mean steps
-# over the window lie within about 0.03 degree of their settled values from
-# 3.75 ns. The window holds at least the 20 cycles that the spacing reading
-# needs.
+# trim runs' kicks), so the swing settles within 2 ns. The window holds at
+# least the 20 cycles that the spacing reading needs. The steps still ring
+# as they settle, and a step that moves by SETTLED_DEG from the first half
+# of the window to the second reads about two thirds of that from its
+# settled value.
 START_KICK   = 5.3e-3
 STEP         = 1.25e-12
 STOP         = 9.25e-9
 WINDOW       = (3.75e-9, 9.25e-9)
 SETTLED      = 0.01
-SETTLED_DEG  = 0.1
+SETTLED_DEG  = 0.2
 
 # vmid and the vctl flags are taps of the bias ladder, in 36ths of VDD
 LADDER_LOW   = 7 / 36

@@ -103,7 +103,7 @@ The changes are listed below.
   before), so the run starts near its settled state, and the window runs
   from 3.75 to 9.25 ns (21 cycles, at least the 20 that the spacing reading
   needs). A sample fails unless every swing changes by less than 1 % and
-  every step by less than 0.1 degree from the first half of the window to
+  every step by less than 0.2 degree from the first half of the window to
   the second.
 - The loop bench starts its band search at the lock bands (7, 4 and 9), and
   finds its tail code with the blocks bench's swing runs and detector deck.
@@ -138,6 +138,10 @@ schematics. CPU minutes are the benches' own ``cpu_min`` figures.
      - ss_125C_1v71
      - 10.3 (0.74 to 1.04 a sample)
      - 0.89 to 3.51 a sample
+   * - ``signoff sim signoff/kotep.toml spine --corner ff_n40C_1v89``, 12 samples
+     - ff_n40C_1v89
+     - 10.0 (0.75 to 0.94 a sample)
+     - 0.82 to 1.58 a sample
    * - ``signoff sim signoff/kotep.toml spine --corner tt_27C_1v80 --samples 2``
      - tt_27C_1v80
      - 0.84 and 0.92
@@ -161,9 +165,9 @@ one above the lock band, and 10.0 run alone at an earlier commit, so its
 time depends on the load as much as on its runs.
 
 A spine sample at ss_125C_1v71 now spends 25 to 35 CPU-seconds in its
-spacing run and 15 to 25 in its trim. The spine bench at that corner fell
-from 11.4 to 10.3 CPU-minutes for 12 samples, with the trim's runs in place
-of the search. The ``SPINE_TUNE=1`` runs gave the table's tuning again at
+spacing run and 15 to 25 in its trim. The spine bench fell from 11.4 to 10.3
+CPU-minutes for 12 samples at ss_125C_1v71 and from 13.9 to 10.0 at
+ff_n40C_1v89, with the trim's runs in place of the search. The ``SPINE_TUNE=1`` runs gave the table's tuning again at
 every corner, listed below, with identical samples because mismatch is off.
 
 .. list-table::
@@ -191,9 +195,14 @@ every corner, listed below, with identical samples because mismatch is off.
      - 4.0043
 
 The greatest change of a step across the window was 0.021 to 0.071 degree
-over the 12 samples at ss_125C_1v71 and 0.058 and 0.075 degree over the two at
-tt_27C_1v80. Without mismatch it was 0.062, 0.029 and 0.059 degree at tt, ss
-and ff. The spacing of sample 1 at
+over the 12 samples at ss_125C_1v71, 0.015 to 0.095 degree over those at
+ff_n40C_1v89 and 0.058 and 0.075 degree over the two at tt_27C_1v80. Without
+mismatch it was 0.062, 0.029 and 0.059 degree at tt, ss and ff. Sample 8 at
+ff_n40C_1v89, the one at 0.095 degree, was run again by ngspice to 16 ns. Its
+steps over the bench's window lay within 0.06 degree of those from 10.5 to
+16 ns, where they moved by less than 0.001 degree, and its least and greatest
+steps within 0.05 degree. The check therefore fails a sample at 0.2 degree,
+about 0.13 degree of error in its figures. The spacing of sample 1 at
 tt_27C_1v80 moved by at most 0.03 degree from the 11 ns run to the 9.25 ns
 run (46.523 to 46.495 degree at its widest step).
 

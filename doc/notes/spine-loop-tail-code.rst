@@ -189,5 +189,109 @@ of 69176eb. Every binding spine row is met again at this corner, and the
 two stretch rows on spacing, missed at code 12 too, still miss. Both samples of ``signoff sim
 signoff/kotep.toml spine --corner tt_27C_1v80 --samples 2`` were trimmed to
 code 10 (trips 302.1 and 315.4 mV), with spacing from 44.10 to 46.50 degrees
-and duty from 49.36 to 50.32 %. The spine bench was not run at ff_n40C_1v89
-with mismatch.
+and duty from 49.36 to 50.32 %.
+
+The same figures from ``signoff sim signoff/kotep.toml spine --corner
+ff_n40C_1v89`` (12 samples, extracted core) are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Trip (mV)
+     - Tail code
+     - Least spacing
+     - Greatest spacing
+     - Least duty
+     - Greatest duty
+   * - 1
+     - 322.4
+     - 8
+     - 44.38
+     - 46.37
+     - 49.42
+     - 50.03
+   * - 2
+     - 337.0
+     - 8
+     - 44.17
+     - 45.92
+     - 49.64
+     - 50.29
+   * - 3
+     - 311.8
+     - 8
+     - 43.85
+     - 46.15
+     - 49.76
+     - 50.34
+   * - 4
+     - 276.8
+     - 7
+     - 43.96
+     - 46.31
+     - 49.50
+     - 50.44
+   * - 5
+     - 311.8
+     - 8
+     - 44.27
+     - 45.60
+     - 49.79
+     - 50.18
+   * - 6
+     - 301.0
+     - 7
+     - 42.30
+     - 46.52
+     - 49.61
+     - 50.36
+   * - 7
+     - 316.4
+     - 8
+     - 44.40
+     - 45.79
+     - 49.46
+     - 50.15
+   * - 8
+     - 331.7
+     - 8
+     - 44.15
+     - 46.17
+     - 49.80
+     - 50.42
+   * - 9
+     - 271.7
+     - 7
+     - 44.05
+     - 46.57
+     - 49.79
+     - 50.34
+   * - 10
+     - 304.3
+     - 7
+     - 43.84
+     - 47.23
+     - 49.78
+     - 50.31
+   * - 11
+     - 316.7
+     - 8
+     - 43.38
+     - 47.39
+     - 49.63
+     - 50.24
+   * - 12
+     - 335.9
+     - 8
+     - 44.08
+     - 45.79
+     - 49.67
+     - 50.31
+
+The trim left codes 7 and 8 at ff_n40C_1v89, four or five below the fixed
+12. The spacing rows read 42.30 to 47.39 degrees and the duty rows 49.42 to
+50.44 %, against 42.99 to 46.84 degrees and 49.53 to 50.34 % at code 12 in
+the CI run of 69176eb. The steps spread wider, and every binding row is
+still met. At tt_27C_1v80 only the two samples above ran at the trimmed
+code.
