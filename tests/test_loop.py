@@ -252,6 +252,23 @@ def test_offsets_file_refuses_garbled_input(tmp_path):
         loop.read_offsets(path)
 
 
+def test_controls_carry_the_trimmed_tail_code(monkeypatch):
+    corner = type("Corner", (), {"vdd": 1.8, "name": "tt_27C_1v80"})()
+    monkeypatch.setitem(loop.TAIL_CODE, "tt_27C_1v80", 11)
+    levels = {}
+    for line in loop.controls(corner, 7, staggered=False).splitlines():
+        words = line.split()
+        levels[words[0]] = float(words[3])
+    assert [levels[f"vamp{bit}"] for bit in range(4)] == [1.8, 1.8, 0.0, 1.8]
+    assert [levels[f"vband{bit}"] for bit in range(4)] == [1.8, 1.8, 1.8, 0.0]
+
+
+def test_controls_without_a_trimmed_tail_code_fail():
+    corner = type("Corner", (), {"vdd": 1.8, "name": "ss_125C_1v71"})()
+    with pytest.raises(BenchError, match="tail code"):
+        loop.controls(corner, 4)
+
+
 def test_model_tank_runs_at_the_fitted_frequency():
     corner = type("Corner", (), {"vdd": 1.8})()
     fitted = {"f0": 4.0e9, "kvco": 160e6, "v0": 0.85, "cload": 0.87e-12, "band": 6}
@@ -271,19 +288,3 @@ def test_detector_starts_with_both_flops_cleared():
     line = loop.detector_cleared("xpll.")
     assert line == ".ic v(xpll.xpfd.qd)=0 v(xpll.xpfd.qu)=0"
 
-
-def test_controls_carry_the_trimmed_tail_code(monkeypatch):
-    corner = type("Corner", (), {"vdd": 1.8, "name": "tt_27C_1v80"})()
-    monkeypatch.setitem(loop.TAIL_CODE, "tt_27C_1v80", 11)
-    levels = {}
-    for line in loop.controls(corner, 7, staggered=False).splitlines():
-        words = line.split()
-        levels[words[0]] = float(words[3])
-    assert [levels[f"vamp{bit}"] for bit in range(4)] == [1.8, 1.8, 0.0, 1.8]
-    assert [levels[f"vband{bit}"] for bit in range(4)] == [1.8, 1.8, 1.8, 0.0]
-
-
-def test_controls_without_a_trimmed_tail_code_fail():
-    corner = type("Corner", (), {"vdd": 1.8, "name": "ss_125C_1v71"})()
-    with pytest.raises(BenchError, match="tail code"):
-        loop.controls(corner, 4)
