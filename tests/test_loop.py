@@ -287,4 +287,3 @@ def test_model_tank_runs_at_the_fitted_frequency():
 def test_detector_starts_with_both_flops_cleared():
     line = loop.detector_cleared("xpll.")
     assert line == ".ic v(xpll.xpfd.qd)=0 v(xpll.xpfd.qu)=0"
-
