@@ -138,6 +138,10 @@ schematics. CPU minutes are the benches' own ``cpu_min`` figures.
      - ss_125C_1v71
      - 10.3 (0.74 to 1.04 a sample)
      - 0.89 to 3.51 a sample
+   * - ``signoff sim signoff/kotep.toml spine --corner tt_27C_1v80``, 12 samples
+     - tt_27C_1v80
+     - 10.8 (0.81 to 1.06 a sample)
+     - 0.73 to 1.54 a sample
    * - ``signoff sim signoff/kotep.toml spine --corner ff_n40C_1v89``, 12 samples
      - ff_n40C_1v89
      - 10.0 (0.75 to 0.94 a sample)
@@ -154,6 +158,10 @@ schematics. CPU minutes are the benches' own ``cpu_min`` figures.
      - tt_27C_1v80
      - 17.0
      - 14.6
+   * - ``signoff sim signoff/kotep.toml loop --corner ff_n40C_1v89``
+     - ff_n40C_1v89
+     - 19.0
+     - 16.4
 
 The loop bench at tt_27C_1v80 found its band at the first band run and
 spent about 1 CPU-minute on its trim (the swing runs, 37 s, beside the
@@ -162,12 +170,16 @@ detector deck, 21 s). Its critical path ran through the trim, the band run
 ten reference cycles on transistors (283 s), 14.2 of its 14.6 minutes. It
 took 17.5 CPU-minutes in the CI run of 69176eb, where the first band was
 one above the lock band, and 10.0 run alone at an earlier commit, so its
-time depends on the load as much as on its runs.
+time depends on the load as much as on its runs. At ff_n40C_1v89 it also
+found its band at the first run, where it had needed three, and took 19.0
+CPU-minutes, as in the CI run of 69176eb. Its ten reference cycles on
+transistors took 408 s there, against 283 s at tt.
 
 A spine sample at ss_125C_1v71 now spends 25 to 35 CPU-seconds in its
-spacing run and 15 to 25 in its trim. The spine bench fell from 11.4 to 10.3
-CPU-minutes for 12 samples at ss_125C_1v71 and from 13.9 to 10.0 at
-ff_n40C_1v89, with the trim's runs in place of the search. The ``SPINE_TUNE=1`` runs gave the table's tuning again at
+spacing run and 15 to 25 in its trim. For 12 samples the spine bench took 10.8,
+10.3 and 10.0 CPU-minutes at tt, ss and ff, 31.1 in all, against 10.5, 11.4
+and 13.9 (35.8) in the CI run of 69176eb, with the trim's runs in place of
+the search. The ``SPINE_TUNE=1`` runs gave the table's tuning again at
 every corner, listed below, with identical samples because mismatch is off.
 
 .. list-table::
@@ -196,7 +208,7 @@ every corner, listed below, with identical samples because mismatch is off.
 
 The greatest change of a step across the window was 0.021 to 0.071 degree
 over the 12 samples at ss_125C_1v71, 0.015 to 0.095 degree over those at
-ff_n40C_1v89 and 0.058 and 0.075 degree over the two at tt_27C_1v80. Without
+ff_n40C_1v89 and 0.043 to 0.097 degree over those at tt_27C_1v80. Without
 mismatch it was 0.062, 0.029 and 0.059 degree at tt, ss and ff. Sample 8 at
 ff_n40C_1v89, the one at 0.095 degree, was run again by ngspice to 16 ns. Its
 steps over the bench's window lay within 0.06 degree of those from 10.5 to
@@ -206,9 +218,8 @@ about 0.13 degree of error in its figures. The spacing of sample 1 at
 tt_27C_1v80 moved by at most 0.03 degree from the 11 ns run to the 9.25 ns
 run (46.523 to 46.495 degree at its widest step).
 
-From these runs, the spine bench's 36 samples should take about 32
-CPU-minutes, and as much again under its fault, against 35.8 each in the CI
-run of 69176eb. The loop bench saves one band run at tt and ss and two at
+The spine bench's 36 samples took 31.1 CPU-minutes, which its fault will
+spend again, against 35.8 each in the CI run of 69176eb. The loop bench saves one band run at tt and ss and two at
 ff, about 1.5 CPU-minutes each, and spends about 1 CPU-minute a corner on
 its trim. Together that is about 10 of the 59 CPU-minutes that CI is over,
 so these changes alone do not close the budget. The spine fault's rerun of
@@ -287,6 +298,7 @@ corner), and the spine bench's, which covers the runs of section 5 too.
 =========
 
 CI as a whole was not run on this state, so its wall and CPU time are not
-known yet and the budget stays open. The spine bench ran all 12 samples at
-ss_125C_1v71 only, and two samples at tt_27C_1v80. The loop bench ran at
-tt_27C_1v80 only. The pump, blocks and noise benches were not run again.
+known yet and the budget stays open. The spine bench ran its 12 samples at
+every corner, the loop bench at tt_27C_1v80 and ff_n40C_1v89 but not at
+ss_125C_1v71, and the pump, blocks and noise benches were not run again.
+The fault spine_buffer_units was not run.

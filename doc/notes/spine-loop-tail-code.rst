@@ -54,7 +54,7 @@ The trip deck runs beside the first swing run. The bench prints
 The nominal trim at each corner comes from ``SPINE_TUNE=1 signoff sim
 signoff/kotep.toml spine --corner tt_27C_1v80,ss_125C_1v71,ff_n40C_1v89
 --samples 2``, with mismatch switched off, and from ``signoff sim
-signoff/kotep.toml loop --corner tt_27C_1v80``. Both use the
+signoff/kotep.toml loop`` at tt_27C_1v80 and ff_n40C_1v89. Both use the
 capacitance-only extraction of osc_core and schematics elsewhere. Their
 trips and codes are listed below.
 
@@ -76,16 +76,125 @@ trips and codes are listed below.
    * - ff_n40C_1v89
      - 315.0
      - 8
-     - not run
+     - 8
 
 Both agree with the codes that the blocks bench printed in the CI run of
 69176eb. At tt_27C_1v80 the loop bench at code 10 locked with 0.417 ps of
 wander (0.194 ps at code 12), no count or sign error, 34.35 mW of PLL power against 36.0 mW at
 code 12 in that CI run, and a model agreement of 0.95 % against 0.92 %.
+At ff_n40C_1v89 (``signoff sim signoff/kotep.toml loop --corner
+ff_n40C_1v89``) it locked at code 8 with 3.16 ps of wander against 3.99 ps,
+no count or sign error and an agreement of 1.51 % against 1.44 %. That run
+printed 41.5 mW of PLL power, which no row judges at ff, since
+``--corner`` puts every row at the corner given. The loop bench was not run
+at ss_125C_1v71, where the trim leaves the same code 12 as before.
 
 Each sample's trip, tail code and figures from ``signoff sim
-signoff/kotep.toml spine --corner ss_125C_1v71`` (12 samples, extracted
+signoff/kotep.toml spine --corner tt_27C_1v80`` (12 samples, extracted
 core) are listed below. Spacing is in degrees and duty in percent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Trip (mV)
+     - Tail code
+     - Least spacing
+     - Greatest spacing
+     - Least duty
+     - Greatest duty
+   * - 1
+     - 302.1
+     - 10
+     - 44.26
+     - 46.50
+     - 49.36
+     - 50.03
+   * - 2
+     - 315.4
+     - 10
+     - 44.10
+     - 45.86
+     - 49.60
+     - 50.32
+   * - 3
+     - 290.2
+     - 10
+     - 43.86
+     - 46.22
+     - 49.74
+     - 50.39
+   * - 4
+     - 254.6
+     - 8
+     - 43.85
+     - 46.55
+     - 49.41
+     - 50.53
+   * - 5
+     - 291.0
+     - 10
+     - 44.31
+     - 45.69
+     - 49.76
+     - 50.20
+   * - 6
+     - 279.1
+     - 9
+     - 42.13
+     - 46.57
+     - 49.56
+     - 50.41
+   * - 7
+     - 295.5
+     - 10
+     - 44.25
+     - 45.96
+     - 49.39
+     - 50.17
+   * - 8
+     - 310.3
+     - 10
+     - 44.19
+     - 46.20
+     - 49.77
+     - 50.47
+   * - 9
+     - 251.0
+     - 8
+     - 43.97
+     - 46.73
+     - 49.76
+     - 50.40
+   * - 10
+     - 282.3
+     - 9
+     - 43.80
+     - 46.73
+     - 49.76
+     - 50.34
+   * - 11
+     - 296.7
+     - 10
+     - 43.27
+     - 47.45
+     - 49.56
+     - 50.28
+   * - 12
+     - 314.9
+     - 10
+     - 43.97
+     - 45.98
+     - 49.63
+     - 50.36
+
+The trim left codes 8 to 10 at tt_27C_1v80, against the fixed 12. The
+spacing rows read 42.13 to 47.45 degrees and the duty rows 49.36 to 50.53 %,
+against 42.52 to 47.15 degrees and 49.42 to 50.42 % at code 12 in the CI run
+of 69176eb.
+
+The same figures from ``signoff sim signoff/kotep.toml spine --corner
+ss_125C_1v71`` follow.
 
 .. list-table::
    :header-rows: 1
@@ -186,11 +295,7 @@ The trim left codes 10 to 13 at ss_125C_1v71, against the fixed 12. The
 spacing rows read 41.98 to 47.53 degrees and the duty rows 49.23 to 50.63 %,
 against 42.06 to 47.54 degrees and 49.23 to 50.58 % at code 12 in the CI run
 of 69176eb. Every binding spine row is met again at this corner, and the
-two stretch rows on spacing, missed at code 12 too, still miss. Both samples of ``signoff sim
-signoff/kotep.toml spine --corner tt_27C_1v80 --samples 2`` were trimmed to
-code 10 (trips 302.1 and 315.4 mV), with spacing from 44.10 to 46.50 degrees
-and duty from 49.36 to 50.32 %.
-
+two stretch rows on spacing, missed at code 12 too, still miss. 
 The same figures from ``signoff sim signoff/kotep.toml spine --corner
 ff_n40C_1v89`` (12 samples, extracted core) are listed below.
 
@@ -292,6 +397,5 @@ ff_n40C_1v89`` (12 samples, extracted core) are listed below.
 The trim left codes 7 and 8 at ff_n40C_1v89, four or five below the fixed
 12. The spacing rows read 42.30 to 47.39 degrees and the duty rows 49.42 to
 50.44 %, against 42.99 to 46.84 degrees and 49.53 to 50.34 % at code 12 in
-the CI run of 69176eb. The steps spread wider, and every binding row is
-still met. At tt_27C_1v80 only the two samples above ran at the trimmed
-code.
+the CI run of 69176eb. The steps spread wider at tt and ff, and every
+binding row is still met at every corner.
