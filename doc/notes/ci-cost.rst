@@ -158,6 +158,10 @@ schematics. CPU minutes are the benches' own ``cpu_min`` figures.
      - tt_27C_1v80
      - 17.0
      - 14.6
+   * - ``signoff sim signoff/kotep.toml loop --corner ss_125C_1v71``
+     - ss_125C_1v71
+     - 16.7
+     - 14.3
    * - ``signoff sim signoff/kotep.toml loop --corner ff_n40C_1v89``
      - ff_n40C_1v89
      - 19.0
@@ -170,9 +174,10 @@ detector deck, 21 s). Its critical path ran through the trim, the band run
 ten reference cycles on transistors (283 s), 14.2 of its 14.6 minutes. It
 took 17.5 CPU-minutes in the CI run of 69176eb, where the first band was
 one above the lock band, and 10.0 run alone at an earlier commit, so its
-time depends on the load as much as on its runs. At ff_n40C_1v89 it also
-found its band at the first run, where it had needed three, and took 19.0
-CPU-minutes, as in the CI run of 69176eb. Its ten reference cycles on
+time depends on the load as much as on its runs. At ss_125C_1v71 and ff_n40C_1v89 it
+also found its band at the first run, where it had needed two and three,
+and took 16.7 and 19.0 CPU-minutes, against 15.1 and 19.0 in the CI run of
+69176eb. Its ten reference cycles on
 transistors took 408 s there, against 283 s at tt.
 
 A spine sample at ss_125C_1v71 now spends 25 to 35 CPU-seconds in its
@@ -298,7 +303,7 @@ corner), and the spine bench's, which covers the runs of section 5 too.
 =========
 
 CI as a whole was not run on this state, so its wall and CPU time are not
-known yet and the budget stays open. The spine bench ran its 12 samples at
-every corner, the loop bench at tt_27C_1v80 and ff_n40C_1v89 but not at
-ss_125C_1v71, and the pump, blocks and noise benches were not run again.
+known yet and the budget stays open. The spine and loop benches ran at every
+corner, the spine bench with its 12 samples, and the blocks and noise
+benches were not run again.
 The fault spine_buffer_units was not run.

@@ -54,7 +54,7 @@ The trip deck runs beside the first swing run. The bench prints
 The nominal trim at each corner comes from ``SPINE_TUNE=1 signoff sim
 signoff/kotep.toml spine --corner tt_27C_1v80,ss_125C_1v71,ff_n40C_1v89
 --samples 2``, with mismatch switched off, and from ``signoff sim
-signoff/kotep.toml loop`` at tt_27C_1v80 and ff_n40C_1v89. Both use the
+signoff/kotep.toml loop`` at each corner. Both use the
 capacitance-only extraction of osc_core and schematics elsewhere. Their
 trips and codes are listed below.
 
@@ -72,7 +72,7 @@ trips and codes are listed below.
    * - ss_125C_1v71
      - 264.6
      - 12
-     - not run
+     - 12
    * - ff_n40C_1v89
      - 315.0
      - 8
@@ -86,8 +86,9 @@ At ff_n40C_1v89 (``signoff sim signoff/kotep.toml loop --corner
 ff_n40C_1v89``) it locked at code 8 with 3.16 ps of wander against 3.99 ps,
 no count or sign error and an agreement of 1.51 % against 1.44 %. That run
 printed 41.5 mW of PLL power, which no row judges at ff, since
-``--corner`` puts every row at the corner given. The loop bench was not run
-at ss_125C_1v71, where the trim leaves the same code 12 as before.
+``--corner`` puts every row at the corner given. At ss_125C_1v71, where the trim
+leaves the same code 12 as before, it gave the CI run's 2.46 ps of wander
+and 1.76 % of agreement again.
 
 Each sample's trip, tail code and figures from ``signoff sim
 signoff/kotep.toml spine --corner tt_27C_1v80`` (12 samples, extracted
