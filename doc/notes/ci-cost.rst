@@ -158,6 +158,10 @@ schematics. CPU minutes are the benches' own ``cpu_min`` figures.
      - tt_27C_1v80
      - 17.0
      - 14.6
+   * - ``signoff sim signoff/kotep.toml pump --corner tt_27C_1v80``
+     - tt_27C_1v80
+     - 10.3
+     - 6.9
    * - ``signoff sim signoff/kotep.toml loop --corner ss_125C_1v71``
      - ss_125C_1v71
      - 16.7
@@ -179,6 +183,10 @@ also found its band at the first run, where it had needed two and three,
 and took 16.7 and 19.0 CPU-minutes, against 15.1 and 19.0 in the CI run of
 69176eb. Its ten reference cycles on
 transistors took 408 s there, against 283 s at tt.
+
+The pump bench, which takes its tail code from the same shared trim, gave
+reference_spur at -69.87 dBc at tt_27C_1v80 (-69.9 in the CI run of
+69176eb) in 10.3 CPU-minutes.
 
 A spine sample at ss_125C_1v71 now spends 25 to 35 CPU-seconds in its
 spacing run and 15 to 25 in its trim. For 12 samples the spine bench took 10.8,
@@ -304,6 +312,6 @@ corner), and the spine bench's, which covers the runs of section 5 too.
 
 CI as a whole was not run on this state, so its wall and CPU time are not
 known yet and the budget stays open. The spine and loop benches ran at every
-corner, the spine bench with its 12 samples, and the blocks and noise
-benches were not run again.
+corner, the spine bench with its 12 samples, and the pump bench at
+tt_27C_1v80 only. The blocks and noise benches were not run again.
 The fault spine_buffer_units was not run.
