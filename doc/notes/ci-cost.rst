@@ -123,7 +123,7 @@ within 0.05 degree of their values at 10 ns.
 5 Results
 =========
 
-The runs below were made on this machine while other sessions shared it,
+The runs below were made on this machine while other simulations shared it,
 with the capacitance-only extraction of osc_core and the other blocks as
 schematics. CPU minutes are the benches' own ``cpu_min`` figures.
 
@@ -178,21 +178,21 @@ detector deck, 21 s). Its critical path ran through the trim, the band run
 ten reference cycles on transistors (283 s), 14.2 of its 14.6 minutes. It
 took 17.5 CPU-minutes in the CI run of 69176eb, where the first band was
 one above the lock band, and 10.0 run alone at an earlier commit, so its
-time depends on the load as much as on its runs. At ss_125C_1v71 and ff_n40C_1v89 it
-also found its band at the first run, where it had needed two and three,
-and took 16.7 and 19.0 CPU-minutes, against 15.1 and 19.0 in the CI run of
-69176eb. Its ten reference cycles on
-transistors took 408 s there, against 283 s at tt.
+time depends on the load as much as on its runs. At ss_125C_1v71 and
+ff_n40C_1v89 it also found its band at the first run, where it had needed
+two and three, and took 16.7 and 19.0 CPU-minutes, against 15.1 and 19.0 in
+the CI run of 69176eb. Its ten reference cycles on transistors took 408 s
+at ff_n40C_1v89, against 283 s at tt_27C_1v80.
 
 The pump bench, which takes its tail code from the same shared trim, gave
 reference_spur at -69.87 dBc at tt_27C_1v80 (-69.9 in the CI run of
 69176eb) in 10.3 CPU-minutes.
 
 A spine sample at ss_125C_1v71 now spends 25 to 35 CPU-seconds in its
-spacing run and 15 to 25 in its trim. For 12 samples the spine bench took 10.8,
-10.3 and 10.0 CPU-minutes at tt, ss and ff, 31.1 in all, against 10.5, 11.4
-and 13.9 (35.8) in the CI run of 69176eb, with the trim's runs in place of
-the search. The ``SPINE_TUNE=1`` runs gave the table's tuning again at
+spacing run and 15 to 25 in its trim. For 12 samples the spine bench
+took 10.8, 10.3 and 10.0 CPU-minutes at tt, ss and ff, 31.1 in all, against
+10.5, 11.4 and 13.9 (35.8) in the CI run of 69176eb, with the trim's runs in
+place of the search. The ``SPINE_TUNE=1`` runs gave the table's tuning again at
 every corner, listed below, with identical samples because mismatch is off.
 
 .. list-table::
@@ -232,12 +232,14 @@ tt_27C_1v80 moved by at most 0.03 degree from the 11 ns run to the 9.25 ns
 run (46.523 to 46.495 degree at its widest step).
 
 The spine bench's 36 samples took 31.1 CPU-minutes, which its fault will
-spend again, against 35.8 each in the CI run of 69176eb. The loop bench saves one band run at tt and ss and two at
-ff, about 1.5 CPU-minutes each, and spends about 1 CPU-minute a corner on
-its trim. Together that is about 10 of the 59 CPU-minutes that CI is over,
-so these changes alone do not close the budget. The spine fault's rerun of
-36 samples and the blocks bench's rerun under its fault are the largest
-items that a fault aimed at a shorter bench would remove.
+spend again, against 35.8 each in the CI run of 69176eb, so CI should save
+about 9 CPU-minutes there. The loop bench took 52.7 CPU-minutes over its
+three corners, against 51.5. The band runs that it no longer makes are
+spent on its trim and lost in the spread that the load gives. These changes
+alone therefore do not close the 59 CPU-minutes by which CI was over its
+budget. The largest items left are the loop bench at each corner and the
+reruns of the spine and blocks benches under their faults, which a fault
+aimed at a shorter bench would remove.
 
 6 Time-outs
 ===========
