@@ -15,8 +15,8 @@ from spicelib import BenchError  # noqa: E402
 
 def test_reference_delay_keeps_whole_periods_out():
     assert loop.reference_delay(40e-9) == pytest.approx(0.0, abs=1e-15)
-    assert loop.reference_delay(41.5e-9) == pytest.approx(1.5e-9)
-    assert loop.reference_delay(47.9e-9) == pytest.approx(7.9e-9)
+    assert loop.reference_delay(41.5e-9) == pytest.approx(1.5e-9, rel=1e-9, abs=0)
+    assert loop.reference_delay(47.9e-9) == pytest.approx(7.9e-9, rel=1e-9, abs=0)
 
 
 def test_predicted_edges_interpolate_between_runs():
@@ -59,7 +59,7 @@ def test_sign_check_counts_wrong_corrections():
     data, reference = synthetic_pump(+1)
     errors, charges = loop.sign_check(data, reference, offsets, 0.0, 10)
     assert errors == 0
-    assert np.allclose(charges, 170e-6 * 0.5e-9, rtol=0.02)
+    assert np.allclose(charges, 170e-6 * 0.5e-9, rtol=0.02, atol=0)
     data, reference = synthetic_pump(-1)
     assert loop.sign_check(data, reference, offsets, 0.0, 10)[0] == 10
     assert loop.sign_check(data, reference, -offsets, 0.0, 10)[0] == 0
@@ -231,7 +231,7 @@ def write_offsets(path, values, header="cycle,feedback_minus_reference_s"):
 def test_offsets_file_reads_back(tmp_path):
     path = tmp_path / "model_offsets.csv"
     write_offsets(path, response(20))
-    assert np.allclose(loop.read_offsets(path), response(20), rtol=1e-6)
+    assert np.allclose(loop.read_offsets(path), response(20), rtol=1e-6, atol=0)
 
 
 def test_offsets_file_refuses_garbled_input(tmp_path):
