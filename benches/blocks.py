@@ -63,6 +63,8 @@ WORKERS      = 2
 
 BW_LIMITS    = (2e6, 6e6)     # the specification's bandwidth row, for the worst of the lock points
 
+LOAD_AC      = 200e6          # .ac of the vctl load deck, on the pulse plateau's time scale
+
 
 # ------------------------------------------------------------------------------
 # Netlist reading
@@ -351,6 +353,43 @@ def analyse_oscillation(path, dying=False):
     amplitude = abs(fit.phasor(t, p0, frequency, start, start + math.floor((stop - start) * frequency) / frequency))
     return {"f": frequency, "amp": amplitude, "lag": 45 if step < 180 else -45,
             "vctl": float(np.mean(data[names[5]]))}
+
+
+def load_deck(corner, design, band, tail):
+    vdd = corner.vdd
+    tank = design.tank()
+    lines = title(corner, f"vctl load over the swing at band {band}")
+    lines += supplies(design, vdd) + ["vvctl     vctl_base 0 dc 0.9 ac 1",
+                                      f"vpulse    vctl      vctl_base dc 0 {fit.load_pulse()}"]
+    lines += controls(design, band, tail, vdd) + [""]
+    lines += oscillator_part(design) + kicks(tank) + [""]
+    lines += [".control", OPERATING_POINT, "set wr_singlescale", "set wr_vecnames"]
+    for index, vctl in enumerate(VCTL_AC):
+        lines += [f"alter vvctl dc = {vctl:g}", f"ac lin 1 {LOAD_AC:g} {LOAD_AC:g}",
+                  f"let load_ac_{index} = imag(-i(vvctl)) / (2 * pi * {LOAD_AC:g})", f"print load_ac_{index}",
+                  "destroy all", f"tran {STEP:g} {fit.LOAD_STOP:g} {fit.LOAD_WINDOWS[0][0] - 0.3e-9:g} {STEP:g}",
+                  f"wrdata load_{index}.txt v({tank[0]}) v({tank[4]}) v(vctl) i(vpulse)", "destroy all"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def analyse_load(folder, log):
+    """Oscillator load on vctl at each .ac level, over the swing and by .ac at the operating point."""
+    values = measures(log)
+    swing, small = [], []
+    for index, vctl in enumerate(VCTL_AC):
+        key = f"load_ac_{index}"
+        if key not in values:
+            raise BenchError(f"vctl_load: no {key} in the log")
+        data = read_table(folder / f"load_{index}.txt")
+        names = list(data)
+        t = data["time"]
+        frequency, amplitude = fit.oscillation(t, data[names[1]] - data[names[2]], *fit.LOAD_WINDOWS[0])
+        if amplitude < 0.05:
+            raise BenchError(f"vctl_load: no swing at vctl {vctl:g} V")
+        # ngspice gives the current into the pulse source's + pin, which is vctl
+        swing.append(fit.swing_capacitance(t, data[names[3]], -data[names[4]], 1 / frequency, fit.LOAD_WINDOWS))
+        small.append(values[key])
+    return {"swing": np.array(swing), "ac": np.array(small)}
 
 
 # ------------------------------------------------------------------------------
@@ -782,10 +821,25 @@ def lock_points(f_vmid, curves, pump, filters, flags):
             check = loop.figures(icp, r, c1, c2, kvco, N_DIV, 0.5 / f_ref, measured_impedance(filters, point))
             points.append({"f_ref": f_ref, "band": band, "vctl": point, "kvco": kvco, "icp": icp,
                            "bw": result.bandwidth, "pm": result.margin, "crossover": result.crossover,
-                           "bw_z": check.bandwidth, "pm_z": check.margin})
+                           "bw_z": check.bandwidth, "pm_z": check.margin, "c2": c2,
+                           "pole": third_pole(r, c1, c2)})
     if not points:
         raise BenchError("no lock point over the reference range")
     return points, missed
+
+
+def third_pole(r, c1, c2):
+    """Pole of the filter above its zero, (C1 + C2) / (2 pi R C1 C2)."""
+    return (c1 + c2) / (2 * math.pi * r * c1 * c2)
+
+
+def judged_load(filters, load):
+    """The fitted C2 at each .ac level, raised wherever the oscillator's load over the swing
+    exceeds its .ac figure at the operating point, so that the larger of the two is judged."""
+    excess = np.maximum(np.asarray(load["swing"]) - np.asarray(load["ac"]), 0.0)
+    if excess.shape != np.shape(filters["c2"]):
+        raise BenchError("the load runs and the filter fits are not at the same vctl levels")
+    return np.asarray(filters["c2"]) + excess
 
 
 def run_model(params):
@@ -865,7 +919,9 @@ def main():
     drive_runs = [(simulate, (corner, f"drive_{band}", drive_deck(corner, design, band, bands[band], tail)))
                   for band in FORMULA]
     parallel([(sequence, tuple(drive_runs) + ((simulate, (corner, "osc_tune_a", oscillator_deck(corner, design, tuning[:half]))),)),
-              (simulate, (corner, "osc_tune_b", oscillator_deck(corner, design, tuning[half:])))])
+              (sequence, ((simulate, (corner, "osc_tune_b", oscillator_deck(corner, design, tuning[half:]))),
+                          (simulate, (corner, "vctl_load", load_deck(corner, design, nominal, tail)))))])
+    load = analyse_load(folder, (folder / "vctl_load.log").read_text())
 
     curves = {}
     for band in wanted:
@@ -913,6 +969,8 @@ def main():
             filters[key].append(whole[key])
         filters["drawn"].append(alone["c2"])
     filters = {key: np.array(value) for key, value in filters.items()}
+    filters["c2_ac"] = filters["c2"]
+    filters["c2"] = judged_load(filters, load)
 
     sense = read_table(folder / "sense.txt")
     vctl_axis = sense["v(vctl)"]
@@ -999,14 +1057,33 @@ def main():
     figure("c_band_15_ff", c_band[15] * 1e15)
     figure("amp_code_15_mv", amp_table[15] * 1e3)
     figure("filter_fit_rms_pct", float(np.max(filters["rms"])) * 100)
+
+    # vctl load and the third pole
+    for index, vctl in enumerate(VCTL_AC):
+        print(f"vctl load at {vctl:.2f} V on band {nominal}: {load['swing'][index] * 1e12:.3f} pF over the swing, "
+              f"{load['ac'][index] * 1e12:.3f} pF by .ac at {LOAD_AC / 1e6:g} MHz, judged C2 "
+              f"{filters['c2'][index] * 1e12:.3f} pF (fit {filters['c2_ac'][index] * 1e12:.3f} pF)")
+    for p in points:
+        print(f"third pole at {p['f_ref'] / 1e6:.3f} MHz, band {p['band']}, vctl {p['vctl']:.3f} V: "
+              f"{p['pole'] / 1e6:.2f} MHz, {p['pole'] / p['crossover']:.2f} times the crossover "
+              f"({p['crossover'] / 1e6:.2f} MHz), C2 {p['c2'] * 1e12:.3f} pF, margin {p['pm']:.2f} deg")
+    figure("vctl_load_swing_max_pf", float(np.max(load["swing"])) * 1e12)
+    figure("vctl_load_ac_max_pf", float(np.max(load["ac"])) * 1e12)
+    figure("vctl_load_swing_pct", fit.largest_abs(100 * (load["swing"] / load["ac"] - 1)))
+    figure("c1_over_c2_min", float(np.min(filters["c1"] / filters["c2"])))
+    figure("third_pole_min_mhz", min(p["pole"] for p in points) / 1e6)
+    figure("third_pole_max_mhz", max(p["pole"] for p in points) / 1e6)
+    figure("third_pole_over_crossover_min", min(p["pole"] / p["crossover"] for p in points))
+
     with open(folder / "lock_points.csv", "w") as handle:
-        handle.write("f_ref_mhz,band,vctl_v,kvco_mhz_v,icp_ua,bw_mhz,pm_deg,bw_measured_z_mhz,pm_measured_z_deg\n")
+        handle.write("f_ref_mhz,band,vctl_v,kvco_mhz_v,icp_ua,bw_mhz,pm_deg,bw_measured_z_mhz,pm_measured_z_deg,"
+                     "c2_pf,third_pole_mhz\n")
         for p in points:
             handle.write(f"{p['f_ref'] / 1e6:.4f},{p['band']},{p['vctl']:.4f},{p['kvco'] / 1e6:.2f},"
                          f"{p['icp'] * 1e6:.2f},{p['bw'] / 1e6:.4f},{p['pm']:.3f},{p['bw_z'] / 1e6:.4f},"
-                         f"{p['pm_z']:.3f}\n")
+                         f"{p['pm_z']:.3f},{p['c2'] * 1e12:.4f},{p['pole'] / 1e6:.4f}\n")
         for item in missed:
-            handle.write(f"{item['f_ref'] / 1e6:.4f},{item['band']},,,,,,,\n")
+            handle.write(f"{item['f_ref'] / 1e6:.4f},{item['band']},,,,,,,,,\n")
 
     # lock time from the model
     # Where the model never locks, lock_us is its own time limit, so the row fails with a figure.

@@ -115,6 +115,63 @@ def largest_abs(values):
 # Filter
 # ------------------------------------------------------------------------------
 
+# A vctl pulse while the oscillator runs, for its load over the swing. The
+# windows sit clear of the edges, and the gate bias's slower share is left out.
+LOAD_STEP    = 0.02
+LOAD_EDGES   = (4e-9, 5.8e-9)
+LOAD_RISE    = 50e-12
+LOAD_STOP    = 7.5e-9
+LOAD_WINDOWS = ((2.8e-9, 3.95e-9), (4.6e-9, 5.75e-9), (6.4e-9, 7.5e-9))
+
+
+def load_pulse():
+    """The pulse of a source in series with vctl's own, from 0 V."""
+    width = LOAD_EDGES[1] - LOAD_EDGES[0] - LOAD_RISE
+    return f"pulse(0 {LOAD_STEP:g} {LOAD_EDGES[0]:g} {LOAD_RISE:g} {LOAD_RISE:g} {width:g} 1)"
+
+
+def period_mean(t, v, period, start, stop):
+    """Mean of v over the whole periods that fit from start towards stop, and their centre."""
+    count = math.floor((stop - start) / period + 1e-9)
+    if count < 1 or start < t[0] or start + count * period > t[-1] * (1 + 1e-12):
+        raise MeasureError("no whole period inside the window")
+    grid = start + (np.arange(256 * count) + 0.5) * period / 256
+    return float(np.mean(np.interp(grid, t, v))), start + count * period / 2
+
+
+def swing_capacitance(t, vctl, current, period, windows):
+    """Capacitance of a node from a pulse on it while the oscillator runs.
+
+    current flows into the node. Its charge and the node voltage are averaged over
+    whole oscillator periods in three windows (before, on and after the pulse), so
+    the ripple drops out, and the plateau is compared with the straight line between
+    the other two, so a leakage current or a slow drift of the swing cancels."""
+    t, vctl, current = (np.asarray(a, dtype=float) for a in (t, vctl, current))
+    if t.shape != vctl.shape or t.shape != current.shape or t.ndim != 1 or len(t) < 2:
+        raise MeasureError("time, voltage and current must be equal 1-D series")
+    _finite(t, vctl, current)
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time must rise")
+    if not period > 0 or len(windows) != 3:
+        raise MeasureError("a positive period and three windows are needed")
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)))
+    levels = [(period_mean(t, charge, period, *window), period_mean(t, vctl, period, *window)[0])
+              for window in windows]
+    (q0, c0), (q1, c1), (q2, c2) = (level[0] for level in levels)
+    v0, v1, v2 = (level[1] for level in levels)
+    if not c0 < c1 < c2:
+        raise MeasureError("the windows must follow one another")
+    weight = (c1 - c0) / (c2 - c0)
+    dq = q1 - ((1 - weight) * q0 + weight * q2)
+    dv = v1 - ((1 - weight) * v0 + weight * v2)
+    if abs(dv) < 1e-4:
+        raise MeasureError("the pulse does not move the node")
+    capacitance = dq / dv
+    if not capacitance > 0:
+        raise MeasureError(f"the node takes {capacitance * 1e12:.3g} pF, not a capacitive load")
+    return float(capacitance)
+
+
 def filter_model(frequency, r, c1, c2):
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     return 1 / (s * c2 + s * c1 / (1 + s * r * c1))

@@ -211,23 +211,42 @@ def divider_cleared(prefix):
 
 
 def load_deck(corner, band, vctl):
-    """Small-signal capacitance that the oscillator puts on vctl."""
+    """The oscillator's load on vctl, by .ac at the operating point and over the swing."""
+    kicks = "\n".join(f"ikick{k} xn{k} xp{k} pulse(0 4m {100e-12 + k * 31.25e-12:.4e} 20p 20p 40p 1)" for k in range(4))
     return f"""* kotep oscillator load on vctl, {corner.name}
 {corner.preamble("circuits/vco.spice")}
+.option method=trap {SHUNT}
 vdd   vdd  0 {corner.vdd}
-vctl  vctl 0 dc {vctl} ac 1
+vctl  vctl_base 0 dc {vctl} ac 1
+vpulse vctl vctl_base dc 0 {fit.load_pulse()}
 {controls(corner, band, staggered=False)}
 xbias vbn vbp vmid vgb vthr vlo vhi vdd 0 bias
 xvco  xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 vctl vgb band0 band1 band2 band3 amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbp vdd 0 vco
-.ac lin 1 1meg 1meg
+{kicks}
 .control
-run
-rusage everything
+{OPERATING_POINT}
+set wr_singlescale
+set wr_vecnames
+ac lin 1 1meg 1meg
 let cload = -imag(i(vctl))/(2*pi*1e6)
 print cload
+destroy all
+tran {STEP_MAX:g} {fit.LOAD_STOP:g} {fit.LOAD_WINDOWS[0][0] - 0.3e-9:g} {STEP_MAX:g}
+rusage everything
+wrdata vctl_load.txt v(xp0) v(xn0) v(vctl) i(vpulse)
 .endc
 .end
 """
+
+
+def swing_load(path):
+    """The oscillator's load on vctl over the swing, from the pulse run of load_deck."""
+    data = read_table(path)
+    t = data["time"]
+    tank = data["v(xp0)"] - data["v(xn0)"]
+    frequency = measure.frequency(t, tank, 0.0, *fit.LOAD_WINDOWS[0])
+    # ngspice gives the current into the pulse source's + pin, which is vctl
+    return fit.swing_capacitance(t, data["v(vctl)"], -data["i(vpulse)"], 1 / frequency, fit.LOAD_WINDOWS)
 
 
 def filter_values(top=ROOT / "circuits" / "pll.spice"):
@@ -629,7 +648,10 @@ def fit_oscillator(corner):
     found = re.search(r"(?m)^cload\s*=\s*(\S+)", log)
     if not found or not float(found[1]) > 0:
         raise BenchError("no positive oscillator load on vctl")
-    fit = {"f0": f1, "kvco": gain, "v0": v1, "vlock": vlock, "cload": float(found[1]), "runs": len(runs), "band": band,
+    # The larger of the two loads is kept.
+    swing = swing_load(corner.dir / "vctl_load.txt")
+    fit = {"f0": f1, "kvco": gain, "v0": v1, "vlock": vlock, "cload": max(float(found[1]), swing),
+           "cload_ac": float(found[1]), "cload_swing": swing, "runs": len(runs), "band": band,
            "band_runs": len(tried)}
     return fit, ((v1, fb1), (v2, fb2))
 
@@ -719,6 +741,8 @@ def main(whole=False):
     figure("v_fit_v", fit["v0"])
     figure("vctl_lock_v", fit["vlock"])
     figure("vctl_load_ff", fit["cload"] * 1e15)
+    figure("vctl_load_ac_ff", fit["cload_ac"] * 1e15)
+    figure("vctl_load_swing_ff", fit["cload_swing"] * 1e15)
     figure("fit_runs", fit["runs"])
     figure("band", fit["band"])
     figure("band_runs", fit["band_runs"])

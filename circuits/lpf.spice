@@ -3,10 +3,10 @@
 * ==============================================================================
 
 * r, c1 and c2 are parameters because they are fixed from the measured
-* oscillator gain. Resistor and capacitor sizes follow from the kit figures
-* below (res_high_po at w = 0.69 um, cap_mim_m3_1 square).
+* oscillator gain and load. The defaults are the pll's own values, and the
+* figures beside the devices hold for them.
 
-.subckt lpf vctl zero preset vmid vss r=25k c1=11p c2=0.55p
+.subckt lpf vctl zero preset vmid vss r=10.5k c1=52p c2=0.1p
 
 * ------------------------------------------------------------------------------
 * Kit figures
@@ -23,9 +23,9 @@
 * Filter
 * ------------------------------------------------------------------------------
 
-xr     vctl  zero  vss         sky130_fd_pr__res_high_po    w=0.69 l={rlen}         $ zero at 0.58 MHz with c1
-xc1    zero  vss               sky130_fd_pr__cap_mim_m3_1   w={c1len} l={c1len}   $ 74 um square at 11 pF
-xc2    vctl  vss               sky130_fd_pr__cap_mim_m3_1   w={c2len} l={c2len}   $ pole at 12.2 MHz
+xr     vctl  zero  vss         sky130_fd_pr__res_high_po    w=0.69 l={rlen}         $ 21 um long, zero at 0.29 MHz with c1
+xc1    zero  vss               sky130_fd_pr__cap_mim_m3_1   w={c1len} l={c1len}   $ 161 um square, 0.026 mm2
+xc2    vctl  vss               sky130_fd_pr__cap_mim_m3_1   w={c2len} l={c2len}   $ third pole 5.3 to 8.3 MHz with the 1.9 to 3.0 pF of oscillator load
 
 * ------------------------------------------------------------------------------
 * Preset to vmid
@@ -35,7 +35,7 @@ xc2    vctl  vss               sky130_fd_pr__cap_mim_m3_1   w={c2len} l={c2len} 
 * low-threshold switches, because the body effect at vmid leaves a standard
 * device almost without drive at ss and -40 C
 xsv    vctl  preset vmid vss   sky130_fd_pr__nfet_01v8_lvt  w=4   l=0.15 ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 2 pF on vctl, small against the 5.2 kohm ladder
-xsz    zero  preset vmid vss   sky130_fd_pr__nfet_01v8_lvt  w=24  l=0.15 ad=6.96  as=6.96  pd=48.58  ps=48.58  $ 36 pF of C1, 9 kohm with the ladder at ss -40 C
+xsz    zero  preset vmid vss   sky130_fd_pr__nfet_01v8_lvt  w=24  l=0.15 ad=6.96  as=6.96  pd=48.58  ps=48.58  $ 52 pF of C1, 9 kohm with the ladder at ss -40 C, 0.47 us
 
 * ------------------------------------------------------------------------------
 * Estimated wiring

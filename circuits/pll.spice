@@ -104,13 +104,13 @@ xfbhalf   fb fb_half_n vss vss vdd vdd fb_half fb_half_n sky130_fd_sc_hd__dfxbp_
 xpfd      ref fb up upb dn dnb vdd vss                         pfd
 xpump     up upb dn dnb cp_en vctl vbn vdd vss                 cpump
 
-* The drawn oscillator core puts about 2.3 pF on vctl at the lock point,
-* which serves as most of C2. R and C1 give about 2.6 to 3.4 MHz and at least
-* 57 degrees over every lock point at 170 to 235 MHz/V; C1 is 15 times the
-* largest C2 so that the margin stays up where vctl is low and the load high.
-* R fell from 13.5 kOhm when the redrawn core's vctl lanes and gate plates
-* added about 0.35 pF. The limit comparators sense vint, inside C1.
-xfilter   vctl vint vctl_preset vmid vss  lpf r=12.2k c1=36p c2=0.1p
+* The oscillator's varactors and wells put 1.9 to 3.0 pF on vctl over the
+* window, about 2.4 pF at the lock points, and serve as C2 beside the drawn
+* 0.1 pF. The limit comparators sense vint, inside C1.
+*   r    10.5 kOhm   crossover near the mean of zero and third pole at the highest gain (ss)
+*   c1   52 pF       16 times the largest load on vctl, MIM 161 um square (0.026 mm2)
+*   c2   0.1 pF      drawn, against 2.4 pF of oscillator load
+xfilter   vctl vint vctl_preset vmid vss  lpf r=10.5k c1=52p c2=0.1p
 
 * ------------------------------------------------------------------------------
 * Clock spine

@@ -175,6 +175,121 @@ def test_filter_fit_of_garbled_input_fails(z):
 
 
 # ------------------------------------------------------------------------------
+# vctl load over the swing and the third pole
+# ------------------------------------------------------------------------------
+
+F_OSC = 4e9
+
+
+def pulsed(stop=fit.LOAD_STOP, step=1e-12):
+    """vctl with the bench's pulse on it, and its slope."""
+    t = np.arange(0, stop, step)
+    v, slope = np.full_like(t, 0.9), np.zeros_like(t)
+    for edge, sign in zip(fit.LOAD_EDGES, (1, -1)):
+        v += sign * fit.LOAD_STEP * np.clip((t - edge) / fit.LOAD_RISE, 0, 1)
+        slope += sign * fit.LOAD_STEP / fit.LOAD_RISE * ((t >= edge) & (t < edge + fit.LOAD_RISE))
+    return t, v, slope
+
+
+def varactor_current(t, v, slope, c_fixed=1.0e-12, c_var=1.5e-12, width=0.15, swing=0.6, growth=0.02):
+    """Current into vctl of a fixed capacitor and a varactor whose other plate carries a swing
+    that grows slowly: q = c_var width tanh((vctl - 0.9 - x) / width)."""
+    amplitude = swing * (1 + growth * t / t[-1])
+    x = amplitude * np.cos(2 * np.pi * F_OSC * t)
+    dx = swing * growth / t[-1] * np.cos(2 * np.pi * F_OSC * t) - amplitude * 2 * np.pi * F_OSC * np.sin(2 * np.pi * F_OSC * t)
+    local = c_var / np.cosh((v - 0.9 - x) / width) ** 2
+    return (c_fixed + local) * slope - local * dx
+
+
+def test_swing_capacitance_is_the_cycle_average():
+    t, v, slope = pulsed()
+    current = varactor_current(t, v, slope)
+    found = fit.swing_capacitance(t, v, current, 1 / F_OSC, fit.LOAD_WINDOWS)
+    phase = np.linspace(0, 2 * np.pi, 20001)[:-1]
+    swing = 0.6 * (1 + 0.02 * 5.2e-9 / t[-1])
+    chord = np.mean(np.tanh((fit.LOAD_STEP - swing * np.cos(phase)) / 0.15) - np.tanh(-swing * np.cos(phase) / 0.15))
+    expected = 1.0e-12 + 1.5e-12 * 0.15 * chord / fit.LOAD_STEP
+    assert found == pytest.approx(expected, rel=3e-3)
+    # the operating point alone would give 2.5 pF, twice as much
+    assert 2.5e-12 / found > 1.8
+
+
+def test_swing_capacitance_of_a_capacitor_with_ripple_and_leakage():
+    t, v, slope = pulsed()
+    current = 2.4e-12 * slope + 3e-4 * np.sin(2 * np.pi * 2 * F_OSC * t) + 5e-9
+    found = fit.swing_capacitance(t, v, current, 1 / F_OSC, fit.LOAD_WINDOWS)
+    assert found == pytest.approx(2.4e-12, rel=2e-3)
+
+
+def test_swing_capacitance_with_the_current_reversed_fails():
+    t, v, slope = pulsed()
+    with pytest.raises(MeasureError):
+        fit.swing_capacitance(t, v, -2.4e-12 * slope, 1 / F_OSC, fit.LOAD_WINDOWS)
+
+
+def test_swing_capacitance_of_garbled_input_fails():
+    t, v, slope = pulsed()
+    current = 2.4e-12 * slope
+    late = ((3e-9, 4e-9), (4.6e-9, 5.75e-9), (7.2e-9, 8.5e-9))
+    unordered = (fit.LOAD_WINDOWS[1], fit.LOAD_WINDOWS[0], fit.LOAD_WINDOWS[2])
+    for args in ((t, v, current, 1 / F_OSC, late), (t, v, current, 1 / F_OSC, unordered),
+                 (t, np.full_like(t, 0.9), current, 1 / F_OSC, fit.LOAD_WINDOWS),
+                 (t, v, current, 0.0, fit.LOAD_WINDOWS), (t, v, current[:-1], 1 / F_OSC, fit.LOAD_WINDOWS),
+                 (t, v, np.where(t > 5e-9, np.nan, current), 1 / F_OSC, fit.LOAD_WINDOWS)):
+        with pytest.raises(MeasureError):
+            fit.swing_capacitance(*args)
+
+
+def test_load_windows_clear_the_pulse_edges():
+    (_, before), (plateau, on), (after, stop) = fit.LOAD_WINDOWS
+    first, second = fit.LOAD_EDGES
+    assert before < first and first + fit.LOAD_RISE < plateau and on < second
+    assert second + fit.LOAD_RISE < after and stop <= fit.LOAD_STOP
+
+
+def write_load_run(folder, index, capacitance):
+    t, v, slope = pulsed(step=2e-12)
+    tank = 0.4 * np.cos(2 * np.pi * F_OSC * t)
+    # the pulse source's current is read into its + pin, against the current into vctl
+    columns = [t, 1.8 + tank, 1.8 - tank, v, -capacitance * slope]
+    names = "time v(xp0) v(xn0) v(vctl) i(vpulse)"
+    np.savetxt(folder / f"load_{index}.txt", np.column_stack(columns), header=names, comments="")
+
+
+def test_load_runs_are_read_with_the_pulse_source_sign(tmp_path):
+    values = [2.9e-12, 2.6e-12, 2.4e-12, 2.1e-12, 1.9e-12]
+    for index, value in enumerate(values):
+        write_load_run(tmp_path, index, value)
+    log = "\n".join(f"load_ac_{index} = {value * 1.02:.6e}" for index, value in enumerate(values))
+    load = blocks.analyse_load(tmp_path, log)
+    assert load["swing"] == pytest.approx(values, rel=2e-3)
+    assert load["ac"] == pytest.approx(np.array(values) * 1.02, rel=1e-6)
+    with pytest.raises(BenchError):
+        blocks.analyse_load(tmp_path, log.replace("load_ac_3", "load_ax_3"))
+    (tmp_path / "load_4.txt").unlink()
+    with pytest.raises(BenchError):
+        blocks.analyse_load(tmp_path, log)
+
+
+def test_judged_load_takes_the_larger_in_either_order():
+    filters = {"c2": np.array([2.5e-12, 2.0e-12])}
+    load = {"swing": np.array([2.2e-12, 1.9e-12]), "ac": np.array([2.0e-12, 2.0e-12])}
+    assert blocks.judged_load(filters, load) == pytest.approx([2.7e-12, 2.0e-12])
+    load = {"swing": load["ac"], "ac": load["swing"]}
+    assert blocks.judged_load(filters, load) == pytest.approx([2.5e-12, 2.1e-12])
+    with pytest.raises(BenchError):
+        blocks.judged_load({"c2": np.array([2.5e-12])}, load)
+
+
+def test_third_pole_of_a_known_filter():
+    # C1 = 15 C2: the pole sits 16 times above the zero
+    r, c1, c2 = 10e3, 45e-12, 3e-12
+    zero = 1 / (2 * math.pi * r * c1)
+    assert blocks.third_pole(r, c1, c2) == pytest.approx(16 * zero, rel=1e-12)
+    assert blocks.third_pole(r, c1, c2) == pytest.approx(5.66e6, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
 # Band search and lock points
 # ------------------------------------------------------------------------------
 

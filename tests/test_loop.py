@@ -9,7 +9,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import fit  # noqa: E402
 import loop  # noqa: E402
+import measure  # noqa: E402
 from spicelib import BenchError  # noqa: E402
 
 
@@ -128,6 +130,25 @@ def test_filter_values_come_from_the_top_level(tmp_path):
     with pytest.raises(BenchError):
         loop.filter_values(top)
     assert loop.filter_values().startswith("r=")
+
+
+def test_load_over_the_swing_is_read_with_the_pulse_source_sign(tmp_path):
+    t = np.arange(0, fit.LOAD_STOP, 2e-12)
+    v, slope = np.full_like(t, 0.9), np.zeros_like(t)
+    for edge, sign in zip(fit.LOAD_EDGES, (1, -1)):
+        v += sign * fit.LOAD_STEP * np.clip((t - edge) / fit.LOAD_RISE, 0, 1)
+        slope += sign * fit.LOAD_STEP / fit.LOAD_RISE * ((t >= edge) & (t < edge + fit.LOAD_RISE))
+    tank = 0.4 * np.sin(2 * np.pi * 4e9 * t)
+    path = tmp_path / "vctl_load.txt"
+    np.savetxt(path, np.column_stack([t, 1.8 + tank, 1.8 - tank, v, -2.3e-12 * slope]),
+               header="time v(xp0) v(xn0) v(vctl) i(vpulse)", comments="")
+    assert loop.swing_load(path) == pytest.approx(2.3e-12, rel=2e-3)
+    np.savetxt(path, np.column_stack([t, 1.8 + tank, 1.8 - tank, v, 2.3e-12 * slope]),
+               header="time v(xp0) v(xn0) v(vctl) i(vpulse)", comments="")
+    with pytest.raises(measure.MeasureError):
+        loop.swing_load(path)
+    with pytest.raises(BenchError):
+        loop.swing_load(tmp_path / "missing.txt")
 
 
 def ramp_and_flag(trip, falling=True, flag_first=False):
