@@ -842,6 +842,16 @@ def judged_load(filters, load):
     return np.asarray(filters["c2"]) + excess
 
 
+def c1_ratio(filters):
+    """Least ratio of the fitted C1 to the judged C2 over the .ac levels."""
+    c1, c2 = (np.asarray(filters[key], dtype=float) for key in ("c1", "c2"))
+    if c1.shape != c2.shape or c1.size == 0:
+        raise BenchError("C1 and C2 must be fitted at the same vctl levels")
+    if not np.all(np.isfinite(c1)) or not np.all(np.isfinite(c2)) or np.any(c1 <= 0) or np.any(c2 <= 0):
+        raise BenchError("C1 and C2 must be positive")
+    return float(np.min(c1 / c2))
+
+
 def run_model(params):
     """Lock time at each reference frequency, or the model's own limit with a flag where it never locks."""
     if not MODEL.is_file():
@@ -1070,7 +1080,7 @@ def main():
     figure("vctl_load_swing_max_pf", float(np.max(load["swing"])) * 1e12)
     figure("vctl_load_ac_max_pf", float(np.max(load["ac"])) * 1e12)
     figure("vctl_load_swing_pct", fit.largest_abs(100 * (load["swing"] / load["ac"] - 1)))
-    figure("c1_over_c2_min", float(np.min(filters["c1"] / filters["c2"])))
+    figure("c1_over_c2_min", c1_ratio(filters))
     figure("third_pole_min_mhz", min(p["pole"] for p in points) / 1e6)
     figure("third_pole_max_mhz", max(p["pole"] for p in points) / 1e6)
     figure("third_pole_over_crossover_min", min(p["pole"] / p["crossover"] for p in points))

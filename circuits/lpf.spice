@@ -25,7 +25,7 @@
 
 xr     vctl  zero  vss         sky130_fd_pr__res_high_po    w=0.69 l={rlen}         $ 21 um long, zero at 0.29 MHz with c1
 xc1    zero  vss               sky130_fd_pr__cap_mim_m3_1   w={c1len} l={c1len}   $ 161 um square, 0.026 mm2
-xc2    vctl  vss               sky130_fd_pr__cap_mim_m3_1   w={c2len} l={c2len}   $ third pole 5.3 to 8.3 MHz with the 1.9 to 3.0 pF of oscillator load
+xc2    vctl  vss               sky130_fd_pr__cap_mim_m3_1   w={c2len} l={c2len}   $ third pole 5.6 to 8.5 MHz at the lock points, with the oscillator's load
 
 * ------------------------------------------------------------------------------
 * Preset to vmid

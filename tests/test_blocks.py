@@ -209,7 +209,7 @@ def test_swing_capacitance_is_the_cycle_average():
     swing = 0.6 * (1 + 0.02 * 5.2e-9 / t[-1])
     chord = np.mean(np.tanh((fit.LOAD_STEP - swing * np.cos(phase)) / 0.15) - np.tanh(-swing * np.cos(phase) / 0.15))
     expected = 1.0e-12 + 1.5e-12 * 0.15 * chord / fit.LOAD_STEP
-    assert found == pytest.approx(expected, rel=3e-3)
+    assert found == pytest.approx(expected, rel=3e-3, abs=0)
     # the operating point alone would give 2.5 pF, twice as much
     assert 2.5e-12 / found > 1.8
 
@@ -218,7 +218,7 @@ def test_swing_capacitance_of_a_capacitor_with_ripple_and_leakage():
     t, v, slope = pulsed()
     current = 2.4e-12 * slope + 3e-4 * np.sin(2 * np.pi * 2 * F_OSC * t) + 5e-9
     found = fit.swing_capacitance(t, v, current, 1 / F_OSC, fit.LOAD_WINDOWS)
-    assert found == pytest.approx(2.4e-12, rel=2e-3)
+    assert found == pytest.approx(2.4e-12, rel=2e-3, abs=0)
 
 
 def test_swing_capacitance_with_the_current_reversed_fails():
@@ -262,8 +262,8 @@ def test_load_runs_are_read_with_the_pulse_source_sign(tmp_path):
         write_load_run(tmp_path, index, value)
     log = "\n".join(f"load_ac_{index} = {value * 1.02:.6e}" for index, value in enumerate(values))
     load = blocks.analyse_load(tmp_path, log)
-    assert load["swing"] == pytest.approx(values, rel=2e-3)
-    assert load["ac"] == pytest.approx(np.array(values) * 1.02, rel=1e-6)
+    assert load["swing"] == pytest.approx(values, rel=2e-3, abs=0)
+    assert load["ac"] == pytest.approx(np.array(values) * 1.02, rel=1e-6, abs=0)
     with pytest.raises(BenchError):
         blocks.analyse_load(tmp_path, log.replace("load_ac_3", "load_ax_3"))
     (tmp_path / "load_4.txt").unlink()
@@ -274,19 +274,40 @@ def test_load_runs_are_read_with_the_pulse_source_sign(tmp_path):
 def test_judged_load_takes_the_larger_in_either_order():
     filters = {"c2": np.array([2.5e-12, 2.0e-12])}
     load = {"swing": np.array([2.2e-12, 1.9e-12]), "ac": np.array([2.0e-12, 2.0e-12])}
-    assert blocks.judged_load(filters, load) == pytest.approx([2.7e-12, 2.0e-12])
+    assert blocks.judged_load(filters, load) == pytest.approx([2.7e-12, 2.0e-12], abs=0)
     load = {"swing": load["ac"], "ac": load["swing"]}
-    assert blocks.judged_load(filters, load) == pytest.approx([2.5e-12, 2.1e-12])
+    assert blocks.judged_load(filters, load) == pytest.approx([2.5e-12, 2.1e-12], abs=0)
     with pytest.raises(BenchError):
         blocks.judged_load({"c2": np.array([2.5e-12])}, load)
+
+
+def test_c1_ratio_takes_the_least_in_either_order():
+    filters = {"c1": np.array([52e-12, 50e-12]), "c2": np.array([2.6e-12, 3.125e-12])}
+    assert blocks.c1_ratio(filters) == pytest.approx(16.0, rel=1e-12, abs=0)
+    filters = {"c1": filters["c1"][::-1], "c2": filters["c2"][::-1]}
+    assert blocks.c1_ratio(filters) == pytest.approx(16.0, rel=1e-12, abs=0)
+    filters = {"c1": np.array([52e-12, 52e-12]), "c2": np.array([2.0e-12, 4.0e-12])}
+    assert blocks.c1_ratio(filters) == pytest.approx(13.0, rel=1e-12, abs=0)
+
+
+def test_c1_ratio_of_missing_or_garbled_fits_fails():
+    for filters in ({"c1": np.array([52e-12]), "c2": np.array([2e-12, 3e-12])},
+                    {"c1": np.array([]), "c2": np.array([])},
+                    {"c1": np.array([52e-12]), "c2": np.array([0.0])},
+                    {"c1": np.array([52e-12]), "c2": np.array([np.nan])},
+                    {"c1": np.array([-52e-12]), "c2": np.array([2e-12])}):
+        with pytest.raises(BenchError):
+            blocks.c1_ratio(filters)
+    with pytest.raises(KeyError):
+        blocks.c1_ratio({"c2": np.array([2e-12])})
 
 
 def test_third_pole_of_a_known_filter():
     # C1 = 15 C2: the pole sits 16 times above the zero
     r, c1, c2 = 10e3, 45e-12, 3e-12
     zero = 1 / (2 * math.pi * r * c1)
-    assert blocks.third_pole(r, c1, c2) == pytest.approx(16 * zero, rel=1e-12)
-    assert blocks.third_pole(r, c1, c2) == pytest.approx(5.66e6, rel=1e-3)
+    assert blocks.third_pole(r, c1, c2) == pytest.approx(16 * zero, rel=1e-12, abs=0)
+    assert blocks.third_pole(r, c1, c2) == pytest.approx(5.66e6, rel=1e-3, abs=0)
 
 
 # ------------------------------------------------------------------------------

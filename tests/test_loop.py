@@ -142,7 +142,7 @@ def test_load_over_the_swing_is_read_with_the_pulse_source_sign(tmp_path):
     path = tmp_path / "vctl_load.txt"
     np.savetxt(path, np.column_stack([t, 1.8 + tank, 1.8 - tank, v, -2.3e-12 * slope]),
                header="time v(xp0) v(xn0) v(vctl) i(vpulse)", comments="")
-    assert loop.swing_load(path) == pytest.approx(2.3e-12, rel=2e-3)
+    assert loop.swing_load(path) == pytest.approx(2.3e-12, rel=2e-3, abs=0)
     np.savetxt(path, np.column_stack([t, 1.8 + tank, 1.8 - tank, v, 2.3e-12 * slope]),
                header="time v(xp0) v(xn0) v(vctl) i(vpulse)", comments="")
     with pytest.raises(measure.MeasureError):
