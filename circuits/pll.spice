@@ -105,8 +105,9 @@ xpfd      ref fb up upb dn dnb vdd vss                         pfd
 xpump     up upb dn dnb cp_en vctl vbn vdd vss                 cpump
 
 * The oscillator's varactors and wells put 1.8 to 2.7 pF on vctl over the
-* window, 2.3 to 2.6 pF at the lock points, and serve as C2 beside the drawn
-* 0.1 pF. The limit comparators sense vint, inside C1.
+* window and serve as C2 beside the drawn 0.1 pF. All the load on vctl comes
+* to 2.2 to 2.6 pF at the lock points. The limit comparators sense vint,
+* inside C1.
 *   r    10.5 kOhm   zero at 0.29 MHz, crossover near the mean of zero and third pole at ss
 *   c1   52 pF       at least 16 times all the load on vctl, MIM 161 um square (0.026 mm2)
 *   c2   0.1 pF      drawn, third pole 5.6 to 8.5 MHz at the lock points with the oscillator
