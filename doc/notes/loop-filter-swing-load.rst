@@ -82,12 +82,12 @@ extraction of the core).
      - -0.9 to -0.1 %
 
 The load over the swing stays within 2 % of the .ac figure at every corner.
-It is the smaller of the two below about 1 V, where the lock points sit.
-At tt and ss it is the larger by up to 0.03 pF at the top of the window,
-which the judged C2 now carries, and at ff it is the smaller everywhere. The loop bench at tt (``signoff sim signoff/kotep.toml loop
---corner tt_27C_1v80 --out build/signoff/loop_d_tt``, band 7, vctl 0.927 V)
-gave 2.198 pF over the swing against 2.330 pF by .ac at 1 MHz, and kept
-the larger.
+It is the smaller of the two below about 1 V, where the lock points sit. At
+tt and ss it is the larger by up to 0.03 pF at the top of the window, which
+the judged C2 now carries, and at ff it is the smaller everywhere. The loop
+bench at tt (``signoff sim signoff/kotep.toml loop --corner tt_27C_1v80
+--out build/signoff/loop_d_tt``, band 7, vctl 0.927 V) gave 2.198 pF over
+the swing against 2.330 pF by .ac at 1 MHz, and kept the larger.
 
 The third pole and the smallest ratio of C1 to the judged C2 over the whole
 window, with the filter of Loop filter for 60 degrees of margin (section 3),

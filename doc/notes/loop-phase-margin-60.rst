@@ -130,3 +130,10 @@ given in the table below.
 
 The loop bench was not run at ss_125C_1v71 or ff_n40C_1v89 with the new
 filter.
+
+The planted fault filter_c1_decimal (C1 of 5.2 pF) was applied to a copy of
+the project and the blocks bench run there at tt (``signoff sim
+signoff/kotep.toml blocks --corner tt_27C_1v80``, same view). The worst
+margin fell to 27.71 degrees and the least C1/C2 to 2.48, so phase_margin,
+phase_margin_aim and filter_c1_ratio all miss. The fault was not run at ss
+or ff.
