@@ -34,7 +34,7 @@ xc2    vctl  vss               sky130_fd_pr__cap_mim_m3_1   w={c2len} l={c2len} 
 * both capacitors are preset so that no charge is shared on release
 * low-threshold switches, because the body effect at vmid leaves a standard
 * device almost without drive at ss and -40 C
-xsv    vctl  preset vmid vss   sky130_fd_pr__nfet_01v8_lvt  w=4   l=0.15 ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 2 pF on vctl, small against the 5.2 kohm ladder
+xsv    vctl  preset vmid vss   sky130_fd_pr__nfet_01v8_lvt  w=4   l=0.15 ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 2.0 to 3.0 pF on vctl, small against the 5.2 kohm ladder
 xsz    zero  preset vmid vss   sky130_fd_pr__nfet_01v8_lvt  w=24  l=0.15 ad=6.96  as=6.96  pd=48.58  ps=48.58  $ 52 pF of C1, 9 kohm with the ladder at ss -40 C, 0.47 us
 
 * ------------------------------------------------------------------------------
