@@ -85,9 +85,10 @@ The load over the swing stays within 2 % of the .ac figure at every corner.
 It is the smaller of the two below about 1 V, where the lock points sit. At
 tt and ss it is the larger by up to 0.03 pF at the top of the window, which
 the judged C2 now carries, and at ff it is the smaller everywhere. The loop
-bench at tt (``signoff sim signoff/kotep.toml loop --corner tt_27C_1v80
---out build/signoff/loop_d_tt``, band 7, vctl 0.927 V) gave 2.198 pF over
-the swing against 2.330 pF by .ac at 1 MHz, and kept the larger.
+bench (``signoff sim signoff/kotep.toml loop --corner C --out
+build/signoff/loop_d_C``) kept its 1 MHz .ac figure at every corner, 2.330,
+2.374 and 2.525 pF at tt, ss and ff against 2.198, 2.257 and 2.314 pF over
+the swing at its lock points.
 
 The third pole and the smallest ratio of C1 to the judged C2 over the whole
 window, with the filter of Loop filter for 60 degrees of margin (section 3),

@@ -104,32 +104,57 @@ the same lock points (``signoff sim signoff/kotep.toml blocks --corner C
      - 2.24 to 2.60
      - 26.85
 
-The loop bench at tt (``signoff sim signoff/kotep.toml loop --corner
-tt_27C_1v80 --out build/signoff/loop_d_tt``, the whole transistor deck with
-schematic blocks around the capacitance-only extraction of the core) locked
-on band 7 at vctl 0.927 V with no count or sign errors. Its figures are
-given in the table below.
+The loop bench (``signoff sim signoff/kotep.toml loop --corner C --out
+build/signoff/loop_d_C``, the whole transistor deck with schematic blocks
+around the capacitance-only extraction of the core) locked at every corner
+with no count or sign errors. Its figures are given in the table below,
+with the wander before the change from the clean-clone run of commit
+69176eb.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt_27C_1v80
-   * - Wander after settling (ps)
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - Band, vctl at lock (V)
+     - 7, 0.927
+     - 4, 0.731
+     - 9, 0.858
+   * - Wander, last ten cycles (ps)
      - 2.54
-   * - Settling (reference cycles)
-     - 116
+     - 4.30
+     - 3.06
+   * - Wander with 12.2 kOhm and 36 pF (ps)
+     - 0.19
+     - 2.46
+     - 3.99
+   * - Settled offset (ps)
+     - +0.74
+     - +27.6
+     - -30.6
    * - PLL power (mW)
      - 35.97
+     - 27.99
+     - 45.08
    * - Agreement of the model with the transistor loop (%)
      - 0.89
-   * - Oscillator gain at the fit (MHz/V)
-     - 199.4
+     - 1.51
+     - 1.53
    * - vctl load by .ac at 1 MHz / over the swing (pF)
      - 2.330 / 2.198
+     - 2.374 / 2.257
+     - 2.525 / 2.314
 
-The loop bench was not run at ss_125C_1v71 or ff_n40C_1v89 with the new
-filter.
+The wander rose at tt and ss because the settling run ends inside the slow
+tail that R and C1 leave after a step (R C1 of 0.55 us nominal, 0.75 us at
+ss, against the run's 0.92 us). The offset still moves by about 0.5 ps a
+cycle at ss at the end of the run. The model, stepped like the settling run
+with the ss filter scaled back to 12.2 kOhm and 36 pF, gives 2.84 ps
+against 4.63 ps with the new filter, and C1 rather than R sets the tail.
+The wander is 4.30 ps against 5 ps at ss, the least headroom of any loop
+row. The PLL power row applies at tt only.
 
 The planted fault filter_c1_decimal (C1 of 5.2 pF) was applied to a copy of
 the project and the blocks bench run there at tt (``signoff sim
