@@ -248,6 +248,9 @@ Each bench's time-out and the CPU time that sets it are given below, from
 the CI run of 69176eb, except the noise bench's, which comes from the run
 with the edge flicker sweep at ss_125C_1v71 (Jitter budget at the slow
 corner), and the spine bench's, which covers the runs of section 5 too.
+The loop and blocks benches' figures come from their runs at ff_n40C_1v89
+with the 52 pF filter on a loaded machine (Loop filter for 60 degrees of
+margin, section 3), where the loop bench also ran three band runs.
 
 .. list-table::
    :header-rows: 1
@@ -269,12 +272,12 @@ corner), and the spine bench's, which covers the runs of section 5 too.
      - 10
      - one run a frequency point
    * - loop
-     - 19.0
-     - 80
+     - 27.1
+     - 85
      - open-loop fit, settling run and ten reference cycles on transistors
    * - blocks
-     - 11.4
-     - 40
+     - 13.4
+     - 45
      - block runs and the model's lock points
    * - spine
      - 1.2 a sample
