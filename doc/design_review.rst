@@ -480,3 +480,127 @@ covers it, or the step that will bring it.
        0.168 % on the core before the redraw, for a cause not looked into.
      - Rows ``tuning_high``, ``tuning_cover`` and ``drift_reach`` on the
        redrawn core.
+
+6 Review of the benches' reach, the margins and CI's cost
+=========================================================
+
+A reading of every bench against the rows that it feeds looked for figures
+that cannot see a failure they claim to judge, and the design review of
+the changed plan added the third pole (finding 14) and CI's cost (finding
+18). The table gives each case with its fix and the test or run that
+covers it. The figures come from single-bench runs (``signoff sim``, one
+corner a run) on the capacitance-only extraction of the core with the other
+blocks as schematics, unless a row names the clean-clone run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 6.1
+     - A lock point whose vctl lies beyond a measured flag, or whose
+       target lies above its band's rising curve, was only counted in
+       ``unreachable_lock_points``, and bandwidth and margin were judged
+       over the points left. The amplitude trim's fallback to code 15 was
+       printed and not judged.
+     - high
+     - Project rows ``lock_reach`` (at most 0 unreachable lock points) and
+       ``amp_trim`` (at most 0 trim failures) at every corner.
+     - Bench blocks at every corner (0 of 62, 61 and 65 lock points, and
+       no trim failure, at tt, ss and ff) and ``tests/test_lock_points.py``.
+   * - 6.2
+     - The band ends, overlap and cover were read at vctl 0.3 and 1.4 V,
+       while the logic drops lock at the flags (0.3325 and 1.2825 V at ss,
+       0.3675 and 1.4175 V at ff).
+     - medium
+     - The oscillator and core benches run every band at the corner's own
+       flag voltages. Every row still holds, so no circuit changed.
+     - Bench osc (``tuning_low``, ``tuning_high``, ``band_overlap``,
+       ``device_stress``) and bench core (``tuning_cover``) at every corner,
+       ``tests/test_osc.py`` and ``tests/test_core.py``.
+   * - 6.3
+     - The divider, detector and reference-buffer edges, the largest jitter
+       source, were swept from 100 MHz and carried as white noise, while
+       their flicker corners lie at 0.72 to 168 MHz.
+     - high
+     - The edge deck is swept from 1 kHz, and each edge's flicker enters as
+       a slow current over its own window. The edges' part at ss rose from
+       0.618 to 0.744 ps and the total from 0.850 to 0.946 ps. The tank's
+       common-mode noise enters through its own ISF (0.005 ps).
+     - Bench noise (``jitter``) at ss_125C_1v71 and ``tests/test_noise.py``.
+   * - 6.4
+     - The spine and loop benches ran at tail code 12 at every corner, while
+       the trim leaves 10, 12 and 8 at tt, ss and ff and 7 to 13 over the
+       mismatch samples.
+     - medium
+     - Both benches apply the trim's rule, the loop and pump benches with
+       the blocks bench's swing runs and detector deck, each spine sample
+       with its own mismatch. Both print ``tail_code``.
+     - Benches spine (12 samples) and loop at every corner,
+       ``tests/test_spine.py``, ``tests/test_trim.py`` and
+       ``tests/test_loop.py``.
+   * - 6.5, 14
+     - vctl's load, most of C2, came from an .ac run at the non-oscillating
+       operating point, and the filter's comments gave the defaults'
+       values. A 20 % rule on the third pole would need a drawn C2 of about
+       3.5 pF, so C1/C2 would fall to 6.5 and the margin to about 47
+       degrees.
+     - high
+     - No such rule. The blocks and loop benches measure vctl's load over
+       the swing with a 20 mV step averaged over whole periods and judge
+       the larger of that and the .ac figure (within 2 % of each other).
+       C1 stays at least 15 times all the capacitance on vctl, with the
+       drawn C2 at 0.1 pF, and the blocks bench prints the third pole at
+       every lock point (5.6 to 8.5 MHz, at least 3.1 times the
+       crossover). The comments give the instance's zero, pole and C1.
+     - Project row ``filter_c1_ratio`` (18.3, 21.0 and 16.4 at tt, ss and
+       ff in single-bench runs), ``phase_margin`` and ``bandwidth`` in
+       bench blocks at every corner, the fault ``filter_c1_decimal``
+       (27.7 degrees and C1/C2 of 2.48 at tt on its copy), and the load
+       tests in ``tests/test_blocks.py`` and ``tests/test_loop.py``.
+   * - 6.6
+     - The worst phase margin was 58.5, 57.4 and 57.9 degrees at tt, ss
+       and ff with R = 12.2 kOhm and C1 = 36 pF, under the 60 degrees
+       aimed at.
+     - medium
+     - R 10.5 kOhm and C1 52 pF give 63.3, 62.7 and 62.4 degrees with the
+       bandwidth inside 2 to 6 MHz at every lock point. The settling run
+       now ends inside the slower R C1 tail, so the loop's wander rose to
+       2.54, 4.30 and 3.06 ps at tt, ss and ff against 5 ps.
+     - Project row ``phase_margin_aim`` (at least 60 degrees) beside the
+       specification's ``phase_margin`` and ``bandwidth`` in bench blocks,
+       and bench loop at every corner.
+   * - 6.7
+     - PLL power left out the calibration logic, 1.1 to 1.6 mW by the
+       flow's estimate.
+     - low
+     - ``pll_mw`` adds an allowance of 1.63 mW, the flow's recorded power
+       report at its fast corner, printed apart as
+       ``logic_allowance_mw``. A report at tt cannot come from the loop
+       bench, because only the flow places and routes the logic and
+       benches share no results.
+     - Bench loop (``pll_power``) at tt_27C_1v80.
+   * - 6.8, 18
+     - CI on a clean clone took 53.3 minutes and 259 CPU-minutes against
+       45 and 200. On a loaded machine the pump bench passed its 20-minute
+       time-out at every corner, and reference_spur had no value.
+     - high
+     - Each corner's nominal tuning serves its spine samples and is checked
+       to within 0.5 % of 4 GHz. A sample runs once at 200 points a cycle
+       for 9.25 ns from near its settled swing, with settling checks. The
+       loop bench starts at the lock bands. Every time-out is at least
+       three times the worst corner's CPU time. The clean-clone run's wall and CPU time are in the README.
+     - The README's table of bench times from the clean-clone run
+       (``tools/bench_times.py``) and ``ci_budget`` in ``signoff/pending``.
+   * - 6.9
+     - The drift reach missed by 0.051 % at the ss_n40C_1v71 crossing.
+     - medium
+     - None needed. On the redrawn core, with the bank switches held off
+       and the lower varactor sections widened, it is met with +0.100 %.
+     - Bench osc at the ss_n40C_1v71 crossing through
+       ``tools/crossings.py`` (outside CI), and ``drift_reach`` at every
+       sign-off corner.

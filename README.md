@@ -208,12 +208,15 @@ wall time exceeds its CPU time waited for a slot. `make lock-typical` took
 preset changes, and met lock_typical with 0.435 ps; it has not been run on
 this state.
 
-The loop filter is R = 12.2 kOhm, C1 = 36 pF and a drawn C2 of 0.1 pF, with
-Icp = 170 uA. The oscillator's own load on vctl, about 2.3 pF at the lock
-point from the extracted core, serves as the rest of C2, and both vctl comparators sense the
-filter's integrating node behind R. C1 is 15 times the largest C2 so that the
-phase margin holds where vctl is low (see
-`doc/notes/loop-filter-extracted-load.rst`).
+The loop filter is R = 10.5 kOhm in series with C1 = 52 pF, beside a drawn
+C2 of 0.1 pF, with Icp = 170 uA. The oscillator's load on vctl, 1.8 to
+2.7 pF over the window as measured over the swing, serves as the rest of
+C2, and both vctl comparators sense the filter's integrating node behind R.
+C1 stays at least 15 times all the capacitance on vctl (row
+`filter_c1_ratio`), so the phase margin holds where vctl is low and the load
+high, and the blocks bench prints where the third pole falls at every lock
+point (see `doc/notes/loop-filter-swing-load.rst` and
+`doc/notes/loop-phase-margin-60.rst`).
 
 The single-run form of the loop bench (`make loop-whole`), every block on
 transistors from the same start, took 64.1 minutes of ngspice analysis time
