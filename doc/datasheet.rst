@@ -398,9 +398,11 @@ corner.
 6 Loop
 ======
 
-The loop filter is R = 12.2 kOhm in series with C1 = 36 pF, beside a drawn
-C2 of 0.1 pF, with Icp = 170 uA. The oscillator's own load on vctl (2.29 to
-2.34 pF at the lock point, from the extracted core) serves as the rest of C2.
+The loop filter is R = 10.5 kOhm in series with C1 = 52 pF, beside a drawn
+C2 of 0.1 pF, with Icp = 170 uA. The oscillator's own load on vctl (1.8 to
+2.7 pF over the window, measured over the swing on the extracted core)
+serves as the rest of C2, and C1 stays at least 15 times all the
+capacitance on vctl.
 Both vctl comparators sense the integrating node behind R. The table below
 gives the loop figures by corner, the bandwidth and margin as the worst over
 every lock point that the band search can leave from 121.875 to 128.125 MHz.
@@ -783,8 +785,9 @@ ss_125C_1v71 without it, so it is open in section 12.
        of 382
      - logic_bench
    * - filter_c1_decimal
-     - C1 of 3.6 pF in place of 36 pF
-     - phase_margin (a row of the model)
+     - C1 of 5.2 pF in place of 52 pF
+     - phase_margin, phase_margin_aim and filter_c1_ratio (27.7 degrees
+       and C1/C2 of 2.48 at tt_27C_1v80 on its copy, blocks bench alone)
    * - spine_buffer_units
      - the phase 6 spine buffer at the tap buffer's size (units=2 in place
        of 5)
