@@ -77,15 +77,14 @@ TUNE_WINDOW  = (3e-9, 6e-9)
 # swing on each core (0.72 V across a tank at tt, against 0.48 V from the
 # trim runs' kicks), so the swing settles within 2 ns. The window holds at
 # least the 20 cycles that the spacing reading needs. The steps still ring
-# as they settle, and a step that moves by SETTLED_DEG from the first half
-# of the window to the second reads about two thirds of that from its
-# settled value.
+# as they settle, and a step that moves by a given angle from the first
+# half of the window to the second reads about two thirds of that from its
+# settled value (row spine_settled, figure step_drift_deg).
 START_KICK   = 5.3e-3
 STEP         = 1.25e-12
 STOP         = 9.25e-9
 WINDOW       = (3.75e-9, 9.25e-9)
 SETTLED      = 0.01
-SETTLED_DEG  = 0.2
 
 # vmid and the vctl flags are taps of the bias ladder, in 36ths of VDD
 LADDER_LOW   = 7 / 36
@@ -392,9 +391,9 @@ def main():
         change = amplitude_change(t, wave, start, stop)
         if abs(change) > SETTLED:
             raise BenchError(f"{name}: swing still moving by {100 * change:+.2f} % across the window")
+    # A step still moving is judged by the row spine_settled, not stopped
+    # here, so that a sample with a gross spacing error still reports it.
     drift = spacing_drift(t, ends, start, stop)
-    if drift > SETTLED_DEG:
-        raise BenchError(f"a step moves by {drift:.3f} degree from the first half of the window to the second")
 
     steps = spacings(t, ends, start, stop)
     duty = duties(t, ends, start, stop)
@@ -418,6 +417,7 @@ def main():
     figure("band", band)
     figure("vctl_v", vctl)
     figure("tail_code", code)
+    figure("step_drift_deg", drift)
     inside = (t >= start) & (t <= stop)
     figure("line_swing_mv", 1e3 * extremes(float(np.ptp(v[inside])) / 2 for v in ends)[0])
 

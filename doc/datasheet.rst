@@ -246,7 +246,7 @@ that a relock from a railed vctl starts at vmid.
 ============================
 
 The table below gives every figure of the specification's rows by corner,
-from one whole run of ``make test`` on a clean clone of commit 69176eb
+from one whole run of ``make test`` on a clean clone of commit d0af21d
 (``signoff run`` on ``signoff/kotep.toml`` and ``signoff/osc_core.toml``),
 and the loop, spine and power tables below come from the same run. The
 view says whether a figure comes from the extracted core (with the other
@@ -264,28 +264,28 @@ corner.
      - Bench, view
    * - Lowest frequency of the lowest band (GHz)
      - at most 3.9
-     - 3.604
-     - 3.471
-     - 3.728
-     - osc, extracted
+     - 3.609
+     - 3.476
+     - 3.733
+     - osc, extracted, at the corner's vctl flags
    * - Highest frequency of the highest band (GHz)
      - at least 4.1
-     - 4.396
-     - 4.337
-     - 4.434
-     - osc, extracted
+     - 4.387
+     - 4.324
+     - 4.437
+     - osc, extracted, at the corner's vctl flags
    * - Least overlap of adjacent bands (MHz)
      - at least 10
-     - 128.9
-     - 120.6
-     - 116.2
-     - osc, extracted
+     - 117.2
+     - 107.3
+     - 113.9
+     - osc, extracted, at the corner's vctl flags
    * - Cover margin of 3.9 to 4.1 GHz (MHz)
      - at least 0
-     - 295.9
-     - 237.3
-     - 171.5
-     - core, extracted
+     - 287.3
+     - 223.7
+     - 166.9
+     - core, extracted, at the corner's vctl flags
    * - Kvco at vmid, band nearest 4 GHz (MHz/V)
      - none
      - 194
@@ -342,9 +342,9 @@ corner.
      - osc, extracted
    * - Lowest node of an off bank switch, gate at 0 V (V)
      - at least 0.3 (the project's own row)
-     - 0.578
-     - 0.591
-     - 0.568
+     - 0.579
+     - 0.593
+     - 0.567
      - osc, extracted
    * - Coil port to farthest device of its half (Ohm)
      - at most 0.40 (the project's own row, open)
@@ -366,20 +366,20 @@ corner.
      - wiring, as above
    * - Largest \|Vgs\|, \|Vgd\| or \|Vds\| of a 1.8 V device inside the vctl flags (V)
      - at most 1.95 (the project's own row)
-     - 1.822
-     - 1.737
+     - 1.826
+     - 1.740
      - 1.915
      - osc, extracted
    * - Loss that the settled resistive view adds, share of the coils' (%)
      - at most 10 (the project's own row, open)
-     - 6.7
-     - 13.4
+     - 6.8
+     - 13.5
      - 2.7
      - tank, both views of the layout, linear
    * - Start-up margin at band 8 and code 15, resistive view
      - at least 2.5 (the project's own row, open)
      - 3.84
-     - 2.43
+     - 2.42
      - 5.49
      - tank, as above
    * - Tail current, resistive view against capacitance-only (%)
@@ -390,9 +390,9 @@ corner.
      - tank, operating point of both views
    * - Resistive swing at band 8 and code 13 over the trip (mV)
      - at least 8 (the project's own row)
-     - 121.4
-     - 28.9
-     - 222.7
+     - 121.3
+     - 28.6
+     - 222.6
      - tank, capacitance-only transient scaled by both views' Rp and tail
 
 6 Loop
@@ -418,15 +418,15 @@ every lock point that the band search can leave from 121.875 to 128.125 MHz.
      - Bench, view
    * - Closed-loop −3 dB bandwidth (MHz)
      - 2 to 6
-     - 2.88 to 3.32
-     - 2.90 to 3.46
-     - 2.67 to 3.10
+     - 2.43 to 2.81
+     - 2.43 to 2.96
+     - 2.24 to 2.60
      - blocks, model fitted at the corner
    * - Phase margin (deg)
      - at least 55
-     - 58.5
-     - 57.4
-     - 57.9
+     - 63.3
+     - 62.7
+     - 62.4
      - blocks, model fitted at the corner
    * - Kvco over the lock points (MHz/V)
      - none
@@ -442,15 +442,15 @@ every lock point that the band search can leave from 121.875 to 128.125 MHz.
      - blocks, logic and model
    * - Divided-clock edge wander, last ten cycles (ps)
      - at most 5
-     - 0.194
-     - 2.46
-     - 3.99
-     - loop, settling run
+     - 2.36
+     - 4.30
+     - 2.82
+     - loop, settling run at the trimmed tail code
    * - Settled static phase offset (ps)
      - none
-     - −9.7
-     - +7.7
-     - −26.4
+     - +2.1
+     - +27.6
+     - −30.2
      - loop, settling run
    * - Cycles of ten with a wrong count or sign
      - 0
@@ -460,9 +460,9 @@ every lock point that the band search can leave from 121.875 to 128.125 MHz.
      - loop, transistor run with the extracted core
    * - Model against transistors, phase step (%)
      - at most 20
-     - 0.92
-     - 1.76
-     - 1.44
+     - 0.89
+     - 1.51
+     - 1.55
      - loop, model against the settling run
 
 The whole transistor loop takes more than 30 minutes a corner, so two runs
@@ -487,10 +487,12 @@ to be a low-noise 125 MHz crystal oscillator, −140 dBc/Hz at 10 kHz falling
 as 1/f to a −155 dBc/Hz floor. The divider, detector and reference buffer
 enter as the noise charge of each switching edge, from .noise at the edge's
 own bias point, over its slew, referred to the detector. Each core's phase
-against the ring is taken from the relaxation of the kicked run. The tank's
-common-mode noise is left out (see section 12). The table below gives the
-budget at the slow corner, where the specification sets the jitter, from
-the clean-clone run of commit 69176eb.
+against the ring is taken from the relaxation of the kicked run. The edges' noise is
+swept from 1 kHz, and each edge's flicker enters as a slow current over its
+own window. The tank's common-mode noise enters through a common-mode
+impulse sensitivity of its own. The table below gives the budget at the
+slow corner, where the specification sets the jitter, from the clean-clone
+run of commit d0af21d.
 
 .. list-table::
    :header-rows: 1
@@ -498,33 +500,36 @@ the clean-clone run of commit 69176eb.
    * - Source
      - Jitter (ps rms)
      - Share (%)
-   * - Divider, detector and buffer edges
-     - 0.618
-     - 52.8
+   * - Divider, detector and buffer edges, flicker included
+     - 0.701
+     - 61.8
    * - Pump and its bias
-     - 0.553
-     - 42.4
+     - 0.519
+     - 33.9
    * - Loop filter
      - 0.138
-     - 2.7
+     - 2.4
    * - Oscillator
-     - 0.097
-     - 1.3
+     - 0.099
+     - 1.2
    * - Reference (assumed)
-     - 0.079
-     - 0.86
+     - 0.074
+     - 0.69
    * - Each core against the ring
      - 0.011
-     - 0.017
+     - 0.015
    * - Spine buffer and line
      - 0.008
-     - 0.0086
+     - 0.0078
+   * - Tank common mode
+     - 0.005
+     - 0.0034
    * - Total, limit 1.5 (stretch 1.2)
-     - 0.850
+     - 0.891
      - 
 
 The free-running oscillator gives −125.7 dBc/Hz at 3 MHz offset, and the
-locked output −105.1 dBc/Hz there. The edges give 2.42 ps rms at each
+locked output −106.3 dBc/Hz there. The edges give 2.42 ps rms at each
 detector edge from 63 counted edges, a floor of −135.4 dBc/Hz. The count
 takes series and keeper nodes as edges of their own, so the edge estimate
 errs high. The plot
@@ -554,27 +559,29 @@ greatest of the 12 samples.
      - ff_n40C_1v89
    * - Least adjacent-phase spacing (deg)
      - at least 41 (stretch 43)
-     - 42.52
-     - 42.06
-     - 42.99
+     - 42.13
+     - 41.98
+     - 42.30
    * - Greatest adjacent-phase spacing (deg)
      - at most 49 (stretch 47)
-     - 47.15
-     - 47.54
-     - 46.84
+     - 47.45
+     - 47.53
+     - 47.39
    * - Least duty cycle (%)
      - at least 48
-     - 49.42
+     - 49.36
      - 49.23
-     - 49.53
+     - 49.42
    * - Greatest duty cycle (%)
      - at most 52
-     - 50.42
-     - 50.58
-     - 50.34
+     - 50.53
+     - 50.63
+     - 50.44
 
-The stretch spacing of 45 ± 2 degrees is met at every corner, with 43.10
-and 46.96 degrees at ss_125C_1v71 as the extremes of the 12 samples there.
+The stretch spacing of 45 ± 2 degrees is missed by 3 of the 36 samples'
+least spacings and 4 of their greatest, with 41.98 and 47.53 degrees at
+ss_125C_1v71 as the extremes. Each sample runs at the tail code that its
+own trim leaves (8 to 10 at tt, 10 to 13 at ss, 7 and 8 at ff).
 Without mismatch the core steps are 44.85 to 45.23 degrees at every corner
 (mode bench, extracted core), so the spread comes from mismatch in the cores
 and the spine buffers. These figures come from the capacitance-only
@@ -600,14 +607,14 @@ given, at its own slow and fast views.
      - ff_n40C_1v89
    * - PLL without the spine (mW)
      - at most 40, tt
-     - 36.0
-     - 28.0
-     - 45.1
+     - 35.98
+     - 29.62
+     - 43.16
    * - Spine, eight buffers (mW)
      - reported
      - 38.3
      - 29.4
-     - 49.0
+     - 48.9
    * - Logic (mW)
      - none
      - 1.12 (ss_100C_1v60 view), 1.63 (ff_n40C_1v95 view)
@@ -870,10 +877,3 @@ The items below are open in ``signoff/pending``, each with its best figure.
    * - CI's time
      - 49.2 minutes and 240 CPU-minutes on 8 cores
      - over the 45 minutes and 200 CPU-minutes that CI must reach
-   * - Drift reach at ss, −40 °C, 1.71 V (crossing)
-     - −0.051 % before the bank switches were held off
-     - one recorded attempt; not run again on this core
-   * - Tank common-mode noise in the jitter budget
-     - a common-mode kick converts to phase about 33 dB below a differential
-       one
-     - its noise density is not simulated; one recorded attempt

@@ -604,3 +604,15 @@ blocks as schematics, unless a row names the clean-clone run.
      - Bench osc at the ss_n40C_1v71 crossing through
        ``tools/crossings.py`` (outside CI), and ``drift_reach`` at every
        sign-off corner.
+   * - 6.10
+     - The spine bench stopped a sample whose steps moved by more than
+       0.2 degree across its window. Under the fault spine_buffer_units
+       6 of 36 samples stopped so, and signoff counted the fault as not
+       caught, although the other 30 read 33.6 to 38.1 degrees against 41.
+     - high
+     - The change is printed as ``step_drift_deg`` and judged by the
+       project row ``spine_settled`` (at most 0.2 degree, every sample),
+       so every sample feeds the spacing rows.
+     - Row ``spine_settled`` in bench spine at every corner and the fault
+       ``spine_buffer_units`` (all 12 samples miss ``spacing_low`` at
+       ss_125C_1v71 on its copy).

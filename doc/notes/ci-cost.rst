@@ -102,9 +102,10 @@ The changes are listed below.
   put about the settled swing on each core (5.3 mA for 40 ps, against 3.5 mA
   before), so the run starts near its settled state, and the window runs
   from 3.75 to 9.25 ns (21 cycles, at least the 20 that the spacing reading
-  needs). A sample fails unless every swing changes by less than 1 % and
-  every step by less than 0.2 degree from the first half of the window to
-  the second.
+  needs). A sample fails unless every swing changes by less than 1 % from
+  the first half of the window to the second, and the row
+  ``spine_settled`` holds every step's change across the window to
+  0.2 degree (see the note on the spine's settling check under its fault).
 - The loop bench starts its band search at the lock bands (7, 4 and 9), and
   finds its tail code with the blocks bench's swing runs and detector deck.
 - Every bench's time-out is at least three times its CPU time at the worst
@@ -226,7 +227,7 @@ mismatch it was 0.062, 0.029 and 0.059 degree at tt, ss and ff. Sample 8 at
 ff_n40C_1v89, the one at 0.095 degree, was run again by ngspice to 16 ns. Its
 steps over the bench's window lay within 0.06 degree of those from 10.5 to
 16 ns, where they moved by less than 0.001 degree, and its least and greatest
-steps within 0.05 degree. The check therefore fails a sample at 0.2 degree,
+steps within 0.05 degree. The row therefore fails a sample at 0.2 degree,
 about 0.13 degree of error in its figures. The spacing of sample 1 at
 tt_27C_1v80 moved by at most 0.03 degree from the 11 ns run to the 9.25 ns
 run (46.523 to 46.495 degree at its widest step).

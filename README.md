@@ -38,7 +38,7 @@ cores ─► 8 CML spine buffers ─► 150 Ω, 200 fF lines ─► 10 fF sample
 The table below gives every figure of the specification's rows and of the
 project's own rows, from one whole run of `.ci/run` (`make test`, which runs
 `signoff run signoff/kotep.toml` and `signoff run signoff/osc_core.toml` side
-by side) on a clean clone of commit 69176eb. Each names its bench and whether it comes from transistors or
+by side) on a clean clone of commit d0af21d. Each names its bench and whether it comes from transistors or
 from the model fitted at that corner. Every bench that uses osc_core
 simulates its capacitance-only extraction, with the other blocks as
 schematics, and the model takes its parameters from those runs. The
@@ -46,28 +46,28 @@ divider and logic figures do not use osc_core.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench and view |
 |---|---|---|---|---|---|
-| tuning_low | at most 3.9 GHz | 3.604 | 3.471 | 3.728 | osc, extracted core |
-| tuning_high | at least 4.1 GHz | 4.396 | 4.337 | 4.434 | osc, extracted core |
-| band_overlap | at least 10 MHz | 128.9 | 120.6 | 116.2 | osc, extracted core |
-| tuning_cover | at least 0 MHz | 295.9 | 237.3 | 171.5 | core (`signoff/osc_core.toml`), extracted core |
-| spacing_low | at least 41 deg | 42.52 | 42.06 | 42.99 | spine, extracted core, least of 12 mismatch samples |
-| spacing_high | at most 49 deg | 47.15 | 47.54 | 46.84 | spine, extracted core, greatest of 12 mismatch samples |
-| duty_low | at least 48 % | 49.42 | 49.23 | 49.53 | spine, extracted core, least of 12 mismatch samples |
-| duty_high | at most 52 % | 50.42 | 50.58 | 50.34 | spine, extracted core, greatest of 12 mismatch samples |
-| jitter | at most 1.5 ps, ss | not judged | 0.850 | not judged | noise, estimate from simulated sensitivities and device noise (model); core extracted, other blocks schematic |
+| tuning_low | at most 3.9 GHz | 3.609 | 3.476 | 3.733 | osc, extracted core, band ends at the corner's vctl flags |
+| tuning_high | at least 4.1 GHz | 4.387 | 4.324 | 4.437 | osc, extracted core, band ends at the corner's vctl flags |
+| band_overlap | at least 10 MHz | 117.2 | 107.3 | 113.9 | osc, extracted core, band ends at the corner's vctl flags |
+| tuning_cover | at least 0 MHz | 287.3 | 223.7 | 166.9 | core (`signoff/osc_core.toml`), extracted core, band ends at the corner's vctl flags |
+| spacing_low | at least 41 deg | 42.13 | 41.98 | 42.30 | spine, extracted core, least of 12 mismatch samples, each at its own trimmed tail code |
+| spacing_high | at most 49 deg | 47.45 | 47.53 | 47.39 | spine, extracted core, greatest of 12 mismatch samples, each at its own trimmed tail code |
+| duty_low | at least 48 % | 49.36 | 49.23 | 49.42 | spine, extracted core, least of 12 mismatch samples |
+| duty_high | at most 52 % | 50.53 | 50.63 | 50.44 | spine, extracted core, greatest of 12 mismatch samples |
+| jitter | at most 1.5 ps, ss | not judged | 0.891 | not judged | noise, estimate from simulated sensitivities and device noise (model), edge flicker included; core extracted, other blocks schematic |
 | oscillator_phase_noise | reported, ss | not judged | -125.7 dBc/Hz at 3 MHz | not judged | noise, free-running oscillator, estimate (model) |
-| reference_spur | at most -42 dBc | -69.9 | -64.5 | -74.9 | pump, transistor detector, pump, filter and comparators with the extracted oscillator as load and for Kvco |
+| reference_spur | at most -42 dBc | -69.9 | -64.5 | -74.9 | pump, transistor detector, pump, filter and comparators with the extracted oscillator as load and for Kvco, at the trimmed tail code |
 | divider_range | 0 miscounts from 3.0 to 5.0 GHz | 0 | 0 | 0 | divider, schematic (3.0, 3.5, 3.8 to 4.5 by 0.1, and 5.0 GHz) |
 | mode_decode | 0 misread modes | 0 | 0 | 0 | mode, extracted core |
-| bandwidth | 2 to 6 MHz | 2.88 to 3.32 | 2.90 to 3.46 | 2.67 to 3.10 | blocks, model fitted at the corner, over 62, 61 and 65 lock points |
-| phase_margin | at least 55 deg | 58.5 | 57.4 | 57.9 | blocks, model fitted at the corner |
+| bandwidth | 2 to 6 MHz | 2.43 to 2.81 | 2.43 to 2.96 | 2.24 to 2.60 | blocks, model fitted at the corner, over 62, 61 and 65 lock points |
+| phase_margin | at least 55 deg | 63.3 | 62.7 | 62.4 | blocks, model fitted at the corner |
 | lock_time | at most 30 us | 26.7 | 26.3 | 26.8 | blocks, logic and model, worst of 121.875, 125 and 128.125 MHz |
 | model_formula | at most 1 % | 0.155 | 0.117 | 0.180 | blocks, formula against the extracted oscillator at bands 0, 8 and 15 |
-| lock_typical, lock_corners | wander at most 5 ps | 0.194 | 2.46 | 3.99 | loop, settling run |
+| lock_typical, lock_corners | wander at most 5 ps | 2.36 | 4.30 | 2.82 | loop, settling run at the trimmed tail code (10, 12 and 8) |
 | lock_count | 0 | 0 | 0 | 0 | loop, transistor run with the extracted core |
 | lock_sign | 0 | 0 | 0 | 0 | loop, transistor run with the extracted core |
-| model_agreement | at most 20 % | 0.92 | 1.76 | 1.44 | loop, model against the settling run |
-| pll_power | at most 40 mW, tt | 36.0 | not judged | not judged | loop, transistor run with the extracted core |
+| model_agreement | at most 20 % | 0.89 | 1.51 | 1.55 | loop, model against the settling run |
+| pll_power | at most 40 mW, tt | 35.98 | not judged | not judged | loop, transistor run with the extracted core at tail code 10, with the logic's 1.63 mW allowance from the flow's recorded report at its fast corner |
 | spine_power | reported, tt | 38.3 | not judged | not judged | loop, transistor run with the extracted core |
 | logic_bench | 0 failures | 0 | - | - | logic, 22 cases, logic and model |
 | logic_reset | 0 unknown outputs | 0 | - | - | logic, Icarus reset test of the logic |
@@ -75,20 +75,25 @@ divider and logic figures do not use osc_core.
 | flow_hold | no negative slack, slow and fast with 5 % derate | 0.131 ns | - | - | flow, stock OpenROAD flow, routed, the flow's own extraction |
 | flow_route | 0 router violations | 0 | - | - | flow, stock OpenROAD flow |
 | drift_reach (project) | at least 0 % | 0.327 | 0.027 | 0.241 | osc, extracted core |
-| off_switch_low (project) | at least 0.3 V | 0.578 | 0.591 | 0.568 | osc, extracted core, lowest node of an off bank switch of core 0 |
-| device_stress (project) | at most 1.95 V | 1.822 | 1.737 | 1.915 | osc, extracted core, largest \|Vgs\|, \|Vgd\| or \|Vds\| of every 1.8 V device inside the vctl flags |
+| off_switch_low (project) | at least 0.3 V | 0.579 | 0.593 | 0.567 | osc, extracted core, lowest node of an off bank switch of core 0 |
+| device_stress (project) | at most 1.95 V | 1.826 | 1.740 | 1.915 | osc, extracted core, largest \|Vgs\|, \|Vgd\| or \|Vds\| of every 1.8 V device inside the vctl flags |
 | wiring_port (project) | at most 0.40 Ohm | 1.11 | 2.39 | 0.55 | wiring (`signoff/osc_core.toml`), Magic's resistive extraction of the layout solved at DC; missed, open |
 | wiring_link_spread (project) | at most 5 % | 9.0 | 12.2 | 12.2 | wiring, as above; missed, open |
 | wiring_gate (project) | at most 30 Ohm | 14.3 | 19.1 | 10.0 | wiring, as above |
-| tank_added_loss (project) | at most 10 % | 6.7 | 13.4 | 2.7 | tank (`signoff/osc_core.toml`), settled resistive view against the capacitance-only extraction, the worst of bands 0, 8 and 15; missed at ss, open |
-| tank_startup (project) | at least 2.5 | 3.84 | 2.43 | 5.49 | tank, settled resistive view, band 8, code 15, each core's own reference; missed at ss, open |
+| tank_added_loss (project) | at most 10 % | 6.8 | 13.5 | 2.7 | tank (`signoff/osc_core.toml`), settled resistive view against the capacitance-only extraction, the worst of bands 0, 8 and 15; missed at ss, open |
+| tank_startup (project) | at least 2.5 | 3.84 | 2.42 | 5.49 | tank, settled resistive view, band 8, code 15, each core's own reference; missed at ss, open |
 | tank_tail_match (project) | within 5 % | -0.08 | -0.45 | +0.17 | tank, DC tail current a core, settled resistive view against the capacitance-only extraction |
-| tank_swing_13 (project) | at least 8 mV over the trip | 121.4 | 28.9 | 222.7 | tank, capacitance-only transient at band 8 and code 13 scaled by both views' Rp and tail current |
+| tank_swing_13 (project) | at least 8 mV over the trip | 121.3 | 28.6 | 222.6 | tank, capacitance-only transient at band 8 and code 13 scaled by both views' Rp and tail current |
+| lock_reach (project) | at most 0 | 0 | 0 | 0 | blocks, model fitted at the corner, lock points beyond the measured flags or above the band's curve |
+| amp_trim (project) | at most 0 | 0 | 0 | 0 | blocks, transistors, trim ends at tail code 10, 12 and 8 |
+| filter_c1_ratio (project) | at least 15 | 18.3 | 21.0 | 16.4 | blocks, C1 over all the capacitance on vctl, the oscillator's load over the swing included |
+| phase_margin_aim (project) | at least 60 deg | 63.3 | 62.7 | 62.4 | blocks, model fitted at the corner, worst over every lock point |
+| spine_settled (project) | at most 0.2 deg | 0.097 | 0.071 | 0.095 | spine, greatest change of a step across the window over 12 mismatch samples, printed as a comment in the run of d0af21d, where the check stopped the bench instead of feeding a row |
 
 Of the stretch rows, spacing_low_stretch (at least 43 degrees) is missed
-with 42.06 at ss_125C_1v71 (sample 6 of 12), spacing_high_stretch (at most
-47 degrees) is missed with 47.54 there (sample 11), and jitter_stretch (at
-most 1.2 ps) is met with 0.850 ps. The spacing stretch rows were met with
+with 41.98 at ss_125C_1v71 (sample 6 of 12), spacing_high_stretch (at most
+47 degrees) is missed with 47.53 there (sample 11), and jitter_stretch (at
+most 1.2 ps) is met with 0.891 ps. The spacing stretch rows were met with
 43.10 and 46.96 on the core before the redraw.
 drift_reach holds the varactor reach left on each side of vmid after half a
 band step, two counts of the band search and the lock band's drift from -40
@@ -104,6 +109,19 @@ each core's tail current against its own reference and the resistive
 swing where the slow corner's trim ends. Two wiring rows and two tank rows
 are missed, the tank rows at ss_125C_1v71 alone, and stand in
 `signoff/pending` after three recorded attempts each (section 3).
+
+The oscillator and core benches read each band's ends, the overlap and the
+cover at the corner's own vctl flags (7/36 and 27/36 of VDD), the window
+that the loop can use. lock_reach counts the lock points from 121.875 to
+128.125 MHz, on every band that the search can leave, whose vctl lies beyond
+the flags measured on the comparators or whose target lies above the band's
+curve, and amp_trim counts a trim that falls back to code 15. The spine,
+loop and pump benches run at the tail code that the amplitude trim leaves,
+each spine sample at its own. filter_c1_ratio holds C1 at 15 times all the
+capacitance on vctl or more, and phase_margin_aim holds the 60 degrees aimed
+at beside the specification's 55. spine_settled holds every adjacent-phase
+step of a spine sample to 0.2 degree of change across its window, so that a
+sample that has not settled cannot stand.
 
 The loop rows come from the two runs that the specification allows when the
 whole transistor loop takes over 30 minutes a corner. wander comes from the
@@ -124,19 +142,23 @@ The benches also print the figures below, which no row judges.
 | Drift of the lock band from -40 to 125 C (%) | 0.738 | 0.754 | 0.751 | osc, extracted core |
 | Tail current per core at code 15 (mA) | 1.88 | 1.52 | 2.29 | osc, extracted core |
 | Swing per side at code 15 (mV) | 490 | 373 | 608 | osc, extracted core |
-| Largest tank peak, varactor oxide voltage (V) | 2.40, 1.64 | 2.21, 1.51 | 2.60, 1.78 | osc, extracted core |
-| device_stress set by | bit-1 switch of core 0, \|Vgd\|, run sweep_1.3500 | bit-1 switch of core 0, \|Vgd\|, run vmid_2 | bit-1 switch of core 0, \|Vgd\|, run band_2_1.4 | osc, extracted core |
+| Largest tank peak, varactor oxide voltage (V) | 2.40, 1.59 | 2.21, 1.48 | 2.60, 1.71 | osc, extracted core, bands inside the vctl flags |
+| device_stress set by | bit-1 switch of core 0, \|Vgd\|, run band_2_1.35 | bit-0 switch of core 0, \|Vgd\|, run band_1_1.2825 | bit-1 switch of core 0, \|Vgd\|, run band_2_1.4175 | osc, extracted core |
 | Phase steps core 0 to 1, 1 to 2, 2 to 3, 3 to 0 (deg) | 45.11, 44.90, 44.96, 44.98 | 45.05, 44.85, 45.01, 45.06 | 45.13, 44.90, 44.95, 44.94 | mode, extracted core |
 | Resonance of the +45 degree mode at band 8, tails off, capacitance-only and resistive (GHz) | 4.042, 4.042 | 3.931, 3.932 | 4.174, 4.173 | tank, extracted core, both views |
 | Parallel resistance a half at band 8, capacitance-only and resistive (Ohm) | 394, 372 | 363, 327 | 424, 414 | tank, as above |
 | Capacitance-only view's own loss over the coils', band 8 (%) | 11.9 | 15.0 | 10.7 | tank, capacitance-only view |
 | Start-up margin on the capacitance-only view | 4.14 | 2.77 | 5.70 | tank, capacitance-only view |
 | Tail current per core at code 15, capacitance-only and resistive (mA) | 1.876, 1.874 | 1.523, 1.516 | 2.287, 2.291 | tank, both views, operating point |
-| Settled static phase offset (ps) | -9.7 | +7.7 | -26.4 | loop, settling run |
+| Settled static phase offset (ps) | +2.1 | +27.6 | -30.2 | loop, settling run |
 | Low and high flags where they trip on vint (V) | 0.349, 1.351 | 0.332, 1.284 | 0.367, 1.418 | loop, schematic |
-| Largest difference of vint from vctl, 0.25 to 1.45 V (mV) | 0.0001 | 0.0039 | 0.0001 | blocks, schematic |
-| PLL power (mW) | 36.0 | 28.0 | 45.1 | loop, transistor run with the extracted core |
-| Settled offset in the pump bench, fb minus ref (ps) | +8.3 | +8.5 | +4.6 | pump, transistor run |
+| Largest difference of vint from vctl, 0.25 to 1.45 V (mV) | 0.0001 | 0.0033 | 0.0001 | blocks, schematic |
+| vctl load over the swing, largest over the window (pF) | 2.70 | 2.64 | 2.69 | blocks, extracted core, within 2 % of the .ac figure |
+| Third pole over the lock points (MHz), and its least ratio to the crossover | 6.54 to 7.17, 3.84 | 5.58 to 6.15, 3.11 | 7.79 to 8.51, 4.87 | blocks, model fitted at the corner |
+| Phase margin on the measured filter impedance (deg) | 62.4 | 61.6 | 61.9 | blocks, schematic filter with the extracted oscillator's load |
+| Tail codes of the spine's 12 mismatch samples | 8 to 10 | 10 to 13 | 7 and 8 | spine, each sample's own trim |
+| PLL power (mW), with the logic's 1.63 mW allowance | 35.98 | 29.62 | 43.16 | loop, transistor run with the extracted core at the trimmed tail code |
+| Settled offset in the pump bench, fb minus ref (ps) | +8.3 | +8.4 | +4.6 | pump, transistor run |
 | Logic area, standard cells (um²) | 13510 | - | - | flow, stock OpenROAD flow |
 | Logic power at the flow's slow and fast corners (mW) | 1.12, 1.63 | - | - | flow, the flow's estimate with no switching activity given |
 
@@ -151,9 +173,9 @@ in the same command (the loop bench fits its own set the same way).
 | c_fixed (fF) | 512.4 | 517.9 | 511.4 |
 | c_band_15 (fF) | 295.1 | 347.7 | 247.8 |
 | i_up, i_dn (uA) | 173.4, 171.9 | 141.2, 137.5 | 210.9, 210.4 |
-| r_filter (kOhm) | 11.73 | 13.93 | 9.81 |
-| c1, c2, c_vctl (pF) | 38.22, 0.104, 2.289 | 42.60, 0.119, 2.339 | 34.13, 0.090, 2.332 |
-| r_preset (kOhm) | 6.2 | 8.9 | 4.8 |
+| r_filter (kOhm) | 10.15 | 12.04 | 8.49 |
+| c1, c2, c_vctl (pF) | 54.21, 0.103, 2.290 | 60.42, 0.118, 2.339 | 48.36, 0.090, 2.331 |
+| r_preset (kOhm) | 6.1 | 8.8 | 4.8 |
 | t_div, t_reset, t_ref_buf (ps) | 948, 583, 73 | 1251, 791, 96 | 730, 451, 58 |
 | amp_trip (mV), tail code after the trim | 294, 10 | 265, 12 | 315, 8 |
 | vmid, vlo, vhi (V) | 0.900, 0.350, 1.350 | 0.855, 0.333, 1.282 | 0.945, 0.367, 1.417 |
@@ -241,11 +263,30 @@ same run with empty kicks, and its noise from .noise with the tank held at
 their own. `model/jitter.py` shapes each source by the fitted loop and
 integrates from 10 kHz to 40 MHz. The divider, detector and reference
 buffer enter as the noise charge of every switching edge from .noise at the
-edge's own bias point, over its slew, and each core's phase against the ring
-from the kicked run's relaxation. Only the reference (-140 dBc/Hz at 10 kHz,
--155 dBc/Hz floor) is assumed. Of the 0.850 ps at ss_125C_1v71 in the
-clean-clone run of commit 69176eb the divider, detector and buffer edges
-give 0.618 ps and the pump 0.553 ps (see
+edge's own bias point swept from 1 kHz, the white part over the edge's slew
+and the flicker as a slow current over the edge's own window, and each
+core's phase against the ring from the kicked run's relaxation. The tank's
+common-mode noise enters through a common-mode ISF of its own. Only the
+reference (-140 dBc/Hz at 10 kHz, -155 dBc/Hz floor) is assumed. The table
+below gives the jitter by source at ss_125C_1v71, integrated from 10 kHz to
+40 MHz, in the clean-clone run of commit d0af21d (52 pF filter, edge flicker
+carried) beside that of commit 69176eb (36 pF filter, edges as white noise
+from 100 MHz, common mode left out).
+
+| Source | d0af21d (ps) | Share (%) | 69176eb (ps) |
+|---|---|---|---|
+| Divider, detector and buffer edges | 0.701 | 61.8 | 0.618 |
+| Pump and its bias | 0.519 | 33.9 | 0.553 |
+| Loop filter | 0.138 | 2.4 | 0.138 |
+| Oscillator | 0.099 | 1.2 | 0.097 |
+| Reference (assumed) | 0.074 | 0.7 | 0.079 |
+| One core against the ring | 0.011 | 0.02 | 0.011 |
+| Spine buffer and line | 0.008 | 0.01 | 0.008 |
+| Tank common mode | 0.005 | 0.003 | not carried |
+| Total, rms sum (limit 1.5, stretch 1.2) | 0.891 | | 0.850 |
+
+The edge estimate counts series and keeper nodes as edges of their own, so
+it errs high (see
 `doc/notes/noise-budget.rst`). Every jitter and phase-noise figure is an
 estimate from simulated sensitivities and device noise. `make noise-plot`
 draws the plot below from the noise bench's ss run.
