@@ -246,7 +246,7 @@ that a relock from a railed vctl starts at vmid.
 ============================
 
 The table below gives every figure of the specification's rows by corner,
-from one whole run of ``make test`` on a clean clone of commit d0af21d
+from one whole run of ``make test`` on a clean clone of commit 93ce844
 (``signoff run`` on ``signoff/kotep.toml`` and ``signoff/osc_core.toml``),
 and the loop, spine and power tables below come from the same run. The
 view says whether a figure comes from the extracted core (with the other
@@ -372,7 +372,7 @@ corner.
      - osc, extracted
    * - Loss that the settled resistive view adds, share of the coils' (%)
      - at most 10 (the project's own row, open)
-     - 6.8
+     - 6.7
      - 13.5
      - 2.7
      - tank, both views of the layout, linear
@@ -390,9 +390,9 @@ corner.
      - tank, operating point of both views
    * - Resistive swing at band 8 and code 13 over the trip (mV)
      - at least 8 (the project's own row)
-     - 121.3
-     - 28.6
-     - 222.6
+     - 121.5
+     - 28.7
+     - 222.8
      - tank, capacitance-only transient scaled by both views' Rp and tail
 
 6 Loop
@@ -465,6 +465,15 @@ every lock point that the band search can leave from 121.875 to 128.125 MHz.
      - 1.55
      - loop, model against the settling run
 
+The project's own rows hold the rest of the loop at every corner. No lock
+point lies beyond the measured vctl flags or above its band's curve
+(``lock_reach``, 0 of 62, 61 and 65 points at tt, ss and ff), the amplitude
+trim never falls back to code 15 (``amp_trim``), C1 is 18.3, 21.0 and 16.4
+times all the capacitance on vctl (``filter_c1_ratio``, at least 15), and
+the worst margin above meets the 60 degrees aimed at (``phase_margin_aim``).
+The third pole lies at 5.6 to 8.5 MHz over the lock points, at least 3.1
+times the crossover.
+
 The whole transistor loop takes more than 30 minutes a corner, so two runs
 stand in its place. The settling run keeps the detector, pump, filter, bias,
 both comparators and their flop on transistors, with the oscillator and
@@ -492,7 +501,7 @@ swept from 1 kHz, and each edge's flicker enters as a slow current over its
 own window. The tank's common-mode noise enters through a common-mode
 impulse sensitivity of its own. The table below gives the budget at the
 slow corner, where the specification sets the jitter, from the clean-clone
-run of commit d0af21d.
+run of commit 93ce844.
 
 .. list-table::
    :header-rows: 1
@@ -697,7 +706,7 @@ and only a last line of ``SIGNOFF PASS`` is signed off. Every ngspice run
 takes one of the machine's slots, so no more simulations run at once than
 there are cores. The table below gives each bench of the whole run, with the
 CPU and wall minutes that it printed in the clean-clone run of ``.ci/run`` on
-8 cores (commit 69176eb). A bench whose wall time exceeds its CPU time
+8 cores (commit 93ce844). A bench whose wall time exceeds its CPU time
 waited for a slot.
 
 .. list-table::
@@ -710,51 +719,51 @@ waited for a slot.
    * - osc
      - tt, ss, ff
      - extracted core, bias, taps, peak detector
-     - 3.8 to 4.3 / 4.3 to 7.4
+     - 4.2 to 4.7 / 4.6 to 5.0
    * - mode
      - tt, ss, ff
      - extracted core, taps, mode latches
-     - 0.7 to 0.8 / 0.5 to 1.7
+     - 0.7 to 1.2 / 0.6 to 2.2
    * - divider
      - tt, ss, ff
      - schematic, cml2cmos to fb_half
-     - 2.1 to 2.4 / 2.4 to 2.5
+     - 2.5 to 2.8 / 3.1 to 4.5
    * - spine
      - tt, ss, ff, 12 mismatch samples each
      - extracted core and spine
-     - 0.8 to 1.2 / 0.8 to 3.2 a sample
+     - 0.7 to 1.1 / 0.7 to 2.6 a sample
    * - blocks
      - tt, ss, ff
      - every block, model fitted at the corner
-     - 5.8 to 11.4 / 4.7 to 10.8
+     - 7.1 to 14.2 / 6.3 to 13.0
    * - loop
      - tt, ss, ff
      - settling run and ten cycles on transistors
-     - 15.1 to 19.0 / 17.7 to 19.5
+     - 15.2 to 18.1 / 15.2 to 18.1
    * - pump
      - tt, ss, ff
      - detector, pump, filter and comparators on transistors
-     - 9.8 to 11.2 / 7.3 to 10.8
+     - 10.5 to 12.2 / 9.4 to 15.4
    * - noise
      - ss
      - ISF and .noise of the extracted core, other sources apart
-     - 11.8 / 11.1
+     - 15.3 / 11.5
    * - core
      - tt, ss, ff
-     - extracted core with its coils, every band at the window's ends
-     - 2.3 to 2.7 / 2.9 to 3.5
+     - extracted core with its coils, every band at the corner's vctl flags
+     - 2.1 to 2.9 / 2.4 to 5.2
    * - wiring
      - tt, ss, ff
      - Magic's resistive extraction of the layout, solved at DC
-     - 0.3 / 0.4
+     - 0.3 / 0.4 to 0.5
    * - tank
      - tt, ss, ff
      - both views of the layout with the coils and bias block, linear
-     - 0.6 to 0.8 / 2.1 to 3.3
+     - 0.7 to 0.9 / 1.1 to 3.0
    * - logic, flow
      - none
      - logic and model, stock OpenROAD flow
-     - 0.3 / 0.3 (logic) and 6.2 / 4.4 (flow)
+     - 0.3 / 0.4 (logic) and 6.9 / 5.1 (flow)
 
 The logic is taken through the stock OpenROAD flow on sky130hd by
 ``flow/run.sh``, at 62.5 MHz with the slow and fast views and a 5 % derate.
@@ -827,14 +836,15 @@ the drift reach at the slow crossing (−0.051 %). The mode, spine and pump
 benches were not run again, and the spur was −64.3 dBc at the slow crossing
 in the first run.
 
-``.ci/run`` on a clean clone of commit 69176eb took 53.3 minutes on 8 cores
-and 259 CPU-minutes, with an empty HOME. It ended with ``SIGNOFF PASS`` for
-``signoff/kotep.toml`` (29 of 29 rows, 3 of 3 faults) and ``SIGNOFF OPEN``
+``.ci/run`` on a clean clone of commit 93ce844 took 45.9 minutes on 8 cores
+and 264 CPU-minutes, with an empty HOME. It ended with ``SIGNOFF PASS`` for
+``signoff/kotep.toml`` (34 of 34 rows, 3 of 3 faults) and ``SIGNOFF OPEN``
 for ``signoff/osc_core.toml`` (3 of 4 faults), whose missed wiring and tank
 rows and uncounted varactor fault are on the pending list. The clone had
-the shared lock beside it, and its lock check passed. The first clean-clone
-run on the redrawn core, of commit a9f63c9, failed on phase_margin at
-ss_125C_1v71 (54.87 degrees), which the filter change of section 6 mends.
+the shared lock beside it, and its lock check passed. The run before it, of
+commit d0af21d, met every row but did not count the fault
+spine_buffer_units, because the spine bench's settling check stopped six of
+its samples, and the check now feeds the row spine_settled.
 
 The whole transistor loop in one run (``make loop-whole``) took 64.1 minutes
 of ngspice analysis time at tt with the first oscillator, more than the 30
@@ -875,5 +885,5 @@ The items below are open in ``signoff/pending``, each with its best figure.
      - raises tank_added_loss by 6.8 to 7 points at every corner
      - cannot be counted while its row misses at ss
    * - CI's time
-     - 49.2 minutes and 240 CPU-minutes on 8 cores
+     - 45.9 minutes and 264 CPU-minutes on 8 cores
      - over the 45 minutes and 200 CPU-minutes that CI must reach

@@ -593,7 +593,10 @@ blocks as schematics, unless a row names the clean-clone run.
        to within 0.5 % of 4 GHz. A sample runs once at 200 points a cycle
        for 9.25 ns from near its settled swing, with settling checks. The
        loop bench starts at the lock bands. Every time-out is at least
-       three times the worst corner's CPU time. The clean-clone run's wall and CPU time are in the README.
+       three times the worst corner's CPU time. The clean-clone run of commit
+       93ce844 took 45.9 minutes and 264 CPU-minutes, so the budget stays
+       open, because the work that this review added (trim, load runs,
+       edge flicker, common-mode ISF) took about what the spine saved.
      - The README's table of bench times from the clean-clone run
        (``tools/bench_times.py``) and ``ci_budget`` in ``signoff/pending``.
    * - 6.9

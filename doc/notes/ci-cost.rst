@@ -313,11 +313,37 @@ margin, section 3), where the loop bench also ran three band runs.
      - 15
      - .ac of both views and one transient
 
-7 Not run
-=========
+7 Clean-clone runs
+==================
 
-CI as a whole was not run on this state, so its wall and CPU time are not
-known yet and the budget stays open. The spine and loop benches ran at every
-corner, the spine bench with its 12 samples, and the pump bench at
-tt_27C_1v80 only. The blocks and noise benches were not run again.
-The fault spine_buffer_units was not run.
+Two whole runs of ``.ci/run`` were made on clean clones after these changes,
+with the 52 pF filter and the edge flicker sweep merged in. The table below
+gives their times on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Wall (min)
+     - CPU (min)
+     - Spec phase of signoff/kotep.toml (min)
+     - Its faults (min)
+     - Ended
+   * - d0af21d
+     - 56.7
+     - 314.7
+     - 40.3
+     - 15.0
+     - ``SIGNOFF FAIL``, the fault spine_buffer_units not counted
+   * - 93ce844
+     - 45.9
+     - 263.9
+     - 32.3
+     - 12.6
+     - ``SIGNOFF PASS`` for signoff/kotep.toml
+
+The second run's benches printed 260 CPU-minutes, of which the faults'
+reruns of the spine and blocks benches take 52.5. The first run's benches
+printed 305 CPU-minutes on the same work, so the CPU time of a bench moves
+by about a sixth with the load around it. CI stays over its budget, and
+``ci_budget`` stays open in ``signoff/pending``.

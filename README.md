@@ -38,7 +38,7 @@ cores ─► 8 CML spine buffers ─► 150 Ω, 200 fF lines ─► 10 fF sample
 The table below gives every figure of the specification's rows and of the
 project's own rows, from one whole run of `.ci/run` (`make test`, which runs
 `signoff run signoff/kotep.toml` and `signoff run signoff/osc_core.toml` side
-by side) on a clean clone of commit d0af21d. Each names its bench and whether it comes from transistors or
+by side) on a clean clone of commit 93ce844. Each names its bench and whether it comes from transistors or
 from the model fitted at that corner. Every bench that uses osc_core
 simulates its capacitance-only extraction, with the other blocks as
 schematics, and the model takes its parameters from those runs. The
@@ -80,15 +80,15 @@ divider and logic figures do not use osc_core.
 | wiring_port (project) | at most 0.40 Ohm | 1.11 | 2.39 | 0.55 | wiring (`signoff/osc_core.toml`), Magic's resistive extraction of the layout solved at DC; missed, open |
 | wiring_link_spread (project) | at most 5 % | 9.0 | 12.2 | 12.2 | wiring, as above; missed, open |
 | wiring_gate (project) | at most 30 Ohm | 14.3 | 19.1 | 10.0 | wiring, as above |
-| tank_added_loss (project) | at most 10 % | 6.8 | 13.5 | 2.7 | tank (`signoff/osc_core.toml`), settled resistive view against the capacitance-only extraction, the worst of bands 0, 8 and 15; missed at ss, open |
+| tank_added_loss (project) | at most 10 % | 6.7 | 13.5 | 2.7 | tank (`signoff/osc_core.toml`), settled resistive view against the capacitance-only extraction, the worst of bands 0, 8 and 15; missed at ss, open |
 | tank_startup (project) | at least 2.5 | 3.84 | 2.42 | 5.49 | tank, settled resistive view, band 8, code 15, each core's own reference; missed at ss, open |
 | tank_tail_match (project) | within 5 % | -0.08 | -0.45 | +0.17 | tank, DC tail current a core, settled resistive view against the capacitance-only extraction |
-| tank_swing_13 (project) | at least 8 mV over the trip | 121.3 | 28.6 | 222.6 | tank, capacitance-only transient at band 8 and code 13 scaled by both views' Rp and tail current |
+| tank_swing_13 (project) | at least 8 mV over the trip | 121.5 | 28.7 | 222.8 | tank, capacitance-only transient at band 8 and code 13 scaled by both views' Rp and tail current |
 | lock_reach (project) | at most 0 | 0 | 0 | 0 | blocks, model fitted at the corner, lock points beyond the measured flags or above the band's curve |
 | amp_trim (project) | at most 0 | 0 | 0 | 0 | blocks, transistors, trim ends at tail code 10, 12 and 8 |
 | filter_c1_ratio (project) | at least 15 | 18.3 | 21.0 | 16.4 | blocks, C1 over all the capacitance on vctl, the oscillator's load over the swing included |
 | phase_margin_aim (project) | at least 60 deg | 63.3 | 62.7 | 62.4 | blocks, model fitted at the corner, worst over every lock point |
-| spine_settled (project) | at most 0.2 deg | 0.097 | 0.071 | 0.095 | spine, greatest change of a step across the window over 12 mismatch samples, printed as a comment in the run of d0af21d, where the check stopped the bench instead of feeding a row |
+| spine_settled (project) | at most 0.2 deg | 0.097 | 0.071 | 0.095 | spine, greatest change of a step across the window, greatest of 12 mismatch samples |
 
 Of the stretch rows, spacing_low_stretch (at least 43 degrees) is missed
 with 41.98 at ss_125C_1v71 (sample 6 of 12), spacing_high_stretch (at most
@@ -186,49 +186,55 @@ patterns, and the tank's own capacitance from a transient with the
 oscillator's swing and frequency on the tank nodes (see
 `doc/notes/blocks-formula-large-signal.rst`).
 
-`.ci/run` on a clean clone of commit 69176eb, with an empty HOME on this
-machine of 8 cores, took 53.3 minutes of wall time and 259 CPU-minutes
+`.ci/run` on a clean clone of commit 93ce844, with an empty HOME on this
+machine of 8 cores, took 45.9 minutes of wall time and 264 CPU-minutes
 (user and system time of every process). It ended with `SIGNOFF PASS` for
-`signoff/kotep.toml` (29 of 29 rows in 34.7 minutes, 3 of 3 faults in 17.6
+`signoff/kotep.toml` (34 of 34 rows in 32.3 minutes, 3 of 3 faults in 12.6
 minutes) and `SIGNOFF OPEN` for `signoff/osc_core.toml`, which ran beside
 it, whose two missed wiring rows, two tank rows missed at ss_125C_1v71 and
 one fault that cannot be counted while its row misses are on the pending
 list (3 of 4 faults caught). That is over the 45 minutes and 200
-CPU-minutes that CI must reach, which stay open in `signoff/pending`. Every
+CPU-minutes that CI must reach, which stay open in `signoff/pending`. The
+run before it, on commit d0af21d, met every row but ended with
+`SIGNOFF FAIL`, because the spine bench's settling check stopped 6 samples
+under the buffer fault (see `doc/notes/spine-settling-fault.rst`). Every
 ngspice run takes one of the machine's slots (`benches/spicelib.py`), so no
 more simulations run at once than there are cores. The table below gives
-each bench's CPU and wall minutes at each corner in that run, as the
-benches print them (`tools/bench_times.py`), with the spine's twelve
-samples summed into their corner. The faults of `signoff/kotep.toml` ran
-the blocks bench at every corner, the spine bench's 36 samples and the
-logic bench once more, each fault on two cores.
+each bench's CPU and wall minutes at each corner in the run of 93ce844, as
+the benches print them (`tools/bench_times.py`), with the spine's twelve
+samples summed into their corner and each fault's reruns on a row of its
+own. Every bench's time-out is at least three times its largest CPU time
+at a corner (`signoff/kotep.toml`, `signoff/osc_core.toml`).
 
 | Bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | CPU in all |
 |---|---|---|---|---|
-| osc | 4.1 / 7.4 | 3.8 / 4.3 | 4.3 / 4.8 | 12.2 |
-| spine, 12 samples | 10.5 / 15.5 | 11.4 / 18.3 | 13.9 / 14.9 | 35.8 |
-| noise | - | 11.8 / 11.1 | - | 11.8 |
-| pump | 10.6 / 10.8 | 9.8 / 7.3 | 11.2 / 10.4 | 31.5 |
-| blocks | 6.4 / 4.7 | 5.8 / 7.0 | 11.4 / 10.8 | 23.7 |
-| loop | 17.5 / 17.9 | 15.1 / 17.7 | 19.0 / 19.5 | 51.5 |
-| mode | 0.8 / 0.9 | 0.7 / 1.7 | 0.8 / 0.5 | 2.3 |
-| divider | 2.3 / 2.5 | 2.1 / 2.4 | 2.4 / 2.4 | 6.9 |
-| logic | 0.3 / 0.3 | - | - | 0.3 |
-| flow | 6.2 / 4.4 | - | - | 6.2 |
-| core | 2.5 / 3.5 | 2.3 / 3.3 | 2.7 / 2.9 | 7.4 |
-| wiring | 0.3 / 0.4 | 0.3 / 0.4 | 0.3 / 0.4 | 0.9 |
-| tank | 0.8 / 3.2 | 0.6 / 3.3 | 0.8 / 2.1 | 2.2 |
-| all benches | | | | 192.6 |
+| osc | 4.5 / 5.0 | 4.2 / 4.6 | 4.7 / 5.0 | 13.4 |
+| spine, 12 samples | 9.3 / 13.6 | 10.5 / 17.4 | 11.5 / 15.3 | 31.3 |
+| spine, fault spine_buffer_units | 9.1 / 8.1 | 9.2 / 8.1 | 9.3 / 8.3 | 27.5 |
+| noise | - | 15.3 / 11.5 | - | 15.3 |
+| pump | 10.7 / 9.4 | 10.5 / 12.3 | 12.2 / 15.4 | 33.4 |
+| blocks | 8.3 / 8.2 | 7.1 / 6.3 | 14.2 / 13.0 | 29.6 |
+| blocks, fault filter_c1_decimal | 6.8 / 4.1 | 6.1 / 3.7 | 12.1 / 7.7 | 25.0 |
+| loop | 18.1 / 18.1 | 15.2 / 15.2 | 16.4 / 16.2 | 49.8 |
+| mode | 0.8 / 1.9 | 0.7 / 0.6 | 1.2 / 2.2 | 2.7 |
+| divider | 2.7 / 4.5 | 2.5 / 3.5 | 2.8 / 3.1 | 8.1 |
+| logic, and its fault band_keep_full_count | 0.3 / 0.4, 0.3 / 0.3 | - | - | 0.6 |
+| flow | 6.9 / 5.1 | - | - | 6.9 |
+| core | 2.6 / 4.6 | 2.1 / 2.4 | 2.9 / 5.2 | 7.7 |
+| wiring, and its fault layout_gate_one_end | 0.3 / 0.5, 0.3 / 0.5 | 0.3 / 0.4, 0.3 / 0.4 | 0.3 / 0.4, 0.3 / 0.4 | 1.8 |
+| tank, and its two faults | 0.9 / 3.0, 0.9 / 2.4, 0.8 / 1.2 | 0.7 / 1.3, 0.7 / 0.9, 0.7 / 1.3 | 0.7 / 1.1, 1.0 / 2.8, 0.9 / 1.2 | 7.3 |
+| all benches | | | | 260.4 |
 
-Each cell gives CPU / wall minutes. The loop bench took 10.0, 11.6 and 11.0
-CPU-minutes at tt, ss and ff run alone (`signoff sim signoff/kotep.toml loop
---corner C` at commits 6a28004 and b3554d0, before the bank resistor
-change), so eight
-simulations side by side cost it about half as much again. A bench whose
-wall time exceeds its CPU time waited for a slot. `make lock-typical` took
-15.7 minutes on the clone of an earlier CI run, before the band search and
-preset changes, and met lock_typical with 0.435 ps; it has not been run on
-this state.
+Each cell gives CPU / wall minutes. A bench whose wall time exceeds its
+CPU time waited for a slot. Run alone, the loop bench took 17.0, 16.7 and
+19.0 CPU-minutes at tt, ss and ff at its trimmed tail code and the pump
+bench 10.3 at tt (`signoff sim signoff/kotep.toml BENCH --corner C`, see
+`doc/notes/ci-cost.rst`). The spine's samples cost 0.8 to 1.3 CPU-minutes
+each. The trim's runs, the vctl load runs, the edge flicker sweep and the
+common-mode ISF that this state added cost about as much as the shorter
+spine run saved. `make lock-typical` took 15.7 minutes on the clone of an
+earlier CI run, before the band search and preset changes, and met
+lock_typical with 0.435 ps; it has not been run on this state.
 
 The loop filter is R = 10.5 kOhm in series with C1 = 52 pF, beside a drawn
 C2 of 0.1 pF, with Icp = 170 uA. The oscillator's load on vctl, 1.8 to
@@ -249,7 +255,8 @@ been run again since.
 The two plots below are generated, the lock transient by `tools/plot_lock.py`
 from the loop bench's tt run and the tuning curves by `tools/plot_bands.py`
 from the oscillator bench's tt run, both of the clean-clone run of commit
-69176eb (extracted core).
+93ce844 (extracted core), and the phase-noise plot from its noise bench's ss
+run. The tuning curves span the corner's own vctl flags.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
@@ -269,11 +276,11 @@ core's phase against the ring from the kicked run's relaxation. The tank's
 common-mode noise enters through a common-mode ISF of its own. Only the
 reference (-140 dBc/Hz at 10 kHz, -155 dBc/Hz floor) is assumed. The table
 below gives the jitter by source at ss_125C_1v71, integrated from 10 kHz to
-40 MHz, in the clean-clone run of commit d0af21d (52 pF filter, edge flicker
+40 MHz, in the clean-clone run of commit 93ce844 (52 pF filter, edge flicker
 carried) beside that of commit 69176eb (36 pF filter, edges as white noise
 from 100 MHz, common mode left out).
 
-| Source | d0af21d (ps) | Share (%) | 69176eb (ps) |
+| Source | 93ce844 (ps) | Share (%) | 69176eb (ps) |
 |---|---|---|---|
 | Divider, detector and buffer edges | 0.701 | 61.8 | 0.618 |
 | Pump and its bias | 0.519 | 33.9 | 0.553 |
