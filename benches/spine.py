@@ -275,16 +275,18 @@ def trimmed_code(passes, guess, start=START_CODE):
     if ask(code):
         while code > 0 and ask(code - 1):
             code -= 1
-        if code == 0:
-            return 1
         rejected = code - 1
     else:
         while code < start and not ask(code + 1):
             code += 1
-        if code == start:
-            raise BenchError(f"the swing at code {start} does not reach the detector's trip")
         rejected = code
-    return min(rejected + 2, start)
+
+    # the rule itself is the blocks bench's, on the pass table this implies
+    table = [1.0 if each > rejected else 0.0 for each in range(start + 1)]
+    tail = fit.trim_code(table, 0.5, start)
+    if tail is None:
+        raise BenchError(f"the swing at code {start} does not reach the detector's trip")
+    return tail
 
 
 # ------------------------------------------------------------------------------
