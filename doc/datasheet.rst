@@ -399,8 +399,9 @@ corner.
 ======
 
 The loop filter is R = 10.5 kOhm in series with C1 = 52 pF, beside a drawn
-C2 of 0.1 pF, with Icp = 170 uA. The oscillator's own load on vctl (1.8 to
-2.7 pF over the window, measured over the swing on the extracted core)
+C2 of 0.1 pF, with Icp = 170 uA. The oscillator's own load on vctl (up to
+2.70 pF over the window, measured over the swing on the extracted core by
+the blocks bench in the clean-clone run of 93ce844)
 serves as the rest of C2, and C1 stays at least 15 times all the
 capacitance on vctl.
 Both vctl comparators sense the integrating node behind R. The table below

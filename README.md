@@ -237,9 +237,9 @@ earlier CI run, before the band search and preset changes, and met
 lock_typical with 0.435 ps; it has not been run on this state.
 
 The loop filter is R = 10.5 kOhm in series with C1 = 52 pF, beside a drawn
-C2 of 0.1 pF, with Icp = 170 uA. The oscillator's load on vctl, 1.8 to
-2.7 pF over the window as measured over the swing, serves as the rest of
-C2, and both vctl comparators sense the filter's integrating node behind R.
+C2 of 0.1 pF, with Icp = 170 uA. The oscillator's load on vctl, up to
+2.70 pF over the window as measured over the swing (blocks bench in the
+clean-clone run of 93ce844, extracted core), serves as the rest of C2, and both vctl comparators sense the filter's integrating node behind R.
 C1 stays at least 15 times all the capacitance on vctl (row
 `filter_c1_ratio`), so the phase margin holds where vctl is low and the load
 high, and the blocks bench prints where the third pole falls at every lock
