@@ -9,7 +9,7 @@ TYPICAL := tt_27C_1v80
 CELLS   := osc_core cml_buf cml_latch cml2cmos tspc_div2 div8 pfd cpump lpf bias peak_det amp_cmp
 BUILD   := build
 
-.PHONY: all deps build test unit signoff pending lock lock-typical loop-behavioural loop-whole osc-drift crossings rc-compare tank-fingers tank-groups bench clean rtl model flow noise-plot
+.PHONY: all deps build test unit signoff pending lock lock-typical loop-behavioural loop-whole osc-drift crossings startup rc-compare tank-fingers tank-groups bench clean rtl model flow noise-plot
 
 all: build rtl model
 
@@ -135,6 +135,11 @@ osc-drift:
 
 crossings:
 	$(PYTHON) tools/crossings.py $(BUILD)/crossings
+
+# start-up mode over mismatch samples in both enable orders, about 15
+# CPU-minutes a sample
+startup: build extracted
+	$(SIGNOFF) run sweeps/startup.toml
 
 loop-whole:
 	$(PYTHON) tools/run_whole.py $(BUILD)/whole
