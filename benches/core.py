@@ -25,7 +25,7 @@ COVER_HIGH  = 4.1e9
 # osc_core.toml lists the core alone, so the loads and the bias come in here
 # as schematics.
 LEVELS      = ["circuits/cml_buf.spice", "circuits/peak_det.spice", "circuits/bias.spice",
-               "circuits/vco.spice", "circuits/spine.spice"]
+               "circuits/osc_steer.spice", "circuits/vco.spice", "circuits/spine.spice"]
 
 
 # ------------------------------------------------------------------------------

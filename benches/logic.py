@@ -356,7 +356,7 @@ def cases():
         Case("cold_121m875", run40 + ["+f_ref=121.875e6"], cold(121.875e6)),
         Case("cold_125m", run40 + ["+f_ref=125e6"], cold(125e6)),
         Case("cold_128m125", run40 + ["+f_ref=128.125e6"], cold(128.125e6)),
-        Case("forced_restart", ["+case=lock", "+mode_forward=-45"], forced_restart),
+        Case("forced_restart", ["+case=lock", "+mode_start=-45"], forced_restart),
         Case("start_m45", run40 + ["+mode_start=-45"], wrong_start),
         Case("start_p135", run40 + ["+mode_start=135"], wrong_start),
         Case("start_m135", run40 + ["+mode_start=-135"], wrong_start),

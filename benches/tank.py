@@ -26,7 +26,7 @@ from spicelib import (ROOT, BenchError, Corner, check_operating_point, figure, m
 # ------------------------------------------------------------------------------
 
 DECK        = Path(__file__).resolve().parent / "tank.sp"
-LEVELS      = ["circuits/bias.spice", "circuits/vco.spice"]
+LEVELS      = ["circuits/bias.spice", "circuits/osc_steer.spice", "circuits/vco.spice"]
 BANDS       = [0, 8, 15]
 START_BAND  = 8             # the trim and the band search start from band 8
 START_CODE  = 15

@@ -74,4 +74,12 @@ xcoil1 xp1 xn1 vdd vss osc_coil
 xcoil2 xp2 xn2 vdd vss osc_coil
 xcoil3 xp3 xn3 vdd vss osc_coil
 
+* start-up steering, into each core from the core that leads it
+* A pair runs only while its leading core runs and its own core is off. Core
+* 0 follows core 3 inverted, as in the coupling ring.
+xsteer1 xp0 xn0 xp1 xn1 en1 en0 vbp vdd vss osc_steer
+xsteer2 xp1 xn1 xp2 xn2 en2 en1 vbp vdd vss osc_steer
+xsteer3 xp2 xn2 xp3 xn3 en3 en2 vbp vdd vss osc_steer
+xsteer0 xn3 xp3 xp0 xn0 en0 en3 vbp vdd vss osc_steer
+
 .ends vco

@@ -28,6 +28,7 @@ The block diagram below shows the signal path.
       │                     ▲                                 │
       └─► ÷2 ─► clk_logic   └─ ÷8 ◄─ TSPC ÷2 ◄─ TSPC ÷2 ◄─ cml2cmos ◄─ tap 0
                                └─► ÷2 ─► fb_half ─► band and lock counter
+   core k ─► steering pair ─► core k+1, only while core k runs and core k+1 is off
    taps 1, 2 ─► mode latches, clocked by tap 0 ─► mode_rot, mode_odd
    core 0 ─► peak detector ─► comparator ─► amp_ok
    vint (filter node behind R) ─► two comparators at 7/36 and 27/36 of VDD ─► vctl_lo, vctl_hi
@@ -38,6 +39,18 @@ Each core is an nfet_01v8_lvt cross-coupled pair on a binary tail DAC of
 (2 + code) × 112.5 uA, mirrored from a reference on the core's own vss, five sections of pfet_01v8 varactors AC-coupled to the
 tank, and a four-bit bank of cap_mim_m3_1 units on one shared band code. The
 coils (1.7 nH a half, Q of 10) are pi models outside the drawn cell.
+
+Passive coupling gives the +45 and −45 degree modes the same growth, so the
+ring's rotation is set at start-up by four steering pairs
+(``circuits/osc_steer.spice``) beside the drawn cell. Each is a crossed
+nfet_01v8_lvt pair of 2 um devices from one core into the core that lags it
+in the wanted mode (core 3 into core 0 inverted, as in the ring), with a
+400 uA tail that runs only while the leading core is enabled and the driven
+core is not. The idle tank resonates well below the running cores, since
+both of its coupling capacitors face driven tanks, so the pair's current
+builds a lagging voltage on it, and the core starts from that state in the
++45 degree mode whatever the enable order. Every pair is off once all four
+cores run, and each tank node carries one gate and one drain of them.
 
 2 Pins
 ======
@@ -241,6 +254,43 @@ cycle). The lock time of 26.1 to 26.7 us (model, every corner, worst of
 
 No band count starts before vctl_preset has been asserted for 192 cycles, so
 that a relock from a railed vctl starts at vmid.
+
+The steering pairs bring the ring up in the +45 degree mode in either enable
+order, so the restart serves only a start that goes wrong for another
+reason. The table below gives the start-up bench (``make startup``, four
+fixed-seed mismatch samples a corner, extracted core with the steering
+pairs, taps, latches, spine and detectors as schematics, band 8, tail code
+15, vctl at vmid), which reads the mode 35 to 60 ns after the last enable.
+The model's lock time forces the first start into −45 degrees, so that it
+holds one restart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - Starts in the +45 degree mode, first start and restart
+     - 8 of 8
+     - 8 of 8
+     - 8 of 8
+   * - Samples with no +45 degree start (row ``startup_mode``, at most 0)
+     - 0 of 4
+     - 0 of 4
+     - 0 of 4
+   * - Idle core's swing before its enable (mV)
+     - 46 to 53
+     - 38 to 44
+     - 52 to 63
+   * - Running cores' swing at that time (mV)
+     - 762 to 785
+     - 567 to 588
+     - 969 to 996
+   * - Phase steps after the start (deg)
+     - 44.3 to 45.6
+     - 44.4 to 45.6
+     - 44.3 to 45.6
 
 5 Electrical characteristics
 ============================
@@ -633,6 +683,10 @@ given, at its own slow and fast views.
 
 The logic occupies 13510 um² of standard cells.
 
+The steering pairs draw nothing once all four cores run. During the
+staggered enable each pair that runs draws its 400 uA tail and 100 uA in
+its mirror from VDD.
+
 10 Layout
 =========
 
@@ -846,6 +900,11 @@ the shared lock beside it, and its lock check passed. The run before it, of
 commit d0af21d, met every row but did not count the fault
 spine_buffer_units, because the spine bench's settling check stopped six of
 its samples, and the check now feeds the row spine_settled.
+
+``make startup`` ran the start-up bench over four mismatch samples at each
+corner, with every start in the +45 degree mode (section 4). The same
+bench on the core without the steering pairs gave −45 degrees in both
+enable orders on one of four samples at ss_125C_1v71.
 
 The whole transistor loop in one run (``make loop-whole``) took 64.1 minutes
 of ngspice analysis time at tt with the first oscillator, more than the 30

@@ -619,3 +619,27 @@ blocks as schematics, unless a row names the clean-clone run.
      - Row ``spine_settled`` in bench spine at every corner and the fault
        ``spine_buffer_units`` (all 12 samples miss ``spacing_low`` at
        ss_125C_1v71 on its copy).
+
+7 Start-up rotation
+===================
+
+The staggered start was run on transistors over mismatch samples after
+the plan's mode check was built. The table gives the case and its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 7.1
+     - With three cores in phase the fourth starts from a null, so mismatch
+       set the rotation, and one ss sample started in −45 degrees in both
+       orders.
+     - high
+     - Steering pairs into each idle core from its leading core.
+     - Row ``startup_mode``, ``make startup``.
+

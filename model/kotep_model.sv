@@ -23,7 +23,7 @@ module kotep_model;
   string case_name, params_path, out_path;
   real   stop_us;
   int    seed, ctrl, has_ctrl;
-  int    mode_forward, mode_start, mode_restart, lose_mode;
+  int    mode_start, mode_restart, lose_mode;
   real   rail_fast, drift_ppm_us, drift_ppm, drift_us;
   real   lose_us, lose_ns, slip_us, amp_drift, amp_drift_us, amp_scale, kick_v, kick_us;
   int    slips;
@@ -65,7 +65,7 @@ module kotep_model;
   real  ref_start = REF_PIN, start_cycles = 0, start_level = 0, start_amplitude = 0;
   real  frequency_scale = 1, amplitude_scale = 1, kick_level = 0;
   logic kill = 0, kick = 0, check_phase = 0;
-  int   mode, starts, forced_mode = -1, forward = MODE_P45, swallow_total = 0;
+  int   mode, starts, forced_mode = -1, swallow_total = 0;
   int   fb_count, phase_count;
   real  fb_time;
 
@@ -85,7 +85,7 @@ module kotep_model;
   // ---------------------------------------------------------------------------
 
   kotep_osc #(.STEP(STEP)) oscillator (
-    .tick, .band, .amp, .core_en, .vctl, .forward_mode(forward), .forced_mode, .kill,
+    .tick, .band, .amp, .core_en, .vctl, .forced_mode, .kill,
     .frequency_scale, .amplitude_scale, .start_amplitude, .phase, .frequency, .amplitude, .mode, .starts);
 
   kotep_divider #(.STEP(STEP)) divider (
@@ -130,9 +130,9 @@ module kotep_model;
     f_ref = real_arg("f_ref", f_ref);
     has_ctrl = $value$plusargs("ctrl=%h", ctrl);
 
-    // Faults and forced modes
-    mode_forward = mode_arg("mode_forward", case_name == "lock" ? MODE_M45 : MODE_P45);
-    mode_start   = mode_arg("mode_start", -1);
+    // Faults and forced modes; the lock case starts in -45 degrees, so that
+    // its lock time holds one mode restart
+    mode_start   = mode_arg("mode_start", case_name == "lock" ? MODE_M45 : -1);
     mode_restart = mode_arg("mode_restart", -1);
     lose_mode    = mode_arg("lose_mode", -1);
     rail_fast    = real_arg("rail_fast", 0);
@@ -148,7 +148,6 @@ module kotep_model;
     amp_scale    = real_arg("amp_scale", 1);
     kick_v       = real_arg("kick_v", -1);
     kick_us      = real_arg("kick_us", 1);
-    forward         = mode_forward;
     amplitude_scale = amp_scale;
 
     if (case_name == "step") begin

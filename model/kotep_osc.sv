@@ -12,7 +12,6 @@ module kotep_osc
   input  logic [3:0] amp,
   input  logic [3:0] core_en,
   input  real        vctl,
-  input  int         forward_mode,   // mode that the order 0, 1, 2, 3 starts in
   input  int         forced_mode,    // mode of the next start when not -1
   input  logic       kill,           // oscillation lost while high
   input  real        frequency_scale,
@@ -50,14 +49,10 @@ module kotep_osc
       started   = 1;
     end else begin
 
-      // Mode at start, from the core that was enabled first
+      // Mode at start: the steering pairs bring the ring up in +45 degrees
+      // in either enable order, unless a case forces another mode
       if (stopped && enabled != 0 && !kill) begin
-        if (forced_mode >= 0)
-          mode <= forced_mode;
-        else if (core_en[0])
-          mode <= forward_mode;
-        else
-          mode <= mirror(forward_mode);
+        mode <= forced_mode >= 0 ? forced_mode : MODE_P45;
         starts <= starts + 1;
         stopped = 0;
       end

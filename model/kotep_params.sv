@@ -54,16 +54,6 @@ package kotep_params;
     endcase
   endfunction
 
-  // The reversed enable order mirrors the ring, so it turns the rotation round
-  function automatic int mirror(int mode);
-    case (mode)
-      MODE_P45:  return MODE_M45;
-      MODE_M45:  return MODE_P45;
-      MODE_P135: return MODE_M135;
-      default:   return MODE_P135;
-    endcase
-  endfunction
-
   // ---------------------------------------------------------------------------
   // Tank equations
   // ---------------------------------------------------------------------------

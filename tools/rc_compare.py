@@ -31,7 +31,7 @@ VIEWS    = ["c", "rc"]
 CODES    = list(range(15, 6, -1))
 BAND     = osc.AMP_BAND
 LEVELS   = ["circuits/cml_buf.spice", "circuits/peak_det.spice", "circuits/bias.spice",
-            "circuits/vco.spice", "circuits/spine.spice"]
+            "circuits/osc_steer.spice", "circuits/vco.spice", "circuits/spine.spice"]
 MINUTES  = 240
 
 TRIP     = tank.TRIP

@@ -26,6 +26,7 @@ ref_in ─► ref buffer ─► PFD ─► pump ─► filter ─► vctl ─►
    │                     ▲                                 │
    └─► ÷2 ─► clk_logic   └─ ÷8 ◄─ TSPC ÷2 ◄─ TSPC ÷2 ◄─ cml2cmos ◄─ tap 0
                             └─► ÷2 ─► fb_half ─► band and lock counter
+core k ─► steering pair ─► core k+1, only while core k runs and core k+1 is off
 taps 1, 2 ─► mode latches, clocked by tap 0 ─► mode_rot, mode_odd
 core 0 ─► peak detector ─► comparator ─► amp_ok
 vint (filter node behind R) ─► two comparators at 7/36 and 27/36 of VDD ─► vctl_lo, vctl_hi
@@ -109,6 +110,23 @@ each core's tail current against its own reference and the resistive
 swing where the slow corner's trim ends. Two wiring rows and two tank rows
 are missed, the tank rows at ss_125C_1v71 alone, and stand in
 `signoff/pending` after three recorded attempts each (section 3).
+
+The start-up row `startup_mode` is too long for CI and runs as `make
+startup` (`sweeps/startup.toml`, 30.3 minutes and 189 CPU-minutes on 8
+cores). Each of four fixed-seed mismatch samples a corner enables the cores
+one clk_logic cycle apart, core 0 first as on the first start and core 3
+first as on a restart, at band 8, tail code 15 and vctl at vmid, and reads
+the mode from the tank phase steps and the mode latches 35 to 60 ns after
+the last enable. The row fails a sample on which neither order reaches the
++45 degree mode. The table below gives that run, on the extracted core with
+the steering pairs, taps, latches, spine and detectors as schematics.
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| startup_mode, samples with no +45 degree start (at most 0) | 0 of 4 | 0 of 4 | 0 of 4 |
+| Starts in the +45 degree mode, both orders | 8 of 8 | 8 of 8 | 8 of 8 |
+| Idle core's swing before its enable, against the running cores (mV) | 46 to 53, 762 to 785 | 38 to 44, 567 to 588 | 52 to 63, 969 to 996 |
+| Phase steps after the start (deg) | 44.3 to 45.6 | 44.4 to 45.6 | 44.3 to 45.6 |
 
 The oscillator and core benches read each band's ends, the overlap and the
 cover at the corner's own vctl flags (7/36 and 27/36 of VDD), the window
@@ -506,6 +524,7 @@ finger check and each net group's share of the tank loss,
 `make loop-behavioural` for the loop bring-up on behavioural blocks,
 `make loop-whole` for the single-run transistor loop at tt,
 `make osc-drift` for the fixed-band drift over temperature,
+`make startup` for the start-up mode over mismatch samples in both enable orders,
 `make crossings` for every block bench at the crossings of the
 specification's ranges (ss at -40 C and ff at 125 C, both at 1.71 V, each
 with the passives of the other corner), `make flow` for the logic's layout
@@ -539,5 +558,6 @@ which CI accepts while the design is incomplete.
 | `tb/` | Icarus reset test and smoke test of the logic |
 | `model/` | Real-number SystemVerilog block models built by `make model`, and the loop equations in `model/loop.py` |
 | `flow/` | The stock OpenROAD flow's settings and constraints for the logic, and its run script |
+| `sweeps/` | Configurations of the sweeps too long for CI, run by make targets |
 | `tools/` | Netlist and plot generators, and drivers for the longer runs |
 | `doc/` | Datasheet, design review record, design notes and plots |
