@@ -49,9 +49,13 @@ core, which is the +45 degree rotation, and the core starts from it. The
 pairs sit beside the drawn core like the taps and peak detectors, each
 tank node carrying one gate and one drain of 2 um.
 
-With the pairs in place the idle core held 51 to 60 mV before its enable
-at ss_125C_1v71, and every sample came up in +45 degrees in both orders.
-The results at every corner are in the datasheet's calibration section.
+With the pairs in place the idle core held 38 to 44 mV before its enable
+at ss_125C_1v71 (46 to 63 mV at tt and ff), and every sample at every
+corner came up in +45 degrees in both orders (``make startup``, section 4
+of the datasheet). A first form of the pair, enabled by its driven core
+alone, also ran during the tank bench's tails-off runs, where it would have
+changed the measured loss, so each pair now also waits for its leading
+core.
 The model now starts every start in +45 degrees unless a case forces
 another mode, and its lock case forces −45 degrees on the first start, so
 that the lock time still holds one restart.
