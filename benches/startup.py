@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError, crossings  # noqa: E402
-from mode import MODES, core_steps, identify, read_bits  # noqa: E402
+from mode import AMP_CODE, BAND, MODES, READS, VMID, core_steps, identify, read_bits  # noqa: E402
 from spicelib import (OPERATING_POINT, SHUNT, BenchError, Corner, check_operating_point,  # noqa: E402
                       figure, read_table, run_deck, time_figures)
 
@@ -28,20 +28,17 @@ LEVELS   = ("circuits/vco.spice", "circuits/spine.spice")
 
 # The logic enables the cores one clk_logic cycle apart, core 0 first on the
 # first start and core 3 first on a restart.
-ORDERS = {"first": (0, 1, 2, 3), "restart": (3, 2, 1, 0)}
-CYCLE  = 16e-9
+ORDERS   = {"first": (0, 1, 2, 3), "restart": (3, 2, 1, 0)}
+CYCLE    = 16e-9
 FIRST_ON = 2e-9
 
-BAND     = 8
-AMP_CODE = 15
-VMID     = 0.85
+# band, tail code, vctl and the latch reads are the mode bench's
 KICK     = 0.2e-3
 KICK_LAG = 0.3e-9
 STEP     = 5e-12
 
 # The mode is read 35 to 60 ns after the last enable.
 READ     = (35e-9, 60e-9)
-READS    = 6
 NULL_AT  = 0.5e-9
 
 
