@@ -9,7 +9,7 @@ TYPICAL := tt_27C_1v80
 CELLS   := osc_core osc_steer cml_buf cml_latch cml2cmos tspc_div2 div8 pfd cpump lpf bias peak_det amp_cmp
 BUILD   := build
 
-.PHONY: all deps build test unit signoff pending lock lock-typical loop-behavioural loop-whole osc-drift crossings startup rc-compare tank-fingers tank-groups bench clean rtl model flow noise-plot
+.PHONY: all deps build test unit signoff pending lock lock-typical loop-behavioural loop-whole osc-drift crossings startup flag-cold rc-compare tank-fingers tank-groups bench clean rtl model flow noise-plot
 
 all: build rtl model
 
@@ -140,6 +140,10 @@ crossings:
 # CPU-minutes a sample
 startup: build extracted
 	$(SIGNOFF) run sweeps/startup.toml
+
+# vctl flags at ss, -40 C and 1.71 V with high and with low passives
+flag-cold: build
+	$(SIGNOFF) run sweeps/flag_cold.toml
 
 loop-whole:
 	$(PYTHON) tools/run_whole.py $(BUILD)/whole

@@ -103,6 +103,16 @@ def main():
         for way, entering in (("in", True), ("out", False)):
             start, stop = windows[f"{flag}_{way}"]
             inside = (made >= start) & (made < stop)
+            if np.count_nonzero(inside) < 2:
+                raise MeasureError(f"fewer than two decisions on the {flag} ramp {way}")
+
+            # A flag that never decides leaves its row without a figure, and
+            # the other ramps are still reported.
+            if not np.any(state[inside] != state[inside][0]):
+                held = "set" if state[inside][0] else "clear"
+                print(f"# {FLAGS[flag]} stayed {held} over its ramp {way}, {int(np.count_nonzero(inside))} decisions")
+                figure(f"{flag}_{way}_changes", 0)
+                continue
             threshold, width, changes = band(level[inside], state[inside], entering)
             offset = band(level[inside] - tap[inside], state[inside], entering)[0]
             figure(f"{flag}_{way}_v", threshold)
