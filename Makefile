@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/kotep.toml
 TYPICAL := tt_27C_1v80
-CELLS   := osc_core osc_steer cml_buf cml_latch cml2cmos tspc_div2 div8 pfd cpump lpf bias peak_det amp_cmp
+CELLS   := osc_core osc_steer cml_buf cml_latch cml2cmos tspc_div2 div8 pfd cpump lpf bias peak_det amp_cmp shift_cmp
 BUILD   := build
 
 .PHONY: all deps build test unit signoff pending lock lock-typical loop-behavioural loop-whole osc-drift crossings startup flag-cold rc-compare tank-fingers tank-groups bench clean rtl model flow noise-plot

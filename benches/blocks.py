@@ -65,6 +65,9 @@ BW_LIMITS    = (2e6, 6e6)     # the specification's bandwidth row, for the worst
 
 LOAD_AC      = 200e6          # .ac of the vctl load deck, on the pulse plateau's time scale
 
+# clocked comparators of the vctl flags, the high one behind level-shifting followers
+COMPARATORS  = ("amp_cmp", "shift_cmp")
+
 
 # ------------------------------------------------------------------------------
 # Netlist reading
@@ -482,7 +485,7 @@ def comparator_inputs(design):
     flags = {bias_net(design, port): port for port in ("vlo", "vhi")}
     sensed = {}
     for item in design.pll.instances:
-        if item.model.lower() != "amp_cmp":
+        if item.model.lower() not in COMPARATORS:
             continue
         pins = design.pins(item)
         inputs = {pins["inp"], pins["inn"]}

@@ -36,7 +36,7 @@ xrefhalf ref clk_logic_n 0 0 vdd vdd clk_logic clk_logic_n sky130_fd_sc_hd__dfxb
 xpump    0 vdd 0 vdd 0 vctl vbn vdd 0 cpump
 xfilter  vctl vint 0 vmid 0 lpf r=13.5k c1=36p c2=0.1p
 xlocmp   vlo vint clk_logic vctl_lo vdd 0 amp_cmp
-xhicmp   vint vhi clk_logic vctl_hi vdd 0 amp_cmp
+xhicmp   vint vhi clk_logic vctl_hi vdd 0 shift_cmp
 
 * The step is held to 100 ps through the quiet half of each clock cycle. With
 * steps of 0.5 to 1 ns the flags toggle over 10 to 12 mV of vint, because the
@@ -49,7 +49,7 @@ rusage everything
 set wr_singlescale
 set wr_vecnames
 wrdata flag.txt v(vint) v(vctl_lo) v(vctl_hi) v(vlo) v(vhi) v(clk_logic)
-+ v(xlocmp.ia) v(xlocmp.ib) v(xhicmp.ia) v(xhicmp.ib)
++ v(xlocmp.ia) v(xlocmp.ib) v(xhicmp.xcmp.ia) v(xhicmp.xcmp.ib)
 .endc
 
 .end

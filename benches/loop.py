@@ -292,7 +292,7 @@ xrefhalf ref clk_logic_n 0 0 vdd vdd clk_logic clk_logic_n sky130_fd_sc_hd__dfxb
 xpump    0 vdd 0 vdd 0 vctl vbn vdd 0 cpump
 xfilter  vctl {FILTER_NET} 0 vmid 0 lpf {filter_values()}
 xlocmp   vlo {FILTER_NET} clk_logic vctl_lo vdd 0 amp_cmp
-xhicmp   {FILTER_NET} vhi clk_logic vctl_hi vdd 0 amp_cmp
+xhicmp   {FILTER_NET} vhi clk_logic vctl_hi vdd 0 shift_cmp
 
 .option method=trap {SHUNT}
 .control
@@ -333,7 +333,7 @@ vamd     outd     lock 0
 vfctl    fctl     0 dc {vlock} ac 1
 xfilter  fctl fint 0 vmid 0 lpf {filter_values()}
 xlocmp   vlo fint 0 lo_out vdd 0 amp_cmp
-xhicmp   fint vhi 0 hi_out vdd 0 amp_cmp
+xhicmp   fint vhi 0 hi_out vdd 0 shift_cmp
 
 * detector with aligned edges through kit buffers
 vr       rs       0 {edge}
@@ -374,7 +374,7 @@ xbias    vbn vbp vmid vgb vthr vlo vhi vdd 0 bias
 xrefbuf  ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
 xrefhalf ref clk_logic_n 0 0 vdd vdd clk_logic clk_logic_n sky130_fd_sc_hd__dfxbp_1
 xlocmp   vlo {FILTER_NET} clk_logic vctl_lo vdd 0 amp_cmp
-xhicmp   {FILTER_NET} vhi clk_logic vctl_hi vdd 0 amp_cmp
+xhicmp   {FILTER_NET} vhi clk_logic vctl_hi vdd 0 shift_cmp
 xosc     vctl fb vdd 0 oscdiv_behav f0={fit['f0']} kvco={fit['kvco']} v0={fit['v0']} cvctl={fit['cload']} phase0={phase0}
 xpfd     ref fb up upb dn dnb vdd 0 pfd
 xpump    up upb dn dnb cp_en vctl vbn vdd 0 cpump

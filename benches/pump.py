@@ -188,7 +188,8 @@ def loop_part(design):
     pins = design.pins(pfd)
     if pins["fb"] != "fb" or design.pins(pump)["out"] != "vctl":
         raise BenchError("the detector's feedback net is not fb or the pump does not drive vctl")
-    comparators = [item for item in design.pll.find("amp_cmp") if FILTER_NET in item.nodes]
+    comparators = [item for item in design.pll.instances
+                   if item.model.lower() in blocks.COMPARATORS and FILTER_NET in item.nodes]
     clocks = {design.pins(item)["clk"] for item in comparators} | {pins["ref"], pins["fb"]}
     chosen = [pfd, pump, lpf, *comparators]
     for item in design.pll.instances:

@@ -65,7 +65,7 @@ rvctl   ramp vctl 1k
 cvctl   vctl 0    2p
 
 xlocmp  vctl vlo clk vctl_ok vddlo 0 amp_cmp
-xhicmp  vctl vhi clk vctl_hi vddhi 0 amp_cmp
+xhicmp  vctl vhi clk vctl_hi vddhi 0 shift_cmp
 xloff   clk vctl_ok 0 0 vdd vdd lo_q sky130_fd_sc_hd__dfxtp_1
 xhiff   clk vctl_hi 0 0 vdd vdd hi_q sky130_fd_sc_hd__dfxtp_1
 
@@ -114,7 +114,7 @@ meas tran gate_lo   find gate_diff at=$&t_edge
 meas tran t_hi      when v(vctl_hi)=0.9 rise=1
 let t_edge = t_hi - 1.5n
 meas tran vctl_hi   find v(ramp) at=$&t_edge
-let gate_diff = v(xhicmp.ia) - v(xhicmp.ib)
+let gate_diff = v(xhicmp.xcmp.ia) - v(xhicmp.xcmp.ib)
 meas tran gate_hi   find gate_diff at=$&t_edge
 meas tran vctl_kick pp  v(vctl) from=1000n to=1016n
 let offset_lo = vctl_lo - vlo_dc

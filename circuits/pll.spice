@@ -47,7 +47,7 @@ xpeakd7   xn3 pkd7 rpkd7 vbn vdd vss                           peak_det
 
 xampcmp   pk rpk clk_logic amp_ok vdd vss                      amp_cmp
 xlocmp    vlo vint clk_logic vctl_lo vdd vss                   amp_cmp
-xhicmp    vint vhi clk_logic vctl_hi vdd vss                   amp_cmp
+xhicmp    vint vhi clk_logic vctl_hi vdd vss                   shift_cmp
 
 * ------------------------------------------------------------------------------
 * Mode latches

@@ -32,6 +32,7 @@ The block diagram below shows the signal path.
    taps 1, 2 ─► mode latches, clocked by tap 0 ─► mode_rot, mode_odd
    core 0 ─► peak detector ─► comparator ─► amp_ok
    vint (filter node behind R) ─► two comparators at 7/36 and 27/36 of VDD ─► vctl_lo, vctl_hi
+                                  (the 27/36 one behind nfet followers)
    logic (clk_logic) ─► band[3:0], amp[3:0], core_en[3:0], cp_en, vctl_preset
    cores ─► 8 CML spine buffers ─► 150 Ω, 200 fF lines ─► 10 fF sampler loads
 
@@ -454,7 +455,10 @@ C2 of 0.1 pF, with Icp = 170 uA. The oscillator's own load on vctl (up to
 the blocks bench in the clean-clone run of 93ce844)
 serves as the rest of C2, and C1 stays at least 15 times all the
 capacitance on vctl.
-Both vctl comparators sense the integrating node behind R. The table below
+Both vctl comparators sense the integrating node behind R. The high one
+(``shift_cmp``) takes vint and its tap through matched nfet_01v8 followers,
+which bring them down by one Vgs, so that its pfet pair keeps its drive at
+the 27/36 tap at ss, −40 °C and 1.71 V. The table below
 gives the loop figures by corner, the bandwidth and margin as the worst over
 every lock point that the band search can leave from 121.875 to 128.125 MHz.
 
@@ -905,6 +909,12 @@ its samples, and the check now feeds the row spine_settled.
 corner, with every start in the +45 degree mode (section 4). The same
 bench on the core without the steering pairs gave −45 degrees in both
 enable orders on one of four samples at ss_125C_1v71.
+
+``make flag-cold`` ran the flag bench at ss, −40 °C and 1.71 V with high
+and with low passives. vctl_hi set 0.49 and 0.26 mV above its tap and
+vctl_lo 0.02 mV below and 0.47 mV above its own (rows ``flag_high_cold``
+and ``flag_low_cold``, within 2 mV). With the high flag's comparator as a
+plain amp_cmp, vctl_hi never set there.
 
 The whole transistor loop in one run (``make loop-whole``) took 64.1 minutes
 of ngspice analysis time at tt with the first oscillator, more than the 30

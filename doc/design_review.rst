@@ -620,11 +620,12 @@ blocks as schematics, unless a row names the clean-clone run.
        ``spine_buffer_units`` (all 12 samples miss ``spacing_low`` at
        ss_125C_1v71 on its copy).
 
-7 Start-up rotation
-===================
+7 Start-up and the slow cold crossing
+=====================================
 
-The staggered start was run on transistors over mismatch samples after
-the plan's mode check was built. The table gives the case and its fix.
+The staggered start was run on transistors over mismatch samples, and the
+flag bench at the slow, cold, low-supply crossing, after their blocks were
+built. The table gives each case with its fix.
 
 .. list-table::
    :header-rows: 1
@@ -642,4 +643,9 @@ the plan's mode check was built. The table gives the case and its fix.
      - high
      - Steering pairs into each idle core from its leading core.
      - Row ``startup_mode``, ``make startup``.
-
+   * - 7.2
+     - At ss, −40 °C and 1.71 V the pfet pair sees 0.43 V of drive at the
+       27/36 tap, so vctl_hi never set.
+     - medium
+     - nfet followers shift both inputs down by one Vgs.
+     - Rows ``flag_high_cold``, ``flag_low_cold``, ``make flag-cold``.

@@ -38,4 +38,4 @@ With the tail at vdd the pair has at most 0.35 V of source-gate voltage at a 1.4
 3 Fix
 =====
 
-The pair is 16 µm / 0.35 µm (eight fingers) in a well tied to the tail, which removes the body effect. It decides within 2.4 ns at 1.45 V. At 1.6 V it still fails, which is outside the required range of 0.3 to 1.45 V. The larger pair couples about 40 fC into each input on every clock edge, which is handled by the input filter described in the note on comparator kickback.
+The pair is 16 µm / 0.35 µm (eight fingers) in a well tied to the tail, which removes the body effect. It decides within 2.4 ns at 1.45 V. At 1.6 V it still fails, which is outside the required range of 0.3 to 1.45 V. That range holds at tt and 1.80 V only. At ss, −40 °C and 1.71 V the pair cannot decide at the high flag's 1.28 V, so the high flag's comparator takes its inputs through level-shifting followers (``amp_cmp-slow-cold-high-flag``). The larger pair couples about 40 fC into each input on every clock edge, which is handled by the input filter described in the note on comparator kickback.

@@ -30,6 +30,7 @@ core k ─► steering pair ─► core k+1, only while core k runs and core k+1
 taps 1, 2 ─► mode latches, clocked by tap 0 ─► mode_rot, mode_odd
 core 0 ─► peak detector ─► comparator ─► amp_ok
 vint (filter node behind R) ─► two comparators at 7/36 and 27/36 of VDD ─► vctl_lo, vctl_hi
+                               (the 27/36 one behind nfet followers)
 logic (clk_logic) ─► band[3:0], amp[3:0], core_en[3:0], cp_en, vctl_preset
 cores ─► 8 CML spine buffers ─► 150 Ω, 200 fF lines ─► 10 fF sampler loads (php0..7, phn0..7)
 ```
@@ -127,6 +128,18 @@ the steering pairs, taps, latches, spine and detectors as schematics.
 | Starts in the +45 degree mode, both orders | 8 of 8 | 8 of 8 | 8 of 8 |
 | Idle core's swing before its enable, against the running cores (mV) | 46 to 53, 762 to 785 | 38 to 44, 567 to 588 | 52 to 63, 969 to 996 |
 | Phase steps after the start (deg) | 44.3 to 45.6 | 44.4 to 45.6 | 44.3 to 45.6 |
+
+The flag rows `flag_high_cold` and `flag_low_cold` run the flag bench at
+ss, −40 °C and 1.71 V, a crossing that the locked corners do not hold, as
+`make flag-cold` (`sweeps/flag_cold.toml`, 18.1 minutes and 36 CPU-minutes).
+Each holds the level at which its flag first sets on a slow ramp of vint
+to within 2 mV of its tap. The table below gives that run, on the
+schematics of the pump, filter, bias and comparators.
+
+| Figure | ss_n40C_1v71, high passives | ss_n40C_1v71, low passives |
+|---|---|---|
+| flag_high_cold, vctl_hi set above the 27/36 tap (mV, within ±2) | 0.49 | 0.26 |
+| flag_low_cold, vctl_lo set against the 7/36 tap (mV, within ±2) | −0.02 | 0.47 |
 
 The oscillator and core benches read each band's ends, the overlap and the
 cover at the corner's own vctl flags (7/36 and 27/36 of VDD), the window
@@ -525,6 +538,7 @@ finger check and each net group's share of the tank loss,
 `make loop-whole` for the single-run transistor loop at tt,
 `make osc-drift` for the fixed-band drift over temperature,
 `make startup` for the start-up mode over mismatch samples in both enable orders,
+`make flag-cold` for the vctl flags at ss, −40 °C and 1.71 V,
 `make crossings` for every block bench at the crossings of the
 specification's ranges (ss at -40 C and ff at 125 C, both at 1.71 V, each
 with the passives of the other corner), `make flow` for the logic's layout
