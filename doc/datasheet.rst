@@ -545,7 +545,9 @@ sensitivities and device noise (model). The noise bench takes the
 oscillator's impulse sensitivity from 32 small differential charge kicks on
 the extracted core, its device noise from .noise with the tank held at 12
 points of the cycle, and the pump, filter, coil and spine noise from .noise
-runs of their own. ``model/jitter.py`` shapes each source by the loop fitted
+runs of their own. The pump's share is weighted by the detector's reset
+pulse, which comes from the kit's plain standard-cell netlists, without the
+cells' wiring. ``model/jitter.py`` shapes each source by the loop fitted
 at the corner and integrates from 10 kHz to 40 MHz. The reference is assumed
 to be a low-noise 125 MHz crystal oscillator, −140 dBc/Hz at 10 kHz falling
 as 1/f to a −155 dBc/Hz floor. The divider, detector and reference buffer
@@ -567,7 +569,7 @@ run of commit 93ce844.
    * - Divider, detector and buffer edges, flicker included
      - 0.701
      - 61.8
-   * - Pump and its bias
+   * - Pump and its bias, reset pulse from plain cell netlists
      - 0.519
      - 33.9
    * - Loop filter
@@ -648,10 +650,9 @@ ss_125C_1v71 as the extremes. Each sample runs at the tail code that its
 own trim leaves (8 to 10 at tt, 10 to 13 at ss, 7 and 8 at ff).
 Without mismatch the core steps are 44.85 to 45.23 degrees at every corner
 (mode bench, extracted core), so the spread comes from mismatch in the cores
-and the spine buffers. These figures come from the capacitance-only
-extraction. The full resistive extraction of the drawn core gives steps of
-42.0 to 48.1 degrees at tt and 36.9 to 54.4 degrees at ss_125C_1v71 without
-mismatch (section 10), so the spacing on silicon is not shown here.
+and the spine buffers. On the settled resistive view of the core the steps
+are 44.7 to 45.4 degrees at tt and ss without mismatch (section 10). The
+mismatch samples above use the capacitance-only extraction.
 
 9 Power
 =======

@@ -55,7 +55,8 @@ The sources of the loop are measured apart, each with .noise:
 
 - Pump: both pumps of the blocks bench held on, one up and one down, from a
   bias of their own, into vctl held at the lock point. In lock both currents
-  flow only during the detector's reset pulse (t_reset = 791 ps, a duty of
+  flow only during the detector's reset pulse (t_reset = 791 ps from the
+  kit's plain standard-cell netlists, without the cells' wiring, a duty of
   0.099), so the white part is scaled by the duty and the part below it by
   the duty squared.
 - Filter: the filter as the pll connects it, preset off, with the oscillator

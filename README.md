@@ -207,7 +207,7 @@ in the same command (the loop bench fits its own set the same way).
 | r_filter (kOhm) | 10.15 | 12.04 | 8.49 |
 | c1, c2, c_vctl (pF) | 54.21, 0.103, 2.290 | 60.42, 0.118, 2.339 | 48.36, 0.090, 2.331 |
 | r_preset (kOhm) | 6.1 | 8.8 | 4.8 |
-| t_div, t_reset, t_ref_buf (ps) | 948, 583, 73 | 1251, 791, 96 | 730, 451, 58 |
+| t_div, t_reset, t_ref_buf (ps), from the kit's plain standard-cell netlists without the cells' wiring | 948, 583, 73 | 1251, 791, 96 | 730, 451, 58 |
 | amp_trip (mV), tail code after the trim | 294, 10 | 265, 12 | 315, 8 |
 | vmid, vlo, vhi (V) | 0.900, 0.350, 1.350 | 0.855, 0.333, 1.282 | 0.945, 0.367, 1.417 |
 
@@ -298,7 +298,8 @@ the same command. It takes the oscillator's impulse sensitivity from 32
 small differential charge kicks on core 0 of the extracted core, against the
 same run with empty kicks, and its noise from .noise with the tank held at
 12 points of the cycle. The pump, filter, coil and spine get .noise runs of
-their own. `model/jitter.py` shapes each source by the fitted loop and
+their own, the pump's weighted by the detector's reset pulse from the kit's
+plain standard-cell netlists, without the cells' wiring. `model/jitter.py` shapes each source by the fitted loop and
 integrates from 10 kHz to 40 MHz. The divider, detector and reference
 buffer enter as the noise charge of every switching edge from .noise at the
 edge's own bias point swept from 1 kHz, the white part over the edge's slew
@@ -314,7 +315,7 @@ from 100 MHz, common mode left out).
 | Source | 93ce844 (ps) | Share (%) | 69176eb (ps) |
 |---|---|---|---|
 | Divider, detector and buffer edges | 0.701 | 61.8 | 0.618 |
-| Pump and its bias | 0.519 | 33.9 | 0.553 |
+| Pump and its bias, reset pulse from plain cell netlists | 0.519 | 33.9 | 0.553 |
 | Loop filter | 0.138 | 2.4 | 0.138 |
 | Oscillator | 0.099 | 1.2 | 0.097 |
 | Reference (assumed) | 0.074 | 0.7 | 0.079 |
