@@ -208,7 +208,7 @@ The register block is given in the table below.
 ======================
 
 After reset release the logic runs the steps below on clk_logic (16 ns a
-cycle). The lock time of 26.1 to 26.7 us (model, every corner, worst of
+cycle). The lock time of 26.3 to 26.8 us (model, every corner, worst of
 121.875, 125 and 128.125 MHz) includes one mode restart.
 
 .. list-table::
@@ -297,9 +297,10 @@ holds one restart.
 ============================
 
 The table below gives every figure of the specification's rows by corner,
-from one whole run of ``make test`` on a clean clone of commit 93ce844
+from the run of ``make test`` on a clean clone of commit b75d96b
 (``signoff run`` on ``signoff/kotep.toml`` and ``signoff/osc_core.toml``),
-and the loop, spine and power tables below come from the same run. The
+whose spec phase had met every row when this was written, and
+the loop, spine and power tables below come from the same run. The
 view says whether a figure comes from the extracted core (with the other
 blocks as schematics), the schematic alone or the model fitted at that
 corner.
@@ -315,33 +316,33 @@ corner.
      - Bench, view
    * - Lowest frequency of the lowest band (GHz)
      - at most 3.9
-     - 3.609
-     - 3.476
-     - 3.733
+     - 3.597
+     - 3.465
+     - 3.721
      - osc, extracted, at the corner's vctl flags
    * - Highest frequency of the highest band (GHz)
      - at least 4.1
-     - 4.387
-     - 4.324
-     - 4.437
+     - 4.370
+     - 4.304
+     - 4.420
      - osc, extracted, at the corner's vctl flags
    * - Least overlap of adjacent bands (MHz)
      - at least 10
-     - 117.2
-     - 107.3
-     - 113.9
+     - 116.5
+     - 106.4
+     - 113.3
      - osc, extracted, at the corner's vctl flags
    * - Cover margin of 3.9 to 4.1 GHz (MHz)
      - at least 0
-     - 287.3
-     - 223.7
-     - 166.9
+     - 269.8
+     - 204.2
+     - 178.9
      - core, extracted, at the corner's vctl flags
    * - Kvco at vmid, band nearest 4 GHz (MHz/V)
      - none
-     - 194
-     - 220
-     - 167
+     - 192
+     - 217
+     - 169
      - osc, extracted
    * - Tail current per core at code 15 (mA)
      - none
@@ -351,9 +352,9 @@ corner.
      - osc, extracted
    * - Swing per side at code 15 (mV)
      - none
-     - 490
-     - 373
-     - 608
+     - 485
+     - 370
+     - 599
      - osc, extracted
    * - Miscounts of the divider, 3.0 to 5.0 GHz
      - 0
@@ -369,33 +370,33 @@ corner.
      - mode, extracted
    * - Coupled-frequency formula against the oscillator (%)
      - at most 1
-     - 0.155
-     - 0.117
-     - 0.180
+     - 0.153
+     - 0.115
+     - 0.177
      - blocks, model against extracted
    * - Reference spur at 125 MHz (dBc)
      - at most −42
-     - −69.9
+     - −70.0
      - −64.5
-     - −74.9
+     - −75.0
      - pump, transistors with the extracted core as load
    * - Reach left after half a band step, two counts and drift (%)
      - at least 0 (the project's own row)
-     - 0.327
-     - 0.027
-     - 0.241
+     - 0.368
+     - 0.041
+     - 0.203
      - osc, extracted
    * - Drift of the lock band from −40 to 125 °C (%)
      - none
-     - 0.738
-     - 0.754
-     - 0.751
+     - 0.694
+     - 0.733
+     - 0.740
      - osc, extracted
    * - Lowest node of an off bank switch, gate at 0 V (V)
      - at least 0.3 (the project's own row)
-     - 0.579
-     - 0.593
-     - 0.567
+     - 0.587
+     - 0.596
+     - 0.578
      - osc, extracted
    * - Coil port to farthest device of its half (Ohm)
      - at most 0.40 (the project's own row, open)
@@ -417,21 +418,21 @@ corner.
      - wiring, as above
    * - Largest \|Vgs\|, \|Vgd\| or \|Vds\| of a 1.8 V device inside the vctl flags (V)
      - at most 1.95 (the project's own row)
-     - 1.826
+     - 1.831
      - 1.740
-     - 1.915
+     - 1.923
      - osc, extracted
    * - Loss that the settled resistive view adds, share of the coils' (%)
      - at most 10 (the project's own row, open)
-     - 6.7
-     - 13.5
-     - 2.7
+     - 6.6
+     - 13.2
+     - 2.6
      - tank, both views of the layout, linear
    * - Start-up margin at band 8 and code 15, resistive view
      - at least 2.5 (the project's own row, open)
-     - 3.84
-     - 2.42
-     - 5.49
+     - 3.82
+     - 2.41
+     - 5.46
      - tank, as above
    * - Tail current, resistive view against capacitance-only (%)
      - within 5 (the project's own row)
@@ -441,9 +442,9 @@ corner.
      - tank, operating point of both views
    * - Resistive swing at band 8 and code 13 over the trip (mV)
      - at least 8 (the project's own row)
-     - 121.5
-     - 28.7
-     - 222.8
+     - 118.2
+     - 26.9
+     - 215.6
      - tank, capacitance-only transient scaled by both views' Rp and tail
 
 6 Loop
@@ -452,7 +453,7 @@ corner.
 The loop filter is R = 10.5 kOhm in series with C1 = 52 pF, beside a drawn
 C2 of 0.1 pF, with Icp = 170 uA. The oscillator's own load on vctl (up to
 2.70 pF over the window, measured over the swing on the extracted core by
-the blocks bench in the clean-clone run of 93ce844)
+the blocks bench in the clean-clone run of b75d96b)
 serves as the rest of C2, and C1 stays at least 15 times all the
 capacitance on vctl.
 Both vctl comparators sense the integrating node behind R. The high one
@@ -473,39 +474,39 @@ every lock point that the band search can leave from 121.875 to 128.125 MHz.
      - Bench, view
    * - Closed-loop −3 dB bandwidth (MHz)
      - 2 to 6
-     - 2.43 to 2.81
-     - 2.43 to 2.96
-     - 2.24 to 2.60
+     - 2.45 to 2.83
+     - 2.50 to 2.99
+     - 2.23 to 2.58
      - blocks, model fitted at the corner
    * - Phase margin (deg)
      - at least 55
-     - 63.3
-     - 62.7
-     - 62.4
+     - 63.1
+     - 62.5
+     - 62.1
      - blocks, model fitted at the corner
    * - Kvco over the lock points (MHz/V)
      - none
-     - 190 to 217
-     - 196 to 235
-     - 171 to 197
+     - 191 to 218
+     - 201 to 239
+     - 170 to 195
      - blocks, extracted
    * - Reset release to lock (us)
      - at most 30
-     - 26.7
+     - 26.6
      - 26.3
      - 26.8
      - blocks, logic and model
    * - Divided-clock edge wander, last ten cycles (ps)
      - at most 5
-     - 2.36
-     - 4.30
-     - 2.82
+     - 1.42
+     - 3.97
+     - 3.34
      - loop, settling run at the trimmed tail code
    * - Settled static phase offset (ps)
      - none
-     - +2.1
-     - +27.6
-     - −30.2
+     - −5.6
+     - +31.8
+     - −26.8
      - loop, settling run
    * - Cycles of ten with a wrong count or sign
      - 0
@@ -515,9 +516,9 @@ every lock point that the band search can leave from 121.875 to 128.125 MHz.
      - loop, transistor run with the extracted core
    * - Model against transistors, phase step (%)
      - at most 20
-     - 0.89
-     - 1.51
-     - 1.55
+     - 1.34
+     - 1.97
+     - 1.63
      - loop, model against the settling run
 
 The project's own rows hold the rest of the loop at every corner. No lock
@@ -558,7 +559,7 @@ swept from 1 kHz, and each edge's flicker enters as a slow current over its
 own window. The tank's common-mode noise enters through a common-mode
 impulse sensitivity of its own. The table below gives the budget at the
 slow corner, where the specification sets the jitter, from the clean-clone
-run of commit 93ce844.
+run of commit b75d96b.
 
 .. list-table::
    :header-rows: 1
@@ -567,16 +568,16 @@ run of commit 93ce844.
      - Jitter (ps rms)
      - Share (%)
    * - Divider, detector and buffer edges, flicker included
-     - 0.701
-     - 61.8
+     - 0.700
+     - 61.9
    * - Pump and its bias, reset pulse from plain cell netlists
-     - 0.519
-     - 33.9
+     - 0.517
+     - 33.8
    * - Loop filter
-     - 0.138
+     - 0.137
      - 2.4
    * - Oscillator
-     - 0.099
+     - 0.098
      - 1.2
    * - Reference (assumed)
      - 0.074
@@ -589,9 +590,9 @@ run of commit 93ce844.
      - 0.0078
    * - Tank common mode
      - 0.005
-     - 0.0034
+     - 0.0036
    * - Total, limit 1.5 (stretch 1.2)
-     - 0.891
+     - 0.890
      - 
 
 The free-running oscillator gives −125.7 dBc/Hz at 3 MHz offset, and the
@@ -625,30 +626,31 @@ greatest of the 12 samples.
      - ff_n40C_1v89
    * - Least adjacent-phase spacing (deg)
      - at least 41 (stretch 43)
-     - 42.13
-     - 41.98
-     - 42.30
+     - 42.84
+     - 42.82
+     - 42.94
    * - Greatest adjacent-phase spacing (deg)
      - at most 49 (stretch 47)
-     - 47.45
-     - 47.53
-     - 47.39
+     - 46.85
+     - 46.85
+     - 46.83
    * - Least duty cycle (%)
      - at least 48
-     - 49.36
-     - 49.23
-     - 49.42
+     - 49.52
+     - 49.46
+     - 49.58
    * - Greatest duty cycle (%)
      - at most 52
-     - 50.53
-     - 50.63
-     - 50.44
+     - 50.48
+     - 50.59
+     - 50.43
 
 The stretch spacing of 45 ± 2 degrees is missed by 3 of the 36 samples'
-least spacings and 4 of their greatest, with 41.98 and 47.53 degrees at
-ss_125C_1v71 as the extremes. Each sample runs at the tail code that its
-own trim leaves (8 to 10 at tt, 10 to 13 at ss, 7 and 8 at ff).
-Without mismatch the core steps are 44.85 to 45.23 degrees at every corner
+least spacings (sample 6 at every corner, 42.82 degrees at ss_125C_1v71 the
+least) and none of their greatest (46.85 degrees the greatest). Each sample
+runs at the tail code that its own trim leaves (8 to 10 at tt, 10 to 13 at
+ss, 7 and 8 at ff).
+Without mismatch the core steps are 44.84 to 45.14 degrees at every corner
 (mode bench, extracted core), so the spread comes from mismatch in the cores
 and the spine buffers. On the settled resistive view of the core the steps
 are 44.7 to 45.4 degrees at tt and ss without mismatch (section 10). The
@@ -672,9 +674,9 @@ given, at its own slow and fast views.
      - ff_n40C_1v89
    * - PLL without the spine (mW)
      - at most 40, tt
-     - 35.98
-     - 29.62
-     - 43.16
+     - 36.03
+     - 29.68
+     - 43.24
    * - Spine, eight buffers (mW)
      - reported
      - 38.3
@@ -766,8 +768,10 @@ and only a last line of ``SIGNOFF PASS`` is signed off. Every ngspice run
 takes one of the machine's slots, so no more simulations run at once than
 there are cores. The table below gives each bench of the whole run, with the
 CPU and wall minutes that it printed in the clean-clone run of ``.ci/run`` on
-8 cores (commit 93ce844). A bench whose wall time exceeds its CPU time
-waited for a slot.
+8 cores of commit 93ce844, before the steering pairs, on a machine that ran
+the same osc deck in 0.43 of the CPU time that the present one takes. The
+README gives the times of the run of commit b75d96b. A bench whose wall
+time exceeds its CPU time waited for a slot.
 
 .. list-table::
    :header-rows: 1
@@ -895,6 +899,14 @@ blocks benches were run again at both crossings. Every row holds there but
 the drift reach at the slow crossing (−0.051 %). The mode, spine and pump
 benches were not run again, and the spur was −64.3 dBc at the slow crossing
 in the first run.
+
+``.ci/run`` on a clean clone of commit b75d96b, with an empty HOME, took 106
+minutes on this machine for the spec phase of ``signoff/kotep.toml``, which
+met all 34 rows.
+``signoff/osc_core.toml`` ended ``SIGNOFF OPEN`` on the same pending rows
+and fault as before. The faults' reruns were still running when this was
+written, so this state has no whole CI verdict. The figures of sections 5 to 9
+come from that run.
 
 ``.ci/run`` on a clean clone of commit 93ce844 took 45.9 minutes on 8 cores
 and 264 CPU-minutes, with an empty HOME. It ended with ``SIGNOFF PASS`` for

@@ -38,9 +38,11 @@ cores ─► 8 CML spine buffers ─► 150 Ω, 200 fF lines ─► 10 fF sample
 ## 2 Results
 
 The table below gives every figure of the specification's rows and of the
-project's own rows, from one whole run of `.ci/run` (`make test`, which runs
+project's own rows, from the run of `.ci/run` (`make test`, which runs
 `signoff run signoff/kotep.toml` and `signoff run signoff/osc_core.toml` side
-by side) on a clean clone of commit 93ce844. Each names its bench and whether it comes from transistors or
+by side) on a clean clone of commit b75d96b, whose spec phase had ended
+with every row met and whose faults' reruns were still running (see the
+paragraph on CI below). Each names its bench and whether it comes from transistors or
 from the model fitted at that corner. Every bench that uses osc_core
 simulates its capacitance-only extraction, with the other blocks as
 schematics, and the model takes its parameters from those runs. The
@@ -48,63 +50,64 @@ divider and logic figures do not use osc_core.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench and view |
 |---|---|---|---|---|---|
-| tuning_low | at most 3.9 GHz | 3.609 | 3.476 | 3.733 | osc, extracted core, band ends at the corner's vctl flags |
-| tuning_high | at least 4.1 GHz | 4.387 | 4.324 | 4.437 | osc, extracted core, band ends at the corner's vctl flags |
-| band_overlap | at least 10 MHz | 117.2 | 107.3 | 113.9 | osc, extracted core, band ends at the corner's vctl flags |
-| tuning_cover | at least 0 MHz | 287.3 | 223.7 | 166.9 | core (`signoff/osc_core.toml`), extracted core, band ends at the corner's vctl flags |
-| spacing_low | at least 41 deg | 42.13 | 41.98 | 42.30 | spine, extracted core, least of 12 mismatch samples, each at its own trimmed tail code |
-| spacing_high | at most 49 deg | 47.45 | 47.53 | 47.39 | spine, extracted core, greatest of 12 mismatch samples, each at its own trimmed tail code |
-| duty_low | at least 48 % | 49.36 | 49.23 | 49.42 | spine, extracted core, least of 12 mismatch samples |
-| duty_high | at most 52 % | 50.53 | 50.63 | 50.44 | spine, extracted core, greatest of 12 mismatch samples |
-| jitter | at most 1.5 ps, ss | not judged | 0.891 | not judged | noise, estimate from simulated sensitivities and device noise (model), edge flicker included; core extracted, other blocks schematic |
+| tuning_low | at most 3.9 GHz | 3.597 | 3.465 | 3.721 | osc, extracted core, band ends at the corner's vctl flags |
+| tuning_high | at least 4.1 GHz | 4.370 | 4.304 | 4.420 | osc, extracted core, band ends at the corner's vctl flags |
+| band_overlap | at least 10 MHz | 116.5 | 106.4 | 113.3 | osc, extracted core, band ends at the corner's vctl flags |
+| tuning_cover | at least 0 MHz | 269.8 | 204.2 | 178.9 | core (`signoff/osc_core.toml`), extracted core, band ends at the corner's vctl flags |
+| spacing_low | at least 41 deg | 42.84 | 42.82 | 42.94 | spine, extracted core, least of 12 mismatch samples, each at its own trimmed tail code |
+| spacing_high | at most 49 deg | 46.85 | 46.85 | 46.83 | spine, extracted core, greatest of 12 mismatch samples, each at its own trimmed tail code |
+| duty_low | at least 48 % | 49.52 | 49.46 | 49.58 | spine, extracted core, least of 12 mismatch samples |
+| duty_high | at most 52 % | 50.48 | 50.59 | 50.43 | spine, extracted core, greatest of 12 mismatch samples |
+| jitter | at most 1.5 ps, ss | not judged | 0.890 | not judged | noise, estimate from simulated sensitivities and device noise (model), edge flicker included; core extracted, other blocks schematic |
 | oscillator_phase_noise | reported, ss | not judged | -125.7 dBc/Hz at 3 MHz | not judged | noise, free-running oscillator, estimate (model) |
-| reference_spur | at most -42 dBc | -69.9 | -64.5 | -74.9 | pump, transistor detector, pump, filter and comparators with the extracted oscillator as load and for Kvco, at the trimmed tail code |
+| reference_spur | at most -42 dBc | -70.0 | -64.5 | -75.0 | pump, transistor detector, pump, filter and comparators with the extracted oscillator as load and for Kvco, at the trimmed tail code |
 | divider_range | 0 miscounts from 3.0 to 5.0 GHz | 0 | 0 | 0 | divider, schematic (3.0, 3.5, 3.8 to 4.5 by 0.1, and 5.0 GHz) |
 | mode_decode | 0 misread modes | 0 | 0 | 0 | mode, extracted core |
-| bandwidth | 2 to 6 MHz | 2.43 to 2.81 | 2.43 to 2.96 | 2.24 to 2.60 | blocks, model fitted at the corner, over 62, 61 and 65 lock points |
-| phase_margin | at least 55 deg | 63.3 | 62.7 | 62.4 | blocks, model fitted at the corner |
-| lock_time | at most 30 us | 26.7 | 26.3 | 26.8 | blocks, logic and model, worst of 121.875, 125 and 128.125 MHz |
-| model_formula | at most 1 % | 0.155 | 0.117 | 0.180 | blocks, formula against the extracted oscillator at bands 0, 8 and 15 |
-| lock_typical, lock_corners | wander at most 5 ps | 2.36 | 4.30 | 2.82 | loop, settling run at the trimmed tail code (10, 12 and 8) |
+| bandwidth | 2 to 6 MHz | 2.45 to 2.83 | 2.50 to 2.99 | 2.23 to 2.58 | blocks, model fitted at the corner, over 64, 62 and 64 lock points |
+| phase_margin | at least 55 deg | 63.1 | 62.5 | 62.1 | blocks, model fitted at the corner |
+| lock_time | at most 30 us | 26.6 | 26.3 | 26.8 | blocks, logic and model, worst of 121.875, 125 and 128.125 MHz |
+| model_formula | at most 1 % | 0.153 | 0.115 | 0.177 | blocks, formula against the extracted oscillator at bands 0, 8 and 15 |
+| lock_typical, lock_corners | wander at most 5 ps | 1.42 | 3.97 | 3.34 | loop, settling run at the trimmed tail code (10, 12 and 8) |
 | lock_count | 0 | 0 | 0 | 0 | loop, transistor run with the extracted core |
 | lock_sign | 0 | 0 | 0 | 0 | loop, transistor run with the extracted core |
-| model_agreement | at most 20 % | 0.89 | 1.51 | 1.55 | loop, model against the settling run |
-| pll_power | at most 40 mW, tt | 35.98 | not judged | not judged | loop, transistor run with the extracted core at tail code 10, with the logic's 1.63 mW allowance from the flow's recorded report at its fast corner |
+| model_agreement | at most 20 % | 1.34 | 1.97 | 1.63 | loop, model against the settling run |
+| pll_power | at most 40 mW, tt | 36.03 | not judged | not judged | loop, transistor run with the extracted core at tail code 10, with the logic's 1.63 mW allowance from the flow's recorded report at its fast corner |
 | spine_power | reported, tt | 38.3 | not judged | not judged | loop, transistor run with the extracted core |
 | logic_bench | 0 failures | 0 | - | - | logic, 22 cases, logic and model |
 | logic_reset | 0 unknown outputs | 0 | - | - | logic, Icarus reset test of the logic |
 | flow_setup | no negative slack, slow and fast with 5 % derate | 0.168 ns | - | - | flow, stock OpenROAD flow, routed, the flow's own extraction |
 | flow_hold | no negative slack, slow and fast with 5 % derate | 0.131 ns | - | - | flow, stock OpenROAD flow, routed, the flow's own extraction |
 | flow_route | 0 router violations | 0 | - | - | flow, stock OpenROAD flow |
-| drift_reach (project) | at least 0 % | 0.327 | 0.027 | 0.241 | osc, extracted core |
-| off_switch_low (project) | at least 0.3 V | 0.579 | 0.593 | 0.567 | osc, extracted core, lowest node of an off bank switch of core 0 |
-| device_stress (project) | at most 1.95 V | 1.826 | 1.740 | 1.915 | osc, extracted core, largest \|Vgs\|, \|Vgd\| or \|Vds\| of every 1.8 V device inside the vctl flags |
+| drift_reach (project) | at least 0 % | 0.368 | 0.041 | 0.203 | osc, extracted core |
+| off_switch_low (project) | at least 0.3 V | 0.587 | 0.596 | 0.578 | osc, extracted core, lowest node of an off bank switch of core 0 |
+| device_stress (project) | at most 1.95 V | 1.831 | 1.740 | 1.923 | osc, extracted core, largest \|Vgs\|, \|Vgd\| or \|Vds\| of every 1.8 V device inside the vctl flags |
 | wiring_port (project) | at most 0.40 Ohm | 1.11 | 2.39 | 0.55 | wiring (`signoff/osc_core.toml`), Magic's resistive extraction of the layout solved at DC; missed, open |
 | wiring_link_spread (project) | at most 5 % | 9.0 | 12.2 | 12.2 | wiring, as above; missed, open |
 | wiring_gate (project) | at most 30 Ohm | 14.3 | 19.1 | 10.0 | wiring, as above |
-| tank_added_loss (project) | at most 10 % | 6.7 | 13.5 | 2.7 | tank (`signoff/osc_core.toml`), settled resistive view against the capacitance-only extraction, the worst of bands 0, 8 and 15; missed at ss, open |
-| tank_startup (project) | at least 2.5 | 3.84 | 2.42 | 5.49 | tank, settled resistive view, band 8, code 15, each core's own reference; missed at ss, open |
+| tank_added_loss (project) | at most 10 % | 6.6 | 13.2 | 2.6 | tank (`signoff/osc_core.toml`), settled resistive view against the capacitance-only extraction, the worst of bands 0, 8 and 15; missed at ss, open |
+| tank_startup (project) | at least 2.5 | 3.82 | 2.41 | 5.46 | tank, settled resistive view, band 8, code 15, each core's own reference; missed at ss, open |
 | tank_tail_match (project) | within 5 % | -0.08 | -0.45 | +0.17 | tank, DC tail current a core, settled resistive view against the capacitance-only extraction |
-| tank_swing_13 (project) | at least 8 mV over the trip | 121.5 | 28.7 | 222.8 | tank, capacitance-only transient at band 8 and code 13 scaled by both views' Rp and tail current |
+| tank_swing_13 (project) | at least 8 mV over the trip | 118.2 | 26.9 | 215.6 | tank, capacitance-only transient at band 8 and code 13 scaled by both views' Rp and tail current |
 | lock_reach (project) | at most 0 | 0 | 0 | 0 | blocks, model fitted at the corner, lock points beyond the measured flags or above the band's curve |
 | amp_trim (project) | at most 0 | 0 | 0 | 0 | blocks, transistors, trim ends at tail code 10, 12 and 8 |
-| filter_c1_ratio (project) | at least 15 | 18.3 | 21.0 | 16.4 | blocks, C1 over all the capacitance on vctl, the oscillator's load over the swing included |
-| phase_margin_aim (project) | at least 60 deg | 63.3 | 62.7 | 62.4 | blocks, model fitted at the corner, worst over every lock point |
-| spine_settled (project) | at most 0.2 deg | 0.097 | 0.071 | 0.095 | spine, greatest change of a step across the window, greatest of 12 mismatch samples |
+| filter_c1_ratio (project) | at least 15 | 18.0 | 20.6 | 16.1 | blocks, C1 over all the capacitance on vctl, the oscillator's load over the swing included |
+| phase_margin_aim (project) | at least 60 deg | 63.1 | 62.5 | 62.1 | blocks, model fitted at the corner, worst over every lock point |
+| spine_settled (project) | at most 0.2 deg | 0.107 | 0.075 | 0.111 | spine, greatest change of a step across the window, greatest of 12 mismatch samples |
 
 Of the stretch rows, spacing_low_stretch (at least 43 degrees) is missed
-with 41.98 at ss_125C_1v71 (sample 6 of 12), spacing_high_stretch (at most
-47 degrees) is missed with 47.53 there (sample 11), and jitter_stretch (at
-most 1.2 ps) is met with 0.891 ps. The spacing stretch rows were met with
-43.10 and 46.96 on the core before the redraw.
+with 42.82 at ss_125C_1v71 (sample 6 of 12, which also sets the least
+spacing at tt and ff), spacing_high_stretch (at most 47 degrees) is met
+with 46.85, and jitter_stretch (at most 1.2 ps) is met with 0.890 ps. The
+run of commit 93ce844 gave 41.98 and 47.53 degrees. The fixed seeds now
+draw over a netlist that also holds the steering pairs' devices.
 drift_reach holds the varactor reach left on each side of vmid after half a
 band step, two counts of the band search and the lock band's drift from -40
 to 125 C at zero or more. off_switch_low holds every off bank switch at
 least 0.3 V below zero gate drive over the swing. device_stress holds every
-nfet_01v8, nfet_01v8_lvt and pfet_01v8 of the core and of the band
-complement inverters within the 1.95 V to which the kit's device details
-hold the 1.8 V models valid. An on bank switch sets it at every corner, with
-its gate at VDD and its node dipping below 0 V at the swing's troughs. The
+nfet_01v8, nfet_01v8_lvt and pfet_01v8 of the core, the band complement
+inverters and the steering pairs within the 1.95 V to which the kit's device details
+hold the 1.8 V models valid. The steering pairs' enable devices set it at
+every corner, with a gate at VDD against a node at or just below 0 V. The
 three wiring rows and the two tank rows judge the drawn core's resistance,
 which the capacitance-only decks cannot see, and two more tank rows hold
 each core's tail current against its own reference and the resistive
@@ -167,29 +170,29 @@ The benches also print the figures below, which no row judges.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench and view |
 |---|---|---|---|---|
-| Kvco at vmid on the band nearest 4 GHz (MHz/V) | 194 | 220 | 167 | osc, extracted core |
-| Kvco over the lock points (MHz/V) | 190 to 217 | 196 to 235 | 171 to 197 | blocks, extracted core |
-| Varactor reach down and up from vmid to the flags (%) | 2.35, 2.11 | 2.74, 1.97 | 1.97, 2.01 | osc, extracted core |
-| Drift of the lock band from -40 to 125 C (%) | 0.738 | 0.754 | 0.751 | osc, extracted core |
+| Kvco at vmid on the band nearest 4 GHz (MHz/V) | 192 | 217 | 169 | osc, extracted core |
+| Kvco over the lock points (MHz/V) | 191 to 218 | 201 to 239 | 170 to 195 | blocks, extracted core |
+| Varactor reach down and up from vmid to the flags (%) | 2.35, 2.11 | 2.72, 1.96 | 1.99, 2.03 | osc, extracted core |
+| Drift of the lock band from -40 to 125 C (%) | 0.694 | 0.733 | 0.740 | osc, extracted core |
 | Tail current per core at code 15 (mA) | 1.88 | 1.52 | 2.29 | osc, extracted core |
-| Swing per side at code 15 (mV) | 490 | 373 | 608 | osc, extracted core |
-| Largest tank peak, varactor oxide voltage (V) | 2.40, 1.59 | 2.21, 1.48 | 2.60, 1.71 | osc, extracted core, bands inside the vctl flags |
-| device_stress set by | bit-1 switch of core 0, \|Vgd\|, run band_2_1.35 | bit-0 switch of core 0, \|Vgd\|, run band_1_1.2825 | bit-1 switch of core 0, \|Vgd\|, run band_2_1.4175 | osc, extracted core |
-| Phase steps core 0 to 1, 1 to 2, 2 to 3, 3 to 0 (deg) | 45.11, 44.90, 44.96, 44.98 | 45.05, 44.85, 45.01, 45.06 | 45.13, 44.90, 44.95, 44.94 | mode, extracted core |
+| Swing per side at code 15 (mV) | 485 | 370 | 599 | osc, extracted core |
+| Largest tank peak, varactor oxide voltage (V) | 2.39, 1.59 | 2.20, 1.48 | 2.59, 1.70 | osc, extracted core, bands inside the vctl flags |
+| device_stress set by | steering pair 1's enable inverter, \|Vgs\|, run band_15_0.35 | steering pair 1's mirror pull-down, \|Vgs\|, run drift_cold | steering pair 0's mirror pull-down, \|Vgd\|, run band_0_1.4175 | osc, extracted core, steering pairs as schematics |
+| Phase steps core 0 to 1, 1 to 2, 2 to 3, 3 to 0 (deg) | 45.11, 44.90, 44.95, 44.98 | 45.05, 44.84, 45.02, 45.07 | 45.14, 44.91, 44.95, 44.93 | mode, extracted core |
 | Resonance of the +45 degree mode at band 8, tails off, capacitance-only and resistive (GHz) | 4.042, 4.042 | 3.931, 3.932 | 4.174, 4.173 | tank, extracted core, both views |
 | Parallel resistance a half at band 8, capacitance-only and resistive (Ohm) | 394, 372 | 363, 327 | 424, 414 | tank, as above |
 | Capacitance-only view's own loss over the coils', band 8 (%) | 11.9 | 15.0 | 10.7 | tank, capacitance-only view |
 | Start-up margin on the capacitance-only view | 4.14 | 2.77 | 5.70 | tank, capacitance-only view |
 | Tail current per core at code 15, capacitance-only and resistive (mA) | 1.876, 1.874 | 1.523, 1.516 | 2.287, 2.291 | tank, both views, operating point |
-| Settled static phase offset (ps) | +2.1 | +27.6 | -30.2 | loop, settling run |
-| Low and high flags where they trip on vint (V) | 0.349, 1.351 | 0.332, 1.284 | 0.367, 1.418 | loop, schematic |
+| Settled static phase offset (ps) | -5.6 | +31.8 | -26.8 | loop, settling run |
+| Low and high flags where they trip on vint (V) | 0.349, 1.351 | 0.332, 1.284 | 0.368, 1.417 | loop, schematic, the high one behind its followers |
 | Largest difference of vint from vctl, 0.25 to 1.45 V (mV) | 0.0001 | 0.0033 | 0.0001 | blocks, schematic |
 | vctl load over the swing, largest over the window (pF) | 2.70 | 2.64 | 2.69 | blocks, extracted core, within 2 % of the .ac figure |
-| Third pole over the lock points (MHz), and its least ratio to the crossover | 6.54 to 7.17, 3.84 | 5.58 to 6.15, 3.11 | 7.79 to 8.51, 4.87 | blocks, model fitted at the corner |
-| Phase margin on the measured filter impedance (deg) | 62.4 | 61.6 | 61.9 | blocks, schematic filter with the extracted oscillator's load |
+| Third pole over the lock points (MHz), and its least ratio to the crossover | 6.55 to 7.20, 3.80 | 5.56 to 6.14, 3.08 | 7.82 to 8.52, 4.92 | blocks, model fitted at the corner |
+| Phase margin on the measured filter impedance (deg) | 62.2 | 61.4 | 61.7 | blocks, schematic filter with the extracted oscillator's load |
 | Tail codes of the spine's 12 mismatch samples | 8 to 10 | 10 to 13 | 7 and 8 | spine, each sample's own trim |
-| PLL power (mW), with the logic's 1.63 mW allowance | 35.98 | 29.62 | 43.16 | loop, transistor run with the extracted core at the trimmed tail code |
-| Settled offset in the pump bench, fb minus ref (ps) | +8.3 | +8.4 | +4.6 | pump, transistor run |
+| PLL power (mW), with the logic's 1.63 mW allowance | 36.03 | 29.68 | 43.24 | loop, transistor run with the extracted core at the trimmed tail code |
+| Settled offset in the pump bench, fb minus ref (ps) | +12.6 | +14.8 | +7.7 | pump, transistor run |
 | Logic area, standard cells (um²) | 13510 | - | - | flow, stock OpenROAD flow |
 | Logic power at the flow's slow and fast corners (mW) | 1.12, 1.63 | - | - | flow, the flow's estimate with no switching activity given |
 
@@ -200,12 +203,12 @@ in the same command (the loop bench fits its own set the same way).
 | Value | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | l_coil (nH) | 1.774 | 1.772 | 1.776 |
-| c_ccp (fF) | 345.2 | 388.7 | 304.4 |
-| c_fixed (fF) | 512.4 | 517.9 | 511.4 |
-| c_band_15 (fF) | 295.1 | 347.7 | 247.8 |
-| i_up, i_dn (uA) | 173.4, 171.9 | 141.2, 137.5 | 210.9, 210.4 |
-| r_filter (kOhm) | 10.15 | 12.04 | 8.49 |
-| c1, c2, c_vctl (pF) | 54.21, 0.103, 2.290 | 60.42, 0.118, 2.339 | 48.36, 0.090, 2.331 |
+| c_ccp (fF) | 344.6 | 388.1 | 303.9 |
+| c_fixed (fF) | 520.0 | 525.7 | 518.7 |
+| c_band_15 (fF) | 295.3 | 347.7 | 248.2 |
+| i_up, i_dn (uA) | 173.2, 172.1 | 141.1, 138.0 | 210.6, 210.8 |
+| r_filter (kOhm) | 10.19 | 12.10 | 8.53 |
+| c1, c2, c_vctl (pF) | 53.22, 0.103, 2.212 | 59.33, 0.118, 2.257 | 47.45, 0.090, 2.252 |
 | r_preset (kOhm) | 6.1 | 8.8 | 4.8 |
 | t_div, t_reset, t_ref_buf (ps), from the kit's plain standard-cell netlists without the cells' wiring | 948, 583, 73 | 1251, 791, 96 | 730, 451, 58 |
 | amp_trip (mV), tail code after the trim | 294, 10 | 265, 12 | 315, 8 |
@@ -217,60 +220,54 @@ patterns, and the tank's own capacitance from a transient with the
 oscillator's swing and frequency on the tank nodes (see
 `doc/notes/blocks-formula-large-signal.rst`).
 
-`.ci/run` on a clean clone of commit 93ce844, with an empty HOME on this
-machine of 8 cores, took 45.9 minutes of wall time and 264 CPU-minutes
-(user and system time of every process). It ended with `SIGNOFF PASS` for
-`signoff/kotep.toml` (34 of 34 rows in 32.3 minutes, 3 of 3 faults in 12.6
-minutes) and `SIGNOFF OPEN` for `signoff/osc_core.toml`, which ran beside
-it, whose two missed wiring rows, two tank rows missed at ss_125C_1v71 and
-one fault that cannot be counted while its row misses are on the pending
-list (3 of 4 faults caught). That is over the 45 minutes and 200
-CPU-minutes that CI must reach, which stay open in `signoff/pending`. The
-run before it, on commit d0af21d, met every row but ended with
-`SIGNOFF FAIL`, because the spine bench's settling check stopped 6 samples
-under the buffer fault (see `doc/notes/spine-settling-fault.rst`). Every
-ngspice run takes one of the machine's slots (`benches/spicelib.py`), so no
-more simulations run at once than there are cores. The table below gives
-each bench's CPU and wall minutes at each corner in the run of 93ce844, as
-the benches print them (`tools/bench_times.py`), with the spine's twelve
-samples summed into their corner and each fault's reruns on a row of its
-own. Every bench's time-out is at least three times its largest CPU time
-at a corner (`signoff/kotep.toml`, `signoff/osc_core.toml`).
+`.ci/run` on a clean clone of commit b75d96b, with an empty HOME on this
+machine of 8 cores, was started for this state. Its spec phase took 106
+minutes and ended with all 34 rows of signoff/kotep.toml met; the faults'
+reruns were still running when this text was written. Its signoff/osc_core.toml ended
+`SIGNOFF OPEN` as before (DRC, LVS and extraction passed, 5 of 9 rows met,
+the same two wiring rows and two tank rows missed at ss_125C_1v71 and the
+varactor fault that cannot be counted while its row misses, all on the
+pending list). The flag bench, which no row reads, was not run, and
+without the faults' verdict this state has no whole CI verdict. This machine ran the same osc deck at 2.3 times
+the CPU of the machine of the run of 93ce844 (10.6 against 4.5
+CPU-minutes at tt), and the steering pairs add about a third to a deck
+that holds the oscillator, so CI is far over the 45 minutes and 200
+CPU-minutes that it must reach, which stay open in `signoff/pending`.
+Every ngspice run takes one of the machine's slots (`benches/spicelib.py`),
+so no more simulations run at once than there are cores. The table below
+gives each bench's CPU and wall minutes at each corner in the run of
+b75d96b as far as it had gone, as the benches print them, with the spine's
+twelve samples summed into their corner. Every bench's time-out is at
+least three times its largest CPU time at a corner on this machine
+(`signoff/kotep.toml`, `signoff/osc_core.toml`).
 
 | Bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | CPU in all |
 |---|---|---|---|---|
-| osc | 4.5 / 5.0 | 4.2 / 4.6 | 4.7 / 5.0 | 13.4 |
-| spine, 12 samples | 9.3 / 13.6 | 10.5 / 17.4 | 11.5 / 15.3 | 31.3 |
-| spine, fault spine_buffer_units | 9.1 / 8.1 | 9.2 / 8.1 | 9.3 / 8.3 | 27.5 |
-| noise | - | 15.3 / 11.5 | - | 15.3 |
-| pump | 10.7 / 9.4 | 10.5 / 12.3 | 12.2 / 15.4 | 33.4 |
-| blocks | 8.3 / 8.2 | 7.1 / 6.3 | 14.2 / 13.0 | 29.6 |
-| blocks, fault filter_c1_decimal | 6.8 / 4.1 | 6.1 / 3.7 | 12.1 / 7.7 | 25.0 |
-| loop | 18.1 / 18.1 | 15.2 / 15.2 | 16.4 / 16.2 | 49.8 |
-| mode | 0.8 / 1.9 | 0.7 / 0.6 | 1.2 / 2.2 | 2.7 |
-| divider | 2.7 / 4.5 | 2.5 / 3.5 | 2.8 / 3.1 | 8.1 |
-| logic, and its fault band_keep_full_count | 0.3 / 0.4, 0.3 / 0.3 | - | - | 0.6 |
-| flow | 6.9 / 5.1 | - | - | 6.9 |
-| core | 2.6 / 4.6 | 2.1 / 2.4 | 2.9 / 5.2 | 7.7 |
-| wiring, and its fault layout_gate_one_end | 0.3 / 0.5, 0.3 / 0.5 | 0.3 / 0.4, 0.3 / 0.4 | 0.3 / 0.4, 0.3 / 0.4 | 1.8 |
-| tank, and its two faults | 0.9 / 3.0, 0.9 / 2.4, 0.8 / 1.2 | 0.7 / 1.3, 0.7 / 0.9, 0.7 / 1.3 | 0.7 / 1.1, 1.0 / 2.8, 0.9 / 1.2 | 7.3 |
-| all benches | | | | 260.4 |
+| blocks | 33.1 / 28.3 | 27.4 / 25.9 | 53.8 / 55.1 | 114.3 |
+| divider | 6.2 / 8.4 | 5.3 / 7.5 | 6.4 / 7.3 | 17.9 |
+| flow | 15.3 / 11.1 | - | - | 15.3 |
+| logic | 0.7 / 0.9 | - | - | 0.7 |
+| loop | 59.4 / 61.2 | 42.4 / 38.2 | 47.4 / 47.7 | 149.1 |
+| mode | 3.1 / 10.1 | 2.7 / 5.3 | 3.8 / 4.4 | 9.6 |
+| noise | - | 62.1 / 49.0 | - | 62.1 |
+| osc | 18.3 / 19.7 | 16.6 / 18.2 | 19.0 / 20.4 | 53.8 |
+| pump | 37.4 / 37.2 | 36.1 / 44.2 | 40.6 / 40.5 | 114.0 |
+| spine | 39.7 / 91.1 | 36.0 / 44.6 | 39.8 / 40.5 | 115.5 |
+| core | 11.3 / 11.8 | 10.9 / 11.5 | 12.6 / 13.7 | 34.8 |
+| tank | 3.0 / 13.1 | 2.6 / 10.4 | 3.0 / 6.9 | 8.7 |
+| wiring | 0.7 / 0.8 | 0.6 / 0.9 | 0.5 / 0.8 | 1.8 |
 
 Each cell gives CPU / wall minutes. A bench whose wall time exceeds its
-CPU time waited for a slot. Run alone, the loop bench took 17.0, 16.7 and
-19.0 CPU-minutes at tt, ss and ff at its trimmed tail code and the pump
-bench 10.3 at tt (`signoff sim signoff/kotep.toml BENCH --corner C`, see
-`doc/notes/ci-cost.rst`). The spine's samples cost 0.8 to 1.3 CPU-minutes
-each. The trim's runs, the vctl load runs, the edge flicker sweep and the
-common-mode ISF that this state added cost about as much as the shorter
-spine run saved. `make lock-typical` took 15.7 minutes on the clone of an
+CPU time waited for a slot. On the machine of the run of 93ce844 the
+benches took 260 CPU-minutes in all, the faults' reruns included, and the
+loop bench 15 to 18 a corner (`doc/notes/ci-cost.rst`). `make lock-typical` took 15.7 minutes on the clone of an
 earlier CI run, before the band search and preset changes, and met
 lock_typical with 0.435 ps; it has not been run on this state.
 
 The loop filter is R = 10.5 kOhm in series with C1 = 52 pF, beside a drawn
 C2 of 0.1 pF, with Icp = 170 uA. The oscillator's load on vctl, up to
 2.70 pF over the window as measured over the swing (blocks bench in the
-clean-clone run of 93ce844, extracted core), serves as the rest of C2, and both vctl comparators sense the filter's integrating node behind R.
+clean-clone run of b75d96b, extracted core), serves as the rest of C2, and both vctl comparators sense the filter's integrating node behind R.
 C1 stays at least 15 times all the capacitance on vctl (row
 `filter_c1_ratio`), so the phase margin holds where vctl is low and the load
 high, and the blocks bench prints where the third pole falls at every lock
@@ -308,21 +305,20 @@ core's phase against the ring from the kicked run's relaxation. The tank's
 common-mode noise enters through a common-mode ISF of its own. Only the
 reference (-140 dBc/Hz at 10 kHz, -155 dBc/Hz floor) is assumed. The table
 below gives the jitter by source at ss_125C_1v71, integrated from 10 kHz to
-40 MHz, in the clean-clone run of commit 93ce844 (52 pF filter, edge flicker
-carried) beside that of commit 69176eb (36 pF filter, edges as white noise
-from 100 MHz, common mode left out).
+40 MHz, in the clean-clone run of commit b75d96b (with the steering pairs)
+beside that of commit 93ce844.
 
-| Source | 93ce844 (ps) | Share (%) | 69176eb (ps) |
+| Source | b75d96b (ps) | Share (%) | 93ce844 (ps) |
 |---|---|---|---|
-| Divider, detector and buffer edges | 0.701 | 61.8 | 0.618 |
-| Pump and its bias, reset pulse from plain cell netlists | 0.519 | 33.9 | 0.553 |
-| Loop filter | 0.138 | 2.4 | 0.138 |
-| Oscillator | 0.099 | 1.2 | 0.097 |
-| Reference (assumed) | 0.074 | 0.7 | 0.079 |
+| Divider, detector and buffer edges | 0.700 | 61.9 | 0.701 |
+| Pump and its bias, reset pulse from plain cell netlists | 0.517 | 33.8 | 0.519 |
+| Loop filter | 0.137 | 2.4 | 0.138 |
+| Oscillator | 0.098 | 1.2 | 0.099 |
+| Reference (assumed) | 0.074 | 0.7 | 0.074 |
 | One core against the ring | 0.011 | 0.02 | 0.011 |
 | Spine buffer and line | 0.008 | 0.01 | 0.008 |
-| Tank common mode | 0.005 | 0.003 | not carried |
-| Total, rms sum (limit 1.5, stretch 1.2) | 0.891 | | 0.850 |
+| Tank common mode | 0.005 | 0.004 | 0.005 |
+| Total, rms sum (limit 1.5, stretch 1.2) | 0.890 | | 0.891 |
 
 The edge estimate counts series and keeper nodes as edges of their own, so
 it errs high (see
