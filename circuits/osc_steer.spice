@@ -8,12 +8,12 @@
 * Tail, on while the leading core runs and the driven core is off
 * ------------------------------------------------------------------------------
 
-xinv_p leadb lead  vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinv_p leadb lead  vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ smallest, drives two gates at DC
 xinv_n leadb lead  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsw_en ps1   en    vdd   vdd   sky130_fd_pr__pfet_01v8      w=4   l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58    $ opens once the driven core is enabled
 xsw_ld ps2   leadb ps1   vdd   sky130_fd_pr__pfet_01v8      w=4   l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58    $ opens while the leading core is off
 xsrc   nd    vbp   ps2   vdd   sky130_fd_pr__pfet_01v8      w=32  l=1   nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32  $ 100 uA, a copy of the vbp diode
-xdio   nd    nd    vss   vss   sky130_fd_pr__nfet_01v8      w=4   l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xdio   nd    nd    vss   vss   sky130_fd_pr__nfet_01v8      w=4   l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58    $ one 4 um finger, a quarter of the tail
 xoff_en nd   en    vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ empty the mirror gate fast
 xoff_ld nd   leadb vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtail  sink  nd    vss   vss   sky130_fd_pr__nfet_01v8      w=16  l=1   nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32  $ 400 uA
