@@ -37,15 +37,20 @@ unit:
 # The core's configuration runs beside the PLL's, whose faults leave cores
 # idle; its log is printed when both have ended. Every ngspice run takes a
 # machine slot (benches/spicelib.py), so the two never run more simulations
-# at once than there are cores.
+# at once than there are cores. Both share one run cache, emptied for each
+# run (benches/runcache.py), so a deck that several benches, a fault's copy
+# or the two configurations write alike runs once.
 signoff:
 	@mkdir -p $(BUILD)/logs
-	@echo "signoff/osc_core.toml: started $$(date +%T), log in $(BUILD)/logs/osc_core.log"
-	@$(SIGNOFF) run signoff/osc_core.toml > $(BUILD)/logs/osc_core.log 2>&1 & core=$$!; \
+	@cache=$$(mktemp -d "$${TMPDIR:-/tmp}/kotep-runs.XXXXXX") || exit 1; \
+	export KOTEP_RUN_CACHE=$$cache; \
+	echo "signoff/osc_core.toml: started $$(date +%T), log in $(BUILD)/logs/osc_core.log"; \
+	$(SIGNOFF) run signoff/osc_core.toml > $(BUILD)/logs/osc_core.log 2>&1 & core=$$!; \
 	$(SIGNOFF) run $(CONFIG); whole=$$?; \
 	wait $$core; part=$$?; \
 	echo "signoff/osc_core.toml: ended $$(date +%T) with exit code $$part"; \
 	cat $(BUILD)/logs/osc_core.log; \
+	rm -rf "$$cache"; \
 	test $$whole -eq 0 && test $$part -eq 0
 
 pending:

@@ -41,39 +41,17 @@ def cover_margin(frequencies):
 
 
 # ------------------------------------------------------------------------------
-# Deck
-# ------------------------------------------------------------------------------
-
-def control(vdd, netlist):
-    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
-    lines += osc.alter(osc.bit_levels(osc.AMPS, osc.START_CODE, vdd))
-    lines += osc.alter(osc.bit_levels(osc.ENABLE, 15, vdd))
-    for code in osc.CODES:
-        lines += ["", f"* code {code}"] + osc.alter(osc.bit_levels(osc.BITS, code, vdd))
-        for vctl in osc.table_vctl(vdd):
-            lines += [f"alter vctl dc = {vctl:g}"] + osc.run_lines(netlist, f"band_{code}_{vctl:g}") + ["destroy all"]
-    return lines + [".endc"]
-
-
-def deck(corner):
-    lines = ["* core.sp  tuning cover of the drawn oscillator core",
-             corner.preamble(*LEVELS),
-             ".option method=trap",
-             ""]
-    lines += osc.sources(corner.vdd) + osc.bias_part() + [""]
-    lines.append("xvco xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 vctl vgb band0 band1 band2 band3 "
-                 "amp0 amp1 amp2 amp3 en0 en1 en2 en3 vbp vdd 0 vco")
-    lines += osc.load_part() + osc.kicks() + [""] + control(corner.vdd, corner.netlist) + [".end", ""]
-    return "\n".join(lines)
-
-
-# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
 def main():
     corner = Corner.from_env()
-    run_deck(corner, "core", deck(corner))
+
+    # The oscillator bench of the PLL writes the same band deck, with the
+    # stress tables that it reads, and the two share one run of it.
+    texts = [Path(corner.netlist).read_text()] + [(osc.ROOT / level).read_text() for level in LEVELS]
+    nodes = osc.stress_nodes(osc.stress_devices(texts))
+    run_deck(corner, "core", osc.bands_deck(corner, nodes, LEVELS))
     folder = Path(corner.dir)
 
     runs = {(code, vctl): osc.analyse(folder / f"band_{code}_{vctl:g}.txt")

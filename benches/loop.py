@@ -63,7 +63,7 @@ DEAD         = 2e-12
 # oscillator bench); after a second run the bench uses the share it measured.
 # The tail code is the one that the amplitude trim leaves at this corner,
 # found by the blocks bench's rule before the first transistor run.
-PRESET_BAND = {"tt": 7, "ss": 4, "ff": 9}
+PRESET_BAND = {"tt": 6, "ss": 4, "ff": 9}
 BAND_SHARE  = 0.0267
 BAND_TRIES  = 3
 TAIL_CODE   = {}         # corner name -> trimmed code, set by main

@@ -429,12 +429,14 @@ def select(code, vdd):
     return [f"if $bestcode = {code}"] + ["  " + line for line in alter(bit_levels(BITS, code, vdd))] + ["end"]
 
 
-def control(vdd, netlist, stressed=()):
-    """Runs of the bench; those with vctl inside the flags also write the stress nodes."""
-    levels = ladder(vdd)
-    mid = list(stressed) if inside_window(levels["mid"], vdd) else []
-    lines = [".control", "set wr_singlescale", "set wr_vecnames", "set besterr = 1e12", "set bestcode = -1"]
-    lines += alter(bit_levels(AMPS, START_CODE, vdd)) + alter(bit_levels(ENABLE, 15, vdd))
+def opening(vdd, extra=()):
+    return [".control", "set wr_singlescale", "set wr_vecnames", "set besterr = 1e12", "set bestcode = -1",
+            *extra] + alter(bit_levels(AMPS, START_CODE, vdd)) + alter(bit_levels(ENABLE, 15, vdd))
+
+
+def band_control(vdd, netlist, stressed=()):
+    """Tail currents and the band table at the flags; the table's middle names a candidate band."""
+    lines = opening(vdd)
 
     # Tail currents at the start code, from the coil halves, because the
     # extracted core renumbers its devices.
@@ -444,7 +446,6 @@ def control(vdd, netlist, stressed=()):
               for core in range(4)]
     lines += ["let tail_total = itail0 + itail1 + itail2 + itail3", "print itail0 tail_total", "destroy all"]
 
-    # band table at the flags
     ends = table_vctl(vdd)
     for code in CODES:
         lines += ["", f"* code {code}"] + alter(bit_levels(BITS, code, vdd))
@@ -463,24 +464,30 @@ def control(vdd, netlist, stressed=()):
                           f"  set bestcode = {code}",
                           "end"]
             lines.append("destroy all")
+    return lines + ["echo band_ends = $bestcode", ".endc"]
 
-    # The mean of the end frequencies names a candidate, and the band nearest
-    # 4 GHz at vmid is taken from it and two neighbours on each side, because
-    # at 125 C that mean sits up to 0.8 % below the frequency at vmid.
-    lines += ["", "* band nearest the target at vmid", "echo band_ends = $bestcode",
-              "set candidate = $bestcode", "set besterr = 1e12", f"alter vctl dc = {levels['mid']:.4f}"]
+
+def lock_control(vdd, netlist, candidate, stressed=()):
+    """Runs on and around the lock band: vmid, gain sweep, amplitude and drift."""
+    levels = ladder(vdd)
+    mid = list(stressed) if inside_window(levels["mid"], vdd) else []
+
+    # The mean of the end frequencies names the candidate, and the band
+    # nearest 4 GHz at vmid is taken from it and two neighbours on each side,
+    # because at 125 C that mean sits up to 0.8 % below the frequency at vmid.
+    lines = opening(vdd) + ["", "* band nearest the target at vmid", f"alter vctl dc = {levels['mid']:.4f}"]
     for code in CODES:
-        lines += [f"if abs($candidate - {code}) < {NEIGHBOURS + 0.5}"]
-        lines += ["  " + line for line in alter(bit_levels(BITS, code, vdd)) + run_lines(netlist, f"vmid_{code}", mid)]
-        lines += [f"  meas tran ta when vd0=0 td={WINDOW[0]:g} rise=1",
-                  f"  meas tran tb when vd0=0 td={WINDOW[0]:g} rise=9",
-                  "  let err = abs(8 / (tb - ta) - 4e9)",
-                  "  if err < $besterr",
-                  "    set besterr = \"$&err\"",
-                  f"    set bestcode = {code}",
-                  "  end",
-                  "  destroy all",
-                  "end"]
+        if abs(candidate - code) > NEIGHBOURS:
+            continue
+        lines += alter(bit_levels(BITS, code, vdd)) + run_lines(netlist, f"vmid_{code}", mid)
+        lines += [f"meas tran ta when vd0=0 td={WINDOW[0]:g} rise=1",
+                  f"meas tran tb when vd0=0 td={WINDOW[0]:g} rise=9",
+                  "let err = abs(8 / (tb - ta) - 4e9)",
+                  "if err < $besterr",
+                  "  set besterr = \"$&err\"",
+                  f"  set bestcode = {code}",
+                  "end",
+                  "destroy all"]
 
     # vctl sweep on that band
     lines += ["", "* gain sweep", "echo band_sweep = $bestcode"]
@@ -508,15 +515,27 @@ def control(vdd, netlist, stressed=()):
     return lines + [".endc"]
 
 
-def deck(corner, stressed=()):
-    lines = ["* osc.sp  oscillator bands, gain, amplitude and stress",
-             corner.preamble("circuits/vco.spice", "circuits/spine.spice"),
-             ".option method=trap",
-             ""]
+# The core bench writes the band deck with its own includes, and the two
+# benches then share one run of it (runcache.py).
+LEVELS = ("circuits/vco.spice", "circuits/spine.spice")
+
+
+def deck(corner, control_lines, title, levels=LEVELS):
+    lines = [title, corner.preamble(*levels), ".option method=trap", ""]
     lines += sources(corner.vdd) + bias_part() + [""]
     lines.append(" ".join(VCO_TOP))
-    lines += load_part() + kicks() + [""] + control(corner.vdd, corner.netlist, stressed) + [".end", ""]
+    lines += load_part() + kicks() + [""] + control_lines + [".end", ""]
     return "\n".join(lines)
+
+
+def bands_deck(corner, stressed=(), levels=LEVELS):
+    return deck(corner, band_control(corner.vdd, corner.netlist, stressed),
+                "* osc_bands.sp  tail currents and band table of the oscillator", levels)
+
+
+def lock_deck(corner, candidate, stressed=()):
+    return deck(corner, lock_control(corner.vdd, corner.netlist, candidate, stressed),
+                "* osc.sp  lock band, gain, amplitude and drift of the oscillator")
 
 
 # ------------------------------------------------------------------------------
@@ -580,10 +599,13 @@ def analyse(path, dying=False, devices=None):
 def main():
     corner = Corner.from_env()
     devices = stress_devices([Path(corner.netlist).read_text(), (ROOT / "circuits" / "vco.spice").read_text()])
-    print(f"osc: deck started, stress read on {len(devices)} devices", flush=True)
-    log = run_deck(corner, "osc", deck(corner, stress_nodes(devices)))
-    print("osc: deck ended", flush=True)
-    values = measures(log)
+    print(f"osc: stress read on {len(devices)} devices", flush=True)
+    nodes = stress_nodes(devices)
+    values = measures(run_deck(corner, "osc_bands", bands_deck(corner, nodes)))
+    candidate = int(values.get("band_ends", -1))
+    if candidate not in CODES:
+        raise BenchError("no band was named from the window ends")
+    values.update(measures(run_deck(corner, "osc", lock_deck(corner, candidate, nodes))))
     folder = Path(corner.dir)
     levels = ladder(corner.vdd)
     points = sweep_points(corner.vdd)
@@ -605,9 +627,6 @@ def main():
     f_high = np.array([bands[code, ends[1]]["f"] for code in CODES])
     middle = (f_low + f_high) / 2
     nearest = int(np.argmin(np.abs(middle - TARGET)))
-    candidate = int(values.get("band_ends", -1))
-    if candidate not in CODES:
-        raise BenchError("no band was named from the window ends")
     if abs(middle[candidate] - TARGET) - abs(middle[nearest] - TARGET) > 1e6:
         raise BenchError(f"band {candidate} was named from the window ends, nearest to 4 GHz is band {nearest}")
 

@@ -17,6 +17,8 @@ from pathlib import Path
 
 import numpy as np
 
+import runcache
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -155,8 +157,29 @@ def write_spiceinit(folder):
     os.replace(spare, path)
 
 
+def ngspice(work, deck_name, minutes):
+    """Run ngspice on one deck in work within a machine slot, and return its log and exit code."""
+    label = Path(deck_name).stem
+    try:
+        with machine_slot():
+            started = time.monotonic()
+            print(f"# ngspice {label} started {time.strftime('%H:%M:%S')}", flush=True)
+            done = subprocess.run(["ngspice", "-b", deck_name], cwd=work, capture_output=True, text=True,
+                                  timeout=minutes * 60, env={**os.environ, "SPICE_USERINIT_DIR": str(work)})
+            print(f"# ngspice {label} ended {time.strftime('%H:%M:%S')} after "
+                  f"{(time.monotonic() - started) / 60:.1f} minutes", flush=True)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{label}: no result after {minutes} minutes") from None
+    return done.stdout + done.stderr, done.returncode
+
+
 def run_deck(corner, name, deck, minutes=30):
-    """Write the deck into the run folder, run ngspice there and return its log."""
+    """Write the deck into the run folder, run ngspice there and return its log.
+
+    Under make signoff an identical deck (runcache.py) runs once, and every
+    bench that writes it gets that run's files and log."""
     folder = Path(corner.dir)
     folder.mkdir(parents=True, exist_ok=True)
     if not deck.lstrip().startswith("*") and not deck.split("\n", 1)[0].strip():
@@ -164,19 +187,21 @@ def run_deck(corner, name, deck, minutes=30):
     write_spiceinit(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    try:
-        with machine_slot():
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                  timeout=minutes * 60, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
-    except FileNotFoundError:
-        raise BenchError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: no result after {minutes} minutes") from None
-    log = done.stdout + done.stderr
+    cache = runcache.folder()
+    if cache is None:
+        log, code = ngspice(folder, path.name, minutes)
+    else:
+        try:
+            log, code, ran = runcache.shared_run(cache, folder, path.name, deck, SPICEINIT,
+                                                 lambda work: ngspice(work, path.name, minutes))
+        except (runcache.CacheError, OSError) as error:
+            raise BenchError(f"{name}: run cache: {error}") from None
+        if not ran:
+            print(f"# ngspice {name} taken from an identical run", flush=True)
     (folder / f"{name}.log").write_text(log)
     found = errors(log)
-    if done.returncode != 0 or found:
-        cause = found[0] if found else f"exit code {done.returncode}"
+    if code != 0 or found:
+        cause = found[0] if found else f"exit code {code}"
         raise BenchError(f"{name}: {cause} (see {folder / (name + '.log')})")
     return log
 

@@ -44,7 +44,7 @@ def test_bad_input_fails(frequencies):
 def test_cover_runs_every_band_at_the_flags(tmp_path, vdd, ends):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt osc_core xp0 xn0 vss\nX0 xp0 xn0 xcore0_tail vss nfet w=5 l=0.15\n.ends\n")
-    lines = core.control(vdd, netlist)
+    lines = core.osc.band_control(vdd, netlist)
     levels = [line.split("=")[1].strip() for line in lines if line.startswith("alter vctl dc")]
     assert levels == list(ends) * len(core.osc.CODES)
     assert sum(line.startswith("wrdata band_") for line in lines) == 2 * len(core.osc.CODES)

@@ -149,7 +149,7 @@ def test_band_table_runs_at_the_flags_of_each_supply():
 def test_band_table_deck_names_its_runs_by_the_flags(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(EXTRACTED)
-    lines = osc.control(1.71, netlist)
+    lines = osc.band_control(1.71, netlist)
     runs = [line.split()[1] for line in lines if line.startswith("wrdata band_")]
     assert len(runs) == 2 * len(osc.CODES)
     assert {run.rsplit("_", 1)[1] for run in runs} == {"0.3325.txt", "1.2825.txt"}
@@ -253,10 +253,27 @@ def test_temperature_that_did_not_reach_the_devices_fails():
         osc.temperature_moved({"vbn_cold": 0.7})
 
 
+@pytest.mark.parametrize("candidate, runs", [(0, [0, 1, 2]), (8, [6, 7, 8, 9, 10]), (15, [13, 14, 15])])
+def test_vmid_runs_take_the_candidate_and_two_neighbours_a_side(tmp_path, candidate, runs):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+    lines = osc.lock_control(1.8, netlist, candidate)
+    written = [int(line.split()[1][5:-4]) for line in lines if line.startswith("wrdata vmid_")]
+    assert written == runs
+
+
+def test_the_band_deck_names_its_candidate_after_the_table(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+    lines = osc.band_control(1.8, netlist)
+    assert lines[-2:] == ["echo band_ends = $bestcode", ".endc"]
+    assert not any(line.startswith(("wrdata vmid_", "wrdata sweep_", "wrdata amp_")) for line in lines)
+
+
 def test_drift_runs_come_last_at_both_temperatures(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(EXTRACTED)
-    lines = osc.control(1.8, netlist)
+    lines = osc.lock_control(1.8, netlist, 8)
     temps = [line for line in lines if line.startswith("option temp")]
     assert temps == ["option temp=-40", "option temp=125"]
     first = lines.index(temps[0])
@@ -521,8 +538,8 @@ def test_stress_tables_only_for_runs_inside_the_flags(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(EXTRACTED)
     nodes = [f"n{index}" for index in range(40)]
-    typical = osc.control(1.8, netlist, nodes)
-    fast = osc.control(1.89, netlist, nodes)
+    typical = osc.band_control(1.8, netlist, nodes) + osc.lock_control(1.8, netlist, 8, nodes)
+    fast = osc.band_control(1.89, netlist, nodes) + osc.lock_control(1.89, netlist, 8, nodes)
     assert sum(line.startswith("wrdata band_0_0.35_stress") for line in typical) == 3
     assert sum(line.startswith("wrdata band_15_1.35_stress") for line in typical) == 3
     assert sum(line.startswith("wrdata band_0_1.4175_stress") for line in fast) == 3
