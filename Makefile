@@ -39,14 +39,17 @@ unit:
 # machine slot (benches/spicelib.py), so the two never run more simulations
 # at once than there are cores. Both share one run cache, emptied for each
 # run (benches/runcache.py), so a deck that several benches, a fault's copy
-# or the two configurations write alike runs once.
+# or the two configurations write alike runs once. signoff starts the PLL's
+# benches in the order of their rows, which puts the loop bench, the longest
+# chain of runs, behind the spine's 39 samples, so it is given half again
+# as many benches as cores, and the loop starts while the samples run.
 signoff:
 	@mkdir -p $(BUILD)/logs
 	@cache=$$(mktemp -d "$${TMPDIR:-/tmp}/kotep-runs.XXXXXX") || exit 1; \
 	export KOTEP_RUN_CACHE=$$cache; \
 	echo "signoff/osc_core.toml: started $$(date +%T), log in $(BUILD)/logs/osc_core.log"; \
 	$(SIGNOFF) run signoff/osc_core.toml > $(BUILD)/logs/osc_core.log 2>&1 & core=$$!; \
-	$(SIGNOFF) run $(CONFIG); whole=$$?; \
+	$(SIGNOFF) run -j $$(( 3 * $$(nproc) / 2 )) $(CONFIG); whole=$$?; \
 	wait $$core; part=$$?; \
 	echo "signoff/osc_core.toml: ended $$(date +%T) with exit code $$part"; \
 	cat $(BUILD)/logs/osc_core.log; \

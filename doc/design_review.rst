@@ -620,12 +620,13 @@ blocks as schematics, unless a row names the clean-clone run.
        ``spine_buffer_units`` (all 12 samples miss ``spacing_low`` at
        ss_125C_1v71 on its copy).
 
-7 Start-up and the slow cold crossing
-=====================================
+7 Start-up, the slow cold crossing and CI time
+==============================================
 
 The staggered start was run on transistors over mismatch samples, and the
 flag bench at the slow, cold, low-supply crossing, after their blocks were
-built. The table gives each case with its fix.
+built, and CI was timed on a slower machine. The table gives each case with
+its fix.
 
 .. list-table::
    :header-rows: 1
@@ -649,3 +650,10 @@ built. The table gives each case with its fix.
      - medium
      - nfet followers shift both inputs down by one Vgs.
      - Rows ``flag_high_cold``, ``flag_low_cold``, ``make flag-cold``.
+   * - 7.3
+     - On this machine CI passed two hours, with the same decks run by
+       several benches and both faults rerunning whole benches.
+     - high
+     - Identical decks run once a CI run. The spine fault is caught on
+       nominal spacing rows.
+     - ``tests/test_runcache.py``, the README's bench times, ``ci_budget``.

@@ -347,3 +347,66 @@ reruns of the spine and blocks benches take 52.5. The first run's benches
 printed 305 CPU-minutes on the same work, so the CPU time of a bench moves
 by about a sixth with the load around it. CI stays over its budget, and
 ``ci_budget`` stays open in ``signoff/pending``.
+
+8 Slower machine
+================
+
+The clean-clone run of commit b75d96b took 106 minutes for the spec phase
+of ``signoff/kotep.toml`` alone, and the whole run did not end within two
+hours. Its benches printed about 700 CPU-minutes, against 260 in the run of
+93ce844. This machine ran the same osc deck at 2.3 times the CPU of the
+machine of that run. Eight ngspice runs at once each took 1.6 to 1.9 times
+the CPU of the same run alone (blocks' edges deck at tt, 35 s alone, 56 to
+68 s with seven others), so CPU figures taken under load overstate the work.
+
+Much of the work was repeated. The blocks, pump, loop and noise benches each
+ran the same amplitude, band and edge decks at the same corner, the noise
+bench ran all of the blocks bench's decks again at ss_125C_1v71, the core
+bench ran the oscillator bench's band table again on the same extraction,
+and the two faults reran the blocks bench at every corner and the spine
+bench's 36 samples, of which the filter fault changes only the decks that
+reach the pll.
+
+9 Shared runs
+=============
+
+``make signoff`` now hands both configurations one run cache, emptied for
+each run (``benches/runcache.py``). The key of a deck holds its own lines,
+the top level of every file it includes and the text of the subcircuits
+that its instances reach, without comments. The first bench to write a deck
+runs it, and every other bench, fault copy or configuration that writes it
+alike gets that run's files and log. A deck that reaches a patched cell gets
+a new key, so a fault reruns only what its patch reaches. A run that raises,
+such as a time-out, is not kept.
+
+The oscillator bench's band table is now a deck of its own, which the core
+bench writes alike, so the core bench runs no simulation of its own. The
+rest of the oscillator bench runs after it, from the band that the table
+names, and its figures at tt_27C_1v80 were unchanged to the last digit
+printed (``signoff sim`` of both benches at tt with one cache, the core
+bench taking 0.06 CPU-minutes).
+
+The loop bench starts its band search at band 6 at tt, the band that it
+settles on since the steering pairs, where band 7 cost one open-loop run.
+
+The fault spine_buffer_units is now caught by ``spacing_nominal_low``, a
+row without mismatch, in three runs in place of 36. Without mismatch the
+steps lie within 0.1 degree of 45 at every corner (44.91 to 45.10 in
+``signoff sim`` of the spine bench with ``--samples 0``), and the fault's
+copy gave 35.6 degrees at tt_27C_1v80.
+
+A spine run at 100 in place of 200 points a cycle was tried at tt_27C_1v80
+without mismatch. Its steps agreed to 0.001 degree, but the sample took
+1.80 against 2.05 CPU-minutes, so the step was kept.
+
+signoff starts a configuration's runs in the order of its rows, as many at
+once as it has cores. In the clean-clone run of commit 76b6897, stopped
+after 80 minutes, the spine's 39 runs and the blocks, pump and noise
+benches held those places until the loop bench at ss_125C_1v71 and
+ff_n40C_1v89 started at 55 and 61 minutes of the spec phase, and each of
+its chains of open-loop, settling and transistor runs takes about 45
+minutes. The machine slots already hold ngspice to one run a core, so
+``make signoff`` now gives the PLL's configuration half again as many
+places as cores, and the loop bench starts while the spine samples run.
+Every bench's time-out is at least three times its CPU time, and a bench's
+wait for a slot under 12 benches on 8 cores adds about half its CPU time.

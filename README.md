@@ -155,7 +155,9 @@ each spine sample at its own. filter_c1_ratio holds C1 at 15 times all the
 capacitance on vctl or more, and phase_margin_aim holds the 60 degrees aimed
 at beside the specification's 55. spine_settled holds every adjacent-phase
 step of a spine sample to 0.2 degree of change across its window, so that a
-sample that has not settled cannot stand.
+sample that has not settled cannot stand. spacing_nominal_low and
+spacing_nominal_high hold every step without mismatch to 45 ± 1 degrees,
+since the phases are then symmetric and a larger error is systematic.
 
 The loop rows come from the two runs that the specification allows when the
 whole transistor loop takes over 30 minutes a corner. wander comes from the
