@@ -425,8 +425,8 @@ corner.
    * - Loss that the settled resistive view adds, share of the coils' (%)
      - at most 10 (the project's own row, open)
      - 6.6
-     - 13.2
-     - 2.6
+     - 13.1
+     - 2.7
      - tank, both views of the layout, linear
    * - Start-up margin at band 8 and code 15, resistive view
      - at least 2.5 (the project's own row, open)
@@ -442,8 +442,8 @@ corner.
      - tank, operating point of both views
    * - Resistive swing at band 8 and code 13 over the trip (mV)
      - at least 8 (the project's own row)
-     - 118.2
-     - 26.9
+     - 118.3
+     - 27.0
      - 215.6
      - tank, capacitance-only transient scaled by both views' Rp and tail
 
@@ -610,11 +610,11 @@ below shows each source at the output.
 
 The spine bench runs the extracted core with its coils, taps, peak detector,
 bias and the whole spine into the 10 fF sampler loads, at the band and vctl
-for 4.0 GHz, in 12 fixed-seed mismatch samples at each corner and 200 time
-steps a cycle. Spacing is the delay between rising differential zero
+for 4.0 GHz, in 12 fixed-seed mismatch samples and one run without
+mismatch at each corner, at 200 time steps a cycle. Spacing is the delay between rising differential zero
 crossings of adjacent line ends, phase 7 to phase 0 included, over at least
 20 cycles after the swing has settled. The table below gives the least and
-greatest of the 12 samples.
+greatest of the 12 samples, and those of the run without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -644,6 +644,16 @@ greatest of the 12 samples.
      - 50.48
      - 50.59
      - 50.43
+   * - Least spacing without mismatch (deg)
+     - at least 44
+     - 44.92
+     - 44.91
+     - 44.92
+   * - Greatest spacing without mismatch (deg)
+     - at most 46
+     - 45.06
+     - 45.06
+     - 45.10
 
 The stretch spacing of 45 ± 2 degrees is missed by 3 of the 36 samples'
 least spacings (sample 6 at every corner, 42.82 degrees at ss_125C_1v71 the
@@ -901,13 +911,13 @@ the drift reach at the slow crossing (−0.051 %). The mode, spine and pump
 benches were not run again, and the spur was −64.3 dBc at the slow crossing
 in the first run.
 
-``.ci/run`` on a clean clone of commit b75d96b, with an empty HOME, took 106
-minutes on this machine for the spec phase of ``signoff/kotep.toml``, which
-met all 34 rows.
-``signoff/osc_core.toml`` ended ``SIGNOFF OPEN`` on the same pending rows
-and fault as before. The faults' reruns were still running when this was
-written, so this state has no whole CI verdict. The figures of sections 5 to 9
-come from that run.
+``.ci/run`` on a clean clone of commit e5fb6a8, with an empty HOME and the
+shared lock beside it, took 93.5 minutes on this machine of 8 cores. It
+ended ``SIGNOFF PASS`` for ``signoff/kotep.toml`` (36 of 36 rows, 3 of 3
+faults) and ``SIGNOFF OPEN`` for ``signoff/osc_core.toml`` on the same
+pending rows and fault as before. The figures of sections 5 to 9 come from
+that run, and the kotep figures equal those of the spec phase of the run of
+b75d96b.
 
 ``.ci/run`` on a clean clone of commit 93ce844 took 45.9 minutes on 8 cores
 and 264 CPU-minutes, with an empty HOME. It ended with ``SIGNOFF PASS`` for
@@ -958,16 +968,17 @@ The items below are open in ``signoff/pending``, each with its best figure.
      - 12.2 % at ss_125C_1v71 against 5 %
      - three recorded attempts; the necks where the return crosses set it
    * - tank_added_loss, loss that the settled resistive view adds
-     - 13.5 % of the coils' loss at ss_125C_1v71 against 10 % (6.8 at tt,
+     - 13.1 % of the coils' loss at ss_125C_1v71 against 10 % (6.6 at tt,
        2.7 at ff)
      - three recorded attempts; about 9.5 points lie in the tank nets and
        coupling links
    * - tank_startup, start-up margin on the settled resistive view
-     - 2.42 at ss_125C_1v71 against 2.5 (3.84 at tt, 5.49 at ff)
+     - 2.41 at ss_125C_1v71 against 2.5 (3.82 at tt, 5.46 at ff)
      - three recorded attempts; set by the same loss
    * - Planted fault layout_varactor_one_plate
      - raises tank_added_loss by 6.8 to 7 points at every corner
      - cannot be counted while its row misses at ss
    * - CI's time
-     - 45.9 minutes and 264 CPU-minutes on 8 cores
+     - 93.5 minutes on 8 cores of this machine, the benches printing 573
+       CPU-minutes
      - over the 45 minutes and 200 CPU-minutes that CI must reach

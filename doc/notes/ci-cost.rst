@@ -410,3 +410,20 @@ minutes. The machine slots already hold ngspice to one run a core, so
 places as cores, and the loop bench starts while the spine samples run.
 Every bench's time-out is at least three times its CPU time, and a bench's
 wait for a slot under 12 benches on 8 cores adds about half its CPU time.
+
+10 Results of the shared runs
+=============================
+
+``.ci/run`` on a clean clone of commit e5fb6a8, with an empty HOME, took
+93.5 minutes on 8 cores. The spec phase of ``signoff/kotep.toml`` took 82
+minutes and met 36 of 36 rows with the same figures as the run of b75d96b,
+and its three faults took 9 minutes, against about 40 before. The loop
+bench started at 23 to 24 minutes of the spec phase at every corner, in
+place of 32, 55 and 61, and its transistor runs at ss_125C_1v71 and
+ff_n40C_1v89 ended the phase. The benches printed 573 CPU-minutes, of
+which the faults' reruns took 41, against about 700 for the spec phase
+alone in the run of b75d96b. The core bench took 0.1 CPU-minutes for its
+three corners, the blocks bench 11.2 at ss_125C_1v71, where the noise bench
+had run its decks first, and the fault filter_c1_decimal 18.5 for the three
+corners of the blocks bench, its top-level decks alone. CI stays over its
+budget, and ``ci_budget`` stays open in ``signoff/pending``.

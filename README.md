@@ -40,9 +40,8 @@ cores ─► 8 CML spine buffers ─► 150 Ω, 200 fF lines ─► 10 fF sample
 The table below gives every figure of the specification's rows and of the
 project's own rows, from the run of `.ci/run` (`make test`, which runs
 `signoff run signoff/kotep.toml` and `signoff run signoff/osc_core.toml` side
-by side) on a clean clone of commit b75d96b, whose spec phase had ended
-with every row met and whose faults' reruns were still running (see the
-paragraph on CI below). Each names its bench and whether it comes from transistors or
+by side) on a clean clone of commit e5fb6a8, which ended `SIGNOFF PASS` for
+signoff/kotep.toml (see the paragraph on CI below). Each names its bench and whether it comes from transistors or
 from the model fitted at that corner. Every bench that uses osc_core
 simulates its capacitance-only extraction, with the other blocks as
 schematics, and the model takes its parameters from those runs. The
@@ -84,15 +83,17 @@ divider and logic figures do not use osc_core.
 | wiring_port (project) | at most 0.40 Ohm | 1.11 | 2.39 | 0.55 | wiring (`signoff/osc_core.toml`), Magic's resistive extraction of the layout solved at DC; missed, open |
 | wiring_link_spread (project) | at most 5 % | 9.0 | 12.2 | 12.2 | wiring, as above; missed, open |
 | wiring_gate (project) | at most 30 Ohm | 14.3 | 19.1 | 10.0 | wiring, as above |
-| tank_added_loss (project) | at most 10 % | 6.6 | 13.2 | 2.6 | tank (`signoff/osc_core.toml`), settled resistive view against the capacitance-only extraction, the worst of bands 0, 8 and 15; missed at ss, open |
+| tank_added_loss (project) | at most 10 % | 6.6 | 13.1 | 2.7 | tank (`signoff/osc_core.toml`), settled resistive view against the capacitance-only extraction, the worst of bands 0, 8 and 15; missed at ss, open |
 | tank_startup (project) | at least 2.5 | 3.82 | 2.41 | 5.46 | tank, settled resistive view, band 8, code 15, each core's own reference; missed at ss, open |
 | tank_tail_match (project) | within 5 % | -0.08 | -0.45 | +0.17 | tank, DC tail current a core, settled resistive view against the capacitance-only extraction |
-| tank_swing_13 (project) | at least 8 mV over the trip | 118.2 | 26.9 | 215.6 | tank, capacitance-only transient at band 8 and code 13 scaled by both views' Rp and tail current |
+| tank_swing_13 (project) | at least 8 mV over the trip | 118.3 | 27.0 | 215.6 | tank, capacitance-only transient at band 8 and code 13 scaled by both views' Rp and tail current |
 | lock_reach (project) | at most 0 | 0 | 0 | 0 | blocks, model fitted at the corner, lock points beyond the measured flags or above the band's curve |
 | amp_trim (project) | at most 0 | 0 | 0 | 0 | blocks, transistors, trim ends at tail code 10, 12 and 8 |
 | filter_c1_ratio (project) | at least 15 | 18.0 | 20.6 | 16.1 | blocks, C1 over all the capacitance on vctl, the oscillator's load over the swing included |
 | phase_margin_aim (project) | at least 60 deg | 63.1 | 62.5 | 62.1 | blocks, model fitted at the corner, worst over every lock point |
 | spine_settled (project) | at most 0.2 deg | 0.107 | 0.075 | 0.111 | spine, greatest change of a step across the window, greatest of 12 mismatch samples |
+| spacing_nominal_low (project) | at least 44 deg | 44.92 | 44.91 | 44.92 | spine, extracted core, without mismatch, at the corner's trimmed tail code |
+| spacing_nominal_high (project) | at most 46 deg | 45.06 | 45.06 | 45.10 | spine, extracted core, without mismatch |
 
 Of the stretch rows, spacing_low_stretch (at least 43 degrees) is missed
 with 42.82 at ss_125C_1v71 (sample 6 of 12, which also sets the least
@@ -222,49 +223,62 @@ patterns, and the tank's own capacitance from a transient with the
 oscillator's swing and frequency on the tank nodes (see
 `doc/notes/blocks-formula-large-signal.rst`).
 
-`.ci/run` on a clean clone of commit b75d96b, with an empty HOME on this
-machine of 8 cores, was started for this state. Its spec phase took 106
-minutes and ended with all 34 rows of signoff/kotep.toml met; the faults'
-reruns were still running when this text was written. Its signoff/osc_core.toml ended
-`SIGNOFF OPEN` as before (DRC, LVS and extraction passed, 5 of 9 rows met,
-the same two wiring rows and two tank rows missed at ss_125C_1v71 and the
-varactor fault that cannot be counted while its row misses, all on the
-pending list). The flag bench, which no row reads, was not run, and
-without the faults' verdict this state has no whole CI verdict. This machine ran the same osc deck at 2.3 times
-the CPU of the machine of the run of 93ce844 (10.6 against 4.5
-CPU-minutes at tt), and the steering pairs add about a third to a deck
-that holds the oscillator, so CI is far over the 45 minutes and 200
-CPU-minutes that it must reach, which stay open in `signoff/pending`.
+`.ci/run` on a clean clone of commit e5fb6a8, with an empty HOME and the
+shared lock beside it, took 93.5 minutes on this machine of 8 cores. It
+ended `SIGNOFF PASS` for signoff/kotep.toml (36 of 36 rows met in a spec
+phase of 82 minutes, and 3 of 3 faults caught in 9 minutes) and
+`SIGNOFF OPEN` for signoff/osc_core.toml (DRC, LVS and extraction passed,
+5 of 9 rows met, 3 of 4 faults caught), whose two wiring rows, two tank rows
+missed at ss_125C_1v71 and the varactor fault that cannot be counted while
+its row misses are on the pending list. The flag bench, which no row
+reads, was not run. The run is over the 45 minutes and 200 CPU-minutes
+that CI must reach, which stay open in `signoff/pending`, because this
+machine runs a deck at about 2.3 times the CPU of the machine of the run of
+93ce844, and eight runs at once each take 1.6 to 1.9 times the CPU of one
+run alone.
+
 Every ngspice run takes one of the machine's slots (`benches/spicelib.py`),
-so no more simulations run at once than there are cores. The table below
-gives each bench's CPU and wall minutes at each corner in the run of
-b75d96b as far as it had gone, as the benches print them, with the spine's
-twelve samples summed into their corner. Every bench's time-out is at
-least three times its largest CPU time at a corner on this machine
+so no more simulations run at once than there are cores, and `make signoff`
+gives the PLL's configuration 12 benches on 8 cores so that the loop bench
+starts early. A deck that several benches, a fault's copy or both
+configurations write alike runs once in a CI run (`benches/runcache.py`), so
+a bench's CPU time below holds only the runs that it made itself (the core
+bench's band deck is the oscillator bench's). The table below gives each
+bench's CPU and wall minutes at each corner in that run, as the benches
+print them, with the spine's twelve samples and its nominal run summed into
+their corner (`tools/bench_times.py`). Every bench's time-out is at least
+three times its largest CPU time at a corner on this machine
 (`signoff/kotep.toml`, `signoff/osc_core.toml`).
 
 | Bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | CPU in all |
 |---|---|---|---|---|
-| blocks | 33.1 / 28.3 | 27.4 / 25.9 | 53.8 / 55.1 | 114.3 |
-| divider | 6.2 / 8.4 | 5.3 / 7.5 | 6.4 / 7.3 | 17.9 |
-| flow | 15.3 / 11.1 | - | - | 15.3 |
-| logic | 0.7 / 0.9 | - | - | 0.7 |
-| loop | 59.4 / 61.2 | 42.4 / 38.2 | 47.4 / 47.7 | 149.1 |
-| mode | 3.1 / 10.1 | 2.7 / 5.3 | 3.8 / 4.4 | 9.6 |
-| noise | - | 62.1 / 49.0 | - | 62.1 |
-| osc | 18.3 / 19.7 | 16.6 / 18.2 | 19.0 / 20.4 | 53.8 |
-| pump | 37.4 / 37.2 | 36.1 / 44.2 | 40.6 / 40.5 | 114.0 |
-| spine | 39.7 / 91.1 | 36.0 / 44.6 | 39.8 / 40.5 | 115.5 |
-| core | 11.3 / 11.8 | 10.9 / 11.5 | 12.6 / 13.7 | 34.8 |
-| tank | 3.0 / 13.1 | 2.6 / 10.4 | 3.0 / 6.9 | 8.7 |
-| wiring | 0.7 / 0.8 | 0.6 / 0.9 | 0.5 / 0.8 | 1.8 |
+| blocks | 20.7 / 30.6 | 11.2 / 16.1 | 37.2 / 47.6 | 69.1 |
+| blocks, fault filter_c1_decimal | 4.6 / 4.6 | 4.7 / 4.7 | 9.1 / 9.1 | 18.5 |
+| core | 0.0 / 11.0 | 0.0 / 10.0 | 0.0 / 11.8 | 0.1 |
+| divider | 4.4 / 5.7 | 5.0 / 13.9 | 5.4 / 10.2 | 14.8 |
+| flow | 15.2 / 13.8 | - | - | 15.2 |
+| logic | 0.7 / 0.8 | - | - | 0.7 |
+| logic, fault band_keep_full_count | 1.0 / 1.0 | - | - | 1.0 |
+| loop | 40.6 / 54.1 | 34.3 / 46.9 | 43.3 / 57.9 | 118.1 |
+| mode | 2.8 / 14.0 | 2.6 / 6.1 | 3.5 / 6.7 | 8.9 |
+| noise | - | 37.0 / 44.4 | - | 37.0 |
+| osc | 15.9 / 18.7 | 14.7 / 16.8 | 17.2 / 20.2 | 47.8 |
+| pump | 32.6 / 38.8 | 28.8 / 29.2 | 36.5 / 39.7 | 97.8 |
+| spine | 37.8 / 82.2 | 36.3 / 71.3 | 39.1 / 80.9 | 113.3 |
+| spine, fault spine_buffer_units | 2.8 / 2.8 | 2.4 / 2.4 | 2.8 / 2.8 | 8.0 |
+| tank | 2.5 / 5.7 | 2.3 / 4.0 | 2.8 / 8.8 | 7.5 |
+| tank, fault layout_reference_at_edge | 2.5 / 4.5 | 1.9 / 2.7 | 2.7 / 9.3 | 7.1 |
+| tank, fault layout_varactor_one_plate | 1.6 / 1.9 | 1.5 / 2.1 | 1.8 / 3.1 | 4.9 |
+| wiring | 0.6 / 0.9 | 0.6 / 0.8 | 0.5 / 0.7 | 1.8 |
+| wiring, fault layout_gate_one_end | 0.5 / 0.7 | 0.5 / 0.7 | 0.5 / 0.6 | 1.5 |
 
-Each cell gives CPU / wall minutes. A bench whose wall time exceeds its
-CPU time waited for a slot. On the machine of the run of 93ce844 the
-benches took 260 CPU-minutes in all, the faults' reruns included, and the
-loop bench 15 to 18 a corner (`doc/notes/ci-cost.rst`). `make lock-typical` took 15.7 minutes on the clone of an
-earlier CI run, before the band search and preset changes, and met
-lock_typical with 0.435 ps; it has not been run on this state.
+Each cell gives CPU / wall minutes, and the benches printed 573 CPU-minutes
+in all. A bench's wall time above its CPU time is its wait for a slot or
+for another bench's run of the same deck. The spine's wall time is the sum
+over its samples, which ran side by side. `make lock-typical` took 15.7
+minutes on the clone of an earlier CI run, before the band search and
+preset changes, and met lock_typical with 0.435 ps; it has not been run on
+this state.
 
 The loop filter is R = 10.5 kOhm in series with C1 = 52 pF, beside a drawn
 C2 of 0.1 pF, with Icp = 170 uA. The oscillator's load on vctl, up to
