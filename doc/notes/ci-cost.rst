@@ -417,7 +417,7 @@ wait for a slot under 12 benches on 8 cores adds about half its CPU time.
 ``.ci/run`` on a clean clone of commit e5fb6a8, with an empty HOME, took
 93.5 minutes on 8 cores. The spec phase of ``signoff/kotep.toml`` took 82
 minutes and met 36 of 36 rows with the same figures as the run of b75d96b,
-and its three faults took 9 minutes, against about 40 before. The loop
+and its three faults took 9 minutes, against about 35 before. The loop
 bench started at 23 to 24 minutes of the spec phase at every corner, in
 place of 32, 55 and 61, and its transistor runs at ss_125C_1v71 and
 ff_n40C_1v89 ended the phase. The benches printed 573 CPU-minutes, of
