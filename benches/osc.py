@@ -429,9 +429,9 @@ def select(code, vdd):
     return [f"if $bestcode = {code}"] + ["  " + line for line in alter(bit_levels(BITS, code, vdd))] + ["end"]
 
 
-def opening(vdd, extra=()):
-    return [".control", "set wr_singlescale", "set wr_vecnames", "set besterr = 1e12", "set bestcode = -1",
-            *extra] + alter(bit_levels(AMPS, START_CODE, vdd)) + alter(bit_levels(ENABLE, 15, vdd))
+def opening(vdd):
+    return [".control", "set wr_singlescale", "set wr_vecnames", "set besterr = 1e12", "set bestcode = -1"
+            ] + alter(bit_levels(AMPS, START_CODE, vdd)) + alter(bit_levels(ENABLE, 15, vdd))
 
 
 def band_control(vdd, netlist, stressed=()):

@@ -34,6 +34,9 @@ def folder(environ=None):
 # includes and the subcircuits that its instances reach. Comments and line
 # breaks are dropped, so two benches' copies of one cell share a key, and a
 # planted fault in one cell changes only the keys of runs that reach it.
+# The kit's files and any file named by .lib are keyed by their path alone,
+# and a deck must read every other input through .include, since nothing
+# else it opens is keyed.
 
 def logical_lines(text):
     """Lines with continuations joined, comments dropped and spaces collapsed.

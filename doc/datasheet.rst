@@ -881,8 +881,8 @@ ss_125C_1v71 without it, so it is open in section 12.
    * - spine_buffer_units
      - the phase 6 spine buffer at the tap buffer's size (units=2 in place
        of 5)
-     - spacing_nominal_low (35.6 degrees at tt_27C_1v80 on its copy, spine
-       bench alone)
+     - spacing_nominal_low (35.6 degrees at tt_27C_1v80 on its copy of
+       commit b75d96b, ``signoff sim`` of the spine bench without mismatch)
    * - layout_return_in_phase
      - the return from core 3 to core 0 drawn in phase
      - lvs of ``signoff/osc_core.toml``

@@ -651,8 +651,9 @@ its fix.
      - nfet followers shift both inputs down by one Vgs.
      - Rows ``flag_high_cold``, ``flag_low_cold``, ``make flag-cold``.
    * - 7.3
-     - On this machine CI passed two hours, with the same decks run by
-       several benches and both faults rerunning whole benches.
+     - The clean-clone CI of b75d96b passed two hours on this machine, with
+       the same decks run by several benches and both faults rerunning
+       whole benches.
      - high
      - Identical decks run once a CI run. The spine fault is caught on
        nominal spacing rows.

@@ -383,8 +383,9 @@ The oscillator bench's band table is now a deck of its own, which the core
 bench writes alike, so the core bench runs no simulation of its own. The
 rest of the oscillator bench runs after it, from the band that the table
 names, and its figures at tt_27C_1v80 were unchanged to the last digit
-printed (``signoff sim`` of both benches at tt with one cache, the core
-bench taking 0.06 CPU-minutes).
+printed (``signoff sim`` of both benches at tt with one cache, on the
+state committed as 76b6897, against the clean-clone run of b75d96b; the
+core bench took 0.06 CPU-minutes).
 
 The loop bench starts its band search at band 6 at tt, the band that it
 settles on since the steering pairs, where band 7 cost one open-loop run.
@@ -392,8 +393,9 @@ settles on since the steering pairs, where band 7 cost one open-loop run.
 The fault spine_buffer_units is now caught by ``spacing_nominal_low``, a
 row without mismatch, in three runs in place of 36. Without mismatch the
 steps lie within 0.1 degree of 45 at every corner (44.91 to 45.10 in
-``signoff sim`` of the spine bench with ``--samples 0``), and the fault's
-copy gave 35.6 degrees at tt_27C_1v80.
+``signoff sim`` of the spine bench with ``--samples 0`` on a clone of
+b75d96b, whose circuits are those of this change), and the fault's copy of
+that clone gave 35.6 degrees at tt_27C_1v80.
 
 A spine run at 100 in place of 200 points a cycle was tried at tt_27C_1v80
 without mismatch. Its steps agreed to 0.001 degree, but the sample took
