@@ -29,7 +29,7 @@ $(BUILD)/netlist/kotep.spice: $(addprefix circuits/,$(addsuffix .spice,$(CELLS))
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: deps build rtl model extracted unit pending signoff
+test: deps build rtl model extracted npc-check unit pending signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -180,7 +180,7 @@ LAYOUT_VENV  := $(BUILD)/layout/venv
 LAYOUT_GDS   := $(BUILD)/layout/osc_core.gds
 LAYOUT_PLOT  := doc/plots/osc_core_layout.png
 
-.PHONY: layout extracted layout-plot
+.PHONY: layout extracted layout-plot npc-check
 
 layout: $(LAYOUT_VENV)/installed
 	$(LAYOUT_VENV)/bin/python layout/osc_core.py $(LAYOUT_GDS)
@@ -199,6 +199,11 @@ LAYOUT_PEX   := $(BUILD)/layout/osc_core.pex.spice
 extracted: layout
 	$(SIGNOFF) extract -D pex= signoff/osc_core.toml osc_core
 	$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/osc_core.spice $(LAYOUT_PEX)
+
+# The kit's rule licon.15, the nitride poly cut 0.1 um around each poly
+# contact, which signoff's design rule checks leave out
+npc-check: layout
+	$(PYTHON) tools/npc_check.py $(LAYOUT_GDS) osc_core
 
 layout-plot: layout
 	$(PYTHON_EXE) tools/plot_layout.py $(LAYOUT_GDS) $(LAYOUT_PLOT)

@@ -728,6 +728,9 @@ both ends. The table below gives the drawn core's figures.
    * - DRC, KLayout deck and Magic's full rules
      - 0 errors
      - ``signoff run signoff/osc_core.toml``
+   * - Poly contacts enclosed by the nitride poly cut by less than 0.1 um (kit rule licon.15)
+     - 0 of 2954
+     - ``make npc-check`` on the drawn GDS
    * - LVS
      - match
      - ``signoff run signoff/osc_core.toml``

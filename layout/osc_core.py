@@ -1114,6 +1114,29 @@ def draw_buses(top, start, end):
 
 
 # ------------------------------------------------------------------------------
+# Nitride poly cut
+# ------------------------------------------------------------------------------
+# The kit's fet PCells draw the nitride poly cut only 0.09 um past their gate
+# contacts, short of the kit's 0.1 um enclosure of a poly contact (rule
+# licon.15). Every poly contact of the block gets its own 0.1 um of it here,
+# and gaps and notches narrower than the cut's 0.27 um spacing (rule npc.2)
+# are filled, as Magic does when it writes the layer from its contacts.
+
+NPC_ENCLOSURE = 0.10
+NPC_FILL      = 0.14    # half of the largest gap filled, 0.28 um > 0.27 um
+
+
+def cover_poly_contacts(top):
+    def flat(name):
+        return db.Region(top.begin_shapes_rec(layer(name)))
+    contacts = flat("poly") & flat("licon")
+    grow = round(NPC_ENCLOSURE / layout.dbu)
+    fill = round(NPC_FILL / layout.dbu)
+    npc = (flat("npc") + contacts.sized(grow)).merged()
+    top.shapes(layer("npc")).insert(npc.sized(fill).sized(-fill))
+
+
+# ------------------------------------------------------------------------------
 # Top level
 # ------------------------------------------------------------------------------
 
@@ -1138,6 +1161,7 @@ def main(target):
     draw_channel(top, pitch, width)
     end = draw_ladder(top, pitch + width + 4.0)
     draw_buses(top, -2.0 - len(BUS) * 1.0, end)
+    cover_poly_contacts(top)
     layout.write(target)
 
 
