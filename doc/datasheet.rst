@@ -730,7 +730,7 @@ both ends. The table below gives the drawn core's figures.
      - ``signoff run signoff/osc_core.toml``
    * - Poly contacts enclosed by the nitride poly cut by less than 0.1 um (kit rule licon.15)
      - 0 of 2954
-     - ``make npc-check`` on the drawn GDS
+     - ``make npc-check`` in ``.ci/run`` on a clean clone of commit acd6773
    * - LVS
      - match
      - ``signoff run signoff/osc_core.toml``

@@ -1116,11 +1116,14 @@ def draw_buses(top, start, end):
 # ------------------------------------------------------------------------------
 # Nitride poly cut
 # ------------------------------------------------------------------------------
-# The kit's fet PCells draw the nitride poly cut only 0.09 um past their gate
-# contacts, short of the kit's 0.1 um enclosure of a poly contact (rule
+# The kit's fet PCells draw the nitride poly cut 0.29 by 0.35 um around a
+# 0.17 um gate contact, 0.06 um past it at the sides and 0.09 um above and
+# below, short of the kit's 0.1 um enclosure of a poly contact (rule
 # licon.15). Every poly contact of the block gets its own 0.1 um of it here,
-# and gaps and notches narrower than the cut's 0.27 um spacing (rule npc.2)
-# are filled, as Magic does when it writes the layer from its contacts.
+# over the whole hierarchy, since the cut's spacing rule (npc.2, 0.27 um)
+# reaches across cells; gaps and notches narrower than that are filled. Magic
+# makes the layer alike when it writes GDS: 0.1 um around each contact, then
+# its gaps closed.
 
 NPC_ENCLOSURE = 0.10
 NPC_FILL      = 0.14    # half of the largest gap filled, 0.28 um > 0.27 um

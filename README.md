@@ -386,10 +386,10 @@ source bars, fed by a current from the bias block's vbp. The coils are not
 drawn; their ports are labelled on metal in the top cell with the supplies
 and every other port.
 
-The kit's fet PCells draw the nitride poly cut only 0.09 um past their gate
-contacts, so the script draws it again 0.1 um around every poly contact of
-the block, the kit's rule licon.15, and fills its gaps under the 0.27 um
-spacing. signoff's design rule checks do not include that rule, so
+The kit's fet PCells draw the nitride poly cut only 0.06 um past their gate
+contacts at the sides and 0.09 um above and below, so the script draws it
+again 0.1 um around every poly contact of the block, the kit's rule
+licon.15, and fills its gaps under the 0.27 um spacing. signoff's design rule checks do not include that rule, so
 `make npc-check` (`tools/npc_check.py`, part of `make test`) counts the poly
 contacts that the cut encloses by less.
 
@@ -407,7 +407,7 @@ network. The table below gives the drawn core's figures.
 |---|---|---|
 | Area | 1.001e5 um² | `signoff run signoff/osc_core.toml` (drc), bounding box |
 | DRC, KLayout deck and Magic's full rules | 0 errors | same |
-| Poly contacts enclosed by the nitride poly cut by less than 0.1 um (kit rule licon.15) | 0 of 2954 | `make npc-check` on the drawn GDS |
+| Poly contacts enclosed by the nitride poly cut by less than 0.1 um (kit rule licon.15) | 0 of 2954 | `make npc-check` in `.ci/run` on a clean clone of commit acd6773, drawn layout |
 | LVS against `circuits/osc_core.spice` | match | same (lvs) |
 | Port to farthest device (row `wiring_port`, at most 0.40 Ohm) | 1.11, 2.39, 0.55 Ohm at tt, ss, ff | wiring bench on commit 2e644d1 (`signoff sim`, one corner a run), extracted layout, resistive |
 | Link spread (row `wiring_link_spread`, at most 5 %) | 9.0, 12.2, 12.2 % at tt, ss, ff | same |
